@@ -64,8 +64,10 @@ def prepare(rundir, corner="tt", temp=None, vdd=None, params=None):
     return rundir
 
 
-FATAL = re.compile(r"(?im)^.*(error|fatal|aborted|singular matrix|timestep too small|"
-                   r"measure .* failed|simulation interrupted|no such vector).*$")
+# Singular-matrix warnings during gmin stepping are not listed: they are benign when the operating
+# point is then found, and a point that is never found ends in one of these.
+FATAL = re.compile(r"(?im)^.*(error|fatal|aborted|timestep too small|op failed|"
+                   r"measure .* failed|=\s*failed|simulation interrupted|no such vector|iteration limit).*$")
 
 
 def run(deck, rundir, timeout=None, allow=()):

@@ -1,0 +1,39 @@
+# KIELO build and test targets
+
+PYTHON ?= python3
+CORNER ?= tt
+FREF ?= 6e8
+WAKE_ERROR ?= 50
+
+.PHONY: test unit logic signoff lock blocks tables pending clean
+
+# Run everything that CI runs
+test: unit logic signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+logic:
+	bash tests/logic/run_icarus.sh
+
+signoff:
+	signoff run signoff/kielo.toml
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# Typical lock transient from standby, with its plot
+lock:
+	$(PYTHON) benches/kielo_bench.py loop --corner $(CORNER) --fref $(FREF) --wake-error $(WAKE_ERROR) \
+		--plot doc/lock_$(CORNER).png
+
+blocks:
+	$(PYTHON) benches/kielo_bench.py blocks --corner $(CORNER) --fref $(FREF)
+
+# Regenerate the gm/ID and delay tables
+tables:
+	$(PYTHON) tables/generate.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,86 @@
+* Combiner and spine buffer testbench
+.include header.spice
+.include cells.spice
+
+.param tper=1n tramp=80p tstart=200p
+.param tenable={tstart+tper+3*tper/16}
+.param tstop={tstart+4.25*tper}
+.options method=trap
+
+* split the supplies for power
+Vddc vddc 0 {vdd}
+Vddb vddb 0 {vdd}
+
+* drive eight-phase taps, tap k rising at k*tper/8
+.subckt tapsource P N
+.param k=0
+Vp sp 0 PULSE(0 {vdd} {tstart+k*tper/8-tramp/2} {tramp} {tramp} {tper/2-tramp} {tper})
+Vn sn 0 PULSE({vdd} 0 {tstart+k*tper/8-tramp/2} {tramp} {tramp} {tper/2-tramp} {tper})
+Rp sp P 1k
+Rn sn N 1k
+.ends tapsource
+
+Xt0 tap0p tap0n tapsource k=0
+Xt1 tap1p tap1n tapsource k=1
+Xt2 tap2p tap2n tapsource k=2
+Xt3 tap3p tap3n tapsource k=3
+Xt4 tap4p tap4n tapsource k=4
+Xt5 tap5p tap5n tapsource k=5
+Xt6 tap6p tap6n tapsource k=6
+Xt7 tap7p tap7n tapsource k=7
+Xt8 tap8p tap8n tapsource k=8
+
+* enable after one whole period, while CKI is low
+Ven sen 0 PWL(0 0 {tenable} 0 {tenable+20p} {vdd})
+Ren sen en 100
+
+* load the buffer with the spine
+Xcomb tap0p tap1p tap2p tap3p tap4p tap5p tap6p tap7p tap8p
++ tap0n tap1n tap2n tap3n tap4n tap5n tap6n tap7n tap8n cki vddc 0 kielo_combiner
+Xbuf cki en y vddb 0 kielo_obuf
+Cspine y 0 {50f*cspread}
+
+* preset the levels before the first edge
+* Without these the ss operating point needed source stepping after gmin stepping failed.
+.nodeset v(tap0p)=0 v(tap1p)=0 v(tap2p)=0 v(tap3p)=0 v(tap4p)=0 v(tap5p)=0 v(tap6p)=0 v(tap7p)=0 v(tap8p)=0
++ v(tap0n)={vdd} v(tap1n)={vdd} v(tap2n)={vdd} v(tap3n)={vdd} v(tap4n)={vdd} v(tap5n)={vdd} v(tap6n)={vdd} v(tap7n)={vdd} v(tap8n)={vdd}
++ v(xcomb.pair01)={vdd} v(xcomb.pair23)={vdd} v(cki)=0 v(en)=0
++ v(xbuf.ab)={vdd} v(xbuf.b1)=0 v(xbuf.b2)={vdd} v(y)=0
+
+.tran 0.5p {tstop} 0 0.5p
+
+* measure parking and supply current over the last two periods
+.meas tran ypark MAX v(y) FROM=0 TO={tenable}
+.meas tran icomb AVG i(vddc) FROM={tstart+2*tper} TO={tstart+4*tper}
+.meas tran ibuf AVG i(vddb) FROM={tstart+2*tper} TO={tstart+4*tper}
+
+* measure the charge each tap rail draws over its rising tap edge
+.meas tran qp0 INTEG i(v.xt0.vp) FROM={tstart+3*tper+0*tper/8-50p} TO={tstart+3*tper+0*tper/8+75p}
+.meas tran qp1 INTEG i(v.xt1.vp) FROM={tstart+3*tper+1*tper/8-50p} TO={tstart+3*tper+1*tper/8+75p}
+.meas tran qp2 INTEG i(v.xt2.vp) FROM={tstart+3*tper+2*tper/8-50p} TO={tstart+3*tper+2*tper/8+75p}
+.meas tran qp3 INTEG i(v.xt3.vp) FROM={tstart+3*tper+3*tper/8-50p} TO={tstart+3*tper+3*tper/8+75p}
+.meas tran qp4 INTEG i(v.xt4.vp) FROM={tstart+3*tper+4*tper/8-50p} TO={tstart+3*tper+4*tper/8+75p}
+.meas tran qp5 INTEG i(v.xt5.vp) FROM={tstart+3*tper+5*tper/8-50p} TO={tstart+3*tper+5*tper/8+75p}
+.meas tran qp6 INTEG i(v.xt6.vp) FROM={tstart+3*tper+6*tper/8-50p} TO={tstart+3*tper+6*tper/8+75p}
+.meas tran qp7 INTEG i(v.xt7.vp) FROM={tstart+3*tper+7*tper/8-50p} TO={tstart+3*tper+7*tper/8+75p}
+.meas tran qp8 INTEG i(v.xt8.vp) FROM={tstart+3*tper+8*tper/8-50p} TO={tstart+3*tper+8*tper/8+75p}
+.meas tran qn0 INTEG i(v.xt0.vn) FROM={tstart+3*tper+0*tper/8-50p} TO={tstart+3*tper+0*tper/8+75p}
+.meas tran qn1 INTEG i(v.xt1.vn) FROM={tstart+3*tper+1*tper/8-50p} TO={tstart+3*tper+1*tper/8+75p}
+.meas tran qn2 INTEG i(v.xt2.vn) FROM={tstart+3*tper+2*tper/8-50p} TO={tstart+3*tper+2*tper/8+75p}
+.meas tran qn3 INTEG i(v.xt3.vn) FROM={tstart+3*tper+3*tper/8-50p} TO={tstart+3*tper+3*tper/8+75p}
+.meas tran qn4 INTEG i(v.xt4.vn) FROM={tstart+3*tper+4*tper/8-50p} TO={tstart+3*tper+4*tper/8+75p}
+.meas tran qn5 INTEG i(v.xt5.vn) FROM={tstart+3*tper+5*tper/8-50p} TO={tstart+3*tper+5*tper/8+75p}
+.meas tran qn6 INTEG i(v.xt6.vn) FROM={tstart+3*tper+6*tper/8-50p} TO={tstart+3*tper+6*tper/8+75p}
+.meas tran qn7 INTEG i(v.xt7.vn) FROM={tstart+3*tper+7*tper/8-50p} TO={tstart+3*tper+7*tper/8+75p}
+.meas tran qn8 INTEG i(v.xt8.vn) FROM={tstart+3*tper+8*tper/8-50p} TO={tstart+3*tper+8*tper/8+75p}
+
+* write Y and CKI
+* Quit after wrdata, because batch mode would otherwise run the transient a second time.
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata edges.txt v(y) v(cki)
+quit
+.endc
+.end

@@ -1,0 +1,1 @@
+# KIELO loop model

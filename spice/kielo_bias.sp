@@ -1,0 +1,102 @@
+* Loop bias and ladder
+.subckt kielo_bias VC D0 D1 D2 D3 D4 D5 D6 D7 BAND1 BAND2 BAND3 BAND4 EN VBN VBP ICP VMID VHI VLO VDD VSS
+
+* Set the reference current
+* The current is (VDD - VSG of NR1) / RREF, about 2.3 uA at tt. It rises with VDD and with temperature and falls with R.
+NR1 PREF PREF VDD VDD pmos_lvt l=20n nfin=4 $ reference diode, 4 fins to match the tails
+RREF PREF RBOT {198k*rspread}
+NR2 RBOT EN VSS VSS nmos_lvt l=20n nfin=4 $ power-down switch, drop under 5 mV
+
+* Transconduct VC against VMID
+* The VC term is added to the reference ahead of the DAC, so g is about RREF / (RG (VDD - VSG of NR1)) at every code.
+* ICP follows VC by the same factor, which keeps the loop gain independent of where VC sits.
+NT1 XVC PREF VDD VDD pmos_lvt l=20n nfin=4 $ tail, 1:1 with the reference diode
+NT2 XMID PREF VDD VDD pmos_lvt l=20n nfin=4 $ tail, 1:1 with the reference diode
+NF1 XVC VC VSS VDD pmos_slvt l=20n nfin=16 $ follower, wide for low VSG and top headroom
+NF2 XMID VMID NG VDD pmos_slvt l=20n nfin=16 $ follower, matched to NF1
+RG XVC XMID {540k*rspread}
+
+* Scale the DAC unit
+NG NG NG VSS VSS nmos_lvt l=20n nfin=50 $ 50 fins carry 50 units at VC = VMID
+
+* Sum the DAC legs
+ND8 SUM NG VSS VSS nmos_lvt l=20n nfin=320 $ base of 384 units, 320 fins to offset DIBL compression
+ND0 DD0 NG VSS VSS nmos_lvt l=20n nfin=1 $ 1 unit
+NS0 SUM D0 DD0 VSS nmos_lvt l=20n nfin=1 $ switch scaled with its leg
+ND1 DD1 NG VSS VSS nmos_lvt l=20n nfin=2 $ 2 units
+NS1 SUM D1 DD1 VSS nmos_lvt l=20n nfin=2 $ switch scaled with its leg
+ND2 DD2 NG VSS VSS nmos_lvt l=20n nfin=4 $ 4 units
+NS2 SUM D2 DD2 VSS nmos_lvt l=20n nfin=4 $ switch scaled with its leg
+ND3 DD3 NG VSS VSS nmos_lvt l=20n nfin=8 $ 8 units
+NS3 SUM D3 DD3 VSS nmos_lvt l=20n nfin=8 $ switch scaled with its leg
+ND4 DD4 NG VSS VSS nmos_lvt l=20n nfin=16 $ 16 units
+NS4 SUM D4 DD4 VSS nmos_lvt l=20n nfin=16 $ switch scaled with its leg
+ND5 DD5 NG VSS VSS nmos_lvt l=20n nfin=32 $ 32 units
+NS5 SUM D5 DD5 VSS nmos_lvt l=20n nfin=32 $ switch scaled with its leg
+ND6 DD6 NG VSS VSS nmos_lvt l=20n nfin=64 $ 64 units
+NS6 SUM D6 DD6 VSS nmos_lvt l=20n nfin=64 $ switch scaled with its leg
+ND7 DD7 NG VSS VSS nmos_lvt l=20n nfin=128 $ 128 units
+NS7 SUM D7 DD7 VSS nmos_lvt l=20n nfin=128 $ switch scaled with its leg
+NP1 SUM SUM VDD VDD pmos_lvt l=20n nfin=16 $ DAC output diode
+NP2 VBN SUM VDD VDD pmos_lvt l=20n nfin=16 $ 1:1 copy to the cell bias
+NP3 PD SUM VDD VDD pmos_lvt l=20n nfin=16 $ 1:1 copy to the pump mirror
+* Pull SUM to VDD while EN is low, or hot leakage of the DAC legs reaches VBN and ICP.
+NP4 SUM EN VDD VDD pmos_lvt l=20n nfin=2 $ power-down pull-up
+
+* Drive the cell bias
+NB1 VBN VBN VSS VSS nmos_lvt l=20n nfin=8 $ cell contract diode
+NB2 VBP VBN VSS VSS nmos_lvt l=20n nfin=8 $ 1:1 with NB1
+NB3 VBP VBP VDD VDD pmos_lvt l=20n nfin=8 $ cell contract diode
+NB5 VBP EN VDD VDD pmos_lvt l=20n nfin=2 $ park VBP high
+* Use the ladder foot as the inverted enable. It rises to VDD through the ladder once NL1 opens.
+NB4 VBN LBOT VSS VSS nmos_lvt l=20n nfin=2 $ park VBN low
+
+* Scale the pump current by band
+* K_cp is the 81 leg fins over the 18 fins of NC0. Change NC0 alone to move K_cp.
+NC0 PD PD VSS VSS nmos_lvt l=20n nfin=18 $ pump mirror diode, sets K_cp = 4.5
+NC6 PD LBOT VSS VSS nmos_lvt l=20n nfin=2 $ park the pump mirror off
+NC1 ICP PD VSS VSS nmos_lvt l=20n nfin=18 $ band 4 remainder, 0.222
+NC2 CB1 PD VSS VSS nmos_lvt l=20n nfin=25 $ dropped by BAND1, 0.309
+NW1 ICP BAND1 CB1 VDD pmos_slvt l=20n nfin=100 $ 4x its leg for a small drop with ICP low
+NC3 CB2 PD VSS VSS nmos_lvt l=20n nfin=18 $ dropped by BAND2, 0.222
+NW2 ICP BAND2 CB2 VDD pmos_slvt l=20n nfin=72 $ 4x its leg for a small drop with ICP low
+NC4 CB3 PD VSS VSS nmos_lvt l=20n nfin=12 $ dropped by BAND3, 0.148
+NW3 ICP BAND3 CB3 VDD pmos_slvt l=20n nfin=48 $ 4x its leg for a small drop with ICP low
+NC5 CB4 PD VSS VSS nmos_lvt l=20n nfin=8 $ dropped by BAND4, 0.099
+NW4 ICP BAND4 CB4 VDD pmos_slvt l=20n nfin=32 $ 4x its leg for a small drop with ICP low
+
+* Divide VDD for the window
+RL1 VDD VHI {62k*rspread}
+RL2 VHI VMID {8k*rspread}
+RL3 VMID VLO {8k*rspread}
+RL4 VLO LBOT {61.5k*rspread}
+NL1 LBOT EN VSS VSS nmos_lvt l=20n nfin=8 $ power-down switch, about 0.5 kohm on
+
+* Load every net with wire
+Cw_PREF PREF VSS {cwire*cspread}
+Cw_RBOT RBOT VSS {cwire*cspread}
+Cw_XVC XVC VSS {cwire*cspread}
+Cw_XMID XMID VSS {cwire*cspread}
+Cw_NG NG VSS {cwire*cspread}
+Cw_DD0 DD0 VSS {cwire*cspread}
+Cw_DD1 DD1 VSS {cwire*cspread}
+Cw_DD2 DD2 VSS {cwire*cspread}
+Cw_DD3 DD3 VSS {cwire*cspread}
+Cw_DD4 DD4 VSS {cwire*cspread}
+Cw_DD5 DD5 VSS {cwire*cspread}
+Cw_DD6 DD6 VSS {cwire*cspread}
+Cw_DD7 DD7 VSS {cwire*cspread}
+Cw_SUM SUM VSS {cwire*cspread}
+Cw_PD PD VSS {cwire*cspread}
+Cw_VBN VBN VSS {cwire*cspread}
+Cw_VBP VBP VSS {cwire*cspread}
+Cw_ICP ICP VSS {cwire*cspread}
+Cw_CB1 CB1 VSS {cwire*cspread}
+Cw_CB2 CB2 VSS {cwire*cspread}
+Cw_CB3 CB3 VSS {cwire*cspread}
+Cw_CB4 CB4 VSS {cwire*cspread}
+Cw_VHI VHI VSS {cwire*cspread}
+Cw_VMID VMID VSS {cwire*cspread}
+Cw_VLO VLO VSS {cwire*cspread}
+Cw_LBOT LBOT VSS {cwire*cspread}
+.ends kielo_bias

@@ -1,0 +1,71 @@
+* Current-steering charge pump
+.subckt kielo_cp UP UPB DN DNB ICP EN PRESET VMID VC VDD VSS
+
+* Reference diode and mirrors
+* Every mirror device is a series pair, which halves the drain-induced
+* threshold shift. A single device let the UP current fall 7 % from VC = 0.2 V
+* to VMID at ss.
+N1 icp_stack ICP VDD VDD pmos_slvt l=20n nfin=24 $ reference diode, upper half
+N2 ICP ICP icp_stack VDD pmos_slvt l=20n nfin=24 $ reference diode, lower half
+N3 up_stack ICP VDD VDD pmos_slvt l=20n nfin=24 $ UP source, 1:1 with N1 and N2
+N4 up_source ICP up_stack VDD pmos_slvt l=20n nfin=24 $ UP source, lower half
+N5 feed_stack ICP VDD VDD pmos_slvt l=20n nfin=23 $ 23 fins because the feed sits at a higher drain voltage than N1
+N6 dn_bias ICP feed_stack VDD pmos_slvt l=20n nfin=23 $ feed, lower half
+N7 dn_bias dn_bias diode_stack VSS nmos_slvt l=20n nfin=24 $ DN diode, upper half
+N8 diode_stack dn_bias VSS VSS nmos_slvt l=20n nfin=24 $ DN diode, lower half
+N9 dn_source dn_bias dn_stack VSS nmos_slvt l=20n nfin=24 $ DN sink, 1:1 with N7 and N8
+N10 dn_stack dn_bias VSS VSS nmos_slvt l=20n nfin=24 $ DN sink, lower half
+
+* Steering switches
+N11 VC UPB up_source VDD pmos_slvt l=20n nfin=24 $ 24 fins leave the source its headroom at VC = 0.5 V
+N12 dummy UP up_source VDD pmos_slvt l=20n nfin=24 $ same as N11 so both paths match
+N13 VC DN dn_source VSS nmos_slvt l=20n nfin=24 $ same gate load as N11 for the PFD
+N14 dummy DNB dn_source VSS nmos_slvt l=20n nfin=24 $ same as N13 so both paths match
+
+* Dummy node follower
+* The input pair is nmos because VC sits at or above mid-supply in normal
+* operation. Below about 0.25 V the tail loses headroom and the dummy node lags VC.
+N15 follower_mirror VC follower_tail VSS nmos_slvt l=20n nfin=24 $ weak inversion for a low common mode
+N16 dummy dummy follower_tail VSS nmos_slvt l=20n nfin=24 $ matched to N15
+N17 follower_mirror follower_mirror VDD VDD pmos_slvt l=20n nfin=8 $ mirror load
+N18 dummy follower_mirror VDD VDD pmos_slvt l=20n nfin=8 $ mirror load, matched to N17
+N19 follower_tail dn_bias VSS VSS nmos_slvt l=20n nfin=12 $ single device, about I_ICP
+
+* Enable
+N20 enable_n EN VSS VSS nmos_rvt l=20n nfin=1 $ static, minimum
+N21 enable_n EN VDD VDD pmos_rvt l=20n nfin=1 $ static, minimum
+N22 ICP EN VDD VDD pmos_rvt l=20n nfin=2 $ lifts ICP to VDD and stops every pmos mirror
+N23 dn_bias enable_n VSS VSS nmos_rvt l=20n nfin=1 $ holds the DN mirror and the tail off
+
+* Preset switch
+* Two transmission gates in series form a T switch. While preset is off, the
+* middle node follows the dummy node, so the gate next to VC sees almost no
+* voltage and does not leak charge off C_c.
+N24 VC PRESET preset_mid VSS nmos_slvt l=20n nfin=24 $ 24 fins settle C_c within 1 ns at ss
+N25 VC preset_n preset_mid VDD pmos_slvt l=20n nfin=24 $ pairs N24
+N26 preset_mid PRESET VMID VSS nmos_slvt l=20n nfin=24 $ outer gate, same as N24
+N27 preset_mid preset_n VMID VDD pmos_slvt l=20n nfin=24 $ pairs N26
+N28 preset_mid preset_n dummy VSS nmos_slvt l=20n nfin=1 $ holds the middle node at the dummy level
+N29 preset_n PRESET VSS VSS nmos_rvt l=20n nfin=2 $ drives the 24-fin pmos gates
+N30 preset_n PRESET VDD VDD pmos_rvt l=20n nfin=2 $ matched to N29
+
+* Control capacitor
+Cc VC VSS {200f*cspread}
+
+* Wire load
+Cw_icp_stack icp_stack VSS {cwire*cspread}
+Cw_up_stack up_stack VSS {cwire*cspread}
+Cw_up_source up_source VSS {cwire*cspread}
+Cw_feed_stack feed_stack VSS {cwire*cspread}
+Cw_diode_stack diode_stack VSS {cwire*cspread}
+Cw_dn_stack dn_stack VSS {cwire*cspread}
+Cw_dn_source dn_source VSS {cwire*cspread}
+Cw_dn_bias dn_bias VSS {cwire*cspread}
+Cw_dummy dummy VSS {cwire*cspread}
+Cw_follower_mirror follower_mirror VSS {cwire*cspread}
+Cw_follower_tail follower_tail VSS {cwire*cspread}
+Cw_enable_n enable_n VSS {cwire*cspread}
+Cw_preset_mid preset_mid VSS {cwire*cspread}
+Cw_preset_n preset_n VSS {cwire*cspread}
+Cw_VC VC VSS {cwire*cspread}
+.ends kielo_cp

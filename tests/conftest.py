@@ -1,0 +1,8 @@
+# Test path setup
+import pathlib
+import sys
+
+# Make the repository root importable
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
