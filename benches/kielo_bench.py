@@ -22,9 +22,10 @@ from model import loop as loopmodel  # noqa: E402
 CODE_BASE = 384
 CODE_TOP = 255
 BANDS = 5
-PUMP_CAP = 200e-15
 SPINE_CAP = "50f"
 SETTLE_TOLERANCE = 5e-12
+REF_START = 3e-9
+WAKE_TRANSIENT = 2
 
 
 def progress(text):
@@ -74,6 +75,19 @@ def code_sources(band, code, prefix="v"):
     return "\n".join(lines)
 
 
+def reference_pwl(period, warm_period, warm_edges, edges, start=0.2e-9):
+    """REF as a PWL source: a few slow warm-up cycles, then the running period."""
+    points = [(0.0, 0.0)]
+    for index in range(warm_edges + edges):
+        length = warm_period if index < warm_edges else period
+        rise = start
+        fall = start + length / 2
+        points += [(rise, 0.0), (rise + 20e-12, None), (fall, None), (fall + 20e-12, 0.0)]
+        start += length
+    text = " ".join(f"{time:.6g} {{vdd}}" if level is None else f"{time:.6g} 0" for time, level in points)
+    return f"vref refsrc 0 pwl({text})\nrref refsrc ref 100", start
+
+
 def reference_source(period, delay=0.2e-9):
     return (f"vref refsrc 0 pulse(0 {{vdd}} {delay:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})\n"
             "rref refsrc ref 100")
@@ -84,7 +98,7 @@ LINE_DECK = """* KIELO line tuning point
 .include header.spice
 .include cells.spice
 .include levels.spice
-vdd vdd 0 {{vdd}}
+vdd vdd 0 pwl(0 0 200p {{vdd}})
 {reference}
 ven line_en 0 {{vdd}}
 vbias bias_en 0 {{vdd}}
@@ -100,22 +114,47 @@ xpfd tap0p tap8p 0 up upb dn dnb vdd 0 kielo_pfd
 xbias vcx d0 d1 d2 d3 d4 d5 d6 d7 band1 band2 band3 band4 bias_en vbn vbp icp vmid vhi vlo
 + vdd 0 kielo_bias
 xcpl up upb dn dnb icp 0 0 vmid cpvc vdd 0 kielo_cp
+
+* Start from a supply ramp, because the operating point of the series band switches does not
+* converge at ff, and give the bias time to settle before the first reference edge.
 .options method=trap
-.tran 1p {stop:.6g} 0 2p
-.meas tran delay trig v(tap0p) val={{vdd/2}} rise=2 targ v(tap8p) val={{vdd/2}} rise=2
+.tran 1p {stop:.6g} 0 {step} uic
+.meas tran delay trig v(tap0p) val={{vdd/2}} rise={edge} td={start:.6g} targ v(tap8p) val={{vdd/2}} rise={edge} td={start:.6g}
 .end
 """
 
 
-def line_delay(setting, band, code, offset=0.0, period=None, tag=""):
-    period = period or 3e-9
-    text = LINE_DECK.format(reference=reference_source(period), codes=code_sources(band, code),
-                            offset=offset, stop=2 * period + 2.6e-9)
+TUNING_PERIOD = 3.2e-9
+
+
+def line_delay(setting, band, code, offset=0.0, period=TUNING_PERIOD, tag=""):
+    """Rising-edge delay from tap 0 to tap 8 in steady running.
+
+    The first edges after the operating point run slower than steady, and a line longer than
+    about 1.6 periods swallows the reference pulse while they do. Tuning points therefore run at a
+    period longer than the slowest line and time the second edge. A point at the loop's own
+    period starts with two slow cycles and times the fifth edge, checked against the fourth.
+    """
     name = f"line_b{band}_c{code}{tag}"
+    if period >= TUNING_PERIOD:
+        text = LINE_DECK.format(reference=reference_source(period, REF_START), codes=code_sources(band, code),
+                                offset=offset, stop=REF_START + period + 3.4e-9, step="2p", edge=2,
+                                start=REF_START - 0.1e-9)
+        text = text.replace(".end\n", f".meas tran check trig v(tap0p) val={{vdd/2}} rise=2 td={REF_START - 0.1e-9:.6g} "
+                                       f"targ v(tap8p) val={{vdd/2}} rise=2 td={REF_START - 0.1e-9:.6g}\n.end\n")
+    else:
+        source, stop = reference_pwl(period, TUNING_PERIOD, 2, 4, REF_START)
+        text = LINE_DECK.format(reference=source, codes=code_sources(band, code), offset=offset,
+                                stop=stop + 0.5e-9, step="2p", edge=5, start=REF_START - 0.1e-9)
+        text = text.replace(".end\n", f".meas tran check trig v(tap0p) val={{vdd/2}} rise=4 td={REF_START - 0.1e-9:.6g} "
+                                       f"targ v(tap8p) val={{vdd/2}} rise=4 td={REF_START - 0.1e-9:.6g}\n.end\n")
     _, log = setting.simulate(name, text)
-    value = measures(log).get("delay")
-    if value is None or value <= 0:
+    found = measures(log)
+    value, check = found.get("delay"), found.get("check")
+    if value is None or check is None or value <= 0:
         raise SimulationError(f"{name}: no line delay measured")
+    if abs(value - check) > 0.03 * value:
+        raise SimulationError(f"{name}: line delay not steady ({check * 1e12:.1f} then {value * 1e12:.1f} ps)")
     return value
 
 
@@ -165,19 +204,35 @@ def tuning(setting, bands=range(BANDS)):
     return table
 
 
+def band_overlaps(table):
+    """Overlap of each pair of neighbouring bands, as a share of the frequency where they meet.
+
+    Band b + 1 is the slower one, so its fastest frequency must reach above band b's slowest.
+    """
+    bands = sorted({band for band, _ in table})
+    if bands != list(range(len(bands))) or len(bands) < 2:
+        raise measure.MeasureError(f"tuning table has bands {bands}, need 0 to n")
+    missing = [(band, code) for band in bands for code in (0, CODE_TOP) if (band, code) not in table]
+    if missing:
+        raise measure.MeasureError(f"tuning table lacks {missing}")
+    overlaps = {}
+    for band in bands[:-1]:
+        slowest = 4 / table[band, 0]
+        fastest_next = 4 / table[band + 1, CODE_TOP]
+        overlaps[band] = (fastest_next - slowest) / slowest * 100
+    return overlaps
+
+
 def report_tuning(table):
     bands = sorted({band for band, _ in table})
     slowest = {band: 4 / table[band, 0] / 1e9 for band in bands}
     fastest = {band: 4 / table[band, CODE_TOP] / 1e9 for band in bands}
     figure("fout_min_ghz", min(slowest.values()))
     figure("fout_max_ghz", max(fastest.values()))
-    overlaps = []
-    for band in bands[:-1]:
-        # Band band+1 is the slower one, so it must reach above band's slowest frequency
-        overlap = (fastest[band + 1] - slowest[band]) / slowest[band] * 100
-        overlaps.append(overlap)
+    overlaps = band_overlaps(table)
+    for band, overlap in overlaps.items():
         figure(f"band_overlap_{band}{band + 1}_pct", overlap)
-    figure("band_overlap_pct", min(overlaps))
+    figure("band_overlap_pct", min(overlaps.values()))
     for band in bands:
         figure(f"band{band}_fout_low_ghz", slowest[band])
         figure(f"band{band}_fout_high_ghz", fastest[band])
@@ -205,6 +260,15 @@ def choose_codes(table, period):
     return band, max(0, min(CODE_TOP, code))
 
 
+def pump_capacitor():
+    """C_c as drawn in the pump netlist, before cspread."""
+    text = (ROOT / "spice" / "kielo_cp.sp").read_text()
+    match = re.search(r"(?im)^Cc\s+VC\s+VSS\s+\{([0-9.]+)f\*cspread\}", text)
+    if not match:
+        raise SimulationError("kielo_cp.sp: no control capacitor Cc VC VSS {...f*cspread} found")
+    return float(match.group(1)) * 1e-15
+
+
 def loop_gain(setting, band, code, period):
     """Per-cycle gain a = K_line I_cp / C_c from block runs at the chosen codes."""
     step = 0.03
@@ -213,18 +277,38 @@ def loop_gain(setting, band, code, period):
     kline = (late - early) / (2 * step)
     up = pump_current(setting, band, code, "up")
     down = pump_current(setting, band, code, "dn")
-    capacitor = PUMP_CAP * setting.cspread
+    capacitor = pump_capacitor() * setting.cspread
     gain = kline * 0.5 * (up + down) / capacitor
     progress(f"K_line {kline * 1e9:.3f} ps/mV, pump up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA, a {gain:.3f}")
     return dict(kline=kline, up=up, down=down, gain=gain, relative=kline / period)
 
 
-def blocks(setting):
+def draw_tuning(path, table, setting):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure_, axis = plt.subplots(figsize=(5.5, 3.8))
+    for band in sorted({band for band, _ in table}):
+        codes = [0, CODE_TOP]
+        axis.plot(codes, [4 / table[band, code] / 1e9 for code in codes], "o-", label=f"band {band}")
+    axis.axhspan(2.4, 4.0, color="gray", alpha=0.15)
+    axis.set_xlabel("DAC code")
+    axis.set_ylabel("output frequency 4/T (GHz)")
+    axis.set_title(f"KIELO bands at the DAC ends, VC at VMID, {setting.corner}")
+    axis.legend(fontsize=8)
+    figure_.tight_layout()
+    figure_.savefig(path, dpi=90)
+
+
+def blocks(setting, plot=None):
     table = tuning(setting)
     report_tuning(table)
+    if plot:
+        draw_tuning(plot, table, setting)
     band, code = choose_codes(table, 1 / setting.fref)
     progress(f"fref {setting.fref / 1e6:.0f} MHz: band {band}, code {code}")
     period = line_delay(setting, band, code, period=1 / setting.fref, tag="_cal")
+    progress(f"line delay at band {band}, code {code}, running at 1/fref: {period * 1e12:.1f} ps")
     gain = loop_gain(setting, band, code, period)
     figure("kline_ps_per_mv", gain["kline"] * 1e9)
     figure("line_gain_per_v", gain["relative"])
@@ -241,18 +325,20 @@ LOOP_DECK = """* KIELO closed loop
 .include header.spice
 .include cells.spice
 .include levels.spice
-vdd vdd 0 {{vdd}}
+vdd vdd 0 pwl(0 0 200p {{vdd}})
 {reference}
-vrst rst_n 0 pwl(0 0 150p 0 170p {{vdd}})
-xdll ref rst_n stby ckout clk_div late early above below band1 band2 band3 band4
+vrst rst_n 0 pwl(0 0 1n 0 1.02n {{vdd}})
+xdll ref rst_n stby ckout clk_div late early late_w early_w above below band1 band2 band3 band4
 + d0 d1 d2 d3 d4 d5 d6 d7 pfd_en cp_en line_en bias_en out_en vdd 0 kielo_dll
 cspine ckout 0 {spine}
 
 * logic through d_cosim
 {logic}
 
+* Start from a supply ramp with every node at 0 V, because the whole deck's operating point
+* does not converge (gmin and source stepping both fail at tt).
 .options method=trap
-.tran 1p {stop:.6g} 0 {step}
+.tran 1p {stop:.6g} 0 {step} uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -263,9 +349,8 @@ wrdata {waves} v(ref) v(xdll.tap0p) v(xdll.tap8p) v(ckout) v(stby) v(xdll.vc) i(
 .end
 """
 
-LOGIC = """abridge_in [clk_div rst_n late early zero zero above below] [dclk drst dlate dearly dlw dew dabove dbelow] bridge_in
+LOGIC = """abridge_in [clk_div rst_n late early late_w early_w above below] [dclk drst dlate dearly dlw dew dabove dbelow] bridge_in
 .model bridge_in adc_bridge in_low={{vdd*0.4}} in_high={{vdd*0.6}} rise_delay=10p fall_delay=10p
-vzero zero 0 0
 actrl [dclk drst dlate dearly dlw dew dabove dbelow]
 + [dband1 dband2 dband3 dband4 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dpfd dcp dline dbias dout dlock dstby] logic
 .model logic d_cosim simulation="ivlng" delay=10p sim_args=["{vvp}" {plusargs}]
@@ -295,15 +380,15 @@ def loop(setting, plot=None):
     folder = setting.folder / "loop"
     folder.mkdir(parents=True, exist_ok=True)
     vvp = build_logic(folder)
-    wake_cycles = 10
+    wake_cycles = 7
     plusargs = f'"+band={band}" "+dac={code}" "+wake={wake_cycles}"'
     logic = LOGIC.format(vvp=vvp.name, plusargs=plusargs)
-    active = 34
-    standby_end = (wake_cycles + 4) * 4 * period
+    active = 28
+    standby_end = 1.5e-9 + (wake_cycles + 1) * 4 * period
     stop = standby_end + active * period
     waves = "loop.txt"
-    text = LOOP_DECK.format(reference=reference_source(period), spine=SPINE_CAP, logic=logic,
-                            stop=stop, step="2p", waves=waves)
+    text = LOOP_DECK.format(reference=reference_source(period, 1.5e-9), spine=SPINE_CAP, logic=logic,
+                            stop=stop, step="5p", waves=waves)
     start = time.time()
     folder, _ = setting.simulate("loop", text)
     progress(f"loop run took {time.time() - start:.0f} s")
@@ -336,19 +421,19 @@ def analyse(setting, path, period, gain, band, code, plot=None):
     figure("lock_cycles", index)
     figure("relock_cycles", measure.count_cycles(ref_rises, wake, settle_time + period / 2))
     figure("static_phase_ps", abs(settled) * 1e12)
-    last = max(2, min(index, len(errors) - 2))
-    try:
-        decay = measure.fit_decay(errors, settled, 0, last)
-        figure("bw_ratio", measure.bandwidth_ratio(decay))
-        figure("loop_gain_a_transistors", decay)
-    except measure.MeasureError as error:
-        progress(f"decay fit failed: {error}")
-        raise
-
-    # Model against transistors on the phase step
+    # Pump-loop decay and the model on the same step
+    # The first two comparisons after wake carry the line's start-up transient (its first edge
+    # after standby is about a tenth off its steady delay), so the decay is fitted after them.
+    first = WAKE_TRANSIENT
+    last = max(first + 2, min(index + 1, len(errors) - 1))
+    decay = measure.fit_decay(errors, settled, first, last)
+    figure("bw_ratio", measure.bandwidth_ratio(decay))
+    figure("loop_gain_a_transistors", decay)
     predicted = loopmodel.phase_step(errors[0], settled, gain["gain"], len(errors))
-    step_error = np.max(np.abs(predicted - errors)) / abs(errors[0] - settled) * 100
-    figure("step_error_pct", step_error)
+    figure("step_error_pct", np.max(np.abs(predicted - errors)) / abs(errors[0] - settled) * 100)
+    predicted = loopmodel.phase_step(errors[first], settled, gain["gain"], len(errors) - first)
+    figure("step_error_after_transient_pct",
+           np.max(np.abs(predicted - errors[first:])) / abs(errors[first] - settled) * 100)
 
     # Duty of the four output cycles of the last reference period
     out_rises = measure.crossings(t, wave["v(ckout)"], half, "rise")
@@ -435,14 +520,14 @@ def main():
     parser.add_argument("--fref", type=float, default=6e8)
     parser.add_argument("--wake-error", type=float, default=50.0, help="ps")
     parser.add_argument("--dir")
-    parser.add_argument("--plot", help="PNG of the lock transient (loop only)")
+    parser.add_argument("--plot", help="PNG of the tuning curves (blocks) or the lock transient (loop)")
     args = parser.parse_args()
     setting = Setting(args)
     progress(f"{args.bench} at {setting.corner}, {setting.vdd} V, {setting.temp} C, "
              f"fref {setting.fref / 1e6:.0f} MHz, in {setting.folder}")
     try:
         if args.bench == "blocks":
-            blocks(setting)
+            blocks(setting, args.plot)
         else:
             loop(setting, args.plot)
     except (SimulationError, measure.MeasureError) as error:

@@ -47,9 +47,9 @@ def line_deck(band, bias, stop, period=None):
         lines.append(f"CD{name}N D{name}N 0 {{cwire*cspread}}")
         lines.append(f"CD{name}P D{name}P 0 {{cwire*cspread}}")
 
-    # Start the bias nodes near their values and shunt every node by 1 Tohm, because the
-    # operating point of the line does not converge at ff without them.
-    lines += ["", ".options method=trap rshunt=1e12", ".nodeset v(VBN)=0.3 v(VBP)=0.4",
+    # Start the bias nodes near their values, shunt every node by 1 Tohm and use the KLU solver,
+    # because the operating point of the line does not converge at ff without them.
+    lines += ["", ".options method=trap rshunt=1e12 klu", ".nodeset v(VBN)=0.3 v(VBP)=0.4",
               f".tran 1p {stop:.4e}"]
     if period is None:
         lines.append(".meas tran dline trig v(TAP0P) val={vdd/2} rise=1 targ v(TAP8P) val={vdd/2} rise=1")

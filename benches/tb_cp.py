@@ -103,11 +103,9 @@ def tran_deck():
     first, last = starts[2] - 0.2e-9, starts[-1] - 0.2e-9
     lines += [f".meas tran ql integ i(Vml) from={first:.4e} to={last:.4e}",
               f".meas tran vf_first find v(vc_f) at={first:.4e}",
-              f".meas tran vf_last find v(vc_f) at={last:.4e}",
-              ]
+              f".meas tran vf_last find v(vc_f) at={last:.4e}"]
     lines += [f".meas tran tph when v(vc_ph)={{vdd/2+1m}} fall=1",
-              f".meas tran tpl when v(vc_pl)={{vdd/2-1m}} rise=1",
-              f".meas tran vph_end find v(vc_ph) at={PRESET_START + 1.5e-9:.4e}", ".end"]
+              f".meas tran tpl when v(vc_pl)={{vdd/2-1m}} rise=1", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -118,7 +116,7 @@ def pfd_deck():
 
     # drive REF and FB from one clock
     ramp = 80e-12
-    clock = f"PULSE(0 {{vdd}} 1.2137n {ramp} {ramp} {PERIOD / 2 - ramp:.5e} {PERIOD})"
+    clock = f"PULSE(0 {{vdd}} 1n {ramp} {ramp} {PERIOD / 2 - ramp:.5e} {PERIOD})"
     lines += ["Venp enp 0 PWL(0 0 0.3n 0 0.32n {vdd})",
               f"Vclk clk_src 0 {clock}", "Rref clk_src pref 1k", "Rfb clk_src pfb 1k",
               "Xpfd pref pfb enp pu pub pd pdb VDD VSS kielo_pfd",
@@ -128,7 +126,7 @@ def pfd_deck():
     lines += [f"Iicp_p icp_p 0 PWL(0 0 0.1n {ICP})",
               "Xp pu pub pd pdb icp_p en low vmid vc_p VDD VSS kielo_cp"]
 
-    first = 1.2137e-9 + 2 * PERIOD - 0.2e-9
+    first = 1.0e-9 + 2 * PERIOD - 0.2e-9
     last = first + 3 * PERIOD
     # Step at 0.7 ps, because at 1 ps ngspice stops with a timestep too small at
     # the fifth falling clock edge.

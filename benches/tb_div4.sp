@@ -3,22 +3,22 @@
 .include cells.spice
 .options method=trap
 
-* reference period, changed by the control loop
+* set the reference period, changed by the control loop
 .param fck=1g
 .param tper={1/fck}
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 
-* buffered reference, rising at 0.5 T plus whole periods
+* drive the buffered reference, rising at 0.5 T plus whole periods
 VCK CKS 0 PULSE(0 {vdd} {tper/2 - 10p} 20p 20p {tper/2 - 20p} {tper})
 RCK CKS CK 100
 
-* clear until 2.2 T, asserted again at 16.2 T while Q is high
+* clear until 2.2 T and again from 16.2 T, while Q is high
 VRN RNS 0 PWL(0 0 {2.2*tper} 0 {2.2*tper + 20p} {vdd} {16.2*tper} {vdd} {16.2*tper + 20p} 0)
 RRN RNS RN 100
 
-* divider with a logic-input load
+* load the divider with a logic input
 xdiv CK RN Q VDD VSS kielo_div4
 NLN QL Q VSS VSS nmos_rvt l=20n nfin=2
 NLP QL Q VDD VDD pmos_rvt l=20n nfin=2
@@ -29,11 +29,11 @@ set noaskquit
 foreach freq 1e9 600e6
   alterparam fck = $freq
   reset
+  echo "running at $freq Hz"
   let tstop = 18.5 / $freq
   tran 1p $&tstop
   let half = v(vdd)[0] / 2
   let tper = 1 / $freq
-  echo "fck_hz = $freq"
   meas tran q_period trig v(q) val=$&half rise=2 targ v(q) val=$&half rise=3
   meas tran q_high trig v(q) val=$&half rise=2 targ v(q) val=$&half fall=2
   meas tran tcq trig v(ck) val=$&half rise=8 targ v(q) val=$&half rise=2

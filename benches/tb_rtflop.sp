@@ -3,7 +3,7 @@
 .include cells.spice
 .options method=trap
 
-* stimulus settings, changed by the control loop
+* set the stimulus timing, changed by the control loop
 .param x=60p dinit=0 hold=0 tck=20p te=20p tcl=2n tfirst=60p tedge=130p
 .param sign=0 off=0
 .param tfall={tedge + max(off, 0) + 25p}
@@ -14,27 +14,28 @@
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 
-* clock: a loading edge at tfirst, the edge under test at tedge
+* clock a loading edge at tfirst and the edge under test at tedge
 VCK CKS 0 PWL(0 0 {tfirst - tck/2} 0 {tfirst + tck/2} {vdd} {tfirst + tck/2 + 20p} {vdd}
 + {tfirst + 3*tck/2 + 20p} 0 {tedge - tck/2} 0 {tedge + tck/2} {vdd} {tc4} {vdd} {tc4 + tck} 0)
 RCK CKS CK 100
 
-* data: one or two edges around the clock edge
+* move D once or twice around the clock edge
 VD DS 0 PWL(0 {vdd*dinit} {td1} {vdd*dinit} {td1 + te} {vdd*(1 - dinit)}
 + {td2} {vdd*(1 - dinit)} {td2 + te} {vdd*dinit})
 RD DS D 100
 
-* clear: high for the operating point, pulsed low from 2 ps to 20 ps, asserted again at tcl
+* pulse the clear low after the operating point, and again at tcl
+* The clear is held high at time zero because the ff operating point does not converge with it low.
 VRN RNS 0 PWL(0 {vdd} 1p {vdd} 2p 0 10p 0 30p {vdd} {tcl} {vdd} {tcl + 20p} 0)
 RRN RNS RN 100
 
-* flop under test with a two-flop load on Q and one on QB
+* load Q with two flops and QB with one
 xdut D CK RN Q QB VDD VSS kielo_rtflop
 xload1 Q VSS VDD L1 L1B VDD VSS kielo_rtflop
 xload2 Q VSS VDD L2 L2B VDD VSS kielo_rtflop
 xload3 QB VSS VDD L3 L3B VDD VSS kielo_rtflop
 
-* mirror flop of the sign pair, clocked by the data and sampling the clock
+* mirror the flop for the sign pair, loaded the same way
 xpair CK D RN QP QPB VDD VSS kielo_rtflop
 xload4 QP VSS VDD L4 L4B VDD VSS kielo_rtflop
 xload5 QP VSS VDD L5 L5B VDD VSS kielo_rtflop
@@ -45,7 +46,8 @@ set noaskquit
 let tstop = 230e-12
 let tslow = 430e-12
 
-* find the smallest passing offset for the setup and hold cases
+* bisect the setup and hold offsets
+echo "searching setup and hold"
 foreach case 0 1 2 3
   let casenum = $case
   let dinit = (casenum eq 1) | (casenum eq 3)
@@ -86,6 +88,7 @@ foreach case 0 1 2 3
 end
 
 * measure clock-to-Q with sharp clock edges
+echo "measuring clock-to-Q"
 alterparam hold = 0
 alterparam x = 60p
 alterparam dinit = 0
@@ -123,21 +126,23 @@ print tcq_slow_fall_ps
 alterparam tck = 20p
 alterparam tedge = 130p
 
-* clear a set flop, then hold it clear through a clock edge
+* clear a set flop and hold it through a clock edge
+echo "checking the clear"
 alterparam dinit = 1
 alterparam x = -100p
 alterparam tcl = 90p
 reset
 tran 0.5p $&tstop
 let half = v(vdd)[0] / 2
-meas tran clear_q trig v(rn) val=$&half fall=1 targ v(q) val=$&half fall=1
+meas tran clear_q trig v(rn) val=$&half fall=2 targ v(q) val=$&half fall=last
 let clear_q_ps = clear_q * 1e12
 let clear_held = (v(q)[length(v(q)) - 1] lt half) & (v(qb)[length(v(qb)) - 1] gt half)
 print clear_q_ps
 print clear_held
 alterparam tcl = 2n
 
-* sweep the sign pair across the offset of UP against DN
+* sweep the sign pair across the UP to DN offset
+echo "sweeping the sign pair"
 alterparam sign = 1
 alterparam dinit = 0
 alterparam tck = 10p

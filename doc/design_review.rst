@@ -134,3 +134,46 @@ Cases from the second review
      - fixed
      - Standby clears LOCK. After a wake the lock count is 4 logic cycles.
      - Icarus bench: LOCK clears on STBY and returns within the wake count.
+
+Changes to the plan made during design
+--------------------------------------
+
+These changes were made while the first loop was brought up. Each came from a run that failed,
+recorded under ``doc/failures/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Run that covers it
+   * - The analog side is parked in standby by reset: RST_N clears the second standby flop, whose
+       output AWAKE clears the PFD enable, the sign flops and the line gate.
+     - Needed for C3 without glue gates between the blocks.
+     - Loop bench (``standby_pump_pulses``); start-up run with the flop set is pending.
+   * - The VC preset is driven by the line gate flop's inverted output, and the logic has no PRESET
+       output.
+     - VC must sit at VMID whenever the line is shut, in standby and before start-up.
+     - Loop bench (VC at VMID at wake).
+   * - The band switches are in series with their capacitors: nmos on the P output, pmos on the N
+       output, gated by band complements that kielo_line makes. kielo_dcell gained BAND1B to BAND4B.
+     - A shunt switch left the unselected capacitor's plate floating, so the line delay depended on
+       its edge history. An nmos-only series switch skewed the two edges that the combiner uses.
+     - ``benches/line_history.py``, ``benches/line_spacing.py``.
+   * - The bias diodes on VBN and VBP carry 8 I_B in 64 fins, with 0.25 pF of gate capacitance on
+       each node.
+     - The line's switching kicked the bias nodes and spread the tap spacing. 2.4 pF on the 8-fin
+       diodes fixed the spread but slowed the bias start-up past the wake and put a pole near the
+       loop bandwidth.
+     - Loop bench (wake to first tap 0 edge, relock).
+   * - kielo_refbuf makes its two stage inputs with a NAND and a NOR in parallel.
+     - An inverter behind one side gave tap 0 10 to 27 ps of P/N skew.
+     - ``benches/line_spacing.py``.
+   * - The pump's band legs follow the measured band step of about 1.25, not 1.45, and C_c is
+       150 fF.
+     - The first line's band steps were smaller than planned, and a was 0.15 with 200 fF.
+     - Loop bench (``loop_gain_a``, ``bw_ratio``).
+   * - The window flops take UP and DN through two-inverter delays of about 20 ps at tt.
+     - Needed by the lock detector; the loop deck needs real LATE_W and EARLY_W.
+     - Loop bench.

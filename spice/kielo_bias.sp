@@ -38,32 +38,35 @@ NS6 SUM D6 DD6 VSS nmos_lvt l=20n nfin=64 $ switch scaled with its leg
 ND7 DD7 NG VSS VSS nmos_lvt l=20n nfin=128 $ 128 units
 NS7 SUM D7 DD7 VSS nmos_lvt l=20n nfin=128 $ switch scaled with its leg
 NP1 SUM SUM VDD VDD pmos_lvt l=20n nfin=16 $ DAC output diode
-NP2 VBN SUM VDD VDD pmos_lvt l=20n nfin=16 $ 1:1 copy to the cell bias
+NP2 VBN SUM VDD VDD pmos_lvt l=20n nfin=128 $ 8:1 copy, the cell bias runs at 8 I_B for a stiff VBN
 NP3 PD SUM VDD VDD pmos_lvt l=20n nfin=16 $ 1:1 copy to the pump mirror
 * Pull SUM to VDD while EN is low, or hot leakage of the DAC legs reaches VBN and ICP.
 NP4 SUM EN VDD VDD pmos_lvt l=20n nfin=2 $ power-down pull-up
 
 * Drive the cell bias
-NB1 VBN VBN VSS VSS nmos_lvt l=20n nfin=8 $ cell contract diode
-NB2 VBP VBN VSS VSS nmos_lvt l=20n nfin=8 $ 1:1 with NB1
-NB3 VBP VBP VDD VDD pmos_lvt l=20n nfin=8 $ cell contract diode
-NB5 VBP EN VDD VDD pmos_lvt l=20n nfin=2 $ park VBP high
+* The diodes carry eight times I_B at the cells' current density, so the line's switching kicks on VBN
+* and VBP die out in a fraction of a nanosecond and the bias starts up within a few.
+NB1 VBN VBN VSS VSS nmos_lvt l=20n nfin=64 $ 8 I_B in 64 fins, the cell contract density of I_B per 8 fins
+NB2 VBP VBN VSS VSS nmos_lvt l=20n nfin=64 $ 1:1 with NB1
+NB3 VBP VBP VDD VDD pmos_lvt l=20n nfin=64 $ 8 I_B in 64 fins, the cell contract density
+NB5 VBP EN VDD VDD pmos_lvt l=20n nfin=8 $ park VBP high against the 64-fin diodes
 * Use the ladder foot as the inverted enable. It rises to VDD through the ladder once NL1 opens.
-NB4 VBN LBOT VSS VSS nmos_lvt l=20n nfin=2 $ park VBN low
+NB4 VBN LBOT VSS VSS nmos_lvt l=20n nfin=8 $ park VBN low against the 128-fin copy
 
 * Scale the pump current by band
 * K_cp is the 81 leg fins over the 18 fins of NC0. Change NC0 alone to move K_cp.
+* The legs follow the measured band steps of the line (about 1.3 a band at tt), not 1.45.
 NC0 PD PD VSS VSS nmos_lvt l=20n nfin=18 $ pump mirror diode, sets K_cp = 4.5
 NC6 PD LBOT VSS VSS nmos_lvt l=20n nfin=2 $ park the pump mirror off
-NC1 ICP PD VSS VSS nmos_lvt l=20n nfin=18 $ band 4 remainder, 0.222
-NC2 CB1 PD VSS VSS nmos_lvt l=20n nfin=25 $ dropped by BAND1, 0.309
-NW1 ICP BAND1 CB1 VDD pmos_slvt l=20n nfin=100 $ 4x its leg for a small drop with ICP low
-NC3 CB2 PD VSS VSS nmos_lvt l=20n nfin=18 $ dropped by BAND2, 0.222
-NW2 ICP BAND2 CB2 VDD pmos_slvt l=20n nfin=72 $ 4x its leg for a small drop with ICP low
-NC4 CB3 PD VSS VSS nmos_lvt l=20n nfin=12 $ dropped by BAND3, 0.148
-NW3 ICP BAND3 CB3 VDD pmos_slvt l=20n nfin=48 $ 4x its leg for a small drop with ICP low
-NC5 CB4 PD VSS VSS nmos_lvt l=20n nfin=8 $ dropped by BAND4, 0.099
-NW4 ICP BAND4 CB4 VDD pmos_slvt l=20n nfin=32 $ 4x its leg for a small drop with ICP low
+NC1 ICP PD VSS VSS nmos_lvt l=20n nfin=28 $ band 4 remainder, 0.346
+NC2 CB1 PD VSS VSS nmos_lvt l=20n nfin=20 $ dropped by BAND1, 0.247
+NW1 ICP BAND1 CB1 VDD pmos_slvt l=20n nfin=80 $ 4x its leg for a small drop with ICP low
+NC3 CB2 PD VSS VSS nmos_lvt l=20n nfin=16 $ dropped by BAND2, 0.198
+NW2 ICP BAND2 CB2 VDD pmos_slvt l=20n nfin=64 $ 4x its leg for a small drop with ICP low
+NC4 CB3 PD VSS VSS nmos_lvt l=20n nfin=10 $ dropped by BAND3, 0.123
+NW3 ICP BAND3 CB3 VDD pmos_slvt l=20n nfin=40 $ 4x its leg for a small drop with ICP low
+NC5 CB4 PD VSS VSS nmos_lvt l=20n nfin=7 $ dropped by BAND4, 0.086
+NW4 ICP BAND4 CB4 VDD pmos_slvt l=20n nfin=28 $ 4x its leg for a small drop with ICP low
 
 * Divide VDD for the window
 RL1 VDD VHI {62k*rspread}

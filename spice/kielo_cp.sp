@@ -50,7 +50,7 @@ N29 preset_n PRESET VSS VSS nmos_rvt l=20n nfin=2 $ drives the 24-fin pmos gates
 N30 preset_n PRESET VDD VDD pmos_rvt l=20n nfin=2 $ matched to N29
 
 * Control capacitor
-Cc VC VSS {200f*cspread}
+Cc VC VSS {150f*cspread}
 
 * Wire load
 Cw_icp_stack icp_stack VSS {cwire*cspread}

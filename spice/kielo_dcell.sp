@@ -1,8 +1,8 @@
 * Current-starved delay cell
-.subckt kielo_dcell INP INN OUTP OUTN VBN VBP BAND1 BAND2 BAND3 BAND4 VDD VSS
+.subckt kielo_dcell INP INN OUTP OUTN VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS
 
 * starve devices, shared by both sides
-NH VPS VBP VDD VDD pmos_lvt l=20n nfin=288 $ m=36, 36x the 8-fin VBP diode, carries 36 I_B
+NH VPS VBP VDD VDD pmos_lvt l=20n nfin=296 $ 37x the VBP diode, a step above the footer so the rise matches the fall
 NF VNS VBN VSS VSS nmos_lvt l=20n nfin=288 $ m=36, 36x the 8-fin VBN diode, carries 36 I_B
 
 * starved inverters
@@ -18,22 +18,25 @@ NLPN OUTN OUTP VPS VDD pmos_rvt l=20n nfin=192 $ a tenth of the inverter, only h
 NLNN OUTN OUTP VNS VSS nmos_rvt l=20n nfin=192 $ a tenth of the inverter, only holds the levels
 
 * band switches and loads
-NS1P B1P BAND1 VSS VSS nmos_lvt l=20n nfin=192 $ about 26 ohm, RC under 5 ps with the largest band cap
-NS1N B1N BAND1 VSS VSS nmos_lvt l=20n nfin=192 $ about 26 ohm, RC under 5 ps with the largest band cap
-NS2P B2P BAND2 VSS VSS nmos_lvt l=20n nfin=192 $ about 26 ohm, RC under 5 ps with the largest band cap
-NS2N B2N BAND2 VSS VSS nmos_lvt l=20n nfin=192 $ about 26 ohm, RC under 5 ps with the largest band cap
-NS3P B3P BAND3 VSS VSS nmos_lvt l=20n nfin=192 $ about 26 ohm, RC under 5 ps with the largest band cap
-NS3N B3N BAND3 VSS VSS nmos_lvt l=20n nfin=192 $ about 26 ohm, RC under 5 ps with the largest band cap
-NS4P B4P BAND4 VSS VSS nmos_lvt l=20n nfin=192 $ about 26 ohm, RC under 5 ps with the largest band cap
-NS4N B4N BAND4 VSS VSS nmos_lvt l=20n nfin=192 $ about 26 ohm, RC under 5 ps with the largest band cap
-CB1P OUTP B1P {94f*cspread}
-CB1N OUTN B1N {94f*cspread}
-CB2P OUTP B2P {117f*cspread}
-CB2N OUTN B2N {117f*cspread}
-CB3P OUTP B3P {146f*cspread}
-CB3N OUTN B3N {146f*cspread}
-CB4P OUTP B4P {183f*cspread}
-CB4N OUTN B4N {183f*cspread}
+* Each switch sits between the output and its capacitor, which goes to VSS. Both switch terminals
+* then stay at or above VSS, so an unselected capacitor is never pumped through a reverse-biased
+* switch and the delay does not depend on the edge history.
+NS1P OUTP BAND1 B1P VSS nmos_slvt l=20n nfin=192 $ slvt passes the low half of the swing, RC with the cap a few ps
+NS1N OUTN BAND1B B1N VDD pmos_slvt l=20n nfin=192 $ passes the high half, so falling N is loaded as rising P is
+NS2P OUTP BAND2 B2P VSS nmos_slvt l=20n nfin=192 $ slvt passes the low half of the swing, RC with the cap a few ps
+NS2N OUTN BAND2B B2N VDD pmos_slvt l=20n nfin=192 $ passes the high half, so falling N is loaded as rising P is
+NS3P OUTP BAND3 B3P VSS nmos_slvt l=20n nfin=192 $ slvt passes the low half of the swing, RC with the cap a few ps
+NS3N OUTN BAND3B B3N VDD pmos_slvt l=20n nfin=192 $ passes the high half, so falling N is loaded as rising P is
+NS4P OUTP BAND4 B4P VSS nmos_slvt l=20n nfin=192 $ slvt passes the low half of the swing, RC with the cap a few ps
+NS4N OUTN BAND4B B4N VDD pmos_slvt l=20n nfin=192 $ passes the high half, so falling N is loaded as rising P is
+CB1P B1P VSS {43f*cspread}
+CB1N B1N VSS {43f*cspread}
+CB2P B2P VSS {58f*cspread}
+CB2N B2N VSS {58f*cspread}
+CB3P B3P VSS {72f*cspread}
+CB3N B3N VSS {72f*cspread}
+CB4P B4P VSS {93f*cspread}
+CB4N B4N VSS {93f*cspread}
 
 * wire loads
 Cw_VPS VPS VSS {cwire*cspread*wirex}

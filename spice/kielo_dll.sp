@@ -1,5 +1,5 @@
 * KIELO DLL top level
-.subckt kielo_dll REF RST_N STBY CKOUT CLK_DIV LATE EARLY ABOVE BELOW
+.subckt kielo_dll REF RST_N STBY CKOUT CLK_DIV LATE EARLY LATE_W EARLY_W ABOVE BELOW
 + BAND1 BAND2 BAND3 BAND4 D0 D1 D2 D3 D4 D5 D6 D7
 + PFD_EN CP_EN LINE_EN BIAS_EN OUT_EN VDD VSS
 
@@ -32,4 +32,20 @@ xpfden PFD_EN TAP0P AWAKE PFD_ON PFD_ONB VDD VSS kielo_rtflop
 * sign of the phase error
 xlate UP DN AWAKE LATE LATEB VDD VSS kielo_rtflop
 xearly DN UP AWAKE EARLY EARLYB VDD VSS kielo_rtflop
+
+* sign beyond the lock window, behind matched delays on UP and DN
+NWU1 UPD1 UP VSS VSS nmos_rvt l=20n nfin=1 $ 1 fin, slow first stage of the window delay
+NWU2 UPD1 UP VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin, pairs NWU1
+NWU3 UPD UPD1 VSS VSS nmos_rvt l=20n nfin=1 $ 1 fin, second stage restores the polarity
+NWU4 UPD UPD1 VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin, pairs NWU3
+NWD1 DND1 DN VSS VSS nmos_rvt l=20n nfin=1 $ matched to NWU1 so UP and DN see equal loads
+NWD2 DND1 DN VDD VDD pmos_rvt l=20n nfin=1 $ matched to NWU2
+NWD3 DND DND1 VSS VSS nmos_rvt l=20n nfin=1 $ matched to NWU3
+NWD4 DND DND1 VDD VDD pmos_rvt l=20n nfin=1 $ matched to NWU4
+CWU1 UPD1 VSS {0.5f*cspread} $ sets the window to about 20 ps at tt
+CWD1 DND1 VSS {0.5f*cspread} $ matched to CWU1
+Cw_UPD UPD VSS {cwire*cspread}
+Cw_DND DND VSS {cwire*cspread}
+xlatew UPD DN AWAKE LATE_W LATEWB VDD VSS kielo_rtflop
+xearlyw DND UP AWAKE EARLY_W EARLYWB VDD VSS kielo_rtflop
 .ends kielo_dll

@@ -2,14 +2,14 @@
 .subckt kielo_line TAP0P TAP0N TAP1P TAP1N TAP2P TAP2N TAP3P TAP3N TAP4P TAP4N TAP5P TAP5N TAP6P TAP6N TAP7P TAP7N TAP8P TAP8N VBN VBP BAND1 BAND2 BAND3 BAND4 VDD VSS
 
 * cells
-X1 TAP0P TAP0N TAP1P TAP1N VBN VBP BAND1 BAND2 BAND3 BAND4 VDD VSS kielo_dcell
-X2 TAP1P TAP1N TAP2P TAP2N VBN VBP BAND1 BAND2 BAND3 BAND4 VDD VSS kielo_dcell
-X3 TAP2P TAP2N TAP3P TAP3N VBN VBP BAND1 BAND2 BAND3 BAND4 VDD VSS kielo_dcell
-X4 TAP3P TAP3N TAP4P TAP4N VBN VBP BAND1 BAND2 BAND3 BAND4 VDD VSS kielo_dcell
-X5 TAP4P TAP4N TAP5P TAP5N VBN VBP BAND1 BAND2 BAND3 BAND4 VDD VSS kielo_dcell
-X6 TAP5P TAP5N TAP6P TAP6N VBN VBP BAND1 BAND2 BAND3 BAND4 VDD VSS kielo_dcell
-X7 TAP6P TAP6N TAP7P TAP7N VBN VBP BAND1 BAND2 BAND3 BAND4 VDD VSS kielo_dcell
-X8 TAP7P TAP7N TAP8P TAP8N VBN VBP BAND1 BAND2 BAND3 BAND4 VDD VSS kielo_dcell
+X1 TAP0P TAP0N TAP1P TAP1N VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
+X2 TAP1P TAP1N TAP2P TAP2N VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
+X3 TAP2P TAP2N TAP3P TAP3N VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
+X4 TAP3P TAP3N TAP4P TAP4N VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
+X5 TAP4P TAP4N TAP5P TAP5N VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
+X6 TAP5P TAP5N TAP6P TAP6N VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
+X7 TAP6P TAP6N TAP7P TAP7N VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
+X8 TAP7P TAP7N TAP8P TAP8N VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
 
 * next-cell input stand-in on tap 8
 * Each dummy drains into its own floating node, so it never carries steady current. A drain tied
@@ -18,6 +18,34 @@ NDPP DPP TAP8P VDD VDD pmos_rvt l=20n nfin=1920 $ gate of the inverter pmos a ce
 NDNP DNP TAP8P VSS VSS nmos_rvt l=20n nfin=1920 $ gate of the inverter nmos a cell input drives
 NDPN DPN TAP8N VDD VDD pmos_rvt l=20n nfin=1920 $ gate of the inverter pmos a cell input drives
 NDNN DNN TAP8N VSS VSS nmos_rvt l=20n nfin=1920 $ gate of the inverter nmos a cell input drives
+
+* load tap 0 like a cell output
+* Tap 0 must carry the band capacitors of a cell, or the refbuf edge is faster than every
+* cell edge and the first cell runs about 20% short.
+NT1P TAP0P BAND1 T1P VSS nmos_slvt l=20n nfin=192 $ same switch as the cell band 1
+NT1N TAP0N BAND1B T1N VDD pmos_slvt l=20n nfin=192 $ same switch as the cell band 1
+NT2P TAP0P BAND2 T2P VSS nmos_slvt l=20n nfin=192 $ same switch as the cell band 2
+NT2N TAP0N BAND2B T2N VDD pmos_slvt l=20n nfin=192 $ same switch as the cell band 2
+NT3P TAP0P BAND3 T3P VSS nmos_slvt l=20n nfin=192 $ same switch as the cell band 3
+NT3N TAP0N BAND3B T3N VDD pmos_slvt l=20n nfin=192 $ same switch as the cell band 3
+NT4P TAP0P BAND4 T4P VSS nmos_slvt l=20n nfin=192 $ same switch as the cell band 4
+NT4N TAP0N BAND4B T4N VDD pmos_slvt l=20n nfin=192 $ same switch as the cell band 4
+CT1P T1P VSS {43f*cspread}
+CT1N T1N VSS {43f*cspread}
+CT2P T2P VSS {58f*cspread}
+CT2N T2N VSS {58f*cspread}
+CT3P T3P VSS {72f*cspread}
+CT3N T3N VSS {72f*cspread}
+CT4P T4P VSS {93f*cspread}
+CT4N T4N VSS {93f*cspread}
+
+* hold the bias nodes
+* Every edge kicks VBN and VBP through the starve devices, and the cells that switch together
+* then disturb each other, which spreads the taps in a pattern of four cells. The source and
+* drain are tied because the devices only serve as gate capacitance, and lvt because slvt stopped
+* the ff operating point from converging.
+NCN VSS VBN VSS VSS nmos_lvt l=20n nfin=6000 $ about 0.25 pF, with the 8 I_B diode a 0.1 ns pole that damps the switching kicks
+NCP VDD VBP VDD VDD pmos_lvt l=20n nfin=6000 $ as NCN
 
 * tap wires
 Cw_TAP1P TAP1P VSS {cwire*cspread*wirex}
@@ -40,4 +68,26 @@ Cw_DPP DPP VSS {cwire*cspread*wirex}
 Cw_DNP DNP VSS {cwire*cspread*wirex}
 Cw_DPN DPN VSS {cwire*cspread*wirex}
 Cw_DNN DNN VSS {cwire*cspread*wirex}
+Cw_T1P T1P VSS {cwire*cspread*wirex}
+Cw_T1N T1N VSS {cwire*cspread*wirex}
+Cw_T2P T2P VSS {cwire*cspread*wirex}
+Cw_T2N T2N VSS {cwire*cspread*wirex}
+Cw_T3P T3P VSS {cwire*cspread*wirex}
+Cw_T3N T3N VSS {cwire*cspread*wirex}
+Cw_T4P T4P VSS {cwire*cspread*wirex}
+Cw_T4N T4N VSS {cwire*cspread*wirex}
+
+* Band complements for the pmos switches on the N side
+NIB1N BAND1B BAND1 VSS VSS nmos_rvt l=20n nfin=8 $ static, sized only to hold the switch gates
+NIB1P BAND1B BAND1 VDD VDD pmos_rvt l=20n nfin=8 $ pairs NIB1N
+Cw_BAND1B BAND1B VSS {cwire*cspread*wirex}
+NIB2N BAND2B BAND2 VSS VSS nmos_rvt l=20n nfin=8 $ static, sized only to hold the switch gates
+NIB2P BAND2B BAND2 VDD VDD pmos_rvt l=20n nfin=8 $ pairs NIB2N
+Cw_BAND2B BAND2B VSS {cwire*cspread*wirex}
+NIB3N BAND3B BAND3 VSS VSS nmos_rvt l=20n nfin=8 $ static, sized only to hold the switch gates
+NIB3P BAND3B BAND3 VDD VDD pmos_rvt l=20n nfin=8 $ pairs NIB3N
+Cw_BAND3B BAND3B VSS {cwire*cspread*wirex}
+NIB4N BAND4B BAND4 VSS VSS nmos_rvt l=20n nfin=8 $ static, sized only to hold the switch gates
+NIB4P BAND4B BAND4 VDD VDD pmos_rvt l=20n nfin=8 $ pairs NIB4N
+Cw_BAND4B BAND4B VSS {cwire*cspread*wirex}
 .ends kielo_line

@@ -1,22 +1,33 @@
 * Reference buffer and line gate
 .subckt kielo_refbuf REF LINE_EN TAP0P TAP0N REFO REFOB VBN VBP VDD VSS
 
-* reference clocks for the flops and the divider
-N1 REFOB REF VSS VSS nmos_rvt l=20n nfin=120 $ drives N3/N4 and two flop clocks
+* buffer REF for the flops and the divider
+N1 REFOB REF VSS VSS nmos_rvt l=20n nfin=120 $ drives N3/N4, NG1/NG4 and the REFOB flop clocks
 N2 REFOB REF VDD VDD pmos_rvt l=20n nfin=120 $ balanced with N1
-N3 REFO REFOB VSS VSS nmos_rvt l=20n nfin=480 $ drives the gate stack, four flop clocks and the divider
+N3 REFO REFOB VSS VSS nmos_rvt l=20n nfin=480 $ drives the NAND, four flop clocks and the divider
 N4 REFO REFOB VDD VDD pmos_rvt l=20n nfin=480 $ balanced with N3
 
-* line gate, only switched while REF is low
-N5 GATEP REFO GATEX VSS nmos_rvt l=20n nfin=1920 $ stacked, drives 3840 fins of starved stage and N9/N10
-N6 GATEX LINE_EN VSS VSS nmos_rvt l=20n nfin=1920 $ enable leg of the stack
-N7 GATEP REFO VDD VDD pmos_rvt l=20n nfin=960 $ half the stack, as strong as the 2-high nmos
-N8 GATEP LINE_EN VDD VDD pmos_rvt l=20n nfin=960 $ parks GATEP high while the line is shut
-N9 GATEN GATEP VSS VSS nmos_slvt l=20n nfin=1920 $ fanout 2 in slvt, so GATEN trails GATEP by little
-N10 GATEN GATEP VDD VDD pmos_slvt l=20n nfin=1920 $ balanced with N9
+* invert the enable for the NOR
+N9 ENB LINE_EN VSS VSS nmos_rvt l=20n nfin=16 $ static while REF is high, only has to settle in the low half
+N10 ENB LINE_EN VDD VDD pmos_rvt l=20n nfin=16 $ balanced with N9
 
-* tap 0 output stage, a copy of the delay cell
-NH VPS VBP VDD VDD pmos_lvt l=20n nfin=288 $ as the delay cell, 36x the 8-fin VBP diode
+* form GATEP as NAND of REFO and LINE_EN
+N5 GATEP REFO GATEX VSS nmos_rvt l=20n nfin=960 $ with N6 sets the GATEP fall that NG3/NG4 are matched to
+N6 GATEX LINE_EN VSS VSS nmos_rvt l=20n nfin=480 $ enable leg, small so a flop output can drive LINE_EN
+N7 GATEP REFO VDD VDD pmos_rvt l=20n nfin=480 $ sets the GATEP rise that NG1 is matched to
+N8 GATEP LINE_EN VDD VDD pmos_rvt l=20n nfin=16 $ only holds GATEP high against leakage while shut
+
+* form GATEN as NOR of REFOB and ENB
+* GATEN starts one inverter earlier than GATEP, and the NOR is sized to make up that inverter.
+* The tap 0 skew moves by 2 to 5 ps for every picosecond GATEN drifts from GATEP, so resize NG1,
+* NG3 and NG4 together with N5 to N7 and rerun benches/line_spacing.py at every corner.
+NG1 GATEN REFOB VSS VSS nmos_rvt l=20n nfin=250 $ GATEN falls about 3.5 ps after GATEP rises
+NG2 GATEN ENB VSS VSS nmos_rvt l=20n nfin=16 $ only holds GATEN low while shut
+NG3 GATEY ENB VDD VDD pmos_rvt l=20n nfin=460 $ static on, sets with NG4 the GATEN rise to cross with the GATEP fall
+NG4 GATEN REFOB GATEY VDD pmos_rvt l=20n nfin=690 $ see NG3
+
+* drive tap 0 with a copy of the delay cell stage
+NH VPS VBP VDD VDD pmos_lvt l=20n nfin=288 $ 36x the 8-fin VBP diode, the gate drivers were matched with this size, not the 296 of the cell
 NF VNS VBN VSS VSS nmos_lvt l=20n nfin=288 $ as the delay cell, 36x the 8-fin VBN diode
 NPP TAP0P GATEP VPS VDD pmos_rvt l=20n nfin=1920 $ as the delay cell inverter
 NNP TAP0P GATEP VNS VSS nmos_rvt l=20n nfin=1920 $ as the delay cell inverter
@@ -27,10 +38,12 @@ NLNP TAP0P TAP0N VNS VSS nmos_rvt l=20n nfin=192 $ as the delay cell keeper
 NLPN TAP0N TAP0P VPS VDD pmos_rvt l=20n nfin=192 $ as the delay cell keeper
 NLNN TAP0N TAP0P VNS VSS nmos_rvt l=20n nfin=192 $ as the delay cell keeper
 
-* wiring
+* add wire loads
 Cw_REFOB REFOB VSS {cwire*cspread}
 Cw_REFO REFO VSS {cwire*cspread}
+Cw_ENB ENB VSS {cwire*cspread}
 Cw_GATEX GATEX VSS {cwire*cspread}
+Cw_GATEY GATEY VSS {cwire*cspread}
 Cw_GATEP GATEP VSS {cwire*cspread}
 Cw_GATEN GATEN VSS {cwire*cspread}
 Cw_VPS VPS VSS {cwire*cspread*wirex}

@@ -496,6 +496,26 @@ module tb_kielo_ctrl;
     hold_comparator(1'b1, 12, steps, first_step, min_spacing);
     check_value(steps, 1, "integral path resumes after the wake lock");
 
+    // Wake with VC settled outside its window
+    // LOCK must not wait for the window, because only the integral path, which waits for LOCK,
+    // can bring VC back.
+    $display("[integral] wake with VC outside the window");
+    start_locked(3'd2, 8'd120, CTRL_EN | CTRL_INT_EN);
+    at_negedge();
+    STBY = 1'b1;
+    cycles(6);
+    check(LOCK === 1'b0, "LOCK low in standby");
+    at_negedge();
+    ABOVE = 1'b1;
+    STBY = 1'b0;
+    edges_until_lock(1'b1, 40, count);
+    check(LOCK === 1'b1, "LOCK asserts with ABOVE held after wake");
+    cycles(12);
+    check_value(DAC, 121, "integral path steps once towards the window after lock");
+    at_negedge();
+    ABOVE = 1'b0;
+    cycles(4);
+
     // Reset asynchronously
     $display("[reset] asynchronous reset while running");
     at_negedge();

@@ -10,4 +10,4 @@ CKB drove its own inverter and four transmission gates from 2 fins, so CKI rose 
 
 ## Fix
 
-The clock inverters were raised to 4 and 3 fins and the Q inverter to 4 fins. The sign pair in the bench now carries the same load on both flops. A dead zone remains at ss, where neither LATE nor EARLY sets for UP-to-DN offsets within about 4 ps with 25 ps pulses (build/flops/rtflop_ss). Wider pulses shorten it.
+The clock inverters were raised to 4 and 3 fins and the Q inverter to 4 fins, and the sign pair in the bench now carries the same load on both flops. This is only a partial fix. With the final netlist at ss, LATE and EARLY are both set for UP-to-DN offsets from -6 ps to -1 ps (build/flops/rtflop_ss). A run of the same netlist that started from the failed operating point described in rtflop-ff-operating-point.md showed a dead zone from -4 ps to +4 ps instead. The sign decision at ss with 25 ps pulses is therefore not reliable within about 6 ps of zero. The likely cause is that the pmos of the master input gate turns off only when CKI rises, two inverter delays after CK, so a rising D can still pass after the clock edge.

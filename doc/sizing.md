@@ -1,0 +1,143 @@
+# Delay cell sizing
+
+The delay cell (kielo_dcell) is a pair of current-starved inverters. OUTP is the inverter of INN and OUTN the inverter of INP, so OUTP follows INP. One pmos_lvt header (gate VBP) and one nmos_lvt footer (gate VBN) are shared by both sides. This works because one side rises while the other falls, so at any edge the header feeds one output and the footer the other. A weak cross-coupled pair between OUTP and OUTN runs from the same starved rails, so it keeps the outputs complementary without adding current that the bias does not control. Four thermometer bands (BAND1 to BAND4) each add a capacitor to both outputs. On each side an nmos_slvt switch is placed between the output and the capacitor, and the capacitor goes to VSS. The cell has 18 devices.
+
+The starve devices mirror the 8-fin diodes of kielo_bias. A starve device of 8m fins carries m I_B. The product cell uses m = 36 for the footer and m = 37 for the header, because the starved pull-up was slower than the pull-down and left a steady P/N skew of about 5 ps along the line.
+
+## Mismatch method
+
+You estimate the cell's delay error with benches/dcell_mismatch.py. It builds a chain of five cells at ss and gives every device its own threshold offset (`delvtrand`), drawn from a normal distribution of 25 mV over the square root of its fin count with `numpy.random.default_rng(20261220)`. Before the samples, the bias current is trimmed until the nominal cell delay is within 2% of 208 ps (600 MHz). Each of the 25 samples gives the rising-edge delay of cells 1 to 3, and the script prints two figures:
+
+- `sigma_e`, the rms relative error of one cell's delay over the 75 cell delays;
+- `sigma_e_chain`, the rms error of the three-cell sum divided by the square root of 3.
+
+The two differ because neighbouring cells are anti-correlated. A slow footer in cell k delays the falling OUTN of cell k, and that edge starts the rising OUTP of cell k+1, so part of one cell's error shows up in the next and cancels along the line. The tap skew follows the sum, so `sigma_e_chain` is the better estimate of the per-cell error in the skew law, and `sigma_e` is the conservative one.
+
+To rerun the unit cell and the product cell at both temperatures, use:
+
+```
+python3 benches/dcell_mismatch.py --temps 125 --bias 21e-6
+python3 benches/dcell_mismatch.py --temps -40 --bias 25.3e-6
+python3 benches/dcell_mismatch.py --product --temps 125 --bias 19e-6
+python3 benches/dcell_mismatch.py --product --temps -40 --bias 19e-6
+```
+
+The bias is the tt-equivalent I_B (the deck divides it by rspread). `--only NH,NF` puts offsets on the named devices only.
+
+## Unit cell
+
+The unit cell has 3-fin starve devices (m = 3/8), 4-fin rvt inverter devices, a 1-fin rvt cross-coupled pair and 1-fin switches. In its chain the band 2 load was on and the bias was trimmed as listed.
+
+| Run | I_B | Nominal delay | sigma_e | sigma_e_chain |
+|---|---|---|---|---|
+| ss, 125 C | 21.0 uA | 206.7 ps | 23.8% | 12.4% |
+| ss, -40 C | 25.3 uA | 205.0 ps | 37.3% | 20.7% |
+
+The cold run sets the factor, because the starve devices are in weak inversion (2.4 to 4 uA a fin) and their current error is the threshold offset over n kT/q. With the budget of 1.19% a cell, the impedance-level-scaling factor at -40 C is (37.3 / 1.19)^2 = 980 from `sigma_e`, or (20.7 / 1.19)^2 = 301 from `sigma_e_chain`. A 6-sample run at -40 C with offsets on the starve devices only gave 41.1%, and one with offsets on the cross-coupled pair only gave 1.5%, so the starve devices set the error.
+
+## Product cell
+
+The product cell is not the unit cell times the factor. Because a starve device of 8m fins carries m I_B, scaling the unit by 301 or 980 scales the line current by the same amount. The product cell drew 2.47 mW at 1 GHz tt (band 0, I_B = 24.1 uA, benches/line_sweep.py `--power`), so the unit scaled by 301 would draw about 7.7 mW and by 980 about 25 mW, against a line budget of 5 mW. The starve devices were therefore sized by the band plan (m = 36, 96 times the unit), and the other devices by their own function.
+
+| Run | I_B | Nominal delay | sigma_e | sigma_e_chain | Middle-tap skew at 600 MHz |
+|---|---|---|---|---|---|
+| ss, 125 C, `--product` | 19.0 uA | 208.0 ps | 2.55% | 1.31% | 7.5 ps (3.9 ps from the chain) |
+| ss, -40 C, `--product` | 31.2 uA | 210.0 ps | 3.54% | 1.89% | 10.4 ps (5.6 ps from the chain) |
+
+The skew is sigma(tap 4) = T sigma_e / sqrt(32) with T = 1.667 ns. Note that the specification's limit is 5 ps and the design target 3.5 ps, so the product cell misses both at -40 C, even on the chain estimate. The measured errors scale as expected from the unit (37.3% over the root of 96 is 3.8%).
+
+Two changes would buy the missing factor of about 3 in variance without more current. The bias diodes could carry I_B on more fins, so the starve devices run at a lower current density, or each starve device could be written as two devices in series, which costs two devices a cell. Both change the bias contract or the device count and are not in this version.
+
+The product runs above were made with the 288-fin header. With the 296-fin header the cold run (`--product --temps -40 --bias 31.2e-6`, build/taps_eq/mc_cold) gave a nominal delay of 207.6 ps, sigma_e of 3.55% and sigma_e_chain of 1.91%, so the change does not alter the mismatch estimate. The hot run was not repeated.
+
+## Sizing table
+
+| Device | Type | Fins or value | Reason |
+|---|---|---|---|
+| NH | pmos_lvt | 296 | header, m = 37 times the 8-fin VBP diode, carries 37 I_B so that the rise matches the fall |
+| NF | nmos_lvt | 288 | footer, m = 36 times the 8-fin VBN diode, carries 36 I_B |
+| NPP, NPN | pmos_rvt | 1920 | inverter pull-up. Never limits the current, and its gate is most of the band 0 load, which places band 0 at the bottom of the range |
+| NNP, NNN | nmos_rvt | 1920 | inverter pull-down, as above |
+| NLPP, NLPN | pmos_rvt | 192 | cross-coupled keeper, a tenth of the inverter |
+| NLNP, NLNN | nmos_rvt | 192 | cross-coupled keeper, a tenth of the inverter |
+| NS1P to NS4N | nmos_slvt | 192 | band switch in series with its capacitor. The low threshold lets it pass the output up to well above the midpoint, and the size keeps the RC with the band capacitor to a few ps |
+| CB1P, CB1N | capacitor | 43 fF times cspread | band 1 load, from the output through NS1P or NS1N to VSS |
+| CB2P, CB2N | capacitor | 58 fF times cspread | band 2 load |
+| CB3P, CB3N | capacitor | 72 fF times cspread | band 3 load |
+| CB4P, CB4N | capacitor | 93 fF times cspread | band 4 load |
+
+Every internal net (VPS, VNS, B1P to B4N) and both outputs carry `{cwire*cspread*wirex}`. The rvt inverter devices turn on later in the input edge than lvt devices, which made band 0 slower and its delay closer to 1/I_B in the unit cell runs.
+
+## Band switches
+
+Each band switch is in series between the output and its capacitor, and the other plate of the capacitor is on VSS. In the earlier cell the capacitor hung from the output and the switch went from its bottom plate to VSS. An unselected bottom plate then floated, a falling output pushed it below VSS, and the off switch conducted in reverse, so the line delay depended on its edge history (doc/failures/line-floating-band-nodes.md). With the switch in series, both switch terminals stay between VSS and VDD, so an off switch never conducts and a selected capacitor is charged and discharged only through its on switch.
+
+An nmos switch passes only the lower part of the swing. A selected capacitor charges to about VDD less the switch threshold, which is above the midpoint where the delay is timed, so slvt is used for the lowest threshold. A transmission gate would need the complement of every BANDk inside the cell, and the cell has no devices left for it. The plate of an unselected capacitor is held only by the leakage of its off switch, so it settles between the output levels and follows no edge. The drain capacitance of the four off switches now loads every output and slows band 0 slightly.
+
+The delay still has a first-edge effect of about 4% in band 4 and a period effect of 1.5 to 2.2%, shown below. It is the residue that also remained with every band selected in the shunt version, and it points at the charge held on the shared starved rails.
+
+| Run (benches/line_history.py, tt, code 255) | Edge 1 | Edge 2 | Edge 5 | Edge 5 at a period equal to the line delay |
+|---|---|---|---|---|
+| band 0, 3.2 ns period | 590.4 ps | 588.6 ps | 588.5 ps | 579.7 ps (-1.5%) |
+| band 4, 3.2 ns period | 1335.6 ps | 1287.4 ps | 1287.4 ps | 1259.2 ps (-2.2%) |
+
+At the matched period the first edge is 578.1 ps in band 0 and 1321.4 ps in band 4, and every later edge is within 0.2% of the fifth. The shunt cell at the same point of band 0 gave 767 ps and then 567 ps at a 3 ns period, and 614 to 727 ps at 0.9 ns (build/kick).
+
+## Bands
+
+The band capacitors were sized at ss, where the DAC range is narrowest (1.44 to 1 against 1.53 to 1 at tt) and the slow end of band 4 is fastest. The table gives the cell delay (line delay over 8) at DAC codes 255 (fast) and 0 (slow) with the real kielo_bias, VC at VMID and a 3.2 ns reference period, from the tuning of benches/kielo_bench.py (LINE_DECK, second edge). The overlap is the slow delay of the band below over the fast delay of the band, minus one. The ss rows are build/band_series/r3_ss and the tt rows build/band_series/r3_tt.
+
+| Corner | Band | Fast (ps) | Slow (ps) | 4/T (GHz) | Overlap with band below |
+|---|---|---|---|---|---|
+| tt | 0 | 73.6 | 113.1 | 4.42 to 6.80 |  |
+| tt | 1 | 88.8 | 137.3 | 3.64 to 5.63 | 27.4% |
+| tt | 2 | 108.5 | 168.3 | 2.97 to 4.61 | 26.5% |
+| tt | 3 | 131.8 | 203.6 | 2.46 to 3.79 | 27.6% |
+| tt | 4 | 160.9 | 246.5 | 2.03 to 3.11 | 26.5% |
+| ss | 0 | 63.4 | 91.4 | 5.47 to 7.88 |  |
+| ss | 1 | 79.5 | 115.0 | 4.35 to 6.29 | 15.0% |
+| ss | 2 | 100.5 | 145.5 | 3.44 to 4.98 | 14.5% |
+| ss | 3 | 125.6 | 182.3 | 2.74 to 3.98 | 15.8% |
+| ss | 4 | 157.0 | 225.5 | 2.22 to 3.19 | 16.1% |
+
+At tt and ss the bands cover 125 to 208 ps. The slow end of band 4 is 18.5% above 208 ps at tt and 8.4% at ss. Note that the ss overlap of bands 1 and 2 is 14.5%, just under the 15% that the band search assumes. At ss the five bands span only about 2.5 to 1 at 15% overlap, because band 0 (63 to 91 ps a cell) lies wholly below the 125 ps that the range needs. Slowing band 0 (larger inverter or switch devices) would let the steps shrink and the overlaps grow.
+
+The ff operating point of LINE_DECK does not converge with the series switches. It fails in gmin stepping, source stepping and the transient operating point, for band 0 with the default solver and for band 1 at code 0 even with KLU and a nodeset on VBN and VBP. With KLU band 0 gave 950.7 ps at code 0 and 618.8 ps at code 255 (build/band_series/r3_ff, made with the trial capacitors of 46 to 95 fF and the previous kielo_refbuf). benches/line_spacing.py and benches/line_history.py therefore add KLU and the nodeset at ff, and benches/line_sweep.py adds KLU to its own options. None of the three has been run at ff since.
+
+The steps are about 1.2 to 1.25, not 1.45, because the delay does not follow 1/I_B over the DAC range. With the earlier band capacitors and shunt switches (benches/line_sweep.py, not rerun since), the relative sensitivity -d ln(delay) / d ln(I_B) at tt is 0.90 in band 0, 0.88 in band 1, 0.86 in band 2, 0.84 in band 3 and 0.82 in band 4, both from a 5% step about 25 uA and from the DAC ends. The line gain is therefore K_line = s g T with s = 0.82 to 0.90, and a pump current scaled by 1.45 to the power of minus the band does not hold the loop gain. Scale it by the inverse of the measured delay at the locked point instead (1.2 to 1.3 a band).
+
+## Line and tap spacing
+
+The output half-cycles are the spacings along one path through the line, TAP0N fall, TAP1P rise, TAP2N fall and so on to TAP8N fall, so you need equal pull-up and pull-down delays in every cell and a tap 0 that looks like a cell output. Three parts of kielo_line serve this.
+
+| Part | Devices | Reason |
+|---|---|---|
+| NT1P to NT4N, CT1P to CT4N | nmos_slvt 192 fins in series with 43 to 93 fF times cspread | the band switches and capacitors of a cell on TAP0P and TAP0N, so the refbuf stage drives a cell load and its edge matches a cell edge |
+| NCN | nmos_lvt 60000 fins, gate on VBN | holds VBN during the kicks of the starve devices |
+| NCP | pmos_lvt 60000 fins, gate on VBP | holds VBP likewise |
+
+Without NCN and NCP, a cell and the cell four taps further on switch together when the line delay is one period, and their kicks on the shared bias nodes spread the half-cycles by up to 10% in a pattern of four cells. Note that NCN and NCP add a pole at the bias nodes, with the gm of the 8-fin diodes, of the order of a few nanoseconds. slvt devices stopped the ff operating point of tb_line.sp from converging, so lvt is used.
+
+benches/line_spacing.py runs LINE_DECK of benches/kielo_bench.py (kielo_refbuf on tap 0, combiner, PFD, bias and pump as loads, VC at VMID) and prints the spacings, the half-cycle errors against the mean of the eight, and the P/N skew of both edges at every tap. The codes below put the line delay within 1.6% of T.
+
+| Corner | Reference | Band, code | Line delay vs T | Worst half-cycle | Tap 0 skew | Worst skew, taps 3 to 8 |
+|---|---|---|---|---|---|---|
+| tt | 600 MHz | 3, 103 | -0.3% | 1.60% | -15.1 ps | 2.4 ps |
+| ss | 600 MHz | 3, 85 | -0.8% | 1.74% | -10.9 ps | 6.6 ps (tap 8) |
+| ff | 600 MHz | 4, 131 | +0.1% | 2.28% | -15.0 ps | 4.7 ps |
+| tt | 1 GHz | 1, 72 | -0.7% | 1.58% | -21.8 ps | 6.9 ps |
+| ss | 1 GHz | 1, 11 | -1.2% | 7.51% | -16.7 ps | 13.3 ps (tap 8) |
+| ff | 1 GHz | 1, 45 | -1.6% | 4.33% | -26.8 ps | 11.6 ps |
+
+The table above was made with the shunt band switches and the earlier band capacitors. With the series switches (build/band_series/spacing, tt only) the P/N skew grew in every tap and the half-cycles alternate in sign.
+
+| Corner | Reference | Band, code | Line delay vs T | Worst half-cycle | Tap 0 skew | Worst skew, taps 3 to 8 |
+|---|---|---|---|---|---|---|
+| tt | 600 MHz | 4, 102 | -2.6% | 13.42% | +45.4 ps | +25.7 ps |
+| tt | 1 GHz | 1, 59 | -3.2% | 6.85% | +15.9 ps | +9.9 ps |
+
+The cause is that an nmos switch in series is not symmetric in the two edges. A rising output must charge the capacitor from VSS through a switch whose gate drive falls as the output rises, while a falling output starts from VDD less the switch threshold and only has to remove the charge above the midpoint. The rise is therefore slower by an amount that grows with the band capacitor, so the header ratio cannot correct it for every band.
+
+The skew is t(TAPkP rise) - t(TAPkN fall). The line meets neither the 1.5% half-cycle target nor the 3 ps skew limit yet. The tap 0 skew comes from the refbuf stage and decays by about 0.5 a cell in band 3 and 0.7 to 0.9 a cell in band 1, so taps 0 to 3 fail everywhere. At 1 GHz in band 1 the starved edges take most of a half period, and the falling edge of the previous half-cycle is still moving when the next edge arrives, which spoils the last taps at ss. doc/failures/line-tap-spacing.md gives the details.
+
+The line draws 2.48 mW from its own supply at 1 GHz tt in band 0 (I_B = 26.8 uA, about 125 ps a cell in tb_line.sp, `--power 0,26.8e-6`) and 2.98 mW in band 1 (I_B = 22.8 uA, the point that gives 1 ns in LINE_DECK, `--power 1,22.8e-6`).
