@@ -98,7 +98,7 @@ LINE_DECK = """* KIELO line tuning point
 .include header.spice
 .include cells.spice
 .include levels.spice
-vdd vdd 0 pwl(0 0 200p {{vdd}})
+{supply}
 {reference}
 ven line_en 0 {{vdd}}
 vbias bias_en 0 {{vdd}}
@@ -115,10 +115,8 @@ xbias vcx d0 d1 d2 d3 d4 d5 d6 d7 band1 band2 band3 band4 bias_en vbn vbp icp vm
 + vdd 0 kielo_bias
 xcpl up upb dn dnb icp 0 0 vmid cpvc vdd 0 kielo_cp
 
-* Start from a supply ramp, because the operating point of the series band switches does not
-* converge at ff, and give the bias time to settle before the first reference edge.
 .options method=trap
-.tran 1p {stop:.6g} 0 {step} uic
+.tran 1p {stop:.6g} 0 {step} {start_mode}
 .meas tran delay trig v(tap0p) val={{vdd/2}} rise={edge} td={start:.6g} targ v(tap8p) val={{vdd/2}} rise={edge} td={start:.6g}
 .end
 """
@@ -134,27 +132,42 @@ def line_delay(setting, band, code, offset=0.0, period=TUNING_PERIOD, tag=""):
     about 1.6 periods swallows the reference pulse while they do. Tuning points therefore run at a
     period longer than the slowest line and time the second edge. A point at the loop's own
     period starts with two slow cycles and times the fifth edge, checked against the fourth.
+    Where the operating point does not converge (the series band switches at ff), the point is
+    run again from a supply ramp with every node at 0 V, the reference starting once the bias
+    has settled.
     """
     name = f"line_b{band}_c{code}{tag}"
+    try:
+        return _line_delay(setting, band, code, offset, period, name, 0.2e-9, False)
+    except SimulationError as error:
+        if "op failed" not in str(error).lower() and "timestep too small" not in str(error).lower():
+            raise
+        progress(f"{name}: no operating point, running again from a supply ramp")
+        return _line_delay(setting, band, code, offset, period, name + "_ramp", REF_START, True)
+
+
+def _line_delay(setting, band, code, offset, period, name, start, ramp):
+    supply = "vdd vdd 0 pwl(0 0 200p {vdd})" if ramp else "vdd vdd 0 {vdd}"
+    begin = start - 0.1e-9
+    common = dict(codes=code_sources(band, code), offset=offset, step="2p", start=begin,
+                  supply=supply, start_mode="uic" if ramp else "")
     if period >= TUNING_PERIOD:
-        text = LINE_DECK.format(reference=reference_source(period, REF_START), codes=code_sources(band, code),
-                                offset=offset, stop=REF_START + period + 3.4e-9, step="2p", edge=2,
-                                start=REF_START - 0.1e-9)
-        text = text.replace(".end\n", f".meas tran check trig v(tap0p) val={{vdd/2}} rise=2 td={REF_START - 0.1e-9:.6g} "
-                                       f"targ v(tap8p) val={{vdd/2}} rise=2 td={REF_START - 0.1e-9:.6g}\n.end\n")
+        text = LINE_DECK.format(reference=reference_source(period, start),
+                                stop=start + period + 3.4e-9, edge=2, **common)
+        check = 2
     else:
-        source, stop = reference_pwl(period, TUNING_PERIOD, 2, 4, REF_START)
-        text = LINE_DECK.format(reference=source, codes=code_sources(band, code), offset=offset,
-                                stop=stop + 0.5e-9, step="2p", edge=5, start=REF_START - 0.1e-9)
-        text = text.replace(".end\n", f".meas tran check trig v(tap0p) val={{vdd/2}} rise=4 td={REF_START - 0.1e-9:.6g} "
-                                       f"targ v(tap8p) val={{vdd/2}} rise=4 td={REF_START - 0.1e-9:.6g}\n.end\n")
+        source, stop = reference_pwl(period, TUNING_PERIOD, 2, 4, start)
+        text = LINE_DECK.format(reference=source, stop=stop + 0.5e-9, edge=5, **common)
+        check = 4
+    text = text.replace(".end\n", f".meas tran check trig v(tap0p) val={{vdd/2}} rise={check} td={begin:.6g} "
+                                   f"targ v(tap8p) val={{vdd/2}} rise={check} td={begin:.6g}\n.end\n")
     _, log = setting.simulate(name, text)
     found = measures(log)
-    value, check = found.get("delay"), found.get("check")
-    if value is None or check is None or value <= 0:
+    value, checked = found.get("delay"), found.get("check")
+    if value is None or checked is None or value <= 0:
         raise SimulationError(f"{name}: no line delay measured")
-    if abs(value - check) > 0.03 * value:
-        raise SimulationError(f"{name}: line delay not steady ({check * 1e12:.1f} then {value * 1e12:.1f} ps)")
+    if abs(value - checked) > 0.03 * value:
+        raise SimulationError(f"{name}: line delay not steady ({checked * 1e12:.1f} then {value * 1e12:.1f} ps)")
     return value
 
 

@@ -22,7 +22,8 @@ def deck(band, code, period, edges, delay_guess, rescue=False):
     stop = kb.REF_START + (edges - 1) * period + 1.3 * delay_guess
     text = kb.LINE_DECK.format(reference=kb.reference_source(period, kb.REF_START),
                                codes=kb.code_sources(band, code), offset=0.0, stop=stop, step="2p",
-                               edge=1, start=kb.REF_START - 0.1e-9)
+                               edge=1, start=kb.REF_START - 0.1e-9,
+                               supply="vdd vdd 0 pwl(0 0 200p {vdd})", start_mode="uic")
 
     # Use the KLU solver and start the bias nodes near their values at ff only, because the
     # operating point does not converge there without them and the nodeset moves the tt result

@@ -47,7 +47,8 @@ def deck(period, band, code, extra=(), rescue=False):
     stop = start + period + 0.5e-9
     text = kb.LINE_DECK.format(reference=kb.reference_source(period, kb.REF_START),
                                codes=kb.code_sources(band, code), offset=0.0, stop=stop, step="2p",
-                               edge=WINDOW, start=kb.REF_START - 0.1e-9)
+                               edge=WINDOW, start=kb.REF_START - 0.1e-9,
+                               supply="vdd vdd 0 pwl(0 0 200p {vdd})", start_mode="uic")
     # Measure both edges of every tap, and GATEP and GATEN inside the refbuf
     lines = []
     for k in range(9):

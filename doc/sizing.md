@@ -1,6 +1,6 @@
 # Delay cell sizing
 
-The delay cell (kielo_dcell) is a pair of current-starved inverters. OUTP is the inverter of INN and OUTN the inverter of INP, so OUTP follows INP. One pmos_lvt header (gate VBP) and one nmos_lvt footer (gate VBN) are shared by both sides. This works because one side rises while the other falls, so at any edge the header feeds one output and the footer the other. A weak cross-coupled pair between OUTP and OUTN runs from the same starved rails, so it keeps the outputs complementary without adding current that the bias does not control. Four thermometer bands (BAND1 to BAND4) each add a capacitor to both outputs. On each side an nmos_slvt switch is placed between the output and the capacitor, and the capacitor goes to VSS. The cell has 18 devices.
+The delay cell (kielo_dcell) is a pair of current-starved inverters. OUTP is the inverter of INN and OUTN the inverter of INP, so OUTP follows INP. One pmos_lvt header (gate VBP) and one nmos_lvt footer (gate VBN) are shared by both sides. This works because one side rises while the other falls, so at any edge the header feeds one output and the footer the other. A weak cross-coupled pair between OUTP and OUTN runs from the same starved rails, so it keeps the outputs complementary without adding current that the bias does not control. Four thermometer bands (BAND1 to BAND4) each add a capacitor to both outputs. On each side a switch is placed between the output and the capacitor, and the capacitor goes to VSS. The switch is nmos_slvt on OUTP and pmos_slvt on OUTN, gated by the band bit and its complement (BAND1B to BAND4B, made once in kielo_line). The cell has 18 devices.
 
 The starve devices mirror the 8-fin diodes of kielo_bias. A starve device of 8m fins carries m I_B. The product cell uses m = 36 for the footer and m = 37 for the header, because the starved pull-up was slower than the pull-down and left a steady P/N skew of about 5 ps along the line.
 
@@ -60,7 +60,8 @@ The product runs above were made with the 288-fin header. With the 296-fin heade
 | NNP, NNN | nmos_rvt | 1920 | inverter pull-down, as above |
 | NLPP, NLPN | pmos_rvt | 192 | cross-coupled keeper, a tenth of the inverter |
 | NLNP, NLNN | nmos_rvt | 192 | cross-coupled keeper, a tenth of the inverter |
-| NS1P to NS4N | nmos_slvt | 192 | band switch in series with its capacitor. The low threshold lets it pass the output up to well above the midpoint, and the size keeps the RC with the band capacitor to a few ps |
+| NS1P to NS4P | nmos_slvt | 192 | band switch on OUTP, in series with its capacitor. It passes the low half of the swing, where the rising P edge is timed |
+| NS1N to NS4N | pmos_slvt | 192 | band switch on OUTN, gated by the band complement. It passes the high half of the swing, where the falling N edge is timed, so the two edges that the combiner uses see the same load |
 | CB1P, CB1N | capacitor | 43 fF times cspread | band 1 load, from the output through NS1P or NS1N to VSS |
 | CB2P, CB2N | capacitor | 58 fF times cspread | band 2 load |
 | CB3P, CB3N | capacitor | 72 fF times cspread | band 3 load |
@@ -72,7 +73,7 @@ Every internal net (VPS, VNS, B1P to B4N) and both outputs carry `{cwire*cspread
 
 Each band switch is in series between the output and its capacitor, and the other plate of the capacitor is on VSS. In the earlier cell the capacitor hung from the output and the switch went from its bottom plate to VSS. An unselected bottom plate then floated, a falling output pushed it below VSS, and the off switch conducted in reverse, so the line delay depended on its edge history (doc/failures/line-floating-band-nodes.md). With the switch in series, both switch terminals stay between VSS and VDD, so an off switch never conducts and a selected capacitor is charged and discharged only through its on switch.
 
-An nmos switch passes only the lower part of the swing. A selected capacitor charges to about VDD less the switch threshold, which is above the midpoint where the delay is timed, so slvt is used for the lowest threshold. A transmission gate would need the complement of every BANDk inside the cell, and the cell has no devices left for it. The plate of an unselected capacitor is held only by the leakage of its off switch, so it settles between the output levels and follows no edge. The drain capacitance of the four off switches now loads every output and slows band 0 slightly.
+An nmos switch passes only the lower part of the swing, so on its own it loads a rising output longer than a falling one, and the combiner's pulses (falling N to rising P) grew by up to 13 % of a half-cycle (doc/failures/dcell-series-switch-skew.md). The N output therefore uses a pmos switch, which passes the upper part of the swing. The plate of an unselected capacitor is held only by the leakage of its off switch, so it settles between the output levels and follows no edge.
 
 The delay still has a first-edge effect of about 4% in band 4 and a period effect of 1.5 to 2.2%, shown below. It is the residue that also remained with every band selected in the shunt version, and it points at the charge held on the shared starved rails.
 
@@ -112,11 +113,11 @@ The output half-cycles are the spacings along one path through the line, TAP0N f
 
 | Part | Devices | Reason |
 |---|---|---|
-| NT1P to NT4N, CT1P to CT4N | nmos_slvt 192 fins in series with 43 to 93 fF times cspread | the band switches and capacitors of a cell on TAP0P and TAP0N, so the refbuf stage drives a cell load and its edge matches a cell edge |
+| NT1P to NT4N, CT1P to CT4N | nmos_slvt (P) and pmos_slvt (N) 192 fins in series with 43 to 93 fF times cspread | the band switches and capacitors of a cell on TAP0P and TAP0N, so the refbuf stage drives a cell load and its edge matches a cell edge |
 | NCN | nmos_lvt 60000 fins, gate on VBN | holds VBN during the kicks of the starve devices |
 | NCP | pmos_lvt 60000 fins, gate on VBP | holds VBP likewise |
 
-Without NCN and NCP, a cell and the cell four taps further on switch together when the line delay is one period, and their kicks on the shared bias nodes spread the half-cycles by up to 10% in a pattern of four cells. Note that NCN and NCP add a pole at the bias nodes, with the gm of the 8-fin diodes, of the order of a few nanoseconds. slvt devices stopped the ff operating point of tb_line.sp from converging, so lvt is used.
+Without NCN and NCP, a cell and the cell four taps further on switch together when the line delay is one period, and their kicks on the shared bias nodes spread the half-cycles by up to 10% in a pattern of four cells. NCN and NCP were first 60000 fins, which with the 8-fin diodes slewed so slowly that the bias was not settled at wake (doc/failures/bias-node-decoupling.md). They are now 6000 fins, and the bias diodes carry 8 I_B in 64 fins at the same current density, so the node impedance is eight times lower and the pole is about 0.1 ns. slvt devices stopped the ff operating point of tb_line.sp from converging, so lvt is used.
 
 benches/line_spacing.py runs LINE_DECK of benches/kielo_bench.py (kielo_refbuf on tap 0, combiner, PFD, bias and pump as loads, VC at VMID) and prints the spacings, the half-cycle errors against the mean of the eight, and the P/N skew of both edges at every tap. The codes below put the line delay within 1.6% of T.
 
@@ -136,7 +137,14 @@ The table above was made with the shunt band switches and the earlier band capac
 | tt | 600 MHz | 4, 102 | -2.6% | 13.42% | +45.4 ps | +25.7 ps |
 | tt | 1 GHz | 1, 59 | -3.2% | 6.85% | +15.9 ps | +9.9 ps |
 
-The cause is that an nmos switch in series is not symmetric in the two edges. A rising output must charge the capacitor from VSS through a switch whose gate drive falls as the output rises, while a falling output starts from VDD less the switch threshold and only has to remove the charge above the midpoint. The rise is therefore slower by an amount that grows with the band capacitor, so the header ratio cannot correct it for every band.
+The cause is that an nmos switch in series is not symmetric in the two edges. A rising output must charge the capacitor from VSS through a switch whose gate drive falls as the output rises, while a falling output starts from VDD less the switch threshold and only has to remove the charge above the midpoint. The product cell therefore puts a pmos switch on the N output. With that change, the refbuf of doc/failures/refbuf-tap0-skew.md and the capacitors unchanged, benches/line_spacing.py gave at tt (build/split/run, codes of the earlier table, so the line ran faster than T):
+
+| Corner | Reference | Band, code | Line delay vs T | Worst half-cycle | Worst skew |
+|---|---|---|---|---|---|
+| tt | 600 MHz | 3, 103 | -22.6% | 2.31% | 6.0 ps |
+| tt | 1 GHz | 1, 72 | -6.6% | 2.54% | 5.5 ps |
+
+The ss and ff corners have not been run with this cell.
 
 The skew is t(TAPkP rise) - t(TAPkN fall). The line meets neither the 1.5% half-cycle target nor the 3 ps skew limit yet. The tap 0 skew comes from the refbuf stage and decays by about 0.5 a cell in band 3 and 0.7 to 0.9 a cell in band 1, so taps 0 to 3 fail everywhere. At 1 GHz in band 1 the starved edges take most of a half period, and the falling edge of the previous half-cycle is still moving when the next edge arrives, which spoils the last taps at ss. doc/failures/line-tap-spacing.md gives the details.
 
