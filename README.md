@@ -39,7 +39,32 @@ through the register port, wakes with VC at VMID and the reference period set so
 starts E late, and runs with every analog block as transistors and the logic in Icarus through
 ngspice's d_cosim.
 
-RESULTS_TABLE
+Figures from the whole `signoff run signoff/kielo.toml` of this version, loop bench at the typical
+corner (tt, 0.70 V, 25 C). Wake error E is the line's delay minus the reference period at wake.
+
+| Figure | Limit | 600 MHz, +50 ps | 600 MHz, -50 ps | 1 GHz, +50 ps | 1 GHz, -50 ps |
+|---|---|---|---|---|---|
+| Phase error at the first comparison (ps) | | +48.9 | -49.9 | +53.9 | -45.8 |
+| Lock from the loop's start (reference cycles) | 30 | 10 | 9 | 10 | 9 |
+| Relock from the fall of STBY (reference cycles) | 30 | 14 | 13 | 14 | 13 |
+| Static phase error (ps) | 10 | 3.6 | 2.2 | 4.2 | 1.8 |
+| Loop bandwidth over f_ref | 1/60 to 1/10 | 0.035 | 0.044 | 0.038 | 0.047 |
+| Model against transistors on the step (%) | 20 | 3.7 | 4.0 | 9.8 | 10.4 |
+| Worst output duty error (%) | 3 at 1 GHz | 4.0 | 2.9 | 5.3 | 3.6 |
+| Supply power, locked (mW) | 13 at 1 GHz | 4.0 | 3.7 | 5.0 | 4.5 |
+| Standby power over active (%) | 10 (stretch) | 13.3 | 14.0 | 13.4 | 14.7 |
+
+The blocks bench at 600 MHz gives the range and band overlap at each corner:
+
+| Corner | Lowest output (GHz) | Highest output (GHz) | Least band overlap (%) | a from block runs |
+|---|---|---|---|---|
+| tt | 2.08 | 6.79 | 28.0 | 0.21 |
+| ss | 2.31 | 7.82 | 17.1 | 0.10 |
+| ff | 2.32 | 6.79 | 33.6 | 0.33 |
+
+The duty cycle at 4 GHz misses its limit at tt (5.3 % worst), because the line's tap spacing is
+not yet even enough. Standby draws 13 to 15 % of active power against the 10 % stretch goal. The slow and fast corners of the loop are in the same run, and every
+row that the run does not meet is listed in `signoff/pending`.
 
 Rows that are not met, and parts that are not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints at the end of every run.
