@@ -39,7 +39,7 @@ through the register port, wakes with VC at VMID and the reference period set so
 starts E late, and runs with every analog block as transistors and the logic in Icarus through
 ngspice's d_cosim.
 
-Figures from the whole `signoff run signoff/kielo.toml` of this version, loop bench at the typical
+Figures from the whole `signoff run signoff/kielo.toml` of this version on a clean clone, loop bench at the typical
 corner (tt, 0.70 V, 25 C). Wake error E is the line's delay minus the reference period at wake.
 
 | Figure | Limit | 600 MHz, +50 ps | 600 MHz, -50 ps | 1 GHz, +50 ps | 1 GHz, -50 ps |
@@ -63,7 +63,14 @@ The blocks bench at 600 MHz gives the range and band overlap at each corner:
 | ff | 2.32 | 6.79 | 33.6 | 0.33 |
 
 The duty cycle at 4 GHz misses its limit at tt (5.3 % worst), because the line's tap spacing is
-not yet even enough. Standby draws 13 to 15 % of active power against the 10 % stretch goal. The slow and fast corners of the loop are in the same run, and every
+not yet even enough. Standby draws 13 to 15 % of active power against the 10 % stretch goal.
+
+At the slow corner (ss, 0.665 V, 125 C) the same run gives lock in 14 to 19 cycles, relock in 18
+to 23, static phase error of 4.5 to 8.9 ps, a bandwidth ratio of 0.0150 to 0.0189 (under the limit
+at 600 MHz, +50 ps), a duty error of up to 8.8 % at 1 GHz, and a model error of 52 to 69 % of the
+step, because the line's first edge after standby is off its steady delay there. At the fast
+corner (ff, 0.735 V, -40 C) every loop run stops with ngspice's "timestep too small" before it
+settles, so ff has no loop figure yet (doc/failures/loop-ff-timestep.md). The slow and fast corners of the loop are in the same run, and every
 row that the run does not meet is listed in `signoff/pending`.
 
 Rows that are not met, and parts that are not built yet, are listed with their reasons in
@@ -88,7 +95,7 @@ Run the tests (pytest, the logic's Icarus bench, and the whole `signoff run sign
 make test
 ```
 
-A whole run takes about 40 minutes on 8 cores. While you work, run one bench at one corner with
+A whole run takes about an hour on 8 cores. While you work, run one bench at one corner with
 `signoff sim signoff/kielo.toml loop --corner tt`.
 
 ## Repository
