@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from benches.spicerun import CORNERS, SimulationError, measures, prepare, run  # noqa: E402
 from model import measure  # noqa: E402
 from model import loop as loopmodel  # noqa: E402
+from benches import plot_results  # noqa: E402
 
 CODE_BASE = 384
 CODE_TOP = 255
@@ -478,7 +479,8 @@ def analyse(setting, path, period, gain, band, code, plot=None):
     figure("devices", count_devices())
     figure("cpu_s", setting.cpu)
     if plot:
-        draw_lock(plot, t, wave, tap0, errors, wake, setting)
+        plot_results.lock(path, plot, f"KIELO relock from standby, {setting.corner}, "
+                                      f"{setting.fref / 1e6:.0f} MHz, {setting.wake_error * 1e12:+.0f} ps")
 
 
 def count_devices():
@@ -507,23 +509,6 @@ def count_devices():
         return cell["devices"] + sum(total(child) for child in cell["children"])
 
     return total("kielo_dll")
-
-
-def draw_lock(path, t, wave, tap0, errors, wake, setting):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    figure_, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    top.plot(t * 1e9, wave["v(xdll.vc)"] * 1e3, color="tab:blue")
-    top.axvline(wake * 1e9, color="gray", linestyle=":")
-    top.set_ylabel("VC (mV)")
-    bottom.plot(tap0[1:len(errors) + 1] * 1e9, errors * 1e12, "o-", color="tab:red", markersize=3)
-    bottom.axhline(0, color="gray", linewidth=0.5)
-    bottom.set_ylabel("phase error (ps)")
-    bottom.set_xlabel("time (ns)")
-    top.set_title(f"KIELO relock from standby, {setting.corner}, {setting.fref / 1e6:.0f} MHz")
-    figure_.tight_layout()
-    figure_.savefig(path, dpi=90)
 
 
 def main():
