@@ -386,7 +386,7 @@ def build_logic(folder):
 
 
 def loop(setting, plot=None):
-    table, band, code, calibrated, gain = blocks(setting)
+    _, band, code, calibrated, gain = blocks(setting)
 
     # Wake with the reference set so that the line starts wake_error late
     period = calibrated - setting.wake_error
@@ -406,10 +406,10 @@ def loop(setting, plot=None):
     start = time.time()
     folder, _ = setting.simulate("loop", text)
     progress(f"loop run took {time.time() - start:.0f} s")
-    return analyse(setting, folder / waves, period, gain, band, code, plot)
+    return analyse(setting, folder / waves, period, gain, band, plot)
 
 
-def analyse(setting, path, period, gain, band, code, plot=None):
+def analyse(setting, path, period, gain, band, plot=None):
     names = ["v(ref)", "v(xdll.tap0p)", "v(xdll.tap8p)", "v(ckout)", "v(stby)", "v(xdll.vc)", "i(vdd)",
              "v(xdll.up)", "v(xdll.dn)", *[f"v(d{k})" for k in range(8)]]
     wave = measure.read_wrdata(path, names)
@@ -429,15 +429,14 @@ def analyse(setting, path, period, gain, band, code, plot=None):
 
     # Settling, counted from the loop's first comparison
     index, settled = measure.settle_index(errors, SETTLE_TOLERANCE, tail=4)
-    start = tap0[1]
     settle_time = tap0[index + 1]
     figure("initial_error_ps", errors[0] * 1e12)
     figure("lock_cycles", index)
     figure("relock_cycles", measure.count_cycles(ref_rises, wake, settle_time + period / 2))
     figure("static_phase_ps", abs(settled) * 1e12)
     # Pump-loop decay and the model on the same step
-    # The first two comparisons after wake carry the line's start-up transient (its first edge
-    # after standby is about a tenth off its steady delay), so the decay is fitted after them.
+    # The first two comparisons after wake can carry the line's start-up transient (its first
+    # edge after standby is off its steady delay at ss), so the decay is fitted after them.
     first = WAKE_TRANSIENT
     last = max(first + 2, min(index + 1, len(errors) - 1))
     decay = measure.fit_decay(errors, settled, first, last)
