@@ -114,9 +114,9 @@ def pfd_deck():
     lines = ["* PFD and pump in lock", ".include header.spice", ".include cells.spice"]
     lines += ["Vdd VDD 0 PWL(0 0 0.1n {vdd})"] + HEADER[1:] + ["Vhold vhold 0 {vdd/2}"]
 
-    # drive REF and FB from one clock
+    # drive REF and FB from one clock, which the PFD times on its falls
     ramp = 80e-12
-    clock = f"PULSE(0 {{vdd}} 1n {ramp} {ramp} {PERIOD / 2 - ramp:.5e} {PERIOD})"
+    clock = f"PULSE({{vdd}} 0 1n {ramp} {ramp} {PERIOD / 2 - ramp:.5e} {PERIOD})"
     lines += ["Venp enp 0 PWL(0 0 0.3n 0 0.32n {vdd})",
               f"Vclk clk_src 0 {clock}", "Rref clk_src pref 1k", "Rfb clk_src pfb 1k",
               "Xpfd pref pfb enp pu pub pd pdb VDD VSS kielo_pfd",

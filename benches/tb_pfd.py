@@ -16,14 +16,14 @@ CYCLES = 3
 ENABLE_OFFSET_PS = 30
 
 
-def edges(delay, enable_high=True):
-    """PWL points of a clock with 80 ps ramps, high for half the period."""
-    points = ["0 0"]
+def edges(delay):
+    """PWL points of a tap with 80 ps ramps: high, falling once a period, low for half of it."""
+    points = ["0 {vdd}"]
     for cycle in range(CYCLES):
-        rise = FIRST_EDGE + cycle * PERIOD + delay
-        fall = rise + PERIOD / 2
-        points += [f"{rise:.4e} 0", f"{rise + RAMP:.4e} {{vdd}}",
-                   f"{fall:.4e} {{vdd}}", f"{fall + RAMP:.4e} 0"]
+        fall = FIRST_EDGE + cycle * PERIOD + delay
+        rise = fall + PERIOD / 2
+        points += [f"{fall:.4e} {{vdd}}", f"{fall + RAMP:.4e} 0",
+                   f"{rise:.4e} 0", f"{rise + RAMP:.4e} {{vdd}}"]
     return " ".join(points)
 
 
@@ -61,7 +61,7 @@ def deck():
     for index, offset in enumerate(OFFSETS_PS):
         lines += instance(f"s{index}", offset * 1e-12, "en_on")
 
-    # enable copy, released while REF is high
+    # enable copy, released while REF is low
     lines += instance("e", ENABLE_OFFSET_PS * 1e-12, "en_late")
 
     lines += [".options method=trap", ".tran 1p 3.2n"]

@@ -52,6 +52,12 @@ N30 preset_n PRESET VDD VDD pmos_rvt l=20n nfin=2 $ matched to N29
 * Control capacitor
 Cc VC VSS {150f*cspread}
 
+* Hold the dummy node
+* While only one of UP and DN is on, the dummy node carries a whole pump current that the
+* follower cannot supply at once. A source switched over from a dummy node that has moved
+* shares its drain charge with VC, which flattened the charge curve within 6 ps of zero.
+Cd dummy VSS {150f*cspread}
+
 * Wire load
 Cw_icp_stack icp_stack VSS {cwire*cspread}
 Cw_up_stack up_stack VSS {cwire*cspread}

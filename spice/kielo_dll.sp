@@ -12,7 +12,7 @@ xcomb TAP0P TAP1P TAP2P TAP3P TAP4P TAP5P TAP6P TAP7P TAP8P
 xobuf CKI OUT_EN CKOUT VDD VSS kielo_obuf
 
 * phase detector, pump and bias
-xpfd TAP0P TAP8P PFD_ON UP UPB DN DNB VDD VSS kielo_pfd
+xpfd TAP0N TAP8N PFD_ON UP UPB DN DNB VDD VSS kielo_pfd
 xcp UP UPB DN DNB ICP CP_EN LINE_SHUT VMID VC VDD VSS kielo_cp
 xbias VC D0 D1 D2 D3 D4 D5 D6 D7 BAND1 BAND2 BAND3 BAND4 BIAS_EN VBN VBP ICP VMID VHI VLO
 + VDD VSS kielo_bias
@@ -27,6 +27,9 @@ xstby2 STBY1B REFO RST_N AWAKE AWAKEB VDD VSS kielo_rtflop
 xgate AWAKE REFOB LINE_EN LINE_OPEN LINE_SHUT VDD VSS kielo_rtflop
 
 * PFD released just after the first tap 0 edge, cleared at once by standby
+* TAP0P rises as TAP0N falls, and kielo_pfd holds its release back until its
+* input inverter has passed that edge, so the first tap 8 edge is paired with
+* the second tap 0 edge.
 xpfden PFD_EN TAP0P AWAKE PFD_ON PFD_ONB VDD VSS kielo_rtflop
 
 * sign of the phase error

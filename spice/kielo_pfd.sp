@@ -1,92 +1,145 @@
 * Tri-state phase-frequency detector
 .subckt kielo_pfd REF FB EN UP UPB DN DNB VDD VSS
 
+* Invert the tap falls
+* REF and FB are TAP0N and TAP8N, so the core acts on their falling edges.
+* kielo_line carries the same inverter on TAP0P and TAP8P.
+N1 ref_in REF VSS VSS nmos_rvt l=20n nfin=4 $ tap load matched by the line's dummy
+N2 ref_in REF VDD VDD pmos_rvt l=20n nfin=4 $ tap load matched by the line's dummy
+N3 fb_in FB VSS VSS nmos_rvt l=20n nfin=4 $ same as N1
+N4 fb_in FB VDD VDD pmos_rvt l=20n nfin=4 $ same as N2
+
+* Hold back the release
+* The retiming flop that sets EN is clocked by TAP0P, while the core sees the
+* same tap 0 edge one inverter later through TAP0N. EN must reach the block
+* gates after that edge, or the first tap 0 edge is paired with the first tap 8
+* edge, so the release is slowed to some tens of ps. The clear stays fast.
+N5 en_n EN VSS VSS nmos_rvt l=20n nfin=1 $ minimum
+N6 en_n EN VDD VDD pmos_rvt l=20n nfin=1 $ minimum
+N7 en_d en_n VSS VSS nmos_rvt l=20n nfin=2 $ fast clear of the four block gates
+N8 en_d en_n VDD VDD pmos_rvt l=20n nfin=1 $ slow release into C_en
+C_en en_d VSS {2f*cspread}
+
 * UP side input pull-down
 * The pull-down pair is shared by the arm gate and the output gate. Their
 * other pull-down devices keep the two outputs apart, so no path joins them.
-N1 up_pull REF VSS VSS nmos_rvt l=20n nfin=6 $ carries both gates below it
-N2 up_pull UP VSS VSS nmos_rvt l=20n nfin=6 $ holds UP after REF falls, matches N1
+N9 up_pull ref_in VSS VSS nmos_rvt l=20n nfin=6 $ carries both gates below it
+N10 up_pull up_q VSS VSS nmos_rvt l=20n nfin=6 $ holds the pulse after ref_in falls, matches N9
 
 * UP arm gate
-N3 up_arm up_block up_pull VSS nmos_rvt l=20n nfin=2 $ 2 fins so arm falls before UPB when blocked
-N4 up_arm_stack REF VDD VDD pmos_rvt l=20n nfin=1 $ series pair, minimum
-N5 up_arm UP up_arm_stack VDD pmos_rvt l=20n nfin=1 $ series pair, minimum
-N6 up_arm up_block VDD VDD pmos_rvt l=20n nfin=1 $ re-arm only, minimum
+N11 up_arm up_block up_pull VSS nmos_rvt l=20n nfin=2 $ 2 fins so arm falls before up_n when blocked
+N12 up_arm_stack ref_in VDD VDD pmos_rvt l=20n nfin=1 $ series pair, minimum
+N13 up_arm up_q up_arm_stack VDD pmos_rvt l=20n nfin=1 $ series pair, minimum
+N14 up_arm up_block VDD VDD pmos_rvt l=20n nfin=1 $ re-arm only, minimum
 
-* UP output gate
-N7 UPB up_arm up_pull VSS nmos_rvt l=20n nfin=6 $ drives the 24-fin pump switch and the inverter
-N8 UPB_stack REF VDD VDD pmos_rvt l=20n nfin=6 $ series pair sized with N7
-N9 UPB UP UPB_stack VDD pmos_rvt l=20n nfin=6 $ series pair sized with N7
-N10 UPB up_arm VDD VDD pmos_rvt l=20n nfin=4 $ ends the pulse, 4 fins
+* UP core output
+N15 up_n up_arm up_pull VSS nmos_rvt l=20n nfin=6 $ drives the inverter and the transmission gate
+N16 up_n_stack ref_in VDD VDD pmos_rvt l=20n nfin=6 $ series pair sized with N15
+N17 up_n up_q up_n_stack VDD pmos_rvt l=20n nfin=6 $ series pair sized with N15
+N18 up_n up_arm VDD VDD pmos_rvt l=20n nfin=4 $ ends the pulse, 4 fins
 
 * UP block gate
-N11 up_block up_arm up_block_n1 VSS nmos_rvt l=20n nfin=2 $ three-high stack, 2 fins
-N12 up_block_n1 reset_n up_block_n2 VSS nmos_rvt l=20n nfin=2 $ three-high stack, 2 fins
-N13 up_block_n2 EN VSS VSS nmos_rvt l=20n nfin=2 $ three-high stack, 2 fins
-N14 up_block up_arm VDD VDD pmos_rvt l=20n nfin=1 $ minimum
-N15 up_block reset_n VDD VDD pmos_rvt l=20n nfin=1 $ reset edge, minimum
-N16 up_block EN VDD VDD pmos_rvt l=20n nfin=1 $ minimum
+N19 up_block up_arm up_block_n1 VSS nmos_rvt l=20n nfin=2 $ three-high stack, 2 fins
+N20 up_block_n1 reset_n up_block_n2 VSS nmos_rvt l=20n nfin=2 $ three-high stack, 2 fins
+N21 up_block_n2 en_d VSS VSS nmos_rvt l=20n nfin=2 $ three-high stack, 2 fins
+N22 up_block up_arm VDD VDD pmos_rvt l=20n nfin=1 $ minimum
+N23 up_block reset_n VDD VDD pmos_rvt l=20n nfin=1 $ reset edge, minimum
+N24 up_block en_d VDD VDD pmos_rvt l=20n nfin=1 $ minimum
 
-* UP output inverter
-N17 UP UPB VSS VSS nmos_rvt l=20n nfin=8 $ pump switch, flop input and the gates here
-N18 UP UPB VDD VDD pmos_rvt l=20n nfin=8 $ matched to N17 for equal edges
+* UP complementary outputs
+* UPB passes two inverters and UP a transmission gate and one inverter, so the
+* two cross within a few ps of each other at every corner. A pump switch pair
+* driven one inverter apart leaves a current source cut off for a whole gate
+* delay and dumps its drain charge into VC when the pair changes over.
+N25 up_q up_n VSS VSS nmos_rvt l=20n nfin=6 $ drives the UPB inverter, the core and the reset gate
+N26 up_q up_n VDD VDD pmos_rvt l=20n nfin=6 $ matched to N25
+N27 UPB up_q VSS VSS nmos_rvt l=20n nfin=6 $ drives the 24-fin VC switch alone
+N28 UPB up_q VDD VDD pmos_rvt l=20n nfin=6 $ matched to N27
+N29 up_t VDD up_n VSS nmos_rvt l=20n nfin=2 $ always on, delay matched to N25 and N26
+N30 up_t VSS up_n VDD pmos_rvt l=20n nfin=2 $ always on, pairs N29
+N31 UP up_t VSS VSS nmos_rvt l=20n nfin=10 $ drives the dummy switch and the sign flops
+N32 UP up_t VDD VDD pmos_rvt l=20n nfin=10 $ matched to N31
 
 * DN side input pull-down
-N19 dn_pull FB VSS VSS nmos_rvt l=20n nfin=6 $ mirror of N1
-N20 dn_pull DN VSS VSS nmos_rvt l=20n nfin=6 $ mirror of N2
+N33 dn_pull fb_in VSS VSS nmos_rvt l=20n nfin=6 $ mirror of N9
+N34 dn_pull dn_q VSS VSS nmos_rvt l=20n nfin=6 $ mirror of N10
 
 * DN arm gate
-N21 dn_arm dn_block dn_pull VSS nmos_rvt l=20n nfin=2 $ mirror of N3
-N22 dn_arm_stack FB VDD VDD pmos_rvt l=20n nfin=1 $ mirror of N4
-N23 dn_arm DN dn_arm_stack VDD pmos_rvt l=20n nfin=1 $ mirror of N5
-N24 dn_arm dn_block VDD VDD pmos_rvt l=20n nfin=1 $ mirror of N6
+N35 dn_arm dn_block dn_pull VSS nmos_rvt l=20n nfin=2 $ mirror of N11
+N36 dn_arm_stack fb_in VDD VDD pmos_rvt l=20n nfin=1 $ mirror of N12
+N37 dn_arm dn_q dn_arm_stack VDD pmos_rvt l=20n nfin=1 $ mirror of N13
+N38 dn_arm dn_block VDD VDD pmos_rvt l=20n nfin=1 $ mirror of N14
 
-* DN output gate
-N25 DNB dn_arm dn_pull VSS nmos_rvt l=20n nfin=6 $ mirror of N7
-N26 DNB_stack FB VDD VDD pmos_rvt l=20n nfin=6 $ mirror of N8
-N27 DNB DN DNB_stack VDD pmos_rvt l=20n nfin=6 $ mirror of N9
-N28 DNB dn_arm VDD VDD pmos_rvt l=20n nfin=4 $ mirror of N10
+* DN core output
+N39 dn_n dn_arm dn_pull VSS nmos_rvt l=20n nfin=6 $ mirror of N15
+N40 dn_n_stack fb_in VDD VDD pmos_rvt l=20n nfin=6 $ mirror of N16
+N41 dn_n dn_q dn_n_stack VDD pmos_rvt l=20n nfin=6 $ mirror of N17
+N42 dn_n dn_arm VDD VDD pmos_rvt l=20n nfin=4 $ mirror of N18
 
 * DN block gate
-N29 dn_block dn_arm dn_block_n1 VSS nmos_rvt l=20n nfin=2 $ mirror of N11
-N30 dn_block_n1 reset_n dn_block_n2 VSS nmos_rvt l=20n nfin=2 $ mirror of N12
-N31 dn_block_n2 EN VSS VSS nmos_rvt l=20n nfin=2 $ mirror of N13
-N32 dn_block dn_arm VDD VDD pmos_rvt l=20n nfin=1 $ mirror of N14
-N33 dn_block reset_n VDD VDD pmos_rvt l=20n nfin=1 $ mirror of N15
-N34 dn_block EN VDD VDD pmos_rvt l=20n nfin=1 $ mirror of N16
+N43 dn_block dn_arm dn_block_n1 VSS nmos_rvt l=20n nfin=2 $ mirror of N19
+N44 dn_block_n1 reset_n dn_block_n2 VSS nmos_rvt l=20n nfin=2 $ mirror of N20
+N45 dn_block_n2 en_d VSS VSS nmos_rvt l=20n nfin=2 $ mirror of N21
+N46 dn_block dn_arm VDD VDD pmos_rvt l=20n nfin=1 $ mirror of N22
+N47 dn_block reset_n VDD VDD pmos_rvt l=20n nfin=1 $ mirror of N23
+N48 dn_block en_d VDD VDD pmos_rvt l=20n nfin=1 $ mirror of N24
 
-* DN output inverter
-N35 DN DNB VSS VSS nmos_rvt l=20n nfin=8 $ mirror of N17
-N36 DN DNB VDD VDD pmos_rvt l=20n nfin=8 $ mirror of N18
+* DN complementary outputs
+N49 dn_q dn_n VSS VSS nmos_rvt l=20n nfin=6 $ mirror of N25
+N50 dn_q dn_n VDD VDD pmos_rvt l=20n nfin=6 $ mirror of N26
+N51 DNB dn_q VSS VSS nmos_rvt l=20n nfin=6 $ mirror of N27
+N52 DNB dn_q VDD VDD pmos_rvt l=20n nfin=6 $ mirror of N28
+N53 dn_t VDD dn_n VSS nmos_rvt l=20n nfin=2 $ mirror of N29
+N54 dn_t VSS dn_n VDD pmos_rvt l=20n nfin=2 $ mirror of N30
+N55 DN dn_t VSS VSS nmos_rvt l=20n nfin=10 $ mirror of N31
+N56 DN dn_t VDD VDD pmos_rvt l=20n nfin=10 $ mirror of N32
 
 * Reset gate
-* It is driven from the output inverters, so the reset lasts until the block
-* gates have turned both arm nodes and the outputs around. That loop sets the
-* minimum pulse at about five gate delays.
-N37 reset_n UP reset_stack VSS nmos_rvt l=20n nfin=2 $ series pair, 2 fins
-N38 reset_stack DN VSS VSS nmos_rvt l=20n nfin=2 $ series pair, 2 fins
-N39 reset_n UP VDD VDD pmos_rvt l=20n nfin=1 $ minimum
-N40 reset_n DN VDD VDD pmos_rvt l=20n nfin=1 $ minimum
+N57 reset_a up_q reset_stack VSS nmos_rvt l=20n nfin=2 $ series pair, 2 fins
+N58 reset_stack dn_q VSS VSS nmos_rvt l=20n nfin=2 $ series pair, 2 fins
+N59 reset_a up_q VDD VDD pmos_rvt l=20n nfin=1 $ minimum
+N60 reset_a dn_q VDD VDD pmos_rvt l=20n nfin=1 $ minimum
+
+* Reset delay
+* Two slow inverters hold the reset back until both pump switches have turned
+* fully on, so the shortest pulse still steers the whole current and the
+* detector has no dead zone.
+N61 reset_d reset_a VSS VSS nmos_rvt l=20n nfin=1 $ minimum, sets the delay with the gate load of N63 and N64
+N62 reset_d reset_a VDD VDD pmos_rvt l=20n nfin=1 $ minimum
+N63 reset_n reset_d VSS VSS nmos_rvt l=20n nfin=2 $ drives both block gates
+N64 reset_n reset_d VDD VDD pmos_rvt l=20n nfin=2 $ matched to N63
 
 * Wire load
+Cw_ref_in ref_in VSS {cwire*cspread}
+Cw_fb_in fb_in VSS {cwire*cspread}
 Cw_up_pull up_pull VSS {cwire*cspread}
 Cw_up_arm up_arm VSS {cwire*cspread}
 Cw_up_arm_stack up_arm_stack VSS {cwire*cspread}
-Cw_UPB_stack UPB_stack VSS {cwire*cspread}
+Cw_up_n_stack up_n_stack VSS {cwire*cspread}
 Cw_up_block up_block VSS {cwire*cspread}
 Cw_up_block_n1 up_block_n1 VSS {cwire*cspread}
 Cw_up_block_n2 up_block_n2 VSS {cwire*cspread}
+Cw_up_n up_n VSS {cwire*cspread}
+Cw_up_q up_q VSS {cwire*cspread}
+Cw_up_t up_t VSS {cwire*cspread}
 Cw_UPB UPB VSS {cwire*cspread}
 Cw_UP UP VSS {cwire*cspread}
 Cw_dn_pull dn_pull VSS {cwire*cspread}
 Cw_dn_arm dn_arm VSS {cwire*cspread}
 Cw_dn_arm_stack dn_arm_stack VSS {cwire*cspread}
-Cw_DNB_stack DNB_stack VSS {cwire*cspread}
+Cw_dn_n_stack dn_n_stack VSS {cwire*cspread}
 Cw_dn_block dn_block VSS {cwire*cspread}
 Cw_dn_block_n1 dn_block_n1 VSS {cwire*cspread}
 Cw_dn_block_n2 dn_block_n2 VSS {cwire*cspread}
+Cw_dn_n dn_n VSS {cwire*cspread}
+Cw_dn_q dn_q VSS {cwire*cspread}
+Cw_dn_t dn_t VSS {cwire*cspread}
 Cw_DNB DNB VSS {cwire*cspread}
 Cw_DN DN VSS {cwire*cspread}
-Cw_reset_n reset_n VSS {cwire*cspread}
+Cw_reset_a reset_a VSS {cwire*cspread}
 Cw_reset_stack reset_stack VSS {cwire*cspread}
+Cw_reset_d reset_d VSS {cwire*cspread}
+Cw_reset_n reset_n VSS {cwire*cspread}
+Cw_en_n en_n VSS {cwire*cspread}
+Cw_en_d en_d VSS {cwire*cspread}
 .ends kielo_pfd
