@@ -14,6 +14,8 @@ from benches.spicerun import prepare, run, measures  # noqa: E402
 EVENTS = (("enable", 2e-9, 100e-9, 0.01), ("code 0 to 255", 100e-9, 200e-9, 0.01),
           ("code 255 to 0", 200e-9, 300e-9, 0.01), ("code 0 to 127", 300e-9, 400e-9, 0.01),
           ("code 127 to 128", 400e-9, 500e-9, 0.1))
+PUMP_EVENTS = (("code 0 to 255", 100e-9, 200e-9, 0.01), ("code 255 to 0", 200e-9, 300e-9, 0.01),
+               ("band 0 to 4", 500e-9, 600e-9, 0.01))
 
 
 def settle(time, current, start, stop, tolerance):
@@ -31,21 +33,28 @@ def main():
     parser = argparse.ArgumentParser(description="settling of kielo_bias after enable and code steps")
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
-    rundir = ROOT / "build" / "bias_wcomp" / f"tb_bias_{args.corner}"
+    rundir = ROOT / "build" / "bias" / f"tb_bias_{args.corner}"
     prepare(rundir, args.corner)
     print(f"running tb_bias.sp at {args.corner}", flush=True)
     found = measures(run(ROOT / "benches" / "tb_bias.sp", rundir))
     data = np.loadtxt(rundir / "tb_bias_wave.txt")
-    time, current = data[:, 0], -data[:, 1]
+    time, current, pump = data[:, 0], -data[:, 1], data[:, 5]
 
     # Report each step
     print(f"corner = {args.corner}")
     for name in ("ib_on", "ib_255", "ib_0", "ib_127", "ib_128"):
         print(f"{name}_ua = {-found[name] * 1e6:.4f}")
+    for name in ("icp_b0", "icp_b4"):
+        print(f"{name}_ua = {found[name] * 1e6:.3f}")
     for name, start, stop, tolerance in EVENTS:
         delay, before, final = settle(time, current, start, stop, tolerance)
         label = name.replace(" ", "_")
         print(f"settle_{label}_ns = {delay * 1e9:.2f}  ({before * 1e6:.3f} to {final * 1e6:.3f} uA, "
+              f"{tolerance * 100:.0f} % band)")
+    for name, start, stop, tolerance in PUMP_EVENTS:
+        delay, before, final = settle(time, pump, start, stop, tolerance)
+        label = name.replace(" ", "_")
+        print(f"settle_icp_{label}_ns = {delay * 1e9:.2f}  ({before * 1e6:.2f} to {final * 1e6:.2f} uA, "
               f"{tolerance * 100:.0f} % band)")
     return 0
 

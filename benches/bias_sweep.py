@@ -26,14 +26,15 @@ X1 vc d0 d1 d2 d3 d4 d5 d6 d7 band1 band2 band3 band4 en vbn vbp icp vmid vhi vl
 VREP rep 0 {{vdd/2}}
 NREP rep vbn 0 0 nmos_lvt l=20n nfin=8
 
-* Load VBN and VBP like 8 cells of m = 10
+* Load VBN and VBP like the footers and headers of the 8 cells
 VLN loadn 0 {{vdd/2}}
-NLN loadn vbn 0 0 nmos_lvt l=20n nfin=640
+NLN loadn vbn 0 0 nmos_lvt l=20n nfin=2304
 VLP loadp 0 {{vdd/2}}
-NLP loadp vbp vdd vdd pmos_lvt l=20n nfin=640
+NLP loadp vbp vdd vdd pmos_lvt l=20n nfin=2368
 
-* Stand in for the pump diode
-NCP icpd icpd vdd vdd pmos_lvt l=20n nfin={pump_fins}
+* Stand in for the pump's reference diode, a series pair
+NCP1 icps icpd vdd vdd pmos_slvt l=20n nfin={pump_fins}
+NCP2 icpd icpd icps vdd pmos_slvt l=20n nfin={pump_fins}
 VICP icpd icp 0
 
 .control
@@ -66,7 +67,8 @@ def control(vdd):
         setting(code, 0)
         lines.append(f"let ib_c{code} = -i(vrep)")
         lines.append(f"let idd_c{code} = -i(vddb)")
-        lines.append(f"print ib_c{code} idd_c{code}")
+        lines.append(f"let icp_c{code} = i(vicp)")
+        lines.append(f"print ib_c{code} idd_c{code} icp_c{code}")
     lines += ["let vmid_v = v(vmid)", "let vhi_v = v(vhi)", "let vlo_v = v(vlo)",
               "print vmid_v vhi_v vlo_v",
               "let vbn_v = v(vbn)", "let vbp_v = v(vbp)", "let icp_v = v(icp)",
@@ -97,11 +99,11 @@ def control(vdd):
 def main():
     parser = argparse.ArgumentParser(description="DC sweep of kielo_bias")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--pump-fins", type=int, default=8, help="fins of the pump diode at ICP")
+    parser.add_argument("--pump-fins", type=int, default=24, help="fins of each half of the pump diode at ICP")
     args = parser.parse_args()
     from benches.spicerun import CORNERS
     vdd = CORNERS[args.corner]["vdd"]
-    rundir = ROOT / "build" / "bias_wcomp" / f"bias_sweep_{args.corner}_p{args.pump_fins}"
+    rundir = ROOT / "build" / "bias" / f"bias_sweep_{args.corner}_p{args.pump_fins}"
     prepare(rundir, args.corner)
     data = "\n".join(f"VD{k} d{k} 0 0" for k in range(8))
     data += "\n" + "\n".join(f"VBAND{k} band{k} 0 0" for k in range(1, 5))
@@ -138,8 +140,10 @@ def main():
     base = found["icp_b0"]
     for band in range(5):
         print(f"icp_band{band}_ua = {found[f'icp_b{band}'] * 1e6:.3f}")
-        print(f"s_band{band} = {found[f'icp_b{band}'] / base:.4f}  (ideal {1.45 ** -band:.4f})")
+        print(f"s_band{band} = {found[f'icp_b{band}'] / base:.4f}")
     print(f"k_cp = {base / found['ib_b0']:.3f}")
+    for code in CODES:
+        print(f"k_cp_code{code} = {found[f'icp_c{code}'] / found[f'ib_c{code}']:.3f}")
 
     # Report g and its linearity
     for code in (0, 128, 255):

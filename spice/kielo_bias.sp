@@ -54,19 +54,21 @@ NB5 VBP EN VDD VDD pmos_lvt l=20n nfin=8 $ park VBP high against the 64-fin diod
 NB4 VBN LBOT VSS VSS nmos_lvt l=20n nfin=8 $ park VBN low against the 128-fin copy
 
 * Scale the pump current by band
-* K_cp is the 81 leg fins over the 18 fins of NC0. Change NC0 alone to move K_cp.
-* The legs follow the measured band steps of the line (about 1.3 a band at tt), not 1.45.
-NC0 PD PD VSS VSS nmos_lvt l=20n nfin=18 $ pump mirror diode, sets K_cp = 4.5
+* The legs are rvt on an lvt diode, so their share of I_B follows exp(-dVT / n kT/q) and is about
+* 1.6 times larger at ss than at tt. This cancels the line's delay gain and g, which both fall hot,
+* and holds a = K_line I_cp / C_c near 0.27 over the corners. The diode runs at about 0.7 uA a fin,
+* so the ratio moves by only about 13 % over the DAC range.
+NC0 PD PD VSS VSS nmos_lvt l=20n nfin=36 $ pump mirror diode, weak inversion for a ratio that holds over the codes
 NC6 PD LBOT VSS VSS nmos_lvt l=20n nfin=2 $ park the pump mirror off
-NC1 ICP PD VSS VSS nmos_lvt l=20n nfin=28 $ band 4 remainder, 0.346
-NC2 CB1 PD VSS VSS nmos_lvt l=20n nfin=20 $ dropped by BAND1, 0.247
-NW1 ICP BAND1 CB1 VDD pmos_slvt l=20n nfin=80 $ 4x its leg for a small drop with ICP low
-NC3 CB2 PD VSS VSS nmos_lvt l=20n nfin=16 $ dropped by BAND2, 0.198
-NW2 ICP BAND2 CB2 VDD pmos_slvt l=20n nfin=64 $ 4x its leg for a small drop with ICP low
-NC4 CB3 PD VSS VSS nmos_lvt l=20n nfin=10 $ dropped by BAND3, 0.123
-NW3 ICP BAND3 CB3 VDD pmos_slvt l=20n nfin=40 $ 4x its leg for a small drop with ICP low
-NC5 CB4 PD VSS VSS nmos_lvt l=20n nfin=7 $ dropped by BAND4, 0.086
-NW4 ICP BAND4 CB4 VDD pmos_slvt l=20n nfin=28 $ 4x its leg for a small drop with ICP low
+NC1 ICP PD VSS VSS nmos_rvt l=20n nfin=563 $ band 4 remainder, 0.358
+NC2 CB1 PD VSS VSS nmos_rvt l=20n nfin=335 $ dropped by BAND1, band 0 set 4 % high for ss
+NW1 ICP BAND1 CB1 VDD pmos_slvt l=20n nfin=80 $ passes the leg with a small drop while ICP is low
+NC3 CB2 PD VSS VSS nmos_rvt l=20n nfin=315 $ dropped by BAND2, band 1 set 3 % high for ss
+NW2 ICP BAND2 CB2 VDD pmos_slvt l=20n nfin=64 $ passes the leg with a small drop while ICP is low
+NC4 CB3 PD VSS VSS nmos_rvt l=20n nfin=204 $ dropped by BAND3
+NW3 ICP BAND3 CB3 VDD pmos_slvt l=20n nfin=40 $ passes the leg with a small drop while ICP is low
+NC5 CB4 PD VSS VSS nmos_rvt l=20n nfin=154 $ dropped by BAND4
+NW4 ICP BAND4 CB4 VDD pmos_slvt l=20n nfin=28 $ passes the leg with a small drop while ICP is low
 
 * Divide VDD for the window
 RL1 VDD VHI {62k*rspread}

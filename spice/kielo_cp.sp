@@ -50,7 +50,8 @@ N29 preset_n PRESET VSS VSS nmos_rvt l=20n nfin=2 $ drives the 24-fin pmos gates
 N30 preset_n PRESET VDD VDD pmos_rvt l=20n nfin=2 $ matched to N29
 
 * Control capacitor
-Cc VC VSS {150f*cspread}
+* 120 fF sets a near 0.27 at tt with the band-scaled pump current of kielo_bias.
+Cc VC VSS {120f*cspread}
 
 * Wire load
 Cw_icp_stack icp_stack VSS {cwire*cspread}
