@@ -48,7 +48,7 @@ def progress(text):
 
 
 def capacitor():
-    """C_c of kielo_cp before cspread: the ideal part plus any MOS part given on its comment line."""
+    """C_c of kielo_cp before cspread."""
     text = (ROOT / "spice" / "kielo_cp.sp").read_text()
     match = re.search(r"(?im)^Cc\s+VC\s+VSS\s+\{([0-9.]+)f\*cspread\}", text)
     if not match:

@@ -149,3 +149,30 @@ The ss and ff corners have not been run with this cell.
 The skew is t(TAPkP rise) - t(TAPkN fall). The line meets neither the 1.5% half-cycle target nor the 3 ps skew limit yet. The tap 0 skew comes from the refbuf stage and decays by about 0.5 a cell in band 3 and 0.7 to 0.9 a cell in band 1, so taps 0 to 3 fail everywhere. At 1 GHz in band 1 the starved edges take most of a half period, and the falling edge of the previous half-cycle is still moving when the next edge arrives, which spoils the last taps at ss. doc/failures/line-tap-spacing.md gives the details.
 
 The line draws 2.48 mW from its own supply at 1 GHz tt in band 0 (I_B = 26.8 uA, about 125 ps a cell in tb_line.sp, `--power 0,26.8e-6`) and 2.98 mW in band 1 (I_B = 22.8 uA, the point that gives 1 ns in LINE_DECK, `--power 1,22.8e-6`).
+
+## Loop gain
+
+The loop gains a = K_line I_cp / C_c of the phase error every reference cycle. K_line is g s T, where g is the relative gain of the cell current per volt of VC and s = -d ln T / d ln I is the line's own sensitivity (0.57 to 0.84). The pump current is mirrored from the DAC current and scaled by band, so T and the DAC code cancel, but g, s, the line's charge T I and C_c all fall at ss and rise at ff. With lvt pump legs and C_c at 150 fF, a was 0.21 to 0.23 at tt, 0.10 to 0.11 at ss and 0.33 to 0.40 at ff (doc/failures/loop-gain-corner-spread.md).
+
+The pump legs (NC1 to NC5 of kielo_bias) are therefore nmos_rvt on the nmos_lvt diode NC0. In weak inversion their share of the DAC current is exp(-dVT / n kT/q), about 1.6 times larger at ss than at tt and 0.6 times at ff, which cancels the line. NC0 has 36 fins, so it runs near weak inversion and K_cp moves by only about 9 % over the DAC range at tt (4.63 at code 0, 5.07 at code 255). C_c is 120 fF. The DAC current at VC = VMID, the band plan and g are unchanged, and kielo_bias keeps its 45 devices.
+
+You measure a with `python3 benches/loop_gain_sweep.py --corner X`. For each band it finds the DAC code that puts the line at 600 MHz and at 1 GHz, or the DAC end where the band does not reach, measures K_line from the line delay at VMID - 30 mV and + 30 mV while the line runs at that period (LINE_DECK of benches/kielo_bench.py), the UP and DN currents into VC (PUMP_DECK), and g from a DC operating point of kielo_bias with the cells' starve devices as loads. While only the bias and the pump change, `--predict build/gain/sweep_X/sweep.json` reruns only the DC points against a stored sweep and scales K_line by g. The table gives the DAC code and a from build/gain/after_{tt,ss,ff}. An asterisk marks a DAC end, where the line runs at its own delay.
+
+| Band | Reference | tt | ss | ff |
+|---|---|---|---|---|
+| 0 | 600 MHz, 1 GHz | 0*, 0.279 | 0*, 0.188 | 0*, 0.291 |
+| 1 | 600 MHz | 0*, 0.279 | 0*, 0.195 | 0*, 0.282 |
+| 1 | 1 GHz | 40, 0.287 | 0*, 0.195 | 30, 0.288 |
+| 2 | 600 MHz | 0*, 0.274 | 0*, 0.203 | 0*, 0.266 |
+| 2 | 1 GHz | 147, 0.301 | 72, 0.213 | 113, 0.289 |
+| 3 | 600 MHz | 0*, 0.273 | 0*, 0.215 | 0*, 0.256 |
+| 3 | 1 GHz | 255*, 0.317 | 219, 0.237 | 209, 0.296 |
+| 4 | 600 MHz | 71, 0.285 | 20, 0.228 | 16, 0.251 |
+| 4 | 1 GHz | 255*, 0.317 | 255*, 0.256 | 255*, 0.295 |
+| g (1/V) | | 0.611 | 0.508 to 0.512 | 0.649 to 0.652 |
+
+Every point lies within 0.188 to 0.317, so the bandwidth ratio is 0.033 to 0.061, at least 1.6 times inside both of the specification's limits. The temperature crossings, predicted from band 3 runs with the old pump, give 0.215 at ss and -40 C (code 255) and 0.265 at ff and 125 C (code 0).
+
+Note that g is still set by the reference current, which rises 1.6 times from -40 to 125 C. g is therefore 0.82 at ss and -40 C and 0.40 at ff and 125 C, outside its window at both crossings (doc/failures/bias-g-temperature.md). When the reference is made flat over temperature, g becomes flat too and the pump legs' temperature slope must be reduced with it.
+
+The rvt legs carry 1.6 times the pump current at ss. At band 0 and code 128 ICP is 194 uA there and the ICP node sits at 0.15 V, so K_cp falls 9 % from code 0 to code 255. Band 0 is never chosen at ss, and at the codes that the search can choose at ss the pump carries at most about 106 uA.
