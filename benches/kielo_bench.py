@@ -8,14 +8,14 @@ import re
 import resource
 import subprocess
 import sys
-import time
+from dataclasses import dataclass
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.spicerun import CORNERS, SimulationError, measures, prepare, run  # noqa: E402
+from benches.spicerun import CORNERS, SimulationError, prepare, run  # noqa: E402
 from model import measure  # noqa: E402
 from model import loop as loopmodel  # noqa: E402
 from benches import plot_results  # noqa: E402
@@ -24,9 +24,42 @@ CODE_BASE = 384
 CODE_TOP = 255
 BANDS = 5
 SPINE_CAP = "50f"
-SETTLE_TOLERANCE = 5e-12
 REF_START = 3e-9
-WAKE_TRANSIENT = 2
+
+# Settling of the loop
+SETTLE_TOLERANCE = 5e-12
+SETTLED_LIMIT = 1e-12
+RUN_MARGIN = 0.3e-12
+RUN_SAFETY = 1.25
+WAKE_LATENCY = 3
+MIN_CYCLES = 30
+MAX_CYCLES = 90
+
+# Tuning runs
+TUNING_CEILING = 5e-12
+FINE_CEILING = 2e-12
+LOOP_CEILING = 5e-12
+METHOD = "trap"
+LONGEST = 1.35
+GATED_EDGES = 1
+STEADY_TOLERANCE = 0.5e-12
+END_TOLERANCE = 1e-3
+VC_STEP = 0.02
+RELATIVE_GAIN_GUESS = 0.5
+MAX_CANDIDATES = 6
+
+# Line delay of each band at code 0 and code 255 in the band plan at tt (doc/sizing.md, Bands).
+# It only picks the first band and code to measure; every figure comes from this run's transients.
+BAND_PLAN = {0: (905e-12, 589e-12), 1: (1098e-12, 710e-12), 2: (1346e-12, 868e-12),
+             3: (1629e-12, 1054e-12), 4: (1972e-12, 1287e-12)}
+
+# SIGNOFF_ variables that a sign-off run must set, by bench
+REQUIRED = {"blocks": ("CORNER", "VDD", "TEMP", "CSPREAD", "RSPREAD", "FREF", "DIR"),
+            "loop": ("CORNER", "VDD", "TEMP", "CSPREAD", "RSPREAD", "FREF", "WAKE_ERROR_PS", "DIR")}
+
+
+class BenchError(RuntimeError):
+    pass
 
 
 def progress(text):
@@ -41,32 +74,47 @@ def figure(name, value):
 class Setting:
     """Corner, supply and conditions of one bench run, from signoff's variables or the command line."""
 
-    def __init__(self, args):
-        env = os.environ
-        self.corner = env.get("SIGNOFF_CORNER") or args.corner
-        base = CORNERS[self.corner]
-        self.vdd = float(env.get("SIGNOFF_VDD") or base["vdd"])
-        self.temp = float(env.get("SIGNOFF_TEMP") or base["temp"])
-        self.cspread = float(env.get("SIGNOFF_CSPREAD") or base["cspread"])
-        self.fref = float(env.get("SIGNOFF_FREF") or args.fref)
-        self.wake_error = float(env.get("SIGNOFF_WAKE_ERROR_PS") or args.wake_error) * 1e-12
+    def __init__(self, args, env=None):
+        env = os.environ if env is None else env
         self.signoff = bool(env.get("SIGNOFF_HEADER"))
-        if self.signoff and not env.get("SIGNOFF_DIR"):
-            raise SystemExit("SIGNOFF_HEADER is set but SIGNOFF_DIR is not")
-        default = ROOT / "build" / "bench" / f"{self.corner}_{self.fref / 1e6:.0f}MHz_{self.wake_error * 1e12:+.0f}ps"
-        self.folder = pathlib.Path(env.get("SIGNOFF_DIR") or args.dir or default)
-        self.folder.mkdir(parents=True, exist_ok=True)
+        if self.signoff:
+            missing = [f"SIGNOFF_{name}" for name in REQUIRED[args.bench] if not env.get(f"SIGNOFF_{name}")]
+            if missing:
+                raise BenchError("sign-off run without " + ", ".join(missing))
+            values = {name: env[f"SIGNOFF_{name}"] for name in REQUIRED[args.bench]}
+        else:
+            base = CORNERS[args.corner]
+            values = dict(CORNER=args.corner, VDD=base["vdd"], TEMP=base["temp"], CSPREAD=base["cspread"],
+                          RSPREAD=base["rspread"], FREF=args.fref, WAKE_ERROR_PS=args.wake_error, DIR=args.dir)
+        try:
+            self.corner = str(values["CORNER"])
+            self.vdd = float(values["VDD"])
+            self.temp = float(values["TEMP"])
+            self.cspread = float(values["CSPREAD"])
+            self.rspread = float(values["RSPREAD"])
+            self.fref = float(values["FREF"])
+            self.wake_error = float(values.get("WAKE_ERROR_PS", 0.0)) * 1e-12
+        except ValueError as error:
+            raise BenchError(f"bad run setting: {error}") from None
+        if not self.signoff and self.corner not in CORNERS:
+            raise BenchError(f"unknown corner {self.corner}")
+        default = ROOT / "build" / "bench" / f"{args.bench}_{self.corner}_{self.fref / 1e6:.0f}MHz"
+        if args.bench == "loop":
+            default = default.with_name(default.name + f"_{self.wake_error * 1e12:+.0f}ps")
+        self.folder = pathlib.Path(values["DIR"] or default)
         self.cpu = 0.0
 
-    def simulate(self, name, text, timeout=3600):
-        """Write one deck in its own folder, run it, and return its log."""
+    def simulate(self, name, text, allow=()):
+        """Write one deck in its own folder, run it, and return the folder and the log."""
         folder = prepare(self.folder / name, self.corner, self.temp, self.vdd)
         deck = folder / f"{name}.sp"
         deck.write_text(text)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log = run(deck, folder, timeout=timeout)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        try:
+            log = run(deck, folder, allow=allow)
+        finally:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         return folder, log
 
 
@@ -76,25 +124,12 @@ def code_sources(band, code, prefix="v"):
     return "\n".join(lines)
 
 
-def reference_pwl(period, warm_period, warm_edges, edges, start=0.2e-9):
-    """REF as a PWL source: a few slow warm-up cycles, then the running period."""
-    points = [(0.0, 0.0)]
-    for index in range(warm_edges + edges):
-        length = warm_period if index < warm_edges else period
-        rise = start
-        fall = start + length / 2
-        points += [(rise, 0.0), (rise + 20e-12, None), (fall, None), (fall + 20e-12, 0.0)]
-        start += length
-    text = " ".join(f"{time:.6g} {{vdd}}" if level is None else f"{time:.6g} 0" for time, level in points)
-    return f"vref refsrc 0 pwl({text})\nrref refsrc ref 100", start
-
-
 def reference_source(period, delay=0.2e-9):
     return (f"vref refsrc 0 pulse(0 {{vdd}} {delay:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})\n"
             "rref refsrc ref 100")
 
 
-# Open-line delay at one band, DAC code and VC offset from VMID
+# Open-line deck of the line benches (spacing and edge history), which add their own measures
 LINE_DECK = """* KIELO line tuning point
 .include header.spice
 .include cells.spice
@@ -111,7 +146,7 @@ xline tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n
 + tap6p tap6n tap7p tap7n tap8p tap8n vbn vbp band1 band2 band3 band4 vdd 0 kielo_line
 xcomb tap0p tap1p tap2p tap3p tap4p tap5p tap6p tap7p tap8p
 + tap0n tap1n tap2n tap3n tap4n tap5n tap6n tap7n tap8n cki vdd 0 kielo_combiner
-xpfd tap0p tap8p 0 up upb dn dnb vdd 0 kielo_pfd
+xpfd tap0n tap8n 0 up upb dn dnb vdd 0 kielo_pfd
 xbias vcx d0 d1 d2 d3 d4 d5 d6 d7 band1 band2 band3 band4 bias_en vbn vbp icp vmid vhi vlo
 + vdd 0 kielo_bias
 xcpl up upb dn dnb icp 0 0 vmid cpvc vdd 0 kielo_cp
@@ -123,155 +158,244 @@ xcpl up upb dn dnb icp 0 0 vmid cpvc vdd 0 kielo_cp
 """
 
 
-TUNING_PERIOD = 3.2e-9
-
-
-def line_delay(setting, band, code, offset=0.0, period=TUNING_PERIOD, tag=""):
-    """Rising-edge delay from tap 0 to tap 8 in steady running.
-
-    The first edges after the operating point run slower than steady, and a line longer than
-    about 1.6 periods swallows the reference pulse while they do. Tuning points therefore run at a
-    period longer than the slowest line and time the second edge. A point at the loop's own
-    period starts with two slow cycles and times the fifth edge, checked against the fourth.
-    Where the operating point does not converge (the series band switches at ff), the point is
-    run again from a supply ramp with every node at 0 V, the reference starting once the bias
-    has settled.
-    """
-    name = f"line_b{band}_c{code}{tag}"
-    try:
-        return _line_delay(setting, band, code, offset, period, name, 0.2e-9, False)
-    except SimulationError as error:
-        if "op failed" not in str(error).lower() and "timestep too small" not in str(error).lower():
-            raise
-        progress(f"{name}: no operating point, running again from a supply ramp")
-        return _line_delay(setting, band, code, offset, period, name + "_ramp", REF_START, True)
-
-
-def _line_delay(setting, band, code, offset, period, name, start, ramp):
-    supply = "vdd vdd 0 pwl(0 0 200p {vdd})" if ramp else "vdd vdd 0 {vdd}"
-    begin = start - 0.1e-9
-    common = dict(codes=code_sources(band, code), offset=offset, step="2p", start=begin,
-                  supply=supply, start_mode="uic" if ramp else "")
-    if period >= TUNING_PERIOD:
-        text = LINE_DECK.format(reference=reference_source(period, start),
-                                stop=start + period + 3.4e-9, edge=2, **common)
-        check = 2
-    else:
-        source, stop = reference_pwl(period, TUNING_PERIOD, 2, 4, start)
-        text = LINE_DECK.format(reference=source, stop=stop + 0.5e-9, edge=5, **common)
-        check = 4
-    text = text.replace(".end\n", f".meas tran check trig v(tap0p) val={{vdd/2}} rise={check} td={begin:.6g} "
-                                   f"targ v(tap8p) val={{vdd/2}} rise={check} td={begin:.6g}\n.end\n")
-    _, log = setting.simulate(name, text)
-    found = measures(log)
-    value, checked = found.get("delay"), found.get("check")
-    if value is None or checked is None or value <= 0:
-        raise SimulationError(f"{name}: no line delay measured")
-    if abs(value - checked) > 0.03 * value:
-        raise SimulationError(f"{name}: line delay not steady ({checked * 1e12:.1f} then {value * 1e12:.1f} ps)")
-    return value
-
-
-# Pump current into VC held at VMID
-PUMP_DECK = """* KIELO pump current
+# Line with its real loads in segments of fixed band, code and VC
+TUNING_DECK = """* KIELO line tuning run
 .include header.spice
 .include cells.spice
-vdd vdd 0 {{vdd}}
+.include levels.spice
+{supply}
+{reference}
+ven line_en 0 {enable}
 vbias bias_en 0 {{vdd}}
 {codes}
-xbias vmid d0 d1 d2 d3 d4 d5 d6 d7 band1 band2 band3 band4 bias_en vbn vbp icp vmid vhi vlo
+evc vc 0 vmid 0 1
+vdvc vcx vc {offset}
+xref ref line_en tap0p tap0n refo refob vbn vbp vdd 0 kielo_refbuf
+xline tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n
++ tap6p tap6n tap7p tap7n tap8p tap8n vbn vbp band1 band2 band3 band4 vdd 0 kielo_line
+xcomb tap0p tap1p tap2p tap3p tap4p tap5p tap6p tap7p tap8p
++ tap0n tap1n tap2n tap3n tap4n tap5n tap6n tap7n tap8n cki vdd 0 kielo_combiner
+xpfd tap0n tap8n 0 up upb dn dnb vdd 0 kielo_pfd
+xbias vcx d0 d1 d2 d3 d4 d5 d6 d7 band1 band2 band3 band4 bias_en vbn vbp icp vmid vhi vlo
 + vdd 0 kielo_bias
-vup up 0 {{{up}}}
-vupb upb 0 {{{upb}}}
-vdn dn 0 {{{dn}}}
-vdnb dnb 0 {{{dnb}}}
-ecp vcs 0 vmid 0 1
-vsense vcs vc 0
-xcp up upb dn dnb icp bias_en 0 vmid vc vdd 0 kielo_cp
-.op
+xcpl up upb dn dnb icp 0 0 vmid cpvc vdd 0 kielo_cp
+
+.options method={method}
+.tran 1p {stop:.6g} 0 {ceiling:.6g} {mode}
 .control
-op
-print i(vsense)
+set wr_singlescale
+set wr_vecnames
+run
+wrdata tuning.txt v(tap0n) v(tap8n)
 .endc
 .end
 """
 
 
-def pump_current(setting, band, code, direction):
-    levels = {"up": ("vdd", "0", "0", "vdd"), "dn": ("0", "vdd", "vdd", "0")}[direction]
-    text = PUMP_DECK.format(codes=code_sources(band, code), up=levels[0], upb=levels[1],
-                            dn=levels[2], dnb=levels[3])
-    _, log = setting.simulate(f"pump_{direction}_b{band}_c{code}", text)
-    match = re.search(r"i\(vsense\)\s*=\s*([-+0-9.eE]+)", log)
-    if not match:
-        raise SimulationError(f"pump {direction}: no current printed")
-    return abs(float(match.group(1)))
+@dataclass
+class Segment:
+    band: int
+    code: int
+    offset: float = 0.0
+    period: float = 0.0
+    settle: int = 2
+    measure: int = 2
 
 
-def tuning(setting, bands=range(BANDS)):
-    """Delay of the line at both DAC ends of every band, VC at VMID."""
-    table = {}
-    for band in bands:
-        for code in (0, CODE_TOP):
-            table[band, code] = line_delay(setting, band, code)
-            progress(f"band {band} code {code}: line delay {table[band, code] * 1e12:.1f} ps")
-    return table
+def pwl(values, times, volts=False):
+    """A source that holds values[0] and steps to values[k] at times[k]."""
+    def level(value):
+        return f"{value:.6g}" if volts else ("{vdd}" if value else "0")
+
+    if all(value == values[0] for value in values):
+        return level(values[0])
+    points = [f"0 {level(values[0])}"]
+    for previous, value, time in zip(values, values[1:], times[1:]):
+        if value != previous:
+            points += [f"{time:.6g} {level(previous)}", f"{time + 20e-12:.6g} {level(value)}"]
+    return "pwl(" + " ".join(points) + ")"
 
 
-def band_overlaps(table):
-    """Overlap of each pair of neighbouring bands, as a share of the frequency where they meet.
+@dataclass
+class Plan:
+    rises: list
+    periods: list
+    first: int
+    changes: list
+    edges: list
+    opening: float
+    stop: float
 
-    Band b + 1 is the slower one, so its fastest frequency must reach above band b's slowest.
+
+def schedule(segments, gated, start):
+    """REF rises, the time each segment's setting starts, and the line edges of each segment.
+
+    REF runs on without a pause. A setting changes once the last measured edge of the segment
+    before has left the line, and the edges after a change settle before any is measured. One
+    more edge follows the last measured one, so that no measured edge is the last in the line.
     """
-    bands = sorted({band for band, _ in table})
-    if bands != list(range(len(bands))) or len(bands) < 2:
-        raise measure.MeasureError(f"tuning table has bands {bands}, need 0 to n")
-    missing = [(band, code) for band in bands for code in (0, CODE_TOP) if (band, code) not in table]
-    if missing:
-        raise measure.MeasureError(f"tuning table lacks {missing}")
-    overlaps = {}
-    for band in bands[:-1]:
-        slowest = 4 / table[band, 0]
-        fastest_next = 4 / table[band + 1, CODE_TOP]
-        overlaps[band] = (fastest_next - slowest) / slowest * 100
-    return overlaps
+    rises, periods = [], []
+
+    def add(time, period):
+        rises.append(time)
+        periods.append(period)
+        return time + period
+
+    time = start
+    opening = None
+    if gated:
+        for _ in range(GATED_EDGES):
+            time = add(time, segments[0].period)
+        opening = time - segments[0].period / 4
+    first = len(rises)
+    changes, edges = [0.0], []
+    for index, segment in enumerate(segments):
+        if index:
+            previous = segments[index - 1]
+            changes.append(rises[edges[-1][-1]] + LONGEST * previous.period)
+            while time < changes[-1] + 50e-12:
+                time = add(time, previous.period)
+        count = segment.settle + segment.measure
+        edges.append(list(range(len(rises), len(rises) + count)))
+        for _ in range(count):
+            time = add(time, segment.period)
+    add(time, segments[-1].period)
+    stop = rises[-1] + LONGEST * segments[-1].period + 0.1e-9
+    return Plan(rises, periods, first, changes, edges, opening, stop)
 
 
-def report_tuning(table):
-    bands = sorted({band for band, _ in table})
-    slowest = {band: 4 / table[band, 0] / 1e9 for band in bands}
-    fastest = {band: 4 / table[band, CODE_TOP] / 1e9 for band in bands}
-    figure("fout_min_ghz", min(slowest.values()))
-    figure("fout_max_ghz", max(fastest.values()))
-    overlaps = band_overlaps(table)
-    for band, overlap in overlaps.items():
-        figure(f"band_overlap_{band}{band + 1}_pct", overlap)
-    figure("band_overlap_pct", min(overlaps.values()))
-    for band in bands:
-        figure(f"band{band}_fout_low_ghz", slowest[band])
-        figure(f"band{band}_fout_high_ghz", fastest[band])
+def reference_pwl(rises, periods):
+    """REF as a PWL source with exactly the given rises, each high for half its period."""
+    points = ["0 0"]
+    for rise, period in zip(rises, periods):
+        points += [f"{rise:.6g} 0", f"{rise + 20e-12:.6g} {{vdd}}",
+                   f"{rise + period / 2:.6g} {{vdd}}", f"{rise + period / 2 + 20e-12:.6g} 0"]
+    return "vref refsrc 0 pwl(" + " ".join(points) + ")\nrref refsrc ref 100"
 
 
-def choose_codes(table, period):
-    """Pick the band whose DAC range puts the period nearest its geometric centre, and the code."""
-    best = None
-    for band in sorted({band for band, _ in table}):
-        slow, fast = table[band, 0], table[band, CODE_TOP]
-        if not fast <= period <= slow:
-            continue
-        margin = min(math.log(slow / period), math.log(period / fast))
-        if best is None or margin > best[0]:
-            best = (margin, band)
-    if best is None:
-        raise SimulationError(f"no band reaches a period of {period * 1e12:.1f} ps")
-    band = best[1]
+def tuning_deck(segments, gated, start, ramp, ceiling):
+    plan = schedule(segments, gated, start)
+    bands = [segment.band for segment in segments]
+    codes = [segment.code for segment in segments]
+    lines = [f"vband{k} band{k} 0 {pwl([band >= k for band in bands], plan.changes)}" for k in range(1, 5)]
+    lines += [f"vd{k} d{k} 0 {pwl([(code >> k) & 1 for code in codes], plan.changes)}" for k in range(8)]
+    enable = pwl([0, 1], [0.0, plan.opening]) if gated else "{vdd}"
+    text = TUNING_DECK.format(
+        supply="vdd vdd 0 pwl(0 0 200p {vdd})" if ramp else "vdd vdd 0 {vdd}",
+        reference=reference_pwl(plan.rises, plan.periods), enable=enable, codes="\n".join(lines),
+        offset=pwl([segment.offset for segment in segments], plan.changes, volts=True),
+        stop=plan.stop, ceiling=ceiling, mode="uic" if ramp else "", method=METHOD)
+    return text, plan
 
-    # Interpolate the code in cell current, which the delay follows inversely
-    slow, fast = table[band, 0], table[band, CODE_TOP]
-    current = CODE_BASE * slow / period
-    top = CODE_BASE * slow / fast
-    code = round((current - CODE_BASE) / (top - CODE_BASE) * CODE_TOP)
-    return band, max(0, min(CODE_TOP, code))
+
+def edge_delays(path, vdd, plan):
+    """Delay of every edge through the line, tap 0 fall to tap 8 fall, checked edge by edge."""
+    wave = measure.read_wrdata(path, ["v(tap0n)", "v(tap8n)"])
+    time = wave["time"]
+    launch = measure.crossings(time, wave["v(tap0n)"], vdd / 2, "fall")
+    arrival = measure.crossings(time, wave["v(tap8n)"], vdd / 2, "fall")
+    rises = np.array(plan.rises[plan.first:])
+    periods = np.array(plan.periods[plan.first:])
+    if launch.size != rises.size or arrival.size != rises.size:
+        raise BenchError(f"{path.parent.name}: {launch.size} tap 0 and {arrival.size} tap 8 falls "
+                         f"for {rises.size} reference edges")
+    lag = launch - rises
+    if np.any((lag <= 0) | (lag >= periods / 2)):
+        raise BenchError(f"{path.parent.name}: a tap 0 fall is not within half a period of its REF rise")
+    delays = arrival - launch
+    if np.any((delays <= 0) | (delays >= LONGEST * periods)):
+        raise BenchError(f"{path.parent.name}: a line delay is outside 0 to {LONGEST:.2f} periods")
+    return launch, arrival, delays
+
+
+def tuning_run(setting, name, segments, gated=False):
+    """Line delays of every segment of one transient, and the first edge after the gate opens.
+
+    Where the operating point does not converge (the series band switches at ff), the run is
+    made again from a supply ramp with every node at 0 V, the reference starting once the bias
+    has settled. Where the transient stops on its time step, it is made again with a finer one.
+    """
+    start, ramp, ceiling = 0.2e-9, False, TUNING_CEILING
+    for attempt in range(3):
+        text, plan = tuning_deck(segments, gated, start, ramp, ceiling)
+        tag = name + ("_ramp" if ramp else "") + ("_fine" if ceiling != TUNING_CEILING else "")
+        try:
+            folder, _ = setting.simulate(tag, text)
+            break
+        except SimulationError as error:
+            message = str(error).lower()
+            if "op failed" in message and not ramp:
+                progress(f"{name}: no operating point, running again from a supply ramp")
+                start, ramp = REF_START, True
+            elif "timestep too small" in message and ceiling == TUNING_CEILING:
+                progress(f"{name}: time step too small, running again with a {FINE_CEILING * 1e12:g} ps ceiling")
+                ceiling = FINE_CEILING
+            else:
+                raise
+    else:
+        raise SimulationError(f"{name}: no run completed")
+    launch, arrival, delays = edge_delays(folder / "tuning.txt", setting.vdd, plan)
+
+    # Check that no setting changed while a measured edge was in the line
+    values = []
+    offset = plan.first
+    for segment, indices in zip(segments, plan.edges):
+        measured = [index - offset for index in indices[segment.settle:]]
+        for index in measured + ([0] if gated else []):
+            if any(launch[index] - 50e-12 < change < arrival[index] for change in plan.changes[1:]):
+                raise BenchError(f"{name}: a setting changed while edge {index} was in the line")
+        values.append(delays[measured])
+    progress(f"{name}: edges " + " ".join(f"{delay * 1e12:.1f}" for delay in delays) + " ps")
+    return values, (delays[0] if gated else None)
+
+
+def steady(name, delays, relative=0.0):
+    """The last measured delay, once the one before agrees with it."""
+    tolerance = max(STEADY_TOLERANCE, relative * delays[-1])
+    if np.ptp(delays) > tolerance:
+        raise BenchError(f"{name}: line delay not steady ({' '.join(f'{d * 1e12:.2f}' for d in delays)} ps)")
+    return float(delays[-1])
+
+
+# Pump currents into VC, held at VMID plus an offset, one copy with UP on and one with DN on
+PUMP_DECK = """* KIELO pump currents
+.include header.spice
+.include cells.spice
+vdd vdd 0 {{vdd}}
+vbias bias_en 0 {{vdd}}
+{codes}
+vhigh high 0 {{vdd}}
+xbiasu vcu d0 d1 d2 d3 d4 d5 d6 d7 band1 band2 band3 band4 bias_en vbnu vbpu icpu vmidu vhiu vlou
++ vdd 0 kielo_bias
+evcu vcu0 0 vmidu 0 1
+voffu vcu vcu0 {offset:.6g}
+vsenseu vcu cpu 0
+xcpu high 0 0 high icpu bias_en 0 vmidu cpu vdd 0 kielo_cp
+xbiasd vcd d0 d1 d2 d3 d4 d5 d6 d7 band1 band2 band3 band4 bias_en vbnd vbpd icpd vmidd vhid vlod
++ vdd 0 kielo_bias
+evcd vcd0 0 vmidd 0 1
+voffd vcd vcd0 {offset:.6g}
+vsensed vcd cpd 0
+xcpd 0 high high 0 icpd bias_en 0 vmidd cpd vdd 0 kielo_cp
+.control
+op
+print i(vsenseu) i(vsensed)
+.endc
+.end
+"""
+
+
+def pump_currents(setting, band, code, offset=0.0):
+    """Signed currents into VC with UP on and with DN on: UP positive, DN negative."""
+    text = PUMP_DECK.format(codes=code_sources(band, code), offset=offset)
+    _, log = setting.simulate(f"pump_b{band}_c{code}", text)
+    found = {}
+    for name in ("u", "d"):
+        match = re.search(rf"(?m)^i\(vsense{name}\)\s*=\s*([-+0-9.eE]+)", log)
+        if not match:
+            raise SimulationError(f"pump b{band} c{code}: no current printed for vsense{name}")
+        found[name] = -float(match.group(1))
+    return found["u"], found["d"]
 
 
 def pump_capacitor():
@@ -283,18 +407,152 @@ def pump_capacitor():
     return float(match.group(1)) * 1e-15
 
 
-def loop_gain(setting, band, code, period):
-    """Per-cycle gain a = K_line I_cp / C_c from block runs at the chosen codes."""
-    step = 0.03
-    late = line_delay(setting, band, code, -step, period, "_vcl")
-    early = line_delay(setting, band, code, +step, period, "_vch")
-    kline = (late - early) / (2 * step)
-    up = pump_current(setting, band, code, "up")
-    down = pump_current(setting, band, code, "dn")
+def loop_gain(kline, up, down, capacitor):
+    """Per-cycle gain a = K_line I_cp / C_c with the pump's signed currents.
+
+    K_line is the fall of the line delay per volt of VC, so a pump or a line of the wrong sign
+    gives a negative a.
+    """
+    return kline * (up - down) / 2 / capacitor
+
+
+# Band table
+
+def band_order(table):
+    """Check that band b + 1 is slower than band b at both DAC ends."""
+    bands = sorted({band for band, _ in table})
+    if bands != list(range(len(bands))) or len(bands) < 2:
+        raise measure.MeasureError(f"tuning table has bands {bands}, need 0 to n")
+    missing = [(band, code) for band in bands for code in (0, CODE_TOP) if (band, code) not in table]
+    if missing:
+        raise measure.MeasureError(f"tuning table lacks {missing}")
+    for band in bands[:-1]:
+        for code in (0, CODE_TOP):
+            if not table[band + 1, code] > table[band, code]:
+                raise measure.MeasureError(
+                    f"band {band + 1} is not slower than band {band} at code {code} "
+                    f"({table[band + 1, code] * 1e12:.1f} against {table[band, code] * 1e12:.1f} ps)")
+    return bands
+
+
+def band_overlaps(table):
+    """Overlap of each pair of neighbouring bands, as a share of the frequency where they meet.
+
+    Band b + 1 is the slower one, so its fastest frequency must reach above band b's slowest.
+    """
+    bands = band_order(table)
+    overlaps = {}
+    for band in bands[:-1]:
+        slowest = 4 / table[band, 0]
+        fastest_next = 4 / table[band + 1, CODE_TOP]
+        overlaps[band] = (fastest_next - slowest) / slowest * 100
+    return overlaps
+
+
+def tuning_figures(table):
+    overlaps = band_overlaps(table)
+    bands = sorted({band for band, _ in table})
+    slowest = {band: 4 / table[band, 0] / 1e9 for band in bands}
+    fastest = {band: 4 / table[band, CODE_TOP] / 1e9 for band in bands}
+    figures = {"fout_min_ghz": min(slowest.values()), "fout_max_ghz": max(fastest.values())}
+    for band, overlap in overlaps.items():
+        figures[f"band_overlap_{band}{band + 1}_pct"] = overlap
+    figures["band_overlap_pct"] = min(overlaps.values())
+    for band in bands:
+        figures[f"band{band}_fout_low_ghz"] = slowest[band]
+        figures[f"band{band}_fout_high_ghz"] = fastest[band]
+    return figures
+
+
+def code_for(points, target):
+    """DAC code for a line delay, from the current law through measured (code, delay) points.
+
+    The delay falls as 1/(384 + code). One point scales it, two or more fit delay = c0 + c1/(384 + code)
+    through the two nearest the target (a secant on the law). The result is not clipped.
+    """
+    if not points:
+        raise ValueError("no measured point")
+    if len(points) == 1:
+        code, delay = points[0]
+        return round((CODE_BASE + code) * delay / target - CODE_BASE)
+    nearest = sorted(points, key=lambda point: abs(point[1] - target))[:2]
+    (code0, delay0), (code1, delay1) = nearest
+    x0, x1 = 1 / (CODE_BASE + code0), 1 / (CODE_BASE + code1)
+    if x0 == x1 or delay0 == delay1:
+        return code0
+    slope = (delay0 - delay1) / (x0 - x1)
+    x = x0 + (target - delay0) / slope
+    if x <= 0:
+        return CODE_TOP + CODE_BASE
+    return round(1 / x - CODE_BASE)
+
+
+def plan_band(target):
+    """The band whose planned range puts the delay nearest its geometric middle."""
+    def distance(band):
+        slow, fast = BAND_PLAN[band]
+        return abs(math.log(target / math.sqrt(slow * fast)))
+
+    return min(BAND_PLAN, key=distance)
+
+
+# Blocks bench
+
+def band_ends(setting):
+    """Delay of the line at both DAC ends of every band, VC at VMID.
+
+    Each end runs from its own operating point at a period equal to its planned delay, the
+    condition of a line locked there. A code step inside one run would need many edges before
+    the bias and the starved rails settle again.
+    """
+    table = {}
+    for band in range(BANDS):
+        for code, planned in zip((0, CODE_TOP), BAND_PLAN[band]):
+            segment = Segment(band, code, period=planned, settle=3)
+            (delays,), _ = tuning_run(setting, f"end_b{band}_c{code}", [segment])
+            table[band, code] = steady(f"band {band} code {code}", delays, relative=END_TOLERANCE)
+        progress(f"band {band}: {table[band, 0] * 1e12:.1f} ps at code 0, "
+                 f"{table[band, CODE_TOP] * 1e12:.1f} ps at code {CODE_TOP}")
+    return table
+
+
+def band_gain(setting, band, code, period):
+    """K_line about VMID, the first-edge offset and the signed pump currents at one band and code."""
+    segments = [Segment(band, code, -VC_STEP, period), Segment(band, code, +VC_STEP, period)]
+    (low, high), first = tuning_run(setting, f"gain_b{band}_c{code}", segments, gated=True)
+    late = steady(f"band {band} code {code} VC low", low)
+    early = steady(f"band {band} code {code} VC high", high)
+    kline = (late - early) / (2 * VC_STEP)
+    up, down = pump_currents(setting, band, code)
+    return dict(kline=kline, up=up, down=down, first_offset=first - late, delay=late)
+
+
+def blocks(setting):
+    table = band_ends(setting)
+    figures = tuning_figures(table)
+
+    # Gain of every band at its point for the reference, or at its DAC end nearest to it
+    period = 1 / setting.fref
     capacitor = pump_capacitor() * setting.cspread
-    gain = kline * 0.5 * (up + down) / capacitor
-    progress(f"K_line {kline * 1e9:.3f} ps/mV, pump up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA, a {gain:.3f}")
-    return dict(kline=kline, up=up, down=down, gain=gain, relative=kline / period)
+    gains, offsets = {}, {}
+    for band in range(BANDS):
+        points = [(0, table[band, 0]), (CODE_TOP, table[band, CODE_TOP])]
+        code = min(CODE_TOP, max(0, code_for(points, period)))
+        result = band_gain(setting, band, code, period)
+        gains[band] = loop_gain(result["kline"], result["up"], result["down"], capacitor)
+        offsets[band] = result["first_offset"]
+        progress(f"band {band} code {code}: K_line {result['kline'] * 1e9:.3f} ps/mV, pump up "
+                 f"{result['up'] * 1e6:+.2f} uA, down {result['down'] * 1e6:+.2f} uA, a {gains[band]:.3f}, "
+                 f"first edge {offsets[band] * 1e12:+.1f} ps")
+    for band in range(BANDS):
+        figures[f"a_band{band}"] = gains[band]
+    figures["a_min"] = min(gains.values())
+    figures["a_max"] = max(gains.values())
+    for band in range(BANDS):
+        figures[f"first_edge_offset_b{band}_ps"] = offsets[band] * 1e12
+    figures["first_edge_offset_ps"] = measure.worst(offsets.values()) * 1e12
+    figures["cpu_s"] = setting.cpu
+    return figures, table
 
 
 def draw_tuning(path, table, setting):
@@ -314,24 +572,94 @@ def draw_tuning(path, table, setting):
     figure_.savefig(path, dpi=90)
 
 
-def blocks(setting, plot=None):
-    table = tuning(setting)
-    report_tuning(table)
-    if plot:
-        draw_tuning(plot, table, setting)
-    band, code = choose_codes(table, 1 / setting.fref)
-    progress(f"fref {setting.fref / 1e6:.0f} MHz: band {band}, code {code}")
-    period = line_delay(setting, band, code, period=1 / setting.fref, tag="_cal")
-    progress(f"line delay at band {band}, code {code}, running at 1/fref: {period * 1e12:.1f} ps")
-    gain = loop_gain(setting, band, code, period)
-    figure("kline_ps_per_mv", gain["kline"] * 1e9)
-    figure("line_gain_per_v", gain["relative"])
-    figure("pump_up_ua", gain["up"] * 1e6)
-    figure("pump_down_ua", gain["down"] * 1e6)
-    figure("loop_gain_a", gain["gain"])
-    figure("bw_ratio_blocks", measure.bandwidth_ratio(gain["gain"]))
-    figure("cpu_s", setting.cpu)
-    return table, band, code, period, gain
+# Loop bench
+
+def wake_candidate(setting, period, band, code, centre=None):
+    """Line delay at VMID and the first edge after the gate opens, and K_line about centre if given."""
+    segments = [Segment(band, code, 0.0, period)]
+    if centre is not None:
+        segments += [Segment(band, code, centre - VC_STEP, period), Segment(band, code, centre + VC_STEP, period)]
+    name = f"wake_b{band}_c{code}" + ("_gain" if centre is not None else "")
+    values, first = tuning_run(setting, name, segments, gated=True)
+    delay = steady(f"band {band} code {code}", values[0])
+    result = dict(band=band, code=code, delay=delay, first_offset=first - delay, kline=None)
+    if centre is not None:
+        low = steady(f"band {band} code {code} VC {centre - VC_STEP:+.3f} V", values[1])
+        high = steady(f"band {band} code {code} VC {centre + VC_STEP:+.3f} V", values[2])
+        result["kline"] = (low - high) / (2 * VC_STEP)
+    return result
+
+
+def wake_point(setting, period, error):
+    """Band and code whose line, running at period, has a delay of period + error with VC at VMID.
+
+    A line that drifted by error during standby wakes like this. Each candidate is measured at the
+    running period, and the code is corrected by the current law until the error is within a tenth
+    of the wake error. A candidate predicted from a measured point also carries two VC offsets about
+    the expected locked point, so the accepted one gives K_line there.
+    """
+    target = period + error
+    tolerance = max(abs(error) / 10, 0.5e-12)
+    centre = max(-0.12, min(0.12, error / (RELATIVE_GAIN_GUESS * period)))
+    band = plan_band(target)
+    code = min(CODE_TOP, max(0, code_for([(0, BAND_PLAN[band][0]), (CODE_TOP, BAND_PLAN[band][1])], target)))
+    measured = {}
+    moved = None
+    with_gain = False
+    for _ in range(MAX_CANDIDATES):
+        result = wake_candidate(setting, period, band, code, centre if with_gain else None)
+        measured[band, code] = result
+        miss = result["delay"] - target
+        progress(f"band {band} code {code}: {result['delay'] * 1e12:.1f} ps at a {period * 1e12:.1f} ps "
+                 f"period, {miss * 1e12:+.1f} ps from the target")
+        points = [(known, value["delay"]) for (other, known), value in measured.items() if other == band]
+        following = code_for(points, target)
+
+        # Move once to the neighbouring band when the law puts the target outside this one
+        if abs(miss) > tolerance and not 0 <= following <= CODE_TOP:
+            step = 1 if following < 0 else -1
+            if band + step not in BAND_PLAN or moved == -step:
+                raise BenchError(f"no band reaches a line delay of {target * 1e12:.1f} ps "
+                                 f"(band {band} at code {code} gives {result['delay'] * 1e12:.1f} ps)")
+            moved = step
+            band += step
+            slow, fast = BAND_PLAN[band]
+            code = min(CODE_TOP, max(0, code_for([(0, slow), (CODE_TOP, fast)], target)))
+            with_gain = False
+            continue
+
+        # Correct the code while the law offers one not yet measured
+        if abs(miss) > tolerance and (band, following) not in measured:
+            code = following
+            with_gain = True
+            continue
+
+        # Take the best code of this band, with its gain
+        best = min((key for key in measured if key[0] == band),
+                   key=lambda key: abs(measured[key]["delay"] - target))
+        if abs(measured[best]["delay"] - target) > abs(error) / 5:
+            raise BenchError(f"band {band} gives no code within a fifth of the wake error of "
+                             f"{target * 1e12:.1f} ps")
+        if measured[best]["kline"] is None:
+            code = best[1]
+            with_gain = True
+            continue
+        chosen = measured[best]
+        kline = chosen["kline"]
+        chosen["locked"] = (chosen["delay"] - period) / kline if kline > 0 else centre
+        return chosen
+    raise BenchError(f"no code within {tolerance * 1e12:.1f} ps of {target * 1e12:.1f} ps "
+                     f"after {MAX_CANDIDATES} candidates")
+
+
+def run_length(gain, error):
+    """Reference cycles after STBY falls for a settled loop to show its decay well under 1 ps."""
+    if not 0 < gain < 1:
+        raise BenchError(f"block-measured a = {gain:.4f} is outside (0, 1)")
+    amplitude = abs(error) + SETTLE_TOLERANCE
+    cycles = math.log(RUN_MARGIN * gain / ((1 - gain) * amplitude)) / math.log(1 - gain)
+    cycles = math.ceil(RUN_SAFETY * (max(cycles, 0) + WAKE_LATENCY))
+    return max(MIN_CYCLES, min(MAX_CYCLES, cycles))
 
 
 # Closed loop, every analog block as transistors and the logic through d_cosim
@@ -351,20 +679,30 @@ cspine ckout 0 {spine}
 
 * Start from a supply ramp with every node at 0 V, because the whole deck's operating point
 * does not converge (gmin and source stepping both fail at tt).
-.options method=trap
-.tran 1p {stop:.6g} 0 {step} uic
+.options method={method}
+.tran 1p {limit:.6g} 0 {ceiling:.6g} uic
+
+* Run to the fall of STBY, then on for the planned reference cycles
 .control
 set wr_singlescale
 set wr_vecnames
+stop when time > {armed:.6g} when v(stby) < {half:.6g}
 run
-wrdata {waves} v(ref) v(xdll.tap0p) v(xdll.tap8p) v(ckout) v(stby) v(xdll.vc) i(vdd)
+let finish = time[length(time) - 1] + {span:.6g}
+delete all
+stop when time > $&finish
+resume
+wrdata {waves} v(xdll.tap0n) v(xdll.tap8n) v(ref) v(ckout) v(stby) v(xdll.vc) i(vdd)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xdll.up) v(xdll.dn)
 .endc
 .end
 """
 
+# The input bridges switch at one threshold. With a band between two, an input passing through
+# it reads as unknown for a time step or two, so a clock edge could give the logic two rising
+# edges or one, depending on the time step.
 LOGIC = """abridge_in [clk_div rst_n late early late_w early_w above below] [dclk drst dlate dearly dlw dew dabove dbelow] bridge_in
-.model bridge_in adc_bridge in_low={{vdd*0.4}} in_high={{vdd*0.6}} rise_delay=10p fall_delay=10p
+.model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
 actrl [dclk drst dlate dearly dlw dew dabove dbelow]
 + [dband1 dband2 dband3 dband4 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dpfd dcp dline dbias dout dlock dstby] logic
 .model logic d_cosim simulation="ivlng" delay=10p sim_args=["{vvp}" {plusargs}]
@@ -372,6 +710,11 @@ abridge_out [dband1 dband2 dband3 dband4 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dpfd dc
 + [band1 band2 band3 band4 d7 d6 d5 d4 d3 d2 d1 d0 pfd_en cp_en line_en bias_en out_en lock stby] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20p t_fall=20p
 """
+
+# Logic cycles (REF/4) from reset to the release of STBY in benches/loop_top.sv: the codes are
+# written by the sixth, the seventh lets the bias settle and the eighth is the standby power window.
+WAKE_LOGIC_CYCLES = 8
+LOOP_REF_START = 1.5e-9
 
 
 def build_logic(folder):
@@ -386,100 +729,143 @@ def build_logic(folder):
 
 
 def loop(setting, plot=None):
-    _, band, code, calibrated, gain = blocks(setting)
+    period = 1 / setting.fref
+    error = setting.wake_error
+    figures = {"ref_period_ps": period * 1e12, "wake_error_ps": error * 1e12}
+    progress(f"reference period {period * 1e12:.1f} ps, wake error {error * 1e12:+.1f} ps")
 
-    # Wake with the reference set so that the line starts wake_error late
-    period = calibrated - setting.wake_error
-    progress(f"reference period {period * 1e12:.1f} ps for a wake error of {setting.wake_error * 1e12:+.0f} ps")
+    # Choose the stored codes and measure the gain there
+    point = wake_point(setting, period, error)
+    band, code = point["band"], point["code"]
+    up, down = pump_currents(setting, band, code, point["locked"])
+    capacitor = pump_capacitor() * setting.cspread
+    gain = loop_gain(point["kline"], up, down, capacitor)
+    progress(f"band {band} code {code}: K_line {point['kline'] * 1e9:.3f} ps/mV, locked at VMID "
+             f"{point['locked'] * 1e3:+.1f} mV, pump up {up * 1e6:+.2f} uA, down {down * 1e6:+.2f} uA, "
+             f"a {gain:.4f}, first edge {point['first_offset'] * 1e12:+.1f} ps")
+    cycles = run_length(gain, error)
+    figures.update(band=band, dac_code_stored=code, line_error_ps=(point["delay"] - period) * 1e12,
+                   first_edge_offset_ps=point["first_offset"] * 1e12, kline_ps_per_mv=point["kline"] * 1e9,
+                   pump_up_ua=up * 1e6, pump_down_ua=down * 1e6, loop_gain_a=gain,
+                   bw_ratio_blocks=measure.bandwidth_ratio(gain))
+
+    # Run the whole deck from standby
     folder = setting.folder / "loop"
     folder.mkdir(parents=True, exist_ok=True)
     vvp = build_logic(folder)
-    wake_cycles = 7
-    plusargs = f'"+band={band}" "+dac={code}" "+wake={wake_cycles}"'
+    plusargs = f'"+band={band}" "+dac={code}" "+wake={WAKE_LOGIC_CYCLES}"'
     logic = LOGIC.format(vvp=vvp.name, plusargs=plusargs)
-    active = 28
-    standby_end = 1.5e-9 + (wake_cycles + 1) * 4 * period
-    stop = standby_end + active * period
+    span = (cycles + 0.5) * period
+    limit = LOOP_REF_START + (WAKE_LOGIC_CYCLES + 2) * 4 * period + span
+    progress(f"loop run of {cycles} reference cycles after the fall of STBY")
     waves = "loop.txt"
-    text = LOOP_DECK.format(reference=reference_source(period, 1.5e-9), spine=SPINE_CAP, logic=logic,
-                            stop=stop, step="5p", waves=waves)
-    start = time.time()
-    folder, _ = setting.simulate("loop", text)
-    progress(f"loop run took {time.time() - start:.0f} s")
-    return analyse(setting, folder / waves, period, gain, band, plot)
+    text = LOOP_DECK.format(reference=reference_source(period, LOOP_REF_START), spine=SPINE_CAP,
+                            logic=logic, limit=limit, ceiling=LOOP_CEILING, method=METHOD, waves=waves,
+                            armed=LOOP_REF_START + 4 * period, half=setting.vdd / 2, span=span)
+    folder, _ = setting.simulate("loop", text, allow=("simulation interrupted",))
+    figures.update(analyse(folder / waves, setting.vdd, period, error, gain, point["first_offset"]))
+    if figures["cycles_run"] < cycles:
+        raise BenchError(f"the loop run ended after {figures['cycles_run']} of {cycles} reference cycles")
+    figures["devices"] = count_devices()
+    figures["cpu_s"] = setting.cpu
+    if plot:
+        plot_results.lock(folder / waves, plot, f"KIELO relock from standby, {setting.corner}, "
+                                                f"{setting.fref / 1e6:.0f} MHz, {error * 1e12:+.0f} ps")
+    return figures
 
 
-def analyse(setting, path, period, gain, band, plot=None):
-    names = ["v(ref)", "v(xdll.tap0p)", "v(xdll.tap8p)", "v(ckout)", "v(stby)", "v(xdll.vc)", "i(vdd)",
-             "v(xdll.up)", "v(xdll.dn)", *[f"v(d{k})" for k in range(8)]]
-    wave = measure.read_wrdata(path, names)
+LOOP_SIGNALS = ["v(xdll.tap0n)", "v(xdll.tap8n)", "v(ref)", "v(ckout)", "v(stby)", "v(xdll.vc)", "i(vdd)",
+                *[f"v(d{k})" for k in range(8)], "v(xdll.up)", "v(xdll.dn)"]
+
+
+def analyse(path, vdd, period, wake_error, gain, first_offset=0.0):
+    """Figures of a loop run from its waveforms; raises when the run cannot give them."""
+    wave = measure.read_wrdata(path, LOOP_SIGNALS)
     t = wave["time"]
-    half = setting.vdd / 2
+    half = vdd / 2
+    end = t[-1]
     ref_rises = measure.crossings(t, wave["v(ref)"], half, "rise")
-    tap0 = measure.crossings(t, wave["v(xdll.tap0p)"], half, "rise")
-    tap8 = measure.crossings(t, wave["v(xdll.tap8p)"], half, "rise")
     wake = measure.crossings(t, wave["v(stby)"], half, "fall")
     if len(wake) != 1:
         raise measure.MeasureError(f"expected one fall of STBY, found {len(wake)}")
     wake = wake[0]
-    tap0 = tap0[tap0 > wake]
-    tap8 = tap8[tap8 > wake]
+
+    # Phase of the fall of TAP8N against the next fall of TAP0N
+    tap0 = measure.crossings(t, wave["v(xdll.tap0n)"], half, "fall")
+    tap8 = measure.crossings(t, wave["v(xdll.tap8n)"], half, "fall")
+    tap0, tap8 = tap0[tap0 > wake], tap8[tap8 > wake]
+    if tap0.size < 3 or tap0[-1] < end - 1.5 * period:
+        raise measure.MeasureError("tap 0 stops before the end of the run")
     errors = measure.phase_errors(tap0, tap8)
     progress("phase error per cycle (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors))
 
-    # Settling, counted from the loop's first comparison
-    index, settled = measure.settle_index(errors, SETTLE_TOLERANCE, tail=4)
-    settle_time = tap0[index + 1]
-    figure("initial_error_ps", errors[0] * 1e12)
-    figure("lock_cycles", index)
-    figure("relock_cycles", measure.count_cycles(ref_rises, wake, settle_time + period / 2))
-    figure("static_phase_ps", abs(settled) * 1e12)
-    # Pump-loop decay and the model on the same step
-    # The first two comparisons after wake can carry the line's start-up transient (its first
-    # edge after standby is off its steady delay at ss), so the decay is fitted after them.
-    first = WAKE_TRANSIENT
-    last = max(first + 2, min(index + 1, len(errors) - 1))
-    decay = measure.fit_decay(errors, settled, first, last)
-    figure("bw_ratio", measure.bandwidth_ratio(decay))
-    figure("loop_gain_a_transistors", decay)
-    predicted = loopmodel.phase_step(errors[0], settled, gain["gain"], len(errors))
-    figure("step_error_pct", np.max(np.abs(predicted - errors)) / abs(errors[0] - settled) * 100)
-    predicted = loopmodel.phase_step(errors[first], settled, gain["gain"], len(errors) - first)
-    figure("step_error_after_transient_pct",
-           np.max(np.abs(predicted - errors[first:])) / abs(errors[first] - settled) * 100)
-
-    # Duty of the four output cycles of the last reference period
-    out_rises = measure.crossings(t, wave["v(ckout)"], half, "rise")
-    out_falls = measure.crossings(t, wave["v(ckout)"], half, "fall")
-    duties = measure.duty_cycles(out_rises, out_falls, t[-1] - 1.6 * period, 4)
-    for k, duty in enumerate(duties):
-        figure(f"duty_cycle{k}_pct", duty * 100)
-    figure("duty_error_pct", measure.duty_error_pct(duties))
-
-    # Pump pulses while the loop sits in standby
-    quiet = (t > 2e-9) & (t < wake)
-    pulses = sum(len(measure.crossings(t[quiet], wave[name][quiet], half, "rise"))
-                 for name in ("v(xdll.up)", "v(xdll.dn)"))
-    figure("standby_pump_pulses", pulses)
-
-    # Power locked and in standby
-    active = measure.average_power(t, setting.vdd, wave["i(vdd)"], t[-1] - 4 * period, t[-1])
-    standby = measure.average_power(t, setting.vdd, wave["i(vdd)"], wake - 8 * period, wake)
-    figure("power_mw", active * 1e3)
-    figure("standby_pct", standby / active * 100)
-
-    # DAC steps after wake
+    # Codes after wake; the step response ends at the first DAC step
     bits = np.array([wave[f"v(d{k})"] > half for k in range(8)])
     codes = (bits * (1 << np.arange(8))[:, None]).sum(axis=0)
-    after = codes[t > wake]
-    figure("dac_steps", int(np.count_nonzero(np.diff(after))))
-    figure("dac_code", int(after[-1]))
-    figure("band", band)
-    figure("devices", count_devices())
-    figure("cpu_s", setting.cpu)
-    if plot:
-        plot_results.lock(path, plot, f"KIELO relock from standby, {setting.corner}, "
-                                      f"{setting.fref / 1e6:.0f} MHz, {setting.wake_error * 1e12:+.0f} ps")
+    awake = t > wake
+    steps = np.flatnonzero(np.diff(codes[awake]))
+    response = errors
+    if steps.size:
+        first_step = t[awake][steps[0] + 1]
+        response = errors[tap0[1:errors.size + 1] < first_step]
+        progress(f"first DAC step at {first_step * 1e9:.2f} ns, after {response.size} comparisons")
+
+    # Settling from the extrapolated settled value
+    # The first difference is left out of the decay fit, because the first comparison carries
+    # the line's first-edge offset after standby.
+    result = measure.settling(response, SETTLE_TOLERANCE, first=1)
+    progress(f"a {result.a:.4f}, settled {result.settled * 1e12:+.2f} ps, lock {result.lock}, "
+             f"decay left {result.remaining * 1e12:.2f} ps")
+    initial = errors[0]
+    if abs(initial - wake_error) > max(abs(wake_error) / 5, 1e-12):
+        raise measure.MeasureError(f"initial error {initial * 1e12:+.1f} ps is off the wake error "
+                                   f"{wake_error * 1e12:+.1f} ps by more than a fifth")
+    measure.require_settled(result, SETTLED_LIMIT)
+    figures = {"initial_error_ps": initial * 1e12, "lock_cycles": result.lock}
+    figures["relock_cycles"] = measure.count_cycles(ref_rises, wake, tap0[max(result.lock, 1)])
+    figures["static_phase_ps"] = abs(result.settled) * 1e12
+    figures["settled_phase_ps"] = result.settled * 1e12
+    figures["remaining_decay_ps"] = result.remaining * 1e12
+    figures["bw_ratio"] = measure.bandwidth_ratio(result.a)
+    figures["loop_gain_a_transistors"] = result.a
+
+    # Model against transistors on the same step
+    predicted = loopmodel.phase_step(initial, result.settled, gain, response.size, first_offset)
+    figures["step_error_pct"] = np.max(np.abs(predicted - response)) / abs(initial - result.settled) * 100
+
+    # Duty of the four output cycles of the last reference period, from the fall of TAP0N
+    out_rises = measure.crossings(t, wave["v(ckout)"], half, "rise")
+    out_falls = measure.crossings(t, wave["v(ckout)"], half, "fall")
+    anchors = [edge for edge in tap0 if np.count_nonzero(out_rises > edge) >= 5]
+    if not anchors:
+        raise measure.MeasureError("no reference period with four whole output cycles after it")
+    duties = measure.duty_cycles(out_rises, out_falls, anchors[-1], 4)
+    for k, duty in enumerate(duties):
+        figures[f"duty_cycle{k}_pct"] = duty * 100
+    figures["duty_error_pct"] = measure.duty_error_pct(duties)
+
+    # Power locked and in standby, over whole reference periods
+    active = measure.average_power(t, vdd, wave["i(vdd)"], ref_rises[-5], ref_rises[-1])
+    before = ref_rises[ref_rises < wake]
+    if before.size < 5:
+        raise measure.MeasureError("fewer than four reference periods before wake")
+    window = (t >= before[-5]) & (t <= wake)
+    if np.any(np.diff(codes[window])):
+        raise measure.MeasureError("the codes change inside the standby power window")
+    standby = measure.average_power(t, vdd, wave["i(vdd)"], before[-5], before[-1])
+    figures["power_mw"] = active * 1e3
+    figures["standby_pct"] = standby / active * 100
+
+    # Pump pulses while the loop sits in standby
+    quiet = (t > ref_rises[0]) & (t < wake)
+    figures["standby_pump_pulses"] = sum(len(measure.crossings(t[quiet], wave[name][quiet], half, "rise"))
+                                         for name in ("v(xdll.up)", "v(xdll.dn)"))
+
+    # DAC steps after wake
+    figures["dac_steps"] = int(steps.size)
+    figures["dac_code"] = int(codes[-1])
+    figures["cycles_run"] = measure.count_cycles(ref_rises, wake, end)
+    return figures
 
 
 def count_devices():
@@ -519,17 +905,22 @@ def main():
     parser.add_argument("--dir")
     parser.add_argument("--plot", help="PNG of the tuning curves (blocks) or the lock transient (loop)")
     args = parser.parse_args()
-    setting = Setting(args)
-    progress(f"{args.bench} at {setting.corner}, {setting.vdd} V, {setting.temp} C, "
-             f"fref {setting.fref / 1e6:.0f} MHz, in {setting.folder}")
     try:
+        setting = Setting(args)
+        setting.folder.mkdir(parents=True, exist_ok=True)
+        progress(f"{args.bench} at {setting.corner}, {setting.vdd} V, {setting.temp} C, "
+                 f"fref {setting.fref / 1e6:.0f} MHz, in {setting.folder}")
         if args.bench == "blocks":
-            blocks(setting, args.plot)
+            figures, table = blocks(setting)
+            if args.plot:
+                draw_tuning(args.plot, table, setting)
         else:
-            loop(setting, args.plot)
-    except (SimulationError, measure.MeasureError) as error:
+            figures = loop(setting, args.plot)
+    except (BenchError, SimulationError, measure.MeasureError) as error:
         progress(f"failed: {error}")
         return 1
+    for name, value in figures.items():
+        figure(name, value)
     return 0
 
 

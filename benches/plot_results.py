@@ -51,12 +51,12 @@ def lock(wave, out, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    data = measure.read_wrdata(wave, ["v(xdll.tap0p)", "v(xdll.tap8p)", "v(stby)", "v(xdll.vc)"])
+    data = measure.read_wrdata(wave, ["v(xdll.tap0n)", "v(xdll.tap8n)", "v(stby)", "v(xdll.vc)"])
     t = data["time"]
     half = 0.5 * np.max(data["v(stby)"])
     wake = measure.crossings(t, data["v(stby)"], half, "fall")[0]
-    tap0 = measure.crossings(t, data["v(xdll.tap0p)"], half, "rise")
-    tap8 = measure.crossings(t, data["v(xdll.tap8p)"], half, "rise")
+    tap0 = measure.crossings(t, data["v(xdll.tap0n)"], half, "fall")
+    tap8 = measure.crossings(t, data["v(xdll.tap8n)"], half, "fall")
     tap0, tap8 = tap0[tap0 > wake], tap8[tap8 > wake]
     errors = measure.phase_errors(tap0, tap8)
     figure_, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
@@ -65,7 +65,7 @@ def lock(wave, out, title):
     top.set_ylabel("VC (mV)")
     bottom.plot(tap0[1:len(errors) + 1] * 1e9, errors * 1e12, "o-", color="tab:red", markersize=3)
     bottom.axhline(0, color="gray", linewidth=0.5)
-    bottom.set_ylabel("tap 8 - next tap 0 (ps)")
+    bottom.set_ylabel("TAP8N fall - next TAP0N fall (ps)")
     bottom.set_xlabel("time (ns)")
     top.set_title(title)
     figure_.tight_layout()

@@ -1,6 +1,7 @@
 # Waveform measurements
 import math
 import pathlib
+from typing import NamedTuple
 
 import numpy as np
 
@@ -43,7 +44,8 @@ def _number(name, value):
 def read_wrdata(path, names):
     path = pathlib.Path(path)
     try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+        lines = [line.split() for line in path.read_text().splitlines()
+                 if line.strip() and not line.startswith("#")]
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: cannot read ({error})") from None
     if len(lines) < 3:
@@ -105,9 +107,9 @@ def crossings(time, signal, level, edge):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def phase_errors(ref_rises, fb_rises):
-    ref = _increasing("tap 0 rises", ref_rises, minimum=3)
-    fb = _increasing("tap 8 rises", fb_rises, minimum=2)
+def phase_errors(ref_edges, fb_edges):
+    ref = _increasing("tap 0 edges", ref_edges, minimum=3)
+    fb = _increasing("tap 8 edges", fb_edges, minimum=2)
 
     # Build a window around every tap 0 edge
     # The windows run from midpoint to midpoint rather than from edge to edge, because an
@@ -117,14 +119,17 @@ def phase_errors(ref_rises, fb_rises):
     upper = np.append(middle[1:], ref[-1] + (ref[-1] - ref[-2]) / 2)
 
     # Pair each tap 0 edge after the first with one tap 8 edge
+    # Only the last window may be empty, where the run ends before its tap 8 edge arrives.
     errors = []
-    for target, low, high in zip(ref[1:], lower, upper):
+    last = ref.size - 2
+    for index, (target, low, high) in enumerate(zip(ref[1:], lower, upper)):
         inside = fb[(fb > low) & (fb <= high)]
         if inside.size > 1:
             raise MeasureError(f"{inside.size} tap 8 edges near the tap 0 edge at {target:.4e} s")
         if inside.size == 0:
-            if fb[-1] > high:
-                raise MeasureError(f"no tap 8 edge near the tap 0 edge at {target:.4e} s")
+            if index < last:
+                raise MeasureError(f"no tap 8 edge near the tap 0 edge at {target:.4e} s "
+                                   f"({last - index} tap 0 edges follow)")
             break
         errors.append(inside[0] - target)
 
@@ -133,43 +138,82 @@ def phase_errors(ref_rises, fb_rises):
     return np.array(errors)
 
 
-def settle_index(errors, tolerance, tail):
-    tail = int(tail)
-    if tail < 1:
-        raise MeasureError(f"tail must be at least 1, not {tail}")
-    errors = _series("errors", errors, minimum=tail + 1)
+class Settling(NamedTuple):
+    a: float
+    settled: float
+    lock: int
+    remaining: float
+    fitted: tuple
+
+
+def _median_slope(x, y):
+    i, j = np.triu_indices(x.size, k=1)
+    return float(np.median((y[j] - y[i]) / (x[j] - x[i])))
+
+
+def settling(errors, tolerance, first=0, floor=0.2e-12):
+    """Decay, extrapolated settled value and lock count of a phase step.
+
+    The decay ratio is the median slope of the log of successive differences over the decaying
+    part, so neither the settled value nor a stray comparison biases it. The settled value and
+    the decay left after the last comparison come from a fit of settled + A ratio^k over the tail.
+    """
+    errors = _series("errors", errors, minimum=5)
     tolerance = _number("tolerance", tolerance)
-    if tolerance <= 0:
-        raise MeasureError(f"tolerance must be positive, not {tolerance}")
+    floor = _number("floor", floor)
+    first = int(first)
+    if tolerance <= 0 or floor <= 0:
+        raise MeasureError("tolerance and floor must be positive")
+    if not 0 <= first <= errors.size - 4:
+        raise MeasureError(f"first comparison {first} leaves fewer than four of {errors.size}")
 
-    settled = float(np.mean(errors[-tail:]))
-    outside = np.abs(errors - settled) > tolerance
-    if np.any(outside[-tail:]):
-        raise MeasureError(f"not settled: the last {tail} errors spread beyond {tolerance:.3e}")
+    # Take the decaying part of the differences
+    # It runs from the first difference used until one falls under the floor or breaks the sign
+    # pattern, which alternates for a ringing loop.
+    steps = np.diff(errors)
+    head = steps[first:]
+    big = np.flatnonzero(np.abs(head) > floor)
+    pairs = [head[k + 1] / head[k] for k in big[:6] if k + 1 < head.size and abs(head[k + 1]) > floor]
+    if len(pairs) < 2:
+        raise MeasureError("not settled: fewer than three phase differences above "
+                           f"{floor * 1e12:.2f} ps to fit a decay")
+    sign = 1.0 if np.median(pairs) >= 0 else -1.0
+    count = 1
+    while (count < head.size and abs(head[count]) > floor
+           and np.sign(head[count]) == sign * np.sign(head[count - 1])):
+        count += 1
+    if count < 3:
+        raise MeasureError(f"only {count} decaying phase differences from comparison {first}")
 
-    late = np.flatnonzero(outside)
-    index = int(late[-1]) + 1 if late.size else 0
-    return index, settled
+    # Fit the ratio of successive differences
+    index = np.arange(count, dtype=float)
+    ratio = sign * math.exp(_median_slope(index, np.log(np.abs(head[:count]))))
+    if not -1 < ratio < 0.999:
+        raise MeasureError(f"not settled: the phase differences do not decay (ratio {ratio:.4f})")
+    a = 1 - ratio
+
+    # Extrapolate the settled value from the tail
+    # The tail fit carries a linear drift beside the decay, so a phase that keeps moving
+    # counts as decay still to come and never passes as settled.
+    size = errors.size
+    width = min(size - first, max(8, math.ceil(3 / a)))
+    cycles = np.arange(size - width, size, dtype=float)
+    basis = np.column_stack([np.ones(width), ratio ** (cycles - first), cycles - (size - 1)])
+    (settled, amplitude, drift), *_ = np.linalg.lstsq(basis, errors[size - width:], rcond=None)
+    remaining = abs(amplitude) * abs(ratio) ** (size - 1 - first) + abs(drift) * abs(ratio) / a
+
+    # Count to the last comparison outside the tolerance
+    outside = np.flatnonzero(np.abs(errors - settled) > tolerance)
+    lock = int(outside[-1]) + 1 if outside.size else 0
+    return Settling(float(a), float(settled), lock, float(remaining), (first, first + count))
 
 
-def fit_decay(errors, settled, first, last):
-    errors = _series("errors", errors, minimum=3)
-    settled = _number("settled", settled)
-    first, last = int(first), int(last)
-    if not 0 <= first <= last - 2 or last >= errors.size:
-        raise MeasureError(f"cycles {first}..{last} give fewer than two steps in {errors.size} errors")
-
-    deviation = errors[first:last + 1] - settled
-    if np.max(np.abs(deviation)) <= 1e-12:
-        raise MeasureError("deviations all within 1 ps, too small to fit")
-
-    # Fit the step ratio through the origin
-    before, after = deviation[:-1], deviation[1:]
-    ratio = np.dot(before, after) / np.dot(before, before)
-    fraction = float(1 - ratio)
-    if not 0 < fraction < 2:
-        raise MeasureError(f"per-cycle fraction {fraction:.4f} is outside (0, 2)")
-    return fraction
+def require_settled(result, limit):
+    limit = _number("limit", limit)
+    if not result.remaining <= limit:
+        raise MeasureError(f"not settled: {result.remaining * 1e12:.2f} ps of decay predicted after "
+                           f"the last comparison, over {limit * 1e12:.2f} ps")
+    return result
 
 
 def bandwidth_ratio(a):

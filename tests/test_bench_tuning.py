@@ -1,14 +1,22 @@
-# Tuning table tests
+# Block bench tests
+import argparse
+
+import numpy as np
 import pytest
 
-from benches.kielo_bench import CODE_TOP, band_overlaps, choose_codes
+import benches.kielo_bench as bench
+from benches.kielo_bench import (CODE_TOP, BenchError, Segment, band_order, band_overlaps, code_for,
+                                 loop_gain, plan_band, run_length, schedule, tuning_figures)
 from model.measure import MeasureError
-from benches.spicerun import SimulationError
+
+PS = 1e-12
 
 
 def table_from(delays):
     return {(band, code): delay for band, pair in enumerate(delays) for code, delay in zip((0, CODE_TOP), pair)}
 
+
+# Band order and overlap
 
 def test_overlap_known_answer():
     # Band 0 spans 1.0 to 0.6 ns, band 1 spans 1.5 to 0.9 ns, so band 1 reaches 4/0.9 GHz
@@ -32,23 +40,156 @@ def test_overlap_missing_band_fails():
         band_overlaps(table)
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_choose_band_with_most_headroom(order):
-    # 1.0 ns sits in both bands; band 1 has it nearer its geometric centre
-    delays = [(1.05e-9, 0.62e-9), (1.4e-9, 0.8e-9)]
-    if order:
-        delays = [(1.4e-9, 0.8e-9), (1.05e-9, 0.62e-9)]
-    band, code = choose_codes(table_from(delays), 1.0e-9)
-    assert band == (1 if order == 0 else 0)
-    assert 0 < code < CODE_TOP
+@pytest.mark.parametrize("code", [0, CODE_TOP])
+def test_swapped_bands_fail_before_any_overlap(code):
+    # A swapped band switch can make a band faster than the one below at one DAC end
+    delays = [[1.0e-9, 0.6e-9], [1.5e-9, 0.9e-9], [2.2e-9, 1.3e-9]]
+    index = 0 if code == 0 else 1
+    delays[1][index], delays[2][index] = delays[2][index], delays[1][index]
+    with pytest.raises(MeasureError, match="not slower"):
+        band_overlaps(table_from(delays))
+    with pytest.raises(MeasureError):
+        tuning_figures(table_from(delays))
 
+
+def test_band_order_accepts_ordered_bands():
+    assert band_order(table_from([(1.0e-9, 0.6e-9), (1.5e-9, 0.9e-9), (2.2e-9, 1.3e-9)])) == [0, 1, 2]
+
+
+@pytest.mark.parametrize("order", ["small first", "small last"])
+def test_figures_pick_least_and_greatest(order):
+    # Overlaps of 40% and 12.5% in either order; the row takes the least
+    narrow = [(1.0e-9, 0.6e-9), (1.6e-9, 1.0e-9 / 1.125), (2.6e-9, 1.6e-9 / 1.4)]
+    if order == "small last":
+        narrow = [(1.0e-9, 0.6e-9), (1.6e-9, 1.0e-9 / 1.4), (2.6e-9, 1.6e-9 / 1.125)]
+    figures = tuning_figures(table_from(narrow))
+    assert sorted([figures["band_overlap_01_pct"], figures["band_overlap_12_pct"]]) == pytest.approx([12.5, 40])
+    assert figures["band_overlap_pct"] == pytest.approx(12.5)
+    assert figures["fout_min_ghz"] == pytest.approx(4 / 2.6)
+    assert figures["fout_max_ghz"] == pytest.approx(4 / 0.6)
+
+
+# Codes from the current law
 
 def test_chosen_code_follows_current_law():
     # Delay in inverse proportion to 384 + code: 1.0 ns needs 384 * 1.2 = 460.8 units, code 77
-    table = table_from([(1.2e-9, 1.2e-9 * 384 / 639)])
-    assert choose_codes(table, 1.0e-9) == (0, 77)
+    assert code_for([(0, 1.2e-9), (CODE_TOP, 1.2e-9 * 384 / 639)], 1.0e-9) == 77
+    assert code_for([(0, 1.2e-9)], 1.0e-9) == 77
 
 
-def test_unreachable_period_fails():
-    with pytest.raises(SimulationError):
-        choose_codes(table_from([(1.2e-9, 0.8e-9)]), 2.0e-9)
+def test_secant_on_the_law_with_a_fixed_part():
+    # delay = 0.3 ns + k / (384 + code) is met exactly by a secant through two points
+    def delay(code):
+        return 0.3e-9 + 500e-9 / (384 + code)
+
+    assert code_for([(0, delay(0)), (200, delay(200))], delay(120)) == 120
+    assert code_for([(10, delay(10)), (40, delay(40)), (250, delay(250))], delay(30)) == 30
+
+
+def test_code_outside_the_band_is_not_clipped():
+    points = [(0, 1.2e-9), (CODE_TOP, 0.8e-9)]
+    assert code_for(points, 1.5e-9) < 0
+    assert code_for(points, 0.6e-9) > CODE_TOP
+
+
+@pytest.mark.parametrize("target, band", [(0.75e-9, 0), (1.05e-9, 2), (1.72e-9, 4), (1.3e-9, 3)])
+def test_plan_band_puts_the_delay_nearest_the_middle(target, band):
+    assert plan_band(target) == band
+
+
+# Loop gain and run length
+
+def test_loop_gain_uses_signed_currents():
+    assert loop_gain(0.8e-9, 40e-6, -40e-6, 150e-15) == pytest.approx(0.8e-9 * 40e-6 / 150e-15)
+    assert loop_gain(0.8e-9, 40e-6, -20e-6, 150e-15) == pytest.approx(0.8e-9 * 30e-6 / 150e-15)
+    # A pump of the wrong sign, or a line that slows with VC, gives a negative a
+    assert loop_gain(0.8e-9, -40e-6, 40e-6, 150e-15) < 0
+    assert loop_gain(-0.8e-9, 40e-6, -40e-6, 150e-15) < 0
+
+
+def test_run_length_known_answer():
+    # (0.8)^n 55 ps 0.8 / 0.2 = 0.3 ps at n = 29.6, plus three wake cycles, times 1.25
+    assert run_length(0.2, 50 * PS) == 41
+    assert run_length(0.2, -50 * PS) == 41
+    assert run_length(0.6, 50 * PS) == bench.MIN_CYCLES
+    assert run_length(0.05, 50 * PS) == bench.MAX_CYCLES
+
+
+@pytest.mark.parametrize("gain", [0.0, -0.1, 1.0, 1.3])
+def test_run_length_rejects_unstable_gain(gain):
+    with pytest.raises(BenchError):
+        run_length(gain, 50 * PS)
+
+
+# Tuning schedule
+
+def test_schedule_changes_only_after_measured_edges_leave():
+    period = 1.6e-9
+    segments = [Segment(4, 70, 0.0, period), Segment(4, 70, 0.05, period), Segment(4, 70, 0.09, period)]
+    plan = schedule(segments, True, 0.2e-9)
+    rises = np.array(plan.rises)
+    assert plan.first == bench.GATED_EDGES
+    assert plan.opening == pytest.approx(rises[plan.first] - period / 4)
+    assert np.allclose(np.diff(rises), period)
+    for before, change, after in zip(plan.edges, plan.changes[1:], plan.edges[1:]):
+        assert change == pytest.approx(rises[before[-1]] + bench.LONGEST * period)
+        assert rises[after[0]] > change
+        assert rises[after[0]] - change < period + 50e-12
+    assert len(rises) == plan.edges[-1][-1] + 2
+    assert plan.stop > rises[-1] + period
+
+
+def test_schedule_runs_each_segment_at_its_period():
+    segments = [Segment(4, 0, period=2.0e-9), Segment(4, CODE_TOP, period=1.3e-9)]
+    plan = schedule(segments, False, 0.2e-9)
+    rises = np.array(plan.rises)
+    assert plan.first == 0
+    assert np.allclose(np.diff(rises[plan.edges[0]]), 2.0e-9)
+    assert np.allclose(np.diff(rises[plan.edges[1]]), 1.3e-9)
+    assert plan.periods[plan.edges[1][0]] == 1.3e-9
+
+
+def test_steady_compares_two_different_edges():
+    assert bench.steady("test", np.array([1000.1, 1000.3]) * PS) == pytest.approx(1000.3 * PS)
+    with pytest.raises(BenchError):
+        bench.steady("test", np.array([1000.0, 1001.0]) * PS)
+
+
+# Run settings
+
+def arguments(bench_name="loop", **extra):
+    values = dict(bench=bench_name, corner="tt", fref=6e8, wake_error=50.0, dir=None)
+    values.update(extra)
+    return argparse.Namespace(**values)
+
+
+SIGNOFF = {"SIGNOFF_HEADER": "/tmp/header.spice", "SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "0.665",
+           "SIGNOFF_TEMP": "125", "SIGNOFF_CSPREAD": "1.2", "SIGNOFF_RSPREAD": "1.2",
+           "SIGNOFF_FREF": "1e9", "SIGNOFF_WAKE_ERROR_PS": "-50", "SIGNOFF_DIR": "/tmp/run"}
+
+
+def test_signoff_setting_comes_from_its_variables():
+    setting = bench.Setting(arguments(), env=SIGNOFF)
+    assert (setting.corner, setting.vdd, setting.temp, setting.cspread) == ("ss", 0.665, 125.0, 1.2)
+    assert setting.fref == 1e9
+    assert setting.wake_error == pytest.approx(-50e-12)
+    assert str(setting.folder) == "/tmp/run"
+
+
+@pytest.mark.parametrize("name", ["CORNER", "VDD", "TEMP", "CSPREAD", "RSPREAD", "FREF", "WAKE_ERROR_PS", "DIR"])
+def test_signoff_run_missing_a_variable_fails(name):
+    env = {key: value for key, value in SIGNOFF.items() if key != f"SIGNOFF_{name}"}
+    with pytest.raises(BenchError, match=f"SIGNOFF_{name}"):
+        bench.Setting(arguments(), env=env)
+
+
+def test_blocks_needs_no_wake_error():
+    env = {key: value for key, value in SIGNOFF.items() if key != "SIGNOFF_WAKE_ERROR_PS"}
+    assert bench.Setting(arguments("blocks"), env=env).fref == 1e9
+
+
+def test_command_line_defaults_outside_signoff():
+    setting = bench.Setting(arguments(corner="ff", fref=1e9, wake_error=-50.0), env={})
+    assert (setting.corner, setting.vdd, setting.temp, setting.cspread) == ("ff", 0.735, -40, 0.8)
+    assert setting.wake_error == pytest.approx(-50e-12)
+    assert setting.folder.name == "loop_ff_1000MHz_-50ps"
