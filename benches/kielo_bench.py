@@ -38,7 +38,7 @@ MAX_CYCLES = 90
 # Tuning runs
 TUNING_CEILING = 5e-12
 FINE_CEILING = 2e-12
-LOOP_CEILING = 5e-12
+LOOP_CEILING = 4e-12
 METHOD = "trap"
 LONGEST = 1.35
 GATED_EDGES = 1
@@ -96,8 +96,6 @@ class Setting:
             self.wake_error = float(values.get("WAKE_ERROR_PS", 0.0)) * 1e-12
         except ValueError as error:
             raise BenchError(f"bad run setting: {error}") from None
-        if not self.signoff and self.corner not in CORNERS:
-            raise BenchError(f"unknown corner {self.corner}")
         default = ROOT / "build" / "bench" / f"{args.bench}_{self.corner}_{self.fref / 1e6:.0f}MHz"
         if args.bench == "loop":
             default = default.with_name(default.name + f"_{self.wake_error * 1e12:+.0f}ps")
@@ -399,11 +397,13 @@ def pump_currents(setting, band, code, offset=0.0):
 
 
 def pump_capacitor():
-    """C_c as drawn in the pump netlist, before cspread."""
-    text = (ROOT / "spice" / "kielo_cp.sp").read_text()
-    match = re.search(r"(?im)^Cc\s+VC\s+VSS\s+\{([0-9.]+)f\*cspread\}", text)
+    """C_c as drawn in the pump netlist of the run, before cspread."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    path = pathlib.Path(netlist) if netlist else ROOT / "spice" / "kielo_cp.sp"
+    cell = re.search(r"(?ims)^\.subckt\s+kielo_cp\b.*?^\.ends", path.read_text())
+    match = cell and re.search(r"(?im)^Cc\s+VC\s+VSS\s+\{([0-9.]+)f\*cspread\}", cell.group(0))
     if not match:
-        raise SimulationError("kielo_cp.sp: no control capacitor Cc VC VSS {...f*cspread} found")
+        raise SimulationError(f"{path.name}: no control capacitor Cc VC VSS {{...f*cspread}} in kielo_cp")
     return float(match.group(1)) * 1e-15
 
 
@@ -534,10 +534,13 @@ def blocks(setting):
     # Gain of every band at its point for the reference, or at its DAC end nearest to it
     period = 1 / setting.fref
     capacitor = pump_capacitor() * setting.cspread
-    gains, offsets = {}, {}
+    gains, offsets, reaching = {}, {}, []
     for band in range(BANDS):
         points = [(0, table[band, 0]), (CODE_TOP, table[band, CODE_TOP])]
-        code = min(CODE_TOP, max(0, code_for(points, period)))
+        code = code_for(points, period)
+        if 0 <= code <= CODE_TOP:
+            reaching.append(band)
+        code = min(CODE_TOP, max(0, code))
         result = band_gain(setting, band, code, period)
         gains[band] = loop_gain(result["kline"], result["up"], result["down"], capacitor)
         offsets[band] = result["first_offset"]
@@ -550,7 +553,9 @@ def blocks(setting):
     figures["a_max"] = max(gains.values())
     for band in range(BANDS):
         figures[f"first_edge_offset_b{band}_ps"] = offsets[band] * 1e12
-    figures["first_edge_offset_ps"] = measure.worst(offsets.values()) * 1e12
+
+    # Judge the first edge where a band can lock to the reference
+    figures["first_edge_offset_ps"] = measure.worst(offsets[band] for band in reaching or offsets) * 1e12
     figures["cpu_s"] = setting.cpu
     return figures, table
 

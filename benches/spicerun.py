@@ -47,7 +47,9 @@ def prepare(rundir, corner="tt", temp=None, vdd=None, params=None):
     rundir.mkdir(parents=True, exist_ok=True)
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    if header and netlist:
+    if header and not netlist:
+        raise SimulationError("SIGNOFF_HEADER is set but SIGNOFF_NETLIST is not")
+    if header:
         extra = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
         (rundir / "header.spice").write_text(pathlib.Path(header).read_text() + extra)
         (rundir / "cells.spice").write_text(pathlib.Path(netlist).read_text())

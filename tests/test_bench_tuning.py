@@ -193,3 +193,56 @@ def test_command_line_defaults_outside_signoff():
     assert (setting.corner, setting.vdd, setting.temp, setting.cspread) == ("ff", 0.735, -40, 0.8)
     assert setting.wake_error == pytest.approx(-50e-12)
     assert setting.folder.name == "loop_ff_1000MHz_-50ps"
+
+
+def test_control_capacitor_as_drawn():
+    assert 10e-15 < bench.pump_capacitor() < 10e-12
+
+
+def test_signoff_header_without_netlist_fails(tmp_path, monkeypatch):
+    from benches.spicerun import SimulationError, prepare
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(SimulationError):
+        prepare(tmp_path / "run")
+
+
+def falling_pulses(starts, width=300 * PS, edge=20 * PS, high=0.7):
+    times, levels = [0.0], [high]
+    for start in starts:
+        times += [start, start + edge, start + width, start + width + edge]
+        levels += [high, 0.0, 0.0, high]
+    return np.array(times), np.array(levels)
+
+
+def write_tuning_wave(path, plan, delays, drop=None):
+    """tap0n falls 30 ps after each REF rise after the gate, tap8n falls delays[k] later."""
+    launches = np.array(plan.rises[plan.first:]) + 30 * PS
+    arrivals = [launch + delay for index, (launch, delay) in enumerate(zip(launches, delays)) if index != drop]
+    tap0 = falling_pulses(launches)
+    tap8 = falling_pulses(arrivals)
+    times = np.union1d(tap0[0], tap8[0])
+    rows = [f"{time:.9e} {a:.6f} {b:.6f}" for time, a, b in
+            zip(times, np.interp(times, *tap0), np.interp(times, *tap8))]
+    path.write_text("time v(tap0n) v(tap8n)\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def test_edge_delays_pair_each_launch_with_its_arrival(tmp_path):
+    period = 1.0e-9
+    plan = schedule([Segment(2, 100, 0.0, period, settle=1), Segment(2, 100, 0.05, period, settle=1)],
+                    True, 0.2e-9)
+    count = len(plan.rises) - plan.first
+    delays = (1100 + 3 * np.arange(count)) * PS
+    path = write_tuning_wave(tmp_path / "tuning.txt", plan, delays)
+    _, _, measured = bench.edge_delays(path, 0.7, plan)
+    np.testing.assert_allclose(measured, delays, atol=0.01 * PS)
+
+
+def test_edge_delays_reject_a_lost_edge(tmp_path):
+    period = 1.0e-9
+    plan = schedule([Segment(2, 100, 0.0, period, settle=1)], True, 0.2e-9)
+    count = len(plan.rises) - plan.first
+    path = write_tuning_wave(tmp_path / "tuning.txt", plan, np.full(count, 900 * PS), drop=1)
+    with pytest.raises(BenchError):
+        bench.edge_delays(path, 0.7, plan)

@@ -1,0 +1,32 @@
+# Benches: step ceilings above 5 ps stop the line decks
+
+## What failed
+The tuning runs spend almost every time point at the step ceiling, because the starved edges of the line take hundreds of picoseconds and the run is never quiet for long. A larger ceiling was tried to cut their cost. At tt, 600 MHz, band 4, code 71, the tuning deck stopped with "Timestep too small" (trouble with node ref or vdd) at every ceiling of 6 ps and above, and the former open-line deck did the same at 10 ps.
+
+| Step ceiling | Tuning deck | First edge after the gate | Steady delay at VC offsets of 0, 80 and 120 mV | CPU |
+|---|---|---|---|---|
+| 2 ps | runs | 1637.45 ps | 1640.80, 1578.91, 1550.53 ps | 143 s |
+| 5 ps | runs | 1637.46 ps | 1640.81, 1578.91, 1550.54 ps | 66 s |
+| 6, 7, 10, 20 ps | stops between 3.9 and 6.9 ns | | | |
+
+The loop deck (tt, 600 MHz, +50 ps, band 4, code 47) was compared over its first 18 comparisons after the wake, against a 1 ps ceiling.
+
+| Step ceiling | Largest phase difference from 1 ps | Points | CPU |
+|---|---|---|---|
+| 2 ps | 0.05 ps | 44411 | 467 s |
+| 3 ps | 0.07 ps | 30492 | 398 s |
+| 4 ps | 0.25 ps | 23531 | 305 s |
+| 5 ps | 0.48 ps | 19560 | 244 s |
+
+The differences at 4 and 5 ps grow over the first ten comparisons, because the pump charge of each cycle differs a little and VC carries the difference on.
+
+## Cause
+Not found. The node that ngspice names is driven by a source, and the stop comes at a time point away from any breakpoint, so the step probably carried a device of the line or the reference buffer into a state from which Newton does not converge at any smaller step. KLU, rshunt, xmu, itl4 and a 10 ps TSTEP did not help, and gear stopped at the same time as trap.
+
+How long the gate was shut before the first edge did not matter: one, two or six reference periods gave the same first edge and steady delay within 0.01 ps.
+
+## Fix
+Tuning runs use a 5 ps ceiling and one gated reference period. A tuning run that still stops on its time step is run again with 2 ps. The loop deck uses 4 ps, the largest ceiling that kept the phase within 0.3 ps of the 1 ps run; 3 ps keeps it within 0.07 ps for about 30% more CPU.
+
+## Runs
+TUNING_DECK of benches/kielo_bench.py with three VC segments, run by hand at each ceiling (build/exp/run_c2, run_c5, run_c10, run_c20, run_g10, run_g20, run_w1, run_w6) and stripped copies in build/exp/v. LOOP_DECK of benches/kielo_bench.py run to 22 reference cycles after wake at each ceiling (build/exp/loop_m1 to loop_m5). All at tt.
