@@ -18,7 +18,7 @@ The loop deck (tt, 600 MHz, +50 ps, band 4, code 47) was compared over its first
 | 4 ps | 0.25 ps | 23531 | 305 s |
 | 5 ps | 0.48 ps | 19560 | 244 s |
 
-The differences at 4 and 5 ps grow over the first ten comparisons, because the pump charge of each cycle differs a little and VC carries the difference on.
+The differences at 4 and 5 ps grow over the first ten comparisons, because the pump charge of each cycle differs a little and VC carries the difference on. Over a whole run of 36 comparisons, where the phase creeps in the detector's dead zone, the settled value was +6.78 ps at 2 ps, +6.89 ps at 3 ps and +6.28 ps at 4 ps.
 
 ## Cause
 Not found. The node that ngspice names is driven by a source, and the stop comes at a time point away from any breakpoint, so the step probably carried a device of the line or the reference buffer into a state from which Newton does not converge at any smaller step. KLU, rshunt, xmu, itl4 and a 10 ps TSTEP did not help, and gear stopped at the same time as trap.
@@ -26,7 +26,7 @@ Not found. The node that ngspice names is driven by a source, and the stop comes
 How long the gate was shut before the first edge did not matter: one, two or six reference periods gave the same first edge and steady delay within 0.01 ps.
 
 ## Fix
-Tuning runs use a 5 ps ceiling and one gated reference period. A tuning run that still stops on its time step is run again with 2 ps. The loop deck uses 4 ps, the largest ceiling that kept the phase within 0.3 ps of the 1 ps run; 3 ps keeps it within 0.07 ps for about 30% more CPU.
+Tuning runs use a 5 ps ceiling and one gated reference period. A tuning run that still stops on its time step is run again with 2 ps. The loop deck uses 3 ps. A 4 ps ceiling kept the first 18 comparisons within 0.3 ps of the 1 ps run, but moved the settled value of a whole run by 0.5 ps, so it was not taken.
 
 ## Runs
-TUNING_DECK of benches/kielo_bench.py with three VC segments, run by hand at each ceiling (build/exp/run_c2, run_c5, run_c10, run_c20, run_g10, run_g20, run_w1, run_w6) and stripped copies in build/exp/v. LOOP_DECK of benches/kielo_bench.py run to 22 reference cycles after wake at each ceiling (build/exp/loop_m1 to loop_m5). All at tt.
+TUNING_DECK of benches/kielo_bench.py with three VC segments, run by hand at each ceiling (build/exp/run_c2, run_c5, run_c10, run_c20, run_g10, run_g20, run_w1, run_w6) and stripped copies in build/exp/v. LOOP_DECK of benches/kielo_bench.py run to 22 reference cycles after wake at each ceiling (build/exp/loop_m1 to loop_m5), and `python3 benches/kielo_bench.py loop --corner tt --fref 6e8 --wake-error 50` with ceilings of 2, 3 and 4 ps (build/exp/full_c2, build/bench/loop_tt_600_p50). All at tt.
