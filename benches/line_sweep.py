@@ -40,7 +40,7 @@ def line_deck(band, bias, stop, period=None):
     # Load every tap with the combiner gate stand-in, and tap 8 also with the PFD input
     # Stand-ins drain into floating nodes because a drain tied to the source makes the
     # operating point singular.
-    loads = [(f"C{tap}", tap) for tap in TAPS] + [("FB", "TAP8P")]
+    loads = [(f"C{tap}", tap) for tap in TAPS] + [("FB", "TAP8N")]
     for name, tap in loads:
         lines.append(f"N{name}N D{name}N {tap} VSS VSS nmos_rvt l=20n nfin=2")
         lines.append(f"N{name}P D{name}P {tap} VDD VDD pmos_rvt l=20n nfin=2")

@@ -91,8 +91,8 @@ NCTAP8NN DCTAP8NN TAP8N VSS VSS nmos_rvt l=20n nfin=2
 NCTAP8NP DCTAP8NP TAP8N VDD VDD pmos_rvt l=20n nfin=2
 CDCTAP8NN DCTAP8NN 0 {cwire*cspread}
 CDCTAP8NP DCTAP8NP 0 {cwire*cspread}
-NFBN DFBN TAP8P VSS VSS nmos_rvt l=20n nfin=2
-NFBP DFBP TAP8P VDD VDD pmos_rvt l=20n nfin=2
+NFBN DFBN TAP8N VSS VSS nmos_rvt l=20n nfin=2
+NFBP DFBP TAP8N VDD VDD pmos_rvt l=20n nfin=2
 CDFBN DFBN 0 {cwire*cspread}
 CDFBP DFBP 0 {cwire*cspread}
 

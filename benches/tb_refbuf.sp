@@ -27,22 +27,29 @@ xgate REQ REFOB VDD EN ENB VDD VSS kielo_rtflop
 xbuf REF EN TAP0P TAP0N REFO REFOB VBN VBP VDD VSS kielo_refbuf
 
 * load tap 0 with the first two delay cells at band 0
-xc1 TAP0P TAP0N TAP1P TAP1N VBN VBP 0 0 0 0 VDD VSS kielo_dcell
-xc2 TAP1P TAP1N TAP2P TAP2N VBN VBP 0 0 0 0 VDD VSS kielo_dcell
+xc1 TAP0P TAP0N TAP1P TAP1N VBN VBP 0 0 0 0 VDD VDD VDD VDD VDD VSS kielo_dcell
+xc2 TAP1P TAP1N TAP2P TAP2N VBN VBP 0 0 0 0 VDD VDD VDD VDD VDD VSS kielo_dcell
 Cw_TAP1P TAP1P VSS {cwire*cspread*wirex}
 Cw_TAP1N TAP1N VSS {cwire*cspread*wirex}
 Cw_TAP2P TAP2P VSS {cwire*cspread*wirex}
 Cw_TAP2N TAP2N VSS {cwire*cspread*wirex}
 
-* add the PFD and combiner inputs on tap 0 and the combiner copy on tap 1
-NLP0P L0P TAP0P VDD VDD pmos_rvt l=20n nfin=10
-NLN0P L0P TAP0P VSS VSS nmos_rvt l=20n nfin=14
-NLP0N L0N TAP0N VDD VDD pmos_rvt l=20n nfin=3
-NLN0N L0N TAP0N VSS VSS nmos_rvt l=20n nfin=2
-NLP1P L1P TAP1P VDD VDD pmos_rvt l=20n nfin=3
-NLN1P L1P TAP1P VSS VSS nmos_rvt l=20n nfin=2
-NLP1N L1N TAP1N VDD VDD pmos_rvt l=20n nfin=3
-NLN1N L1N TAP1N VSS VSS nmos_rvt l=20n nfin=2
+* add the PFD input inverter or its copy and a combiner input on both rails of tap 0, and the
+* combiner inputs on tap 1
+NLP0P L0P TAP0P VDD VDD pmos_rvt l=20n nfin=4
+NLN0P L0P TAP0P VSS VSS nmos_rvt l=20n nfin=4
+NLP0N L0N TAP0N VDD VDD pmos_rvt l=20n nfin=4
+NLN0N L0N TAP0N VSS VSS nmos_rvt l=20n nfin=4
+NCP0P C0P TAP0P VDD VDD pmos_slvt l=20n nfin=7
+NCN0P C0P TAP0P VSS VSS nmos_slvt l=20n nfin=4
+NCP0N C0N TAP0N VDD VDD pmos_slvt l=20n nfin=7
+NCN0N C0N TAP0N VSS VSS nmos_slvt l=20n nfin=4
+NLP1P L1P TAP1P VDD VDD pmos_slvt l=20n nfin=7
+NLN1P L1P TAP1P VSS VSS nmos_slvt l=20n nfin=4
+NLP1N L1N TAP1N VDD VDD pmos_slvt l=20n nfin=7
+NLN1N L1N TAP1N VSS VSS nmos_slvt l=20n nfin=4
+CC0P C0P VSS {1f*cspread}
+CC0N C0N VSS {1f*cspread}
 CL0P L0P VSS {1f*cspread}
 CL0N L0N VSS {1f*cspread}
 CL1P L1P VSS {1f*cspread}

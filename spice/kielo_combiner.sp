@@ -2,54 +2,57 @@
 .subckt kielo_combiner TAP0P TAP1P TAP2P TAP3P TAP4P TAP5P TAP6P TAP7P TAP8P TAP0N TAP1N TAP2N TAP3N TAP4N TAP5N TAP6N TAP7N TAP8N CKI VDD VSS
 
 * form pulse 0 from tap 0 to tap 1
-N1 PULSE0 TAP0N VSS VSS nmos_rvt l=20n nfin=2 $ 2 fins, light load on the line
-N2 PULSE0 TAP1P VSS VSS nmos_rvt l=20n nfin=2 $ ends the pulse, same as N1
-N3 STACK0 TAP1P VDD VDD pmos_rvt l=20n nfin=3 $ 3 fins, with 4 the pulse ran 5 ps long at tt
-N4 PULSE0 TAP0N STACK0 VDD pmos_rvt l=20n nfin=3 $ inner, STACK0 is already high at the start edge
+* The taps cross mid-rail at only about 2 mV/ps, so each millivolt of gate threshold moves the
+* pulse width by 1 ps. Sized slvt 4 to 7, the threshold and the tap slopes offset each other and
+* the width moves by about 1% of duty over tt, ss and ff, where rvt gates moved it by 6%.
+N1 PULSE0 TAP0N VSS VSS nmos_slvt l=20n nfin=4 $ with the 7-fin pair sets a threshold that tracks over corners
+N2 PULSE0 TAP1P VSS VSS nmos_slvt l=20n nfin=4 $ ends the pulse, same as N1
+N3 STACK0 TAP1P VDD VDD pmos_slvt l=20n nfin=7 $ series pair, 7 fins against the 4-fin nmos
+N4 PULSE0 TAP0N STACK0 VDD pmos_slvt l=20n nfin=7 $ inner, STACK0 is already high at the start edge
 
 * form pulse 1 from tap 2 to tap 3
-N5 PULSE1 TAP2N VSS VSS nmos_rvt l=20n nfin=2 $ as N1
-N6 PULSE1 TAP3P VSS VSS nmos_rvt l=20n nfin=2 $ as N2
-N7 STACK1 TAP3P VDD VDD pmos_rvt l=20n nfin=3 $ as N3
-N8 PULSE1 TAP2N STACK1 VDD pmos_rvt l=20n nfin=3 $ as N4
+N5 PULSE1 TAP2N VSS VSS nmos_slvt l=20n nfin=4 $ as N1
+N6 PULSE1 TAP3P VSS VSS nmos_slvt l=20n nfin=4 $ as N2
+N7 STACK1 TAP3P VDD VDD pmos_slvt l=20n nfin=7 $ as N3
+N8 PULSE1 TAP2N STACK1 VDD pmos_slvt l=20n nfin=7 $ as N4
 
 * form pulse 2 from tap 4 to tap 5
-N9 PULSE2 TAP4N VSS VSS nmos_rvt l=20n nfin=2 $ as N1
-N10 PULSE2 TAP5P VSS VSS nmos_rvt l=20n nfin=2 $ as N2
-N11 STACK2 TAP5P VDD VDD pmos_rvt l=20n nfin=3 $ as N3
-N12 PULSE2 TAP4N STACK2 VDD pmos_rvt l=20n nfin=3 $ as N4
+N9 PULSE2 TAP4N VSS VSS nmos_slvt l=20n nfin=4 $ as N1
+N10 PULSE2 TAP5P VSS VSS nmos_slvt l=20n nfin=4 $ as N2
+N11 STACK2 TAP5P VDD VDD pmos_slvt l=20n nfin=7 $ as N3
+N12 PULSE2 TAP4N STACK2 VDD pmos_slvt l=20n nfin=7 $ as N4
 
 * form pulse 3 from tap 6 to tap 7
-N13 PULSE3 TAP6N VSS VSS nmos_rvt l=20n nfin=2 $ as N1
-N14 PULSE3 TAP7P VSS VSS nmos_rvt l=20n nfin=2 $ as N2
-N15 STACK3 TAP7P VDD VDD pmos_rvt l=20n nfin=3 $ as N3
-N16 PULSE3 TAP6N STACK3 VDD pmos_rvt l=20n nfin=3 $ as N4
+N13 PULSE3 TAP6N VSS VSS nmos_slvt l=20n nfin=4 $ as N1
+N14 PULSE3 TAP7P VSS VSS nmos_slvt l=20n nfin=4 $ as N2
+N15 STACK3 TAP7P VDD VDD pmos_slvt l=20n nfin=7 $ as N3
+N16 PULSE3 TAP6N STACK3 VDD pmos_slvt l=20n nfin=7 $ as N4
 
 * load the spare rails
 * The spare rails form the pulses from each odd tap to the next even tap, so every rail
 * sees its gate output switch at its rising tap edge, as the used rails do.
-N17 DUMMY0 TAP1N VSS VSS nmos_rvt l=20n nfin=2 $ copy of N1
-N18 DUMMY0 TAP2P VSS VSS nmos_rvt l=20n nfin=2 $ copy of N2
-N19 DSTACK0 TAP2P VDD VDD pmos_rvt l=20n nfin=3 $ copy of N3
-N20 DUMMY0 TAP1N DSTACK0 VDD pmos_rvt l=20n nfin=3 $ copy of N4
-N21 DUMMY1 TAP3N VSS VSS nmos_rvt l=20n nfin=2 $ copy of N1
-N22 DUMMY1 TAP4P VSS VSS nmos_rvt l=20n nfin=2 $ copy of N2
-N23 DSTACK1 TAP4P VDD VDD pmos_rvt l=20n nfin=3 $ copy of N3
-N24 DUMMY1 TAP3N DSTACK1 VDD pmos_rvt l=20n nfin=3 $ copy of N4
-N25 DUMMY2 TAP5N VSS VSS nmos_rvt l=20n nfin=2 $ copy of N1
-N26 DUMMY2 TAP6P VSS VSS nmos_rvt l=20n nfin=2 $ copy of N2
-N27 DSTACK2 TAP6P VDD VDD pmos_rvt l=20n nfin=3 $ copy of N3
-N28 DUMMY2 TAP5N DSTACK2 VDD pmos_rvt l=20n nfin=3 $ copy of N4
-N29 DUMMY3 TAP7N VSS VSS nmos_rvt l=20n nfin=2 $ copy of N1
-N30 DUMMY3 TAP8P VSS VSS nmos_rvt l=20n nfin=2 $ copy of N2
-N31 DSTACK3 TAP8P VDD VDD pmos_rvt l=20n nfin=3 $ copy of N3
-N32 DUMMY3 TAP7N DSTACK3 VDD pmos_rvt l=20n nfin=3 $ copy of N4
+N17 DUMMY0 TAP1N VSS VSS nmos_slvt l=20n nfin=4 $ copy of N1
+N18 DUMMY0 TAP2P VSS VSS nmos_slvt l=20n nfin=4 $ copy of N2
+N19 DSTACK0 TAP2P VDD VDD pmos_slvt l=20n nfin=7 $ copy of N3
+N20 DUMMY0 TAP1N DSTACK0 VDD pmos_slvt l=20n nfin=7 $ copy of N4
+N21 DUMMY1 TAP3N VSS VSS nmos_slvt l=20n nfin=4 $ copy of N1
+N22 DUMMY1 TAP4P VSS VSS nmos_slvt l=20n nfin=4 $ copy of N2
+N23 DSTACK1 TAP4P VDD VDD pmos_slvt l=20n nfin=7 $ copy of N3
+N24 DUMMY1 TAP3N DSTACK1 VDD pmos_slvt l=20n nfin=7 $ copy of N4
+N25 DUMMY2 TAP5N VSS VSS nmos_slvt l=20n nfin=4 $ copy of N1
+N26 DUMMY2 TAP6P VSS VSS nmos_slvt l=20n nfin=4 $ copy of N2
+N27 DSTACK2 TAP6P VDD VDD pmos_slvt l=20n nfin=7 $ copy of N3
+N28 DUMMY2 TAP5N DSTACK2 VDD pmos_slvt l=20n nfin=7 $ copy of N4
+N29 DUMMY3 TAP7N VSS VSS nmos_slvt l=20n nfin=4 $ copy of N1
+N30 DUMMY3 TAP8P VSS VSS nmos_slvt l=20n nfin=4 $ copy of N2
+N31 DSTACK3 TAP8P VDD VDD pmos_slvt l=20n nfin=7 $ copy of N3
+N32 DUMMY3 TAP7N DSTACK3 VDD pmos_slvt l=20n nfin=7 $ copy of N4
 
 * load TAP0P and TAP8N
-N33 DUMMYT0 TAP0P VSS VSS nmos_rvt l=20n nfin=2 $ copy of N2
-N34 DUMMYT0 TAP0P VDD VDD pmos_rvt l=20n nfin=3 $ copy of N3 with its inner device on
-N35 DUMMYT8 TAP8N VSS VSS nmos_rvt l=20n nfin=2 $ copy of N1
-N36 DUMMYT8 TAP8N VDD VDD pmos_rvt l=20n nfin=3 $ copy of N4 with its outer device on
+N33 DUMMYT0 TAP0P VSS VSS nmos_slvt l=20n nfin=4 $ copy of N2
+N34 DUMMYT0 TAP0P VDD VDD pmos_slvt l=20n nfin=7 $ copy of N3 with its inner device on
+N35 DUMMYT8 TAP8N VSS VSS nmos_slvt l=20n nfin=4 $ copy of N1
+N36 DUMMYT8 TAP8N VDD VDD pmos_slvt l=20n nfin=7 $ copy of N4 with its outer device on
 
 * merge the pulses in pairs
 * Each series pair is split into two half stacks of opposite order, so every pulse sees

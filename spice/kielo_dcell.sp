@@ -2,7 +2,7 @@
 .subckt kielo_dcell INP INN OUTP OUTN VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS
 
 * starve devices, shared by both sides
-NH VPS VBP VDD VDD pmos_lvt l=20n nfin=296 $ 37x the VBP diode, a step above the footer so the rise matches the fall
+NH VPS VBP VDD VDD pmos_lvt l=20n nfin=290 $ 36x the VBP diode and a little more, sets every output high time against the low time
 NF VNS VBN VSS VSS nmos_lvt l=20n nfin=288 $ m=36, 36x the 8-fin VBN diode, carries 36 I_B
 
 * starved inverters

@@ -26,9 +26,18 @@ NG2 GATEN ENB VSS VSS nmos_rvt l=20n nfin=16 $ only holds GATEN low while shut
 NG3 GATEY ENB VDD VDD pmos_rvt l=20n nfin=460 $ static on, sets with NG4 the GATEN rise to cross with the GATEP fall
 NG4 GATEN REFOB GATEY VDD pmos_rvt l=20n nfin=690 $ see NG3
 
+* isolate the starve gates from the line's bias
+* The stage switches at both edges of REF, in the same eighths of the period as cells 4 and 8.
+* Tied straight to VBN and VBP, its kicks slowed and sped the cells that switch next, in a
+* pattern of four cells. The filter spreads them over several eighths and settles in a few ns.
+RBN VBN VBNF {3k*rspread}
+CBN VBNF VSS {200f*cspread}
+RBP VBP VBPF {3k*rspread}
+CBP VBPF VDD {200f*cspread}
+
 * drive tap 0 with a copy of the delay cell stage
-NH VPS VBP VDD VDD pmos_lvt l=20n nfin=288 $ 36x the 8-fin VBP diode, the gate drivers were matched with this size, not the 296 of the cell
-NF VNS VBN VSS VSS nmos_lvt l=20n nfin=288 $ as the delay cell, 36x the 8-fin VBN diode
+NH VPS VBPF VDD VDD pmos_lvt l=20n nfin=288 $ 36x the 8-fin VBP diode, the gate drivers were matched with this size, not the 296 of the cell
+NF VNS VBNF VSS VSS nmos_lvt l=20n nfin=288 $ as the delay cell, 36x the 8-fin VBN diode
 NPP TAP0P GATEP VPS VDD pmos_rvt l=20n nfin=1920 $ as the delay cell inverter
 NNP TAP0P GATEP VNS VSS nmos_rvt l=20n nfin=1920 $ as the delay cell inverter
 NPN TAP0N GATEN VPS VDD pmos_rvt l=20n nfin=1920 $ as the delay cell inverter
@@ -46,6 +55,8 @@ Cw_GATEX GATEX VSS {cwire*cspread}
 Cw_GATEY GATEY VSS {cwire*cspread}
 Cw_GATEP GATEP VSS {cwire*cspread}
 Cw_GATEN GATEN VSS {cwire*cspread}
+Cw_VBNF VBNF VSS {cwire*cspread}
+Cw_VBPF VBPF VSS {cwire*cspread}
 Cw_VPS VPS VSS {cwire*cspread*wirex}
 Cw_VNS VNS VSS {cwire*cspread*wirex}
 Cw_TAP0P TAP0P VSS {cwire*cspread*wirex}

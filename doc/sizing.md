@@ -2,7 +2,7 @@
 
 The delay cell (kielo_dcell) is a pair of current-starved inverters. OUTP is the inverter of INN and OUTN the inverter of INP, so OUTP follows INP. One pmos_lvt header (gate VBP) and one nmos_lvt footer (gate VBN) are shared by both sides. This works because one side rises while the other falls, so at any edge the header feeds one output and the footer the other. A weak cross-coupled pair between OUTP and OUTN runs from the same starved rails, so it keeps the outputs complementary without adding current that the bias does not control. Four thermometer bands (BAND1 to BAND4) each add a capacitor to both outputs. On each side a switch is placed between the output and the capacitor, and the capacitor goes to VSS. The switch is nmos_slvt on OUTP and pmos_slvt on OUTN, gated by the band bit and its complement (BAND1B to BAND4B, made once in kielo_line). The cell has 18 devices.
 
-The starve devices mirror the 8-fin diodes of kielo_bias. A starve device of 8m fins carries m I_B. The product cell uses m = 36 for the footer and m = 37 for the header, because the starved pull-up was slower than the pull-down and left a steady P/N skew of about 5 ps along the line.
+The starve devices mirror the 8-fin diodes of kielo_bias. A starve device of 8m fins carries m I_B. The footer has 288 fins (m = 36) and the header 290. The header sets every output high time against every low time, because each high time is a header-limited rise and each low time a footer-limited fall. It was 296 fins while the combiner's rvt pulse gates stretched the pulses, and it came down to 290 when the combiner was made to hold its width over the corners at about 1% short of the half-cycle (doc/failures/combiner-threshold-drift.md).
 
 ## Mismatch method
 
@@ -54,7 +54,7 @@ The product runs above were made with the 288-fin header. With the 296-fin heade
 
 | Device | Type | Fins or value | Reason |
 |---|---|---|---|
-| NH | pmos_lvt | 296 | header, m = 37 times the 8-fin VBP diode, carries 37 I_B so that the rise matches the fall |
+| NH | pmos_lvt | 290 | header, a little over m = 36 times the 8-fin VBP diode, so that the spine duty is centred at tt and 1 GHz |
 | NF | nmos_lvt | 288 | footer, m = 36 times the 8-fin VBN diode, carries 36 I_B |
 | NPP, NPN | pmos_rvt | 1920 | inverter pull-up. Never limits the current, and its gate is most of the band 0 load, which places band 0 at the bottom of the range |
 | NNP, NNN | nmos_rvt | 1920 | inverter pull-down, as above |
@@ -75,7 +75,7 @@ Each band switch is in series between the output and its capacitor, and the othe
 
 An nmos switch passes only the lower part of the swing, so on its own it loads a rising output longer than a falling one, and the combiner's pulses (falling N to rising P) grew by up to 13 % of a half-cycle (doc/failures/dcell-series-switch-skew.md). The N output therefore uses a pmos switch, which passes the upper part of the swing. The plate of an unselected capacitor is held only by the leakage of its off switch, so it settles between the output levels and follows no edge.
 
-The delay still has a first-edge effect of about 4% in band 4 and a period effect of 1.5 to 2.2%, shown below. It is the residue that also remained with every band selected in the shunt version, and it points at the charge held on the shared starved rails.
+The delay still has a period effect of 1.5 to 2.2%, shown below. The first edge of these runs comes 3 ns after the supply ramp and is not the first edge after standby, which benches/line_history.py now measures (doc/failures/line-first-edge.md).
 
 | Run (benches/line_history.py, tt, code 255) | Edge 1 | Edge 2 | Edge 5 | Edge 5 at a period equal to the line delay |
 |---|---|---|---|---|
@@ -103,49 +103,54 @@ The band capacitors were sized at ss, where the DAC range is narrowest (1.44 to 
 
 At tt and ss the bands cover 125 to 208 ps. The slow end of band 4 is 18.5% above 208 ps at tt and 8.4% at ss. Note that the ss overlap of bands 1 and 2 is 14.5%, just under the 15% that the band search assumes. At ss the five bands span only about 2.5 to 1 at 15% overlap, because band 0 (63 to 91 ps a cell) lies wholly below the 125 ps that the range needs. Slowing band 0 (larger inverter or switch devices) would let the steps shrink and the overlaps grow.
 
-The ff operating point of LINE_DECK does not converge with the series switches. It fails in gmin stepping, source stepping and the transient operating point, for band 0 with the default solver and for band 1 at code 0 even with KLU and a nodeset on VBN and VBP. With KLU band 0 gave 950.7 ps at code 0 and 618.8 ps at code 255 (build/band_series/r3_ff, made with the trial capacitors of 46 to 95 fF and the previous kielo_refbuf). benches/line_spacing.py and benches/line_history.py therefore add KLU and the nodeset at ff, and benches/line_sweep.py adds KLU to its own options. None of the three has been run at ff since.
+With the netlists of this revision, `python3 benches/kielo_bench.py blocks --corner X --fref 6e8` gives (build/blocks):
+
+| Corner | Lowest output (GHz) | Highest output (GHz) | Least band overlap (%) |
+|---|---|---|---|
+| tt | 2.07 | 6.74 | 28.1 |
+| ss | 2.29 | 7.75 | 17.1 |
+| ff | 2.30 | 6.75 | 33.6 |
+
+The ff operating point of LINE_DECK does not converge with the series switches. It fails in gmin stepping, source stepping and the transient operating point, for band 0 with the default solver and for band 1 at code 0 even with KLU and a nodeset on VBN and VBP. With KLU band 0 gave 950.7 ps at code 0 and 618.8 ps at code 255 (build/band_series/r3_ff, made with the trial capacitors of 46 to 95 fF and the previous kielo_refbuf). benches/line_sweep.py adds KLU to its own options. benches/line_spacing.py and benches/line_history.py start from a supply ramp with every node at 0 V and run at every corner.
 
 The steps are about 1.2 to 1.25, not 1.45, because the delay does not follow 1/I_B over the DAC range. With the earlier band capacitors and shunt switches (benches/line_sweep.py, not rerun since), the relative sensitivity -d ln(delay) / d ln(I_B) at tt is 0.90 in band 0, 0.88 in band 1, 0.86 in band 2, 0.84 in band 3 and 0.82 in band 4, both from a 5% step about 25 uA and from the DAC ends. The line gain is therefore K_line = s g T with s = 0.82 to 0.90, and a pump current scaled by 1.45 to the power of minus the band does not hold the loop gain. Scale it by the inverse of the measured delay at the locked point instead (1.2 to 1.3 a band).
 
 ## Line and tap spacing
 
-The output half-cycles are the spacings along one path through the line, TAP0N fall, TAP1P rise, TAP2N fall and so on to TAP8N fall, so you need equal pull-up and pull-down delays in every cell and a tap 0 that looks like a cell output. Three parts of kielo_line serve this.
+The output half-cycles are the spacings along one path through the line, TAP0N fall, TAP1P rise, TAP2N fall and so on to TAP8N fall. The PFD closes the loop on the same path, so the fall of TAP8N lands one period after the fall of TAP0N. You need equal pull-up and pull-down delays in every cell, a tap 0 that looks like a cell output, and equal loads on the P and N rails of every tap. These parts serve this.
 
-| Part | Devices | Reason |
-|---|---|---|
-| NT1P to NT4N, CT1P to CT4N | nmos_slvt (P) and pmos_slvt (N) 192 fins in series with 43 to 93 fF times cspread | the band switches and capacitors of a cell on TAP0P and TAP0N, so the refbuf stage drives a cell load and its edge matches a cell edge |
-| NCN | nmos_lvt 60000 fins, gate on VBN | holds VBN during the kicks of the starve devices |
-| NCP | pmos_lvt 60000 fins, gate on VBP | holds VBP likewise |
+| Part | Block | Devices | Reason |
+|---|---|---|---|
+| NT1P to NT4N, CT1P to CT4N | kielo_line | nmos_slvt (P) and pmos_slvt (N) 192 fins in series with 43 to 93 fF times cspread | the band switches and capacitors of a cell on TAP0P and TAP0N, so the refbuf stage drives a cell load and its edge matches a cell edge |
+| NPI0N, NPI0P, NPI8N, NPI8P | kielo_line | nmos_rvt and pmos_rvt 4 fins, output 0.6 fF times cspread | copies of the PFD's input inverters on TAP0P and TAP8P, so taps 0 and 8 carry the same load on both rails |
+| NCN, NCP | kielo_line | nmos_lvt and pmos_lvt 6000 fins, gates on VBN and VBP | about 0.25 pF on each bias node, with the 8 I_B diodes a pole of about 0.1 ns |
+| RBN, CBN, RBP, CBP | kielo_refbuf | 3 kohm times rspread, 200 fF times cspread | feed the refbuf stage's starve gates from VBN and VBP through a filter of about 0.7 ns |
 
-Without NCN and NCP, a cell and the cell four taps further on switch together when the line delay is one period, and their kicks on the shared bias nodes spread the half-cycles by up to 10% in a pattern of four cells. NCN and NCP were first 60000 fins, which with the 8-fin diodes slewed so slowly that the bias was not settled at wake (doc/failures/bias-node-decoupling.md). They are now 6000 fins, and the bias diodes carry 8 I_B in 64 fins at the same current density, so the node impedance is eight times lower and the pole is about 0.1 ns. slvt devices stopped the ff operating point of tb_line.sp from converging, so lvt is used.
+With the line locked to T, every eighth of the period holds one rising and one falling cell edge, and each edge kicks VBN and VBP through the starve devices. The refbuf stage switches at both edges of REF, in the eighths of cells 4 and 8, so before its gates were filtered those two eighths carried an extra kick and the cells after them ran 2 to 3% slow or fast in a pattern of four cells (doc/failures/refbuf-bias-kick-pattern.md). Larger capacitors on VBN and VBP remove the pattern too, but 60000 fins or 2.5 pF made the bias settle 7 to 12 ns after the supply ramp instead of 2 ns (doc/failures/bias-node-decoupling.md).
 
-benches/line_spacing.py runs LINE_DECK of benches/kielo_bench.py (kielo_refbuf on tap 0, combiner, PFD, bias and pump as loads, VC at VMID) and prints the spacings, the half-cycle errors against the mean of the eight, and the P/N skew of both edges at every tap. The codes below put the line delay within 1.6% of T.
+benches/line_spacing.py runs the line with kielo_refbuf on tap 0, the combiner, kielo_obuf into 50 fF, the PFD (on TAP0N and TAP8N, held reset), the bias and the pump as loads. It sets VC with an ideal source and moves it until the fall of TAP8N lands within 0.3 ps of one period after the fall of TAP0N, as the loop does. It then prints the half-cycles along the combiner's path, the P/N skew of both edges at every tap, the duty that the line alone gives each output cycle, and the duty of the four cycles at the spine. The bench passes when every spine cycle at 1 GHz is within 1% of 50% at tt and 2% at ss and ff. The figures below are from `python3 benches/line_spacing.py` (build/final/spacing).
 
-| Corner | Reference | Band, code | Line delay vs T | Worst half-cycle | Tap 0 skew | Worst skew, taps 3 to 8 |
+| Corner | Reference | Band, code, VC - VMID | Worst half-cycle | Worst skew | Line duty (%) | Spine duty (%) |
 |---|---|---|---|---|---|---|
-| tt | 600 MHz | 3, 103 | -0.3% | 1.60% | -15.1 ps | 2.4 ps |
-| ss | 600 MHz | 3, 85 | -0.8% | 1.74% | -10.9 ps | 6.6 ps (tap 8) |
-| ff | 600 MHz | 4, 131 | +0.1% | 2.28% | -15.0 ps | 4.7 ps |
-| tt | 1 GHz | 1, 72 | -0.7% | 1.58% | -21.8 ps | 6.9 ps |
-| ss | 1 GHz | 1, 11 | -1.2% | 7.51% | -16.7 ps | 13.3 ps (tap 8) |
-| ff | 1 GHz | 1, 45 | -1.6% | 4.33% | -26.8 ps | 11.6 ps |
+| tt | 1 GHz | 1, 39, -7.9 mV | 2.48% | 5.5 ps | 50.33 50.72 50.34 51.13 | 49.67 50.25 49.69 50.23 |
+| ss | 1 GHz | 2, 59, -26.6 mV | 3.96% | 10.3 ps | 50.80 50.91 50.87 50.12 | 50.13 50.54 49.97 48.97 |
+| ff | 1 GHz | 1, 27, -0.4 mV | 5.01% | 6.2 ps | 50.57 51.34 50.83 52.24 | 48.85 49.95 49.39 50.41 |
+| tt | 600 MHz | 4, 69, -9.6 mV | 3.61% | 6.9 ps | 50.10 51.09 50.47 51.40 | 49.69 50.69 49.97 51.03 |
+| ss | 600 MHz | 4, 17, -35.5 mV | 2.87% | 11.8 ps | 50.11 50.80 50.54 50.00 | 49.16 49.86 49.43 48.84 |
+| ff | 600 MHz | 4, 22, -28.3 mV | 4.50% | 5.5 ps | 49.75 51.21 50.36 51.92 | 48.25 49.73 48.79 50.53 |
 
-The table above was made with the shunt band switches and the earlier band capacitors. With the series switches (build/band_series/spacing, tt only) the P/N skew grew in every tap and the half-cycles alternate in sign.
-
-| Corner | Reference | Band, code | Line delay vs T | Worst half-cycle | Tap 0 skew | Worst skew, taps 3 to 8 |
-|---|---|---|---|---|---|---|
-| tt | 600 MHz | 4, 102 | -2.6% | 13.42% | +45.4 ps | +25.7 ps |
-| tt | 1 GHz | 1, 59 | -3.2% | 6.85% | +15.9 ps | +9.9 ps |
-
-The cause is that an nmos switch in series is not symmetric in the two edges. A rising output must charge the capacitor from VSS through a switch whose gate drive falls as the output rises, while a falling output starts from VDD less the switch threshold and only has to remove the charge above the midpoint. The product cell therefore puts a pmos switch on the N output. With that change, the refbuf of doc/failures/refbuf-tap0-skew.md and the capacitors unchanged, benches/line_spacing.py gave at tt (build/split/run, codes of the earlier table, so the line ran faster than T):
-
-| Corner | Reference | Band, code | Line delay vs T | Worst half-cycle | Worst skew |
-|---|---|---|---|---|---|
-| tt | 600 MHz | 3, 103 | -22.6% | 2.31% | 6.0 ps |
-| tt | 1 GHz | 1, 72 | -6.6% | 2.54% | 5.5 ps |
-
-The ss and ff corners have not been run with this cell.
-
-The skew is t(TAPkP rise) - t(TAPkN fall). The line meets neither the 1.5% half-cycle target nor the 3 ps skew limit yet. The tap 0 skew comes from the refbuf stage and decays by about 0.5 a cell in band 3 and 0.7 to 0.9 a cell in band 1, so taps 0 to 3 fail everywhere. At 1 GHz in band 1 the starved edges take most of a half period, and the falling edge of the previous half-cycle is still moving when the next edge arrives, which spoils the last taps at ss. doc/failures/line-tap-spacing.md gives the details.
+The line duty sits above 50% because the header is set to make up the combiner, whose pulses run about 1% short (doc/failures/combiner-threshold-drift.md). The worst half-cycles are the rises of cells 3 and 7 and the fall of cell 8. With VBN and VBP replaced by ideal copies the same spread remains at ff and in band 4, so it is the cell's own rise and fall balance in those bands and the lighter load of tap 8, not a bias kick. The P/N skew of tap 0 is 3 to 7 ps on the used edge and up to 12 ps on the other edge at ss. It does not enter the output, because the combiner and the PFD use only the path above. The line still misses the 1.5% half-cycle target and the 3 ps skew target.
 
 The line draws 2.48 mW from its own supply at 1 GHz tt in band 0 (I_B = 26.8 uA, about 125 ps a cell in tb_line.sp, `--power 0,26.8e-6`) and 2.98 mW in band 1 (I_B = 22.8 uA, the point that gives 1 ns in LINE_DECK, `--power 1,22.8e-6`).
+
+## Combiner pulse gates
+
+The pulse gates of kielo_combiner see the taps directly, and the taps cross mid-rail at only about 2 mV/ps, so the gates' switching threshold sets the output duty as much as the line does. Their sizes were chosen by replaying the taps of locked line runs at tt, ss and ff into the combiner and buffer (doc/failures/combiner-threshold-drift.md).
+
+| Device | Type | Fins | Reason |
+|---|---|---|---|
+| N1, N2 and their copies in every pulse and dummy gate | nmos_slvt | 4 | pull-down of the NOR, with the 7-fin pmos pair it gives a pulse width that moves by about 1% of duty over the corners |
+| N3, N4 and their copies | pmos_slvt | 7 | series pull-up of the NOR |
+| N33 to N36 | nmos_slvt 4, pmos_slvt 7 | | loads of TAP0P and TAP8N, copies of the pulse gate inputs |
+
+The pulse is about 1% of duty shorter than the line's half-cycle at every corner, and the header of kielo_dcell (290 fins) makes up for it.

@@ -20,10 +20,11 @@ kielo_line now loads tap 0 with a copy of the cell band switches and capacitors,
 
 ## Still open
 
-The tap 0 skew of 10 to 27 ps is not fixed, and it decays by only 0.5 a cell in band 3 and 0.7 to 0.9 a cell in band 1, so taps 0 to 3 miss the 3 ps limit at every corner. The skew comes from the refbuf stage itself, not from GATEN, which trails GATEP by only 4 to 6 ps. Its sharp inputs switch the stage at once, and VPS and VNS then share charge with the outputs through the inverters and the keeper. The starved slope is about 1.4 mV/ps, so every millivolt of difference between the two jumps becomes 0.7 ps of skew. Resizing single devices of the stage moved the skew of the two edges in opposite directions by 30 to 80 ps and did not converge (build/taps_eq/a1, a2, nn2400, pp2400). A keeper of twice the size in the cell sped the decay only slightly and slowed the line by 4% (build/taps_eq/fk384).
+The pattern of four cells came back when NCN and NCP were cut to 6000 fins, and its main source was then found in kielo_refbuf. Its starved stage shares VBN and VBP and adds a third kick to the eighths of cells 4 and 8. Its starve gates are now filtered (doc/failures/refbuf-bias-kick-pattern.md), which removes the pattern at 1 GHz with the decoupling left at 6000 fins. In band 4 at 600 MHz the rises of cells 5 and 7 still differ by 8 ps at tt, the kicks of the cells themselves, because the refbuf stage on ideal bias copies gives the same (build/diag6/refiso) and the whole line on ideal copies does not (build/diag6/ideal).
 
-At 1 GHz in band 1 the half-cycles still spread by 4 to 7.5% at ss and ff, mostly in the last taps. Tap 8 drives only gate dummies and the PFD, and its skew at ss is 6 to 13 ps. Driving the refbuf stage with edges as slow as a cell output, and loading tap 8 with a real cell input, are the next steps.
+The PFD now closes the loop on the combiner's path (TAP0N fall to TAP8N fall), so the P/N skew of taps 0 and 8 no longer enters the output. benches/line_spacing.py normalises on that path and reports the spine duty. The tap 0 skew is 3 to 7 ps on the used edge and up to 12 ps on the other edge at ss, and the half-cycles still spread by 2.5 to 5%, mostly in the rises of cells 3 and 7 and the fall of cell 8, at ff and in band 4. doc/sizing.md gives the figures at the six points.
 
 ## Runs
 
 build/taps_eq/base (original), build/taps_eq/var_* and the folders of the same names (single changes at tt, 600 MHz), build/taps_eq/final (final netlists, six points), build/taps_eq/sweep (band table).
+The runs of the filtered refbuf are build/t2, build/t3 and build/final/spacing.
