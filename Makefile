@@ -5,7 +5,7 @@ CORNER ?= tt
 FREF ?= 6e8
 WAKE_ERROR ?= 50
 
-.PHONY: test unit logic signoff lock blocks tables pending clean
+.PHONY: test unit logic signoff lock blocks tables pending pump-mismatch clean
 
 # Run everything that CI runs
 test: unit logic signoff pending
@@ -30,6 +30,10 @@ lock:
 
 blocks:
 	$(PYTHON) benches/kielo_bench.py blocks --corner $(CORNER) --fref $(FREF)
+
+# Planted pump mismatch against the clean loop (design review R6)
+pump-mismatch:
+	bash benches/pump_mismatch.sh
 
 # Regenerate the gm/ID and delay tables
 tables:
