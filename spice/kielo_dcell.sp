@@ -38,6 +38,20 @@ CB3N B3N VSS {72f*cspread}
 CB4P B4P VSS {93f*cspread}
 CB4N B4N VSS {93f*cspread}
 
+* park the plates of unselected bands
+* An off switch alone leaves its plate to leakage, and such nodes stop the operating point
+* from converging at -40 C.
+* The P plates rest at VSS and the N plates at VDD, the levels of the outputs in standby, so
+* neither off switch leaks while the line is stopped.
+NR1P B1P BAND1B VSS VSS nmos_rvt l=20n nfin=1 $ on only while band 1 is off, 1 fin holds the plate within 15 mV of VSS against the switch leakage
+NR1N B1N BAND1 VDD VDD pmos_rvt l=20n nfin=1 $ on only while band 1 is off, 1 fin holds the plate within 35 mV of VDD
+NR2P B2P BAND2B VSS VSS nmos_rvt l=20n nfin=1 $ as NR1P
+NR2N B2N BAND2 VDD VDD pmos_rvt l=20n nfin=1 $ as NR1N
+NR3P B3P BAND3B VSS VSS nmos_rvt l=20n nfin=1 $ as NR1P
+NR3N B3N BAND3 VDD VDD pmos_rvt l=20n nfin=1 $ as NR1N
+NR4P B4P BAND4B VSS VSS nmos_rvt l=20n nfin=1 $ as NR1P
+NR4N B4N BAND4 VDD VDD pmos_rvt l=20n nfin=1 $ as NR1N
+
 * wire loads
 Cw_VPS VPS VSS {cwire*cspread*wirex}
 Cw_VNS VNS VSS {cwire*cspread*wirex}

@@ -38,6 +38,14 @@ CT3P T3P VSS {72f*cspread}
 CT3N T3N VSS {72f*cspread}
 CT4P T4P VSS {93f*cspread}
 CT4N T4N VSS {93f*cspread}
+NRT1P T1P BAND1B VSS VSS nmos_rvt l=20n nfin=1 $ parks the plate at VSS while band 1 is off, as in the cell
+NRT1N T1N BAND1 VDD VDD pmos_rvt l=20n nfin=1 $ parks the plate at VDD while band 1 is off, as in the cell
+NRT2P T2P BAND2B VSS VSS nmos_rvt l=20n nfin=1 $ as NRT1P
+NRT2N T2N BAND2 VDD VDD pmos_rvt l=20n nfin=1 $ as NRT1N
+NRT3P T3P BAND3B VSS VSS nmos_rvt l=20n nfin=1 $ as NRT1P
+NRT3N T3N BAND3 VDD VDD pmos_rvt l=20n nfin=1 $ as NRT1N
+NRT4P T4P BAND4B VSS VSS nmos_rvt l=20n nfin=1 $ as NRT1P
+NRT4N T4N BAND4 VDD VDD pmos_rvt l=20n nfin=1 $ as NRT1N
 
 * hold the bias nodes
 * Every edge kicks VBN and VBP through the starve devices, and the cells that switch together

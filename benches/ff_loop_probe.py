@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+# Loop deck run at fixed codes
+import argparse
+import pathlib
+import re
+import resource
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import kielo_bench as bench  # noqa: E402
+from benches.spicerun import SimulationError  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="run the closed-loop deck of kielo_bench.py at given codes and report where it stops")
+    parser.add_argument("--corner", default="ff")
+    parser.add_argument("--band", type=int, required=True)
+    parser.add_argument("--code", type=int, required=True)
+    parser.add_argument("--period", type=float, required=True, help="reference period in s")
+    parser.add_argument("--step", default="5p", help="maximum time step of the transient")
+    parser.add_argument("--dir", required=True)
+    args = parser.parse_args()
+    setting = bench.Setting(argparse.Namespace(corner=args.corner, fref=1 / args.period, wake_error=0, dir=args.dir))
+
+    # Build the deck exactly as the loop bench does, with only the step ceiling as a choice
+    folder = setting.folder / "loop"
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = bench.build_logic(folder)
+    wake_cycles = 7
+    plusargs = f'"+band={args.band}" "+dac={args.code}" "+wake={wake_cycles}"'
+    logic = bench.LOGIC.format(vvp=vvp.name, plusargs=plusargs)
+    stop = 1.5e-9 + (wake_cycles + 1) * 4 * args.period + 28 * args.period
+    text = bench.LOOP_DECK.format(reference=bench.reference_source(args.period, 1.5e-9), spine=bench.SPINE_CAP,
+                                  logic=logic, stop=stop, step=args.step, waves="loop.txt")
+    print(f"[probe] {args.corner}, band {args.band}, code {args.code}, period {args.period * 1e12:.1f} ps, "
+          f"step ceiling {args.step}, stop {stop * 1e9:.2f} ns", flush=True)
+    start = time.time()
+    try:
+        setting.simulate("loop", text, timeout=7200)
+        print(f"[probe] ran to {stop * 1e9:.2f} ns", flush=True)
+        status = 0
+    except SimulationError as error:
+        match = re.search(r"time = ([0-9.eE+-]+)", str(error))
+        where = f" at {float(match.group(1)) * 1e9:.2f} ns" if match else ""
+        print(f"[probe] stopped{where}: {error}", flush=True)
+        status = 1
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
+    print(f"wall_s = {time.time() - start:.0f}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+# Line operating point without the supply ramp
+import argparse
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import kielo_bench as bench  # noqa: E402
+from benches.spicerun import SimulationError  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description="line tuning points from a DC operating point, no ramp fallback")
+    parser.add_argument("--corner", default="ff")
+    parser.add_argument("--bands", default="0,1,2,3,4")
+    parser.add_argument("--codes", default="0,255")
+    parser.add_argument("--dir", required=True)
+    args = parser.parse_args()
+    setting = bench.Setting(argparse.Namespace(corner=args.corner, fref=6e8, wake_error=0, dir=args.dir))
+
+    # Run each point once, with no supply-ramp retry
+    failures = 0
+    for band in map(int, args.bands.split(",")):
+        for code in map(int, args.codes.split(",")):
+            name = f"line_b{band}_c{code}"
+            try:
+                delay = bench._line_delay(setting, band, code, 0.0, bench.TUNING_PERIOD, name, 0.2e-9, False)
+                print(f"{args.corner} band {band} code {code}: operating point found, line delay {delay * 1e12:.1f} ps",
+                      flush=True)
+            except SimulationError as error:
+                failures += 1
+                print(f"{args.corner} band {band} code {code}: FAILED {error}", flush=True)
+    print(f"cpu_s = {setting.cpu:.0f}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,6 +1,6 @@
 # Delay cell sizing
 
-The delay cell (kielo_dcell) is a pair of current-starved inverters. OUTP is the inverter of INN and OUTN the inverter of INP, so OUTP follows INP. One pmos_lvt header (gate VBP) and one nmos_lvt footer (gate VBN) are shared by both sides. This works because one side rises while the other falls, so at any edge the header feeds one output and the footer the other. A weak cross-coupled pair between OUTP and OUTN runs from the same starved rails, so it keeps the outputs complementary without adding current that the bias does not control. Four thermometer bands (BAND1 to BAND4) each add a capacitor to both outputs. On each side a switch is placed between the output and the capacitor, and the capacitor goes to VSS. The switch is nmos_slvt on OUTP and pmos_slvt on OUTN, gated by the band bit and its complement (BAND1B to BAND4B, made once in kielo_line). The cell has 18 devices.
+The delay cell (kielo_dcell) is a pair of current-starved inverters. OUTP is the inverter of INN and OUTN the inverter of INP, so OUTP follows INP. One pmos_lvt header (gate VBP) and one nmos_lvt footer (gate VBN) are shared by both sides. This works because one side rises while the other falls, so at any edge the header feeds one output and the footer the other. A weak cross-coupled pair between OUTP and OUTN runs from the same starved rails, so it keeps the outputs complementary without adding current that the bias does not control. Four thermometer bands (BAND1 to BAND4) each add a capacitor to both outputs. On each side a switch is placed between the output and the capacitor, and the capacitor goes to VSS. The switch is nmos_slvt on OUTP and pmos_slvt on OUTN, gated by the band bit and its complement (BAND1B to BAND4B, made once in kielo_line). The cell has 26 devices.
 
 The starve devices mirror the 8-fin diodes of kielo_bias. A starve device of 8m fins carries m I_B. The product cell uses m = 36 for the footer and m = 37 for the header, because the starved pull-up was slower than the pull-down and left a steady P/N skew of about 5 ps along the line.
 
@@ -66,6 +66,8 @@ The product runs above were made with the 288-fin header. With the 296-fin heade
 | CB2P, CB2N | capacitor | 58 fF times cspread | band 2 load |
 | CB3P, CB3N | capacitor | 72 fF times cspread | band 3 load |
 | CB4P, CB4N | capacitor | 93 fF times cspread | band 4 load |
+| NR1P to NR4P | nmos_rvt | 1 | parks the P plate of an unselected band at VSS, gated by BANDkB |
+| NR1N to NR4N | pmos_rvt | 1 | parks the N plate of an unselected band at VDD, gated by BANDk |
 
 Every internal net (VPS, VNS, B1P to B4N) and both outputs carry `{cwire*cspread*wirex}`. The rvt inverter devices turn on later in the input edge than lvt devices, which made band 0 slower and its delay closer to 1/I_B in the unit cell runs.
 
@@ -73,16 +75,22 @@ Every internal net (VPS, VNS, B1P to B4N) and both outputs carry `{cwire*cspread
 
 Each band switch is in series between the output and its capacitor, and the other plate of the capacitor is on VSS. In the earlier cell the capacitor hung from the output and the switch went from its bottom plate to VSS. An unselected bottom plate then floated, a falling output pushed it below VSS, and the off switch conducted in reverse, so the line delay depended on its edge history (doc/failures/line-floating-band-nodes.md). With the switch in series, both switch terminals stay between VSS and VDD, so an off switch never conducts and a selected capacitor is charged and discharged only through its on switch.
 
-An nmos switch passes only the lower part of the swing, so on its own it loads a rising output longer than a falling one, and the combiner's pulses (falling N to rising P) grew by up to 13 % of a half-cycle (doc/failures/dcell-series-switch-skew.md). The N output therefore uses a pmos switch, which passes the upper part of the swing. The plate of an unselected capacitor is held only by the leakage of its off switch, so it settles between the output levels and follows no edge.
+An nmos switch passes only the lower part of the swing, so on its own it loads a rising output longer than a falling one, and the combiner's pulses (falling N to rising P) grew by up to 13 % of a half-cycle (doc/failures/dcell-series-switch-skew.md). The N output therefore uses a pmos switch, which passes the upper part of the swing.
 
-The delay still has a first-edge effect of about 4% in band 4 and a period effect of 1.5 to 2.2%, shown below. It is the residue that also remained with every band selected in the shunt version, and it points at the charge held on the shared starved rails.
+The plate of an unselected capacitor is parked by a 1-fin rvt device, gated by the complement of its switch's gate. NRkP holds the P plate at VSS while BANDkB is high, and NRkN holds the N plate at VDD while BANDk is low. The tap 0 copy in kielo_line has the same devices (NRT1P to NRT4N). Without them the plate is held only by the leakage of the off switch, which is one of the reasons why the tuning deck's operating point does not converge at -40 C (doc/failures/loop-ff-timestep.md). The rest levels are the levels of the outputs in standby, so an off switch has no voltage across it while the line is stopped. A parking device is off whenever its band is selected.
+
+Because the plate no longer follows the output, an off switch leaks between the output and its parked plate for half of each cycle. At ss and 125 C an off switch of 192 slvt fins leaks 2.5 uA (nmos) and 6.5 uA (pmos) with VDD across it, which pulls a parked plate at most 14 mV off VSS and 34 mV off VDD. The leakage slows the line at ss by 1.1% in band 0, 0.8% in band 1, 0.5% in band 2, 0.2% in band 3 and nothing in band 4, where no switch is off (code 0, benches/line_op_check.py, build/opcheck/orig_ss and fixed_ss). At tt every band at both DAC ends moved by less than 0.05% (build/opcheck/orig_tt and fixed_tt), and at ff by less than 0.02% (the ramp-started tuning points of build/orig_loop_ff and build/blocks/ff).
+
+The delay has a first-edge effect under 0.6% and a period effect of about 1.5%, shown below for the cell before and after the parking devices. Both effects are unchanged by the parking devices, and they point at the charge held on the shared starved rails.
 
 | Run (benches/line_history.py, tt, code 255) | Edge 1 | Edge 2 | Edge 5 | Edge 5 at a period equal to the line delay |
 |---|---|---|---|---|
-| band 0, 3.2 ns period | 590.4 ps | 588.6 ps | 588.5 ps | 579.7 ps (-1.5%) |
-| band 4, 3.2 ns period | 1335.6 ps | 1287.4 ps | 1287.4 ps | 1259.2 ps (-2.2%) |
+| band 0, plates left to leakage | 588.7 ps | 588.3 ps | 588.3 ps | 579.6 ps (-1.48%) |
+| band 0, plates parked | 589.0 ps | 588.9 ps | 588.9 ps | 580.1 ps (-1.49%) |
+| band 4, plates left to leakage | 1238.9 ps | 1242.7 ps | 1242.7 ps | 1226.1 ps (-1.33%) |
+| band 4, plates parked | 1239.0 ps | 1242.8 ps | 1242.8 ps | 1226.2 ps (-1.33%) |
 
-At the matched period the first edge is 578.1 ps in band 0 and 1321.4 ps in band 4, and every later edge is within 0.2% of the fifth. The shunt cell at the same point of band 0 gave 767 ps and then 567 ps at a 3 ns period, and 614 to 727 ps at 0.9 ns (build/kick).
+At the matched period the first edge is 576.5 and 576.8 ps in band 0 and 1224.3 and 1224.4 ps in band 4 (build/history/orig and build/history/fixed). The shunt cell of the first cut gave 767 ps and then 567 ps at a 3 ns period in band 0, and 614 to 727 ps at 0.9 ns (build/kick).
 
 ## Bands
 
@@ -103,7 +111,7 @@ The band capacitors were sized at ss, where the DAC range is narrowest (1.44 to 
 
 At tt and ss the bands cover 125 to 208 ps. The slow end of band 4 is 18.5% above 208 ps at tt and 8.4% at ss. Note that the ss overlap of bands 1 and 2 is 14.5%, just under the 15% that the band search assumes. At ss the five bands span only about 2.5 to 1 at 15% overlap, because band 0 (63 to 91 ps a cell) lies wholly below the 125 ps that the range needs. Slowing band 0 (larger inverter or switch devices) would let the steps shrink and the overlaps grow.
 
-The ff operating point of LINE_DECK does not converge with the series switches. It fails in gmin stepping, source stepping and the transient operating point, for band 0 with the default solver and for band 1 at code 0 even with KLU and a nodeset on VBN and VBP. With KLU band 0 gave 950.7 ps at code 0 and 618.8 ps at code 255 (build/band_series/r3_ff, made with the trial capacitors of 46 to 95 fF and the previous kielo_refbuf). benches/line_spacing.py and benches/line_history.py therefore add KLU and the nodeset at ff, and benches/line_sweep.py adds KLU to its own options. None of the three has been run at ff since.
+The ff operating point of LINE_DECK does not converge at any band. This comes from the temperature of -40 C and from several nodes held only by off devices, of which the band plates are one (doc/failures/loop-ff-timestep.md), so the block bench runs every ff tuning point from a supply ramp. An earlier run with KLU gave 950.7 ps at code 0 and 618.8 ps at code 255 in band 0 (build/band_series/r3_ff, made with the trial capacitors of 46 to 95 fF and the previous kielo_refbuf). benches/line_spacing.py and benches/line_history.py add KLU and a nodeset on VBN and VBP at ff, and benches/line_sweep.py adds KLU to its own options. None of the three has been run at ff since.
 
 The steps are about 1.2 to 1.25, not 1.45, because the delay does not follow 1/I_B over the DAC range. With the earlier band capacitors and shunt switches (benches/line_sweep.py, not rerun since), the relative sensitivity -d ln(delay) / d ln(I_B) at tt is 0.90 in band 0, 0.88 in band 1, 0.86 in band 2, 0.84 in band 3 and 0.82 in band 4, both from a 5% step about 25 uA and from the DAC ends. The line gain is therefore K_line = s g T with s = 0.82 to 0.90, and a pump current scaled by 1.45 to the power of minus the band does not hold the loop gain. Scale it by the inverse of the measured delay at the locked point instead (1.2 to 1.3 a band).
 
