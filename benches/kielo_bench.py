@@ -147,7 +147,7 @@ xcomb tap0p tap1p tap2p tap3p tap4p tap5p tap6p tap7p tap8p
 xpfd tap0n tap8n 0 up upb dn dnb vdd 0 kielo_pfd
 xbias vcx d0 d1 d2 d3 d4 d5 d6 d7 band1 band2 band3 band4 bias_en vbn vbp icp vmid vhi vlo
 + vdd 0 kielo_bias
-xcpl up upb dn dnb icp 0 0 vmid cpvc vdd 0 kielo_cp
+xcpl up upb dn dnb icp 0 0 vmid vcx vdd 0 kielo_cp
 
 .options method=trap
 .tran 1p {stop:.6g} 0 {step} {start_mode}
@@ -176,7 +176,7 @@ xcomb tap0p tap1p tap2p tap3p tap4p tap5p tap6p tap7p tap8p
 xpfd tap0n tap8n 0 up upb dn dnb vdd 0 kielo_pfd
 xbias vcx d0 d1 d2 d3 d4 d5 d6 d7 band1 band2 band3 band4 bias_en vbn vbp icp vmid vhi vlo
 + vdd 0 kielo_bias
-xcpl up upb dn dnb icp 0 0 vmid cpvc vdd 0 kielo_cp
+xcpl up upb dn dnb icp 0 0 vmid vcx vdd 0 kielo_cp
 
 .options method={method}
 .tran 1p {stop:.6g} 0 {ceiling:.6g} {mode}
@@ -581,7 +581,9 @@ def draw_tuning(path, table, setting):
 
 def wake_candidate(setting, period, band, code, centre=None):
     """Line delay at VMID and the first edge after the gate opens, and K_line about centre if given."""
-    segments = [Segment(band, code, 0.0, period)]
+    # Give the first setting two more edges, because the bias takes a few periods to settle
+    # after the gate opens and the line drifts by up to 1 ps an edge at 1 GHz meanwhile.
+    segments = [Segment(band, code, 0.0, period, settle=4)]
     if centre is not None:
         segments += [Segment(band, code, centre - VC_STEP, period), Segment(band, code, centre + VC_STEP, period)]
     name = f"wake_b{band}_c{code}" + ("_gain" if centre is not None else "")

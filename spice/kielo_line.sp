@@ -12,12 +12,15 @@ X7 TAP6P TAP6N TAP7P TAP7N VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B 
 X8 TAP7P TAP7N TAP8P TAP8N VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
 
 * next-cell input stand-in on tap 8
-* Each dummy drains into its own floating node, so it never carries steady current. A drain tied
-* to the source makes ngspice report a singular matrix at the operating point.
+* Each pair is an inverter whose output reaches its rail through a resistor, so no drain is held
+* only by an off device (which broke the operating point at -40 C) and the crowbar current of
+* these full-rail gates stays under 70 uA.
 NDPP DPP TAP8P VDD VDD pmos_rvt l=20n nfin=1920 $ gate of the inverter pmos a cell input drives
 NDNP DNP TAP8P VSS VSS nmos_rvt l=20n nfin=1920 $ gate of the inverter nmos a cell input drives
+RDP DPP DNP {10k*rspread}
 NDPN DPN TAP8N VDD VDD pmos_rvt l=20n nfin=1920 $ gate of the inverter pmos a cell input drives
 NDNN DNN TAP8N VSS VSS nmos_rvt l=20n nfin=1920 $ gate of the inverter nmos a cell input drives
+RDN DPN DNN {10k*rspread}
 
 * match the PFD inputs on TAP0P and TAP8P
 * The PFD takes TAP0N and TAP8N through 4-fin inverters, so the P rails carry the same inverters,
