@@ -62,11 +62,11 @@ NRT4N T4N BAND4 VDD VDD pmos_rvt l=20n nfin=1 $ as NRT1N
 
 * hold the bias nodes
 * Every edge kicks VBN and VBP through the starve devices, and the cells that switch together
-* then disturb each other, which spreads the taps in a pattern of four cells. The source and
-* drain are tied because the devices only serve as gate capacitance, and lvt because slvt stopped
-* the ff operating point from converging.
-NCN VSS VBN VSS VSS nmos_lvt l=20n nfin=6000 $ about 0.25 pF, with the 8 I_B diode a 0.1 ns pole that damps the switching kicks
-NCP VDD VBP VDD VDD pmos_lvt l=20n nfin=6000 $ as NCN
+* then disturb each other, which spreads the taps in a pattern of four cells. Plain capacitors
+* hold them, because a gate-capacitor device with its drain tied to its source is held only by
+* leakage inside and made the operating point singular at -40 C.
+CBVN VBN VSS {300f*cspread}
+CBVP VBP VDD {300f*cspread}
 
 * tap wires
 Cw_TAP1P TAP1P VSS {cwire*cspread*wirex}
