@@ -177,3 +177,123 @@ recorded under ``doc/failures/``.
    * - The window flops take UP and DN through two-inverter delays of about 20 ps at tt.
      - Needed by the lock detector; the loop deck needs real LATE_W and EARLY_W.
      - Loop bench.
+
+Findings on the first loop
+--------------------------
+
+The first loop on transistors was read again as a designer would read it, with a seeded sweep of
+the first-cut DAC. Each finding is kept here with the run or test that covers it. Where the part
+is not built yet, the finding is also an open row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R12
+     - The combiner's edges lie on the path TAP0N fall, TAP1P rise, ..., TAP8N fall, but the PFD
+       locked the rising TAP8P to the rising TAP0P, so the P/N skews of taps 0 and 8 entered the
+       fourth output cycle. Cycles 0 and 2 also read 2 to 4 points above cycles 1 and 3, and every
+       cycle was long.
+     - serious
+     - The PFD compares the fall of TAP8N with the next fall of TAP0N through identical 4-fin
+       inverters, and kielo_line carries the same inverters on TAP0P and TAP8P. The even-odd pattern
+       came from the refbuf's starved stage, which shares VBN and VBP and switches in the same eighths
+       of the period as cells 4 and 8; its starve gates are now fed through an RC filter. The long
+       cycles came from the combiner's rvt pulse gates, whose threshold moves with the corner; they
+       are slvt now.
+     - ``duty_cycle`` at every corner with the duty of each output cycle printed (loop bench);
+       ``benches/line_spacing.py``, normalised on the PFD path.
+   * - R13
+     - The settled value was the mean of the last 4 comparisons of a fixed-length run, so a slow
+       decay read as locked and a drifting phase passed.
+     - serious
+     - The decay ratio is fitted from successive differences, the settled value is extrapolated,
+       lock counts to the last cycle outside 5 ps of it, and a run with more than 1 ps of decay left
+       fails. The run length is a count of cycles set from the block-measured a.
+     - ``tests/test_measure.py`` known answers (a = 0.09 from +-50 ps over 28 comparisons, a
+       drifting phase); ``tests/test_loop_analysis.py`` on the generated waveform of ``tests/cases``.
+   * - R14
+     - The pump's steering switches were driven one inverter apart, so a source was cut off while
+       its partner opened.
+     - serious
+     - The PFD delivers UP/UPB and DN/DNB as matched pairs (two inverters against a transmission
+       gate and one inverter), and a capacitor holds the pump's dummy node.
+     - ``benches/pfd_cp_sweep.py`` prints the net charge per cycle at zero error at every corner
+       (doc/pfd_cp.md); ``static_phase`` (loop bench).
+   * - R15
+     - The binary DAC is not monotonic under mismatch.
+     - serious
+     - Comes with the segmented DAC.
+     - Pending (``dac_mismatch``).
+   * - R16
+     - Single 64-fin mirrors set every high time against every low time, so their mismatch moves
+       the duty.
+     - serious
+     - Comes with the series-pair mirrors and the mismatch bench.
+     - Pending (``kielo:spec:skew_mid_tap``).
+   * - R17
+     - More fins at the same current do not cut the cells' mismatch in the cold corner.
+     - serious
+     - Comes with the impedance level scaling through series pairs.
+     - Pending (``kielo:spec:skew_mid_tap``).
+   * - R18
+     - The wake error was made by shifting the reference period, so the 1 GHz runs left the
+       specification's range.
+     - minor
+     - The reference runs at exactly f_ref, and the stored codes are chosen for a line delay of T
+       plus the wake error, measured at the running period.
+     - The loop bench prints ``ref_period_ps``, ``line_error_ps`` and ``initial_error_ps``, and fails
+       when the initial error is off the wake error by more than a fifth.
+   * - R19
+     - Every loop run at ff stopped with "timestep too small", and the line's operating point did not
+       converge at -40 C.
+     - serious
+     - Every unselected band plate is parked by a 1-fin switch, the tap 8 dummies are inverters
+       with a resistive output, VBN and VBP are held by plain capacitors, and the idle pump of the
+       tuning decks drives VC.
+     - ``lock_corners`` and every loop row at ff.
+   * - R20
+     - phase_errors stopped silently with tap 8, the band order was assumed, a steadiness check
+       compared an edge with itself, the pump's sign was dropped, a missing SIGNOFF_ variable fell
+       back to a default, the loop analysis had no known-answer test, and reference_spur was neither
+       built nor listed.
+     - serious
+     - Each is repaired in ``model/measure.py`` and ``benches/kielo_bench.py``; reference_spur is
+       listed until it is built.
+     - ``tests/test_measure.py``, ``tests/test_bench_tuning.py``, ``tests/test_loop_analysis.py``.
+   * - R21
+     - The PFD had no reset delay and showed a dead zone: the loop settled at +3.6 ps from +50 ps
+       and at -2.2 ps from -50 ps.
+     - serious
+     - An explicit reset delay of two inverters, sized so that the shortest pulses reach both rails
+       at ff.
+     - ``benches/pfd_cp_sweep.py`` sweeps -20 to +20 ps at every corner and checks the slope
+       against I_cp near zero (doc/pfd_cp.md).
+   * - R22
+     - The plan said that LOCK needs VC inside its window.
+     - serious
+     - The plan states LOCK as built.
+     - Icarus case "wake with VC outside the window"; the cocotb wake cases are pending
+       (``kielo:spec:logic_tests``).
+   * - R23
+     - A separate tracking DAC would cost range at ss and CPU in every loop run.
+     - serious
+     - No separate tracking DAC.
+     - Comes with the segmented DAC and the search (pending ``sequencer``).
+   * - R24
+     - The CPU time of the loop runs exceeded the 30-minute aim of CI.
+     - serious
+     - Each loop run measures only its own band's codes and gain, starts with one gated period,
+       runs a counted number of cycles set from the block-measured a, and stops there.
+     - The loop bench prints ``devices``, ``cycles_run`` and ``cpu_s``; the closing note of each change
+       gives the CI wall time.
+   * - R25
+     - The reference current rises 1.6 times from -40 to 125 C at fixed codes.
+     - serious
+     - Comes with the temperature-compensated reference.
+     - Pending (``bias_temperature``).

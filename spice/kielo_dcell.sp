@@ -35,8 +35,8 @@ CB2P B2P VSS {58f*cspread}
 CB2N B2N VSS {58f*cspread}
 CB3P B3P VSS {72f*cspread}
 CB3N B3N VSS {72f*cspread}
-CB4P B4P VSS {93f*cspread}
-CB4N B4N VSS {93f*cspread}
+CB4P B4P VSS {105f*cspread}
+CB4N B4N VSS {105f*cspread}
 
 * park the plates of unselected bands
 * An off switch alone leaves its plate to leakage, and such nodes stop the operating point

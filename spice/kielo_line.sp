@@ -49,8 +49,8 @@ CT2P T2P VSS {58f*cspread}
 CT2N T2N VSS {58f*cspread}
 CT3P T3P VSS {72f*cspread}
 CT3N T3N VSS {72f*cspread}
-CT4P T4P VSS {93f*cspread}
-CT4N T4N VSS {93f*cspread}
+CT4P T4P VSS {105f*cspread}
+CT4N T4N VSS {105f*cspread}
 NRT1P T1P BAND1B VSS VSS nmos_rvt l=20n nfin=1 $ parks the plate at VSS while band 1 is off, as in the cell
 NRT1N T1N BAND1 VDD VDD pmos_rvt l=20n nfin=1 $ parks the plate at VDD while band 1 is off, as in the cell
 NRT2P T2P BAND2B VSS VSS nmos_rvt l=20n nfin=1 $ as NRT1P
