@@ -101,6 +101,7 @@ class Setting:
             default = default.with_name(default.name + f"_{self.wake_error * 1e12:+.0f}ps")
         self.folder = pathlib.Path(values["DIR"] or default)
         self.cpu = 0.0
+        self.fallback = (False, TUNING_CEILING)
 
     def simulate(self, name, text, allow=()):
         """Write one deck in its own folder, run it, and return the folder and the log."""
@@ -292,6 +293,18 @@ def edge_delays(path, vdd, plan):
     time = wave["time"]
     launch = measure.crossings(time, wave["v(tap0n)"], vdd / 2, "fall")
     arrival = measure.crossings(time, wave["v(tap8n)"], vdd / 2, "fall")
+
+    # Drop the crossings of a start from a supply ramp
+    # Every node starts at 0 V there, so the taps cross once or twice while the bias starts.
+    # The line must be still for a whole period before its first measured edge.
+    begin = plan.rises[plan.first]
+    early = [measure.crossings(time, wave[name], vdd / 2, edge)
+             for name in ("v(tap0n)", "v(tap8n)") for edge in ("rise", "fall")]
+    early = np.concatenate([edges[edges < begin] for edges in early])
+    if early.size and early.max() > begin - plan.periods[plan.first]:
+        raise BenchError(f"{path.parent.name}: the line still moves {(begin - early.max()) * 1e12:.0f} ps "
+                         "before the first reference edge")
+    launch, arrival = launch[launch > begin], arrival[arrival > begin]
     rises = np.array(plan.rises[plan.first:])
     periods = np.array(plan.periods[plan.first:])
     if launch.size != rises.size or arrival.size != rises.size:
@@ -309,12 +322,17 @@ def edge_delays(path, vdd, plan):
 def tuning_run(setting, name, segments, gated=False):
     """Line delays of every segment of one transient, and the first edge after the gate opens.
 
-    Where the operating point does not converge (the series band switches at ff), the run is
-    made again from a supply ramp with every node at 0 V, the reference starting once the bias
-    has settled. Where the transient stops on its time step, it is made again with a finer one.
+    Where the operating point does not converge, the run is made again from a supply ramp with
+    every node at 0 V, the reference starting once the bias has settled. Where the transient stops
+    on its time step, it is made again with a finer one. Later runs of the bench start from the
+    setting that last completed, so a corner whose operating point fails pays for it once.
     """
-    start, ramp, ceiling = 0.2e-9, False, TUNING_CEILING
+    # Start the way the last run had to
+    # From a ramp, the bias takes 2 to 3 ns to start the line at ff and code 0, and every tap then
+    # settles within about one line delay, so REF waits two periods more after REF_START.
+    ramp, ceiling = setting.fallback
     for attempt in range(3):
+        start = REF_START + 2 * segments[0].period if ramp else 0.2e-9
         text, plan = tuning_deck(segments, gated, start, ramp, ceiling)
         tag = name + ("_ramp" if ramp else "") + ("_fine" if ceiling != TUNING_CEILING else "")
         try:
@@ -324,7 +342,7 @@ def tuning_run(setting, name, segments, gated=False):
             message = str(error).lower()
             if "op failed" in message and not ramp:
                 progress(f"{name}: no operating point, running again from a supply ramp")
-                start, ramp = REF_START, True
+                ramp = True
             elif "timestep too small" in message and ceiling == TUNING_CEILING:
                 progress(f"{name}: time step too small, running again with a {FINE_CEILING * 1e12:g} ps ceiling")
                 ceiling = FINE_CEILING
@@ -332,6 +350,7 @@ def tuning_run(setting, name, segments, gated=False):
                 raise
     else:
         raise SimulationError(f"{name}: no run completed")
+    setting.fallback = (ramp, ceiling)
     launch, arrival, delays = edge_delays(folder / "tuning.txt", setting.vdd, plan)
 
     # Check that no setting changed while a measured edge was in the line
