@@ -45,8 +45,11 @@ The line delay at tt moved by less than 0.05% at every band and both DAC ends (b
 - benches/kielo_bench.py, loop deck: the step ceiling should be 2 ps instead of 5 ps, at least at ff, as the kit notes warn for ASAP7. At ff and 600 MHz the whole loop deck then took 934 s of CPU with the parked plates (51103 time points), against 763 s for the previous netlist (51105 time points). The 1 ps ceiling took 1252 s. At ff and 1 GHz (band 2, code 113, an uncalibrated 950 ps period, plates parked) the 5 ps ceiling stopped at 16.97 ns and the 2 ps ceiling ran to the end in 477 s. The runs with a -50 ps wake error were not repeated.
 - kielo_pfd: with EN low, its reset stack and block stacks are held only by leakage. This was not needed for the 10 points above.
 
+With the later netlist (tap 8 dummies joined into inverters, VBN and VBP on plain capacitors, band 4 slowed for ss) and the supply-ramp start of the tuning runs (doc/failures/line-ff-operating-point.md), the loop deck runs to its end at ff with its 3 ps ceiling at 600 MHz and 1 GHz with both wake signs. No ceiling was changed for this, and the runs were not repeated at 2 ps.
+
 ## Runs
 - `python3 benches/kielo_bench.py loop --corner ff --fref 6e8 --wake-error 50`, previous netlist: build/orig_loop_ff.
 - `python3 benches/line_op_check.py --corner ff|tt|ss`: build/orig_op_ff (previous netlist, bands 0 and 1 at code 0), build/opcheck/fixed_ff, fixed_tt and fixed_ss. The variants of the table are build/opcheck/orig_dinv_ff, dinv_ff, orig_dinv_cphold_ff and dinv_cphold_ff_all, and the .op variants (including all 10 points of the previous netlist, m_ff_orig_*) and the single-change loop decks are in build/exp.
 - `python3 benches/ff_loop_probe.py --band 4 --code 16 --period 1.6001e-9 --step 5p|2p|1p`: build/probe/fixed_5p, fixed_2p and fixed_1p, and build/probe/orig_2p for the previous netlist. At 1 GHz, `--band 2 --code 113 --period 0.95e-9 --step 5p|2p`: build/probe/fixed_1g_5p and fixed_1g_2p.
 - `python3 benches/kielo_bench.py blocks --corner tt|ss|ff --fref 6e8`, parked plates: build/blocks/tt, ss and ff.
+- `python3 benches/kielo_bench.py loop --corner ff --fref 6e8|1e9 --wake-error 50|-50` with the later netlist, to the end: build/ff/loop_6e8_p50, loop_6e8_m50, loop_1e9_p50 and loop_1e9_m50.
