@@ -48,10 +48,23 @@ VC_STEP = 0.02
 RELATIVE_GAIN_GUESS = 0.5
 MAX_CANDIDATES = 6
 
-# Line delay of each band at code 0 and code 255 in the band plan at tt (doc/sizing.md, Bands).
-# It only picks the first band and code to measure; every figure comes from this run's transients.
-BAND_PLAN = {0: (905e-12, 589e-12), 1: (1098e-12, 710e-12), 2: (1346e-12, 868e-12),
-             3: (1629e-12, 1054e-12), 4: (1972e-12, 1287e-12)}
+# Line delay of each band at code 0 and code 255 at each corner, from its blocks bench at 600 MHz
+# (doc/sizing.md, Bands). It only picks the first band and code to measure and the period at which
+# each band end runs; every figure comes from this run's transients.
+BAND_PLANS = {
+    "tt": {0: (955e-12, 626e-12), 1: (1140e-12, 741e-12), 2: (1372e-12, 886e-12),
+           3: (1646e-12, 1059e-12), 4: (2022e-12, 1299e-12)},
+    "ss": {0: (757e-12, 534e-12), 1: (934e-12, 652e-12), 2: (1156e-12, 802e-12),
+           3: (1421e-12, 982e-12), 4: (1789e-12, 1233e-12)},
+    "ff": {0: (923e-12, 588e-12), 1: (1086e-12, 692e-12), 2: (1276e-12, 812e-12),
+           3: (1492e-12, 948e-12), 4: (1779e-12, 1130e-12)},
+}
+
+
+def band_plan(corner):
+    """The corner's band plan, or the typical one for a corner not in the table."""
+    return BAND_PLANS.get(corner, BAND_PLANS["tt"])
+
 
 # SIGNOFF_ variables that a sign-off run must set, by bench
 REQUIRED = {"blocks": ("CORNER", "VDD", "TEMP", "CSPREAD", "RSPREAD", "FREF", "DIR"),
@@ -506,13 +519,13 @@ def code_for(points, target):
     return round(1 / x - CODE_BASE)
 
 
-def plan_band(target):
+def plan_band(plan, target):
     """The band whose planned range puts the delay nearest its geometric middle."""
     def distance(band):
-        slow, fast = BAND_PLAN[band]
+        slow, fast = plan[band]
         return abs(math.log(target / math.sqrt(slow * fast)))
 
-    return min(BAND_PLAN, key=distance)
+    return min(plan, key=distance)
 
 
 # Blocks bench
@@ -526,7 +539,7 @@ def band_ends(setting):
     """
     table = {}
     for band in range(BANDS):
-        for code, planned in zip((0, CODE_TOP), BAND_PLAN[band]):
+        for code, planned in zip((0, CODE_TOP), band_plan(setting.corner)[band]):
             segment = Segment(band, code, period=planned, settle=3)
             (delays,), _ = tuning_run(setting, f"end_b{band}_c{code}", [segment])
             table[band, code] = steady(f"band {band} code {code}", delays, relative=END_TOLERANCE)
@@ -627,8 +640,9 @@ def wake_point(setting, period, error):
     target = period + error
     tolerance = max(abs(error) / 10, 0.5e-12)
     centre = max(-0.12, min(0.12, error / (RELATIVE_GAIN_GUESS * period)))
-    band = plan_band(target)
-    code = min(CODE_TOP, max(0, code_for([(0, BAND_PLAN[band][0]), (CODE_TOP, BAND_PLAN[band][1])], target)))
+    plan = band_plan(setting.corner)
+    band = plan_band(plan, target)
+    code = min(CODE_TOP, max(0, code_for([(0, plan[band][0]), (CODE_TOP, plan[band][1])], target)))
     measured = {}
     moved = None
     with_gain = False
@@ -644,12 +658,12 @@ def wake_point(setting, period, error):
         # Move once to the neighbouring band when the law puts the target outside this one
         if abs(miss) > tolerance and not 0 <= following <= CODE_TOP:
             step = 1 if following < 0 else -1
-            if band + step not in BAND_PLAN or moved == -step:
+            if band + step not in plan or moved == -step:
                 raise BenchError(f"no band reaches a line delay of {target * 1e12:.1f} ps "
                                  f"(band {band} at code {code} gives {result['delay'] * 1e12:.1f} ps)")
             moved = step
             band += step
-            slow, fast = BAND_PLAN[band]
+            slow, fast = plan[band]
             code = min(CODE_TOP, max(0, code_for([(0, slow), (CODE_TOP, fast)], target)))
             with_gain = False
             continue

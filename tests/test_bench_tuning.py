@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 import benches.kielo_bench as bench
-from benches.kielo_bench import (CODE_TOP, BenchError, Segment, band_order, band_overlaps, code_for,
+from benches.kielo_bench import (BAND_PLANS, CODE_TOP, BenchError, Segment, band_order, band_overlaps, code_for,
                                  loop_gain, plan_band, run_length, schedule, tuning_figures)
 from model.measure import MeasureError
 
@@ -94,7 +94,7 @@ def test_code_outside_the_band_is_not_clipped():
 
 @pytest.mark.parametrize("target, band", [(0.75e-9, 0), (1.05e-9, 2), (1.72e-9, 4), (1.3e-9, 3)])
 def test_plan_band_puts_the_delay_nearest_the_middle(target, band):
-    assert plan_band(target) == band
+    assert plan_band(BAND_PLANS["tt"], target) == band
 
 
 # Loop gain and run length
