@@ -6,6 +6,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from benches.bias_step import replace_bias  # noqa: E402
 from benches.spicerun import prepare, run, measures  # noqa: E402
 
 CODES = (0, 1, 127, 128, 255)
@@ -100,11 +101,15 @@ def main():
     parser = argparse.ArgumentParser(description="DC sweep of kielo_bias")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--pump-fins", type=int, default=24, help="fins of each half of the pump diode at ICP")
+    parser.add_argument("--bias", help="netlist whose kielo_bias replaces the present one")
+    parser.add_argument("--dir", help="run folder")
     args = parser.parse_args()
     from benches.spicerun import CORNERS
     vdd = CORNERS[args.corner]["vdd"]
-    rundir = ROOT / "build" / "bias" / f"bias_sweep_{args.corner}_p{args.pump_fins}"
+    rundir = pathlib.Path(args.dir or ROOT / "build" / "bias" / f"bias_sweep_{args.corner}_p{args.pump_fins}")
     prepare(rundir, args.corner)
+    if args.bias:
+        replace_bias(rundir, args.bias)
     data = "\n".join(f"VD{k} d{k} 0 0" for k in range(8))
     data += "\n" + "\n".join(f"VBAND{k} band{k} 0 0" for k in range(1, 5))
     deck = rundir / "bias_sweep.sp"

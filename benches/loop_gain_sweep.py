@@ -11,7 +11,9 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches import kielo_bench as bench  # noqa: E402
+from benches.bias_step import use_bias  # noqa: E402
 from benches.spicerun import SimulationError, measures  # noqa: E402
+from model import measure  # noqa: E402
 
 REFERENCES = (6e8, 1e9)
 STEP = 0.03
@@ -56,16 +58,9 @@ def capacitor():
     return float(match.group(1)) * 1e-15
 
 
-def signed_pump(setting, band, code, direction):
-    """Current that the pump pushes into VC held at VMID (UP positive, DN negative)."""
-    levels = {"up": ("vdd", "0", "0", "vdd"), "dn": ("0", "vdd", "vdd", "0")}[direction]
-    text = bench.PUMP_DECK.format(codes=bench.code_sources(band, code), up=levels[0], upb=levels[1],
-                                  dn=levels[2], dnb=levels[3])
-    _, log = setting.simulate(f"pump_{direction}_b{band}_c{code}", text)
-    match = re.search(r"i\(vsense\)\s*=\s*([-+0-9.eE]+)", log)
-    if not match:
-        raise SimulationError(f"pump {direction}: no current printed")
-    return -float(match.group(1))
+def pump(setting, band, code):
+    """Signed currents into VC held at VMID, UP positive and DN negative."""
+    return bench.pump_currents(setting, band, code)
 
 
 def bias_gains(setting, points):
@@ -111,10 +106,27 @@ def run_parallel(jobs, tasks):
         return {key: future.result() for key, future in futures.items()}
 
 
+def end_delay(setting, band, code):
+    """Steady line delay at a DAC end, running at the band plan's delay there."""
+    planned = bench.BAND_PLAN[band][0 if code == 0 else 1]
+    segment = bench.Segment(band, code, period=planned, settle=3)
+    (delays,), _ = bench.tuning_run(setting, f"end_b{band}_c{code}", [segment])
+    return bench.steady(f"band {band} code {code}", delays, relative=bench.END_TOLERANCE)
+
+
+def line_gain(setting, point):
+    """Line delays at VMID - STEP and VMID + STEP while the line runs at the point's period."""
+    period = point["period"]
+    segments = [bench.Segment(point["band"], point["code"], -STEP, period),
+                bench.Segment(point["band"], point["code"], +STEP, period)]
+    name = f"gain_b{point['band']}_c{point['code']}_p{period * 1e12:.0f}"
+    (low, high), _ = bench.tuning_run(setting, name, segments)
+    return bench.steady(f"{name} VC low", low), bench.steady(f"{name} VC high", high)
+
+
 def sweep(setting, bands, jobs):
     # Tune every band at both DAC ends
-    tasks = {(band, code): (bench.line_delay, setting, band, code)
-             for band in bands for code in (0, bench.CODE_TOP)}
+    tasks = {(band, code): (end_delay, setting, band, code) for band in bands for code in (0, bench.CODE_TOP)}
     table = run_parallel(jobs, tasks)
     for band in bands:
         progress(f"band {band}: {table[band, 0] * 1e12:.1f} ps at code 0, "
@@ -129,16 +141,10 @@ def sweep(setting, bands, jobs):
     progress(f"{len(points)} points, line gain at VMID -+ {STEP * 1e3:.0f} mV")
 
     # Measure the line gain at each point's running period
-    tasks = {}
-    for point in points:
-        key = (point["band"], point["code"], round(point["period"] * 1e12))
-        for sign, tag in ((-1, "_vcl"), (1, "_vch")):
-            tasks[key + (sign,)] = (bench.line_delay, setting, point["band"], point["code"], sign * STEP,
-                                    point["period"], f"{tag}_p{key[2]}")
+    tasks = {index: (line_gain, setting, point) for index, point in enumerate(points)}
     delays = run_parallel(jobs, tasks)
-    for point in points:
-        key = (point["band"], point["code"], round(point["period"] * 1e12))
-        point["late"], point["early"] = delays[key + (-1,)], delays[key + (1,)]
+    for index, point in enumerate(points):
+        point["late"], point["early"] = delays[index]
         point["kline"] = (point["late"] - point["early"]) / (2 * STEP)
     measure_bias(setting, points)
     return table, points
@@ -149,8 +155,7 @@ def measure_bias(setting, points):
     pairs = [(point["band"], point["code"]) for point in points]
     for point, gain in zip(points, bias_gains(setting, pairs)):
         point.update(gain)
-        point["up"] = signed_pump(setting, point["band"], point["code"], "up")
-        point["dn"] = signed_pump(setting, point["band"], point["code"], "dn")
+        point["up"], point["dn"] = pump(setting, point["band"], point["code"])
         point["cc"] = capacitor() * setting.cspread
         point["a"] = point["kline"] * 0.5 * (point["up"] - point["dn"]) / point["cc"]
         point["s"] = point["kline"] / (point["g"] * point["period"])
@@ -197,8 +202,11 @@ def main():
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     parser.add_argument("--dir")
     parser.add_argument("--predict", help="sweep.json of an earlier run: rerun only the bias and pump points")
+    parser.add_argument("--bias", help="netlist whose kielo_bias replaces the present one")
     args = parser.parse_args()
-    args.fref, args.wake_error = REFERENCES[0], 0.0
+    if args.bias:
+        use_bias(args.bias)
+    args.bench, args.fref, args.wake_error = "blocks", REFERENCES[0], 0.0
     args.dir = args.dir or str(ROOT / "build" / "gain" / f"sweep_{args.corner}")
     setting = bench.Setting(args)
     progress(f"loop gain sweep at {setting.corner}, {setting.vdd} V, {setting.temp} C, in {setting.folder}")
@@ -213,7 +221,7 @@ def main():
             _, points = sweep(setting, bands, args.jobs)
             (setting.folder / "sweep.json").write_text(json.dumps(dict(corner=setting.corner, points=points),
                                                                   indent=1))
-    except (SimulationError, KeyError, ValueError) as error:
+    except (SimulationError, bench.BenchError, measure.MeasureError, KeyError, ValueError) as error:
         progress(f"failed: {error}")
         return 1
     report(setting, points)

@@ -2,22 +2,33 @@
 .subckt kielo_bias VC D0 D1 D2 D3 D4 D5 D6 D7 BAND1 BAND2 BAND3 BAND4 EN VBN VBP ICP VMID VHI VLO VDD VSS
 
 * Set the reference current
-* The current is (VDD - VSG of NR1) / RREF, about 2.3 uA at tt. It rises with VDD and with temperature and falls with R.
-NR1 PREF PREF VDD VDD pmos_lvt l=20n nfin=4 $ reference diode, 4 fins to match the tails
-RREF PREF RBOT {198k*rspread}
-NR2 RBOT EN VSS VSS nmos_lvt l=20n nfin=4 $ power-down switch, drop under 5 mV
+* The current is (VDD - VSG of NR1) / RREF, about 20 uA at tt. It rises with VDD and with temperature and falls with R.
+* The diode is as large as each tail, because NT1's gate-drain capacitance carries every VC step onto
+* PREF. A smaller diode lets that kick hold back NT2 and the whole VC path for about 0.1 ns.
+NR1 PREF PREF VDD VDD pmos_lvt l=20n nfin=32 $ reference diode, 32 fins to match the tails
+RREF PREF RBOT {24.75k*rspread}
+NR2 RBOT EN VSS VSS nmos_lvt l=20n nfin=32 $ power-down switch, drop under 5 mV
 
 * Transconduct VC against VMID
 * The VC term is added to the reference ahead of the DAC, so g is about RREF / (RG (VDD - VSG of NR1)) at every code.
 * ICP follows VC by the same factor, which keeps the loop gain independent of where VC sits.
-NT1 XVC PREF VDD VDD pmos_lvt l=20n nfin=4 $ tail, 1:1 with the reference diode
-NT2 XMID PREF VDD VDD pmos_lvt l=20n nfin=4 $ tail, 1:1 with the reference diode
-NF1 XVC VC VSS VDD pmos_slvt l=20n nfin=16 $ follower, wide for low VSG and top headroom
-NF2 XMID VMID NG VDD pmos_slvt l=20n nfin=16 $ follower, matched to NF1
-RG XVC XMID {540k*rspread}
+* The branch runs at eight times the 50 units the DAC needs, so that XVC, XMID and NG settle within
+* about 0.15 ns and the edge launched with a pump pulse sees the new current.
+NT1 XVC PREF VDD VDD pmos_lvt l=20n nfin=32 $ tail, 1:1 with the reference diode
+NT2 XMID PREF VDD VDD pmos_lvt l=20n nfin=32 $ tail, 1:1 with the reference diode
+NF1 XVC VC VSS VDD pmos_slvt l=20n nfin=128 $ follower, wide for low VSG and top headroom
+NF2 XMID VMID NG VDD pmos_slvt l=20n nfin=128 $ follower, matched to NF1
+RG XVC XMID {67.5k*rspread}
+
+* Carry the VC step straight onto VBN
+* VBN's 8 I_B diode and the line's decoupling form a pole of about 0.15 ns behind NG and SUM.
+* CFF lets VBN jump to its new level when XVC moves, and the DC path takes over as CFF discharges.
+* At 40 fF the jump is a little larger than VBN's final change, which makes up for VBP. VBP still
+* follows VBN through its own pole of about 0.15 ns.
+CFF XVC VBN {40f*cspread}
 
 * Scale the DAC unit
-NG NG NG VSS VSS nmos_lvt l=20n nfin=50 $ 50 fins carry 50 units at VC = VMID
+NG NG NG VSS VSS nmos_lvt l=20n nfin=400 $ 400 fins carry 400 units at VC = VMID, one a fin as in the legs
 
 * Sum the DAC legs
 ND8 SUM NG VSS VSS nmos_lvt l=20n nfin=320 $ base of 384 units, 320 fins to offset DIBL compression
@@ -46,6 +57,8 @@ NP4 SUM EN VDD VDD pmos_lvt l=20n nfin=2 $ power-down pull-up
 * Drive the cell bias
 * The diodes carry eight times I_B at the cells' current density, so the line's switching kicks on VBN
 * and VBP die out in a fraction of a nanosecond and the bias starts up within a few.
+* Keep the VBP branch at 8 I_B. At 16 I_B VBP follows a VC step about twice as fast, but it also
+* recovers faster from the line's start-up kick, and the first edge after standby ran 5 ps slower.
 NB1 VBN VBN VSS VSS nmos_lvt l=20n nfin=64 $ 8 I_B in 64 fins, the cell contract density of I_B per 8 fins
 NB2 VBP VBN VSS VSS nmos_lvt l=20n nfin=64 $ 1:1 with NB1
 NB3 VBP VBP VDD VDD pmos_lvt l=20n nfin=64 $ 8 I_B in 64 fins, the cell contract density

@@ -189,3 +189,46 @@ Every point lies within 0.188 to 0.317, so the bandwidth ratio is 0.033 to 0.061
 Note that g is still set by the reference current, which rises 1.6 times from -40 to 125 C. g is therefore 0.82 at ss and -40 C and 0.40 at ff and 125 C, outside its window at both crossings (doc/failures/bias-g-temperature.md). When the reference is made flat over temperature, g becomes flat too and the pump legs' temperature slope must be reduced with it.
 
 The rvt legs carry 1.6 times the pump current at ss. At band 0 and code 128 ICP is 194 uA there and the ICP node sits at 0.15 V, so K_cp falls 9 % from code 0 to code 255. Band 0 is never chosen at ss, and at the codes that the search can choose at ss the pump carries at most about 106 uA.
+
+## Bias speed
+
+The pump moves VC within a few tens of picoseconds, and the edge that leaves tap 0 with that pulse must see the new cell current, or the loop gains a second pole and its decay no longer follows the model. In the first-cut bias the path VC, XVC, NG, SUM, VBN, VBP took 0.63 ns to bring VBP to 63% of its change, and the edge launched with a 30 mV VC step saw only 0.56 of the final delay change at tt and 1 GHz (build/step/tt_before). The path is made fast in two ways (doc/failures/bias-vc-path-lag.md):
+
+| Device | Size | Reason |
+|---|---|---|
+| NR1, NT1, NT2 | pmos_lvt 32 fins | reference and tails at eight times the current, so that NG settles in about 0.1 ns and the NT1 kick on PREF is small |
+| NF1, NF2 | pmos_slvt 128 fins | followers scaled with the tails |
+| RREF, RG | 24.75 kohm, 67.5 kohm | divided by eight with the current, which keeps g |
+| NG | nmos_lvt 400 fins | one DAC unit a fin, as in the legs |
+| CFF | 40 fF from XVC to VBN | carries the VC step onto VBN at once, a little past VBN's final change to make up for VBP |
+
+You measure the response with `python3 benches/bias_step.py --corner X --fref 1e9 --levels 0,30,0,-30,0`. It steps VC from VMID as an edge leaves tap 0, at the band and code that put the line at the reference period, and prints the share of the final delay change that this edge (edge 0) and the next seven see, and the time each bias node takes to reach 50, 63 and 90% of its change. The table gives the range over the four steps of both signs, from build/step4/{tt,ss,ff}.
+
+| 1 GHz | tt (band 1, code 36) | ss (band 2, code 66) | ff (band 1, code 28) |
+|---|---|---|---|
+| Share seen by edge 0 | 1.00 to 1.05 | 1.02 to 1.07 | 0.99 to 1.03 |
+| Share seen by edge 1 | 0.97 to 0.99 | 0.95 to 0.96 | 0.98 to 1.00 |
+| VBN t63 (ps) | 21 | 35 | 12 |
+| VBP t63 (ps) | 121 | 246 | 59 |
+
+The first edge at ss sees up to 7% more than the final change and the next one up to 5% less, because CFF passes a fixed share of the XVC step while VBN's final change depends on the corner and the DAC current. For the same reason the share falls at high codes: with CFF at 30 fF it was 0.82 at tt, band 3, code 255 (build/step/tt_codes_after), a DAC end that the loop does not lock at.
+
+The DC operating point does not move. `python3 benches/bias_sweep.py` gives g = 0.612, 0.513 and 0.651 per volt at code 128 for tt, ss and ff (build/bias/final_{tt,ss,ff}), the same to 0.001 as before the change, and VBN and VBP are unchanged to 0.1 mV. The block draws about 48 uA more at tt.
+
+Three closed loops at tt, with every block on transistors (`python3 benches/kielo_bench.py loop --corner tt`), give:
+
+| Figure | 1 GHz, -50 ps | 1 GHz, +50 ps | 600 MHz, +50 ps |
+|---|---|---|---|
+| Bandwidth ratio | 0.069 | 0.056 | 0.053 |
+| Gain a, transistors against block runs | 0.354, 0.334 | 0.298, 0.285 | 0.282, 0.285 |
+| Model against transistors on the step (%) | 18.2 | 6.9 | 2.9 |
+| Static phase error (ps) | 4.3 | 1.1 | 0.7 |
+| Lock, relock (reference cycles) | 6, 9 | 6, 9 | 7, 10 |
+| Worst output duty error (%) | 3.55 | 1.03 | 0.92 |
+| Supply power (mW) | 4.27 | 4.88 | 4.02 |
+| One core (s) | 559 | 568 | 776 |
+| Run folder | build/loop4/tt_1000_m50 | build/loop4/tt_1000_p50 | build/loop4/tt_600_p50 |
+
+The duty error at 1 GHz and -50 ps is over the specification's 3%, as it was in the README's results (3.6%), and is not addressed by this change. With CFF at 30 fF the 1 GHz run read a model error of 20.1% (build/loop3/tt_1000_m50), just over the specification's limit of 20%. Note that the loop's own delays still show less than the step bench: in the 1 GHz run the edge launched with the first pump pulse saw about 0.6 to 0.7 of the change, taking K_line as 0.45 ps/mV. The pump acts 40 to 110 ps after the tap 0 fall, which explains only a few percent of that.
+
+`python3 benches/loop_gain_sweep.py` gave a = 0.285 to 0.329 at tt (build/gain2/sweep_tt) and 0.223 to 0.256 at ss (build/gain2/sweep_ss), inside 0.15 to 0.40, so the pump legs are unchanged. These two sweeps ran with CFF at 30 fF and the VBP branch at 16 I_B, whose DC operating point is the same. At ff the sweep stopped at band 4, code 0, whose operating point does not converge and whose supply-ramp start gives too few edges, with the first-cut bias as well (build/gain3/sweep_ff, build/endcheck/ff_orig), so ff has no figure yet.
