@@ -5,6 +5,13 @@
 NH VPS VBP VDD VDD pmos_lvt l=20n nfin=290 $ 36x the VBP diode and a little more, sets every output high time against the low time
 NF VNS VBN VSS VSS nmos_lvt l=20n nfin=288 $ m=36, 36x the 8-fin VBN diode, carries 36 I_B
 
+* cancel the starve devices' gate-drain coupling
+* The average VPS falls and VNS rises when the line starts, and the gate-drain capacitance
+* of NH and NF carries that step into VBP and VBN. Equal capacitors from the opposite rail
+* carry an equal and opposite step.
+CNP VNS VBP {3.9f*cspread}
+CNN VPS VBN {3.7f*cspread}
+
 * starved inverters
 NPP OUTP INN VPS VDD pmos_rvt l=20n nfin=1920 $ gate load sets the band 0 delay, never limits the current
 NNP OUTP INN VNS VSS nmos_rvt l=20n nfin=1920 $ gate load sets the band 0 delay, never limits the current

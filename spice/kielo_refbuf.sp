@@ -47,6 +47,10 @@ NLNP TAP0P TAP0N VNS VSS nmos_rvt l=20n nfin=192 $ as the delay cell keeper
 NLPN TAP0N TAP0P VPS VDD pmos_rvt l=20n nfin=192 $ as the delay cell keeper
 NLNN TAP0N TAP0P VNS VSS nmos_rvt l=20n nfin=192 $ as the delay cell keeper
 
+* cancel the starve coupling as the delay cell does
+CNP VNS VBPF {3.9f*cspread}
+CNN VPS VBNF {3.7f*cspread}
+
 * add wire loads
 Cw_REFOB REFOB VSS {cwire*cspread}
 Cw_REFO REFO VSS {cwire*cspread}
