@@ -12,12 +12,15 @@ X7 TAP6P TAP6N TAP7P TAP7N VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B 
 X8 TAP7P TAP7N TAP8P TAP8N VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
 
 * next-cell input stand-in on tap 8
-* Each dummy drains into its own floating node, so it never carries steady current. A drain tied
-* to the source makes ngspice report a singular matrix at the operating point.
+* Each pair is an inverter whose output reaches its rail through a resistor, so no drain is held
+* only by an off device (which broke the operating point at -40 C) and the crowbar current of
+* these full-rail gates stays under 70 uA.
 NDPP DPP TAP8P VDD VDD pmos_rvt l=20n nfin=1920 $ gate of the inverter pmos a cell input drives
 NDNP DNP TAP8P VSS VSS nmos_rvt l=20n nfin=1920 $ gate of the inverter nmos a cell input drives
+RDP DPP DNP {10k*rspread}
 NDPN DPN TAP8N VDD VDD pmos_rvt l=20n nfin=1920 $ gate of the inverter pmos a cell input drives
 NDNN DNN TAP8N VSS VSS nmos_rvt l=20n nfin=1920 $ gate of the inverter nmos a cell input drives
+RDN DPN DNN {10k*rspread}
 
 * match the PFD inputs on TAP0P and TAP8P
 * The PFD takes TAP0N and TAP8N through 4-fin inverters, so the P rails carry the same inverters,
@@ -48,14 +51,22 @@ CT3P T3P VSS {72f*cspread}
 CT3N T3N VSS {72f*cspread}
 CT4P T4P VSS {93f*cspread}
 CT4N T4N VSS {93f*cspread}
+NRT1P T1P BAND1B VSS VSS nmos_rvt l=20n nfin=1 $ parks the plate at VSS while band 1 is off, as in the cell
+NRT1N T1N BAND1 VDD VDD pmos_rvt l=20n nfin=1 $ parks the plate at VDD while band 1 is off, as in the cell
+NRT2P T2P BAND2B VSS VSS nmos_rvt l=20n nfin=1 $ as NRT1P
+NRT2N T2N BAND2 VDD VDD pmos_rvt l=20n nfin=1 $ as NRT1N
+NRT3P T3P BAND3B VSS VSS nmos_rvt l=20n nfin=1 $ as NRT1P
+NRT3N T3N BAND3 VDD VDD pmos_rvt l=20n nfin=1 $ as NRT1N
+NRT4P T4P BAND4B VSS VSS nmos_rvt l=20n nfin=1 $ as NRT1P
+NRT4N T4N BAND4 VDD VDD pmos_rvt l=20n nfin=1 $ as NRT1N
 
 * hold the bias nodes
 * Every edge kicks VBN and VBP through the starve devices, and the cells that switch together
-* then disturb each other, which spreads the taps in a pattern of four cells. The source and
-* drain are tied because the devices only serve as gate capacitance, and lvt because slvt stopped
-* the ff operating point from converging.
-NCN VSS VBN VSS VSS nmos_lvt l=20n nfin=6000 $ about 0.25 pF, with the 8 I_B diode a 0.1 ns pole that damps the switching kicks
-NCP VDD VBP VDD VDD pmos_lvt l=20n nfin=6000 $ as NCN
+* then disturb each other, which spreads the taps in a pattern of four cells. Plain capacitors
+* hold them, because a gate-capacitor device with its drain tied to its source is held only by
+* leakage inside and made the operating point singular at -40 C.
+CBVN VBN VSS {300f*cspread}
+CBVP VBP VDD {300f*cspread}
 
 * tap wires
 Cw_TAP1P TAP1P VSS {cwire*cspread*wirex}
