@@ -6,11 +6,13 @@ NH VPS VBP VDD VDD pmos_lvt l=20n nfin=290 $ 36x the VBP diode and a little more
 NF VNS VBN VSS VSS nmos_lvt l=20n nfin=288 $ m=36, 36x the 8-fin VBN diode, carries 36 I_B
 
 * cancel the starve devices' gate-drain coupling
-* The average VPS falls and VNS rises when the line starts, and the gate-drain capacitance
-* of NH and NF carries that step into VBP and VBN. Equal capacitors from the opposite rail
-* carry an equal and opposite step.
-CNP VNS VBP {3.9f*cspread}
-CNN VPS VBN {3.7f*cspread}
+* The average VPS falls and VNS rises when the line starts, and the gate-drain capacitance of
+* NH and NF carries that step into VBP and VBN, so the first edges after standby ran fast.
+* Each device below is always off and couples the opposite rail into the same bias node
+* through the overlap of its source side. Devices track the starve devices' own overlap over
+* the corners, where capacitors scaled by cspread left 8 ps at ff.
+NQP VSS VBP VNS VDD pmos_lvt l=20n nfin=430 $ off, source-side overlap equals the VBP coupling of NH
+NQN VDD VBN VPS VSS nmos_lvt l=20n nfin=358 $ off, source-side overlap equals the VBN coupling of NF
 
 * starved inverters
 NPP OUTP INN VPS VDD pmos_rvt l=20n nfin=1920 $ gate load sets the band 0 delay, never limits the current
@@ -23,6 +25,18 @@ NLPP OUTP OUTN VPS VDD pmos_rvt l=20n nfin=192 $ a tenth of the inverter, only h
 NLNP OUTP OUTN VNS VSS nmos_rvt l=20n nfin=192 $ a tenth of the inverter, only holds the levels
 NLPN OUTN OUTP VPS VDD pmos_rvt l=20n nfin=192 $ a tenth of the inverter, only holds the levels
 NLNN OUTN OUTP VNS VSS nmos_rvt l=20n nfin=192 $ a tenth of the inverter, only holds the levels
+
+* restore the rails before each rising REF edge
+* The outputs never settle within half a period, so a running cell starts each edge tens of
+* millivolts inside the rails, and after standby it starts at the rails and runs slow. These
+* stacks pull VPS and VNS to the rails once the cell holds the state that precedes a rising
+* REF edge (INP and OUTP low), and the input devices cut them off as that edge arrives. Only
+* that edge is restored, because the PFD and the combiner use no other, and restoring both
+* made the line 6% faster for the same effect.
+NUP1 UA INP VDD VDD pmos_rvt l=20n nfin=192 $ cut off by the rising INP of the used edge
+NUP2 VPS OUTP UA VDD pmos_rvt l=20n nfin=192 $ on once OUTP has fallen, 192 fins settle VPS within half a period at ss where 128 left 9 mV
+NDN1 DA INN VSS VSS nmos_rvt l=20n nfin=192 $ cut off by the falling INN of the used edge
+NDN2 VNS OUTN DA VSS nmos_rvt l=20n nfin=192 $ on once OUTN has risen, 192 fins settle VNS within half a period at ss where 128 left 6 mV
 
 * band switches and loads
 * Each switch sits between the output and its capacitor, which goes to VSS. Both switch terminals
@@ -49,19 +63,23 @@ CB4N B4N VSS {105f*cspread}
 * An off switch alone leaves its plate to leakage, and such nodes stop the operating point
 * from converging at -40 C.
 * The P plates rest at VSS and the N plates at VDD, the levels of the outputs in standby, so
-* neither off switch leaks while the line is stopped.
-NR1P B1P BAND1B VSS VSS nmos_rvt l=20n nfin=1 $ on only while band 1 is off, 1 fin holds the plate within 15 mV of VSS against the switch leakage
-NR1N B1N BAND1 VDD VDD pmos_rvt l=20n nfin=1 $ on only while band 1 is off, 1 fin holds the plate within 35 mV of VDD
-NR2P B2P BAND2B VSS VSS nmos_rvt l=20n nfin=1 $ as NR1P
-NR2N B2N BAND2 VDD VDD pmos_rvt l=20n nfin=1 $ as NR1N
-NR3P B3P BAND3B VSS VSS nmos_rvt l=20n nfin=1 $ as NR1P
-NR3N B3N BAND3 VDD VDD pmos_rvt l=20n nfin=1 $ as NR1N
-NR4P B4P BAND4B VSS VSS nmos_rvt l=20n nfin=1 $ as NR1P
-NR4N B4N BAND4 VDD VDD pmos_rvt l=20n nfin=1 $ as NR1N
+* neither off switch leaks while the line is stopped. A 1-fin device let the off switch's
+* leakage pull a running plate 20 mV off its rail at ss, so the off switch leaked less on
+* steady edges than on the first edge after standby, which added 3 ps to the first line delay.
+NR1P B1P BAND1B VSS VSS nmos_rvt l=20n nfin=16 $ on only while band 1 is off, holds the plate within 2 mV of VSS against the switch leakage at ss
+NR1N B1N BAND1 VDD VDD pmos_rvt l=20n nfin=16 $ on only while band 1 is off, holds the plate within 5 mV of VDD
+NR2P B2P BAND2B VSS VSS nmos_rvt l=20n nfin=16 $ as NR1P
+NR2N B2N BAND2 VDD VDD pmos_rvt l=20n nfin=16 $ as NR1N
+NR3P B3P BAND3B VSS VSS nmos_rvt l=20n nfin=16 $ as NR1P
+NR3N B3N BAND3 VDD VDD pmos_rvt l=20n nfin=16 $ as NR1N
+NR4P B4P BAND4B VSS VSS nmos_rvt l=20n nfin=16 $ as NR1P
+NR4N B4N BAND4 VDD VDD pmos_rvt l=20n nfin=16 $ as NR1N
 
 * wire loads
 Cw_VPS VPS VSS {cwire*cspread*wirex}
 Cw_VNS VNS VSS {cwire*cspread*wirex}
+Cw_UA UA VSS {cwire*cspread*wirex}
+Cw_DA DA VSS {cwire*cspread*wirex}
 Cw_B1P B1P VSS {cwire*cspread*wirex}
 Cw_B1N B1N VSS {cwire*cspread*wirex}
 Cw_B2P B2P VSS {cwire*cspread*wirex}

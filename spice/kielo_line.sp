@@ -12,15 +12,18 @@ X7 TAP6P TAP6N TAP7P TAP7N VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B 
 X8 TAP7P TAP7N TAP8P TAP8N VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
 
 * next-cell input stand-in on tap 8
-* Each pair is an inverter whose output reaches its rail through a resistor, so no drain is held
-* only by an off device (which broke the operating point at -40 C) and the crowbar current of
-* these full-rail gates stays under 70 uA.
+* Each dummy drain reaches its own source through a resistor, so no drain is held only by an off
+* device (which broke the operating point at -40 C) and no current flows. Floating drains were
+* pumped 120 mV beyond the rails while the line ran and relaxed in standby, and joined drains
+* kept a history through their 10k, which moved the first edge of cell 8 by 3 to 5 ps.
 NDPP DPP TAP8P VDD VDD pmos_rvt l=20n nfin=1920 $ gate of the inverter pmos a cell input drives
 NDNP DNP TAP8P VSS VSS nmos_rvt l=20n nfin=1920 $ gate of the inverter nmos a cell input drives
-RDP DPP DNP {10k*rspread}
 NDPN DPN TAP8N VDD VDD pmos_rvt l=20n nfin=1920 $ gate of the inverter pmos a cell input drives
 NDNN DNN TAP8N VSS VSS nmos_rvt l=20n nfin=1920 $ gate of the inverter nmos a cell input drives
-RDN DPN DNN {10k*rspread}
+RDPP DPP VDD {200*rspread}
+RDNP DNP VSS {200*rspread}
+RDPN DPN VDD {200*rspread}
+RDNN DNN VSS {200*rspread}
 
 * match the PFD inputs on TAP0P and TAP8P
 * The PFD takes TAP0N and TAP8N through 4-fin inverters, so the P rails carry the same inverters,
@@ -51,14 +54,14 @@ CT3P T3P VSS {72f*cspread}
 CT3N T3N VSS {72f*cspread}
 CT4P T4P VSS {105f*cspread}
 CT4N T4N VSS {105f*cspread}
-NRT1P T1P BAND1B VSS VSS nmos_rvt l=20n nfin=1 $ parks the plate at VSS while band 1 is off, as in the cell
-NRT1N T1N BAND1 VDD VDD pmos_rvt l=20n nfin=1 $ parks the plate at VDD while band 1 is off, as in the cell
-NRT2P T2P BAND2B VSS VSS nmos_rvt l=20n nfin=1 $ as NRT1P
-NRT2N T2N BAND2 VDD VDD pmos_rvt l=20n nfin=1 $ as NRT1N
-NRT3P T3P BAND3B VSS VSS nmos_rvt l=20n nfin=1 $ as NRT1P
-NRT3N T3N BAND3 VDD VDD pmos_rvt l=20n nfin=1 $ as NRT1N
-NRT4P T4P BAND4B VSS VSS nmos_rvt l=20n nfin=1 $ as NRT1P
-NRT4N T4N BAND4 VDD VDD pmos_rvt l=20n nfin=1 $ as NRT1N
+NRT1P T1P BAND1B VSS VSS nmos_rvt l=20n nfin=16 $ parks the plate at VSS while band 1 is off, as in the cell
+NRT1N T1N BAND1 VDD VDD pmos_rvt l=20n nfin=16 $ parks the plate at VDD while band 1 is off, as in the cell
+NRT2P T2P BAND2B VSS VSS nmos_rvt l=20n nfin=16 $ as NRT1P
+NRT2N T2N BAND2 VDD VDD pmos_rvt l=20n nfin=16 $ as NRT1N
+NRT3P T3P BAND3B VSS VSS nmos_rvt l=20n nfin=16 $ as NRT1P
+NRT3N T3N BAND3 VDD VDD pmos_rvt l=20n nfin=16 $ as NRT1N
+NRT4P T4P BAND4B VSS VSS nmos_rvt l=20n nfin=16 $ as NRT1P
+NRT4N T4N BAND4 VDD VDD pmos_rvt l=20n nfin=16 $ as NRT1N
 
 * hold the bias nodes
 * Every edge kicks VBN and VBP through the starve devices, and the cells that switch together
@@ -101,16 +104,20 @@ Cw_T4P T4P VSS {cwire*cspread*wirex}
 Cw_T4N T4N VSS {cwire*cspread*wirex}
 
 * Band complements for the pmos switches on the N side
-NIB1N BAND1B BAND1 VSS VSS nmos_rvt l=20n nfin=8 $ static, sized only to hold the switch gates
-NIB1P BAND1B BAND1 VDD VDD pmos_rvt l=20n nfin=8 $ pairs NIB1N
+* Every N output edge kicks the gates of its selected pmos switches. In a locked line cells k and
+* k+4 switch together in opposite directions and their kicks cancel, but on the first half period
+* after standby cells 1 to 4 switch alone. With 8 fins the first edge ran about 1.8 ps slower
+* than with 64 at 600 MHz, tt and ss.
+NIB1N BAND1B BAND1 VSS VSS nmos_rvt l=20n nfin=64 $ holds the switch gates against the kicks of the switching outputs
+NIB1P BAND1B BAND1 VDD VDD pmos_rvt l=20n nfin=64 $ pairs NIB1N
 Cw_BAND1B BAND1B VSS {cwire*cspread*wirex}
-NIB2N BAND2B BAND2 VSS VSS nmos_rvt l=20n nfin=8 $ static, sized only to hold the switch gates
-NIB2P BAND2B BAND2 VDD VDD pmos_rvt l=20n nfin=8 $ pairs NIB2N
+NIB2N BAND2B BAND2 VSS VSS nmos_rvt l=20n nfin=64 $ as NIB1N
+NIB2P BAND2B BAND2 VDD VDD pmos_rvt l=20n nfin=64 $ pairs NIB2N
 Cw_BAND2B BAND2B VSS {cwire*cspread*wirex}
-NIB3N BAND3B BAND3 VSS VSS nmos_rvt l=20n nfin=8 $ static, sized only to hold the switch gates
-NIB3P BAND3B BAND3 VDD VDD pmos_rvt l=20n nfin=8 $ pairs NIB3N
+NIB3N BAND3B BAND3 VSS VSS nmos_rvt l=20n nfin=64 $ as NIB1N
+NIB3P BAND3B BAND3 VDD VDD pmos_rvt l=20n nfin=64 $ pairs NIB3N
 Cw_BAND3B BAND3B VSS {cwire*cspread*wirex}
-NIB4N BAND4B BAND4 VSS VSS nmos_rvt l=20n nfin=8 $ static, sized only to hold the switch gates
-NIB4P BAND4B BAND4 VDD VDD pmos_rvt l=20n nfin=8 $ pairs NIB4N
+NIB4N BAND4B BAND4 VSS VSS nmos_rvt l=20n nfin=64 $ as NIB1N
+NIB4P BAND4B BAND4 VDD VDD pmos_rvt l=20n nfin=64 $ pairs NIB4N
 Cw_BAND4B BAND4B VSS {cwire*cspread*wirex}
 .ends kielo_line

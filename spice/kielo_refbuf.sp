@@ -47,9 +47,15 @@ NLNP TAP0P TAP0N VNS VSS nmos_rvt l=20n nfin=192 $ as the delay cell keeper
 NLPN TAP0N TAP0P VPS VDD pmos_rvt l=20n nfin=192 $ as the delay cell keeper
 NLNN TAP0N TAP0P VNS VSS nmos_rvt l=20n nfin=192 $ as the delay cell keeper
 
+* restore the rails before each rising REF edge, as in the delay cell
+NUP1 UA GATEN VDD VDD pmos_rvt l=20n nfin=192 $ as the delay cell
+NUP2 VPS TAP0P UA VDD pmos_rvt l=20n nfin=192 $ as the delay cell
+NDN1 DA GATEP VSS VSS nmos_rvt l=20n nfin=192 $ as the delay cell
+NDN2 VNS TAP0N DA VSS nmos_rvt l=20n nfin=192 $ as the delay cell
+
 * cancel the starve coupling as the delay cell does
-CNP VNS VBPF {3.9f*cspread}
-CNN VPS VBNF {3.7f*cspread}
+NQP VSS VBPF VNS VDD pmos_lvt l=20n nfin=430 $ as the delay cell
+NQN VDD VBNF VPS VSS nmos_lvt l=20n nfin=358 $ as the delay cell
 
 * add wire loads
 Cw_REFOB REFOB VSS {cwire*cspread}
@@ -63,6 +69,8 @@ Cw_VBNF VBNF VSS {cwire*cspread}
 Cw_VBPF VBPF VSS {cwire*cspread}
 Cw_VPS VPS VSS {cwire*cspread*wirex}
 Cw_VNS VNS VSS {cwire*cspread*wirex}
+Cw_UA UA VSS {cwire*cspread*wirex}
+Cw_DA DA VSS {cwire*cspread*wirex}
 Cw_TAP0P TAP0P VSS {cwire*cspread*wirex}
 Cw_TAP0N TAP0N VSS {cwire*cspread*wirex}
 .ends kielo_refbuf
