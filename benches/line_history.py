@@ -43,7 +43,7 @@ def delays(wave, vdd, period, reopen):
 
     ref = cross("ref", "rise")
     ref = ref[ref > reopen][:EDGES]
-    result = {"n": [], "p": [], "ref": []}
+    result = {"n": [], "p": [], "ref": [], "cells": []}
     for start in ref:
         for key, first, last, edge in (("n", "tap0n", "tap8n", "fall"), ("p", "tap0p", "tap8p", "rise")):
             zero = cross(first, edge)
@@ -53,6 +53,14 @@ def delays(wave, vdd, period, reopen):
             result[key].append(eight - zero)
             if key == "n":
                 result["ref"].append(zero - start)
+
+        # Time each cell on the PFD path: TAP0N falls, TAP1P rises, TAP2N falls, ...
+        times = [result["ref"][-1] + start]
+        for k in range(1, 9):
+            name, edge = (f"tap{k}n", "fall") if k % 2 == 0 else (f"tap{k}p", "rise")
+            found = cross(name, edge)
+            times.append(found[found > times[-1]][0])
+        result["cells"].append(np.diff(times))
     if len(result["n"]) < 5:
         raise measure.MeasureError(f"only {len(result['n'])} edges after the gate opened")
     return {key: np.array(values) for key, values in result.items()}
@@ -77,7 +85,7 @@ def point(job):
     path.write_text(text)
     progress(f"{tag}: running, gate shut for {IDLE} cycles")
     run(path, rundir, allow=("singular matrix",))
-    names = [f"v({name})" for name in ("ref", "tap0n", "tap8n", "tap0p", "tap8p")]
+    names = ["v(ref)"] + [f"v(tap{k}{side})" for k in range(9) for side in "pn"]
     wave = measure.read_wrdata(rundir / "taps.txt", names)
     return job, delays(wave, vdd, period, reopen)
 
@@ -91,8 +99,12 @@ def show(job, found):
         offset = values[0] - values[4]
         text = " ".join(f"{value * 1e12:7.1f}" for value in values)
         print(f"{corner} {frequency} MHz band {band} code {code}, {label} (ps): {text}")
-        print(f"  first edge {offset * 1e12:+.2f} ps against the fifth")
+        print(f"  first edge {offset * 1e12:+.2f} ps, second edge {(values[1] - values[4]) * 1e12:+.2f} ps "
+              "against the fifth")
         passed = passed and abs(offset) <= LIMIT
+    cells = found["cells"]
+    print("  cells 1 to 8, first minus fifth (ps): "
+          + " ".join(f"{value * 1e12:+5.2f}" for value in cells[0] - cells[4]))
     print(f"  {'pass' if passed else 'FAIL'}", flush=True)
     return passed
 

@@ -1,6 +1,6 @@
 # Delay cell sizing
 
-The delay cell (kielo_dcell) is a pair of current-starved inverters. OUTP is the inverter of INN and OUTN the inverter of INP, so OUTP follows INP. One pmos_lvt header (gate VBP) and one nmos_lvt footer (gate VBN) are shared by both sides. This works because one side rises while the other falls, so at any edge the header feeds one output and the footer the other. A weak cross-coupled pair between OUTP and OUTN runs from the same starved rails, so it keeps the outputs complementary without adding current that the bias does not control. Four thermometer bands (BAND1 to BAND4) each add a capacitor to both outputs. On each side a switch is placed between the output and the capacitor, and the capacitor goes to VSS. The switch is nmos_slvt on OUTP and pmos_slvt on OUTN, gated by the band bit and its complement (BAND1B to BAND4B, made once in kielo_line). The cell has 26 devices.
+The delay cell (kielo_dcell) is a pair of current-starved inverters. OUTP is the inverter of INN and OUTN the inverter of INP, so OUTP follows INP. One pmos_lvt header (gate VBP) and one nmos_lvt footer (gate VBN) are shared by both sides. This works because one side rises while the other falls, so at any edge the header feeds one output and the footer the other. A weak cross-coupled pair between OUTP and OUTN runs from the same starved rails, so it keeps the outputs complementary without adding current that the bias does not control. Four thermometer bands (BAND1 to BAND4) each add a capacitor to both outputs. On each side a switch is placed between the output and the capacitor, and the capacitor goes to VSS. The switch is nmos_slvt on OUTP and pmos_slvt on OUTN, gated by the band bit and its complement (BAND1B to BAND4B, made once in kielo_line). Two always-off devices cancel the starve devices' gate-drain coupling, and two series stacks restore the starved rails before each rising REF edge (First edge after standby, below). The cell has 32 devices.
 
 The starve devices mirror the 8-fin diodes of kielo_bias. A starve device of 8m fins carries m I_B. The footer has 288 fins (m = 36) and the header 290. The header sets every output high time against every low time, because each high time is a header-limited rise and each low time a footer-limited fall. It was 296 fins while the combiner's rvt pulse gates stretched the pulses, and it came down to 290 when the combiner was made to hold its width over the corners at about 1% short of the half-cycle (doc/failures/combiner-threshold-drift.md).
 
@@ -60,14 +60,18 @@ The product runs above were made with the 288-fin header. With the 296-fin heade
 | NNP, NNN | nmos_rvt | 1920 | inverter pull-down, as above |
 | NLPP, NLPN | pmos_rvt | 192 | cross-coupled keeper, a tenth of the inverter |
 | NLNP, NLNN | nmos_rvt | 192 | cross-coupled keeper, a tenth of the inverter |
+| NUP1, NUP2 | pmos_rvt | 192 | restore VPS to VDD while INP and OUTP are low. 128 fins left VPS 9 mV short at ss and 600 MHz |
+| NDN1, NDN2 | nmos_rvt | 192 | restore VNS to VSS while INN and OUTN are high. 128 fins left VNS 6 mV short |
+| NQP | pmos_lvt | 430 | always off, its source-side overlap couples VNS into VBP as NH couples VPS |
+| NQN | nmos_lvt | 358 | always off, its source-side overlap couples VPS into VBN as NF couples VNS |
 | NS1P to NS4P | nmos_slvt | 192 | band switch on OUTP, in series with its capacitor. It passes the low half of the swing, where the rising P edge is timed |
 | NS1N to NS4N | pmos_slvt | 192 | band switch on OUTN, gated by the band complement. It passes the high half of the swing, where the falling N edge is timed, so the two edges that the combiner uses see the same load |
 | CB1P, CB1N | capacitor | 43 fF times cspread | band 1 load, from the output through NS1P or NS1N to VSS |
 | CB2P, CB2N | capacitor | 58 fF times cspread | band 2 load |
 | CB3P, CB3N | capacitor | 72 fF times cspread | band 3 load |
-| CB4P, CB4N | capacitor | 93 fF times cspread | band 4 load |
-| NR1P to NR4P | nmos_rvt | 1 | parks the P plate of an unselected band at VSS, gated by BANDkB |
-| NR1N to NR4N | pmos_rvt | 1 | parks the N plate of an unselected band at VDD, gated by BANDk |
+| CB4P, CB4N | capacitor | 105 fF times cspread | band 4 load |
+| NR1P to NR4P | nmos_rvt | 16 | parks the P plate of an unselected band at VSS, gated by BANDkB, within 2 mV against the off switch's leakage at ss |
+| NR1N to NR4N | pmos_rvt | 16 | parks the N plate of an unselected band at VDD, gated by BANDk, within 5 mV |
 
 Every internal net (VPS, VNS, B1P to B4N) and both outputs carry `{cwire*cspread*wirex}`. The rvt inverter devices turn on later in the input edge than lvt devices, which made band 0 slower and its delay closer to 1/I_B in the unit cell runs.
 
@@ -77,9 +81,9 @@ Each band switch is in series between the output and its capacitor, and the othe
 
 An nmos switch passes only the lower part of the swing, so on its own it loads a rising output longer than a falling one, and the combiner's pulses (falling N to rising P) grew by up to 13 % of a half-cycle (doc/failures/dcell-series-switch-skew.md). The N output therefore uses a pmos switch, which passes the upper part of the swing.
 
-The plate of an unselected capacitor is parked by a 1-fin rvt device, gated by the complement of its switch's gate. NRkP holds the P plate at VSS while BANDkB is high, and NRkN holds the N plate at VDD while BANDk is low. The tap 0 copy in kielo_line has the same devices (NRT1P to NRT4N). Without them the plate is held only by the leakage of the off switch, which is one of the reasons why the tuning deck's operating point does not converge at -40 C (doc/failures/loop-ff-timestep.md). The rest levels are the levels of the outputs in standby, so an off switch has no voltage across it while the line is stopped. A parking device is off whenever its band is selected.
+The plate of an unselected capacitor is parked by a 16-fin rvt device, gated by the complement of its switch's gate. NRkP holds the P plate at VSS while BANDkB is high, and NRkN holds the N plate at VDD while BANDk is low. The tap 0 copy in kielo_line has the same devices (NRT1P to NRT4N). Without them the plate is held only by the leakage of the off switch, which is one of the reasons why the tuning deck's operating point does not converge at -40 C (doc/failures/loop-ff-timestep.md). The rest levels are the levels of the outputs in standby, so an off switch has no voltage across it while the line is stopped. A parking device is off whenever its band is selected. It has 16 fins, because with 1 fin the off switch's leakage pulled a running plate up to 20 mV off its rail at ss, and the first edge after standby, which starts from plates at the rails, ran slow (doc/failures/line-first-edge.md).
 
-Because the plate no longer follows the output, an off switch leaks between the output and its parked plate for half of each cycle. At ss and 125 C an off switch of 192 slvt fins leaks 2.5 uA (nmos) and 6.5 uA (pmos) with VDD across it, which pulls a parked plate at most 14 mV off VSS and 34 mV off VDD. The leakage slows the line at ss by 1.1% in band 0, 0.8% in band 1, 0.5% in band 2, 0.2% in band 3 and nothing in band 4, where no switch is off (code 0, benches/line_op_check.py, build/opcheck/orig_ss and fixed_ss). At tt every band at both DAC ends moved by less than 0.05% (build/opcheck/orig_tt and fixed_tt), and at ff by less than 0.02% (the ramp-started tuning points of build/orig_loop_ff and build/blocks/ff).
+Because the plate no longer follows the output, an off switch leaks between the output and its parked plate for half of each cycle. At ss and 125 C an off switch of 192 slvt fins leaks 2.5 uA (nmos) and 6.5 uA (pmos) with VDD across it, which pulled a plate parked by 1 fin up to 14 mV off VSS and 34 mV off VDD. The 16-fin devices hold it within 2 mV of VSS and 5 mV of VDD (build/fe/park16_ss1000). The leakage slows the line at ss by 1.1% in band 0, 0.8% in band 1, 0.5% in band 2, 0.2% in band 3 and nothing in band 4, where no switch is off (code 0, benches/line_op_check.py, build/opcheck/orig_ss and fixed_ss). At tt every band at both DAC ends moved by less than 0.05% (build/opcheck/orig_tt and fixed_tt), and at ff by less than 0.02% (the ramp-started tuning points of build/orig_loop_ff and build/blocks/ff).
 
 The delay still has a period effect of about 1.5%, shown below for the cell before and after the parking devices, which leave it unchanged. The first edge of these runs comes 3 ns after the supply ramp and is not the first edge after standby, which benches/line_history.py measures (doc/failures/line-first-edge.md).
 
@@ -129,7 +133,7 @@ The output half-cycles are the spacings along one path through the line, TAP0N f
 
 | Part | Block | Devices | Reason |
 |---|---|---|---|
-| NT1P to NT4N, CT1P to CT4N | kielo_line | nmos_slvt (P) and pmos_slvt (N) 192 fins in series with 43 to 93 fF times cspread | the band switches and capacitors of a cell on TAP0P and TAP0N, so the refbuf stage drives a cell load and its edge matches a cell edge |
+| NT1P to NT4N, CT1P to CT4N | kielo_line | nmos_slvt (P) and pmos_slvt (N) 192 fins in series with 43 to 105 fF times cspread | the band switches and capacitors of a cell on TAP0P and TAP0N, so the refbuf stage drives a cell load and its edge matches a cell edge |
 | NPI0N, NPI0P, NPI8N, NPI8P | kielo_line | nmos_rvt and pmos_rvt 4 fins, output 0.6 fF times cspread | copies of the PFD's input inverters on TAP0P and TAP8P, so taps 0 and 8 carry the same load on both rails |
 | NCN, NCP | kielo_line | nmos_lvt and pmos_lvt 6000 fins, gates on VBN and VBP | about 0.25 pF on each bias node, with the 8 I_B diodes a pole of about 0.1 ns |
 | RBN, CBN, RBP, CBP | kielo_refbuf | 3 kohm times rspread, 200 fF times cspread | feed the refbuf stage's starve gates from VBN and VBP through a filter of about 0.7 ns |
@@ -150,6 +154,29 @@ benches/line_spacing.py runs the line with kielo_refbuf on tap 0, the combiner, 
 The line duty sits above 50% because the header is set to make up the combiner, whose pulses run about 1% short (doc/failures/combiner-threshold-drift.md). The worst half-cycles are the rises of cells 3 and 7 and the fall of cell 8. With VBN and VBP replaced by ideal copies the same spread remains at ff and in band 4, so it is the cell's own rise and fall balance in those bands and the lighter load of tap 8, not a bias kick. The P/N skew of tap 0 is 3 to 7 ps on the used edge and up to 12 ps on the other edge at ss. It does not enter the output, because the combiner and the PFD use only the path above. The line still misses the 1.5% half-cycle target and the 3 ps skew target.
 
 The line draws 2.48 mW from its own supply at 1 GHz tt in band 0 (I_B = 26.8 uA, about 125 ps a cell in tb_line.sp, `--power 0,26.8e-6`) and 2.98 mW in band 1 (I_B = 22.8 uA, the point that gives 1 ns in LINE_DECK, `--power 1,22.8e-6`).
+
+## First edge after standby
+
+The first edge through the line after standby must take its steady delay within 2 ps, or the loop's first comparisons after wake are wrong by the difference. A running cell starts each edge from the levels that the edges before it left, and a cell after standby starts from its operating point. These parts make the two alike.
+
+| Part | Block | Devices | Reason |
+|---|---|---|---|
+| NUP1, NUP2, NDN1, NDN2 | kielo_dcell, kielo_refbuf | pmos_rvt and nmos_rvt 192 fins, two in series on each rail | pull VPS to VDD and VNS to VSS once the cell holds the state before a rising REF edge, so every used edge starts from the rails, as after standby |
+| NQP, NQN | kielo_dcell, kielo_refbuf | pmos_lvt 430 fins and nmos_lvt 358 fins, always off | carry the opposite rail's step into VBP and VBN as the starve devices carry their own, so the bias does not move when the line starts |
+| NIB1N to NIB4P | kielo_line | nmos_rvt and pmos_rvt 64 fins | hold the band complements against the kicks of the N outputs, which cancel between cells k and k+4 in a locked line but not on the first half period |
+| NR1P to NR4N, NRT1P to NRT4N | kielo_dcell, kielo_line | rvt 16 fins | hold the parked plates at their rails against the off switches' leakage while the line runs |
+| RDPP, RDNP, RDPN, RDNN | kielo_line | 200 ohm times rspread | tie each tap 8 dummy drain to its own source, so the dummies keep no charge from the edges before standby |
+
+The blocks bench's first-edge offset is within 1.3 ps at tt and ss for both references. At ff the kicks that the first half period gives VBN and VBP still leave 2.5 to 4.4 ps, measured from a supply ramp because the ff operating point is not found (doc/failures/line-first-edge.md). The restore stacks load the cell inputs and outputs, so the fast end of the range moved more than the slow end:
+
+| Corner | Band 0, code 255 | Band 4, code 0 | Least band overlap |
+|---|---|---|---|
+| tt, before | 590.6 ps (6.77 GHz) | 1979.6 ps (2.02 GHz) | |
+| tt, after | 625.7 ps (6.39 GHz) | 2022.4 ps (1.98 GHz) | 26.7% |
+| ss, before | 522.8 ps (7.65 GHz) | 1773.0 ps (2.26 GHz) | 17.2% |
+| ss, after | 534.3 ps (7.49 GHz) | 1788.7 ps (2.24 GHz) | 15.2% |
+
+The before rows are the netlists without these parts (`benches/kielo_bench.py` band ends, build/fe/main_ends_tt and main_ends_ss, and the least overlap of doc/failures/line-band4-slow-end-ss.md), and the after rows are `python3 benches/kielo_bench.py blocks --corner C --fref 6e8` (build/fe/blk_F_tt600 and blk_F_ss600). The slow end of band 4 keeps 7.3% of margin over the 600 MHz period at ss. The least overlap at ss, between bands 3 and 4, is just above the 15% that the band search assumes.
 
 ## Combiner pulse gates
 

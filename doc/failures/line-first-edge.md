@@ -23,6 +23,13 @@ Three effects add up, with opposite signs.
 
 The changes of this revision (the refbuf filter, the combiner gates and the header) moved the figures by up to 7 ps, within the spread that these three effects set.
 
+Once effects 1 and 2 were removed, two more appeared at the level of a few picoseconds. You see both only on the first edge that follows a long standby, which is what the blocks bench times (its gain run opens the line gate one REF edge after the operating point).
+
+4. In a locked line cells k and k+4 switch at the same time in opposite directions, so the kicks that their edges give a shared gate node cancel. On the first half period after standby cells 1 to 4 switch alone. The band complements BAND1B to BAND4B sag under the gates of the selected pmos band switches, which then load the N outputs harder. Even from 64-fin inverters the complement sagged 5 to 6 mV on the first edge against 2 mV on steady edges (ss, 1 GHz, build/fe/probe_ss1000), and from the 8-fin inverters the first edge ran 1.6 to 1.9 ps slower than from 64-fin ones at 600 MHz (build/fe/blk_A_tt600 and blk_A_ss600 against build/fe/nib64_tt600 and nib64_ss600). An ideal complement gained only 0.3 ps more than a 64-fin inverter (build/fe/idealbb_ss600, idealbb_ss1000).
+5. At ss the off band switches leak from the output into their parked plates. A 1-fin parking device let a running N plate sit 20 mV under VDD and a P plate 9 mV over VSS, while after standby both plates are at the rails. The off switches then leak more on the first edge than on steady edges, which made the first edge 0.7 to 1 ps a cell slow wherever a band is unselected (ss, 1 GHz, band 2, build/fe/probe_ss1000).
+
+With those removed, the restore stacks of 128 fins still left VNS 6 mV over VSS and VPS 9 mV under VDD 200 ps before the used edge at ss and 600 MHz (build/fe/probe_ss600), a residue of effect 1 that made the rising edges of cells 1, 3 and 5 0.7 to 0.9 ps slow on the first edge.
+
 ## Attempts
 
 | Change | Result | Runs |
@@ -32,10 +39,46 @@ The changes of this revision (the refbuf filter, the combiner gates and the head
 | Pull-ups from VDD to VPS and pull-downs from VNS to VSS, gated by the cell's input and output (8 devices a cell) | effect 1 halved (+14.8 ps with ideal bias at tt), 72 devices | build/history_acc48i |
 | Line parked high while idle and started by a fall of REF, so that the first compared edge follows a half period of running | first compared edge -33, -59 and -23 ps at tt, ss and ff, -23 ps at tt even with ideal bias | build/parkhigh |
 
+The attempts below are timed as the blocks bench times them (`python3 benches/first_edge.py --corner C --fref F --gain BAND:CODE`, with `--variant` for the trial netlists, the runs before blk_F with a working copy of the same code), at the band and code that the blocks bench picks for each reference. Each starts from the state before it (first row: rail restore stacks of 128 rvt fins, off devices in place of the cancelling capacitors, tap 8 dummies tied to their rails through 200 ohm).
+
+| Change | tt, 600 MHz | ss, 600 MHz | ss, 1 GHz | Runs (build/fe/) |
+|---|---|---|---|---|
+| Start | +2.81 ps | +4.30 ps | | blk_A_tt600, blk_A_ss600 |
+| Band complement inverters from 8 to 64 fins | +0.87 ps | +2.68 ps | +5.44 ps | nib64_tt600, nib64_ss600, nib64_ss1000 |
+| The same with 256 fins | | +2.48 ps | | nib256_ss600 |
+| 100 pF on VBN and VBP, for diagnosis | | +3.50 ps | +6.55 ps | nib64big_ss600, nib64big_ss1000 |
+| Parking devices from 1 to 16 fins | | | +2.55 ps | park16_ss1000 |
+| Restore stacks of 128 lvt fins | | -0.10 ps | | l128_ss600 |
+| Restore stacks of 192 rvt fins (kept) | +0.31 ps | +0.42 ps | +0.39 ps | blk_F_tt600, blk_F_ss600, F_ss1000 |
+
+At ff, from the supply ramp, with REF starting 15 ns after it unless stated:
+
+| Change | ff, 600 MHz | ff, 1 GHz | Runs (build/fe/) |
+|---|---|---|---|
+| Kept netlists, REF 3 ns after the ramp | -2.89 ps | +3.27 ps | F_ff600, F_ff1000 |
+| Kept netlists | -2.50 ps | +4.41 ps | F_ff600_late, F_ff1000_late |
+| Ideal band complements | -3.31 ps (REF 3 ns after the ramp) | | idealbb2_ff600 |
+| VBN and VBP held by ideal sources, for diagnosis | +0.13 ps | | F_ff600_ideal |
+| CBVN and CBVP from 300 to 900 fF, not kept | -0.47 ps | +1.98 ps | cbv900_ff600, cbv900_ff1000 |
+
+The larger bias capacitors bring ff within the limit, but they were not timed at tt and ss, and they would slow the bias's settling after the supply ramp and after wake by about the ratio of the capacitors (doc/failures/bias-node-decoupling.md), so they are not in this revision. They, or a cancellation of each starve device's kick within its own cell, are the next step at ff.
+
+The stiff bias made the first edge slower at ss, so the kicks that the bias still takes help a little and are not a cause to remove. The lvt stacks met the limit too, but made the line 3% faster and K_line 7% lower in band 4 at ss, where the 192-fin rvt stacks kept both within 0.3% of the 128-fin stacks.
+
 ## Fix
 
-None in this revision. The neutralizing capacitors remove effect 2 at its cause and cost no device, but they leave effect 1 in full on the first edge. Together they would meet the limit at tt if the PFD were released on the second tap 0 edge after the gate opens instead of the first (a second retiming flop in kielo_dll), since the second edge is then steady. Effect 1 itself needs cells that settle within half a period, which the pull-up and pull-down devices above only halve.
+Effect 1 is removed by the rail restore stacks (NUP1, NUP2, NDN1 and NDN2 in kielo_dcell and kielo_refbuf, 192 rvt fins each), which pull VPS and VNS to the rails once a cell holds the state that precedes a rising REF edge. Effect 2 is cancelled by the off devices NQP and NQN, whose overlap couples the opposite rail into VBP and VBN. They replaced the capacitors in the step before the attempts above and were not timed against them again. Effect 3 was removed by the parked plates. Effect 4 is removed by band complement inverters of 64 fins (NIB1N to NIB4P in kielo_line), and effect 5 by parking devices of 16 fins (NR1P to NR4N in kielo_dcell, NRT1P to NRT4N in kielo_line), which hold an unselected plate within 2 mV of VSS or 5 mV of VDD while the line runs at ss.
+
+The first-edge offset of the blocks bench is then, at the band and code that each reference uses:
+
+| Corner | 600 MHz | 1 GHz |
+|---|---|---|
+| tt | +0.31 ps (band 4, code 94); bands 0 to 3 at code 0 within +0.8 ps | +1.29 ps (band 1, code 62), -0.22 ps (band 2, code 169) |
+| ss | +0.42 ps (band 4, code 37); bands 0 to 3 at code 0 within -1.0 ps | +0.39 ps (band 2, code 82), +0.69 ps (band 3, code 238) |
+| ff, from a supply ramp | -2.89 ps (band 4, code 30) | +3.27 ps (band 1, code 47) |
+
+At ss and 600 MHz, band 4 at code 0 (its slow end) gives +1.15 ps. The ff blocks bench finds no operating point, and on its supply ramp tap 8 falls once before tap 0 does, so it stops at the first band end (build/fe/blk_F_ff600). This is the fast-corner start-up failure of doc/failures/loop-ff-timestep.md. The ff row therefore comes from `benches/first_edge.py`, whose gain run falls back to the same ramp with REF starting 3 ns later (build/fe/F_ff600, F_ff1000, at codes near those of benches/line_spacing.py, because no ff band ends were measured). It is not a first edge after standby, and it misses the limit. With REF starting 15 ns after the ramp it gives -2.50 ps and +4.41 ps (build/fe/F_ff600_late, F_ff1000_late). benches/line_history.py, which runs the line for four cycles before the 20 idle ones, gives -1.71 ps at 600 MHz (band 4, code 30) and +1.22 ps at 1 GHz (band 1, code 47) on the PFD path (build/fe/hist_F_ff). At ff the delay still moves by 1 to 4 ps over the first four edges, the falling edges of cells 6 and 8 run 1 to 1.7 ps fast at 600 MHz, and the first cell runs 1 to 1.6 ps slow at 1 GHz. With VBN and VBP held by ideal sources at their settled levels, the same ff run at 600 MHz gives +0.13 ps and every edge within 0.2 ps of the next (build/fe/F_ff600_ideal), so the ff residue is the bias. Its half-period averages move by less than 0.1 mV after the gate opens (build/fe/F_ff1000_probe), so it is the kicks within each edge, not a step, which in a locked line cancel between cells k and k+4 as in effect 4.
 
 ## Runs
 
-`python3 benches/line_history.py` (build/final/history), the same with `--variant build/var/orig` for the netlists before this revision (build/before/history), and the diagnosis runs named above, made with its `--variant`, `--probe`, `--swap` and `--extra` options at tt and 1 GHz unless stated.
+`python3 benches/kielo_bench.py blocks --corner C --fref 6e8` (build/fe/blk_F_tt600, blk_F_ss600, blk_F_ff600), `python3 benches/first_edge.py` at 1 GHz (build/fe/F_tt1000, F_ss1000) and at band 4, code 0 (build/fe/F_ss600_c0), and the attempts above. Before this revision: `python3 benches/line_history.py` (build/final/history), the same with `--variant build/var/orig` for the netlists before this revision (build/before/history), and the diagnosis runs named above, made with its `--variant`, `--probe`, `--swap` and `--extra` options at tt and 1 GHz unless stated.
