@@ -5,7 +5,7 @@ CORNER ?= tt
 FREF ?= 6e8
 WAKE_ERROR ?= 50
 
-.PHONY: test unit logic signoff lock blocks tables pending pump-mismatch clean
+.PHONY: test unit logic signoff lock blocks tables pending pump-mismatch crossings clean
 
 # Run everything that CI runs
 test: unit logic signoff pending
@@ -34,6 +34,10 @@ blocks:
 # Planted pump mismatch against the clean loop (design review R6)
 pump-mismatch:
 	bash benches/pump_mismatch.sh
+
+# Every block's shortest bench at the corners and the crossings (doc/crossings.md)
+crossings:
+	$(PYTHON) benches/crossings.py
 
 # Regenerate the gm/ID and delay tables
 tables:

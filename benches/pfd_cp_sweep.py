@@ -8,7 +8,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches.spicerun import CORNERS, SimulationError, measures, prepare, run  # noqa: E402
+from benches.spicerun import CORNERS, SimulationError, add_condition_options, condition, measures, prepare, run  # noqa: E402
 
 ERRORS_PS = [-20, -12, -6, -4, -2, 0, 2, 4, 6, 12, 20]
 WAKE_ERROR_PS = 10
@@ -201,7 +201,7 @@ def printed(log, name):
     return float(match.group(1))
 
 
-def reference_run(corner, label, period, rundir, cpu, step):
+def reference_run(corner, label, period, rundir, cpu, step, vdd):
     band, code = CODES[corner, label]
     log = simulate(rundir, f"bias_{label}.sp", bias_deck(band, code), cpu)
     icp = printed(log, "icp_sink")
@@ -232,7 +232,7 @@ def reference_run(corner, label, period, rundir, cpu, step):
         progress(f"{key}: {error:8d} {charge * 1e15:7.3f} {charge / icp_mean * 1e12:9.2f} "
                  f"{found[f'upw_{tag}'] * 1e12:7.1f} {found[f'dnw_{tag}'] * 1e12:7.1f}")
     zero = ERRORS_PS.index(0)
-    offsets = [found[f"vc_s{k}_{cycle - 1}"] - CORNERS[corner]["vdd"] / 2 for k in range(len(ERRORS_PS))]
+    offsets = [found[f"vc_s{k}_{cycle - 1}"] - vdd / 2 for k in range(len(ERRORS_PS))]
     figure(f"{key}_vc_offset_worst_mv", max(offsets, key=abs) * 1e3)
     figure(f"{key}_q_zero_fc", charges[zero] * 1e15)
     figure(f"{key}_static_error_ps", charges[zero] / icp_mean * 1e12)
@@ -253,7 +253,6 @@ def reference_run(corner, label, period, rundir, cpu, step):
     figure(f"{key}_monotonic", 1 if monotonic else 0)
 
     # pulses and their swing at the pump switch gates
-    vdd = CORNERS[corner]["vdd"]
     widths_up = [found[f"upw_s{k}"] for k in range(len(ERRORS_PS))]
     widths_dn = [found[f"dnw_s{k}"] for k in range(len(ERRORS_PS))]
     figure(f"{key}_up_min_ps", min(widths_up) * 1e12)
@@ -301,14 +300,18 @@ def main():
     parser.add_argument("--reference", action="append", choices=sorted(REFERENCES))
     parser.add_argument("--dir", help="run folder (default build/pfd_cp_sweep/CORNER)")
     parser.add_argument("--max-step", default="2p", help="largest transient step")
+    add_condition_options(parser)
     args = parser.parse_args()
-    rundir = prepare(pathlib.Path(args.dir or ROOT / "build" / "pfd_cp_sweep" / args.corner), args.corner)
+    values, params = condition(args)
+    rundir = prepare(pathlib.Path(args.dir or ROOT / "build" / "pfd_cp_sweep" / args.corner), args.corner,
+                     args.temp, args.vdd, params)
     cpu = [0.0]
     failures = []
     for label in args.reference or ["600MHz", "1GHz"]:
         try:
             failures += [f"{label}: {text}" for text in
-                         reference_run(args.corner, label, REFERENCES[label], rundir, cpu, args.max_step)]
+                         reference_run(args.corner, label, REFERENCES[label], rundir, cpu, args.max_step,
+                                       values["vdd"])]
         except (SimulationError, KeyError) as error:
             failures.append(f"{label}: {error}")
     figure(f"{args.corner}_cpu_s", cpu[0])

@@ -21,6 +21,27 @@ class SimulationError(RuntimeError):
     pass
 
 
+def add_condition_options(parser):
+    """Options that move a run off its corner: temperature, supply and .params such as rspread."""
+    parser.add_argument("--temp", type=float, help="temperature in C instead of the corner's")
+    parser.add_argument("--vdd", type=float, help="supply in V instead of the corner's")
+    parser.add_argument("--param", action="append", default=[], help="name=value, for example cspread=1.2")
+
+
+def condition(args):
+    """The corner's values with the options of add_condition_options laid over them, and the .params."""
+    params = dict(item.split("=", 1) for item in args.param)
+    values = dict(CORNERS[args.corner])
+    if args.temp is not None:
+        values["temp"] = args.temp
+    if args.vdd is not None:
+        values["vdd"] = args.vdd
+    for name in ("rspread", "cspread"):
+        if name in params:
+            values[name] = float(params[name])
+    return values, params
+
+
 def leaf_cells():
     return sorted(path for path in (ROOT / "spice").glob("kielo_*.sp") if path.stem not in LEVELS)
 
@@ -111,9 +132,7 @@ def main():
     parser = argparse.ArgumentParser(description="run an ngspice deck at a corner")
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--param", action="append", default=[], help="name=value")
+    add_condition_options(parser)
     parser.add_argument("--dir", help="run folder (default build/run/DECK_CORNER)")
     args = parser.parse_args()
     params = dict(item.split("=", 1) for item in args.param)

@@ -6,7 +6,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches.spicerun import SimulationError, measures, prepare, run  # noqa: E402
+from benches.spicerun import CORNERS, SimulationError, add_condition_options, measures, prepare, run  # noqa: E402
 
 ICP = 50e-6
 CC = 200e-15
@@ -146,11 +146,18 @@ def hold_deck():
 def main():
     parser = argparse.ArgumentParser(description="charge pump bench at the corners")
     parser.add_argument("--corner", action="append", choices=["tt", "ss", "ff"])
+    add_condition_options(parser)
+    parser.add_argument("--dir", help="run folder, with a single corner only")
     args = parser.parse_args()
+    corners = args.corner or ["tt", "ss", "ff"]
+    if args.dir and len(corners) > 1:
+        parser.error("--dir needs a single --corner")
+    params = dict(item.split("=", 1) for item in args.param)
     failed = False
-    for corner in args.corner or ["tt", "ss", "ff"]:
-        rundir = prepare(ROOT / "build" / "pfd_cp" / f"tb_cp_{corner}", corner)
-        cspread = {"tt": 1.0, "ss": 1.2, "ff": 0.8}[corner]
+    for corner in corners:
+        folder = pathlib.Path(args.dir) if args.dir else ROOT / "build" / "pfd_cp" / f"tb_cp_{corner}"
+        rundir = prepare(folder, corner, args.temp, args.vdd, params)
+        cspread = float(params.get("cspread", CORNERS[corner]["cspread"]))
         found = {}
         for name, text in (("tb_cp_dc.sp", dc_deck()), ("tb_cp_tran.sp", tran_deck()),
                            ("tb_cp_pfd.sp", pfd_deck()), ("tb_cp_hold.sp", hold_deck())):

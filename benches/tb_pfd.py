@@ -6,7 +6,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches.spicerun import SimulationError, measures, prepare, run  # noqa: E402
+from benches.spicerun import SimulationError, add_condition_options, measures, prepare, run  # noqa: E402
 
 OFFSETS_PS = [-100, -75, -50, -25, -10, -5, 0, 5, 10, 25, 50, 75, 100]
 PERIOD = 1e-9
@@ -85,10 +85,17 @@ def deck():
 def main():
     parser = argparse.ArgumentParser(description="PFD offset sweep at the corners")
     parser.add_argument("--corner", action="append", choices=["tt", "ss", "ff"])
+    add_condition_options(parser)
+    parser.add_argument("--dir", help="run folder, with a single corner only")
     args = parser.parse_args()
+    corners = args.corner or ["tt", "ss", "ff"]
+    if args.dir and len(corners) > 1:
+        parser.error("--dir needs a single --corner")
+    params = dict(item.split("=", 1) for item in args.param)
     failed = False
-    for corner in args.corner or ["tt", "ss", "ff"]:
-        rundir = prepare(ROOT / "build" / "pfd_cp" / f"tb_pfd_{corner}", corner)
+    for corner in corners:
+        folder = pathlib.Path(args.dir) if args.dir else ROOT / "build" / "pfd_cp" / f"tb_pfd_{corner}"
+        rundir = prepare(folder, corner, args.temp, args.vdd, params)
         path = rundir / "tb_pfd.sp"
         path.write_text(deck())
         print(f"tb_pfd {corner}: running", flush=True)
