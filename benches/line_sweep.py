@@ -38,18 +38,17 @@ def line_deck(band, bias, stop, period=None):
               "XLINE " + " ".join(TAPS) + " VBN VBP BAND1 BAND2 BAND3 BAND4 VDDL VSS kielo_line"]
 
     # Load every tap with the combiner gate stand-in, and tap 8 also with the PFD input
-    # Stand-ins drain into floating nodes because a drain tied to the source makes the
-    # operating point singular.
+    # Each stand-in drains into its own source through a resistor. A drain tied straight to
+    # the source makes the operating point singular, and a floating drain fails it at -40 C.
     loads = [(f"C{tap}", tap) for tap in TAPS] + [("FB", "TAP8N")]
     for name, tap in loads:
         lines.append(f"N{name}N D{name}N {tap} VSS VSS nmos_rvt l=20n nfin=2")
         lines.append(f"N{name}P D{name}P {tap} VDD VDD pmos_rvt l=20n nfin=2")
-        lines.append(f"CD{name}N D{name}N 0 {{cwire*cspread}}")
-        lines.append(f"CD{name}P D{name}P 0 {{cwire*cspread}}")
+        lines.append(f"RD{name}N D{name}N VSS {{200*rspread}}")
+        lines.append(f"RD{name}P D{name}P VDD {{200*rspread}}")
 
-    # Start the bias nodes near their values, shunt every node by 1 Tohm and use the KLU solver,
-    # because the operating point of the line does not converge at ff without them.
-    lines += ["", ".options method=trap rshunt=1e12 klu", ".nodeset v(VBN)=0.3 v(VBP)=0.4",
+    # Start the bias nodes near their values
+    lines += ["", ".options method=trap klu", ".nodeset v(VBN)=0.3 v(VBP)=0.4",
               f".tran 1p {stop:.4e}"]
     if period is None:
         lines.append(".meas tran dline trig v(TAP0P) val={vdd/2} rise=1 targ v(TAP8P) val={vdd/2} rise=1")
