@@ -274,7 +274,7 @@ def div4_judge(condition, folder, text):
         duty = values["duty_pct"][index]
         rows.append(Row(f"{label}: duty (%)", duty, limit_text(*DIV_DUTY_PCT), within(duty, *DIV_DUTY_PCT)))
         tcq = values["tcq_ps"][index]
-        rows.append(Row(f"{label}: CK rise 8 to second Q rise (ps)", tcq, f"0 to {period_ps / 2:.0f}",
+        rows.append(Row(f"{label}: CK rise at 7.5 T to second Q rise (ps)", tcq, f"0 to {period_ps / 2:.0f}",
                         0 < tcq < period_ps / 2, 1))
         rows.append(Row(f"{label}: RN fall to Q low (ps)", values["clear_q_ps"][index], "", None, 1))
         for name, text_label in (("q_in_reset", "Q in reset"), ("q_after_clear", "Q after the clear")):

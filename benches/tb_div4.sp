@@ -10,8 +10,10 @@
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 
-* drive the buffered reference, rising at 0.5 T plus whole periods
-VCK CKS 0 PULSE(0 {vdd} {tper/2 - 10p} 20p 20p {tper/2 - 20p} {tper})
+* drive the buffered reference, rising at 1.5 T plus whole periods
+* CK starts high, because with CK and RN both low the clock gate's stack node is held only by
+* leakage and the operating point does not converge at ss and -40 C.
+VCK CKS 0 PULSE({vdd} 0 {tper - 10p} 20p 20p {tper/2 - 20p} {tper})
 RCK CKS CK 100
 
 * clear until 2.2 T and again from 16.2 T, while Q is high
@@ -36,7 +38,7 @@ foreach freq 1e9 600e6
   let tper = 1 / $freq
   meas tran q_period trig v(q) val=$&half rise=2 targ v(q) val=$&half rise=3
   meas tran q_high trig v(q) val=$&half rise=2 targ v(q) val=$&half fall=2
-  meas tran tcq trig v(ck) val=$&half rise=8 targ v(q) val=$&half rise=2
+  meas tran tcq trig v(ck) val=$&half rise=7 targ v(q) val=$&half rise=2
   meas tran clear_q trig v(rn) val=$&half fall=1 targ v(q) val=$&half fall=last
   let tclear = 2.2 * tper
   let tafter = 16.2 * tper + 100e-12
