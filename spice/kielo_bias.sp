@@ -71,16 +71,18 @@ NB4 VBN LBOT VSS VSS nmos_lvt l=20n nfin=8 $ park VBN low against the 128-fin co
 * 1.6 times larger at ss than at tt. This cancels the line's delay gain and g, which both fall hot,
 * and holds a = K_line I_cp / C_c near 0.27 over the corners. The diode runs at about 0.7 uA a fin,
 * so the ratio moves by only about 13 % over the DAC range.
+* The legs were cut to 0.7 of their first size once the faster VC path and the first-edge parts
+* had raised a to 0.33 to 0.44 at tt, 1 GHz, and the wider pump mirrors had raised I_cp by 13 %.
 NC0 PD PD VSS VSS nmos_lvt l=20n nfin=36 $ pump mirror diode, weak inversion for a ratio that holds over the codes
 NC6 PD LBOT VSS VSS nmos_lvt l=20n nfin=2 $ park the pump mirror off
-NC1 ICP PD VSS VSS nmos_rvt l=20n nfin=563 $ band 4 remainder, 0.358
-NC2 CB1 PD VSS VSS nmos_rvt l=20n nfin=335 $ dropped by BAND1, band 0 set 4 % high for ss
+NC1 ICP PD VSS VSS nmos_rvt l=20n nfin=394 $ band 4 remainder, 0.358
+NC2 CB1 PD VSS VSS nmos_rvt l=20n nfin=235 $ dropped by BAND1, band 0 set 4 % high for ss
 NW1 ICP BAND1 CB1 VDD pmos_slvt l=20n nfin=80 $ passes the leg with a small drop while ICP is low
-NC3 CB2 PD VSS VSS nmos_rvt l=20n nfin=315 $ dropped by BAND2, band 1 set 3 % high for ss
+NC3 CB2 PD VSS VSS nmos_rvt l=20n nfin=221 $ dropped by BAND2, band 1 set 3 % high for ss
 NW2 ICP BAND2 CB2 VDD pmos_slvt l=20n nfin=64 $ passes the leg with a small drop while ICP is low
-NC4 CB3 PD VSS VSS nmos_rvt l=20n nfin=204 $ dropped by BAND3
+NC4 CB3 PD VSS VSS nmos_rvt l=20n nfin=143 $ dropped by BAND3
 NW3 ICP BAND3 CB3 VDD pmos_slvt l=20n nfin=40 $ passes the leg with a small drop while ICP is low
-NC5 CB4 PD VSS VSS nmos_rvt l=20n nfin=154 $ dropped by BAND4
+NC5 CB4 PD VSS VSS nmos_rvt l=20n nfin=108 $ dropped by BAND4
 NW4 ICP BAND4 CB4 VDD pmos_slvt l=20n nfin=28 $ passes the leg with a small drop while ICP is low
 
 * Divide VDD for the window

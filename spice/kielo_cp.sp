@@ -4,23 +4,24 @@
 * Reference diode and mirrors
 * Every mirror device is a series pair, which halves the drain-induced
 * threshold shift. A single device let the UP current fall 7 % from VC = 0.2 V
-* to VMID at ss.
-N1 icp_stack ICP VDD VDD pmos_slvt l=20n nfin=24 $ reference diode, upper half
-N2 ICP ICP icp_stack VDD pmos_slvt l=20n nfin=24 $ reference diode, lower half
-N3 up_stack ICP VDD VDD pmos_slvt l=20n nfin=24 $ UP source, 1:1 with N1 and N2
-N4 up_source ICP up_stack VDD pmos_slvt l=20n nfin=24 $ UP source, lower half
-N5 feed_stack ICP VDD VDD pmos_slvt l=20n nfin=23 $ 23 fins because the feed sits at a higher drain voltage than N1
-N6 dn_bias ICP feed_stack VDD pmos_slvt l=20n nfin=23 $ feed, lower half
-N7 dn_bias dn_bias diode_stack VSS nmos_slvt l=20n nfin=24 $ DN diode, upper half
-N8 diode_stack dn_bias VSS VSS nmos_slvt l=20n nfin=24 $ DN diode, lower half
-N9 dn_source dn_bias dn_stack VSS nmos_slvt l=20n nfin=24 $ DN sink, 1:1 with N7 and N8
-N10 dn_stack dn_bias VSS VSS nmos_slvt l=20n nfin=24 $ DN sink, lower half
+* to VMID at ss. At 24 fins a pair left the UP source too little headroom at
+* ss, and UP fell 25 % below DN with VC 138 mV above VMID.
+N1 icp_stack ICP VDD VDD pmos_slvt l=20n nfin=48 $ reference diode, upper half, 48 fins for headroom at VC = VMID + 150 mV
+N2 ICP ICP icp_stack VDD pmos_slvt l=20n nfin=48 $ reference diode, lower half
+N3 up_stack ICP VDD VDD pmos_slvt l=20n nfin=48 $ UP source, 1:1 with N1 and N2
+N4 up_source ICP up_stack VDD pmos_slvt l=20n nfin=48 $ UP source, lower half
+N5 feed_stack ICP VDD VDD pmos_slvt l=20n nfin=46 $ 46 fins because the feed sits at a higher drain voltage than N1
+N6 dn_bias ICP feed_stack VDD pmos_slvt l=20n nfin=46 $ feed, lower half
+N7 dn_bias dn_bias diode_stack VSS nmos_slvt l=20n nfin=48 $ DN diode, upper half, 48 fins for headroom at VC = VMID - 150 mV
+N8 diode_stack dn_bias VSS VSS nmos_slvt l=20n nfin=48 $ DN diode, lower half
+N9 dn_source dn_bias dn_stack VSS nmos_slvt l=20n nfin=48 $ DN sink, 1:1 with N7 and N8
+N10 dn_stack dn_bias VSS VSS nmos_slvt l=20n nfin=48 $ DN sink, lower half
 
 * Steering switches
-N11 VC UPB up_source VDD pmos_slvt l=20n nfin=24 $ 24 fins leave the source its headroom at VC = 0.5 V
-N12 dummy UP up_source VDD pmos_slvt l=20n nfin=24 $ same as N11 so both paths match
-N13 VC DN dn_source VSS nmos_slvt l=20n nfin=24 $ same gate load as N11 for the PFD
-N14 dummy DNB dn_source VSS nmos_slvt l=20n nfin=24 $ same as N13 so both paths match
+N11 VC UPB up_source VDD pmos_slvt l=20n nfin=48 $ 48 fins leave the source its headroom at VC = 0.5 V
+N12 dummy UP up_source VDD pmos_slvt l=20n nfin=48 $ same as N11 so both paths match
+N13 VC DN dn_source VSS nmos_slvt l=20n nfin=48 $ same gate load as N11 for the PFD
+N14 dummy DNB dn_source VSS nmos_slvt l=20n nfin=48 $ same as N13 so both paths match
 
 * Dummy node follower
 * The input pair is nmos because VC sits at or above mid-supply in normal
