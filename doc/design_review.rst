@@ -61,8 +61,10 @@ Findings on the plan
      - serious
      - The duty budget carries the static phase term, and static phase is designed to 3.5 ps at
        1 GHz.
-     - The loop bench prints the duty of each of the four output cycles. The planted pump mismatch
-       is pending.
+     - The loop bench prints the duty of each of the four output cycles. ``make pump-mismatch``
+       plants 56 UP source fins against the diode's 48 in a copy and runs the loop bench at tt,
+       1 GHz, +50 ps on both: the settled phase moved by -9.8 ps and the fourth cycle's duty by
+       -2.05 points (52.08 to 50.03 %), while the other three cycles moved by under 0.07 points.
    * - R7
      - A starved device in weak inversion mismatches most when cold, so sizing at ss hot left the
        middle-tap skew at 5.3 to 6 ps at ss cold.
@@ -253,9 +255,12 @@ is not built yet, the finding is also an open row of ``signoff/pending``.
      - Every loop run at ff stopped with "timestep too small", and the line's operating point did not
        converge at -40 C.
      - serious
-     - Every unselected band plate is parked by a 1-fin switch, the tap 8 dummies are inverters
-       with a resistive output, VBN and VBP are held by plain capacitors, and the idle pump of the
-       tuning decks drives VC.
+     - Every unselected band plate is parked by a 16-fin device, each tap 8 dummy drain reaches
+       its own source through 200 ohm, VBN and VBP are held by plain capacitors, and the idle pump
+       of the tuning decks drives VC. The operating point of the line at -40 C still fails in the
+       solver's continuation with no floating node found, so the tuning runs start from a supply
+       ramp there (doc/failures/line-ff-operating-point.md). Every ff loop run reaches its end;
+       three of the four then stop on the first-comparison check (pending).
      - ``lock_corners`` and every loop row at ff.
    * - R20
      - phase_errors stopped silently with tap 8, the band order was assumed, a steadiness check

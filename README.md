@@ -32,46 +32,48 @@ reference cycle, a = K_line I_cp / C_c, is set by ratios of mirrors and capacito
 
 ## Results
 
-Every figure below is from transistors (the schematic, no layout), made by
-`python3 benches/kielo_bench.py loop --corner tt --fref F --wake-error E`, which is the command
-that `signoff run` calls as the loop bench. The loop starts in standby with its codes written
-through the register port, wakes with VC at VMID and the reference period set so that the line
-starts E late, and runs with every analog block as transistors and the logic in Icarus through
-ngspice's d_cosim.
+Every figure below is from transistors (the schematic, no layout). The loop figures come from
+`signoff sim signoff/kielo.toml loop --corner C` on the netlists of commit d262701, which runs
+`python3 benches/kielo_bench.py loop` at both references and both wake errors. The loop starts in
+standby with its codes written through the register port, wakes with VC preset to VMID and the
+line's delay set E away from the reference period, and runs with every analog block as
+transistors and the logic in Icarus through ngspice's d_cosim. Wake error E is the line's delay
+minus the reference period at wake.
 
-Figures from the whole `signoff run signoff/kielo.toml` of this version on a clean clone, loop bench at the typical
-corner (tt, 0.70 V, 25 C). Wake error E is the line's delay minus the reference period at wake.
+| Figure | Limit | tt 600 MHz +50 / -50 ps | tt 1 GHz +50 / -50 ps | ss 600 MHz +50 / -50 ps | ss 1 GHz +50 / -50 ps | ff 600 MHz +50 ps |
+|---|---|---|---|---|---|---|
+| First phase error (ps) | within a fifth of E | +51.3 / -45.9 | +55.6 / -43.9 | +56.5 / -45.9 | +56.8 / -42.5 | +57.2 |
+| Lock (reference cycles) | 30 | 8 / 7 | 7 / 6 | 10 / 8 | 7 / 7 | 10 |
+| Relock from the fall of STBY (cycles) | 30 | 11 / 10 | 10 / 9 | 13 / 11 | 10 / 10 | 13 |
+| Static phase error (ps) | 10 | 0.9 / 4.7 | 1.8 / 2.5 | 2.7 / 3.7 | 7.3 / 5.2 | 7.9 |
+| Loop bandwidth over f_ref | 1/60 to 1/10 | 0.050 / 0.055 | 0.062 / 0.083 | 0.042 / 0.049 | 0.054 / 0.059 | 0.042 |
+| a from block runs / from the phase decay | 0.15 to 0.40 (design) | 0.25 / 0.28, 0.27 / 0.29 | 0.27 / 0.32, 0.34 / 0.41 | 0.22 / 0.23, 0.24 / 0.26 | 0.22 / 0.29, 0.25 / 0.31 | 0.23 / 0.23 |
+| Model against transistors on the step (%) | 20 | 3.0 / 12.6 | 4.9 / **21.8** | 1.6 / 10.3 | 8.2 / 17.1 | 6.0 |
+| Worst output duty error (%) | 3 at 1 GHz | 1.1 / 0.9 | 2.1 / 0.7 | 1.3 / 1.3 | 1.2 / 1.7 | 0.3 |
+| Supply power, locked (mW) | 13 at 1 GHz, tt | 4.0 / 4.0 | 4.9 / 4.3 | 3.8 / 3.8 | 4.4 / 4.4 | 4.3 |
+| Standby power over active (%) | 10 (stretch) | 11.5 / 12.2 | 12.1 / 13.6 | 11.6 / 12.4 | 12.7 / 14.0 | 11.3 |
 
-| Figure | Limit | 600 MHz, +50 ps | 600 MHz, -50 ps | 1 GHz, +50 ps | 1 GHz, -50 ps |
-|---|---|---|---|---|---|
-| Phase error at the first comparison (ps) | | +48.9 | -49.9 | +53.9 | -45.8 |
-| Lock from the loop's start (reference cycles) | 30 | 10 | 9 | 10 | 9 |
-| Relock from the fall of STBY (reference cycles) | 30 | 14 | 13 | 14 | 13 |
-| Static phase error (ps) | 10 | 3.6 | 2.2 | 4.2 | 1.8 |
-| Loop bandwidth over f_ref | 1/60 to 1/10 | 0.035 | 0.044 | 0.038 | 0.047 |
-| Model against transistors on the step (%) | 20 | 3.7 | 4.0 | 9.8 | 10.4 |
-| Worst output duty error (%) | 3 at 1 GHz | 4.0 | 2.9 | 5.3 | 3.6 |
-| Supply power, locked (mW) | 13 at 1 GHz | 4.0 | 3.7 | 5.0 | 4.5 |
-| Standby power over active (%) | 10 (stretch) | 13.3 | 14.0 | 13.4 | 14.7 |
+At tt, 1 GHz and -50 ps the phase-step model misses by 21.8 % of the step, because the first
+corrections after wake fall short of the pump's charge (doc/failures/loop-slow-first-response.md).
+At ff (0.735 V, -40 C) the run at 600 MHz and +50 ps meets every row, and the other three stop on
+the bench's own check that the first phase error lies within a fifth of the wake error: it comes
+8 to 10 ps later than the tuning runs predict (-39.8 and +62.6 ps at 1 GHz, -39.5 ps at 600 MHz,
+doc/failures/loop-first-comparison-shift.md). The duty error is judged at 1 GHz only.
 
-The blocks bench at 600 MHz gives the range and band overlap at each corner:
+The blocks bench (`signoff sim signoff/kielo.toml blocks`, same commit) gives the range, the band
+overlap, the gain a of every band at its point for 600 MHz or its nearest DAC end, and the line's
+first edge after standby, judged where a band reaches the reference (band 4 at 600 MHz):
 
-| Corner | Lowest output (GHz) | Highest output (GHz) | Least band overlap (%) | a from block runs |
-|---|---|---|---|---|
-| tt | 2.08 | 6.79 | 28.0 | 0.21 |
-| ss | 2.31 | 7.82 | 17.1 | 0.10 |
-| ff | 2.32 | 6.79 | 33.6 | 0.33 |
+| Corner | Lowest output (GHz) | Highest output (GHz) | Least band overlap (%) | a, bands 0 to 4 | First edge off steady (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 1.98 | 6.44 | 26.7 | 0.29, 0.27, 0.25, 0.26, 0.26 | +0.3 | 626 |
+| ss | 2.23 | 7.47 | 15.4 | 0.20, 0.22, 0.22, 0.21, 0.23 | +0.4 | 572 |
+| ff | 2.19 | 6.38 | 33.6 | 0.28, 0.27, 0.24, 0.23, 0.24 | -0.2 | 1441 |
 
-The duty cycle at 4 GHz misses its limit at tt (5.3 % worst), because the line's tap spacing is
-not yet even enough. Standby draws 13 to 15 % of active power against the 10 % stretch goal.
-
-At the slow corner (ss, 0.665 V, 125 C) the same run gives lock in 14 to 19 cycles, relock in 18
-to 23, static phase error of 4.5 to 8.9 ps, a bandwidth ratio of 0.0150 to 0.0189 (under the limit
-at 600 MHz, +50 ps), a duty error of up to 8.8 % at 1 GHz, and a model error of 52 to 69 % of the
-step, because the line's first edge after standby is off its steady delay there. At the fast
-corner (ff, 0.735 V, -40 C) every loop run stops with ngspice's "timestep too small" before it
-settles, so ff has no loop figure yet (doc/failures/loop-ff-timestep.md). The slow and fast corners of the loop are in the same run, and every
-row that the run does not meet is listed in `signoff/pending`.
+Each loop run took 10 to 15 core-minutes at tt and ss and 19 at ff on a loaded machine, and the
+blocks bench 10 at tt and ss and about 22 at ff, where every tuning run starts from a supply ramp.
+Standby draws 11 to 14 % of active power against the 10 % stretch goal. The crossings of
+doc/crossings.md are run outside CI.
 
 Rows that are not met, and parts that are not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints at the end of every run.
@@ -95,7 +97,7 @@ Run the tests (pytest, the logic's Icarus bench, and the whole `signoff run sign
 make test
 ```
 
-A whole run takes about an hour on 8 cores. While you work, run one bench at one corner with
+A whole run takes about half an hour on 8 cores. While you work, run one bench at one corner with
 `signoff sim signoff/kielo.toml loop --corner tt`.
 
 ## Repository

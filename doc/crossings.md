@@ -10,7 +10,7 @@ make crossings
 
 which calls `python3 benches/crossings.py`. It runs two ngspice processes at a time, writes every
 run folder under `build/crossings/`, prints one table a block and ends with the list of failures.
-The tables of the last run are kept in doc/crossings_tables.md, which the script generates.
+The script writes its tables to `summary.md` in that folder.
 
 | Condition | Process | Supply (V) | Temperature (C) | R and C spread |
 |---|---|---|---|---|
@@ -27,48 +27,60 @@ not rows of the specification, which the loop bench judges at the three corners.
 
 ## Results
 
-The whole set ran on the netlists of commit 3932f55 (`python3 benches/crossings.py`,
-build/crossings). The line was run again at every condition after its bench was mended (commit
-with the tied stand-in drains, build/cross_line_all). 63 of 70 block runs passed.
+The blocks that changed in this revision (reference buffer, line, pump, PFD with pump, bias) were
+run on the netlists of commit e01c659 (`python3 benches/crossings.py --blocks
+refbuf,line,cp,pfdcp,bias`, build/crossings2), and their tables are kept in
+doc/crossings_tables.md. The other blocks (PFD, window comparator, sign flops, divider, combiner
+with the output buffer) have not changed since commit 3932f55, on which the whole set ran
+(build/crossings). The divider was run again at tt, ss and ss_cold after its bench was mended.
 
 | Block | tt | ss | ff | ss_cold | ff_hot_lowv | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|---|---|
-| refbuf | pass | pass | first edge -2.87 ps | pass | pass | pass | pass |
-| line | pass | pass | pass | pass after the bench fix | pass | pass | pass |
+| refbuf | pass | bench counts one edge early | pass | pass | pass | pass | pass |
+| line | pass | cells alternate by 16 % | no operating point | pass | cells alternate by 16 % | no operating point | pass |
 | pfd | pass | pass | pass | pass | pass | pass | pass |
-| cp | pass | pass | pass | pass | pass | pass | pass |
-| pfd and cp | pass | pass | pass | pass | slope 0.70 at 1 GHz | slope 1.23 near zero, 600 MHz | slope 0.72 at 1 GHz |
-| bias | pass | pass | pass | g 0.82 /V | pass | pass | pass |
+| cp | pass | pass | -1.77 ps on matched pulses | pass | -1.72 ps | -1.76 ps | pass |
+| pfd and cp | pass | pass | 3.3 ps at zero error | 9.3 ps at zero error | pass | 7.6 ps at zero error | pass |
+| bias | pass | pass | pass | g 0.82 /V | no run (time step) | pass | pass |
 | wcomp | pass | pass | pass | pass | pass | pass | pass |
 | rtflop | pass | sign pair from 8 ps | pass | pass | pass | pass | pass |
-| div4 | pass | pass | pass | no operating point | pass | pass | pass |
+| div4 | pass | pass | pass | pass after the bench fix | pass | pass | pass |
 | combiner and obuf | pass | pass | pass | pass | pass | pass | pass |
 
 ## What failed and what was done
 
-- **Line bench, ss_cold.** The bench found no operating point, because its tap load stand-ins
-  drained into floating nodes and the deck hid that elsewhere with a 1 Tohm node shunt. The
-  stand-in drains now reach their sources through 200 ohm and the shunt is gone
-  (doc/failures/bench-line-floating-loads.md). The line passes at every condition.
-- **Divider, ss_cold.** The operating point of `benches/tb_div4.sp` does not converge. The stack
-  node NX of the clock gate (N1 on CK, N2 on RN) is held only by leakage while CK and RN are both
-  low, as the bench starts. With a 1 Gohm diagnostic resistor on NX the same deck converges and
-  divides by exactly 4 at 50.0 % duty, so the divider works and only its start is undefined. The
-  loop deck starts from a supply ramp and never meets it. The clock gate is to be rebuilt without
-  a floating stack node in clear; until then the case is listed under `crossings` in
-  signoff/pending.
-- **Bias, ss_cold.** g is 0.82 /V against the 0.45 to 0.75 budget, the temperature coefficient of
-  the reference current (design review R25, listed as `bias_temperature`).
-- **PFD and pump, high pump current.** The charge against phase keeps no dead zone, but its slope
-  falls to 0.70 and 0.72 of I_cp at 1 GHz where I_cp reaches 233 uA (ff_hot_lowv) and 164 uA
-  (ss_rc_low), and to 0.86 at ss (123 uA). The slope falls steadily with I_cp, so the pump's
-  switching transient does not deliver its full current in the shortest pulses at large current.
-  These currents are high because the reference current rises with temperature (R25). The case is
-  listed under `crossings` until the compensated reference is in. At ff_rc_high and 600 MHz the
-  pump current is only 23 uA, and the slope within 4 ps reads 1.23 from local slopes of 0.44 to
-  1.89, which is the resolution of the sweep at that current rather than a circuit effect. It is
-  listed with the rest.
+- **Line bench, ss_cold.** On the first run the bench found no operating point, because its tap
+  load stand-ins drained into floating nodes and the deck hid that elsewhere with a 1 Tohm node
+  shunt. The stand-in drains now reach their sources through 200 ohm and the shunt is gone
+  (doc/failures/bench-line-floating-loads.md).
+- **Line bench, ff and ff_rc_high.** With the rail restore stacks and the stronger band parts of
+  the first-edge work, the line alone finds no operating point at -40 C, as the tuning decks do
+  (doc/failures/line-ff-operating-point.md). The blocks and loop benches start from a supply ramp
+  there; this bench does not yet.
+- **Line bench, ss and ff_hot_lowv.** The single edge that this bench launches from a DC start
+  now runs alternately fast and slow through the cells (87 and 63 ps at ss, where the criterion is
+  10 % of the mean of cells 2 to 7). The loop at ss, where the line runs at its reference, gives
+  duty errors of 1.2 to 1.7 %, so the alternation belongs to the first edge from a DC state with
+  the restore stacks; it was not investigated further and stays listed.
+- **Reference buffer, ss.** The bench's measures take an edge one period early at ss (-904.9 ps
+  from REF to TAP0P), so none of its figures there can be read. The other conditions give a first
+  gated edge within 0.2 ps of steady, where ff read -2.87 ps before the first-edge work.
+- **Pump and PFD, low pump current.** The wider pump (doc/failures/cp-headroom-wide-vc.md) keeps
+  UP and DN matched over more of the VC span at ss, but its net charge at zero phase error is
+  3.3 ps of I_cp at ff, 9.3 ps at ss_cold and 7.6 ps at ff_rc_high at 600 MHz, where I_cp is
+  lowest (the 24-fin pump gave 1.3, 2.4 and 0.6 ps). The pump alone gives -1.7 to -1.8 ps on
+  matched 30 ps pulses at ff against its 1.5 ps budget. The loop at ff and 600 MHz settles
+  7.9 ps off, inside the 10 ps limit. The replica-biased pump of `pump_span` in signoff/pending
+  is meant to remove both.
+- **Divider, ss_cold.** The operating point of `benches/tb_div4.sp` did not converge, because the
+  stack node of the clock gate was held only by leakage while CK and RN were both low at the
+  bench's start. With a 1 Gohm diagnostic resistor on that node the same deck divided by exactly 4
+  at 50.0 % duty. The bench now starts with CK high (doc/failures/bench-div4-start.md).
+- **Bias, ss_cold and ff_hot_lowv.** g is 0.82 /V at ss_cold against the 0.45 to 0.75 budget, the
+  temperature coefficient of the reference current (design review R25, `bias_temperature`). At
+  ff_hot_lowv the bias bench's transient stopped on its time step with the faster VC path; it was
+  not rerun.
 - **Sign flops, ss.** The sign pair is correct from 8 ps (budget 6 ps), as recorded in
   `sign_flops_ss`. The searches that use the pair are not built yet.
-- **Reference buffer, ff.** The first gated edge is 2.87 ps fast against the 2 ps budget; the
-  line's first-edge work covers the buffer too (doc/failures/line-first-edge.md).
+
+Every failure above is listed under `crossings` in signoff/pending.
