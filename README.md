@@ -100,6 +100,11 @@ make test
 A whole run takes about half an hour on 8 cores. While you work, run one bench at one corner with
 `signoff sim signoff/kielo.toml loop --corner tt`.
 
+Two runs stay outside CI. `make crossings` runs each block's shortest bench at the corners and at
+the crossings of process, temperature, supply and passives (doc/crossings.md), and
+`make pump-mismatch` plants a pump mismatch in a copy of the project and compares its loop run
+with the clean one (design review R6).
+
 ## Repository
 
 | Folder | Contents |
