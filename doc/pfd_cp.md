@@ -23,6 +23,8 @@ The phase error is the fall of TAP8N minus the fall of TAP0N, so a positive erro
 
 ## Results
 
+The table below is from the pump with 24-fin mirrors and switches. With the 48-fin pump and the cut pump legs, `python3 benches/pfd_cp_sweep.py --corner C --reference 1GHz` on the netlists of commit d262701 gives a slope of 0.959, 0.938 and 0.932 of I_cp at tt, ss and ff (65.4, 93.0 and 42.2 uA) and a static error of -0.24, -0.45 and +0.98 ps. The wider pump gives more charge at zero error where I_cp is lowest, at the crossings of doc/crossings.md.
+
 Every figure is from `python3 benches/pfd_cp_sweep.py --corner C` (build/pfd_cp_sweep/C). I_cp is the mean of the UP and DN currents into VC at VMID, with the ideal sink at ICP set to the bias output at the band and code given (51.8, 82.9, 48.8, 70.7, 53.6 and 95.5 uA in the order of the rows). A corner takes 56 to 69 s of one core.
 
 | Corner | Reference | Band, code | I_cp (uA) | UP - DN (%) | Charge at zero (fC) | Static error (ps) | Slope / I_cp | Slope within 4 ps / I_cp | Shortest UP, DN pulse (ps) | Reset (ps) |

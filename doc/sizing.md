@@ -217,6 +217,8 @@ Note that g is still set by the reference current, which rises 1.6 times from -4
 
 The rvt legs carry 1.6 times the pump current at ss. At band 0 and code 128 ICP is 194 uA there and the ICP node sits at 0.15 V, so K_cp falls 9 % from code 0 to code 255. Band 0 is never chosen at ss, and at the codes that the search can choose at ss the pump carries at most about 106 uA.
 
+The table above is from the pump before its mirrors were widened. The faster VC path and the first-edge parts of the line later raised a to 0.33 to 0.44 at tt and 1 GHz in the loop runs, and the pump's UP source ran out of headroom with VC 138 mV above VMID at ss (doc/failures/cp-headroom-wide-vc.md). Every mirror device and switch of kielo_cp now has 48 fins (46 for the DN feed), which raised I_cp by 13 %, and the legs NC1 to NC5 were cut to 0.7 of their size (394, 235, 221, 143 and 108 fins). The blocks bench then gives a of 0.25 to 0.29 at tt, 0.20 to 0.23 at ss and 0.23 to 0.28 at ff over the bands at their 600 MHz points, and the loop runs 0.22 to 0.34 at their locked points (README.md, Results).
+
 ## Bias speed
 
 The pump moves VC within a few tens of picoseconds, and the edge that leaves tap 0 with that pulse must see the new cell current, or the loop gains a second pole and its decay no longer follows the model. In the first-cut bias the path VC, XVC, NG, SUM, VBN, VBP took 0.63 ns to bring VBP to 63% of its change, and the edge launched with a 30 mV VC step saw only 0.56 of the final delay change at tt and 1 GHz (build/step/tt_before). The path is made fast in two ways (doc/failures/bias-vc-path-lag.md):
