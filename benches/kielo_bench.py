@@ -539,13 +539,19 @@ def band_ends(setting):
     """
     table = {}
     for band in range(BANDS):
-        for code, planned in zip((0, CODE_TOP), band_plan(setting.corner)[band]):
-            segment = Segment(band, code, period=planned, settle=3)
-            (delays,), _ = tuning_run(setting, f"end_b{band}_c{code}", [segment])
-            table[band, code] = steady(f"band {band} code {code}", delays, relative=END_TOLERANCE)
+        for code in (0, CODE_TOP):
+            table[band, code] = end_delay(setting, band, code)
         progress(f"band {band}: {table[band, 0] * 1e12:.1f} ps at code 0, "
                  f"{table[band, CODE_TOP] * 1e12:.1f} ps at code {CODE_TOP}")
     return table
+
+
+def end_delay(setting, band, code):
+    """Steady line delay at one DAC end, the line running at the corner's planned delay there."""
+    planned = band_plan(setting.corner)[band][0 if code == 0 else 1]
+    segment = Segment(band, code, period=planned, settle=3)
+    (delays,), _ = tuning_run(setting, f"end_b{band}_c{code}", [segment])
+    return steady(f"band {band} code {code}", delays, relative=END_TOLERANCE)
 
 
 def band_gain(setting, band, code, period):

@@ -5,7 +5,6 @@ import concurrent.futures
 import json
 import math
 import pathlib
-import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -47,20 +46,6 @@ set noaskquit
 
 def progress(text):
     print(f"[gain] {text}", file=sys.stderr, flush=True)
-
-
-def capacitor():
-    """C_c of kielo_cp before cspread."""
-    text = (ROOT / "spice" / "kielo_cp.sp").read_text()
-    match = re.search(r"(?im)^Cc\s+VC\s+VSS\s+\{([0-9.]+)f\*cspread\}", text)
-    if not match:
-        raise SimulationError("kielo_cp.sp: no control capacitor Cc VC VSS {...f*cspread} found")
-    return float(match.group(1)) * 1e-15
-
-
-def pump(setting, band, code):
-    """Signed currents into VC held at VMID, UP positive and DN negative."""
-    return bench.pump_currents(setting, band, code)
 
 
 def bias_gains(setting, points):
@@ -106,14 +91,6 @@ def run_parallel(jobs, tasks):
         return {key: future.result() for key, future in futures.items()}
 
 
-def end_delay(setting, band, code):
-    """Steady line delay at a DAC end, running at the band plan's delay there."""
-    planned = bench.BAND_PLAN[band][0 if code == 0 else 1]
-    segment = bench.Segment(band, code, period=planned, settle=3)
-    (delays,), _ = bench.tuning_run(setting, f"end_b{band}_c{code}", [segment])
-    return bench.steady(f"band {band} code {code}", delays, relative=bench.END_TOLERANCE)
-
-
 def line_gain(setting, point):
     """Line delays at VMID - STEP and VMID + STEP while the line runs at the point's period."""
     period = point["period"]
@@ -126,7 +103,7 @@ def line_gain(setting, point):
 
 def sweep(setting, bands, jobs):
     # Tune every band at both DAC ends
-    tasks = {(band, code): (end_delay, setting, band, code) for band in bands for code in (0, bench.CODE_TOP)}
+    tasks = {(band, code): (bench.end_delay, setting, band, code) for band in bands for code in (0, bench.CODE_TOP)}
     table = run_parallel(jobs, tasks)
     for band in bands:
         progress(f"band {band}: {table[band, 0] * 1e12:.1f} ps at code 0, "
@@ -155,8 +132,8 @@ def measure_bias(setting, points):
     pairs = [(point["band"], point["code"]) for point in points]
     for point, gain in zip(points, bias_gains(setting, pairs)):
         point.update(gain)
-        point["up"], point["dn"] = pump(setting, point["band"], point["code"])
-        point["cc"] = capacitor() * setting.cspread
+        point["up"], point["dn"] = bench.pump_currents(setting, point["band"], point["code"])
+        point["cc"] = bench.pump_capacitor() * setting.cspread
         point["a"] = point["kline"] * 0.5 * (point["up"] - point["dn"]) / point["cc"]
         point["s"] = point["kline"] / (point["g"] * point["period"])
 

@@ -28,7 +28,7 @@ def main():
     for offset in OFFSETS_MV:
         up, down = bench.pump_currents(setting, args.band, args.code, offset * 1e-3)
         mismatch = (up + down) / ((up - down) / 2) * 100
-        worst = max(worst, abs(mismatch), key=abs)
+        worst = max(worst, abs(mismatch))
         print(f"{offset:>15d} {up * 1e6:9.2f} {down * 1e6:9.2f} {mismatch:+12.1f}", flush=True)
     print(f"pump_span_worst_mismatch_pct = {worst:.2f}")
     return 0
