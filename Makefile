@@ -5,7 +5,7 @@ CORNER ?= tt
 FREF ?= 6e8
 WAKE_ERROR ?= 50
 
-.PHONY: test unit logic signoff lock blocks tables pending pump-mismatch crossings clean
+.PHONY: test unit logic signoff lock blocks tables pending pump-mismatch crossings mismatch-lock clean
 
 # Run everything that CI runs
 test: unit logic signoff pending
@@ -34,6 +34,12 @@ blocks:
 # Planted pump mismatch against the clean loop (design review R6)
 pump-mismatch:
 	bash benches/pump_mismatch.sh
+
+# One mismatch sample locked by VC against its corrected free run, at ss hot and cold
+LOCK_SAMPLE ?= 18
+mismatch-lock:
+	$(PYTHON) benches/mismatch.py --corner ss --temp -40 --samples 0 --lock-sample $(LOCK_SAMPLE) --dir build/mismatch_lock/cold
+	$(PYTHON) benches/mismatch.py --corner ss --temp 125 --samples 0 --lock-sample $(LOCK_SAMPLE) --dir build/mismatch_lock/hot
 
 # Every block's shortest bench at the corners and the crossings (doc/crossings.md)
 crossings:

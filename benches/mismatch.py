@@ -240,22 +240,27 @@ def draws(seed):
     return lambda: float(rng.standard_normal())
 
 
-# Tap times and the loop's correction
+# Tap times
 
 def path_edges():
     """The combiner's path: TAP0N fall, TAP1P rise, TAP2N fall, and so on to TAP8N fall."""
     return [(f"tap{k}n", "fall") if k % 2 == 0 else (f"tap{k}p", "rise") for k in range(CELLS + 1)]
 
 
-def tap_times(wave, vdd, launch_after):
-    """Times of the path's edges for the first TAP0N fall after launch_after, from tap 0."""
+def tap_times(wave, vdd, launch_after, limit):
+    """Times of the path's edges for the first TAP0N fall after launch_after, from tap 0.
+
+    Each edge must follow the one before within limit, half a period, after which the other
+    rail's edge of the same tap would come first.
+    """
     times = []
     start = launch_after
     for name, edge in path_edges():
         found = measure.crossings(wave["time"], wave[f"v({name})"], vdd / 2, edge)
         found = found[found > start]
-        if not found.size:
-            raise measure.MeasureError(f"no {edge} of {name.upper()} after {start * 1e12:.0f} ps")
+        if not found.size or found[0] - start > limit:
+            raise measure.MeasureError(f"no {edge} of {name.upper()} within {limit * 1e12:.0f} ps "
+                                       f"after {start * 1e12:.0f} ps")
         times.append(found[0])
         start = found[0]
     times = np.array(times)
@@ -384,7 +389,7 @@ def edges(wave, vdd, period, timed, name, count):
         launch = launches[launches > rise]
         if not launch.size or launch[0] > rise + period / 2:
             raise BenchError(f"{name}: no TAP0N fall within half a period of REF rise {edge}")
-        found[edge] = (launch[0], tap_times(wave, vdd, rise))
+        found[edge] = (launch[0], tap_times(wave, vdd, rise, period / 2))
     launch, times = found[timed]
     result = dict(times=times, highs=high_times(wave, vdd, launch))
     if timed >= CHECK_EDGE:
@@ -463,6 +468,8 @@ def operating_point(bench):
 def sample_figures(results, clean, period):
     """Skew, cell spread and duty figures of the samples against the clean line."""
     count = len(results)
+    if count < 2:
+        raise BenchError("the figures need at least two samples")
     times = np.array([result["times"] for result in results])
     deviation = skew.corrected_errors(times) - skew.corrected_errors(clean["previous"])
     tap_rms = np.sqrt(np.mean(deviation ** 2, axis=0))
@@ -475,7 +482,8 @@ def sample_figures(results, clean, period):
     cell_sigma = np.sqrt(np.mean((cells - clean_cells) ** 2, axis=0)) / unit
     sigma_e = float(np.sqrt(np.mean(cell_sigma ** 2)))
     relative = (cells - clean_cells) / unit
-    neighbour = np.mean([np.corrcoef(relative[:, k], relative[:, k + 1])[0, 1] for k in range(CELLS - 1)])
+    spread = math.sqrt(np.sum(relative[:, :-1] ** 2) * np.sum(relative[:, 1:] ** 2))
+    neighbour = float(np.sum(relative[:, :-1] * relative[:, 1:]) / spread) if spread else 0.0
 
     figures = {"samples": count}
     for tap in range(1, CELLS):

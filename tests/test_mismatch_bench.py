@@ -1,0 +1,306 @@
+# Mismatch bench tests
+import argparse
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+import benches.mismatch as bench
+from benches.kielo_bench import BenchError
+from model.measure import MeasureError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PERIOD = 1 / 600e6
+VDD = 0.665
+PS = 1e-12
+
+LIBRARY = """
+.subckt pair a b vdd vss
+x1 a mid vdd vss inv
+x2 mid b vdd vss inv
+.ends pair
+.subckt inv in out vdd vss
+N1 out in vss vss nmos_rvt l=20n nfin=4 $ pull-down
+N2 out in vdd
++ vdd pmos_rvt l=20n nfin=9
+C1 out vss {1f*cspread}
+.ends inv
+"""
+
+
+def constant(value):
+    return lambda: value
+
+
+# Flattening
+
+def test_flatten_known_answer():
+    lines = bench.flatten("pair", bench.subcircuits(LIBRARY), ["in0", "out0", "vdd", "0"])
+    text = [" ".join(words) for words in lines]
+    assert text == [
+        "n1_x1 mid in0 0 0 nmos_rvt l=20n nfin=4",
+        "n2_x1 mid in0 vdd vdd pmos_rvt l=20n nfin=9",
+        "c1_x1 mid 0 {1f*cspread}",
+        "n1_x2 out0 mid 0 0 nmos_rvt l=20n nfin=4",
+        "n2_x2 out0 mid vdd vdd pmos_rvt l=20n nfin=9",
+        "c1_x2 out0 0 {1f*cspread}",
+    ]
+
+
+def test_inner_nets_take_the_instance_path():
+    library = bench.subcircuits(LIBRARY + ".subckt top p q vdd vss\nxa p q vdd vss pair\n.ends top\n")
+    nets = {words[1] for words in bench.flatten("top", library, ["p", "q", "vdd", "vss"])}
+    assert nets == {"mid_xa", "q"}
+
+
+def product_library():
+    text = "".join((ROOT / "spice" / f"{name}.sp").read_text() + "\n"
+                   for name in ("kielo_refbuf", "kielo_dcell", "kielo_line", "kielo_combiner"))
+    return bench.subcircuits(text)
+
+
+def test_offsets_follow_the_root_of_fins():
+    netlist, _ = bench.sample_netlist("flat", product_library(), constant(-2.0))
+    for line in netlist.splitlines():
+        if line.startswith("n"):
+            fins = int(line.split("nfin=")[1].split()[0])
+            assert float(line.split("delvtrand=")[1]) == pytest.approx(-2 * 0.025 / math.sqrt(fins), rel=1e-5)
+
+
+def test_clean_line_carries_no_offset():
+    netlist, devices = bench.sample_netlist("flat", product_library(), None)
+    assert devices > 0 and "delvtrand" not in netlist
+
+
+def test_product_line_has_every_device_offset():
+    netlist, devices = bench.sample_netlist("flat", product_library(), constant(1.0))
+    device_lines = [line for line in netlist.splitlines() if line.startswith("n")]
+    assert devices == len(device_lines) == 30 + 32 + 8 * 32 + 54
+    assert all("delvtrand=" in line for line in device_lines)
+    footer = next(line for line in device_lines if line.startswith("nf_x4_xline "))
+    assert footer.split()[1] == "vns_x4_xline"
+    assert float(footer.split("delvtrand=")[1]) == pytest.approx(0.025 / math.sqrt(288))
+
+
+def test_seeds_repeat_and_differ():
+    def netlist(seed):
+        return bench.sample_netlist("flat", product_library(), bench.draws(seed))[0]
+
+    assert netlist(bench.SEEDS[0]) == netlist(bench.SEEDS[0])
+    assert netlist(bench.SEEDS[0]) != netlist(bench.SEEDS[1])
+    assert len(set(bench.SEEDS)) == len(bench.SEEDS) >= 30
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt a x y\nV1 x y 1\n.ends a\n", "kind"),
+    (".subckt a x y\nX1 x y b\n.ends a\n", "no subcircuit"),
+    (".subckt a x y\nX1 x y inv\n.ends a\n" + LIBRARY, "nets for"),
+    (".subckt a x y\nN1 x y x x nmos_rvt l=20n\n.ends a\n", None),
+    (".subckt a x y params: w=1\n.ends a\n", "parameters"),
+    (".subckt a x y\nN1 x y x x nmos_rvt l=20n nfin=2\n", "no .ends"),
+])
+def test_bad_netlists_fail(text, message):
+    with pytest.raises(bench.NetlistError, match=message):
+        library = bench.subcircuits(text)
+        lines = bench.flatten("a", library, ["p", "q"])
+        for words in lines:
+            bench.fins(words)
+
+
+def test_existing_offset_fails():
+    library = product_library()
+    ports, body = library["kielo_dcell"]
+    library["kielo_dcell"] = (ports, [[*body[0], "delvtrand=0.01"], *body[1:]])
+    with pytest.raises(bench.NetlistError, match="already"):
+        bench.sample_netlist("flat", library, constant(1.0))
+
+
+# Edges of a synthetic run
+
+def square(time, rises, falls, start_high=False):
+    """A rail-to-rail wave with 20 ps ramps centred on the given rises and falls."""
+    level = np.full(time.size, VDD if start_high else 0.0)
+    for edge, sign in sorted([(t, 1) for t in rises] + [(t, -1) for t in falls]):
+        ramp = np.clip((time - edge) / 20e-12 + 0.5, 0, 1) * VDD
+        level = np.where(time >= edge - 10e-12, ramp if sign > 0 else VDD - ramp, level)
+    return level
+
+
+def synthetic(cells, rises=3, launch_lag=200 * PS, drop=None, comb=(10 * PS, 12 * PS)):
+    times = np.concatenate([[0], np.cumsum(cells)])
+    ref = [100 * PS + k * PERIOD for k in range(rises)]
+    time = np.arange(0, ref[-1] + 1.3 * PERIOD, 1 * PS)
+    wave = {"time": time, "v(ref)": square(time, ref, [r + PERIOD / 2 for r in ref])}
+    launches = [r + launch_lag for r in ref]
+    for k in range(bench.CELLS + 1):
+        used = [launch + times[k] for launch in launches]
+        other = [launch + PERIOD / 2 + times[k] for launch in launches]
+        if k == drop:
+            used, other = used[:1], other[:1]
+        if k % 2 == 0:
+            wave[f"v(tap{k}n)"] = square(time, other, used, start_high=True)
+            wave[f"v(tap{k}p)"] = square(time, used, other)
+        else:
+            wave[f"v(tap{k}p)"] = square(time, used, other)
+            wave[f"v(tap{k}n)"] = square(time, other, used, start_high=True)
+    cki_rises = [launch + times[2 * j] + comb[0] for launch in launches for j in range(4)]
+    cki_falls = [launch + times[2 * j + 1] + comb[1] for launch in launches for j in range(4)]
+    wave["v(cki)"] = square(time, cki_rises, cki_falls)
+    return wave, times
+
+
+def test_edges_known_answer():
+    cells = np.array([210, 205, 209, 207, 206, 208, 211, 204]) * PS
+    wave, times = synthetic(cells, rises=4)
+    result = bench.edges(wave, VDD, PERIOD, 3, "synthetic", 4)
+    assert result["times"] == pytest.approx(times, abs=0.05 * PS)
+    assert result["previous"] == pytest.approx(times, abs=0.05 * PS)
+    highs = np.diff(times)[0::2] + 2 * PS
+    assert result["highs"] == pytest.approx(highs, abs=0.05 * PS)
+
+
+def test_edges_take_the_timed_edge():
+    # A timed edge two takes no previous edge
+    wave, _ = synthetic(np.full(8, 208 * PS))
+    result = bench.edges(wave, VDD, PERIOD, 2, "synthetic", 3)
+    assert "previous" not in result
+
+
+def test_missing_tap_edge_fails():
+    wave, _ = synthetic(np.full(8, 208 * PS), drop=5)
+    with pytest.raises(MeasureError, match="TAP5P"):
+        bench.edges(wave, VDD, PERIOD, 2, "synthetic", 3)
+
+
+def test_wrong_reference_count_fails():
+    wave, _ = synthetic(np.full(8, 208 * PS))
+    with pytest.raises(BenchError, match="REF rises"):
+        bench.edges(wave, VDD, PERIOD, 2, "synthetic", 4)
+
+
+def test_swapped_rail_fails():
+    # TAP1P and TAP1N swapped, so the path's rise of tap 1 comes half a period late
+    wave, _ = synthetic(np.full(8, 208 * PS))
+    wave["v(tap1p)"], wave["v(tap1n)"] = wave["v(tap1n)"], wave["v(tap1p)"]
+    with pytest.raises(MeasureError, match="TAP1P"):
+        bench.edges(wave, VDD, PERIOD, 2, "synthetic", 3)
+
+
+def test_single_sample_fails():
+    clean = clean_result(np.full(8, 208 * PS))
+    with pytest.raises(BenchError):
+        bench.sample_figures([result_of(np.full(8, 208 * PS))], clean, PERIOD)
+
+
+# Figures against the clean line
+
+def clean_result(cells):
+    times = np.concatenate([[0], np.cumsum(cells)])
+    return dict(previous=times, times=times)
+
+
+def result_of(cells, highs=None):
+    times = np.concatenate([[0], np.cumsum(cells)])
+    return dict(times=times, highs=np.diff(times)[0::2] if highs is None else np.asarray(highs))
+
+
+def test_figures_known_answer():
+    clean = clean_result(np.full(8, 208 * PS))
+    slow = np.full(8, 208 * PS)
+    slow[2] += 8 * PS
+    fast = np.full(8, 208 * PS)
+    fast[2] -= 8 * PS
+    figures, deviation, duties = bench.sample_figures([result_of(slow), result_of(fast)], clean, PERIOD)
+
+    # Cell 3 is 8 ps off: tap 4 carries 8 ps less half of the share of tap 8
+    assert figures["skew_mid_rms_ps"] == pytest.approx(8 * (1 - 4 / 8))
+    assert figures["skew_rms_tap2_ps"] == pytest.approx(8 * 2 / 8)
+    assert figures["sigma_e_cell3_pct"] == pytest.approx(8 / 208 * 100)
+    assert figures["sigma_e_cell1_pct"] == pytest.approx(0)
+    assert figures["sigma_e_pct"] == pytest.approx(8 / 208 * 100 / math.sqrt(8))
+    assert figures["skew_mid_law_ps"] == pytest.approx(PERIOD / PS * figures["sigma_e_pct"] / 100 / math.sqrt(32))
+    assert figures["skew_mid_upper90_ps"] > figures["skew_mid_rms_ps"]
+    assert figures["samples"] == 2
+
+
+def test_duty_known_answer():
+    clean = clean_result(np.full(8, 208 * PS))
+    cells = np.full(8, 208 * PS)
+    line = 8 * 208 * PS
+    highs = [208 * PS, 198 * PS, 208 * PS, 218 * PS]
+    figures, _, duties = bench.sample_figures([result_of(cells, highs), result_of(cells)], clean, PERIOD)
+    assert duties[1] == pytest.approx(np.full(4, 50))
+    assert duties[0] == pytest.approx([50, 198 / 416 * 100, 50, 218 / 416 * 100])
+    assert figures["duty_error_max_pct"] == pytest.approx((218 * PS / (line / 4) - 0.5) * 100)
+    assert figures["duty_s00_cycle1_pct"] == pytest.approx(198 / 416 * 100)
+
+
+def test_planned_meets_the_band_ends():
+    plan = {0: (1000 * PS, 600 * PS)}
+    assert bench.planned(plan, 0, 0) == pytest.approx(1000 * PS)
+    assert bench.planned(plan, 0, bench.CODE_TOP) == pytest.approx(600 * PS)
+    assert 600 * PS < bench.planned(plan, 0, 100) < 1000 * PS
+
+
+# Search and lock against a line law
+
+class LawBench:
+    """Stands in for the simulator: delay = scale (c0 + c1 / (384 + code)) per band, less K_line VC."""
+
+    def __init__(self, scale, kline=0.5 * PERIOD, cells=None):
+        self.scale = scale
+        self.kline = kline
+        self.period = PERIOD
+        self.corner = "ss"
+        self.cells = np.full(8, 1 / 8) if cells is None else np.asarray(cells)
+        self.names = []
+
+    def simulate(self, name, band, code, offset=0.0, seed=None, timed=2, probe=False):
+        self.names.append(name)
+        delay = self.scale * bench.planned(bench.band_plan("ss"), band, code) - self.kline * offset
+        times = np.concatenate([[0], np.cumsum(self.cells * delay)])
+        result = dict(times=times, highs=np.diff(times)[0::2])
+        if timed >= bench.CHECK_EDGE:
+            result["previous"] = times.copy()
+        return result
+
+
+@pytest.mark.parametrize("scale", [1.0, 1.3, 1.9])
+def test_search_lands_near_the_period(scale):
+    fake = LawBench(scale)
+    band, code, best = bench.operating_point(fake)
+    assert abs(best["delay"] / PERIOD - 1) <= bench.NEAR
+    assert fake.names[0].startswith("probe")
+
+
+def test_search_without_a_band_fails():
+    with pytest.raises(BenchError):
+        bench.operating_point(LawBench(5.0))
+
+
+def test_lock_matches_the_correction():
+    # A free line 1% slow: the correction and the lock then differ by 1% of each tap's error
+    cells = np.array([1.02, 0.99, 1.0, 0.98, 1.01, 1.0, 1.01, 0.99]) / 8
+    fake = LawBench(1.01 * PERIOD / bench.planned(bench.band_plan("ss"), 4, 20), cells=cells)
+    free = fake.simulate("free", 4, 20)
+    figures = bench.lock_check(fake, 4, 20, 0, free)
+    assert abs(figures["lock_line_error_ps"]) <= bench.LOCK_TOLERANCE / PS
+    assert 0 < figures["lock_worst_difference_ps"] < 0.01 * 4.2 + 1e-3
+
+
+def test_lock_out_of_range_fails():
+    fake = LawBench(1.0, kline=0.001 * PERIOD)
+    free = fake.simulate("free", 4, 0)
+    with pytest.raises(BenchError):
+        bench.lock_check(fake, 4, 0, 0, free)
+
+
+def test_signoff_run_needs_its_variables():
+    args = argparse.Namespace(corner="ss", temp=None, fref=6e8, dir=None)
+    with pytest.raises(BenchError, match="SIGNOFF_TEMP"):
+        bench.Bench(args, env={"SIGNOFF_HEADER": "h", "SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "0.665",
+                               "SIGNOFF_FREF": "6e8", "SIGNOFF_DIR": "/tmp/x"})
+    setting = bench.Bench(args, env={"SIGNOFF_HEADER": "h", "SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "0.665",
+                                     "SIGNOFF_TEMP": "-40", "SIGNOFF_FREF": "6e8", "SIGNOFF_DIR": "/tmp/x"})
+    assert setting.temp == -40 and setting.period == pytest.approx(PERIOD)
