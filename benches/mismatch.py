@@ -35,6 +35,7 @@ CHECK_EDGE = 3
 STOP_AFTER = 1.2
 PROBE_STOP = 2.5
 CEILING = 6e-12
+FINE_CEILING = 2e-12
 SETTLED_EDGE = 0.5e-12
 
 # Search of the operating point on the clean line
@@ -352,9 +353,19 @@ class Bench:
         periods = [2 * PROBE_STOP * self.period] if probe else [self.period] * len(rises)
         stop = rises[timed - 1] + (PROBE_STOP if probe else STOP_AFTER) * self.period + 0.1e-9
         vectors = [*TAPS, "cki", "ref"]
-        analysis = TRANSIENT.format(guess=".include guess.spice" if self.guess else "", stop=stop, ceiling=CEILING,
-                                    vectors=" ".join(f"v({net})" for net in vectors))
-        folder, _ = self.deck(name, band, code, offset, seed, rises, periods, analysis)
+
+        # Run again with a finer ceiling where the transient stops on its time step
+        for ceiling in (CEILING, FINE_CEILING):
+            analysis = TRANSIENT.format(guess=".include guess.spice" if self.guess else "", stop=stop,
+                                        ceiling=ceiling, vectors=" ".join(f"v({net})" for net in vectors))
+            try:
+                folder, _ = self.deck(name, band, code, offset, seed, rises, periods, analysis)
+                break
+            except SimulationError as error:
+                message = str(error).lower()
+                if "timestep too small" not in message or "op failed" in message or ceiling == FINE_CEILING:
+                    raise
+                progress(f"{name}: time step too small, running again with a {FINE_CEILING * 1e12:g} ps ceiling")
         wave = measure.read_wrdata(folder / "waves.txt", [f"v({net})" for net in vectors])
         return edges(wave, self.vdd, self.period, timed, name, len(rises))
 
