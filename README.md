@@ -75,6 +75,22 @@ blocks bench 10 at tt and ss and about 22 at ff, where every tuning run starts f
 Standby draws 11 to 14 % of active power against the 10 % stretch goal. The crossings of
 doc/crossings.md are run outside CI.
 
+The mismatch bench (`signoff sim signoff/kielo.toml mismatch -j 2`, commit 20fa0a3) runs 30
+seeded samples of the reference buffer, the line and the combiner at ss and 600 MHz, with 25 mV
+over the root of nfin on each of their 372 devices, and corrects each sample onto its own line
+delay as the loop would (doc/sizing.md, Line mismatch):
+
+| Figure | Limit | ss, -40 C | ss, 125 C |
+|---|---|---|---|
+| Middle-tap skew, rms (ps) | 5 | **9.56** | 4.42 |
+| 90% upper bound (ps) | | 11.53 | 5.34 |
+| sigma_e per cell (%) and the law's tap 4 (ps) | | 2.98, 8.77 | 1.57, 4.62 |
+| Output duty sigma, cycles 0 to 3 (points) | | 2.2 to 2.6 | 2.7 to 3.8 |
+| One core (s) | | 483 | 405 |
+
+The skew misses the limit cold (doc/failures/line-mismatch-skew-cold.md), and the combiner's pulse
+gates spread the output duty under mismatch (doc/failures/combiner-duty-mismatch.md).
+
 Rows that are not met, and parts that are not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints at the end of every run.
 
@@ -100,10 +116,11 @@ make test
 A whole run takes about half an hour on 8 cores. While you work, run one bench at one corner with
 `signoff sim signoff/kielo.toml loop --corner tt`.
 
-Two runs stay outside CI. `make crossings` runs each block's shortest bench at the corners and at
-the crossings of process, temperature, supply and passives (doc/crossings.md), and
+Three runs stay outside CI. `make crossings` runs each block's shortest bench at the corners and at
+the crossings of process, temperature, supply and passives (doc/crossings.md), ,
 `make pump-mismatch` plants a pump mismatch in a copy of the project and compares its loop run
-with the clean one (design review R6).
+with the clean one (design review R6), and `make mismatch-lock` locks one mismatch sample by VC at
+ss hot and cold and compares its taps with the mismatch bench's correction.
 
 ## Repository
 
@@ -112,7 +129,7 @@ with the clean one (design review R6).
 | spice/ | one block a file, the line (kielo_line) and the top (kielo_dll) |
 | rtl/ | kielo_ctrl, the control logic |
 | model/ | measurement functions and the loop model |
-| benches/ | the block and loop bench script, block testbenches, the co-simulation top |
+| benches/ | the block and loop bench script, the mismatch bench, block testbenches, the co-simulation top |
 | tables/ | the gm/ID and delay table generator and its generated tables |
 | tests/ | pytest, the logic's Icarus bench, fault patches |
 | signoff/ | kielo.toml, the locked kielo.limits.toml and pending |

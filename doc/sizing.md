@@ -50,6 +50,51 @@ Two changes would buy the missing factor of about 3 in variance without more cur
 
 The product runs above were made with the 288-fin header. With the 296-fin header the cold run (`--product --temps -40 --bias 31.2e-6`, build/taps_eq/mc_cold) gave a nominal delay of 207.6 ps, sigma_e of 3.55% and sigma_e_chain of 1.91%, so the change does not alter the mismatch estimate. The hot run was not repeated.
 
+## Line mismatch
+
+The sign-off figure of the middle-tap skew comes from benches/mismatch.py, the `mismatch` bench of signoff/kielo.toml, which runs the product line instead of a chain of cells. For each sample it flattens kielo_refbuf, kielo_line with its eight kielo_dcell cells, and kielo_combiner from the run's netlists into one subcircuit, and gives every one of its 372 devices its own `delvtrand`, drawn as 25 mV over the square root of nfin by `numpy.random.default_rng` from the sample's seed. The 30 seeds are listed in the bench. The same seeds serve both temperatures, so each sample is the same part hot and cold. Every sample has its own kielo_bias without offsets, so VBN and VBP carry the line's kicks as in the product. The pump and the PFD are represented by their input stages (the pump's reference diode on ICP and the PFD's input inverters on TAP0N and TAP8N), and the output buffer drives 50 fF.
+
+The bench first finds the clean line's point. A probe edge scales the corner's band plan to the run's temperature, and the current law then picks the code until the clean line's delay is within 0.5% of T with VC at VMID. Each sample starts from its DC operating point, with the clean line's operating point as Newton's starting guess, and its second REF edge is timed. A third REF rise follows, so tap 0 switches as the timed edge reaches tap 8, as in a locked line. The clean line's runs also time a third edge, and the bench fails when the second is more than 0.5 ps off it. The step ceiling is 6 ps, which kept the tap times within 0.09 ps and the CKI high times within 0.3 ps of a 2 ps run of one sample at 125 C (/work/runs/mismatch_try_hot/sample_01). A run that stops on its time step is made again at 2 ps, as the tuning runs are (doc/failures/bench-step-ceiling.md), and none of the runs below needed it. The decks use KLU, because the sparse solver finds no operating point at -40 C (doc/failures/bench-mismatch-cold-operating-point.md).
+
+Each sample is corrected as the loop would correct it. Tap k's error is t_k - (k/8) t_8 along the combiner's path (TAP0N fall, TAP1P rise and so on to TAP8N fall), against the sample's own line delay t_8. The skew of a tap is the rms over the samples of its error less the clean line's, so the clean line's own spacing (Line and tap spacing, below) is not counted as mismatch. sigma_e is the rms over cells and samples of each cell's delay change as a share of the mean cell delay, and the law predicts T sigma_e / sqrt(32) at tap 4. The upper bound is one-sided at 90%, from the chi-square distribution with 30 degrees of freedom. The duty of an output cycle is its CKI high time over a quarter of the sample's line delay, which is what the locked line gives.
+
+The table is from `signoff sim signoff/kielo.toml mismatch -j 2` on commit 20fa0a3 (run folder /work/runs/mismatch_ss).
+
+| Figure | ss, -40 C | ss, 125 C |
+|---|---|---|
+| Band, DAC code | 1, 72 | 4, 38 |
+| Clean line delay (ps) | 1666.2 | 1667.7 |
+| Middle-tap skew, rms of 30 samples (ps) | 9.56 | 4.42 |
+| 90% upper bound (ps) | 11.53 | 5.34 |
+| sigma_e per cell (%) | 2.98 | 1.57 |
+| Law, T sigma_e / sqrt(32) (ps) | 8.77 | 4.62 |
+| Skew of taps 1 to 7 (ps) | 6.3, 9.5, 8.1, 9.6, 9.0, 9.1, 6.5 | 3.2, 4.5, 4.0, 4.4, 4.8, 4.2, 4.1 |
+| Correlation of neighbouring cell errors | 0.14 | 0.00 |
+| Spread of the line delay before correction (ps) | 13.3 | 7.7 |
+| Output duty, mean of cycles 0 to 3 (%) | 52.1, 51.1, 51.4, 51.1 | 49.4, 49.5, 49.3, 48.2 |
+| Output duty, sigma of cycles 0 to 3 (points) | 2.2, 2.2, 2.2, 2.6 | 2.7, 3.2, 2.8, 3.8 |
+| Worst duty error of any sample (points) | 6.9 | 7.5 |
+| One core (s) | 483 | 405 |
+
+The specification's limit is 5 ps. The line misses it at -40 C and meets it at 125 C, where the 90% bound is still above it (doc/failures/line-mismatch-skew-cold.md). The law with the measured sigma_e predicts the skew within 10% at both temperatures. The cells of the whole line show no anticorrelation between neighbours, so the chain estimate of the unit runs above (1.89% at -40 C) was optimistic and the per-cell one (3.54%, 10.4 ps) was nearer.
+
+The duty spread is mostly the combiner's. Splitting each sample's duty into the line's part (tap times) and the rest, the combiner's pulse gates add 2.5 to 3.6 points rms at 125 C and 1.4 to 2.1 points at -40 C, and the line adds 0.5 to 0.8 points hot and 1.2 to 1.5 points cold (doc/failures/combiner-duty-mismatch.md).
+
+### Locked sample
+
+The correction was checked once at each temperature, with the commands of `make mismatch-lock` on commit fc33a7e and the run folders in the table. They run sample 18, whose tap 4 error is the largest hot and among the largest cold, at VMID, move VC until its line delay is within 0.5 ps of T, and compare the locked tap errors t_k - (k/8) T with the corrected errors of the free run.
+
+| Figure | ss, -40 C | ss, 125 C |
+|---|---|---|
+| Free line delay minus T (ps) | +25.0 | +8.7 |
+| VC from VMID when locked (mV) | +18.6 | +13.1 |
+| Locked line delay minus T (ps) | -0.49 | -0.05 |
+| Tap 4, locked and corrected (ps) | -16.16, -17.16 | -9.38, -9.50 |
+| Worst difference over the taps (ps) | 1.33 | 0.25 |
+| Run folder | /work/runs/mismatch_lock_cold | /work/runs/mismatch_lock_hot |
+
+Hot, the correction agrees with the lock within 0.3 ps. Cold, where this sample's free line runs 1.5% slow, the correction reads its tap 4 error 1.0 ps (6%) larger than the lock does, so the cold figure may read a few percent high. It misses the limit either way.
+
 ## Sizing table
 
 | Device | Type | Fins or value | Reason |
