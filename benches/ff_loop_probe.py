@@ -14,6 +14,10 @@ from benches import kielo_bench as bench  # noqa: E402
 from benches.spicerun import SimulationError  # noqa: E402
 
 
+def picoseconds(text):
+    return float(text[:-1]) * 1e-12 if text.endswith("p") else float(text)
+
+
 def main():
     parser = argparse.ArgumentParser(
         description="run the closed-loop deck of kielo_bench.py at given codes and report where it stops")
@@ -21,26 +25,29 @@ def main():
     parser.add_argument("--band", type=int, required=True)
     parser.add_argument("--code", type=int, required=True)
     parser.add_argument("--period", type=float, required=True, help="reference period in s")
-    parser.add_argument("--step", default="5p", help="maximum time step of the transient")
+    parser.add_argument("--step", type=picoseconds, default="5p", help="maximum time step of the transient (5p)")
     parser.add_argument("--dir", required=True)
     args = parser.parse_args()
-    setting = bench.Setting(argparse.Namespace(corner=args.corner, fref=1 / args.period, wake_error=0, dir=args.dir))
+    setting = bench.Setting(argparse.Namespace(bench="loop", corner=args.corner, fref=1 / args.period,
+                                               wake_error=0, dir=args.dir), env={})
 
     # Build the deck exactly as the loop bench does, with only the step ceiling as a choice
     folder = setting.folder / "loop"
     folder.mkdir(parents=True, exist_ok=True)
     vvp = bench.build_logic(folder)
-    wake_cycles = 7
-    plusargs = f'"+band={args.band}" "+dac={args.code}" "+wake={wake_cycles}"'
+    plusargs = f'"+band={args.band}" "+dac={args.code}" "+wake={bench.WAKE_LOGIC_CYCLES}"'
     logic = bench.LOGIC.format(vvp=vvp.name, plusargs=plusargs)
-    stop = 1.5e-9 + (wake_cycles + 1) * 4 * args.period + 28 * args.period
-    text = bench.LOOP_DECK.format(reference=bench.reference_source(args.period, 1.5e-9), spine=bench.SPINE_CAP,
-                                  logic=logic, stop=stop, step=args.step, waves="loop.txt")
+    span = 28 * args.period
+    stop = bench.LOOP_REF_START + (bench.WAKE_LOGIC_CYCLES + 2) * 4 * args.period + span
+    text = bench.LOOP_DECK.format(reference=bench.reference_source(args.period, bench.LOOP_REF_START),
+                                  spine=bench.SPINE_CAP, logic=logic, limit=stop, ceiling=args.step,
+                                  method=bench.METHOD, waves="loop.txt", armed=bench.LOOP_REF_START + 4 * args.period,
+                                  half=setting.vdd / 2, span=span)
     print(f"[probe] {args.corner}, band {args.band}, code {args.code}, period {args.period * 1e12:.1f} ps, "
-          f"step ceiling {args.step}, stop {stop * 1e9:.2f} ns", flush=True)
+          f"step ceiling {args.step * 1e12:g} ps, stop {stop * 1e9:.2f} ns", flush=True)
     start = time.time()
     try:
-        setting.simulate("loop", text, timeout=7200)
+        setting.simulate("loop", text, allow=("simulation interrupted",))
         print(f"[probe] ran to {stop * 1e9:.2f} ns", flush=True)
         status = 0
     except SimulationError as error:

@@ -757,9 +757,10 @@ abridge_out [dband1 dband2 dband3 dband4 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dpfd dc
 .model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20p t_fall=20p
 """
 
-# Logic cycles (REF/4) from reset to the release of STBY in benches/loop_top.sv: the codes are
-# written by the sixth, the seventh lets the bias settle and the eighth is the standby power window.
-WAKE_LOGIC_CYCLES = 8
+# Logic cycles (REF/4) from reset to the release of STBY in benches/loop_top.sv. The codes are in
+# the registers from reset and the bias is enabled at the second, so the third lets it settle and
+# the fourth is the standby power window.
+WAKE_LOGIC_CYCLES = 4
 LOOP_REF_START = 1.5e-9
 
 

@@ -29,10 +29,16 @@ module loop_top (
     .PFD_EN, .CP_EN, .LINE_EN, .BIAS_EN, .OUT_EN, .LOCK,
     .PSEL, .PENABLE, .PWRITE, .PADDR, .PWDATA, .PRDATA, .PREADY);
 
-  // Read the run settings
+  // Load the stored codes through the back door
+  // A part that stood by after lock holds its codes and its enables, so the run starts with them
+  // in the registers instead of spending eight logic cycles on register writes. The register
+  // port has its own tests in tests/logic. The forced registers keep their values once released,
+  // because nothing writes them afterwards.
   int band_code   = 0;
   int dac_code    = 255;
   int wake_cycles = 20;
+
+  assign {PSEL, PENABLE, PWRITE, PADDR, PWDATA} = '0;
 
   initial begin
     void'($value$plusargs("band=%d", band_code));
@@ -40,40 +46,27 @@ module loop_top (
     void'($value$plusargs("wake=%d", wake_cycles));
     $display("loop_top: band %0d, DAC %0d, wake after %0d logic cycles",
              band_code, dac_code, wake_cycles);
-  end
 
-  // Program the codes over APB
-  localparam logic [2:0]  WRITES      = 3'd4;
-  localparam logic [15:0] CTRL_EN     = 16'h0001;
-  localparam logic [15:0] CTRL_INT_EN = 16'h0008;
-  localparam logic [15:0] CTRL_FORCE  = 16'h0010;
+    force ctrl.ctrl_en     = 1'b1;
+    force ctrl.ctrl_int_en = 1'b1;
+    force ctrl.BAND        = 3'(band_code);
+    force ctrl.BAND1       = band_code >= 1;
+    force ctrl.BAND2       = band_code >= 2;
+    force ctrl.BAND3       = band_code >= 3;
+    force ctrl.BAND4       = band_code >= 4;
+    force ctrl.DAC         = 8'(dac_code);
 
-  logic [2:0] write_index;
-  logic       access_phase;
-
-  always_ff @(posedge CLK_DIV or negedge RST_N)
-    if (!RST_N) begin
-      write_index  <= '0;
-      access_phase <= 1'b0;
-    end else if (write_index < WRITES) begin
-      access_phase <= !access_phase;
-      if (access_phase)
-        write_index <= write_index + 3'd1;
-    end
-
-  always_comb begin
-    PSEL   = 1'b1;
-    PADDR  = 4'h0;
-    PWDATA = 16'h0000;
-    case (write_index)
-      3'd0: PWDATA = CTRL_EN | CTRL_FORCE;
-      3'd1: {PADDR, PWDATA} = {4'h2, 16'(band_code)};
-      3'd2: {PADDR, PWDATA} = {4'h3, 16'(dac_code)};
-      3'd3: PWDATA = CTRL_EN | CTRL_INT_EN;
-      default: PSEL = 1'b0;
-    endcase
-    PENABLE = PSEL && access_phase;
-    PWRITE  = PSEL;
+    // Release between clock edges once reset is over
+    wait (RST_N === 1'b1);
+    @(negedge CLK_DIV);
+    release ctrl.ctrl_en;
+    release ctrl.ctrl_int_en;
+    release ctrl.BAND;
+    release ctrl.BAND1;
+    release ctrl.BAND2;
+    release ctrl.BAND3;
+    release ctrl.BAND4;
+    release ctrl.DAC;
   end
 
   // Request standby until the wake cycle
