@@ -117,7 +117,7 @@ A whole run takes about half an hour on 8 cores. While you work, run one bench a
 `signoff sim signoff/kielo.toml loop --corner tt`.
 
 Three runs stay outside CI. `make crossings` runs each block's shortest bench at the corners and at
-the crossings of process, temperature, supply and passives (doc/crossings.md), ,
+the crossings of process, temperature, supply and passives (doc/crossings.md),
 `make pump-mismatch` plants a pump mismatch in a copy of the project and compares its loop run
 with the clean one (design review R6), and `make mismatch-lock` locks one mismatch sample by VC at
 ss hot and cold and compares its taps with the mismatch bench's correction.
