@@ -74,7 +74,7 @@ def deck(band, code, period, offset, stop, mode, ideal=None):
     text = bench.TUNING_DECK.format(
         supply="vdd vdd 0 pwl(0 0 200p {vdd})" if ramp else "vdd vdd 0 {vdd}",
         reference=bench.reference_source(period, start), enable="{vdd}",
-        codes=bench.code_sources(band, code), offset=offset, stop=stop, ceiling=ceiling,
+        codes=bench.code_sources(band, code), offset=offset, spine=bench.SPINE_CAP, stop=stop, ceiling=ceiling,
         mode="uic" if ramp else "", method=bench.METHOD)
     names = " ".join(PROBES.values())
     old = "wrdata tuning.txt v(tap0n) v(tap8n)"

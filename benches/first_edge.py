@@ -49,11 +49,11 @@ def main():
     parser.add_argument("--variant", help="folder of kielo_*.sp files to use instead")
     parser.add_argument("--extra", action="append", default=[], help="deck line to add, for diagnosis")
     parser.add_argument("--probe", action="append", default=[], help="node to write, for diagnosis")
-    parser.add_argument("--ramp-start", type=float, help="REF start after a supply ramp (s), where no operating point is found")
+    parser.add_argument("--quiet-time", type=float, help="length of the quiet transient (s), where no operating point is found")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
-    if args.ramp_start:
-        kb.REF_START = args.ramp_start
+    if args.quiet_time:
+        kb.QUIET_TIME = args.quiet_time
 
     # Write every tap, and the probes, from the blocks bench's tuning deck
     vectors = " ".join(TAPS + [f"v({name})" for name in args.probe])

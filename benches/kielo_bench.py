@@ -38,9 +38,14 @@ MAX_CYCLES = 90
 # Tuning runs
 TUNING_CEILING = 5e-12
 FINE_CEILING = 2e-12
+CEILINGS = (TUNING_CEILING, 3e-12, FINE_CEILING)
+QUIET_STEP = 20e-12
+QUIET_TIME = 10e-9
+TUNING_START = 0.2e-9
 LOOP_CEILING = 3e-12
 METHOD = "trap"
 LONGEST = 1.35
+EXPECTED_MARGIN = 1.15
 GATED_EDGES = 1
 STEADY_TOLERANCE = 0.5e-12
 END_TOLERANCE = 1e-3
@@ -171,6 +176,8 @@ xcpl up upb dn dnb icp 0 0 vmid vcx vdd 0 kielo_cp
 
 
 # Line with its real loads in segments of fixed band, code and VC
+# The combiner drives the spine buffer as in kielo_dll. An open CKI overshoots VDD by about
+# 40 mV at ff and -40 C, and the transient then stops on its time step at a 3 to 5 ps ceiling.
 TUNING_DECK = """* KIELO line tuning run
 .include header.spice
 .include cells.spice
@@ -187,6 +194,8 @@ xline tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n
 + tap6p tap6n tap7p tap7n tap8p tap8n vbn vbp band1 band2 band3 band4 vdd 0 kielo_line
 xcomb tap0p tap1p tap2p tap3p tap4p tap5p tap6p tap7p tap8p
 + tap0n tap1n tap2n tap3n tap4n tap5n tap6n tap7n tap8n cki vdd 0 kielo_combiner
+xobuf cki bias_en ckout vdd 0 kielo_obuf
+cspine ckout 0 {spine}
 xpfd tap0n tap8n 0 up upb dn dnb vdd 0 kielo_pfd
 xbias vcx d0 d1 d2 d3 d4 d5 d6 d7 band1 band2 band3 band4 bias_en vbn vbp icp vmid vhi vlo
 + vdd 0 kielo_bias
@@ -212,6 +221,17 @@ class Segment:
     period: float = 0.0
     settle: int = 2
     measure: int = 2
+    delay: float = 0.0
+
+    def longest(self):
+        """The longest time an edge may take through the line, from the expected delay where known.
+
+        A slower edge than this fails the run's checks, so a wrong expectation costs a run and
+        never a figure.
+        """
+        if self.delay:
+            return min(LONGEST * self.period, EXPECTED_MARGIN * self.delay + 50e-12)
+        return LONGEST * self.period
 
 
 def pwl(values, times, volts=False):
@@ -244,7 +264,8 @@ def schedule(segments, gated, start):
 
     REF runs on without a pause. A setting changes once the last measured edge of the segment
     before has left the line, and the edges after a change settle before any is measured. One
-    more edge follows the last measured one, so that no measured edge is the last in the line.
+    more edge follows the last measured one, so that no measured edge is the last in the line,
+    and the run stops once the last measured edge has left.
     """
     rises, periods = [], []
 
@@ -264,7 +285,7 @@ def schedule(segments, gated, start):
     for index, segment in enumerate(segments):
         if index:
             previous = segments[index - 1]
-            changes.append(rises[edges[-1][-1]] + LONGEST * previous.period)
+            changes.append(rises[edges[-1][-1]] + previous.longest())
             while time < changes[-1] + 50e-12:
                 time = add(time, previous.period)
         count = segment.settle + segment.measure
@@ -272,7 +293,7 @@ def schedule(segments, gated, start):
         for _ in range(count):
             time = add(time, segment.period)
     add(time, segments[-1].period)
-    stop = rises[-1] + LONGEST * segments[-1].period + 0.1e-9
+    stop = max(rises[edges[-1][-1]] + segments[-1].longest(), rises[-1] + 0.2e-9) + 0.1e-9
     return Plan(rises, periods, first, changes, edges, opening, stop)
 
 
@@ -285,18 +306,25 @@ def reference_pwl(rises, periods):
     return "vref refsrc 0 pwl(" + " ".join(points) + ")\nrref refsrc ref 100"
 
 
-def tuning_deck(segments, gated, start, ramp, ceiling):
-    plan = schedule(segments, gated, start)
+def tuning_deck(segments, gated, quiet, ceiling):
+    """The deck and its plan, started from the operating point or, with quiet, from a quiet transient."""
+    plan = schedule(segments, gated, TUNING_START)
     bands = [segment.band for segment in segments]
     codes = [segment.code for segment in segments]
     lines = [f"vband{k} band{k} 0 {pwl([band >= k for band in bands], plan.changes)}" for k in range(1, 5)]
     lines += [f"vd{k} d{k} 0 {pwl([(code >> k) & 1 for code in codes], plan.changes)}" for k in range(8)]
     enable = pwl([0, 1], [0.0, plan.opening]) if gated else "{vdd}"
     text = TUNING_DECK.format(
-        supply="vdd vdd 0 pwl(0 0 200p {vdd})" if ramp else "vdd vdd 0 {vdd}",
-        reference=reference_pwl(plan.rises, plan.periods), enable=enable, codes="\n".join(lines),
-        offset=pwl([segment.offset for segment in segments], plan.changes, volts=True),
-        stop=plan.stop, ceiling=ceiling, mode="uic" if ramp else "", method=METHOD)
+        supply="vdd vdd 0 {vdd}", reference=reference_pwl(plan.rises, plan.periods), enable=enable,
+        codes="\n".join(lines), offset=pwl([segment.offset for segment in segments], plan.changes, volts=True),
+        spine=SPINE_CAP, stop=plan.stop, ceiling=ceiling, mode="", method=METHOD)
+
+    # Find the operating point as a transient from 0 V with every source at its value at time 0
+    # ngspice's optran skips the plain Newton, gmin and source stepping, and the tuning run starts
+    # from the last point. The line is still then, and only nodes held by leakage (the idle pump
+    # and PFD stacks) are still moving.
+    if quiet:
+        text = text.replace("\nrun\n", f"\noptran 0 0 0 {QUIET_STEP:.6g} {QUIET_TIME:.6g} 0\nrun\n", 1)
     return text, plan
 
 
@@ -307,9 +335,8 @@ def edge_delays(path, vdd, plan):
     launch = measure.crossings(time, wave["v(tap0n)"], vdd / 2, "fall")
     arrival = measure.crossings(time, wave["v(tap8n)"], vdd / 2, "fall")
 
-    # Drop the crossings of a start from a supply ramp
-    # Every node starts at 0 V there, so the taps cross once or twice while the bias starts.
-    # The line must be still for a whole period before its first measured edge.
+    # Check that the line is still for a whole period before its first measured edge
+    # A quiet start begins with every node at 0 V, so the taps cross while the bias starts.
     begin = plan.rises[plan.first]
     early = [measure.crossings(time, wave[name], vdd / 2, edge)
              for name in ("v(tap0n)", "v(tap8n)") for edge in ("rise", "fall")]
@@ -320,12 +347,17 @@ def edge_delays(path, vdd, plan):
     launch, arrival = launch[launch > begin], arrival[arrival > begin]
     rises = np.array(plan.rises[plan.first:])
     periods = np.array(plan.periods[plan.first:])
-    if launch.size != rises.size or arrival.size != rises.size:
+    # Pair the falls edge by edge
+    # The run stops once the last measured edge has left, so the edge after it may not have arrived.
+    # A fall lost elsewhere pairs every later arrival with the launch before its own, one period
+    # early, which the limit on each delay catches.
+    if launch.size != rises.size or arrival.size not in (rises.size - 1, rises.size):
         raise BenchError(f"{path.parent.name}: {launch.size} tap 0 and {arrival.size} tap 8 falls "
                          f"for {rises.size} reference edges")
     lag = launch - rises
     if np.any((lag <= 0) | (lag >= periods / 2)):
         raise BenchError(f"{path.parent.name}: a tap 0 fall is not within half a period of its REF rise")
+    launch, periods = launch[:arrival.size], periods[:arrival.size]
     delays = arrival - launch
     if np.any((delays <= 0) | (delays >= LONGEST * periods)):
         raise BenchError(f"{path.parent.name}: a line delay is outside 0 to {LONGEST:.2f} periods")
@@ -335,35 +367,30 @@ def edge_delays(path, vdd, plan):
 def tuning_run(setting, name, segments, gated=False):
     """Line delays of every segment of one transient, and the first edge after the gate opens.
 
-    Where the operating point does not converge, the run is made again from a supply ramp with
-    every node at 0 V, the reference starting once the bias has settled. Where the transient stops
-    on its time step, it is made again with a finer one. Later runs of the bench start from the
-    setting that last completed, so a corner whose operating point fails pays for it once.
+    Where the operating point does not converge, the run is made again from a quiet transient.
+    Where the transient stops on its time step, it is made again with the next finer ceiling.
+    Later runs of the bench start from the setting that last completed, so a corner whose
+    operating point fails pays for it once.
     """
-    # Start the way the last run had to
-    # From a ramp, the bias takes 2 to 3 ns to start the line at ff and code 0, and every tap then
-    # settles within about one line delay, so REF waits two periods more after REF_START.
-    ramp, ceiling = setting.fallback
-    for attempt in range(3):
-        start = REF_START + 2 * segments[0].period if ramp else 0.2e-9
-        text, plan = tuning_deck(segments, gated, start, ramp, ceiling)
-        tag = name + ("_ramp" if ramp else "") + ("_fine" if ceiling != TUNING_CEILING else "")
+    quiet, ceiling = setting.fallback
+    while True:
+        text, plan = tuning_deck(segments, gated, quiet, ceiling)
+        tag = name + ("_quiet" if quiet else "") + (f"_{ceiling * 1e12:.0f}ps" if ceiling != TUNING_CEILING else "")
         try:
             folder, _ = setting.simulate(tag, text)
             break
         except SimulationError as error:
             message = str(error).lower()
-            if "op failed" in message and not ramp:
-                progress(f"{name}: no operating point, running again from a supply ramp")
-                ramp = True
-            elif "timestep too small" in message and ceiling == TUNING_CEILING:
-                progress(f"{name}: time step too small, running again with a {FINE_CEILING * 1e12:g} ps ceiling")
-                ceiling = FINE_CEILING
+            finer = [value for value in CEILINGS if value < ceiling]
+            if "op failed" in message and not quiet:
+                progress(f"{name}: no operating point, running again from a quiet transient")
+                quiet = True
+            elif "timestep too small" in message and finer:
+                progress(f"{name}: time step too small, running again with a {finer[0] * 1e12:g} ps ceiling")
+                ceiling = finer[0]
             else:
                 raise
-    else:
-        raise SimulationError(f"{name}: no run completed")
-    setting.fallback = (ramp, ceiling)
+    setting.fallback = (quiet, ceiling)
     launch, arrival, delays = edge_delays(folder / "tuning.txt", setting.vdd, plan)
 
     # Check that no setting changed while a measured edge was in the line
@@ -519,6 +546,13 @@ def code_for(points, target):
     return round(1 / x - CODE_BASE)
 
 
+def delay_at(points, code):
+    """Line delay at a code, from the current law through two measured (code, delay) points."""
+    (code0, delay0), (code1, delay1) = points
+    x0, x1 = 1 / (CODE_BASE + code0), 1 / (CODE_BASE + code1)
+    return delay0 + (delay1 - delay0) * (1 / (CODE_BASE + code) - x0) / (x1 - x0)
+
+
 def plan_band(plan, target):
     """The band whose planned range puts the delay nearest its geometric middle."""
     def distance(band):
@@ -533,14 +567,20 @@ def plan_band(plan, target):
 def band_ends(setting):
     """Delay of the line at both DAC ends of every band, VC at VMID.
 
-    Each end runs from its own operating point at a period equal to its planned delay, the
-    condition of a line locked there. A code step inside one run would need many edges before
-    the bias and the starved rails settle again.
+    Each DAC end is one run through the bands, each band at a period equal to its planned delay,
+    the condition of a line locked there. A band and period step moves the delay by up to 10 ps
+    on its first edge and under 2 ps on the next at tt, so two edges settle it. A code step would
+    need many more before the bias and the starved rails settle again, so each end has its own
+    run from its own operating point.
     """
     table = {}
+    plan = band_plan(setting.corner)
+    for end, code in enumerate((0, CODE_TOP)):
+        segments = [Segment(band, code, period=plan[band][end], settle=3 if band == 0 else 2) for band in range(BANDS)]
+        values, _ = tuning_run(setting, f"ends_c{code}", segments)
+        for band, delays in enumerate(values):
+            table[band, code] = steady(f"band {band} code {code}", delays, relative=END_TOLERANCE)
     for band in range(BANDS):
-        for code in (0, CODE_TOP):
-            table[band, code] = end_delay(setting, band, code)
         progress(f"band {band}: {table[band, 0] * 1e12:.1f} ps at code 0, "
                  f"{table[band, CODE_TOP] * 1e12:.1f} ps at code {CODE_TOP}")
     return table
@@ -554,9 +594,14 @@ def end_delay(setting, band, code):
     return steady(f"band {band} code {code}", delays, relative=END_TOLERANCE)
 
 
-def band_gain(setting, band, code, period):
-    """K_line about VMID, the first-edge offset and the signed pump currents at one band and code."""
-    segments = [Segment(band, code, -VC_STEP, period), Segment(band, code, +VC_STEP, period)]
+def band_gain(setting, band, code, period, expected=0.0):
+    """K_line about VMID, the first-edge offset and the signed pump currents at one band and code.
+
+    With the expected line delay given, VC steps as soon as the last edge at the low VC has left,
+    so a line shorter than the period needs no edge in flight across the step.
+    """
+    segments = [Segment(band, code, -VC_STEP, period, settle=1, delay=expected),
+                Segment(band, code, +VC_STEP, period, settle=1, delay=expected)]
     (low, high), first = tuning_run(setting, f"gain_b{band}_c{code}", segments, gated=True)
     late = steady(f"band {band} code {code} VC low", low)
     early = steady(f"band {band} code {code} VC high", high)
@@ -579,7 +624,7 @@ def blocks(setting):
         if 0 <= code <= CODE_TOP:
             reaching.append(band)
         code = min(CODE_TOP, max(0, code))
-        result = band_gain(setting, band, code, period)
+        result = band_gain(setting, band, code, period, delay_at(points, code))
         gains[band] = loop_gain(result["kline"], result["up"], result["down"], capacitor)
         offsets[band] = result["first_offset"]
         progress(f"band {band} code {code}: K_line {result['kline'] * 1e9:.3f} ps/mV, pump up "

@@ -86,6 +86,16 @@ def test_secant_on_the_law_with_a_fixed_part():
     assert code_for([(10, delay(10)), (40, delay(40)), (250, delay(250))], delay(30)) == 30
 
 
+def test_delay_at_inverts_code_for():
+    def delay(code):
+        return 0.3e-9 + 500e-9 / (384 + code)
+
+    points = [(0, delay(0)), (CODE_TOP, delay(CODE_TOP))]
+    for code in (0, 40, 128, CODE_TOP):
+        assert bench.delay_at(points, code) == pytest.approx(delay(code))
+        assert code_for(points, bench.delay_at(points, code)) == code
+
+
 def test_code_outside_the_band_is_not_clipped():
     points = [(0, 1.2e-9), (CODE_TOP, 0.8e-9)]
     assert code_for(points, 1.5e-9) < 0
@@ -136,7 +146,27 @@ def test_schedule_changes_only_after_measured_edges_leave():
         assert rises[after[0]] > change
         assert rises[after[0]] - change < period + 50e-12
     assert len(rises) == plan.edges[-1][-1] + 2
-    assert plan.stop > rises[-1] + period
+    assert plan.stop > rises[plan.edges[-1][-1]] + bench.LONGEST * period
+    assert plan.stop > rises[-1] + 0.2e-9
+
+
+def test_schedule_steps_early_behind_a_short_line():
+    # A 1.0 ns line at a 1.6 ns period has left the line well before the next REF rise
+    period, delay = 1.6e-9, 1.0e-9
+    segments = [Segment(0, 0, -0.02, period, settle=1, delay=delay), Segment(0, 0, 0.02, period, settle=1, delay=delay)]
+    plan = schedule(segments, True, 0.2e-9)
+    rises = np.array(plan.rises)
+    change = plan.changes[1]
+    assert change == pytest.approx(rises[plan.edges[0][-1]] + bench.EXPECTED_MARGIN * delay + 50e-12)
+    assert plan.edges[1][0] == plan.edges[0][-1] + 1
+    assert plan.stop == pytest.approx(rises[-1] + 0.3e-9)
+
+
+def test_schedule_keeps_an_edge_in_flight_behind_a_line_as_long_as_the_period():
+    period = 1.6e-9
+    segments = [Segment(4, 90, -0.02, period, settle=1, delay=period), Segment(4, 90, 0.02, period, settle=1, delay=period)]
+    plan = schedule(segments, True, 0.2e-9)
+    assert plan.edges[1][0] == plan.edges[0][-1] + 2
 
 
 def test_schedule_runs_each_segment_at_its_period():
@@ -237,6 +267,17 @@ def test_edge_delays_pair_each_launch_with_its_arrival(tmp_path):
     path = write_tuning_wave(tmp_path / "tuning.txt", plan, delays)
     _, _, measured = bench.edge_delays(path, 0.7, plan)
     np.testing.assert_allclose(measured, delays, atol=0.01 * PS)
+
+
+def test_edge_delays_allow_the_edge_after_the_last_measured_to_miss_the_stop(tmp_path):
+    period = 1.0e-9
+    plan = schedule([Segment(2, 100, 0.0, period, settle=1)], True, 0.2e-9)
+    count = len(plan.rises) - plan.first
+    delays = (900 + 2 * np.arange(count)) * PS
+    path = write_tuning_wave(tmp_path / "tuning.txt", plan, delays, drop=count - 1)
+    launch, _, measured = bench.edge_delays(path, 0.7, plan)
+    assert launch.size == count - 1
+    np.testing.assert_allclose(measured, delays[:-1], atol=0.01 * PS)
 
 
 def test_edge_delays_reject_a_lost_edge(tmp_path):
