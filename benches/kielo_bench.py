@@ -38,9 +38,10 @@ MAX_CYCLES = 90
 # Tuning runs
 TUNING_CEILING = 5e-12
 FINE_CEILING = 2e-12
-CEILINGS = (TUNING_CEILING, 3e-12, FINE_CEILING)
-QUIET_STEP = 20e-12
-QUIET_TIME = 10e-9
+CEILINGS = (TUNING_CEILING, 4e-12, 3e-12, FINE_CEILING)
+QUIET_STEP = 5e-12
+QUIET_TIME = 6e-9
+QUIET_TIME_UNGATED = 2e-9
 TUNING_START = 0.2e-9
 LOOP_CEILING = 3e-12
 METHOD = "trap"
@@ -69,6 +70,13 @@ BAND_PLANS = {
 def band_plan(corner):
     """The corner's band plan, or the typical one for a corner not in the table."""
     return BAND_PLANS.get(corner, BAND_PLANS["tt"])
+
+
+# Edges that settle the line after a band and period step while it runs, where the step leaves
+# no trace. The error of the first edge after the step decays by about 0.2 an edge at tt and at
+# once at ss. At ff it decays by only 0.4 to 0.6 an edge, and bands 1 to 3 settled 0.6 to 1.8 ps
+# away from a run started in the band, so every band end at ff runs alone.
+BAND_STEP_SETTLE = {"tt": 2, "ss": 2}
 
 
 # SIGNOFF_ variables that a sign-off run must set, by bench
@@ -321,10 +329,14 @@ def tuning_deck(segments, gated, quiet, ceiling):
 
     # Find the operating point as a transient from 0 V with every source at its value at time 0
     # ngspice's optran skips the plain Newton, gmin and source stepping, and the tuning run starts
-    # from the last point. The line is still then, and only nodes held by leakage (the idle pump
-    # and PFD stacks) are still moving.
+    # from the last point. VBN, VBP and the refbuf's filtered copies settle within 0.03 mV in 6 ns
+    # at ff, and only nodes held by leakage (the idle pump and PFD stacks) still move. A run
+    # without a gate settles on its own edges before any is measured, so 2 ns do there, but the
+    # first edge after the gate opens moved by 1.4 ps between 4 and 10 ns. Steps of 10 and 20 ps
+    # stop this transient at ff in every band with plates switched in.
     if quiet:
-        text = text.replace("\nrun\n", f"\noptran 0 0 0 {QUIET_STEP:.6g} {QUIET_TIME:.6g} 0\nrun\n", 1)
+        length = QUIET_TIME if gated else QUIET_TIME_UNGATED
+        text = text.replace("\nrun\n", f"\noptran 0 0 0 {QUIET_STEP:.6g} {length:.6g} 0\nrun\n", 1)
     return text, plan
 
 
@@ -568,15 +580,20 @@ def band_ends(setting):
     """Delay of the line at both DAC ends of every band, VC at VMID.
 
     Each DAC end is one run through the bands, each band at a period equal to its planned delay,
-    the condition of a line locked there. A band and period step moves the delay by up to 10 ps
-    on its first edge and under 2 ps on the next at tt, so two edges settle it. A code step would
-    need many more before the bias and the starved rails settle again, so each end has its own
-    run from its own operating point.
+    the condition of a line locked there. A code step would need many more edges than a band
+    step before the bias and the starved rails settle again, so each end has its own run from
+    its own operating point. Where a band step leaves a trace, every band end runs alone.
     """
     table = {}
     plan = band_plan(setting.corner)
+    settle = BAND_STEP_SETTLE.get(setting.corner)
     for end, code in enumerate((0, CODE_TOP)):
-        segments = [Segment(band, code, period=plan[band][end], settle=3 if band == 0 else 2) for band in range(BANDS)]
+        if not settle:
+            for band in range(BANDS):
+                table[band, code] = end_delay(setting, band, code)
+            continue
+        segments = [Segment(band, code, period=plan[band][end], settle=3 if band == 0 else settle)
+                    for band in range(BANDS)]
         values, _ = tuning_run(setting, f"ends_c{code}", segments)
         for band, delays in enumerate(values):
             table[band, code] = steady(f"band {band} code {code}", delays, relative=END_TOLERANCE)
