@@ -40,7 +40,7 @@ TUNING_CEILING = 5e-12
 FINE_CEILING = 2e-12
 CEILINGS = (TUNING_CEILING, 4e-12, 3e-12, FINE_CEILING)
 QUIET_STEP = 5e-12
-QUIET_TIME = 6e-9
+QUIET_TIME = 4e-9
 TUNING_START = 0.2e-9
 LOOP_CEILING = 3e-12
 METHOD = "trap"
@@ -328,10 +328,11 @@ def tuning_deck(segments, gated, quiet, ceiling):
 
     # Find the operating point as a transient from 0 V with every source at its value at time 0
     # ngspice's optran skips the plain Newton, gmin and source stepping, and the tuning run starts
-    # from the last point. VBN, VBP and the refbuf's filtered copies settle within 0.03 mV in 6 ns
-    # at ff, and only nodes held by leakage (the idle pump and PFD stacks) still move. After 2 ns
-    # the bias has not yet started the line at code 0, and tap 8 misses the first edges. Steps of
-    # 10 and 20 ps stop this transient at ff in every band with plates switched in.
+    # from the last point. After 2 ns the bias has not yet started the line at ff and code 0, and
+    # tap 8 misses the first edges. After 4 ns the refbuf's filtered VBP is 0.5 mV from where it
+    # settles, and the first edge after the gate opens (ff, band 1) is within 0.1 ps of the one
+    # after 10 ns. Only nodes held by leakage (the idle pump and PFD stacks) still move then.
+    # Steps of 10 and 20 ps stop this transient at ff in every band with plates switched in.
     if quiet:
         text = text.replace("\nrun\n", f"\noptran 0 0 0 {QUIET_STEP:.6g} {QUIET_TIME:.6g} 0\nrun\n", 1)
     return text, plan
