@@ -38,7 +38,7 @@ MAX_CYCLES = 90
 # Tuning runs
 TUNING_CEILING = 5e-12
 FINE_CEILING = 2e-12
-CEILINGS = (TUNING_CEILING, 4e-12, 3e-12, FINE_CEILING)
+CEILINGS = (TUNING_CEILING, 3e-12, FINE_CEILING)
 QUIET_STEP = 5e-12
 QUIET_TIME = 4e-9
 TUNING_START = 0.2e-9
@@ -184,7 +184,9 @@ xcpl up upb dn dnb icp 0 0 vmid vcx vdd 0 kielo_cp
 
 # Line with its real loads in segments of fixed band, code and VC
 # The combiner drives the spine buffer as in kielo_dll. An open CKI overshoots VDD by about
-# 40 mV at ff and -40 C, and the transient then stops on its time step at a 3 to 5 ps ceiling.
+# 40 mV at ff and -40 C, and the transient then stopped on its time step at 3, 4 and 5 ps ceilings,
+# which left only 2 ps. With the buffer, 3 ps runs there and reads within 0.4 ps of 2 ps, where
+# 4 ps read up to 1.7 ps long.
 TUNING_DECK = """* KIELO line tuning run
 .include header.spice
 .include cells.spice
