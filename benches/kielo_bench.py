@@ -71,10 +71,9 @@ def band_plan(corner):
     return BAND_PLANS.get(corner, BAND_PLANS["tt"])
 
 
-# Edges that settle the line after a band and period step while it runs, where the step leaves
-# no trace. The error of the first edge after the step decays by about 0.2 an edge at tt and at
-# once at ss. At ff it decays by only 0.4 to 0.6 an edge, and bands 1 to 3 settled 0.6 to 1.8 ps
-# away from a run started in the band, so every band end at ff runs alone.
+# Edges that settle the line after a band and period step while it runs
+# The error of the first edge after the step decays by about 0.2 an edge at tt and at once at ss.
+# At ff it decays by only 0.4 to 0.5 an edge, from up to 25 ps, so every band end there runs alone.
 BAND_STEP_SETTLE = {"tt": 2, "ss": 2}
 
 
@@ -582,7 +581,7 @@ def band_ends(setting):
     Each DAC end is one run through the bands, each band at a period equal to its planned delay,
     the condition of a line locked there. A code step would need many more edges than a band
     step before the bias and the starved rails settle again, so each end has its own run from
-    its own operating point. Where a band step leaves a trace, every band end runs alone.
+    its own operating point. Where a band step settles too slowly, every band end runs alone.
     """
     table = {}
     plan = band_plan(setting.corner)

@@ -55,8 +55,8 @@ with the output buffer) have not changed since commit 3932f55, on which the whol
   (doc/failures/bench-line-floating-loads.md).
 - **Line bench, ff and ff_rc_high.** With the rail restore stacks and the stronger band parts of
   the first-edge work, the line alone finds no operating point at -40 C, as the tuning decks do
-  (doc/failures/line-ff-operating-point.md). The blocks and loop benches start from a supply ramp
-  there; this bench does not yet.
+  (doc/failures/line-ff-operating-point.md). The blocks bench starts its tuning runs from a quiet
+  transient there and the loop bench from a supply ramp; this bench does neither yet.
 - **Line bench, ss and ff_hot_lowv.** The single edge that this bench launches from a DC start
   now runs alternately fast and slow through the cells (87 and 63 ps at ss, where the criterion is
   10 % of the mean of cells 2 to 7). The loop at ss, where the line runs at its reference, gives

@@ -25,8 +25,12 @@ Not found. The node that ngspice names is driven by a source, and the stop comes
 
 How long the gate was shut before the first edge did not matter: one, two or six reference periods gave the same first edge and steady delay within 0.01 ps.
 
+A later search found where the stop comes from. At the last accepted point the combiner's output stage is switching, and CKI, which the tuning deck left open, stands over VDD. Without the CKI stage (N49 to N54 of kielo_combiner) the ff deck runs at 5 ps, where it otherwise stops (doc/failures/line-ff-operating-point.md). With CKI driving kielo_obuf as in kielo_dll, the tt deck runs at 7 ps but reads band 1, code 255 0.5 ps short, and a gain run at 7 ps reads up to 7 ps off (band 0, code 0), so 5 ps stays the ceiling at tt and ss. A source of REF without breakpoints (smooth edges) saved 8% of the time points at tt but scattered the delays by 0.5 ps, because the points no longer fall at the same places on each REF edge.
+
 ## Fix
 Tuning runs use a 5 ps ceiling and one gated reference period. A tuning run that still stops on its time step is run again with 2 ps. The loop deck uses 3 ps. A 4 ps ceiling kept the first 18 comparisons within 0.3 ps of the 1 ps run, but moved the settled value of a whole run by 0.5 ps, so it was not taken.
 
 ## Runs
 TUNING_DECK of benches/kielo_bench.py with three VC segments, run by hand at each ceiling (build/exp/run_c2, run_c5, run_c10, run_c20, run_g10, run_g20, run_w1, run_w6) and stripped copies in build/exp/v. LOOP_DECK of benches/kielo_bench.py run to 22 reference cycles after wake at each ceiling (build/exp/loop_m1 to loop_m5), and `python3 benches/kielo_bench.py loop --corner tt --fref 6e8 --wake-error 50` with ceilings of 2, 3 and 4 ps (build/exp/full_c2, build/bench/loop_tt_600_p50). All at tt.
+
+The later step search at tt: /work/runs/blockscpu_exp/tt_c10, tt_c20, tt_ob_c5, tt_ob_c7, tt_gain_b0_c0_c7, tt_gain_b3_c0_c7 and tt_bref (smooth REF), with tt_full and tt_c2 as the 5 and 2 ps references.

@@ -5,6 +5,8 @@ With the band plates parked, the tap 8 dummies joined into inverters, VBN and VB
 
 The tuning runs then restarted from a supply ramp, and the block bench still did not complete. The ramp run stopped with "timestep too small" at the 5 ps ceiling, and the earlier bench then counted "8 tap 0 and 7 tap 8 falls for 7 reference edges" at 2 ps, because the taps crossed while the bias started (that run was not kept). With the reference started at 4 ns and the early crossings removed, band 2 at code 0 failed the quiet check instead, because tap 8 last rose 1.1 ns before its first reference edge.
 
+With the ramp start of the first fix, every ff tuning run also needed a 2 ps step ceiling, because at 5 ps the first reference edge stopped the transient on its time step. The blocks bench then took 2109 s of CPU at ff against 757 s at tt and 670 s at ss, and each of its 15 tuning runs simulated 5 to 6 ns of start before its first edge.
+
 ## Cause
 The operating point fails in the line itself, and no node without a DC path or latch with two states was found there. All the results below are for band 4, code 0 at ff.
 
@@ -21,11 +23,44 @@ The operating point fails in the line itself, and no node without a DC path or l
 
 Every tap is set by the level of tap 0 through inverters ten times wider than the keepers, every band plate reaches an output through an on switch or a rail through its parking device, and in the converged point of band 0 at code 0 no node of the line sits away from its rail. Only nodes of the bias and the pump do, and the stack nodes of the PFD, whose enable is low in this deck. Each tap 0 level therefore gives the line one state, and Newton reaches it from a guess near it. The failure lies in the continuation of ngspice (gmin and source stepping) on the -40 C models, which the same line passes at -20 C. The exact step that fails was not isolated. No node set or solver option was added, because none is needed to hold a node of the circuit.
 
+More continuation does not help. On the tuning deck at band 1 and code 0, 100 gmin steps, 100 source steps, 1000 iterations and a gmin factor of 2 all failed, and so did the deck without the NQP and NQN devices of the cells and refbuf. A 1e-12 or 1e-14 S shunt on every node (tried only as a diagnosis) did not make it converge either, so no node is floating. What does work is a transient from 0 V with every source at its value at time 0 (ngspice's optran). Steps of 20 ps find the point at band 0, but at band 1 steps of 10 and 20 ps stop on their time step, with or without a 1 or 2 ns supply ramp. Steps of 5 ps find it at every band.
+
+The 2 ps ceiling has a separate cause, the combiner's output stage. The tuning deck left CKI open, where kielo_dll drives kielo_obuf with it. When PAIR01 rises at the end of a pulse, CKI is pushed over VDD through the gate-drain capacitance of the stage (0.779 V against 0.735 V at the last accepted point), and Newton then fails at every shorter retry down to 6e-24 s. The runs below are band 0, code 0, from a supply ramp unless a quiet start is named, at ff.
+
+| Tuning deck, changed | Ceiling | Result |
+|---|---|---|
+| as drawn | 3, 4, 5 ps | stops at 6.27, 5.59 and 5.11 ns |
+| as drawn | 2 ps | runs |
+| combiner without N49 to N54 (CKI stage) | 5 ps | runs |
+| combiner without N49, N50 or without N51 to N54 | 5 ps | runs |
+| CKI driving kielo_obuf and a 50 fF spine | 5 ps | stops at 5.84 ns |
+| CKI driving kielo_obuf and a 50 fF spine | 3 ps | runs |
+| as above, quiet start | 3, 4 ps | run |
+| as above, quiet start | 5 ps | stops at 1.20 ns |
+
+Gear, KLU, `itl4=200`, `pivrel=0.1`, `chgtol` of 1e-15 and 1e-16 and a `rshunt` of 1e9 or 1e12 ohm (the last two as a diagnosis) all stopped on the same step or a later one. At tt the deck stops at 10 and 20 ps with the same combiner nodes moving at the last accepted point.
+
+A coarser step also reads the delay wrong at ff. From quiet starts, with the spine buffer on CKI:
+
+| Ceiling | Band 0, code 0, fourth edge | Band 2, code 0, eighth edge |
+|---|---|---|
+| 2 ps | 967.49 ps | 1314.23 ps |
+| 3 ps | 967.17 ps | 1313.83 ps |
+| 4 ps | 967.80 ps | 1315.9 ps on the fifth edge, still rising |
+
+The loaded CKI has no effect on the line delay: band 1 at code 255 at tt read 738.14 ps with the buffer and 738.13 ps without it, both at 5 ps.
+
+The supply-ramp start of the first fix also cost more than it had to. After the ramp the taps are at their levels within 0.8 ns, and VBN, VBP and the refbuf's filtered VBPF within 0.5 mV of where they settle after 4 ns and within 0.03 mV after 6 ns, but every run then waited 3 ns plus two periods at a 2 ps ceiling. A gated run's first edge moved by only 0.09 ps between a quiet start of 4 ns and one of 10 ns (band 1, code 0, 600 MHz), and after 2 ns the bias had not yet started the line at code 0, so tap 8 missed the first edges.
+
 The supply-ramp start was unreliable for a different reason. From 0 V, the bias takes 2 to 3 ns to start the line at ff and code 0, and every cell starts at once, so tap 8 settles about one line delay after tap 0. A fixed reference start of 3 or 4 ns left the slowest bands still moving when the first reference edge came.
 
 ## Fix
-The tuning runs keep the supply-ramp start, which a real circuit also makes. The reference now starts at 3 ns plus two periods of the first segment. Crossings before the first reference edge are dropped, and the run fails if any tap crossed less than one period before that edge. Every delay still comes from the settle and measure edges of each segment, and the steady check still applies. A bench run carries the start that last completed (supply ramp, 2 ps ceiling) on to its later tuning runs, so the failing operating point and the 5 ps stop are paid once.
+The tuning deck now loads CKI with kielo_obuf and the 50 fF spine, as kielo_dll does. Where the operating point does not converge, a tuning run starts from a quiet transient of 4 ns in 5 ps steps (optran with the plain Newton, gmin and source stepping skipped), with REF held low and the line gate as at time 0, and REF then starts at 0.2 ns as it does at tt and ss. No node set or shunt is added, and the quiet transient only replaces the continuation: nodes held by leakage alone (the stacks of the idle pump and of the PFD, whose enable is low in this deck) are still moving after it, by 25 to 90 mV between 3 and 10 ns, as they would be 4 ns after power-up. A run that stops on its time step is made again at 3 ps and then at 2 ps. Crossings before the first reference edge are still dropped, and the run still fails if any tap crossed less than one period before that edge. A bench run carries the start and the ceiling that last completed (quiet start, 3 ps at ff) on to its later tuning runs, so the failing operating point and the 5 ps stop are paid once.
 
 ## Runs
 - `.op` of the tuning deck at all 10 band ends, and the variants of the table: build/ff/op_b*, build/ff/nocomb, nopfd, nocp, core, core_ideal, ideal_noref, l_*, t-20, t0 and ns_*.
 - `python3 benches/kielo_bench.py blocks --corner ff` with the 4 ns start: build/ff/blocks1 (band 2 at code 0 fails the quiet check). With the fix: build/ff/blocks2.
+- The continuation options, the shunt diagnosis and the optran steps on the tuning deck at band 1, code 0, ff: /work/runs/blockscpu_exp/ffop_b1_*, ffop_gs12, ffop_gs14, ffop_noq and ffq_b1_*; the quiet transient traced over 40 ns: ff_quiet.
+- The step stops and the variants of the ceiling table: /work/runs/blockscpu_exp/ff_c3, ff_c4, ff_c5, ff_c5_* (nocomb, nocki, nopmos, nonmos, obuf, gear, klu, itl, piv, q15, q16, rs9, rshunt), ff_c3_obuf, ff_opob_c3, ff_opob_c4, ff_opob_c5; at tt tt_c10, tt_c20, tt_ob_c5 and tt_ob_c7.
+- The ceilings' readings: ff_opob_c3, ff_opob_c4 and ff_opob10_c2, and single band 2, code 0 tuning runs with eight edges in /work/runs/blockscpu_exp/py/ff_b2c0_2ps and ff_b2c0_3ps. The 4 ps figure comes from a blocks bench run at 4 ps that was stopped and not kept. The quiet-start lengths: the band 1 gain run of the blocks bench in py/gain_ff_b1_q4e-09 and py/gain_ff_b1_q1e-08.
+- The blocks bench with the ramp start and 2 ps: `signoff sim signoff/kielo.toml blocks --corner ff -j 1 --out /work/runs/blocks_ff`. With this fix: the same command with `--out /work/runs/blockscpu_ff`.

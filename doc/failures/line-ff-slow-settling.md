@@ -1,0 +1,23 @@
+# Delay line: slow settling at ff
+
+## What failed
+The blocks bench was to time both DAC ends of all five bands in two runs, one per DAC end, stepping the band and the period between segments while the line runs. At tt and ss two edges after each step were enough, and every band end agreed within 0.1 ps with a run started in that band. At ff the error after a step decayed by only 0.4 to 0.5 an edge, so two edges left band 1 at code 0 outside the steady check (1123.1 and 1120.7 ps, against 1.1 ps allowed).
+
+| Corner | Edges after the step from band 0 to band 1, code 0, from the band's steady delay |
+|---|---|
+| tt | +9.1, +1.9, +0.4, +0.1 ps |
+| ss | -1.7, 0.0, 0.0 ps |
+| ff | +24.7, +9.8, +3.9, +1.5 ps |
+
+Extrapolated from their decay, the band ends that these ff runs approach agree with runs started in the band within about 0.5 ps, so the step leaves no lasting trace. The line settles slowly at ff from a quiet start in its own band too. Run at its planned delay, band 1 at code 0 read 1125.5, 1121.2, 1119.9, 1119.5, 1119.3 and 1119.2 ps on its first edges, and band 3 rose from 1533.1 to 1537.6 ps over eight edges. In the gain runs at 600 MHz, where the line is shorter than the period, the same bands settle within two edges.
+
+## Cause
+Not found. At the REF rises after the step into band 1, the band 1 plates of cell 4 sat at 0.40 V (P) and 0.33 V (N) and moved by 1 to 4 mV an edge, and the VNS of cell 4 by 0.5 to 1 mV an edge, while VBN, VBP and the refbuf's filtered copies settled within the first edge. Nodes that charge only by subthreshold conduction at -40 C, through a band switch at the edge of its range, are the likely cause.
+
+## Fix
+None in the circuit. The blocks bench steps bands inside one run only at tt and ss. At ff, six edges after each step would cost more than a run for every band end, so every band end there runs alone with three settling edges, as before. The loop bench's first comparisons after wake at ff, where the line runs at its period, may see this settling. That has not been checked.
+
+## Runs
+- `signoff sim signoff/kielo.toml blocks --corner tt|ss -j 1 --out /work/runs/blockscpu_tt|blockscpu_ss`, against the runs started in each band in /work/runs/blockscpu_base_tt and blockscpu_base_ss.
+- The ff run with band steps at a 3 ps ceiling: the first attempt of /work/runs/blockscpu_ff (not kept, its edges are quoted above), and the same deck with probes on the bias, on VPS and VNS of cell 4 and on the band 1 plates in /work/runs/blockscpu_exp/ff_ends_probe.
+- Band 1 and band 3 at code 0 from a quiet start with eight edges: /work/runs/blockscpu_exp/py/ff_b1c0 and ff_b3c0.
