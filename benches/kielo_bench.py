@@ -360,8 +360,9 @@ def edge_delays(path, vdd, plan):
     periods = np.array(plan.periods[plan.first:])
     # Pair the falls edge by edge
     # The run stops once the last measured edge has left, so the edge after it may not have arrived.
-    # A fall lost elsewhere pairs every later arrival with the launch before its own, one period
-    # early, which the limit on each delay catches.
+    # A fall lost elsewhere pairs every later arrival with the launch an edge before its own, and
+    # the delay then reads a period long. The limit on each delay catches that wherever the line
+    # is longer than 0.35 of its period, as it is in every tuning run.
     if launch.size != rises.size or arrival.size not in (rises.size - 1, rises.size):
         raise BenchError(f"{path.parent.name}: {launch.size} tap 0 and {arrival.size} tap 8 falls "
                          f"for {rises.size} reference edges")

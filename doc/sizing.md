@@ -123,7 +123,7 @@ With the netlists of this revision, `python3 benches/kielo_bench.py blocks --cor
 | ss | 2.29 | 7.75 | 17.1 |
 | ff | 2.30 | 6.75 | 33.6 |
 
-The ff operating point of LINE_DECK does not converge at any band. This comes from the temperature of -40 C and from several nodes held only by off devices, of which the band plates are one (doc/failures/loop-ff-timestep.md), so the block bench runs every ff tuning point from a supply ramp. An earlier run with KLU gave 950.7 ps at code 0 and 618.8 ps at code 255 in band 0 (build/band_series/r3_ff, made with the trial capacitors of 46 to 95 fF and the previous kielo_refbuf). benches/line_spacing.py and benches/line_history.py add KLU and a nodeset on VBN and VBP at ff, and benches/line_sweep.py adds KLU to its own options. None of the three has been run at ff since.
+The ff operating point of LINE_DECK does not converge at any band. This comes from the temperature of -40 C and from several nodes held only by off devices, of which the band plates are one (doc/failures/loop-ff-timestep.md), so the block bench starts every ff tuning point from a quiet transient (doc/failures/line-ff-operating-point.md). An earlier run with KLU gave 950.7 ps at code 0 and 618.8 ps at code 255 in band 0 (build/band_series/r3_ff, made with the trial capacitors of 46 to 95 fF and the previous kielo_refbuf). benches/line_spacing.py and benches/line_history.py add KLU and a nodeset on VBN and VBP at ff, and benches/line_sweep.py adds KLU to its own options. None of the three has been run at ff since.
 
 The steps are about 1.2 to 1.25, not 1.45, because the delay does not follow 1/I_B over the DAC range. With the earlier band capacitors and shunt switches (benches/line_sweep.py, not rerun since), the relative sensitivity -d ln(delay) / d ln(I_B) at tt is 0.90 in band 0, 0.88 in band 1, 0.86 in band 2, 0.84 in band 3 and 0.82 in band 4, both from a 5% step about 25 uA and from the DAC ends. The line gain is therefore K_line = s g T with s = 0.82 to 0.90, and a pump current scaled by 1.45 to the power of minus the band does not hold the loop gain. Scale it by the inverse of the measured delay at the locked point instead (1.2 to 1.3 a band).
 
