@@ -71,7 +71,16 @@ first edge after standby, judged where a band reaches the reference (band 4 at 6
 | ff | 2.19 | 6.38 | 33.6 | 0.28, 0.27, 0.24, 0.23, 0.24 | -0.2 | 1441 |
 
 Each loop run took 10 to 15 core-minutes at tt and ss and 19 at ff on a loaded machine, and the
-blocks bench 10 at tt and ss and about 22 at ff, where every tuning run starts from a supply ramp.
+blocks bench 10 at tt and ss and about 22 at ff, where every tuning run started from a supply ramp.
+The blocks bench now times the five bands of each DAC end in one run at tt and ss, shortens its
+gain runs, and starts the ff tuning runs from a quiet transient at a 3 ps ceiling instead of a
+supply ramp at 2 ps (doc/failures/line-ff-operating-point.md). Run beside the earlier bench on the
+same machine at tt, it took 570 s against 765 s (/work/runs/blockscpu_ab_new_tt and
+blockscpu_ab_base_tt). On their own it took 645 s at tt, 650 s at ss and 1098 s at ff, against
+757, 670 and 2109 s, with the machine more loaded during the new runs (/work/runs/blockscpu_tt,
+blockscpu_ss and blockscpu_ff against blockscpu_base_tt, blockscpu_base_ss and blocks_ff). Their
+figures differ from the earlier bench's by at most 0.001 GHz in the range, 0.08 % in the least band
+overlap, 0.001 in a and 0.2 ps in the first-edge offsets.
 Standby draws 11 to 14 % of active power against the 10 % stretch goal. The crossings of
 doc/crossings.md are run outside CI.
 

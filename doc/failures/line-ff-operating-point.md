@@ -5,7 +5,7 @@ With the band plates parked, the tap 8 dummies joined into inverters, VBN and VB
 
 The tuning runs then restarted from a supply ramp, and the block bench still did not complete. The ramp run stopped with "timestep too small" at the 5 ps ceiling, and the earlier bench then counted "8 tap 0 and 7 tap 8 falls for 7 reference edges" at 2 ps, because the taps crossed while the bias started (that run was not kept). With the reference started at 4 ns and the early crossings removed, band 2 at code 0 failed the quiet check instead, because tap 8 last rose 1.1 ns before its first reference edge.
 
-With the ramp start of the first fix, every ff tuning run also needed a 2 ps step ceiling, because at 5 ps the first reference edge stopped the transient on its time step. The blocks bench then took 2109 s of CPU at ff against 757 s at tt and 670 s at ss, and each of its 15 tuning runs simulated 5 to 6 ns of start before its first edge.
+With the ramp start of the first fix, every ff tuning run also needed a 2 ps step ceiling, because at 5 ps the first reference edge stopped the transient on its time step. The blocks bench then took 2109 s of CPU at ff against 757 s at tt and 670 s at ss, and each of its 15 tuning runs simulated 4 to 7 ns of start before its first edge.
 
 ## Cause
 The operating point fails in the line itself, and no node without a DC path or latch with two states was found there. All the results below are for band 4, code 0 at ff.
@@ -63,4 +63,4 @@ The tuning deck now loads CKI with kielo_obuf and the 50 fF spine, as kielo_dll 
 - The continuation options, the shunt diagnosis and the optran steps on the tuning deck at band 1, code 0, ff: /work/runs/blockscpu_exp/ffop_b1_*, ffop_gs12, ffop_gs14, ffop_noq and ffq_b1_*; the quiet transient traced over 40 ns: ff_quiet.
 - The step stops and the variants of the ceiling table: /work/runs/blockscpu_exp/ff_c3, ff_c4, ff_c5, ff_c5_* (nocomb, nocki, nopmos, nonmos, obuf, gear, klu, itl, piv, q15, q16, rs9, rshunt), ff_c3_obuf, ff_opob_c3, ff_opob_c4, ff_opob_c5; at tt tt_c10, tt_c20, tt_ob_c5 and tt_ob_c7.
 - The ceilings' readings: ff_opob_c3, ff_opob_c4 and ff_opob10_c2, and single band 2, code 0 tuning runs with eight edges in /work/runs/blockscpu_exp/py/ff_b2c0_2ps and ff_b2c0_3ps. The 4 ps figure comes from a blocks bench run at 4 ps that was stopped and not kept. The quiet-start lengths: the band 1 gain run of the blocks bench in py/gain_ff_b1_q4e-09 and py/gain_ff_b1_q1e-08.
-- The blocks bench with the ramp start and 2 ps: `signoff sim signoff/kielo.toml blocks --corner ff -j 1 --out /work/runs/blocks_ff`. With this fix: the same command with `--out /work/runs/blockscpu_ff`.
+- The blocks bench with the ramp start and 2 ps: `signoff sim signoff/kielo.toml blocks --corner ff -j 1 --out /work/runs/blocks_ff`, and at tt and ss /work/runs/blockscpu_base_tt and blockscpu_base_ss. With this fix: the same command with `--out /work/runs/blockscpu_ff` (1098 s).
