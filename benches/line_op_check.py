@@ -18,18 +18,23 @@ def main():
     parser.add_argument("--codes", default="0,255")
     parser.add_argument("--dir", required=True)
     args = parser.parse_args()
-    setting = bench.Setting(argparse.Namespace(corner=args.corner, fref=6e8, wake_error=0, dir=args.dir))
+    setting = bench.Setting(argparse.Namespace(bench="blocks", corner=args.corner, fref=6e8, wake_error=0,
+                                               dir=args.dir), env={})
+    plan = bench.band_plan(args.corner)
 
-    # Run each point once, with no supply-ramp retry
+    # Run each point once at its planned delay, with no quiet-start retry
     failures = 0
     for band in map(int, args.bands.split(",")):
         for code in map(int, args.codes.split(",")):
             name = f"line_b{band}_c{code}"
             try:
-                delay = bench._line_delay(setting, band, code, 0.0, bench.TUNING_PERIOD, name, 0.2e-9, False)
+                segment = bench.Segment(band, code, period=plan[band][0 if code == 0 else 1], settle=3)
+                text, schedule = bench.tuning_deck([segment], False, False, bench.TUNING_CEILING)
+                folder, _ = setting.simulate(name, text)
+                delay = bench.edge_delays(folder / "tuning.txt", setting.vdd, schedule)[2][-1]
                 print(f"{args.corner} band {band} code {code}: operating point found, line delay {delay * 1e12:.1f} ps",
                       flush=True)
-            except SimulationError as error:
+            except (SimulationError, bench.BenchError) as error:
                 failures += 1
                 print(f"{args.corner} band {band} code {code}: FAILED {error}", flush=True)
     print(f"cpu_s = {setting.cpu:.0f}")
