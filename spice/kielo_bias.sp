@@ -86,11 +86,14 @@ NC5 CB4 PD VSS VSS nmos_rvt l=20n nfin=108 $ dropped by BAND4
 NW4 ICP BAND4 CB4 VDD pmos_slvt l=20n nfin=28 $ passes the leg with a small drop while ICP is low
 
 * Divide VDD for the window
-RL1 VDD VHI {62k*rspread}
-RL2 VHI VMID {8k*rspread}
-RL3 VMID VLO {8k*rspread}
-RL4 VLO LBOT {61.5k*rspread}
-NL1 LBOT EN VSS VSS nmos_lvt l=20n nfin=8 $ power-down switch, about 0.5 kohm on
+* The ladder also charges C_c through the preset in standby, so its impedance at VMID sets
+* how soon VC sits at VMID. At 140 kohm in all (35 kohm at VMID) that took 4 to 7 ns an
+* e-fold, and a loop woken 16 ns after the bias started had VC 4 to 8 mV off the settled VMID.
+RL1 VDD VHI {15.5k*rspread}
+RL2 VHI VMID {2k*rspread}
+RL3 VMID VLO {2k*rspread}
+RL4 VLO LBOT {15.25k*rspread}
+NL1 LBOT EN VSS VSS nmos_lvt l=20n nfin=16 $ power-down switch, about 250 ohm on, which RL4 makes up
 
 * Load every net with wire
 Cw_PREF PREF VSS {cwire*cspread}

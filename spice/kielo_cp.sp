@@ -42,13 +42,22 @@ N23 dn_bias enable_n VSS VSS nmos_rvt l=20n nfin=1 $ holds the DN mirror and the
 * Two transmission gates in series form a T switch. While preset is off, the
 * middle node follows the dummy node, so the gate next to VC sees almost no
 * voltage and does not leak charge off C_c.
-N24 VC PRESET preset_mid VSS nmos_slvt l=20n nfin=24 $ 24 fins settle C_c within 1 ns at ss
-N25 VC preset_n preset_mid VDD pmos_slvt l=20n nfin=24 $ pairs N24
-N26 preset_mid PRESET VMID VSS nmos_slvt l=20n nfin=24 $ outer gate, same as N24
-N27 preset_mid preset_n VMID VDD pmos_slvt l=20n nfin=24 $ pairs N26
+N24 VC preset_g preset_mid VSS nmos_slvt l=20n nfin=24 $ 24 fins settle C_c within 1 ns at ss from a stiff VMID
+N25 VC preset_gn preset_mid VDD pmos_slvt l=20n nfin=24 $ pairs N24
+N26 preset_mid preset_g VMID VSS nmos_slvt l=20n nfin=24 $ outer gate, same as N24
+N27 preset_mid preset_gn VMID VDD pmos_slvt l=20n nfin=24 $ pairs N26
 N28 preset_mid preset_n dummy VSS nmos_slvt l=20n nfin=1 $ holds the middle node at the dummy level
-N29 preset_n PRESET VSS VSS nmos_rvt l=20n nfin=2 $ drives the 24-fin pmos gates
+N29 preset_n PRESET VSS VSS nmos_rvt l=20n nfin=2 $ drives the pmos gates through RPGN
 N30 preset_n PRESET VDD VDD pmos_rvt l=20n nfin=2 $ matched to N29
+
+* Ramp the switch gates
+* With sharp gate edges the pmos halves opened last and alone, and their channel charge
+* lifted VMID by 56 mV at tt. The ladder took a few hundred ps to pull it back, and the
+* bias passed the step to the line just as the first edge after wake left, 6 ps slow.
+* Ramped gates keep VC, the middle node and VMID joined until the channels are nearly
+* gone, so the charge spreads over C_c and VC moves by under 0.3 mV.
+RPG PRESET preset_g {60k*rspread}
+RPGN preset_n preset_gn {60k*rspread}
 
 * Control capacitor
 * 120 fF sets a near 0.27 at tt with the band-scaled pump current of kielo_bias.
@@ -75,5 +84,7 @@ Cw_follower_tail follower_tail VSS {cwire*cspread}
 Cw_enable_n enable_n VSS {cwire*cspread}
 Cw_preset_mid preset_mid VSS {cwire*cspread}
 Cw_preset_n preset_n VSS {cwire*cspread}
+Cw_preset_g preset_g VSS {cwire*cspread}
+Cw_preset_gn preset_gn VSS {cwire*cspread}
 Cw_VC VC VSS {cwire*cspread}
 .ends kielo_cp
