@@ -236,13 +236,17 @@ is not built yet, the finding is also an open row of ``signoff/pending``.
      - Single 64-fin mirrors set every high time against every low time, so their mismatch moves
        the duty.
      - serious
-     - Comes with the series-pair mirrors and the mismatch bench.
-     - Pending (``kielo:spec:skew_mid_tap``).
+     - Comes with the series-pair mirrors.
+     - The mismatch bench (``benches/mismatch.py``) prints each sample's duty beside its skew: 2.2
+       to 3.8 points of duty sigma at ss, mostly from the combiner's pulse gates (pending
+       ``duty_mismatch``, ``kielo:spec:skew_mid_tap``).
    * - R17
      - More fins at the same current do not cut the cells' mismatch in the cold corner.
      - serious
      - Comes with the impedance level scaling through series pairs.
-     - Pending (``kielo:spec:skew_mid_tap``).
+     - ``skew_mid_tap`` (mismatch bench, 30 seeded samples at ss): 9.56 ps at -40 C and 4.42 ps at
+       125 C, with sigma_e of 2.98 and 1.57 % a cell, before the scaling is applied (pending
+       ``kielo:spec:skew_mid_tap``).
    * - R18
      - The wake error was made by shifting the reference period, so the 1 GHz runs left the
        specification's range.
@@ -258,9 +262,10 @@ is not built yet, the finding is also an open row of ``signoff/pending``.
      - Every unselected band plate is parked by a 16-fin device, each tap 8 dummy drain reaches
        its own source through 200 ohm, VBN and VBP are held by plain capacitors, and the idle pump
        of the tuning decks drives VC. The operating point of the line at -40 C still fails in the
-       solver's continuation with no floating node found, so the tuning runs start from a supply
-       ramp there (doc/failures/line-ff-operating-point.md). Every ff loop run reaches its end;
-       three of the four then stop on the first-comparison check (pending).
+       solver's continuation, and a 1e-12 S shunt on every node does not make it converge, so no
+       node floats. The tuning runs there start from a quiet transient (ngspice's optran) instead,
+       and the tuning deck drives kielo_obuf and the spine from CKI as kielo_dll does, which removed
+       the 2 ps step ceiling (doc/failures/line-ff-operating-point.md).
      - ``lock_corners`` and every loop row at ff.
    * - R20
      - phase_errors stopped silently with tap 8, the band order was assumed, a steadiness check
@@ -294,9 +299,13 @@ is not built yet, the finding is also an open row of ``signoff/pending``.
      - The CPU time of the loop runs exceeded the 30-minute aim of CI.
      - serious
      - Each loop run measures only its own band's codes and gain, starts with one gated period,
-       runs a counted number of cycles set from the block-measured a, and stops there.
-     - The loop bench prints ``devices``, ``cycles_run`` and ``cpu_s``; the closing note of each change
-       gives the CI wall time.
+       runs a counted number of cycles set from the block-measured a, and stops there. The loop
+       deck starts with the stored codes in the registers and wakes after four logic cycles
+       instead of eight. The blocks bench measures the band ends at tt and ss in one run for each
+       DAC end, and every tuning run stops once its last measured edge has left the line.
+     - The loop, blocks and mismatch benches print ``cpu_s``, and the loop bench ``devices`` and
+       ``cycles_run``; the closing note of each change gives the CI wall time. The blocks bench
+       is still over 8 core-minutes at tt and ff (pending ``loop_cpu_time``).
    * - R25
      - The reference current rises 1.6 times from -40 to 125 C at fixed codes.
      - serious
