@@ -39,7 +39,7 @@ MAX_CYCLES = 90
 TUNING_CEILING = 5e-12
 FINE_CEILING = 2e-12
 CEILINGS = (TUNING_CEILING, 3e-12, FINE_CEILING)
-QUIET_STEP = 5e-12
+QUIET_STEPS = (5e-12, 2e-12)
 QUIET_TIME = 4e-9
 TUNING_START = 0.2e-9
 LOOP_CEILING = 3e-12
@@ -125,7 +125,7 @@ class Setting:
             default = default.with_name(default.name + f"_{self.wake_error * 1e12:+.0f}ps")
         self.folder = pathlib.Path(values["DIR"] or default)
         self.cpu = 0.0
-        self.fallback = (False, TUNING_CEILING)
+        self.fallback = (None, TUNING_CEILING)
 
     def simulate(self, name, text, allow=()):
         """Write one deck in its own folder, run it, and return the folder and the log."""
@@ -315,7 +315,7 @@ def reference_pwl(rises, periods):
 
 
 def tuning_deck(segments, gated, quiet, ceiling):
-    """The deck and its plan, started from the operating point or, with quiet, from a quiet transient."""
+    """The deck and its plan, started from the operating point or from a quiet transient of step quiet."""
     plan = schedule(segments, gated, TUNING_START)
     bands = [segment.band for segment in segments]
     codes = [segment.code for segment in segments]
@@ -333,9 +333,10 @@ def tuning_deck(segments, gated, quiet, ceiling):
     # tap 8 misses the first edges. After 4 ns the refbuf's filtered VBP is 0.5 mV from where it
     # settles, and the first edge after the gate opens (ff, band 1) is within 0.1 ps of the one
     # after 10 ns. Only nodes held by leakage (the idle pump and PFD stacks) still move then.
-    # Steps of 10 and 20 ps stop this transient at ff in every band with plates switched in.
+    # Steps of 10 and 20 ps stop this transient at ff in every band with plates switched in, and
+    # 5 ps stops it at band 4 and code 0 with the stiffer window ladder, where 2 ps runs.
     if quiet:
-        text = text.replace("\nrun\n", f"\noptran 0 0 0 {QUIET_STEP:.6g} {QUIET_TIME:.6g} 0\nrun\n", 1)
+        text = text.replace("\nrun\n", f"\noptran 0 0 0 {quiet:.6g} {QUIET_TIME:.6g} 0\nrun\n", 1)
     return text, plan
 
 
@@ -379,24 +380,32 @@ def edge_delays(path, vdd, plan):
 def tuning_run(setting, name, segments, gated=False):
     """Line delays of every segment of one transient, and the first edge after the gate opens.
 
-    Where the operating point does not converge, the run is made again from a quiet transient.
-    Where the transient stops on its time step, it is made again with the next finer ceiling.
+    Where the operating point does not converge, the run is made again from a quiet transient,
+    and where that stops, from one with a finer step. Where the tuning transient stops on its time
+    step, it is made again with the next finer ceiling.
     Later runs of the bench start from the setting that last completed, so a corner whose
     operating point fails pays for it once.
     """
     quiet, ceiling = setting.fallback
     while True:
         text, plan = tuning_deck(segments, gated, quiet, ceiling)
-        tag = name + ("_quiet" if quiet else "") + (f"_{ceiling * 1e12:.0f}ps" if ceiling != TUNING_CEILING else "")
+        tag = (name + (f"_quiet{quiet * 1e12:.0f}ps" if quiet else "")
+               + (f"_{ceiling * 1e12:.0f}ps" if ceiling != TUNING_CEILING else ""))
         try:
             folder, _ = setting.simulate(tag, text)
             break
         except SimulationError as error:
             message = str(error).lower()
             finer = [value for value in CEILINGS if value < ceiling]
+            quieter = [value for value in QUIET_STEPS if quiet and value < quiet]
             if "op failed" in message and not quiet:
                 progress(f"{name}: no operating point, running again from a quiet transient")
-                quiet = True
+                quiet = QUIET_STEPS[0]
+            elif "transient op failed" in message and quieter:
+                progress(f"{name}: quiet start stopped, running again with {quieter[0] * 1e12:g} ps steps")
+                quiet = quieter[0]
+            elif "transient op failed" in message:
+                raise
             elif "timestep too small" in message and finer:
                 progress(f"{name}: time step too small, running again with a {finer[0] * 1e12:g} ps ceiling")
                 ceiling = finer[0]

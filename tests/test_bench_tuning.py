@@ -287,3 +287,51 @@ def test_edge_delays_reject_a_lost_edge(tmp_path):
     path = write_tuning_wave(tmp_path / "tuning.txt", plan, np.full(count, 900 * PS), drop=1)
     with pytest.raises(BenchError):
         bench.edge_delays(path, 0.7, plan)
+
+
+# Start and step fallbacks of a tuning run
+
+class ScriptedSetting:
+    """Stands in for a bench setting whose runs fail with the given ngspice messages in turn."""
+
+    def __init__(self, messages):
+        self.messages = list(messages)
+        self.tags = []
+        self.decks = []
+        self.fallback = (None, bench.TUNING_CEILING)
+
+    def simulate(self, name, text, allow=()):
+        self.tags.append(name)
+        self.decks.append(text)
+        raise bench.SimulationError(self.messages.pop(0) if self.messages else "stopped: no more runs")
+
+
+OP_FAILED = "Error: Transient op failed, timestep too small; Error: The operating point could not be simulated"
+STEP_FAILED = "doAnalyses: TRAN:  Timestep too small"
+
+
+def run_scripted(messages):
+    setting = ScriptedSetting(messages)
+    with pytest.raises(bench.SimulationError, match="no more runs"):
+        bench.tuning_run(setting, "end", [Segment(0, 0, period=1e-9)])
+    return setting
+
+
+def test_failed_operating_point_starts_quiet_then_finer():
+    setting = run_scripted([OP_FAILED, OP_FAILED])
+    assert setting.tags == ["end", "end_quiet5ps", "end_quiet2ps"]
+    assert "optran" not in setting.decks[0]
+    assert "optran 0 0 0 5e-12" in setting.decks[1]
+    assert "optran 0 0 0 2e-12" in setting.decks[2]
+
+
+def test_quiet_start_that_fails_at_the_finest_step_stops():
+    setting = ScriptedSetting([OP_FAILED, OP_FAILED, OP_FAILED])
+    with pytest.raises(bench.SimulationError, match="Transient op failed"):
+        bench.tuning_run(setting, "end", [Segment(0, 0, period=1e-9)])
+    assert setting.tags == ["end", "end_quiet5ps", "end_quiet2ps"]
+
+
+def test_time_step_failure_steps_the_ceiling_down():
+    setting = run_scripted([STEP_FAILED, STEP_FAILED])
+    assert setting.tags == ["end", "end_3ps", "end_2ps"]
