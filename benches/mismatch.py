@@ -13,8 +13,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.kielo_bench import (CODE_TOP, QUIET_STEPS, QUIET_TIME, BenchError, band_plan, code_for,  # noqa: E402
-                                 code_sources, figure, plan_band, reference_pwl)
+from benches.kielo_bench import (CODE_TOP, QUIET_STEPS, BenchError, band_plan, code_for, code_sources,  # noqa: E402
+                                 figure, plan_band, reference_pwl)
 from benches.spicerun import CORNERS, SimulationError, prepare, run  # noqa: E402
 from model import measure  # noqa: E402
 from model import skew  # noqa: E402
@@ -30,6 +30,7 @@ SEEDS = [20261220 + 7919 * index for index in range(30)]
 # timed. One more REF rise follows, so tap 0 falls again as the timed edge reaches tap 8, as in a
 # locked line. The clean line's runs time a third edge as well, to show that the second has settled.
 REF_DELAY = 0.1e-9
+QUIET_TIME = 12e-9
 TIMED_EDGE = 2
 CHECK_EDGE = 3
 STOP_AFTER = 1.2
@@ -336,13 +337,15 @@ class Bench:
         if self.guess is not None:
             (folder / "guess.spice").write_text(self.guess)
         # Start from a quiet transient where the operating point fails
-        # The line's continuation fails at -40 C here as in the tuning decks, and later runs keep
-        # the start that last worked.
+        # The line's continuation fails at -40 C here as in the tuning decks. At ss and -40 C the
+        # bias needs about 12 ns to start from 0 V, where 4 ns left the line 25 % slow. Runs with
+        # the clean line's operating point as their guess start from it instead.
         deck = folder / "sample.sp"
+        quiet = None if self.guess is not None else self.quiet
         while True:
             text = SAMPLE_DECK.format(flat="line_flat.spice", reference=reference_pwl(rises, periods),
                                       codes=code_sources(band, code), offset=offset, taps=" ".join(TAPS),
-                                      subckt="kielo_line_sample", analysis=quiet_start(analysis, self.quiet))
+                                      subckt="kielo_line_sample", analysis=quiet_start(analysis, quiet))
             deck.write_text(text)
             before = resource.getrusage(resource.RUSAGE_CHILDREN)
             try:
@@ -350,19 +353,21 @@ class Bench:
                 break
             except SimulationError as error:
                 message = str(error).lower()
-                quieter = [step for step in QUIET_STEPS if self.quiet and step < self.quiet]
-                if "op failed" in message and not self.quiet:
+                quieter = [step for step in QUIET_STEPS if quiet and step < quiet]
+                if "op failed" in message and not quiet:
                     progress(f"{name}: no operating point, running again from a quiet transient")
-                    self.quiet = QUIET_STEPS[0]
+                    quiet = QUIET_STEPS[0]
                 elif "transient op failed" in message and quieter:
                     progress(f"{name}: quiet start stopped, running again with {quieter[0] * 1e12:g} ps steps")
-                    self.quiet = quieter[0]
+                    quiet = quieter[0]
                 else:
                     raise
             finally:
                 after = resource.getrusage(resource.RUSAGE_CHILDREN)
                 self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
                 self.runs += 1
+        if self.guess is None:
+            self.quiet = quiet
         if "cannot create a new element" in log:
             raise SimulationError(f"{name}: KLU refused a starting guess")
         return folder, log
