@@ -32,62 +32,56 @@ reference cycle, a = K_line I_cp / C_c, is set by ratios of mirrors and capacito
 
 ## Results
 
-Every figure below is from transistors (the schematic, no layout). The loop figures come from
-`signoff sim signoff/kielo.toml loop --corner C` on the netlists of commit d262701, which runs
-`python3 benches/kielo_bench.py loop` at both references and both wake errors. The loop starts in
-standby with its codes written through the register port, wakes with VC preset to VMID and the
-line's delay set E away from the reference period, and runs with every analog block as
-transistors and the logic in Icarus through ngspice's d_cosim. Wake error E is the line's delay
-minus the reference period at wake.
+Every figure below is from transistors (the schematic, no layout). The tt and ss figures come from
+`signoff run signoff/kielo.toml` on commit 66be996, and the ff figures from
+`signoff sim signoff/kielo.toml blocks loop --corner ff` on commit bd64572, whose only change to
+the benches since is the retry of a tuning run's quiet start that the ff corner needs. The loop
+bench (`python3 benches/kielo_bench.py loop`) runs at both references and both wake errors. The
+loop starts in standby with its stored codes loaded in the registers at reset, wakes with VC
+preset to VMID and the line's delay set E away from the reference period, and runs with every
+analog block as transistors and the logic in Icarus through ngspice's d_cosim. Wake error E is the
+line's delay minus the reference period at wake.
 
-| Figure | Limit | tt 600 MHz +50 / -50 ps | tt 1 GHz +50 / -50 ps | ss 600 MHz +50 / -50 ps | ss 1 GHz +50 / -50 ps | ff 600 MHz +50 ps |
-|---|---|---|---|---|---|---|
-| First phase error (ps) | within a fifth of E | +51.3 / -45.9 | +55.6 / -43.9 | +56.5 / -45.9 | +56.8 / -42.5 | +57.2 |
-| Lock (reference cycles) | 30 | 8 / 7 | 7 / 6 | 10 / 8 | 7 / 7 | 10 |
-| Relock from the fall of STBY (cycles) | 30 | 11 / 10 | 10 / 9 | 13 / 11 | 10 / 10 | 13 |
-| Static phase error (ps) | 10 | 0.9 / 4.7 | 1.8 / 2.5 | 2.7 / 3.7 | 7.3 / 5.2 | 7.9 |
-| Loop bandwidth over f_ref | 1/60 to 1/10 | 0.050 / 0.055 | 0.062 / 0.083 | 0.042 / 0.049 | 0.054 / 0.059 | 0.042 |
-| a from block runs / from the phase decay | 0.15 to 0.40 (design) | 0.25 / 0.28, 0.27 / 0.29 | 0.27 / 0.32, 0.34 / 0.41 | 0.22 / 0.23, 0.24 / 0.26 | 0.22 / 0.29, 0.25 / 0.31 | 0.23 / 0.23 |
-| Model against transistors on the step (%) | 20 | 3.0 / 12.6 | 4.9 / **21.8** | 1.6 / 10.3 | 8.2 / 17.1 | 6.0 |
-| Worst output duty error (%) | 3 at 1 GHz | 1.1 / 0.9 | 2.1 / 0.7 | 1.3 / 1.3 | 1.2 / 1.7 | 0.3 |
-| Supply power, locked (mW) | 13 at 1 GHz, tt | 4.0 / 4.0 | 4.9 / 4.3 | 3.8 / 3.8 | 4.4 / 4.4 | 4.3 |
-| Standby power over active (%) | 10 (stretch) | 11.5 / 12.2 | 12.1 / 13.6 | 11.6 / 12.4 | 12.7 / 14.0 | 11.3 |
+| Figure | Limit | tt 600 MHz +50 / -50 ps | tt 1 GHz +50 / -50 ps | ss 600 MHz +50 / -50 ps | ss 1 GHz +50 / -50 ps | ff 600 MHz +50 / -50 ps | ff 1 GHz +50 / -50 ps |
+|---|---|---|---|---|---|---|---|
+| First phase error (ps) | within a fifth of E | +47.7 / -49.3 | +52.2 / -47.8 | +54.9 / -50.1 | +52.8 / -44.7 | +51.4 / -44.7 | +56.3 / -46.6 |
+| Lock (reference cycles) | 30 | 8 / 7 | 7 / 6 | 10 / 8 | 8 / 7 | 10 / 7 | 8 / 6 |
+| Relock from the fall of STBY (cycles) | 30 | 11 / 10 | 10 / 9 | 13 / 11 | 11 / 10 | 13 / 10 | 11 / 9 |
+| Static phase error (ps) | 10 | 0.9 / 4.7 | 1.8 / 2.4 | 2.8 / 3.8 | 7.0 / 5.1 | 8.0 / 9.1 | 0.3 / 4.9 |
+| Loop bandwidth over f_ref | 1/60 to 1/10 | 0.049 / 0.053 | 0.060 / 0.080 | 0.042 / 0.049 | 0.052 / 0.058 | 0.043 / 0.054 | 0.050 / 0.069 |
+| Model against transistors on the step (%) | 20 | 5.7 / 8.7 | 6.9 / 12.6 | 4.8 / 5.9 | 5.3 / 8.0 | 8.3 / 7.4 | 8.1 / 12.9 |
+| Worst output duty error (%) | 3 at 1 GHz | 1.1 / 0.9 | 2.1 / 0.7 | 1.3 / 1.3 | 1.2 / 1.7 | 0.3 / 0.5 | 1.2 / 0.9 |
+| Supply power, locked (mW) | 13 at 1 GHz, tt | 4.0 / 4.0 | 4.9 / 4.3 | 3.8 / 3.8 | 4.4 / 4.4 | 4.4 / 4.4 | 5.6 / 5.6 |
+| Standby power over active (%) | 10 (stretch) | 11.8 / 12.4 | 12.3 / 13.9 | 11.8 / 12.6 | 12.8 / 14.2 | 11.6 / 12.2 | 11.7 / 12.7 |
+| One core (s) |  | 978 / 936 | 644 / 637 | 1045 / 957 | 679 / 627 | 1224 / 1134 | 740 / 734 |
+| a from block runs / from the phase decay | 0.15 to 0.40 (design) | 0.25 / 0.26, 0.28 / 0.29 | 0.27 / 0.31, 0.34 / 0.40 | 0.22 / 0.23, 0.24 / 0.26 | 0.22 / 0.28, 0.25 / 0.31 | 0.23 / 0.24, 0.26 / 0.29 | 0.26 / 0.27, 0.32 / 0.35 |
 
-At tt, 1 GHz and -50 ps the phase-step model misses by 21.8 % of the step, because the first
-corrections after wake fall short of the pump's charge (doc/failures/loop-slow-first-response.md).
-At ff (0.735 V, -40 C) the run at 600 MHz and +50 ps meets every row, and the other three stop on
-the bench's own check that the first phase error lies within a fifth of the wake error: it comes
-8 to 10 ps later than the tuning runs predict (-39.8 and +62.6 ps at 1 GHz, -39.5 ps at 600 MHz,
-doc/failures/loop-first-comparison-shift.md). The duty error is judged at 1 GHz only.
+Every loop row is met at every corner, reference and wake sign. The duty error is judged at 1 GHz
+only. The one-core times were taken on a machine running 14 to 17 simulations on 8 cores, so they
+read higher than on a quiet one.
 
-The blocks bench (`signoff sim signoff/kielo.toml blocks`, same commit) gives the range, the band
+The blocks bench (`python3 benches/kielo_bench.py blocks`, same runs) gives the range, the band
 overlap, the gain a of every band at its point for 600 MHz or its nearest DAC end, and the line's
 first edge after standby, judged where a band reaches the reference (band 4 at 600 MHz):
 
-| Corner | Lowest output (GHz) | Highest output (GHz) | Least band overlap (%) | a, bands 0 to 4 | First edge off steady (ps) | CPU (s) |
+| Corner | Lowest output (GHz) | Highest output (GHz) | Least band overlap (%) | a, bands 0 to 4 | First edge off steady (ps) | One core (s) |
 |---|---|---|---|---|---|---|
-| tt | 1.98 | 6.44 | 26.7 | 0.29, 0.27, 0.25, 0.26, 0.26 | +0.3 | 626 |
-| ss | 2.23 | 7.47 | 15.4 | 0.20, 0.22, 0.22, 0.21, 0.23 | +0.4 | 572 |
-| ff | 2.19 | 6.38 | 33.6 | 0.28, 0.27, 0.24, 0.23, 0.24 | -0.2 | 1441 |
+| tt | 1.98 | 6.44 | 26.7 | 0.29, 0.27, 0.25, 0.26, 0.26 | +0.3 | 612 |
+| ss | 2.23 | 7.47 | 15.3 | 0.20, 0.22, 0.21, 0.21, 0.23 | +0.4 | 529 |
+| ff | 2.19 | 6.38 | 33.6 | 0.28, 0.27, 0.24, 0.23, 0.24 | -0.1 | 1166 |
 
-Each loop run took 10 to 15 core-minutes at tt and ss and 19 at ff on a loaded machine, and the
-blocks bench 10 at tt and ss and about 22 at ff, where every tuning run started from a supply ramp.
-The blocks bench now times the five bands of each DAC end in one run at tt and ss, shortens its
-gain runs, and starts the ff tuning runs from a quiet transient at a 3 ps ceiling instead of a
-supply ramp at 2 ps (doc/failures/line-ff-operating-point.md). Run beside the earlier bench on the
-same machine at tt, it took 570 s against 765 s (/work/runs/blockscpu_ab_new_tt and
-blockscpu_ab_base_tt). On their own it took 645 s at tt, 650 s at ss and 1098 s at ff, against
-757, 670 and 2109 s, with the machine more loaded during the new runs (/work/runs/blockscpu_tt,
-blockscpu_ss and blockscpu_ff against blockscpu_base_tt, blockscpu_base_ss and blocks_ff). Their
-figures differ from the earlier bench's by at most 0.001 GHz in the range, 0.08 % in the least band
-overlap, 0.001 in a and 0.2 ps in the first-edge offsets.
-Standby draws 11 to 14 % of active power against the 10 % stretch goal. The crossings of
-doc/crossings.md are run outside CI.
+The blocks bench times the five bands of each DAC end in one run at tt and ss, and starts the ff
+tuning runs from a quiet transient at a 3 ps step ceiling (doc/failures/line-ff-operating-point.md).
+It is still over its aim of 8 core-minutes at tt and ff, and each loop run at 600 MHz over 15
+(pending `loop_cpu_time`). Standby draws 11 to 14 % of active power against the 10 % stretch goal.
+The crossings of doc/crossings.md are run outside CI.
 
-The mismatch bench (`signoff sim signoff/kielo.toml mismatch -j 2`, commit 20fa0a3) runs 30
-seeded samples of the reference buffer, the line and the combiner at ss and 600 MHz, with 25 mV
-over the root of nfin on each of their 372 devices, and corrects each sample onto its own line
-delay as the loop would (doc/sizing.md, Line mismatch):
+The mismatch bench (`python3 benches/mismatch.py`) runs 30 seeded samples of the reference buffer,
+the line and the combiner at ss and 600 MHz, with 25 mV over the root of nfin on each of their 372
+devices, and corrects each sample onto its own line delay as the loop would (doc/sizing.md, Line
+mismatch). The 125 C figures are from the `signoff run` on commit 66be996, and the -40 C figures
+from `signoff sim signoff/kielo.toml mismatch --at temp=-40` on commit 9007bb7, which starts the
+cold runs from a quiet transient:
 
 | Figure | Limit | ss, -40 C | ss, 125 C |
 |---|---|---|---|
@@ -95,7 +89,7 @@ delay as the loop would (doc/sizing.md, Line mismatch):
 | 90% upper bound (ps) | | 11.53 | 5.34 |
 | sigma_e per cell (%) and the law's tap 4 (ps) | | 2.98, 8.77 | 1.57, 4.62 |
 | Output duty sigma, cycles 0 to 3 (points) | | 2.2 to 2.6 | 2.7 to 3.8 |
-| One core (s) | | 483 | 405 |
+| One core (s) | | 641 | 338 |
 
 The skew misses the limit cold (doc/failures/line-mismatch-skew-cold.md), and the combiner's pulse
 gates spread the output duty under mismatch (doc/failures/combiner-duty-mismatch.md).

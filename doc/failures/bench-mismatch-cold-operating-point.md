@@ -19,3 +19,6 @@ The bench's decks use KLU. Each sample then starts from the clean line's operati
 
 ## Runs
 /work/runs/mismatch_proto/a/opcold (op.log, op3.log, dct.log, op4.log, op5.log) and rampcold, and the node-set comparison in /work/runs/mismatch_try_hot/sample_01.
+
+## Later failure: KLU at -40 C with the lower window ladder
+With the window ladder of kielo_bias lowered to a quarter of its resistance, the first deck at ss and -40 C found no operating point with KLU either, and the cold run of the clean-clone `signoff run` of commit 66be996 stopped. The deck now starts from a quiet transient where the operating point fails (optran, 5 ps steps, then 2 ps), as the tuning decks do at ff. A quiet start of 4 ns left the bias short at -40 C, so the first edge took 350 ps to reach tap 0 and the line ran 25 % slow; after 12 and 25 ns the tap times agreed, so the bench gives the quiet start 12 ns. Only the runs before the clean line's operating point is known start this way, and the samples start from that point as a node set. Runs: the probe deck with optran over 4, 12 and 25 ns in /work/runs/mm_optran and /work/runs/mmq_*, and the cold bench with the fix in `signoff sim signoff/kielo.toml mismatch --at temp=-40` on commit 9007bb7 (/work/runs/fig3_mm, 641 s of one core, the same figures as before).

@@ -64,3 +64,6 @@ The tuning deck now loads CKI with kielo_obuf and the 50 fF spine, as kielo_dll 
 - The step stops and the variants of the ceiling table: /work/runs/blockscpu_exp/ff_c3, ff_c4, ff_c5, ff_c5_* (nocomb, nocki, nopmos, nonmos, obuf, gear, klu, itl, piv, q15, q16, rs9, rshunt), ff_c3_obuf, ff_opob_c3, ff_opob_c4, ff_opob_c5; at tt tt_c10, tt_c20, tt_ob_c5 and tt_ob_c7.
 - The ceilings' readings: ff_opob_c3, ff_opob_c4 and ff_opob10_c2, and single band 2, code 0 tuning runs with eight edges in /work/runs/blockscpu_exp/py/ff_b2c0_2ps and ff_b2c0_3ps. The 4 ps figure comes from a blocks bench run at 4 ps that was stopped and not kept. The quiet-start lengths: the band 1 gain run of the blocks bench in py/gain_ff_b1_q4e-09 and py/gain_ff_b1_q1e-08.
 - The blocks bench with the ramp start and 2 ps: `signoff sim signoff/kielo.toml blocks --corner ff -j 1 --out /work/runs/blocks_ff`, and at tt and ss /work/runs/blockscpu_base_tt and blockscpu_base_ss. With this fix: the same command with `--out /work/runs/blockscpu_ff` (1098 s).
+
+## Later failure: the quiet start at band 4
+With the window ladder lowered to a quarter of its resistance (doc/failures/loop-first-comparison-shift.md), the quiet start itself stopped on its time step at ff in band 4 and code 0, in the blocks bench and in the loop bench's wake search at 600 MHz ("Transient op failed, timestep too small"). The bench read that message as a stop of the tuning transient and retried at 3 and 2 ps ceilings, which did not touch the quiet start's 5 ps step, so both benches stopped. A quiet start of 2 ps steps found the point where 5 ps did not (and 5 ps with a 1 ns supply ramp did not). The tuning run now tells the two failures apart: a failed quiet start is made again with 2 ps steps, and a failed tuning transient with the next finer ceiling. Runs: the failing bench runs in the clean-clone `signoff run` of commit 66be996 (blocks and loop at ff, 600 MHz, -50 ps), the optran steps on that deck in /work/runs/optran_*, and the blocks and loop benches at ff with the fix in `signoff sim signoff/kielo.toml blocks loop --corner ff` on commit bd64572 (/work/runs/fig2_ff).
