@@ -6,12 +6,22 @@ At tt, 1 GHz and -50 ps the phase-step model missed the transistors by 21.8 % of
 
 ## Cause
 
-Not isolated. The pump delivered the expected charge: the first DN pulse was 45.8 ps wider than the reset pulse and moved VC by 24.7 mV, the second by 21 mV. The edge launched with the first pulse (tap 0 at 4.030 ns after STBY fell, the pulse from 4.044 to 4.147 ns) came out only 4.5 ps later, where K_line of 0.617 ps/mV and a bias that follows within about 150 ps predict about 12 ps. Over the whole step, VC fell by about 82 mV and the phase moved by 41 ps, an average K_line of 0.50 ps/mV against 0.617 ps/mV measured at the locked point. Two effects therefore add up: K_line rises by about a fifth from VMID to VMID - 82 mV, which the block gain taken at the locked point does not see, and part of the VC step reaches the line's delay only over the next two or three edges, which the step bench (`benches/bias_step.py`, edge 0 sharing 1.00 to 1.05 of the change) does not show. The slow part was not found in this revision.
+The pump delivered the expected charge (the first DN pulse moved VC by 24.7 mV), and the edge launched with it saw the new VC in full. The first correction was small because the edge before it, the first edge after wake, was slow. The line delays of that run, each set against the tuning run's delay at the VC that the edge saw (band 1, code 87, 949.3, 993.5 and 1018.2 ps at VMID, VMID - 80 mV and VMID - 120 mV), were:
+
+| Edge after wake | 0 | 1 | 2 | 3 | settled |
+|---|---|---|---|---|---|
+| Loop delay (ps) | 955.5 | 961.2 | 971.4 | 980.2 | 997.5 |
+| Over the tuning run (ps) | +6.3 | -0.5 | -1.3 | -1.2 | +2.8 |
+
+The +6.3 ps of edge 0 is the kick that the opening preset switch gave VMID, which the bias passed on to VBN and VBP while that edge crossed the line, and it is gone by edge 1 (doc/failures/loop-first-comparison-shift.md). The first difference lost those 6 ps. Two smaller effects remain after the fix.
+
+1. K_line rises away from VMID. A quadratic through the three tuning points gives 0.51 ps/mV at VMID and 0.62 ps/mV at VMID - 100 mV, where the bench takes the block gain. The first corrections of a -50 ps step, taken near VMID, are therefore about a sixth smaller than the model's, and the last ones larger.
+2. The loop's line runs 2 to 3 ps slower than the tuning deck at the same VC once the pump pulses every cycle, and about 1 ps faster while the first large pulses last (edges 1 to 3 above). This also shows on edge 0, which meets the first pump pulse as it reaches tap 8.
 
 ## Fix
 
-None yet. The block gain should be taken over the VC span that the step covers, and the loop deck's bias nodes and starved rails compared edge by edge with those of the step bench.
+The preset switch and the ladder of doc/failures/loop-first-comparison-shift.md. At tt, 1 GHz and -50 ps the phase error now runs -47.8, -38.6, -27.5, -18.4, -12.1, -8.0 ps, and the model agrees within 12.6 % of the step (clean-clone `signoff run` of commit 66be996), against 21.8 % before. Effects 1 and 2 are left as they are. Effect 1 is the current law of the cells (the delay follows 1 / I and the current is linear in VC), and it would belong in the model's gain, taken over the span the step covers. Effect 2 is open in the other note.
 
 ## Runs
 
-`signoff sim signoff/kielo.toml loop --corner tt` (build/signoff/kielo.sim.loop/spec/loop/tt_fref_1000000000.0_wake_error_ps_-50), with the pulse widths and VC read from its loop/loop.txt.
+Before: `python3 benches/kielo_bench.py loop --corner tt --fref 1e9 --wake-error -50` through a probing wrapper (/work/runs/wake_base_tt), which repeats the figures of `signoff sim signoff/kielo.toml loop --corner tt` on the earlier netlists. After: the same wrapper (/work/runs/wake_g6l4_tt_-50) and `signoff sim signoff/kielo.toml loop --corner tt -j 3 --out /work/runs/wake_tt`.
