@@ -211,6 +211,8 @@ The first edge through the line after standby must take its steady delay within 
 | NIB1N to NIB4P | kielo_line | nmos_rvt and pmos_rvt 64 fins | hold the band complements against the kicks of the N outputs, which cancel between cells k and k+4 in a locked line but not on the first half period |
 | NR1P to NR4N, NRT1P to NRT4N | kielo_dcell, kielo_line | rvt 16 fins | hold the parked plates at their rails against the off switches' leakage while the line runs |
 | RDPP, RDNP, RDPN, RDNN | kielo_line | 200 ohm times rspread | tie each tap 8 dummy drain to its own source, so the dummies keep no charge from the edges before standby |
+| RPG, RPGN | kielo_cp | 60 kohm times rspread | ramp the gates of the preset switch, so its channel charge spreads over C_c when it opens instead of lifting VMID, and through it the bias, as the first edge leaves |
+| RL1 to RL4, NL1 | kielo_bias | 15.5, 2, 2 and 15.25 kohm times rspread, nmos_lvt 16 fins | leave 8.8 kohm at VMID, so the preset brings VC from 100 mV off to within 0.1 mV of VMID 12 ns after it shuts at ss (doc/failures/loop-first-comparison-shift.md) |
 
 The blocks bench's first-edge offset is within 1.3 ps at tt and ss for both references. At ff the kicks that the first half period gives VBN and VBP still leave 2.5 to 4.4 ps, measured from a supply ramp because the ff operating point is not found (doc/failures/line-first-edge.md). The restore stacks load the cell inputs and outputs, so the fast end of the range moved more than the slow end:
 
