@@ -35,10 +35,11 @@ def main():
     folder = setting.folder / "loop"
     folder.mkdir(parents=True, exist_ok=True)
     vvp = bench.build_logic(folder)
-    plusargs = f'"+band={args.band}" "+dac={args.code}" "+wake={bench.WAKE_LOGIC_CYCLES}"'
+    standby = bench.standby_cycles(args.period)
+    plusargs = f'"+band={args.band}" "+dac={args.code}" "+wake={standby}"'
     logic = bench.LOGIC.format(vvp=vvp.name, plusargs=plusargs)
     span = 28 * args.period
-    stop = bench.LOOP_REF_START + (bench.WAKE_LOGIC_CYCLES + 2) * 4 * args.period + span
+    stop = bench.LOOP_REF_START + (standby + 2) * 4 * args.period + span
     text = bench.LOOP_DECK.format(reference=bench.reference_source(args.period, bench.LOOP_REF_START),
                                   spine=bench.SPINE_CAP, logic=logic, limit=stop, ceiling=args.step,
                                   method=bench.METHOD, waves="loop.txt", armed=bench.LOOP_REF_START + 4 * args.period,

@@ -688,20 +688,29 @@ def draw_tuning(path, table, setting):
 
 # Loop bench
 
-def wake_candidate(setting, period, band, code, centre=None):
-    """Line delay at VMID and the first edge after the gate opens, and K_line about centre if given."""
+def wake_candidate(setting, period, band, code, centre=None, known=None):
+    """Line delay at VMID and the first edge after the gate opens, and K_line about centre if given.
+
+    With known, an earlier candidate at the same band and code, its delay at VMID and its first
+    edge are taken over, and the run holds only the two VC offsets about centre.
+    """
     # Give the first setting two more edges, because the bias takes a few periods to settle
     # after the gate opens and the line drifts by up to 1 ps an edge at 1 GHz meanwhile.
-    segments = [Segment(band, code, 0.0, period, settle=4)]
+    segments = [] if known else [Segment(band, code, 0.0, period, settle=4)]
     if centre is not None:
-        segments += [Segment(band, code, centre - VC_STEP, period), Segment(band, code, centre + VC_STEP, period)]
+        segments += [Segment(band, code, centre - VC_STEP, period, settle=2 if segments else 4),
+                     Segment(band, code, centre + VC_STEP, period)]
     name = f"wake_b{band}_c{code}" + ("_gain" if centre is not None else "")
     values, first = tuning_run(setting, name, segments, gated=True)
-    delay = steady(f"band {band} code {code}", values[0])
-    result = dict(band=band, code=code, delay=delay, first_offset=first - delay, kline=None)
+    if known:
+        result = dict(band=band, code=code, delay=known["delay"], first_offset=known["first_offset"], kline=None)
+        progress(f"{name}: delay at VMID and first edge from wake_b{band}_c{code}")
+    else:
+        delay = steady(f"band {band} code {code}", values.pop(0))
+        result = dict(band=band, code=code, delay=delay, first_offset=first - delay, kline=None)
     if centre is not None:
-        low = steady(f"band {band} code {code} VC {centre - VC_STEP:+.3f} V", values[1])
-        high = steady(f"band {band} code {code} VC {centre + VC_STEP:+.3f} V", values[2])
+        low = steady(f"band {band} code {code} VC {centre - VC_STEP:+.3f} V", values[0])
+        high = steady(f"band {band} code {code} VC {centre + VC_STEP:+.3f} V", values[1])
         result["kline"] = (low - high) / (2 * VC_STEP)
     return result
 
@@ -724,7 +733,8 @@ def wake_point(setting, period, error):
     moved = None
     with_gain = False
     for _ in range(MAX_CANDIDATES):
-        result = wake_candidate(setting, period, band, code, centre if with_gain else None)
+        result = wake_candidate(setting, period, band, code, centre if with_gain else None,
+                                measured.get((band, code)) if with_gain else None)
         measured[band, code] = result
         miss = result["delay"] - target
         progress(f"band {band} code {code}: {result['delay'] * 1e12:.1f} ps at a {period * 1e12:.1f} ps "
@@ -810,7 +820,7 @@ delete all
 stop when time > $&finish
 resume
 wrdata {waves} v(xdll.tap0n) v(xdll.tap8n) v(ref) v(ckout) v(stby) v(xdll.vc) i(vdd)
-+ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xdll.up) v(xdll.dn)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xdll.up) v(xdll.dn) v(xdll.vmid)
 .endc
 .end
 """
@@ -828,11 +838,27 @@ abridge_out [dband1 dband2 dband3 dband4 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dpfd dc
 .model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20p t_fall=20p
 """
 
-# Logic cycles (REF/4) from reset to the release of STBY in benches/loop_top.sv. The codes are in
-# the registers from reset and the bias is enabled at the second, so the third lets it settle and
-# the fourth is the standby power window.
-WAKE_LOGIC_CYCLES = 4
+# Standby from the supply ramp to the settled preset
+# benches/loop_top.sv holds the codes, the enables and STATE_STANDBY from reset, so the bias and
+# the VC preset start with the supply. At ss the ladder charges C_c from 0 V with a time constant
+# of 1.7 ns, and VC is 0.1 mV from its settled value after 14 ns. The four reference periods of
+# the standby check and the standby power window follow that time.
+STANDBY_TIME = 14e-9
 LOOP_REF_START = 1.5e-9
+
+# Largest move of VC over the four reference periods before wake
+# 0.25 mV is 0.18 ps of line delay at 0.7 ps/mV, under the 0.3 ps of decay the run length leaves.
+STANDBY_VC_DRIFT = 0.25e-3
+
+
+def standby_cycles(period):
+    """Logic cycles from reset to the release of STBY that first cover STANDBY_TIME and four periods.
+
+    CLK_DIV first rises on the second REF rise, and benches/loop_top.sv releases its back door
+    after that edge, so STBY can fall on the second CLK_DIV rise at the earliest.
+    """
+    first = LOOP_REF_START + period
+    return max(2, math.ceil((STANDBY_TIME + 4 * period - first) / (4 * period)) + 1)
 
 
 def build_logic(folder):
@@ -871,11 +897,12 @@ def loop(setting, plot=None):
     folder = setting.folder / "loop"
     folder.mkdir(parents=True, exist_ok=True)
     vvp = build_logic(folder)
-    plusargs = f'"+band={band}" "+dac={code}" "+wake={WAKE_LOGIC_CYCLES}"'
+    standby = standby_cycles(period)
+    plusargs = f'"+band={band}" "+dac={code}" "+wake={standby}"'
     logic = LOGIC.format(vvp=vvp.name, plusargs=plusargs)
     span = (cycles + 0.5) * period
-    limit = LOOP_REF_START + (WAKE_LOGIC_CYCLES + 2) * 4 * period + span
-    progress(f"loop run of {cycles} reference cycles after the fall of STBY")
+    limit = LOOP_REF_START + (standby + 2) * 4 * period + span
+    progress(f"loop run of {standby} logic cycles of standby and {cycles} reference cycles after the fall of STBY")
     waves = "loop.txt"
     text = LOOP_DECK.format(reference=reference_source(period, LOOP_REF_START), spine=SPINE_CAP,
                             logic=logic, limit=limit, ceiling=LOOP_CEILING, method=METHOD, waves=waves,
@@ -893,7 +920,7 @@ def loop(setting, plot=None):
 
 
 LOOP_SIGNALS = ["v(xdll.tap0n)", "v(xdll.tap8n)", "v(ref)", "v(ckout)", "v(stby)", "v(xdll.vc)", "i(vdd)",
-                *[f"v(d{k})" for k in range(8)], "v(xdll.up)", "v(xdll.dn)"]
+                *[f"v(d{k})" for k in range(8)], "v(xdll.up)", "v(xdll.dn)", "v(xdll.vmid)"]
 
 
 def analyse(path, vdd, period, wake_error, gain, first_offset=0.0):
@@ -907,6 +934,19 @@ def analyse(path, vdd, period, wake_error, gain, first_offset=0.0):
     if len(wake) != 1:
         raise measure.MeasureError(f"expected one fall of STBY, found {len(wake)}")
     wake = wake[0]
+
+    # Check that VC has settled on its preset before wake
+    before = ref_rises[ref_rises < wake]
+    if before.size < 5:
+        raise measure.MeasureError("fewer than four reference periods before wake")
+    window = (t >= before[-5]) & (t <= wake)
+    drift = np.ptp(wave["v(xdll.vc)"][window])
+    offset = np.interp(wake, t, wave["v(xdll.vc)"] - wave["v(xdll.vmid)"])
+    progress(f"VC moves {drift * 1e3:.3f} mV over the four reference periods before wake, "
+             f"{offset * 1e3:+.3f} mV from VMID at wake")
+    if drift > STANDBY_VC_DRIFT:
+        raise measure.MeasureError(f"standby not settled at wake: VC moves {drift * 1e3:.2f} mV over the "
+                                   f"four reference periods before it, more than {STANDBY_VC_DRIFT * 1e3:.2f} mV")
 
     # Phase of the fall of TAP8N against the next fall of TAP0N
     tap0 = measure.crossings(t, wave["v(xdll.tap0n)"], half, "fall")
@@ -964,10 +1004,6 @@ def analyse(path, vdd, period, wake_error, gain, first_offset=0.0):
 
     # Power locked and in standby, over whole reference periods
     active = measure.average_power(t, vdd, wave["i(vdd)"], ref_rises[-5], ref_rises[-1])
-    before = ref_rises[ref_rises < wake]
-    if before.size < 5:
-        raise measure.MeasureError("fewer than four reference periods before wake")
-    window = (t >= before[-5]) & (t <= wake)
     if np.any(np.diff(codes[window])):
         raise measure.MeasureError("the codes change inside the standby power window")
     standby = measure.average_power(t, vdd, wave["i(vdd)"], before[-5], before[-1])

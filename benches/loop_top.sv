@@ -29,11 +29,13 @@ module loop_top (
     .PFD_EN, .CP_EN, .LINE_EN, .BIAS_EN, .OUT_EN, .LOCK,
     .PSEL, .PENABLE, .PWRITE, .PADDR, .PWDATA, .PRDATA, .PREADY);
 
-  // Load the stored codes through the back door
-  // A part that stood by after lock holds its codes and its enables, so the run starts with them
-  // in the registers instead of spending eight logic cycles on register writes. The register
-  // port has its own tests in tests/logic. The forced registers keep their values once released,
-  // because nothing writes them afterwards.
+  // Load the stored codes and the standby state through the back door
+  // A part that stood by after lock holds its codes, its enables and its standby state, so the
+  // run starts with them in the registers instead of spending eight logic cycles on register
+  // writes and two on leaving STATE_OFF. The bias and the VC preset then start with the supply
+  // ramp. The register port has its own tests in tests/logic. The forced flops keep their values
+  // once released, because nothing writes the registers afterwards and the state, the standby
+  // synchroniser and the enables load the same values on the next edge.
   int band_code   = 0;
   int dac_code    = 255;
   int wake_cycles = 20;
@@ -55,6 +57,17 @@ module loop_top (
     force ctrl.BAND3       = band_code >= 3;
     force ctrl.BAND4       = band_code >= 4;
     force ctrl.DAC         = 8'(dac_code);
+    force ctrl.state       = 4'd2;
+    force ctrl.sync_meta   = 7'b0000001;
+    force ctrl.sync_out    = 7'b0000001;
+    force ctrl.BIAS_EN     = 1'b1;
+    force ctrl.PFD_EN      = 1'b1;
+    force ctrl.CP_EN       = 1'b1;
+    force ctrl.OUT_EN      = 1'b1;
+
+    // Leave LINE_EN to its flop, which sets it on the first CLK_DIV edge
+    // The standby retiming flops leave reset with AWAKE high for one REF period. LINE_EN low
+    // keeps the line gate flop cleared through it, so the line stays shut and the preset on.
 
     // Release between clock edges once reset is over
     wait (RST_N === 1'b1);
@@ -67,6 +80,15 @@ module loop_top (
     release ctrl.BAND3;
     release ctrl.BAND4;
     release ctrl.DAC;
+    release ctrl.state;
+    release ctrl.sync_meta;
+    release ctrl.sync_out;
+    release ctrl.BIAS_EN;
+    release ctrl.PFD_EN;
+    release ctrl.CP_EN;
+    release ctrl.OUT_EN;
+    $display("loop_top: back door released at %0.3f ns, state %0d, enables %b", $realtime,
+             ctrl.state, {BIAS_EN, PFD_EN, CP_EN, OUT_EN, LINE_EN});
   end
 
   // Request standby until the wake cycle
@@ -91,5 +113,13 @@ module loop_top (
   always @(DAC)
     if (RST_N === 1'b1)
       $display("loop_top: DAC %0d at %0.3f ns", DAC, $realtime);
+  always @(ctrl.state)
+    $display("loop_top: state %0d at %0.3f ns", ctrl.state, $realtime);
+  always @(ctrl.wake_count_used)
+    $display("loop_top: wake count %0s at %0.3f ns", ctrl.wake_count_used ? "used" : "cleared",
+             $realtime);
+  always @(posedge CLK_DIV)
+    if (RST_N === 1'b1 && cycles_since_reset + 1 >= wake_cycles && !LOCK)
+      $display("loop_top: CLK_DIV rise at %0.3f ns", $realtime);
 
 endmodule

@@ -103,3 +103,18 @@ def test_tap_8_stopping_early_fails(tmp_path):
     MAKE.write(path, MAKE.build(stop_tap8=20))
     with pytest.raises(MeasureError, match="tap 8"):
         run(path)
+
+
+def test_vc_drifting_before_wake_fails(tmp_path):
+    # 0.1 mV/ns moves VC 0.4 mV over the four reference periods before wake
+    path = tmp_path / "standby_drift.txt"
+    MAKE.write(path, MAKE.build(vc_slope=0.1e-3 / 1e-9))
+    with pytest.raises(MeasureError, match="standby not settled"):
+        run(path)
+
+
+def test_vc_settling_slowly_before_wake_passes(tmp_path):
+    # 0.05 mV/ns moves VC 0.2 mV over the same window, inside the bound
+    path = tmp_path / "standby_slow.txt"
+    MAKE.write(path, MAKE.build(vc_slope=0.05e-3 / 1e-9))
+    assert run(path)["lock_cycles"] == 8
