@@ -300,9 +300,11 @@ is not built yet, the finding is also an open row of ``signoff/pending``.
      - serious
      - Each loop run measures only its own band's codes and gain, starts with one gated period,
        runs a counted number of cycles set from the block-measured a, and stops there. The loop
-       deck starts with the stored codes in the registers and wakes after four logic cycles
-       instead of eight. The blocks bench measures the band ends at tt and ss in one run for each
-       DAC end, and every tuning run stops once its last measured edge has left the line.
+       deck starts in standby with the stored codes and the enables in the registers from reset
+       and wakes once VC has settled on VMID (four logic cycles at 600 MHz, five at 1 GHz). A
+       gain run at a code already measured at VMID holds only its two VC offsets. The blocks
+       bench measures the band ends at tt and ss in one run for each DAC end, and every tuning
+       run stops once its last measured edge has left the line.
      - The loop, blocks and mismatch benches print ``cpu_s``, and the loop bench ``devices`` and
        ``cycles_run``; the closing note of each change gives the CI wall time. The blocks bench
        is still over 8 core-minutes at tt and ff (pending ``loop_cpu_time``).

@@ -335,3 +335,56 @@ def test_quiet_start_that_fails_at_the_finest_step_stops():
 def test_time_step_failure_steps_the_ceiling_down():
     setting = run_scripted([STEP_FAILED, STEP_FAILED])
     assert setting.tags == ["end", "end_3ps", "end_2ps"]
+
+
+# Wake point search
+
+TT = argparse.Namespace(corner="tt")
+
+
+def fake_line(runs, shift=0.0):
+    """A tuning run whose delay follows the tt band plan plus shift and falls 0.8 ps a mV of VC."""
+    def tuning_run(setting, name, segments, gated=False):
+        runs.append((name, [segment.offset for segment in segments]))
+        values = []
+        for segment in segments:
+            slow, fast = BAND_PLANS["tt"][segment.band]
+            delay = bench.delay_at([(0, slow), (CODE_TOP, fast)], segment.code) + shift
+            values.append(np.full(segment.measure, delay - 0.8e-9 * segment.offset))
+        return values, values[0][0] + 0.4 * PS
+    return tuning_run
+
+
+def test_gain_run_at_a_measured_code_reuses_its_vmid_run(monkeypatch):
+    runs = []
+    monkeypatch.setattr(bench, "tuning_run", fake_line(runs))
+    slow, fast = BAND_PLANS["tt"][4]
+    period = bench.delay_at([(0, slow), (CODE_TOP, fast)], 100) - 50 * PS
+    point = bench.wake_point(TT, period, 50 * PS)
+    centre = 50 * PS / (bench.RELATIVE_GAIN_GUESS * period)
+    assert [name for name, _ in runs] == ["wake_b4_c100", "wake_b4_c100_gain"]
+    assert runs[1][1] == pytest.approx([centre - bench.VC_STEP, centre + bench.VC_STEP])
+    assert point["delay"] == pytest.approx(period + 50 * PS)
+    assert point["first_offset"] == pytest.approx(0.4 * PS)
+    assert point["kline"] == pytest.approx(0.8e-9)
+
+
+def test_gain_run_at_a_new_code_measures_its_vmid_delay(monkeypatch):
+    runs = []
+    monkeypatch.setattr(bench, "tuning_run", fake_line(runs, shift=8 * PS))
+    slow, fast = BAND_PLANS["tt"][4]
+    period = bench.delay_at([(0, slow), (CODE_TOP, fast)], 100) - 50 * PS
+    bench.wake_point(TT, period, 50 * PS)
+    assert runs[0][0] == "wake_b4_c100"
+    assert runs[1][0].endswith("_gain") and runs[1][0] != "wake_b4_c100_gain"
+    assert runs[1][1][0] == 0.0 and len(runs[1][1]) == 3
+
+
+# Standby before wake
+
+@pytest.mark.parametrize("fref, cycles", [(6e8, 4), (1e9, 5)])
+def test_standby_covers_the_settling_and_the_check_window(fref, cycles):
+    period = 1 / fref
+    assert bench.standby_cycles(period) == cycles
+    wake = bench.LOOP_REF_START + period + (cycles - 1) * 4 * period
+    assert bench.STANDBY_TIME + 4 * period <= wake < bench.STANDBY_TIME + 4 * period + 4 * period
