@@ -30,12 +30,15 @@ module loop_top (
     .PSEL, .PENABLE, .PWRITE, .PADDR, .PWDATA, .PRDATA, .PREADY);
 
   // Load the stored codes and the standby state through the back door
-  // A part that stood by after lock holds its codes, its enables and its standby state, so the
-  // run starts with them in the registers instead of spending eight logic cycles on register
-  // writes and two on leaving STATE_OFF. The bias and the VC preset then start with the supply
-  // ramp. The register port has its own tests in tests/logic. The forced flops keep their values
-  // once released, because nothing writes the registers afterwards and the state, the standby
+  // A part that stood by after lock holds its codes, its enables and STATE_STANDBY, so the run
+  // starts with them in the registers instead of spending eight logic cycles on register writes
+  // and two on enabling the blocks. The bias and the VC preset then start with the supply ramp.
+  // The register port has its own tests in tests/logic. The forced flops keep their values once
+  // released, because nothing writes the registers afterwards and the state, the standby
   // synchroniser and the enables load the same values on the next edge.
+  // LINE_EN is left to its flop, which sets it on the first CLK_DIV edge. The standby retiming
+  // flops leave reset with AWAKE high for one REF period, and LINE_EN low keeps the line gate
+  // flop cleared through it, so the line stays shut and the preset on.
   int band_code   = 0;
   int dac_code    = 255;
   int wake_cycles = 20;
@@ -57,17 +60,13 @@ module loop_top (
     force ctrl.BAND3       = band_code >= 3;
     force ctrl.BAND4       = band_code >= 4;
     force ctrl.DAC         = 8'(dac_code);
-    force ctrl.state       = 4'd2;
+    force ctrl.state       = ctrl.STATE_STANDBY;
     force ctrl.sync_meta   = 7'b0000001;
     force ctrl.sync_out    = 7'b0000001;
     force ctrl.BIAS_EN     = 1'b1;
     force ctrl.PFD_EN      = 1'b1;
     force ctrl.CP_EN       = 1'b1;
     force ctrl.OUT_EN      = 1'b1;
-
-    // Leave LINE_EN to its flop, which sets it on the first CLK_DIV edge
-    // The standby retiming flops leave reset with AWAKE high for one REF period. LINE_EN low
-    // keeps the line gate flop cleared through it, so the line stays shut and the preset on.
 
     // Release between clock edges once reset is over
     wait (RST_N === 1'b1);
