@@ -15,3 +15,5 @@ benches/loop_top.sv forces BIAS_EN, PFD_EN, CP_EN and OUT_EN from reset and leav
 ## Runs
 
 Standby-only copies of the loop deck (wake after 100 logic cycles, stopped at 30 ns and 24 ns) at ss: /work/runs/loopcpu_scope/ss600 and ss1g (first attempt), ss600b and ss1gb (fix).
+
+The loop bench with the fix, `signoff sim signoff/kielo.toml loop --corner C --at fref=F --at wake_error_ps=E -j 1` at tt 600 MHz +50 ps, tt 1 GHz -50 ps, ss 600 MHz +50 ps and ss 1 GHz -50 ps (/work/runs/loopcpu_tt600p, loopcpu_tt1gm, loopcpu_ss600p, loopcpu_ss1gm): VC moved 0.030, 0.030, 0.038 and 0.079 mV over the four reference periods before wake, against 1.6 to 23 mV in the clean-clone CI runs of commit e654d38.
