@@ -34,6 +34,8 @@ RUN_SAFETY = 1.25
 WAKE_LATENCY = 3
 MIN_CYCLES = 30
 MAX_CYCLES = 90
+FIRST_CHECK = 16
+CHECK_STEP = 2
 
 # Tuning runs
 TUNING_CEILING = 5e-12
@@ -770,7 +772,8 @@ def wake_point(setting, period, error):
 
 
 def run_length(gain, error):
-    """Reference cycles after STBY falls for a settled loop to show its decay well under 1 ps."""
+    """Reference cycles after STBY falls for a loop of the block-measured gain to show its decay well
+    under 1 ps. The run stops earlier once its own settling check passes."""
     if not 0 < gain < 1:
         raise BenchError(f"block-measured a = {gain:.4f} is outside (0, 1)")
     amplitude = abs(error) + SETTLE_TOLERANCE
@@ -799,18 +802,37 @@ cspine ckout 0 {spine}
 .options method={method}
 .tran 1p {limit:.6g} 0 {ceiling:.6g} uic
 
-* Run to the fall of STBY, then on for the planned reference cycles
+* Run to the fall of STBY, then on in chunks until settled or to the planned cycles
+* After each chunk the waves so far go to the settling check, which writes a rawfile whose one
+* vector, done, ends the run.
 .control
 set wr_singlescale
 set wr_vecnames
 stop when time > {armed:.6g} when v(stby) < {half:.6g}
 run
-let finish = time[length(time) - 1] + {span:.6g}
-delete all
-stop when time > $&finish
-resume
-wrdata {waves} v(xdll.tap0n) v(xdll.tap8n) v(ref) v(ckout) v(stby) v(xdll.vc) i(vdd)
-+ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xdll.up) v(xdll.dn)
+set tranplot = $curplot
+let finish = time[length(time) - 1] + {first:.6g}
+let checks = 0
+while checks < {checks}
+  delete all
+  stop when time > $&finish
+  resume
+  wrdata {part} {signals}
+  shell rm -f {verdict}
+  shell {judge}
+  load {verdict}
+  set finished = 0
+  if done > 0
+    set finished = 1
+  end
+  setplot $tranplot
+  if $finished > 0
+    break
+  end
+  let finish = finish + {step:.6g}
+  let checks = checks + 1
+end
+wrdata {waves} {signals}
 .endc
 .end
 """
@@ -873,17 +895,26 @@ def loop(setting, plot=None):
     vvp = build_logic(folder)
     plusargs = f'"+band={band}" "+dac={code}" "+wake={WAKE_LOGIC_CYCLES}"'
     logic = LOGIC.format(vvp=vvp.name, plusargs=plusargs)
-    span = (cycles + 0.5) * period
+    first = min(FIRST_CHECK, cycles)
+    checks = 1 + math.ceil((cycles - first) / CHECK_STEP)
+    span = (first + (checks - 1) * CHECK_STEP + 0.5) * period
     limit = LOOP_REF_START + (WAKE_LOGIC_CYCLES + 2) * 4 * period + span
-    progress(f"loop run of {cycles} reference cycles after the fall of STBY")
-    waves = "loop.txt"
+    progress(f"loop run of up to {first + (checks - 1) * CHECK_STEP} reference cycles after the fall of STBY, "
+             f"checked for settling from cycle {first} on")
+    waves, part, verdict = "loop.txt", "loop_part.txt", "settled.raw"
+    judge = " ".join([sys.executable, str(ROOT / "benches" / "loop_settled.py"), part, verdict,
+                      f"--vdd={setting.vdd:.6g}", f"--period={period:.6g}", f"--wake-error={error:.6g}",
+                      f"--gain={gain:.6g}", f"--first-offset={point['first_offset']:.6g}",
+                      f"--margin={RUN_MARGIN:.6g}"])
     text = LOOP_DECK.format(reference=reference_source(period, LOOP_REF_START), spine=SPINE_CAP,
                             logic=logic, limit=limit, ceiling=LOOP_CEILING, method=METHOD, waves=waves,
-                            armed=LOOP_REF_START + 4 * period, half=setting.vdd / 2, span=span)
-    folder, _ = setting.simulate("loop", text, allow=("simulation interrupted",))
+                            armed=LOOP_REF_START + 4 * period, half=setting.vdd / 2,
+                            first=(first + 0.5) * period, step=CHECK_STEP * period, checks=checks,
+                            part=part, verdict=verdict, judge=judge, signals=" ".join(LOOP_SIGNALS))
+    folder, log = setting.simulate("loop", text, allow=("simulation interrupted",))
+    for line in re.findall(r"(?m)^settling check.*$", log):
+        progress(line)
     figures.update(analyse(folder / waves, setting.vdd, period, error, gain, point["first_offset"]))
-    if figures["cycles_run"] < cycles:
-        raise BenchError(f"the loop run ended after {figures['cycles_run']} of {cycles} reference cycles")
     figures["devices"] = count_devices()
     figures["cpu_s"] = setting.cpu
     if plot:
