@@ -71,6 +71,13 @@ def band_plan(corner):
     return BAND_PLANS.get(corner, BAND_PLANS["tt"])
 
 
+# Start and ceiling of every tuning run at a corner whose operating point fails
+# At ff the plain operating point fails in 7 of the 10 band ends, a quiet start of 5 ps steps
+# stops at band 4 and code 0, and the 5 ps ceiling stops the tuning transient
+# (doc/failures/line-ff-operating-point.md).
+KNOWN_STARTS = {"ff": (QUIET_STEPS[-1], CEILINGS[1])}
+
+
 # Edges that settle the line after a band and period step while it runs
 # The error of the first edge after the step decays by about 0.2 an edge at tt and at once at ss.
 # At ff it decays by only 0.4 to 0.5 an edge, from up to 25 ps, so every band end there runs alone.
@@ -125,20 +132,39 @@ class Setting:
             default = default.with_name(default.name + f"_{self.wake_error * 1e12:+.0f}ps")
         self.folder = pathlib.Path(values["DIR"] or default)
         self.cpu = 0.0
-        self.fallback = (None, TUNING_CEILING)
+        self.fallback = KNOWN_STARTS.get(self.corner, (None, TUNING_CEILING))
 
     def simulate(self, name, text, allow=()):
         """Write one deck in its own folder, run it, and return the folder and the log."""
         folder = prepare(self.folder / name, self.corner, self.temp, self.vdd)
         deck = folder / f"{name}.sp"
         deck.write_text(text)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            log = run(deck, folder, allow=allow)
-        finally:
-            after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        return folder, log
+        return folder, metered_run(self, deck, folder, allow)
+
+
+def metered_run(owner, deck, folder, allow=()):
+    """Run a deck and add its CPU seconds to owner.cpu, whether it completes or not."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        return run(deck, folder, allow=allow)
+    finally:
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        owner.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def quiet_retry(quiet, error):
+    """The quiet-start step to run a failed deck again with, and why, or None where it cannot help.
+
+    A failed operating point is found again from a quiet transient, and a quiet transient that
+    stopped is made again with the next finer step.
+    """
+    message = str(error).lower()
+    quieter = [step for step in QUIET_STEPS if quiet and step < quiet]
+    if "op failed" in message and not quiet:
+        return QUIET_STEPS[0], "no operating point, running again from a quiet transient"
+    if "transient op failed" in message and quieter:
+        return quieter[0], f"quiet start stopped, running again with {quieter[0] * 1e12:g} ps steps"
+    return None
 
 
 def code_sources(band, code, prefix="v"):
@@ -383,8 +409,8 @@ def tuning_run(setting, name, segments, gated=False):
     Where the operating point does not converge, the run is made again from a quiet transient,
     and where that stops, from one with a finer step. Where the tuning transient stops on its time
     step, it is made again with the next finer ceiling.
-    Later runs of the bench start from the setting that last completed, so a corner whose
-    operating point fails pays for it once.
+    Later runs of the bench start from the setting that last completed, and a corner whose start
+    is known (KNOWN_STARTS) begins there, so no run pays for a start that fails.
     """
     quiet, ceiling = setting.fallback
     while True:
@@ -397,13 +423,10 @@ def tuning_run(setting, name, segments, gated=False):
         except SimulationError as error:
             message = str(error).lower()
             finer = [value for value in CEILINGS if value < ceiling]
-            quieter = [value for value in QUIET_STEPS if quiet and value < quiet]
-            if "op failed" in message and not quiet:
-                progress(f"{name}: no operating point, running again from a quiet transient")
-                quiet = QUIET_STEPS[0]
-            elif "transient op failed" in message and quieter:
-                progress(f"{name}: quiet start stopped, running again with {quieter[0] * 1e12:g} ps steps")
-                quiet = quieter[0]
+            retry = quiet_retry(quiet, error)
+            if retry:
+                quiet = retry[0]
+                progress(f"{name}: {retry[1]}")
             elif "transient op failed" in message:
                 raise
             elif "timestep too small" in message and finer:
@@ -637,23 +660,37 @@ def band_gain(setting, band, code, period, expected=0.0):
 
 
 def blocks(setting):
+    """Band ends, then the gain, first edge and pump currents of every band.
+
+    A band that reaches the reference runs its gain at its code for it, at the period 1/fref.
+    A band that does not runs at its DAC end nearest to the reference, at the period at which
+    that end would lock, its delay from the band ends, because no product line runs far shorter
+    than its period. At a corner whose line settles slowly (every band end runs alone there,
+    BAND_STEP_SETTLE), the line at such a period needs more edges than the run at 1/fref saves
+    (doc/failures/line-ff-gain-period.md), so those bands run at 1/fref there too.
+    """
     table = band_ends(setting)
     figures = tuning_figures(table)
 
     # Gain of every band at its point for the reference, or at its DAC end nearest to it
-    period = 1 / setting.fref
+    reference = 1 / setting.fref
     capacitor = pump_capacitor() * setting.cspread
     gains, offsets, reaching = {}, {}, []
     for band in range(BANDS):
         points = [(0, table[band, 0]), (CODE_TOP, table[band, CODE_TOP])]
-        code = code_for(points, period)
+        code = code_for(points, reference)
+        period = reference
         if 0 <= code <= CODE_TOP:
             reaching.append(band)
-        code = min(CODE_TOP, max(0, code))
+        else:
+            code = min(CODE_TOP, max(0, code))
+            if setting.corner in BAND_STEP_SETTLE:
+                period = table[band, code]
         result = band_gain(setting, band, code, period, delay_at(points, code))
         gains[band] = loop_gain(result["kline"], result["up"], result["down"], capacitor)
         offsets[band] = result["first_offset"]
-        progress(f"band {band} code {code}: K_line {result['kline'] * 1e9:.3f} ps/mV, pump up "
+        progress(f"band {band} code {code} at a {period * 1e12:.1f} ps period: "
+                 f"K_line {result['kline'] * 1e9:.3f} ps/mV, pump up "
                  f"{result['up'] * 1e6:+.2f} uA, down {result['down'] * 1e6:+.2f} uA, a {gains[band]:.3f}, "
                  f"first edge {offsets[band] * 1e12:+.1f} ps")
     for band in range(BANDS):

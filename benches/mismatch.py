@@ -5,7 +5,6 @@ import math
 import os
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
@@ -13,9 +12,9 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.kielo_bench import (CODE_TOP, QUIET_STEPS, BenchError, band_plan, code_for, code_sources,  # noqa: E402
-                                 figure, plan_band, reference_pwl)
-from benches.spicerun import CORNERS, SimulationError, prepare, run  # noqa: E402
+from benches.kielo_bench import (CODE_TOP, BenchError, band_plan, code_for, code_sources, figure,  # noqa: E402
+                                 metered_run, plan_band, quiet_retry, reference_pwl)
+from benches.spicerun import CORNERS, SimulationError, prepare  # noqa: E402
 from model import measure  # noqa: E402
 from model import skew  # noqa: E402
 
@@ -347,25 +346,16 @@ class Bench:
                                       codes=code_sources(band, code), offset=offset, taps=" ".join(TAPS),
                                       subckt="kielo_line_sample", analysis=quiet_start(analysis, quiet))
             deck.write_text(text)
-            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.runs += 1
             try:
-                log = run(deck, folder)
+                log = metered_run(self, deck, folder)
                 break
             except SimulationError as error:
-                message = str(error).lower()
-                quieter = [step for step in QUIET_STEPS if quiet and step < quiet]
-                if "op failed" in message and not quiet:
-                    progress(f"{name}: no operating point, running again from a quiet transient")
-                    quiet = QUIET_STEPS[0]
-                elif "transient op failed" in message and quieter:
-                    progress(f"{name}: quiet start stopped, running again with {quieter[0] * 1e12:g} ps steps")
-                    quiet = quieter[0]
-                else:
+                retry = quiet_retry(quiet, error)
+                if not retry:
                     raise
-            finally:
-                after = resource.getrusage(resource.RUSAGE_CHILDREN)
-                self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-                self.runs += 1
+                quiet = retry[0]
+                progress(f"{name}: {retry[1]}")
         if self.guess is None:
             self.quiet = quiet
         if "cannot create a new element" in log:

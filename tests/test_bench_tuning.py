@@ -335,3 +335,87 @@ def test_quiet_start_that_fails_at_the_finest_step_stops():
 def test_time_step_failure_steps_the_ceiling_down():
     setting = run_scripted([STEP_FAILED, STEP_FAILED])
     assert setting.tags == ["end", "end_3ps", "end_2ps"]
+
+
+def test_quiet_start_decision():
+    assert bench.quiet_retry(None, bench.SimulationError(OP_FAILED))[0] == 5e-12
+    assert bench.quiet_retry(5e-12, bench.SimulationError(OP_FAILED))[0] == 2e-12
+    assert bench.quiet_retry(2e-12, bench.SimulationError(OP_FAILED)) is None
+    assert bench.quiet_retry(None, bench.SimulationError(STEP_FAILED)) is None
+
+
+def test_known_start_is_the_first_try_at_ff():
+    setting = bench.Setting(arguments("blocks", corner="ff"), env={})
+    scripted = ScriptedSetting([])
+    scripted.fallback = setting.fallback
+    with pytest.raises(bench.SimulationError, match="no more runs"):
+        bench.tuning_run(scripted, "end", [Segment(0, 0, period=1e-9)])
+    assert scripted.tags == ["end_quiet2ps_3ps"]
+    assert "optran 0 0 0 2e-12" in scripted.decks[0]
+    assert ".tran 1p" in scripted.decks[0] and " 0 3e-12 " in scripted.decks[0]
+
+
+def test_failed_known_start_is_not_tried_again():
+    scripted = ScriptedSetting([OP_FAILED])
+    scripted.fallback = bench.KNOWN_STARTS["ff"]
+    with pytest.raises(bench.SimulationError, match="Transient op failed"):
+        bench.tuning_run(scripted, "end", [Segment(0, 0, period=1e-9)])
+    assert scripted.tags == ["end_quiet2ps_3ps"]
+
+
+def test_typical_corner_starts_from_the_operating_point():
+    assert bench.Setting(arguments("blocks", corner="tt"), env={}).fallback == (None, bench.TUNING_CEILING)
+
+
+def test_failed_run_still_counts_its_cpu(tmp_path, monkeypatch):
+    import subprocess
+    import sys
+
+    def busy_then_fail(deck, folder, allow=()):
+        subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+        raise bench.SimulationError("stopped")
+
+    class Owner:
+        cpu = 0.0
+
+    owner = Owner()
+    monkeypatch.setattr(bench, "run", busy_then_fail)
+    with pytest.raises(bench.SimulationError):
+        bench.metered_run(owner, tmp_path / "deck.sp", tmp_path)
+    assert owner.cpu > 0
+
+
+# Period of the gain runs
+
+def gain_periods(corner, monkeypatch):
+    setting = bench.Setting(arguments("blocks", corner=corner), env={})
+    plan = BAND_PLANS["tt"]
+    table = {(band, code): plan[band][0 if code == 0 else 1] for band in plan for code in (0, CODE_TOP)}
+    periods = {}
+
+    def gain(setting, band, code, period, expected=0.0):
+        periods[band] = (code, period, expected)
+        return dict(kline=0.5e-9, up=40e-6, down=-40e-6, first_offset=0.0, delay=expected)
+
+    monkeypatch.setattr(bench, "band_ends", lambda setting: table)
+    monkeypatch.setattr(bench, "band_gain", gain)
+    bench.blocks(setting)
+    return table, periods
+
+
+def test_gain_runs_at_the_period_of_the_band_end_that_cannot_reach_the_reference(monkeypatch):
+    # At 600 MHz bands 0 to 3 of the typical plan run out at code 0, and band 4 reaches 1/fref
+    table, periods = gain_periods("tt", monkeypatch)
+    for band in range(4):
+        code, period, expected = periods[band]
+        assert code == 0
+        assert period == pytest.approx(table[band, 0])
+        assert expected == pytest.approx(table[band, 0])
+    code, period, _ = periods[4]
+    assert 0 < code < CODE_TOP
+    assert period == pytest.approx(1 / 6e8)
+
+
+def test_gain_runs_at_the_reference_period_where_the_line_settles_slowly(monkeypatch):
+    _, periods = gain_periods("ff", monkeypatch)
+    assert all(period == pytest.approx(1 / 6e8) for _, period, _ in periods.values())

@@ -304,3 +304,50 @@ def test_signoff_run_needs_its_variables():
     setting = bench.Bench(args, env={"SIGNOFF_HEADER": "h", "SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "0.665",
                                      "SIGNOFF_TEMP": "-40", "SIGNOFF_FREF": "6e8", "SIGNOFF_DIR": "/tmp/x"})
     assert setting.temp == -40 and setting.period == pytest.approx(PERIOD)
+
+
+# Start of a run
+
+OP_FAILED = "Error: Transient op failed, timestep too small; Error: The operating point could not be simulated"
+
+
+def scripted_bench(tmp_path, monkeypatch, messages):
+    """A bench whose ngspice runs fail with the given messages in turn, then complete."""
+    args = argparse.Namespace(corner="ss", temp=-40.0, fref=6e8, dir=str(tmp_path))
+    setting = bench.Bench(args, env={})
+    decks = []
+
+    def scripted_run(owner, deck, folder, allow=()):
+        decks.append(deck.read_text())
+        owner.cpu += 1.0
+        if messages:
+            raise bench.SimulationError(messages.pop(0))
+        return "done"
+
+    monkeypatch.setattr(bench, "metered_run", scripted_run)
+    return setting, decks
+
+
+def test_failed_operating_point_starts_quiet_then_finer(tmp_path, monkeypatch):
+    setting, decks = scripted_bench(tmp_path, monkeypatch, ["Error: op failed", OP_FAILED])
+    setting.deck("probe", 4, 0, 0.0, None, [0.1e-9], [PERIOD], bench.OPERATING_POINT)
+    assert "optran" not in decks[0]
+    assert f"optran 0 0 0 5e-12 {bench.QUIET_TIME:g}" in decks[1]
+    assert f"optran 0 0 0 2e-12 {bench.QUIET_TIME:g}" in decks[2]
+    assert (setting.runs, setting.cpu, setting.quiet) == (3, 3.0, 2e-12)
+
+
+def test_quiet_start_that_fails_at_the_finest_step_stops(tmp_path, monkeypatch):
+    setting, decks = scripted_bench(tmp_path, monkeypatch, ["Error: op failed", OP_FAILED, OP_FAILED])
+    with pytest.raises(bench.SimulationError, match="Transient op failed"):
+        setting.deck("probe", 4, 0, 0.0, None, [0.1e-9], [PERIOD], bench.OPERATING_POINT)
+    assert (setting.runs, setting.cpu) == (3, 3.0)
+
+
+def test_runs_with_a_guess_start_from_the_operating_point(tmp_path, monkeypatch):
+    setting, decks = scripted_bench(tmp_path, monkeypatch, [])
+    setting.quiet = 2e-12
+    setting.guess = ".nodeset v(vbn)=0.3\n"
+    setting.deck("sample_00", 4, 0, 0.0, None, [0.1e-9], [PERIOD], bench.OPERATING_POINT)
+    assert "optran" not in decks[0]
+    assert setting.quiet == 2e-12
