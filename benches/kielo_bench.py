@@ -78,10 +78,16 @@ def band_plan(corner):
 KNOWN_STARTS = {"ff": (QUIET_STEPS[-1], CEILINGS[1])}
 
 
-# Edges that settle the line after a band and period step while it runs
+# Edges that settle the line after a band and period step while it runs, by corner and DAC end
 # The error of the first edge after the step decays by about 0.2 an edge at tt and at once at ss.
-# At ff it decays by only 0.4 to 0.5 an edge, from up to 25 ps, so every band end there runs alone.
-BAND_STEP_SETTLE = {"tt": 2, "ss": 2}
+# At ff and code 0 it decays by only 0.4 to 0.5 an edge, from up to 25 ps, so every band end
+# there runs alone. At ff and code 255 it decays by 0.3 to 0.4 an edge from 1.2 ps.
+BAND_STEP_SETTLE = {"tt": {0: 2, CODE_TOP: 2}, "ss": {0: 2, CODE_TOP: 2}, "ff": {CODE_TOP: 2}}
+
+
+def band_step_settle(corner, code):
+    """Settling edges after a band step at a DAC end, or None where each band end runs alone."""
+    return BAND_STEP_SETTLE.get(corner, {}).get(code)
 
 
 # SIGNOFF_ variables that a sign-off run must set, by bench
@@ -618,8 +624,8 @@ def band_ends(setting):
     """
     table = {}
     plan = band_plan(setting.corner)
-    settle = BAND_STEP_SETTLE.get(setting.corner)
     for end, code in enumerate((0, CODE_TOP)):
+        settle = band_step_settle(setting.corner, code)
         if not settle:
             for band in range(BANDS):
                 table[band, code] = end_delay(setting, band, code)
@@ -665,9 +671,9 @@ def blocks(setting):
     A band that reaches the reference runs its gain at its code for it, at the period 1/fref.
     A band that does not runs at its DAC end nearest to the reference, at the period at which
     that end would lock, its delay from the band ends, because no product line runs far shorter
-    than its period. At a corner whose line settles slowly (every band end runs alone there,
-    BAND_STEP_SETTLE), the line at such a period needs more edges than the run at 1/fref saves
-    (doc/failures/line-ff-gain-period.md), so those bands run at 1/fref there too.
+    than its period. Where the line settles slowly at that DAC end (each band end runs alone
+    there, as at ff and code 0), the line at such a period needs more edges than the run at 1/fref
+    saves (doc/failures/line-ff-gain-period.md), so those bands run at 1/fref.
     """
     table = band_ends(setting)
     figures = tuning_figures(table)
@@ -684,7 +690,7 @@ def blocks(setting):
             reaching.append(band)
         else:
             code = min(CODE_TOP, max(0, code))
-            if setting.corner in BAND_STEP_SETTLE:
+            if band_step_settle(setting.corner, code):
                 period = table[band, code]
         result = band_gain(setting, band, code, period, delay_at(points, code))
         gains[band] = loop_gain(result["kline"], result["up"], result["down"], capacitor)

@@ -419,3 +419,29 @@ def test_gain_runs_at_the_period_of_the_band_end_that_cannot_reach_the_reference
 def test_gain_runs_at_the_reference_period_where_the_line_settles_slowly(monkeypatch):
     _, periods = gain_periods("ff", monkeypatch)
     assert all(period == pytest.approx(1 / 6e8) for _, period, _ in periods.values())
+
+
+def test_ff_runs_each_code_0_end_alone_and_the_code_255_ends_in_one_run(monkeypatch):
+    setting = bench.Setting(arguments("blocks", corner="ff"), env={})
+    alone, together = [], []
+
+    def one_run(setting, name, segments, gated=False):
+        together.append((name, [(segment.band, segment.code, segment.settle) for segment in segments]))
+        return [np.array([segment.period] * 2) for segment in segments], None
+
+    def end(setting, band, code):
+        alone.append((band, code))
+        return BAND_PLANS["ff"][band][0]
+
+    monkeypatch.setattr(bench, "tuning_run", one_run)
+    monkeypatch.setattr(bench, "end_delay", end)
+    table = bench.band_ends(setting)
+    assert alone == [(band, 0) for band in range(bench.BANDS)]
+    assert together == [("ends_c255", [(0, CODE_TOP, 3)] + [(band, CODE_TOP, 2) for band in range(1, bench.BANDS)])]
+    assert table[4, CODE_TOP] == BAND_PLANS["ff"][4][1]
+
+
+def test_band_step_settle_is_unknown_off_the_table():
+    assert bench.band_step_settle("ff", 0) is None
+    assert bench.band_step_settle("tt", 0) == 2
+    assert bench.band_step_settle("nokit", CODE_TOP) is None
