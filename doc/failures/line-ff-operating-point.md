@@ -55,7 +55,7 @@ The supply-ramp start of the first fix also cost more than it had to. After the 
 The supply-ramp start was unreliable for a different reason. From 0 V, the bias takes 2 to 3 ns to start the line at ff and code 0, and every cell starts at once, so tap 8 settles about one line delay after tap 0. A fixed reference start of 3 or 4 ns left the slowest bands still moving when the first reference edge came.
 
 ## Fix
-The tuning deck now loads CKI with kielo_obuf and the 50 fF spine, as kielo_dll does. Where the operating point does not converge, a tuning run starts from a quiet transient of 4 ns in 5 ps steps (optran with the plain Newton, gmin and source stepping skipped), with REF held low and the line gate as at time 0, and REF then starts at 0.2 ns as it does at tt and ss. No node set or shunt is added, and the quiet transient only replaces the continuation: nodes held by leakage alone (the stacks of the idle pump and of the PFD, whose enable is low in this deck) are still moving after it, by 25 to 90 mV between 3 and 10 ns, as they would be 4 ns after power-up. A run that stops on its time step is made again at 3 ps and then at 2 ps. Crossings before the first reference edge are still dropped, and the run still fails if any tap crossed less than one period before that edge. A bench run carries the start and the ceiling that last completed (quiet start, 3 ps at ff) on to its later tuning runs, so the failing operating point and the 5 ps stop are paid once.
+The tuning deck now loads CKI with kielo_obuf and the 50 fF spine, as kielo_dll does. Where the operating point does not converge, a tuning run starts from a quiet transient of 4 ns in 5 ps steps (optran with the plain Newton, gmin and source stepping skipped), with REF held low and the line gate as at time 0, and REF then starts at 0.2 ns as it does at tt and ss. No node set or shunt is added, and the quiet transient only replaces the continuation: nodes held by leakage alone (the stacks of the idle pump and of the PFD, whose enable is low in this deck) are still moving after it, by 25 to 90 mV between 3 and 10 ns, as they would be 4 ns after power-up. A run that stops on its time step is made again at 3 ps and then at 2 ps. Crossings before the first reference edge are still dropped, and the run still fails if any tap crossed less than one period before that edge. A bench run carries the start and the ceiling that last completed on to its later tuning runs. At ff every tuning run of the blocks and loop benches begins with the start known to work there (a quiet start of 2 ps steps and a 3 ps ceiling, see the later failure below), so no run pays for the failing operating point, the 5 ps stop or a quiet start that stops.
 
 ## Runs
 - `.op` of the tuning deck at all 10 band ends, and the variants of the table: build/ff/op_b*, build/ff/nocomb, nopfd, nocp, core, core_ideal, ideal_noref, l_*, t-20, t0 and ns_*.
@@ -66,4 +66,4 @@ The tuning deck now loads CKI with kielo_obuf and the 50 fF spine, as kielo_dll 
 - The blocks bench with the ramp start and 2 ps: `signoff sim signoff/kielo.toml blocks --corner ff -j 1 --out /work/runs/blocks_ff`, and at tt and ss /work/runs/blockscpu_base_tt and blockscpu_base_ss. With this fix: the same command with `--out /work/runs/blockscpu_ff` (1098 s).
 
 ## Later failure: the quiet start at band 4
-With the window ladder lowered to a quarter of its resistance (doc/failures/loop-first-comparison-shift.md), the quiet start itself stopped on its time step at ff in band 4 and code 0, in the blocks bench and in the loop bench's wake search at 600 MHz ("Transient op failed, timestep too small"). The bench read that message as a stop of the tuning transient and retried at 3 and 2 ps ceilings, which did not touch the quiet start's 5 ps step, so both benches stopped. A quiet start of 2 ps steps found the point where 5 ps did not (and 5 ps with a 1 ns supply ramp did not). The tuning run now tells the two failures apart: a failed quiet start is made again with 2 ps steps, and a failed tuning transient with the next finer ceiling. Runs: the failing bench runs in the clean-clone `signoff run` of commit 66be996 (blocks and loop at ff, 600 MHz, -50 ps), the optran steps on that deck in /work/runs/optran_*, and the blocks and loop benches at ff with the fix in `signoff sim signoff/kielo.toml blocks loop --corner ff` on commit bd64572 (/work/runs/fig2_ff).
+With the window ladder lowered to a quarter of its resistance (doc/failures/loop-first-comparison-shift.md), the quiet start itself stopped on its time step at ff in band 4 and code 0, in the blocks bench and in the loop bench's wake search at 600 MHz ("Transient op failed, timestep too small"). The bench read that message as a stop of the tuning transient and retried at 3 and 2 ps ceilings, which did not touch the quiet start's 5 ps step, so both benches stopped. A quiet start of 2 ps steps found the point where 5 ps did not (and 5 ps with a 1 ns supply ramp did not). The tuning run now tells the two failures apart: a failed quiet start is made again with 2 ps steps, and a failed tuning transient with the next finer ceiling. The benches now start every ff tuning run from a quiet start of 2 ps steps at a 3 ps ceiling (KNOWN_STARTS of benches/kielo_bench.py), which costs about 10 s of one core more than one of 5 ps steps but never stops, and keep the fallbacks for any run that still fails. Reusing one quiet start for later runs did not work (doc/failures/bench-ff-start-from-guess.md). Runs: the failing bench runs in the clean-clone `signoff run` of commit 66be996 (blocks and loop at ff, 600 MHz, -50 ps), the optran steps on that deck in /work/runs/optran_*, and the blocks and loop benches at ff with the fix in `signoff sim signoff/kielo.toml blocks loop --corner ff` on commit bd64572 (/work/runs/fig2_ff).

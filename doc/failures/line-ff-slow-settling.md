@@ -15,9 +15,10 @@ Extrapolated from their decay, the band ends that these ff runs approach agree w
 Not found. At the REF rises after the step into band 1, the band 1 plates of cell 4 sat at 0.40 V (P) and 0.33 V (N) and moved by 1 to 4 mV an edge, and the VNS of cell 4 by 0.5 to 1 mV an edge, while VBN, VBP and the refbuf's filtered copies settled within the first edge. Nodes that charge only by subthreshold conduction at -40 C, through a band switch at the edge of its range, are the likely cause.
 
 ## Fix
-None in the circuit. The blocks bench steps bands inside one run only at tt and ss. At ff, six edges after each step would cost more than a run for every band end, so every band end there runs alone with three settling edges, as before. The loop bench's first comparisons after wake at ff, where the line runs at its period, may see this settling. That has not been checked.
+None in the circuit. The blocks bench steps bands inside one run at tt and ss, and at ff at code 255 only. At ff and code 0, six edges after each step would cost more than a run for every band end, so each of those band ends runs alone with three settling edges, as before. At ff and code 255 the error after a band step starts at 1.2 ps and decays by 0.3 to 0.4 an edge, and the five band ends of one run with two settling edges agreed with runs started in each band within 0.04 ps (627.40, 720.49, 835.96, 970.30 and 1151.32 ps against 627.40, 720.46, 835.95, 970.30 and 1151.32 ps), so they share one run and one quiet start. Gain runs of bands that cannot reach the reference keep the reference period at ff for the same slow settling (doc/failures/line-ff-gain-period.md). The loop bench's first comparisons after wake at ff, where the line runs at its period, may see this settling. That has not been checked.
 
 ## Runs
 - `signoff sim signoff/kielo.toml blocks --corner tt|ss -j 1 --out /work/runs/blockscpu_tt|blockscpu_ss`, against the runs started in each band in /work/runs/blockscpu_base_tt and blockscpu_base_ss.
 - The ff run with band steps at a 3 ps ceiling: the first attempt of /work/runs/blockscpu_ff (not kept, its edges are quoted above), and the same deck with probes on the bias, on VPS and VNS of cell 4 and on the band 1 plates in /work/runs/blockscpu_exp/ff_ends_probe.
 - Band 1 and band 3 at code 0 from a quiet start with eight edges: /work/runs/blockscpu_exp/py/ff_b1c0 and ff_b3c0.
+- The ff code 255 band ends in one run: /work/runs/blockscpu2_exp/ff_e255, against the runs started in each band in the clean-clone CI of commit e654d38.
