@@ -60,21 +60,28 @@ Every loop row is met at every corner, reference and wake sign. The duty error i
 only. The one-core times were taken on a machine running 14 to 17 simulations on 8 cores, so they
 read higher than on a quiet one.
 
-The blocks bench (`python3 benches/kielo_bench.py blocks`, same runs) gives the range, the band
-overlap, the gain a of every band at its point for 600 MHz or its nearest DAC end, and the line's
-first edge after standby, judged where a band reaches the reference (band 4 at 600 MHz):
+The blocks bench (`python3 benches/kielo_bench.py blocks`) gives the range, the band overlap, the
+gain a of every band and the line's first edge after standby, judged where a band reaches the
+reference (band 4 at 600 MHz). A band that reaches the reference is measured at its code for it.
+A band that does not is measured at its nearest DAC end, at tt and ss at the period at which that
+end would lock, and at ff at the reference period, because the line settles too slowly at its own
+period there (doc/failures/line-ff-gain-period.md). The figures are from
+`signoff sim signoff/kielo.toml blocks --corner tt|ss|ff -j 1` on commits 627e6a9 (ss) and
+f909edd (tt and ff), whose benches are the same (/work/runs/blockscpu2_ss, blockscpu2_ab_new_tt and
+blockscpu2_ab_new_ff), on a machine running 6 to 8 simulations on 8 cores:
 
 | Corner | Lowest output (GHz) | Highest output (GHz) | Least band overlap (%) | a, bands 0 to 4 | First edge off steady (ps) | One core (s) |
 |---|---|---|---|---|---|---|
-| tt | 1.98 | 6.44 | 26.7 | 0.29, 0.27, 0.25, 0.26, 0.26 | +0.3 | 612 |
-| ss | 2.23 | 7.47 | 15.3 | 0.20, 0.22, 0.21, 0.21, 0.23 | +0.4 | 529 |
-| ff | 2.19 | 6.38 | 33.6 | 0.28, 0.27, 0.24, 0.23, 0.24 | -0.1 | 1166 |
+| tt | 1.98 | 6.44 | 26.7 | 0.25, 0.29, 0.27, 0.26, 0.26 | +0.3 | 654 |
+| ss | 2.23 | 7.47 | 15.3 | 0.24, 0.24, 0.23, 0.22, 0.23 | +0.4 | 586 |
+| ff | 2.19 | 6.38 | 33.6 | 0.28, 0.27, 0.24, 0.23, 0.24 | -0.1 | 1255 |
 
-The blocks bench times the five bands of each DAC end in one run at tt and ss, and starts the ff
-tuning runs from a quiet transient at a 3 ps step ceiling (doc/failures/line-ff-operating-point.md).
-It is still over its aim of 8 core-minutes at tt and ff, and each loop run at 600 MHz over 15
-(pending `loop_cpu_time`). Standby draws 11 to 14 % of active power against the 10 % stretch goal.
-The crossings of doc/crossings.md are run outside CI.
+The blocks bench times the five bands of each DAC end in one run at tt and ss, and at ff the code
+255 ends only. At ff each code 0 end runs alone, and every tuning run starts from a quiet transient
+of 2 ps steps at a 3 ps step ceiling, the start known to work there
+(doc/failures/line-ff-operating-point.md). It is still over its aim of 8 core-minutes at every
+corner, and each loop run at 600 MHz over 15 (pending `loop_cpu_time`). Standby draws 11 to 14 %
+of active power against the 10 % stretch goal. The crossings of doc/crossings.md are run outside CI.
 
 The mismatch bench (`python3 benches/mismatch.py`) runs 30 seeded samples of the reference buffer,
 the line and the combiner at ss and 600 MHz, with 25 mV over the root of nfin on each of their 372

@@ -214,7 +214,7 @@ The first edge through the line after standby must take its steady delay within 
 | RPG, RPGN | kielo_cp | 60 kohm times rspread | ramp the gates of the preset switch, so its channel charge spreads over C_c when it opens instead of lifting VMID, and through it the bias, as the first edge leaves |
 | RL1 to RL4, NL1 | kielo_bias | 15.5, 2, 2 and 15.25 kohm times rspread, nmos_lvt 16 fins | leave 8.8 kohm at VMID, so the preset brings VC from 100 mV off to within 0.1 mV of VMID 12 ns after it shuts at ss (doc/failures/loop-first-comparison-shift.md) |
 
-The blocks bench's first-edge offset is within 1.3 ps at tt and ss for both references. At ff the kicks that the first half period gives VBN and VBP still leave 2.5 to 4.4 ps, measured from a supply ramp because the ff operating point is not found (doc/failures/line-first-edge.md). The restore stacks load the cell inputs and outputs, so the fast end of the range moved more than the slow end:
+The blocks bench's first-edge offset is within 1.3 ps at tt and ss for both references where a band reaches the reference. The bands that cannot reach 600 MHz run at the period their band end locks to, and there the first edge reads up to +2.2 ps at tt (band 1) and +4.0 ps at ss (band 0), from `signoff sim signoff/kielo.toml blocks` at tt and ss in /work/runs/blockscpu2_tt and blockscpu2_ss. At ff the kicks that the first half period gives VBN and VBP still leave 2.5 to 4.4 ps, measured from a supply ramp because the ff operating point is not found (doc/failures/line-first-edge.md). The restore stacks load the cell inputs and outputs, so the fast end of the range moved more than the slow end:
 
 | Corner | Band 0, code 255 | Band 4, code 0 | Least band overlap |
 |---|---|---|---|
