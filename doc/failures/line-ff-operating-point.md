@@ -66,4 +66,4 @@ The tuning deck now loads CKI with kielo_obuf and the 50 fF spine, as kielo_dll 
 - The blocks bench with the ramp start and 2 ps: `signoff sim signoff/kielo.toml blocks --corner ff -j 1 --out /work/runs/blocks_ff`, and at tt and ss /work/runs/blockscpu_base_tt and blockscpu_base_ss. With this fix: the same command with `--out /work/runs/blockscpu_ff` (1098 s).
 
 ## Later failure: the quiet start at band 4
-With the window ladder lowered to a quarter of its resistance (doc/failures/loop-first-comparison-shift.md), the quiet start itself stopped on its time step at ff in band 4 and code 0, in the blocks bench and in the loop bench's wake search at 600 MHz ("Transient op failed, timestep too small"). The bench read that message as a stop of the tuning transient and retried at 3 and 2 ps ceilings, which did not touch the quiet start's 5 ps step, so both benches stopped. A quiet start of 2 ps steps found the point where 5 ps did not (and 5 ps with a 1 ns supply ramp did not). The tuning run now tells the two failures apart: a failed quiet start is made again with 2 ps steps, and a failed tuning transient with the next finer ceiling. The benches now start every ff tuning run from a quiet start of 2 ps steps at a 3 ps ceiling (KNOWN_STARTS of benches/kielo_bench.py), which costs about 10 s of one core more than one of 5 ps steps but never stops, and keep the fallbacks for any run that still fails. Reusing one quiet start for later runs did not work (doc/failures/bench-ff-start-from-guess.md). Runs: the failing bench runs in the clean-clone `signoff run` of commit 66be996 (blocks and loop at ff, 600 MHz, -50 ps), the optran steps on that deck in /work/runs/optran_*, and the blocks and loop benches at ff with the fix in `signoff sim signoff/kielo.toml blocks loop --corner ff` on commit bd64572 (/work/runs/fig2_ff).
+With the window ladder lowered to a quarter of its resistance (doc/failures/loop-first-comparison-shift.md), the quiet start itself stopped on its time step at ff in band 4 and code 0, in the blocks bench and in the loop bench's wake search at 600 MHz ("Transient op failed, timestep too small"). The bench read that message as a stop of the tuning transient and retried at 3 and 2 ps ceilings, which did not touch the quiet start's 5 ps step, so both benches stopped. A quiet start of 2 ps steps found the point where 5 ps did not (and 5 ps with a 1 ns supply ramp did not). The tuning run now tells the two failures apart: a failed quiet start is made again with 2 ps steps, and a failed tuning transient with the next finer ceiling. The benches now start every ff tuning run from a quiet start of 2 ps steps at a 3 ps ceiling (KNOWN_STARTS of benches/kielo_bench.py), which costs about 10 s of one core more than one of 5 ps steps but never stops, and keep the fallbacks for any run that still fails. Steps of 5 ps gave the same edges within 0.01 ps wherever they ran (the code 255 band ends and the band 4, code 40 gain run in /work/runs/blockscpu2_exp/ff_q5_c255 and ff_q5_g4), but in band 4 they ran at code 15 and code 40 and stopped at codes 0 and 43 (the clean-clone CI of commit e654d38), so no rule by band and code picks them without paying for a stop. Reusing one quiet start for later runs did not work (doc/failures/bench-ff-start-from-guess.md). Runs: the failing bench runs in the clean-clone `signoff run` of commit 66be996 (blocks and loop at ff, 600 MHz, -50 ps), the optran steps on that deck in /work/runs/optran_*, and the blocks and loop benches at ff with the fix in `signoff sim signoff/kielo.toml blocks loop --corner ff` on commit bd64572 (/work/runs/fig2_ff).
