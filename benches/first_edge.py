@@ -50,6 +50,9 @@ def main():
     parser.add_argument("--extra", action="append", default=[], help="deck line to add, for diagnosis")
     parser.add_argument("--probe", action="append", default=[], help="node to write, for diagnosis")
     parser.add_argument("--quiet-time", type=float, help="length of the quiet transient (s), where no operating point is found")
+    parser.add_argument("--period", type=float, help="reference period of the gain runs (s), 1/fref unless given")
+    parser.add_argument("--start", nargs=2, type=float, metavar=("QUIET", "CEILING"),
+                        help="quiet step and time step ceiling (s) to start from, skipping the fallbacks")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
     if args.quiet_time:
@@ -64,6 +67,8 @@ def main():
     # Run the decks on the variant's blocks where one is given
     options = types.SimpleNamespace(bench="blocks", corner=args.corner, fref=args.fref, wake_error=0.0, dir=args.dir)
     setting = kb.Setting(options, env={})
+    if args.start:
+        setting.fallback = tuple(args.start)
 
     def simulate(self, name, text, allow=()):
         folder = prepare(self.folder / name, self.corner, self.temp, self.vdd)
@@ -73,18 +78,19 @@ def main():
         return folder, run(deck, folder, allow=allow)
 
     setting.simulate = types.MethodType(simulate, setting)
-    period = 1 / args.fref
+    period = args.period or 1 / args.fref
 
     def point(item):
         band, code = (int(value) for value in item.split(":"))
         name = f"gain_b{band}_c{code}"
-        progress(f"{args.corner} {args.fref / 1e6:.0f} MHz band {band} code {code}: running")
+        label = f"{args.corner} {1e-6 / period:.0f} MHz band {band} code {code}"
+        progress(f"{label}: running")
         segments = [kb.Segment(band, code, -kb.VC_STEP, period), kb.Segment(band, code, +kb.VC_STEP, period)]
         (low, high), first = kb.tuning_run(setting, name, segments, gated=True)
         steady = float(low[-1])
         folders = sorted(setting.folder.glob(name + "*"))
         cells = cell_offsets(folders[-1], setting.vdd)
-        return (f"{args.corner} {args.fref / 1e6:.0f} MHz band {band} code {code}: first {first * 1e12:.2f} ps, "
+        return (f"{label}: first {first * 1e12:.2f} ps, "
                 f"steady {steady * 1e12:.2f} ps, first_edge_offset {(first - steady) * 1e12:+.2f} ps, "
                 f"K_line {(steady - high[-1]) / (2 * kb.VC_STEP) * 1e9:.3f} ps/mV\n"
                 "  cells 1 to 8, first minus fourth (ps): " + " ".join(f"{value * 1e12:+.2f}" for value in cells))
