@@ -71,14 +71,14 @@ NRT4N T4N BAND4 VDD VDD pmos_rvt l=20n nfin=16 $ as NRT1N
 * at ff. Each half now holds its own node behind a resistor, which keeps the partner's kicks out.
 * Plain capacitors hold them, because a gate-capacitor device with its drain tied to its source
 * is held only by leakage inside and made the operating point singular at -40 C.
-RBNA VBN VBNA {300*rspread} $ with CBVNA about 0.15 ns, so a VC step still reaches the cells within the edge
+RBNA VBN VBNA {300*rspread} $ with CBVNA and the gates under 0.1 ns, so a VC step still reaches the cells within the edge
 RBNB VBN VBNB {300*rspread} $ as RBNA
 RBPA VBP VBPA {300*rspread} $ as RBNA
 RBPB VBP VBPB {300*rspread} $ as RBNA
-CBVNA VBNA VSS {450f*cspread} $ 300 fF left the first edge 2.3 ps fast at ff in band 1 at its own delay
-CBVNB VBNB VSS {450f*cspread} $ as CBVNA
-CBVPA VBPA VDD {450f*cspread} $ as CBVNA
-CBVPB VBPB VDD {450f*cspread} $ as CBVNA
+CBVNA VBNA VSS {150f*cspread} $ half of the 300 fF the shared node had, so the bias settles as fast as before
+CBVNB VBNB VSS {150f*cspread} $ as CBVNA
+CBVPA VBPA VDD {150f*cspread} $ as CBVNA
+CBVPB VBPB VDD {150f*cspread} $ as CBVNA
 Cw_VBNA VBNA VSS {cwire*cspread*wirex}
 Cw_VBNB VBNB VSS {cwire*cspread*wirex}
 Cw_VBPA VBPA VSS {cwire*cspread*wirex}
