@@ -2,15 +2,14 @@
 .subckt kielo_line TAP0P TAP0N TAP1P TAP1N TAP2P TAP2N TAP3P TAP3N TAP4P TAP4N TAP5P TAP5N TAP6P TAP6N TAP7P TAP7N TAP8P TAP8N VBN VBP BAND1 BAND2 BAND3 BAND4 VDD VSS
 
 * cells
-* Cells 1 to 4 take their bias from VBNA and VBPA, cells 5 to 8 from VBNB and VBPB.
-X1 TAP0P TAP0N TAP1P TAP1N VBNA VBPA BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
-X2 TAP1P TAP1N TAP2P TAP2N VBNA VBPA BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
-X3 TAP2P TAP2N TAP3P TAP3N VBNA VBPA BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
-X4 TAP3P TAP3N TAP4P TAP4N VBNA VBPA BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
-X5 TAP4P TAP4N TAP5P TAP5N VBNB VBPB BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
-X6 TAP5P TAP5N TAP6P TAP6N VBNB VBPB BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
-X7 TAP6P TAP6N TAP7P TAP7N VBNB VBPB BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
-X8 TAP7P TAP7N TAP8P TAP8N VBNB VBPB BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
+X1 TAP0P TAP0N TAP1P TAP1N VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
+X2 TAP1P TAP1N TAP2P TAP2N VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
+X3 TAP2P TAP2N TAP3P TAP3N VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
+X4 TAP3P TAP3N TAP4P TAP4N VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
+X5 TAP4P TAP4N TAP5P TAP5N VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
+X6 TAP5P TAP5N TAP6P TAP6N VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
+X7 TAP6P TAP6N TAP7P TAP7N VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
+X8 TAP7P TAP7N TAP8P TAP8N VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS kielo_dcell
 
 * next-cell input stand-in on tap 8
 * Each dummy drain reaches its own source through a resistor, so no drain is held only by an off
@@ -64,25 +63,13 @@ NRT3N T3N BAND3 VDD VDD pmos_rvt l=20n nfin=16 $ as NRT1N
 NRT4P T4P BAND4B VSS VSS nmos_rvt l=20n nfin=16 $ as NRT1P
 NRT4N T4N BAND4 VDD VDD pmos_rvt l=20n nfin=16 $ as NRT1N
 
-* hold the bias of each half of the line
-* Every edge kicks the bias through the starve devices. In a running line cell k switches
-* together with cell k+4 of the edge before, and each disturbs the other. The first edge after
-* standby lacks that partner in cells 1 to 4, so on one shared node it ran up to 4.6 ps slow
-* at ff. Each half now holds its own node behind a resistor, which keeps the partner's kicks out.
-* Plain capacitors hold them, because a gate-capacitor device with its drain tied to its source
-* is held only by leakage inside and made the operating point singular at -40 C.
-RBNA VBN VBNA {300*rspread} $ with CBVNA and the gates under 0.1 ns, so a VC step still reaches the cells within the edge
-RBNB VBN VBNB {300*rspread} $ as RBNA
-RBPA VBP VBPA {300*rspread} $ as RBNA
-RBPB VBP VBPB {300*rspread} $ as RBNA
-CBVNA VBNA VSS {150f*cspread} $ half of the 300 fF the shared node had, so the bias settles as fast as before
-CBVNB VBNB VSS {150f*cspread} $ as CBVNA
-CBVPA VBPA VDD {150f*cspread} $ as CBVNA
-CBVPB VBPB VDD {150f*cspread} $ as CBVNA
-Cw_VBNA VBNA VSS {cwire*cspread*wirex}
-Cw_VBNB VBNB VSS {cwire*cspread*wirex}
-Cw_VBPA VBPA VSS {cwire*cspread*wirex}
-Cw_VBPB VBPB VSS {cwire*cspread*wirex}
+* hold the bias nodes
+* Every edge kicks VBN and VBP through the starve devices, and the cells that switch together
+* then disturb each other, which spreads the taps in a pattern of four cells. Plain capacitors
+* hold them, because a gate-capacitor device with its drain tied to its source is held only by
+* leakage inside and made the operating point singular at -40 C.
+CBVN VBN VSS {300f*cspread}
+CBVP VBP VDD {300f*cspread}
 
 * tap wires
 Cw_TAP1P TAP1P VSS {cwire*cspread*wirex}
