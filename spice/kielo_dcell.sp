@@ -11,7 +11,10 @@ NF VNS VBN VSS VSS nmos_lvt l=20n nfin=288 $ m=36, 36x the 8-fin VBN diode, carr
 * Each device below is always off and couples the opposite rail into the same bias node
 * through the overlap of its source side. Devices track the starve devices' own overlap over
 * the corners, where capacitors scaled by cspread left 8 ps at ff.
-NQP VSS VBP VNS VDD pmos_lvt l=20n nfin=430 $ off, source-side overlap equals the VBP coupling of NH
+* NQP is set between the corners. At 430 fins the first edge after standby ran 4.6 ps slow at
+* ff, at 370 it ran 1.3 ps fast at tt and 1.8 ps fast at ss, because VPS and VNS swing in
+* different shapes and the balance of their couplings moves with the corner.
+NQP VSS VBP VNS VDD pmos_lvt l=20n nfin=390 $ off, source-side overlap a little under the VBP coupling of NH, the balance between tt and ff
 NQN VDD VBN VPS VSS nmos_lvt l=20n nfin=358 $ off, source-side overlap equals the VBN coupling of NF
 
 * starved inverters

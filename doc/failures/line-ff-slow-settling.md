@@ -12,7 +12,9 @@ The blocks bench was to time both DAC ends of all five bands in two runs, one pe
 Extrapolated from their decay, the band ends that these ff runs approach agree with runs started in the band within about 0.5 ps, so the step leaves no lasting trace. The line settles slowly at ff from a quiet start in its own band too. Run at its planned delay, band 1 at code 0 read 1125.5, 1121.2, 1119.9, 1119.5, 1119.3 and 1119.2 ps on its first edges, and band 3 rose from 1533.1 to 1537.6 ps over eight edges. In the gain runs at 600 MHz, where the line is shorter than the period, the same bands settle within two edges.
 
 ## Cause
-Not found. At the REF rises after the step into band 1, the band 1 plates of cell 4 sat at 0.40 V (P) and 0.33 V (N) and moved by 1 to 4 mV an edge, and the VNS of cell 4 by 0.5 to 1 mV an edge, while VBN, VBP and the refbuf's filtered copies settled within the first edge. Nodes that charge only by subthreshold conduction at -40 C, through a band switch at the edge of its range, are the likely cause.
+Not found for the band steps. At the REF rises after the step into band 1, the band 1 plates of cell 4 sat at 0.40 V (P) and 0.33 V (N) and moved by 1 to 4 mV an edge, and the VNS of cell 4 by 0.5 to 1 mV an edge, while VBN, VBP and the refbuf's filtered copies settled within the first edge. Nodes that charge only by subthreshold conduction at -40 C, through a band switch at the edge of its range, are the likely cause.
+
+From a standby start the cause is the bias. Band 1 at code 0, run from standby at 1.120 ns, read 1139.7, 1134.4, 1133.0 and 1132.5 ps, and with VBN and VBP held by ideal sources at their settled levels 1138.8, 1139.1, 1139.2 and 1139.2 ps (/work/runs/firstedge_base_own1, firstedge_ideal_own1). Where the line is near one period long, cell k switches together with cell k+4 of the edge before, and the kicks that each gives the shared VBN and VBP move the other by an amount that depends on how the two edges line up. An edge that is early or late therefore moves the next one, and the error decays over several edges (the note Delay line: the first edge after standby is off its steady delay, under Cause). The band steps above were not rerun.
 
 ## Fix
 None in the circuit. The blocks bench steps bands inside one run only at tt and ss. At ff, six edges after each step would cost more than a run for every band end, so every band end there runs alone with three settling edges, as before. The loop bench's first comparisons after wake at ff, where the line runs at its period, may see this settling. That has not been checked.

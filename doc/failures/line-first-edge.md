@@ -13,6 +13,8 @@ benches/line_history.py runs the line with its real loads and the bias, lets it 
 | ff, 600 MHz (4, 22) | -10.4, -9.8, +0.2 | -10.1, -11.3, -2.6 |
 | ff, 1 GHz (1, 27) | -8.4, -9.5, +2.1 | -7.3, -9.6, -0.9 |
 
+At ff the blocks bench still reads +1.2, +2.2, -0.8 and +4.6 ps in bands 0 to 3 at code 0, which cannot reach 600 MHz and run at its 1.667 ns period, and -0.1 ps in band 4 at code 40 (the CI run of the revision before, build/signoff/kielo/spec/blocks/ff_fref_600000000.0). Run at 1.120 ns, the delay that its band end gives, band 1 at code 0 reads +7.3 ps and settles over four edges (1139.7, 1134.4, 1133.0, 1132.5 ps, /work/runs/firstedge_base_own1).
+
 ## Cause
 
 Three effects add up, with opposite signs.
@@ -29,6 +31,8 @@ Once effects 1 and 2 were removed, two more appeared at the level of a few picos
 5. At ss the off band switches leak from the output into their parked plates. A 1-fin parking device let a running N plate sit 20 mV under VDD and a P plate 9 mV over VSS, while after standby both plates are at the rails. The off switches then leak more on the first edge than on steady edges, which made the first edge 0.7 to 1 ps a cell slow wherever a band is unselected (ss, 1 GHz, band 2, build/fe/probe_ss1000).
 
 With those removed, the restore stacks of 128 fins still left VNS 6 mV over VSS and VPS 9 mV under VDD 200 ps before the used edge at ss and 600 MHz (build/fe/probe_ss600), a residue of effect 1 that made the rising edges of cells 1, 3 and 5 0.7 to 0.9 ps slow on the first edge.
+
+At ff the residue is the bias, and it is the kick of each cell's partner. With VBN and VBP held by ideal sources at their settled levels, band 3 at code 0 at 1.667 ns reads +0.02 ps instead of +4.59 ps (/work/runs/firstedge_ideal against firstedge_base), and band 1 at code 0 at 1.120 ns reads -0.38 ps and settles from its first edge (1138.8, 1139.1, 1139.2 ps, firstedge_ideal_own1). With VBP alone held, band 3 reads -1.30 ps, so VBP carries about 6 ps and VBN about -1 ps of it (firstedge_idealp). VPS and VNS of a switching cell swing about 380 mV from their rails at ff, and the two swings differ by up to 28 mV in the course of an edge, so NQP and NQN cancel the coupling of NH and NF only on average. What is left kicks VBP by up to 0.9 mV and VBN by up to 0.3 mV within each edge (firstedge_probe). On steady edges cell k switches together with cell k+4 of the edge before and takes its kicks as part of its steady delay. On the first edge after standby cells 1 to 4 switch without them, and VBP sits up to 0.75 mV higher than on steady edges over the first half period. The first-period averages of VBN and VBP move by less than 0.1 mV. Where the line is near one period long, each edge's error shifts it against its partners of the next edge, so the error decays over several edges. This is also the settling from standby in the note Delay line: slow settling at ff.
 
 ## Attempts
 
@@ -64,6 +68,29 @@ At ff, from the supply ramp, with REF starting 15 ns after it unless stated:
 The larger bias capacitors bring ff within the limit, but they were not timed at tt and ss, and they would slow the bias's settling after the supply ramp and after wake by about the ratio of the capacitors (doc/failures/bias-node-decoupling.md), so they are not in this revision. They, or a cancellation of each starve device's kick within its own cell, are the next step at ff.
 
 The stiff bias made the first edge slower at ss, so the kicks that the bias still takes help a little and are not a cause to remove. The lvt stacks met the limit too, but made the line 3% faster and K_line 7% lower in band 4 at ss, where the 192-fin rvt stacks kept both within 0.3% of the 128-fin stacks.
+
+At ff after standby, with `python3 benches/first_edge.py --corner ff --fref 6e8 --gain B:0 --variant V`, at the reference period (1.667 ns) for band 3 and with `--period 1.1196e-9` for band 1. The quiet start lasts 4 ns as in the blocks bench, or 12 ns where marked, because with more capacitance the bias had not settled after 4 ns and the first edge read up to 2.4 ps lower. Each row starts from the revision before, not from the row above.
+
+| Change | Band 3, 1.667 ns | Band 1, 1.120 ns | Runs (/work/runs/) |
+|---|---|---|---|
+| None | +4.59 ps (+4.65 ps at 12 ns) | +7.26 ps (+7.47 ps at 12 ns) | firstedge_base, firstedge_base_q12, firstedge_base_own1, firstedge_base_own1p |
+| CBVP from 300 to 900 fF | +2.40 ps | | firstedge_p900 |
+| CBVN and CBVP from 300 to 900 fF | +1.67 ps (+2.68 ps at 12 ns) | +1.54 ps (+3.89 ps at 12 ns) | firstedge_pn900, firstedge_pn900_q12, firstedge_pn900_own1, firstedge_pn900_own1q |
+| CBVP 900 fF and the VBP branch of kielo_bias at 16 I_B (NB2, NB3 128 fins) | +2.09 ps | | firstedge_vA |
+| CBVN and CBVP 900 fF, VBP branch at 16 I_B | +1.90 ps | | firstedge_vB |
+| CBVN and CBVP 1.8 pF | +1.75 ps (12 ns) | | firstedge_c1800 |
+| Cells 1 to 4 and cells 5 to 8 on their own bias nodes, each behind 300 ohm from VBN or VBP and held by 300 fF | -0.65 ps (12 ns) | -2.26 ps (12 ns) | firstedge_split300, firstedge_split300_own1 |
+| The same with 450 fF | | -1.41 ps (12 ns) | firstedge_split450_own1 |
+| The same with 150 fF | -0.09 ps (12 ns) | -3.68 ps (12 ns) | firstedge_split300h, firstedge_split300h_own1 |
+
+At 1.540 ns, its own delay, band 3 reads -1.03 ps with no change and -1.39 ps with CBVN and CBVP at 900 fF (firstedge_base_own, firstedge_pn900_own).
+
+The larger capacitors leave the bias settling after 4 ns, as the note Bias start-up too slow with large decoupling on VBN and VBP found, and at 1.8 pF they still leave +1.75 ps. With the halves on their own nodes a cell no longer takes its partner's kicks, which meets the limit at 1.667 ns, but the first edge then runs fast where the line is near one period long. Two of them went through the blocks bench:
+
+- 450 fF a node: the tt run stopped at band 0, code 0, where the second edge after the VC step was still 0.9 ps from the third (942.1 and 941.2 ps), and at ff the end run of band 0, code 0 started in a state where falls took 972 ps and rises 648 ps through the line. The runs were not kept.
+- 150 fF a node, the shared node's 300 fF split in two: at tt the first edges were +0.5, +0.1, -0.1 and -0.6 ps in bands 0 to 3 at code 0 and -0.2 ps in band 4 at code 94, with a from 0.248 to 0.290 and overlap 26.8% (firstedge_blk_tt). At ss they were -0.9, -0.6, -0.9 and -0.9 ps at code 0 and -0.2 ps in band 4 at code 37, with a from 0.203 to 0.229 and overlap 15.4% (firstedge_blk_ss). At ff bands 0 to 3 at code 0 gave +2.1, -0.3, +0.2 and -0.1 ps, and band 4 at code 42, which reaches the reference, read 1674.0, 1676.1 and 1676.6 ps, -2.6 ps on its first edge and not steady, so the bench stopped (firstedge_blk_ff). The split also made the band ends at code 0 at ff 10 to 13 ps longer.
+
+So neither change is in this revision.
 
 ## Fix
 
