@@ -54,7 +54,7 @@ NDN1 DA GATEP VSS VSS nmos_rvt l=20n nfin=192 $ as the delay cell
 NDN2 VNS TAP0N DA VSS nmos_rvt l=20n nfin=192 $ as the delay cell
 
 * cancel the starve coupling as the delay cell does
-NQP VSS VBPF VNS VDD pmos_lvt l=20n nfin=430 $ as the delay cell
+NQP VSS VBPF VNS VDD pmos_lvt l=20n nfin=430 $ the delay cell's earlier size, kept because the filter holds this stage's kicks off the line
 NQN VDD VBNF VPS VSS nmos_lvt l=20n nfin=358 $ as the delay cell
 
 * add wire loads

@@ -107,7 +107,7 @@ Hot, the correction agrees with the lock within 0.3 ps. Cold, where this sample'
 | NLNP, NLNN | nmos_rvt | 192 | cross-coupled keeper, a tenth of the inverter |
 | NUP1, NUP2 | pmos_rvt | 192 | restore VPS to VDD while INP and OUTP are low. 128 fins left VPS 9 mV short at ss and 600 MHz |
 | NDN1, NDN2 | nmos_rvt | 192 | restore VNS to VSS while INN and OUTN are high. 128 fins left VNS 6 mV short |
-| NQP | pmos_lvt | 430 | always off, its source-side overlap couples VNS into VBP as NH couples VPS |
+| NQP | pmos_lvt | 390 | always off, its source-side overlap couples VNS into VBP a little less than NH couples VPS, which balances the first edge after standby between tt and ff |
 | NQN | nmos_lvt | 358 | always off, its source-side overlap couples VPS into VBN as NF couples VNS |
 | NS1P to NS4P | nmos_slvt | 192 | band switch on OUTP, in series with its capacitor. It passes the low half of the swing, where the rising P edge is timed |
 | NS1N to NS4N | pmos_slvt | 192 | band switch on OUTN, gated by the band complement. It passes the high half of the swing, where the falling N edge is timed, so the two edges that the combiner uses see the same load |
@@ -207,7 +207,7 @@ The first edge through the line after standby must take its steady delay within 
 | Part | Block | Devices | Reason |
 |---|---|---|---|
 | NUP1, NUP2, NDN1, NDN2 | kielo_dcell, kielo_refbuf | pmos_rvt and nmos_rvt 192 fins, two in series on each rail | pull VPS to VDD and VNS to VSS once the cell holds the state before a rising REF edge, so every used edge starts from the rails, as after standby |
-| NQP, NQN | kielo_dcell, kielo_refbuf | pmos_lvt 430 fins and nmos_lvt 358 fins, always off | carry the opposite rail's step into VBP and VBN as the starve devices carry their own, so the bias does not move when the line starts |
+| NQP, NQN | kielo_dcell, kielo_refbuf | pmos_lvt 390 fins (430 in kielo_refbuf) and nmos_lvt 358 fins, always off | carry the opposite rail's step into VBP and VBN as the starve devices carry their own, so the bias does not move when the line starts |
 | NIB1N to NIB4P | kielo_line | nmos_rvt and pmos_rvt 64 fins | hold the band complements against the kicks of the N outputs, which cancel between cells k and k+4 in a locked line but not on the first half period |
 | NR1P to NR4N, NRT1P to NRT4N | kielo_dcell, kielo_line | rvt 16 fins | hold the parked plates at their rails against the off switches' leakage while the line runs |
 | RDPP, RDNP, RDPN, RDNN | kielo_line | 200 ohm times rspread | tie each tap 8 dummy drain to its own source, so the dummies keep no charge from the edges before standby |

@@ -82,15 +82,20 @@ At ff after standby, with `python3 benches/first_edge.py --corner ff --fref 6e8 
 | Cells 1 to 4 and cells 5 to 8 on their own bias nodes, each behind 300 ohm from VBN or VBP and held by 300 fF | -0.65 ps (12 ns) | -2.26 ps (12 ns) | firstedge_split300, firstedge_split300_own1 |
 | The same with 450 fF | | -1.41 ps (12 ns) | firstedge_split450_own1 |
 | The same with 150 fF | -0.09 ps (12 ns) | -3.68 ps (12 ns) | firstedge_split300h, firstedge_split300h_own1 |
+| NQP of the delay cell from 430 to 400 fins | +2.34 ps | | firstedge_nqp400 |
+| NQP of the delay cell 370 fins | +0.08 ps | +3.49 ps | firstedge_nqp370, firstedge_nqp370_own1 |
+| NQP of the delay cell 390 fins (kept) | +1.58 ps (blocks bench) | +4.71 ps | firstedge_blk_ff, firstedge_nqp390_own1 |
 
 At 1.540 ns, its own delay, band 3 reads -1.03 ps with no change and -1.39 ps with CBVN and CBVP at 900 fF (firstedge_base_own, firstedge_pn900_own).
 
 The larger capacitors leave the bias settling after 4 ns, as the note Bias start-up too slow with large decoupling on VBN and VBP found, and at 1.8 pF they still leave +1.75 ps. With the halves on their own nodes a cell no longer takes its partner's kicks, which meets the limit at 1.667 ns, but the first edge then runs fast where the line is near one period long. Two of them went through the blocks bench:
 
 - 450 fF a node: the tt run stopped at band 0, code 0, where the second edge after the VC step was still 0.9 ps from the third (942.1 and 941.2 ps), and at ff the end run of band 0, code 0 started in a state where falls took 972 ps and rises 648 ps through the line. The runs were not kept.
-- 150 fF a node, the shared node's 300 fF split in two: at tt the first edges were +0.5, +0.1, -0.1 and -0.6 ps in bands 0 to 3 at code 0 and -0.2 ps in band 4 at code 94, with a from 0.248 to 0.290 and overlap 26.8% (firstedge_blk_tt). At ss they were -0.9, -0.6, -0.9 and -0.9 ps at code 0 and -0.2 ps in band 4 at code 37, with a from 0.203 to 0.229 and overlap 15.4% (firstedge_blk_ss). At ff bands 0 to 3 at code 0 gave +2.1, -0.3, +0.2 and -0.1 ps, and band 4 at code 42, which reaches the reference, read 1674.0, 1676.1 and 1676.6 ps, -2.6 ps on its first edge and not steady, so the bench stopped (firstedge_blk_ff). The split also made the band ends at code 0 at ff 10 to 13 ps longer.
+- 150 fF a node, the shared node's 300 fF split in two: at tt the first edges were +0.5, +0.1, -0.1 and -0.6 ps in bands 0 to 3 at code 0 and -0.2 ps in band 4 at code 94, with a from 0.248 to 0.290 and overlap 26.8%. At ss they were -0.9, -0.6, -0.9 and -0.9 ps at code 0 and -0.2 ps in band 4 at code 37, with a from 0.203 to 0.229 and overlap 15.4%. At ff bands 0 to 3 at code 0 gave +2.1, -0.3, +0.2 and -0.1 ps, and band 4 at code 42, which reaches the reference, read 1674.0, 1676.1 and 1676.6 ps, -2.6 ps on its first edge and not steady, so the bench stopped. These blocks runs were not kept. From a 12 ns quiet start the same point read 1674.0, 1676.1, 1676.6 and 1676.7 ps, -2.69 ps (firstedge_split300h_b4). The split also made the band ends at code 0 at ff 10 to 13 ps longer.
 
-So neither change is in this revision.
+So neither the capacitors nor the split are in this revision.
+
+NQP sets how much of the VNS swing reaches VBP against the VPS swing that NH carries, and at ff the first edge moves by about 75 fs a fin of it. At 370 fins every cell of band 3 was within 0.12 ps of its steady delay, but tt, band 2, code 0 read -1.33 ps (+0.82 ps before) and ss, band 0, code 0 -1.78 ps (-0.99 ps before) (firstedge_nqp370_tt, firstedge_nqp370_ss). The balance that ff needs is not the one that tt needs, because the shapes of the VPS and VNS swings move with the corner. NQP is set to 390 fins, between them.
 
 ## Fix
 
@@ -106,6 +111,17 @@ The first-edge offset of the blocks bench is then, at the band and code that eac
 
 At ss and 600 MHz, band 4 at code 0 (its slow end) gives +1.15 ps. The ff blocks bench finds no operating point, and on its supply ramp tap 8 falls once before tap 0 does, so it stops at the first band end (build/fe/blk_F_ff600). This is the fast-corner start-up failure of doc/failures/loop-ff-timestep.md. The ff row therefore comes from `benches/first_edge.py`, whose gain run falls back to the same ramp with REF starting 3 ns later (build/fe/F_ff600, F_ff1000, at codes near those of benches/line_spacing.py, because no ff band ends were measured). It is not a first edge after standby, and it misses the limit. With REF starting 15 ns after the ramp it gives -2.50 ps and +4.41 ps (build/fe/F_ff600_late, F_ff1000_late). benches/line_history.py, which runs the line for four cycles before the 20 idle ones, gives -1.71 ps at 600 MHz (band 4, code 30) and +1.22 ps at 1 GHz (band 1, code 47) on the PFD path (build/fe/hist_F_ff). At ff the delay still moves by 1 to 4 ps over the first four edges, the falling edges of cells 6 and 8 run 1 to 1.7 ps fast at 600 MHz, and the first cell runs 1 to 1.6 ps slow at 1 GHz. With VBN and VBP held by ideal sources at their settled levels, the same ff run at 600 MHz gives +0.13 ps and every edge within 0.2 ps of the next (build/fe/F_ff600_ideal), so the ff residue is the bias. Its half-period averages move by less than 0.1 mV after the gate opens (build/fe/F_ff1000_probe), so it is the kicks within each edge, not a step, which in a locked line cancel between cells k and k+4 as in effect 4.
 
+At ff the partner kick is reduced by NQP of the delay cell at 390 fins, between what ff and tt need (NQN and the refbuf's NQP keep their sizes). The blocks bench at 600 MHz then gives these first-edge offsets (`signoff sim signoff/kielo.toml blocks --corner C -j 1`), against the CI run of the revision before:
+
+| Corner | Band 0, code 0 | Band 1, code 0 | Band 2, code 0 | Band 3, code 0 | Band 4 | Runs (/work/runs/) |
+|---|---|---|---|---|---|---|
+| tt | +0.41 ps | -0.24 ps | -0.61 ps | -0.75 ps | -0.40 ps (code 93) | firstedge_blk_tt |
+| ss | -1.53 ps | -0.98 ps | -0.62 ps | -0.99 ps | -0.28 ps (code 38) | firstedge_blk_ss |
+| ff | -1.19 ps | +1.37 ps | -0.57 ps | +1.58 ps | -1.48 ps (code 40) | firstedge_blk_ff |
+| ff, before | +1.15 ps | +2.19 ps | -0.76 ps | +4.58 ps | -0.12 ps (code 40) | CI |
+
+The band ends, a and the overlaps stay within 0.3 points of the CI runs (a from 0.248 to 0.290 at tt, 0.201 to 0.229 at ss, 0.234 to 0.280 at ff, overlap 26.7%, 15.3% and 33.5%). The residue is not removed. At 1.120 ns, band 1 at code 0 still read +3.49 ps with NQP at 370 fins (firstedge_nqp370_own1), so where the blocks bench runs a band that cannot reach the reference at that band end's own delay, ff misses the limit (+4.71 ps with 390 fins, still settling over four edges, firstedge_nqp390_own1). The 1 GHz points of the table above were not rerun with 390 fins. The closed loop at ff, 1 GHz and +50 ps still locks in 8 cycles, with its first edge at -1.01 ps (-0.35 ps in CI), static phase 0.36 ps and a on transistors 0.290 against 0.271 (firstedge_loop_ff).
+
 ## Runs
 
-`python3 benches/kielo_bench.py blocks --corner C --fref 6e8` (build/fe/blk_F_tt600, blk_F_ss600, blk_F_ff600), `python3 benches/first_edge.py` at 1 GHz (build/fe/F_tt1000, F_ss1000) and at band 4, code 0 (build/fe/F_ss600_c0), and the attempts above. Before this revision: `python3 benches/line_history.py` (build/final/history), the same with `--variant build/var/orig` for the netlists before this revision (build/before/history), and the diagnosis runs named above, made with its `--variant`, `--probe`, `--swap` and `--extra` options at tt and 1 GHz unless stated.
+The ff runs after standby are listed in their table, under /work/runs/, made with `python3 benches/first_edge.py` and its `--period`, `--start`, `--quiet-time`, `--extra` (ideal sources) and `--probe` options. `python3 benches/kielo_bench.py blocks --corner C --fref 6e8` (build/fe/blk_F_tt600, blk_F_ss600, blk_F_ff600), `python3 benches/first_edge.py` at 1 GHz (build/fe/F_tt1000, F_ss1000) and at band 4, code 0 (build/fe/F_ss600_c0), and the attempts above. Before this revision: `python3 benches/line_history.py` (build/final/history), the same with `--variant build/var/orig` for the netlists before this revision (build/before/history), and the diagnosis runs named above, made with its `--variant`, `--probe`, `--swap` and `--extra` options at tt and 1 GHz unless stated.
