@@ -13,6 +13,8 @@ benches/line_history.py runs the line with its real loads and the bias, lets it 
 | ff, 600 MHz (4, 22) | -10.4, -9.8, +0.2 | -10.1, -11.3, -2.6 |
 | ff, 1 GHz (1, 27) | -8.4, -9.5, +2.1 | -7.3, -9.6, -0.9 |
 
+At ff the blocks bench still reads +1.2, +2.2, -0.8 and +4.6 ps in bands 0 to 3 at code 0, which cannot reach 600 MHz and run at its 1.667 ns period, and -0.1 ps in band 4 at code 40 (the CI run of the revision before, build/signoff/kielo/spec/blocks/ff_fref_600000000.0). Run at 1.120 ns, the delay that its band end gives, band 1 at code 0 reads +7.3 ps and settles over four edges (1139.7, 1134.4, 1133.0, 1132.5 ps, /work/runs/firstedge_base_own1).
+
 ## Cause
 
 Three effects add up, with opposite signs.
@@ -29,6 +31,8 @@ Once effects 1 and 2 were removed, two more appeared at the level of a few picos
 5. At ss the off band switches leak from the output into their parked plates. A 1-fin parking device let a running N plate sit 20 mV under VDD and a P plate 9 mV over VSS, while after standby both plates are at the rails. The off switches then leak more on the first edge than on steady edges, which made the first edge 0.7 to 1 ps a cell slow wherever a band is unselected (ss, 1 GHz, band 2, build/fe/probe_ss1000).
 
 With those removed, the restore stacks of 128 fins still left VNS 6 mV over VSS and VPS 9 mV under VDD 200 ps before the used edge at ss and 600 MHz (build/fe/probe_ss600), a residue of effect 1 that made the rising edges of cells 1, 3 and 5 0.7 to 0.9 ps slow on the first edge.
+
+At ff the residue is the bias, and it is the kick of each cell's partner. With VBN and VBP held by ideal sources at their settled levels, band 3 at code 0 at 1.667 ns reads +0.02 ps instead of +4.59 ps (/work/runs/firstedge_ideal against firstedge_base), and band 1 at code 0 at 1.120 ns reads -0.38 ps and settles from its first edge (1138.8, 1139.1, 1139.2 ps, firstedge_ideal_own1). With VBP alone held, band 3 reads -1.30 ps, so VBP carries about 6 ps and VBN about -1 ps of it (firstedge_idealp). VPS and VNS of a switching cell swing about 380 mV from their rails at ff, and the two swings differ by up to 28 mV in the course of an edge, so NQP and NQN cancel the coupling of NH and NF only on average. What is left kicks VBP by up to 0.9 mV and VBN by up to 0.3 mV within each edge (firstedge_probe). On steady edges cell k switches together with cell k+4 of the edge before and takes its kicks as part of its steady delay. On the first edge after standby cells 1 to 4 switch without them, and VBP sits up to 0.75 mV higher than on steady edges over the first half period. The first-period averages of VBN and VBP move by less than 0.1 mV. Where the line is near one period long, each edge's error shifts it against its partners of the next edge, so the error decays over several edges. This is also the settling from standby in the note Delay line: slow settling at ff.
 
 ## Attempts
 
@@ -65,6 +69,34 @@ The larger bias capacitors bring ff within the limit, but they were not timed at
 
 The stiff bias made the first edge slower at ss, so the kicks that the bias still takes help a little and are not a cause to remove. The lvt stacks met the limit too, but made the line 3% faster and K_line 7% lower in band 4 at ss, where the 192-fin rvt stacks kept both within 0.3% of the 128-fin stacks.
 
+At ff after standby, with `python3 benches/first_edge.py --corner ff --fref 6e8 --gain B:0 --variant V`, at the reference period (1.667 ns) for band 3 and with `--period 1.1196e-9` for band 1. The quiet start lasts 4 ns as in the blocks bench, or 12 ns where marked, because with more capacitance the bias had not settled after 4 ns and the first edge read up to 2.4 ps lower. Each row starts from the revision before, not from the row above.
+
+| Change | Band 3, 1.667 ns | Band 1, 1.120 ns | Runs (/work/runs/) |
+|---|---|---|---|
+| None | +4.59 ps (+4.65 ps at 12 ns) | +7.26 ps (+7.47 ps at 12 ns) | firstedge_base, firstedge_base_q12, firstedge_base_own1, firstedge_base_own1p |
+| CBVP from 300 to 900 fF | +2.40 ps | | firstedge_p900 |
+| CBVN and CBVP from 300 to 900 fF | +1.67 ps (+2.68 ps at 12 ns) | +1.54 ps (+3.89 ps at 12 ns) | firstedge_pn900, firstedge_pn900_q12, firstedge_pn900_own1, firstedge_pn900_own1q |
+| CBVP 900 fF and the VBP branch of kielo_bias at 16 I_B (NB2, NB3 128 fins) | +2.09 ps | | firstedge_vA |
+| CBVN and CBVP 900 fF, VBP branch at 16 I_B | +1.90 ps | | firstedge_vB |
+| CBVN and CBVP 1.8 pF | +1.75 ps (12 ns) | | firstedge_c1800 |
+| Cells 1 to 4 and cells 5 to 8 on their own bias nodes, each behind 300 ohm from VBN or VBP and held by 300 fF | -0.65 ps (12 ns) | -2.26 ps (12 ns) | firstedge_split300, firstedge_split300_own1 |
+| The same with 450 fF | | -1.41 ps (12 ns) | firstedge_split450_own1 |
+| The same with 150 fF | -0.09 ps (12 ns) | -3.68 ps (12 ns) | firstedge_split300h, firstedge_split300h_own1 |
+| NQP of the delay cell from 430 to 400 fins | +2.34 ps | | firstedge_nqp400 |
+| NQP of the delay cell 370 fins | +0.08 ps | +3.49 ps | firstedge_nqp370, firstedge_nqp370_own1 |
+| NQP of the delay cell 390 fins (kept) | +1.58 ps (blocks bench) | +4.71 ps | firstedge_blk_ff, firstedge_nqp390_own1 |
+
+At 1.540 ns, its own delay, band 3 reads -1.03 ps with no change and -1.39 ps with CBVN and CBVP at 900 fF (firstedge_base_own, firstedge_pn900_own).
+
+The larger capacitors leave the bias settling after 4 ns, as the note Bias start-up too slow with large decoupling on VBN and VBP found, and at 1.8 pF they still leave +1.75 ps. With the halves on their own nodes a cell no longer takes its partner's kicks, which meets the limit at 1.667 ns, but the first edge then runs fast where the line is near one period long. Two of them went through the blocks bench:
+
+- 450 fF a node: the tt run stopped at band 0, code 0, where the second edge after the VC step was still 0.9 ps from the third (942.1 and 941.2 ps), and at ff the end run of band 0, code 0 started in a state where falls took 972 ps and rises 648 ps through the line. The runs were not kept.
+- 150 fF a node, the shared node's 300 fF split in two: at tt the first edges were +0.5, +0.1, -0.1 and -0.6 ps in bands 0 to 3 at code 0 and -0.2 ps in band 4 at code 94, with a from 0.248 to 0.290 and overlap 26.8%. At ss they were -0.9, -0.6, -0.9 and -0.9 ps at code 0 and -0.2 ps in band 4 at code 37, with a from 0.203 to 0.229 and overlap 15.4%. At ff bands 0 to 3 at code 0 gave +2.1, -0.3, +0.2 and -0.1 ps, and band 4 at code 42, which reaches the reference, read 1674.0, 1676.1 and 1676.6 ps, -2.6 ps on its first edge and not steady, so the bench stopped. These blocks runs were not kept. From a 12 ns quiet start the same point read 1674.0, 1676.1, 1676.6 and 1676.7 ps, -2.69 ps (firstedge_split300h_b4). The split also made the band ends at code 0 at ff 10 to 13 ps longer.
+
+So neither the capacitors nor the split are in this revision.
+
+NQP sets how much of the VNS swing reaches VBP against the VPS swing that NH carries, and at ff the first edge moves by about 75 fs a fin of it. At 370 fins every cell of band 3 was within 0.12 ps of its steady delay, but tt, band 2, code 0 read -1.33 ps (+0.82 ps before) and ss, band 0, code 0 -1.78 ps (-0.99 ps before) (firstedge_nqp370_tt, firstedge_nqp370_ss). The balance that ff needs is not the one that tt needs, because the shapes of the VPS and VNS swings move with the corner. NQP is set to 390 fins, between them.
+
 ## Fix
 
 Effect 1 is removed by the rail restore stacks (NUP1, NUP2, NDN1 and NDN2 in kielo_dcell and kielo_refbuf, 192 rvt fins each), which pull VPS and VNS to the rails once a cell holds the state that precedes a rising REF edge. Effect 2 is cancelled by the off devices NQP and NQN, whose overlap couples the opposite rail into VBP and VBN. They replaced the capacitors in the step before the attempts above and were not timed against them again. Effect 3 was removed by the parked plates. Effect 4 is removed by band complement inverters of 64 fins (NIB1N to NIB4P in kielo_line), and effect 5 by parking devices of 16 fins (NR1P to NR4N in kielo_dcell, NRT1P to NRT4N in kielo_line), which hold an unselected plate within 2 mV of VSS or 5 mV of VDD while the line runs at ss.
@@ -79,6 +111,17 @@ The first-edge offset of the blocks bench is then, at the band and code that eac
 
 At ss and 600 MHz, band 4 at code 0 (its slow end) gives +1.15 ps. The ff blocks bench finds no operating point, and on its supply ramp tap 8 falls once before tap 0 does, so it stops at the first band end (build/fe/blk_F_ff600). This is the fast-corner start-up failure of doc/failures/loop-ff-timestep.md. The ff row therefore comes from `benches/first_edge.py`, whose gain run falls back to the same ramp with REF starting 3 ns later (build/fe/F_ff600, F_ff1000, at codes near those of benches/line_spacing.py, because no ff band ends were measured). It is not a first edge after standby, and it misses the limit. With REF starting 15 ns after the ramp it gives -2.50 ps and +4.41 ps (build/fe/F_ff600_late, F_ff1000_late). benches/line_history.py, which runs the line for four cycles before the 20 idle ones, gives -1.71 ps at 600 MHz (band 4, code 30) and +1.22 ps at 1 GHz (band 1, code 47) on the PFD path (build/fe/hist_F_ff). At ff the delay still moves by 1 to 4 ps over the first four edges, the falling edges of cells 6 and 8 run 1 to 1.7 ps fast at 600 MHz, and the first cell runs 1 to 1.6 ps slow at 1 GHz. With VBN and VBP held by ideal sources at their settled levels, the same ff run at 600 MHz gives +0.13 ps and every edge within 0.2 ps of the next (build/fe/F_ff600_ideal), so the ff residue is the bias. Its half-period averages move by less than 0.1 mV after the gate opens (build/fe/F_ff1000_probe), so it is the kicks within each edge, not a step, which in a locked line cancel between cells k and k+4 as in effect 4.
 
+At ff the partner kick is reduced by NQP of the delay cell at 390 fins, between what ff and tt need (NQN and the refbuf's NQP keep their sizes). The blocks bench at 600 MHz then gives these first-edge offsets (`signoff sim signoff/kielo.toml blocks --corner C -j 1`), against the CI run of the revision before:
+
+| Corner | Band 0, code 0 | Band 1, code 0 | Band 2, code 0 | Band 3, code 0 | Band 4 | Runs (/work/runs/) |
+|---|---|---|---|---|---|---|
+| tt | +0.41 ps | -0.24 ps | -0.61 ps | -0.75 ps | -0.40 ps (code 93) | firstedge_blk_tt |
+| ss | -1.53 ps | -0.98 ps | -0.62 ps | -0.99 ps | -0.28 ps (code 38) | firstedge_blk_ss |
+| ff | -1.19 ps | +1.37 ps | -0.57 ps | +1.58 ps | -1.48 ps (code 40) | firstedge_blk_ff |
+| ff, before | +1.15 ps | +2.19 ps | -0.76 ps | +4.58 ps | -0.12 ps (code 40) | CI |
+
+The band ends, a and the overlaps stay within 0.3 points of the CI runs (a from 0.248 to 0.290 at tt, 0.201 to 0.229 at ss, 0.234 to 0.280 at ff, overlap 26.7%, 15.3% and 33.5%). The residue is not removed. At 1.120 ns, band 1 at code 0 still read +3.49 ps with NQP at 370 fins (firstedge_nqp370_own1), so where the blocks bench runs a band that cannot reach the reference at that band end's own delay, ff misses the limit (+4.71 ps with 390 fins, still settling over four edges, firstedge_nqp390_own1). The 1 GHz points of the table above were not rerun with 390 fins. The closed loop at ff, 1 GHz and +50 ps still locks in 8 cycles, with its first edge at -1.01 ps (-0.35 ps in CI), static phase 0.36 ps and a on transistors 0.290 against 0.271 (firstedge_loop_ff).
+
 ## Runs
 
-`python3 benches/kielo_bench.py blocks --corner C --fref 6e8` (build/fe/blk_F_tt600, blk_F_ss600, blk_F_ff600), `python3 benches/first_edge.py` at 1 GHz (build/fe/F_tt1000, F_ss1000) and at band 4, code 0 (build/fe/F_ss600_c0), and the attempts above. Before this revision: `python3 benches/line_history.py` (build/final/history), the same with `--variant build/var/orig` for the netlists before this revision (build/before/history), and the diagnosis runs named above, made with its `--variant`, `--probe`, `--swap` and `--extra` options at tt and 1 GHz unless stated.
+The ff runs after standby are listed in their table, under /work/runs/, made with `python3 benches/first_edge.py` and its `--period`, `--start`, `--quiet-time`, `--extra` (ideal sources) and `--probe` options. `python3 benches/kielo_bench.py blocks --corner C --fref 6e8` (build/fe/blk_F_tt600, blk_F_ss600, blk_F_ff600), `python3 benches/first_edge.py` at 1 GHz (build/fe/F_tt1000, F_ss1000) and at band 4, code 0 (build/fe/F_ss600_c0), and the attempts above. Before this revision: `python3 benches/line_history.py` (build/final/history), the same with `--variant build/var/orig` for the netlists before this revision (build/before/history), and the diagnosis runs named above, made with its `--variant`, `--probe`, `--swap` and `--extra` options at tt and 1 GHz unless stated.
