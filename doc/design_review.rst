@@ -299,12 +299,15 @@ is not built yet, the finding is also an open row of ``signoff/pending``.
      - The CPU time of the loop runs exceeded the 30-minute aim of CI.
      - serious
      - Each loop run measures only its own band's codes and gain, starts with one gated period,
-       runs a counted number of cycles set from the block-measured a, and stops there. The loop
+       and checks its own settling every two reference cycles from the sixteenth after wake. It stops
+       once the decay left after the last comparison is under 0.3 ps on two checks in a row, or at
+       the number of cycles set from the block-measured a. The loop
        deck starts in standby with the stored codes and the enables in the registers from reset
        and wakes once VC has settled on VMID (four logic cycles at 600 MHz, five at 1 GHz). A
        gain run at a code already measured at VMID holds only its two VC offsets. The blocks
-       bench measures the band ends at tt and ss in one run for each DAC end, and every tuning
-       run stops once its last measured edge has left the line.
+       bench measures the band ends at tt and ss in one run for each DAC end (at ff only the code 255
+       ends), every tuning run stops once its last measured edge has left the line, and at ff every
+       tuning run starts from the quiet start known to work there.
      - The loop, blocks and mismatch benches print ``cpu_s``, and the loop bench ``devices`` and
        ``cycles_run``; the closing note of each change gives the CI wall time. The blocks bench
        is still over 8 core-minutes at tt and ff (pending ``loop_cpu_time``).

@@ -68,7 +68,7 @@ The 3 ps runs are the CI's, made on a loaded machine, and the others ran here be
 
 At 4 ps the ff run stopped on "Timestep too small" at 9.91 ns, in standby and 70 ps after a REF rise, so it gave no figures. The deck's control block then resumed the transient without the logic up to its second stop, which is where most of its 538 s went, and the bench failed the run on the log. At tt, 600 MHz, 4 ps stays within 0.25 ps of 2 ps over the first 18 comparisons, as on the older design, and then drifts while the loop sits in the dead zone, so its static phase reads 0.69 ps low. At 1 GHz its locked comparisons lie 0.19 ps above the 2 ps run, and the settled value lands near 2 ps only because the last two comparisons drop by 0.18 ps. Those two come after LOCK rises (42.6 ns at 1 GHz and 69.9 ns at 600 MHz), where the comparisons of every tt run move by 0.01 to 0.18 ps. LOCK does not rise in the ff runs.
 
-3 ps is not converged either. It reads the static phase 0.18 ps (tt, 600 MHz), 0.17 ps (tt, 1 GHz) and 0.76 ps (ff) lower than 2 ps, every time on the side away from the limit. At ff the row is 9.10 ps at 3 ps and 9.86 ps at 2 ps, against a limit of 10 ps.
+3 ps is not converged either. It reads the static phase 0.18 ps (tt, 600 MHz), 0.17 ps (tt, 1 GHz) and 0.76 ps (ff) lower than 2 ps, every time on the side away from the limit. At ff the row is 9.10 ps at 3 ps and 9.86 ps at 2 ps, against a limit of 10 ps. The ff loop deck run once at 1 ps gave 9.74 ps (lock 7, relock 10, bandwidth ratio 0.0546, a 0.290, step error 8.55 %, 75004 time points, 2150 s of one core), so 2 ps is within about 0.1 ps of the settled value and 3 ps reads it 0.63 ps low. Against the 1 ps run, 2 ps is off by at most 0.70 ps during the transient and 3 ps by at most 1.49 ps.
 
 ## Cause
 Not found. The node that ngspice names is driven by a source, and the stop comes at a time point away from any breakpoint, so the step probably carried a device of the line or the reference buffer into a state from which Newton does not converge at any smaller step. KLU, rshunt, xmu, itl4 and a 10 ps TSTEP did not help, and gear stopped at the same time as trap.
@@ -89,4 +89,4 @@ TUNING_DECK of benches/kielo_bench.py with three VC segments, run by hand at eac
 
 The later step search at tt: /work/runs/blockscpu_exp/tt_c10, tt_c20, tt_ob_c5, tt_ob_c7, tt_gain_b0_c0_c7, tt_gain_b3_c0_c7 and tt_bref (smooth REF), with tt_full and tt_c2 as the 5 and 2 ps references.
 
-The loop deck on the current design: `signoff sim signoff/kielo.toml loop --corner tt --at fref=6e8 --at wake_error_ps=50 -j 1` and the same at ff, -50 ps and at tt, 1 GHz, -50 ps, with LOOP_CEILING set to 2 and 4 ps, in /work/runs/ceiling_tt600p_c2, ceiling_tt600p_c4, ceiling_ff600m_c2, ceiling_ff600m_c4, ceiling_tt1gm_c2 and ceiling_tt1gm_c4, and the CI's 3 ps runs in /work/ci_clone/build/signoff/kielo/spec/loop (tt_fref_600000000.0_wake_error_ps_50, ff_fref_600000000.0_wake_error_ps_-50, tt_fref_1000000000.0_wake_error_ps_-50) of a clean clone at the design's commit "Record the preset kick and the unsettled VMID behind the late first comparison after wake".
+The loop deck on the current design: `signoff sim signoff/kielo.toml loop --corner tt --at fref=6e8 --at wake_error_ps=50 -j 1` and the same at ff, -50 ps and at tt, 1 GHz, -50 ps, with LOOP_CEILING set to 2 and 4 ps, in /work/runs/ceiling_tt600p_c2, ceiling_tt600p_c4, ceiling_ff600m_c2, ceiling_ff600m_c4, ceiling_tt1gm_c2 and ceiling_tt1gm_c4. The 3 ps figures are the clean-clone CI's of commit e654d38, whose run folders were not kept. The 1 ps ff run is that condition's loop.sp run directly with ngspice at a 1 ps ceiling (/work/runs/ceiling_ff600m_c1_loop) and read with the bench's analyse().
