@@ -17,7 +17,7 @@ Not found for the band steps. At the REF rises after the step into band 1, the b
 From a standby start the cause is the bias. Band 1 at code 0, run from standby at 1.120 ns, read 1139.7, 1134.4, 1133.0 and 1132.5 ps, and with VBN and VBP held by ideal sources at their settled levels 1138.8, 1139.1, 1139.2 and 1139.2 ps (/work/runs/firstedge_base_own1, firstedge_ideal_own1). Where the line is near one period long, cell k switches together with cell k+4 of the edge before, and the kicks that each gives the shared VBN and VBP move the other by an amount that depends on how the two edges line up. An edge that is early or late therefore moves the next one, and the error decays over several edges (the note Delay line: the first edge after standby is off its steady delay, under Cause). The band steps above were not rerun.
 
 ## Fix
-None in the circuit. The blocks bench steps bands inside one run at tt and ss, and at ff at code 255 only. At ff and code 0, six edges after each step would cost more than a run for every band end, so each of those band ends runs alone with three settling edges, as before. At ff and code 255 the error after a band step starts at 1.2 ps and decays by 0.3 to 0.4 an edge, and the five band ends of one run with two settling edges agreed with runs started in each band within 0.04 ps (627.40, 720.49, 835.96, 970.30 and 1151.32 ps against 627.40, 720.46, 835.95, 970.30 and 1151.32 ps), so they share one run and one quiet start. Gain runs of bands that cannot reach the reference keep the reference period at ff for the same slow settling (doc/failures/line-ff-gain-period.md). The loop bench's first comparisons after wake at ff, where the line runs at its period, may see this settling. That has not been checked.
+None in the circuit. The blocks bench steps bands inside one run at tt and ss, and at ff at code 255 only. At ff and code 0, six edges after each step would cost more than a run for every band end, so each of those band ends runs alone with three settling edges, as before. At ff and code 255 the error after a band step starts at 1.2 ps and decays by 0.3 to 0.4 an edge, and the five band ends of one run with two settling edges agreed with runs started in each band within 0.04 ps (627.40, 720.49, 835.96, 970.30 and 1151.32 ps against 627.40, 720.46, 835.95, 970.30 and 1151.32 ps), so they share one run and one quiet start. Gain runs of bands that cannot reach the reference keep the reference period at ff for the same slow settling (doc/failures/line-ff-gain-period.md). The loop bench's first comparisons after wake at ff, where the line runs at its period, may see this settling. That has not been checked. The locked phase of the ff loop run at 600 MHz and +50 ps wanders by about 0.6 ps over cycles 22 to 29, so its static phase reads 7.8 to 8.0 ps where the run goes on to 30 to 36 cycles (the clean-clone CI of commits e654d38 and f5aef70, and /work/runs/loopcpu_ff600p), and 6.9 ps where it stopped at 32 cycles on the netlists before the delay cell's NQP change (/work/runs/snap1_ff_6e8_50). Whether the wander is this settling has not been checked.
 
 ## Runs
 - `signoff sim signoff/kielo.toml blocks --corner tt|ss -j 1 --out /work/runs/blockscpu_tt|blockscpu_ss`, against the runs started in each band in /work/runs/blockscpu_base_tt and blockscpu_base_ss.
