@@ -5,7 +5,7 @@ CORNER ?= tt
 FREF ?= 6e8
 WAKE_ERROR ?= 50
 
-.PHONY: test unit logic signoff lock blocks tables pending pump-mismatch crossings mismatch-lock clean
+.PHONY: test unit logic signoff lock blocks tables pending pump-mismatch crossings mismatch-lock dac-mismatch clean
 
 # Run everything that CI runs
 test: unit logic signoff pending
@@ -40,6 +40,11 @@ LOCK_SAMPLE ?= 18
 mismatch-lock:
 	$(PYTHON) benches/mismatch.py --corner ss --temp -40 --samples 0 --lock-sample $(LOCK_SAMPLE) --dir build/mismatch_lock/cold
 	$(PYTHON) benches/mismatch.py --corner ss --temp 125 --samples 0 --lock-sample $(LOCK_SAMPLE) --dir build/mismatch_lock/hot
+
+# Seeded mismatch of the bias DAC over all 256 codes, cold at tt and ss (design review R15)
+dac-mismatch:
+	$(PYTHON) benches/dac_mismatch.py --corner tt --temp -40 --dir build/dac_mismatch/tt_cold
+	$(PYTHON) benches/dac_mismatch.py --corner ss --temp -40 --dir build/dac_mismatch/ss_cold
 
 # Every block's shortest bench at the corners and the crossings (doc/crossings.md)
 crossings:

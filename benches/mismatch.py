@@ -228,8 +228,16 @@ def sample_netlist(name, library, offsets=None):
                              ntaps=" ".join(f"tap{k}n" for k in range(CELLS + 1)))
     library = dict(library)
     library.update(subcircuits(wrapper))
-    lines = flatten(name, library, PORTS)
-    text = [f".subckt {name} {' '.join(PORTS)}"]
+    return offset_subcircuit(name, PORTS, flatten(name, library, PORTS), offsets)
+
+
+def offset_subcircuit(name, ports, lines, offsets=None):
+    """Flattened element lines as one subcircuit, each device with its threshold offset.
+
+    offsets is a generator of standard normal draws, one for each device in line order, or None
+    for no offsets. Returns the subcircuit's text and its device count.
+    """
+    text = [f".subckt {name} {' '.join(ports)}"]
     devices = 0
     for words in lines:
         if words[0].startswith("n"):
