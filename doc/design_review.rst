@@ -231,7 +231,9 @@ is not built yet, the finding is also an open row of ``signoff/pending``.
      - The binary DAC is not monotonic under mismatch.
      - serious
      - Comes with the segmented DAC.
-     - Pending (``dac_mismatch``).
+     - ``benches/dac_mismatch.py`` (``make dac-mismatch``) prints the worst step of every seeded
+       sample over all 256 codes at tt and ss, -40 C. The binary DAC misses
+       (doc/failures/dac-binary-mismatch.md, pending ``dac_mismatch``).
    * - R16
      - Single 64-fin mirrors set every high time against every low time, so their mismatch moves
        the duty.

@@ -128,11 +128,13 @@ make test
 A whole run takes about 35 minutes on 8 cores. While you work, run one bench at one corner with
 `signoff sim signoff/kielo.toml loop --corner tt`.
 
-Three runs stay outside CI. `make crossings` runs each block's shortest bench at the corners and at
+Four runs stay outside CI. `make crossings` runs each block's shortest bench at the corners and at
 the crossings of process, temperature, supply and passives (doc/crossings.md),
 `make pump-mismatch` plants a pump mismatch in a copy of the project and compares its loop run
 with the clean one (design review R6), and `make mismatch-lock` locks one mismatch sample by VC at
 ss hot and cold and compares its taps with the mismatch bench's correction.
+`make dac-mismatch` sweeps all 256 codes of the bias DAC in 30 seeded samples at tt and ss, -40 C,
+and prints every sample's worst step (design review R15, doc/failures/dac-binary-mismatch.md).
 
 ## Repository
 
@@ -141,7 +143,7 @@ ss hot and cold and compares its taps with the mismatch bench's correction.
 | spice/ | one block a file, the line (kielo_line) and the top (kielo_dll) |
 | rtl/ | kielo_ctrl, the control logic |
 | model/ | measurement functions and the loop model |
-| benches/ | the block and loop bench script, the mismatch bench, block testbenches, the co-simulation top |
+| benches/ | the block and loop bench script, the mismatch benches of the line and the bias DAC, block testbenches, the co-simulation top |
 | tables/ | the gm/ID and delay table generator and its generated tables |
 | tests/ | pytest, the logic's Icarus bench, fault patches |
 | signoff/ | kielo.toml, the locked kielo.limits.toml and pending |
