@@ -860,6 +860,7 @@ run
 set tranplot = $curplot
 let finish = time[length(time) - 1] + {first:.6g}
 let checks = 0
+shell rm -f {verdict} {history}
 while checks < {checks}
   delete all
   stop when time > $&finish
@@ -965,8 +966,8 @@ def loop(setting, plot=None):
     limit = LOOP_REF_START + (standby + 2) * 4 * period + span
     progress(f"loop run of {standby} logic cycles of standby and up to {first + (checks - 1) * CHECK_STEP} "
              f"reference cycles after the fall of STBY, checked for settling from cycle {first} on")
-    waves, part, verdict = "loop.txt", "loop_part.txt", "settled.raw"
-    judge = " ".join([sys.executable, str(ROOT / "benches" / "loop_settled.py"), part, verdict,
+    waves, part, verdict, history = "loop.txt", "loop_part.txt", "settled.raw", "settled.json"
+    judge = " ".join([sys.executable, str(ROOT / "benches" / "loop_settled.py"), part, verdict, history,
                       f"--vdd={setting.vdd:.6g}", f"--period={period:.6g}", f"--wake-error={error:.6g}",
                       f"--gain={gain:.6g}", f"--first-offset={point['first_offset']:.6g}",
                       f"--margin={RUN_MARGIN:.6g}"])
@@ -974,7 +975,8 @@ def loop(setting, plot=None):
                             logic=logic, limit=limit, ceiling=LOOP_CEILING, method=METHOD, waves=waves,
                             armed=LOOP_REF_START + 4 * period, half=setting.vdd / 2,
                             first=(first + 0.5) * period, step=CHECK_STEP * period, checks=checks,
-                            part=part, verdict=verdict, judge=judge, signals=" ".join(LOOP_SIGNALS))
+                            part=part, verdict=verdict, history=history, judge=judge,
+                            signals=" ".join(LOOP_SIGNALS))
     folder, log = setting.simulate("loop", text, allow=("simulation interrupted",))
     for line in re.findall(r"(?m)^settling check.*$", log):
         progress(line)

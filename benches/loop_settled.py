@@ -35,6 +35,7 @@ def main():
     parser = argparse.ArgumentParser(description="check whether a loop run has settled")
     parser.add_argument("waves")
     parser.add_argument("verdict")
+    parser.add_argument("history", help="passes of the earlier checks, which the deck clears before the first")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--period", type=float, required=True)
     parser.add_argument("--wake-error", type=float, required=True)
@@ -43,7 +44,7 @@ def main():
     parser.add_argument("--margin", type=float, required=True)
     args = parser.parse_args()
     verdict_path = pathlib.Path(args.verdict)
-    state = verdict_path.with_suffix(".json")
+    state = pathlib.Path(args.history)
     history = json.loads(state.read_text()) if state.exists() else []
     kielo_bench.progress = lambda text: None
 
