@@ -202,8 +202,8 @@ xref ref line_en tap0p tap0n refo refob vbn vbp vdd 0 kielo_refbuf
 xline tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n
 + tap6p tap6n tap7p tap7n tap8p tap8n vbn vbp band1 band2 band3 band4 vdd 0 kielo_line
 xcomb tap0p tap1p tap2p tap3p tap4p tap5p tap6p tap7p tap8p
-+ tap0n tap1n tap2n tap3n tap4n tap5n tap6n tap7n tap8n cki vdd 0 kielo_combiner
-xpfd tap0n tap8n 0 up upb dn dnb vdd 0 kielo_pfd
++ tap0n tap1n tap2n tap3n tap4n tap5n tap6n tap7n tap8n cki buf0n buf8n vdd 0 kielo_combiner
+xpfd buf0n buf8n 0 up upb dn dnb vdd 0 kielo_pfd
 xbias vcx d0 d1 d2 d3 d4 d5 d6 d7 band1 band2 band3 band4 bias_en vbn vbp icp vmid vhi vlo
 + vdd 0 kielo_bias
 xcpl up upb dn dnb icp 0 0 vmid vcx vdd 0 kielo_cp
@@ -235,21 +235,21 @@ xref ref line_en tap0p tap0n refo refob vbn vbp vdd 0 kielo_refbuf
 xline tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n
 + tap6p tap6n tap7p tap7n tap8p tap8n vbn vbp band1 band2 band3 band4 vdd 0 kielo_line
 xcomb tap0p tap1p tap2p tap3p tap4p tap5p tap6p tap7p tap8p
-+ tap0n tap1n tap2n tap3n tap4n tap5n tap6n tap7n tap8n cki vdd 0 kielo_combiner
++ tap0n tap1n tap2n tap3n tap4n tap5n tap6n tap7n tap8n cki buf0n buf8n vdd 0 kielo_combiner
 xobuf cki bias_en ckout vdd 0 kielo_obuf
 cspine ckout 0 {spine}
-xpfd tap0n tap8n 0 up upb dn dnb vdd 0 kielo_pfd
+xpfd buf0n buf8n 0 up upb dn dnb vdd 0 kielo_pfd
 xbias vcx d0 d1 d2 d3 d4 d5 d6 d7 band1 band2 band3 band4 bias_en vbn vbp icp vmid vhi vlo
 + vdd 0 kielo_bias
 xcpl up upb dn dnb icp 0 0 vmid vcx vdd 0 kielo_cp
 
-.options method={method}
+.options method={method} chgtol=1e-16
 .tran 1p {stop:.6g} 0 {ceiling:.6g} {mode}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata tuning.txt v(tap0n) v(tap8n)
+wrdata tuning.txt v(buf0n) v(buf8n)
 .endc
 .end
 """
@@ -376,16 +376,16 @@ def tuning_deck(segments, gated, quiet, ceiling):
 
 def edge_delays(path, vdd, plan):
     """Delay of every edge through the line, tap 0 fall to tap 8 fall, checked edge by edge."""
-    wave = measure.read_wrdata(path, ["v(tap0n)", "v(tap8n)"])
+    wave = measure.read_wrdata(path, ["v(buf0n)", "v(buf8n)"])
     time = wave["time"]
-    launch = measure.crossings(time, wave["v(tap0n)"], vdd / 2, "fall")
-    arrival = measure.crossings(time, wave["v(tap8n)"], vdd / 2, "fall")
+    launch = measure.crossings(time, wave["v(buf0n)"], vdd / 2, "fall")
+    arrival = measure.crossings(time, wave["v(buf8n)"], vdd / 2, "fall")
 
     # Check that the line is still for a whole period before its first measured edge
     # A quiet start begins with every node at 0 V, so the taps cross while the bias starts.
     begin = plan.rises[plan.first]
     early = [measure.crossings(time, wave[name], vdd / 2, edge)
-             for name in ("v(tap0n)", "v(tap8n)") for edge in ("rise", "fall")]
+             for name in ("v(buf0n)", "v(buf8n)") for edge in ("rise", "fall")]
     early = np.concatenate([edges[edges < begin] for edges in early])
     if early.size and early.max() > begin - plan.periods[plan.first]:
         raise BenchError(f"{path.parent.name}: the line still moves {(begin - early.max()) * 1e12:.0f} ps "
@@ -846,7 +846,7 @@ cspine ckout 0 {spine}
 
 * Start from a supply ramp with every node at 0 V, because the whole deck's operating point
 * does not converge (gmin and source stepping both fail at tt).
-.options method={method}
+.options method={method} chgtol=1e-16
 .tran 1p {limit:.6g} 0 {ceiling:.6g} uic
 
 * Run to the fall of STBY, then on in chunks until settled or to the planned cycles
@@ -989,7 +989,7 @@ def loop(setting, plot=None):
     return figures
 
 
-LOOP_SIGNALS = ["v(xdll.tap0n)", "v(xdll.tap8n)", "v(ref)", "v(ckout)", "v(stby)", "v(xdll.vc)", "i(vdd)",
+LOOP_SIGNALS = ["v(xdll.buf0n)", "v(xdll.buf8n)", "v(ref)", "v(ckout)", "v(stby)", "v(xdll.vc)", "i(vdd)",
                 *[f"v(d{k})" for k in range(8)], "v(xdll.up)", "v(xdll.dn)", "v(xdll.vmid)"]
 
 
@@ -1019,8 +1019,8 @@ def analyse(path, vdd, period, wake_error, gain, first_offset=0.0):
                                    f"four reference periods before it, more than {STANDBY_VC_DRIFT * 1e3:.2f} mV")
 
     # Phase of the fall of TAP8N against the next fall of TAP0N
-    tap0 = measure.crossings(t, wave["v(xdll.tap0n)"], half, "fall")
-    tap8 = measure.crossings(t, wave["v(xdll.tap8n)"], half, "fall")
+    tap0 = measure.crossings(t, wave["v(xdll.buf0n)"], half, "fall")
+    tap8 = measure.crossings(t, wave["v(xdll.buf8n)"], half, "fall")
     tap0, tap8 = tap0[tap0 > wake], tap8[tap8 > wake]
     if tap0.size < 3 or tap0[-1] < end - 1.5 * period:
         raise measure.MeasureError("tap 0 stops before the end of the run")

@@ -45,10 +45,10 @@ xref ref line_en tap0p tap0n refo refob vbn vbp vdd 0 kielo_refbuf
 xline tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n
 + tap6p tap6n tap7p tap7n tap8p tap8n vbn vbp band1 band2 band3 band4 vdd 0 kielo_line
 xcomb tap0p tap1p tap2p tap3p tap4p tap5p tap6p tap7p tap8p
-+ tap0n tap1n tap2n tap3n tap4n tap5n tap6n tap7n tap8n cki vdd 0 kielo_combiner
++ tap0n tap1n tap2n tap3n tap4n tap5n tap6n tap7n tap8n cki buf0n buf8n vdd 0 kielo_combiner
 xobuf cki out_en ckout vdd 0 kielo_obuf
 cspine ckout 0 {spine}
-xpfd tap0n tap8n 0 up upb dn dnb vdd 0 kielo_pfd
+xpfd buf0n buf8n 0 up upb dn dnb vdd 0 kielo_pfd
 xbias vcx d0 d1 d2 d3 d4 d5 d6 d7 band1 band2 band3 band4 bias_en vbn vbp icp vmid vhi vlo
 + vdd 0 kielo_bias
 xcpl up upb dn dnb icp 0 0 vmid cpvc vdd 0 kielo_cp

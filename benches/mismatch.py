@@ -51,11 +51,12 @@ CONFIDENCE = 0.90
 
 # Nets of the line, refbuf and combiner that are ports of the flattened copy
 TAPS = [f"tap{k}{side}" for k in range(CELLS + 1) for side in "pn"]
-PORTS = ["ref", "line_en", "vbn", "vbp", "band1", "band2", "band3", "band4", *TAPS, "cki", "vdd", "vss"]
+PORTS = ["ref", "line_en", "vbn", "vbp", "band1", "band2", "band3", "band4", *TAPS, "cki", "buf0n", "buf8n", "vdd",
+         "vss"]
 WRAPPER = """.subckt {name} {ports}
 xref ref line_en tap0p tap0n refo refob vbn vbp vdd vss kielo_refbuf
 xline {taps} vbn vbp band1 band2 band3 band4 vdd vss kielo_line
-xcomb {ptaps} {ntaps} cki vdd vss kielo_combiner
+xcomb {ptaps} {ntaps} cki buf0n buf8n vdd vss kielo_combiner
 .ends {name}
 """
 
@@ -81,15 +82,15 @@ ndiode1 icps icp vdd vdd pmos_slvt l=20n nfin=48
 ndiode2 icp icp icps vdd pmos_slvt l=20n nfin=48
 cw_icps icps 0 {{cwire*cspread}}
 
-* load TAP0N and TAP8N with the PFD's input inverters, as the line loads TAP0P and TAP8P
-npfd0n pfd0 tap0n 0 0 nmos_rvt l=20n nfin=4
-npfd0p pfd0 tap0n vdd vdd pmos_rvt l=20n nfin=4
+* load the buffered TAP0N and TAP8N with the PFD's input inverters, as the combiner loads the others
+npfd0n pfd0 buf0n 0 0 nmos_rvt l=20n nfin=4
+npfd0p pfd0 buf0n vdd vdd pmos_rvt l=20n nfin=4
 cpfd0 pfd0 0 {{0.6f*cspread}}
-npfd8n pfd8 tap8n 0 0 nmos_rvt l=20n nfin=4
-npfd8p pfd8 tap8n vdd vdd pmos_rvt l=20n nfin=4
+npfd8n pfd8 buf8n 0 0 nmos_rvt l=20n nfin=4
+npfd8p pfd8 buf8n vdd vdd pmos_rvt l=20n nfin=4
 cpfd8 pfd8 0 {{0.6f*cspread}}
 
-xline ref line_en vbn vbp band1 band2 band3 band4 {taps} cki vdd 0 {subckt}
+xline ref line_en vbn vbp band1 band2 band3 band4 {taps} cki buf0n buf8n vdd 0 {subckt}
 xobuf cki out_en ckout vdd 0 kielo_obuf
 cspine ckout 0 50f
 

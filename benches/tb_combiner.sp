@@ -36,7 +36,7 @@ Ren sen en 100
 
 * load the buffer with the spine
 Xcomb tap0p tap1p tap2p tap3p tap4p tap5p tap6p tap7p tap8p
-+ tap0n tap1n tap2n tap3n tap4n tap5n tap6n tap7n tap8n cki vddc 0 kielo_combiner
++ tap0n tap1n tap2n tap3n tap4n tap5n tap6n tap7n tap8n cki buf0n buf8n vddc 0 kielo_combiner
 Xbuf cki en y vddb 0 kielo_obuf
 Cspine y 0 {50f*cspread}
 

@@ -8,11 +8,11 @@ xref REF LINE_OPEN TAP0P TAP0N REFO REFOB VBN VBP VDD VSS kielo_refbuf
 xline TAP0P TAP0N TAP1P TAP1N TAP2P TAP2N TAP3P TAP3N TAP4P TAP4N TAP5P TAP5N
 + TAP6P TAP6N TAP7P TAP7N TAP8P TAP8N VBN VBP BAND1 BAND2 BAND3 BAND4 VDD VSS kielo_line
 xcomb TAP0P TAP1P TAP2P TAP3P TAP4P TAP5P TAP6P TAP7P TAP8P
-+ TAP0N TAP1N TAP2N TAP3N TAP4N TAP5N TAP6N TAP7N TAP8N CKI VDD VSS kielo_combiner
++ TAP0N TAP1N TAP2N TAP3N TAP4N TAP5N TAP6N TAP7N TAP8N CKI BUF0N BUF8N VDD VSS kielo_combiner
 xobuf CKI OUT_EN CKOUT VDD VSS kielo_obuf
 
 * phase detector, pump and bias
-xpfd TAP0N TAP8N PFD_ON UP UPB DN DNB VDD VSS kielo_pfd
+xpfd BUF0N BUF8N PFD_ON UP UPB DN DNB VDD VSS kielo_pfd
 xcp UP UPB DN DNB ICP CP_EN LINE_SHUT VMID VC VDD VSS kielo_cp
 xbias VC D0 D1 D2 D3 D4 D5 D6 D7 BAND1 BAND2 BAND3 BAND4 BIAS_EN VBN VBP ICP VMID VHI VLO
 + VDD VSS kielo_bias

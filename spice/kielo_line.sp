@@ -25,16 +25,6 @@ RDNP DNP VSS {200*rspread}
 RDPN DPN VDD {200*rspread}
 RDNN DNN VSS {200*rspread}
 
-* match the PFD inputs on TAP0P and TAP8P
-* The PFD takes TAP0N and TAP8N through 4-fin inverters, so the P rails carry the same inverters,
-* each loaded like the PFD's first gates.
-NPI0N PI0 TAP0P VSS VSS nmos_rvt l=20n nfin=4 $ as the PFD input inverter
-NPI0P PI0 TAP0P VDD VDD pmos_rvt l=20n nfin=4 $ as the PFD input inverter
-NPI8N PI8 TAP8P VSS VSS nmos_rvt l=20n nfin=4 $ as the PFD input inverter
-NPI8P PI8 TAP8P VDD VDD pmos_rvt l=20n nfin=4 $ as the PFD input inverter
-CPI0 PI0 VSS {0.6f*cspread}
-CPI8 PI8 VSS {0.6f*cspread}
-
 * load tap 0 like a cell output
 * Tap 0 must carry the band capacitors of a cell, or the refbuf edge is faster than every
 * cell edge and the first cell runs about 20% short.
@@ -92,8 +82,6 @@ Cw_DPP DPP VSS {cwire*cspread*wirex}
 Cw_DNP DNP VSS {cwire*cspread*wirex}
 Cw_DPN DPN VSS {cwire*cspread*wirex}
 Cw_DNN DNN VSS {cwire*cspread*wirex}
-Cw_PI0 PI0 VSS {cwire*cspread*wirex}
-Cw_PI8 PI8 VSS {cwire*cspread*wirex}
 Cw_T1P T1P VSS {cwire*cspread*wirex}
 Cw_T1N T1N VSS {cwire*cspread*wirex}
 Cw_T2P T2P VSS {cwire*cspread*wirex}

@@ -2,10 +2,10 @@
 .subckt kielo_pfd REF FB EN UP UPB DN DNB VDD VSS
 
 * Invert the tap falls
-* REF and FB are TAP0N and TAP8N, so the core acts on their falling edges.
-* kielo_line carries the same inverter on TAP0P and TAP8P.
-N1 ref_in REF VSS VSS nmos_rvt l=20n nfin=4 $ tap load matched by the line's dummy
-N2 ref_in REF VDD VDD pmos_rvt l=20n nfin=4 $ tap load matched by the line's dummy
+* REF and FB are the buffered TAP0N and TAP8N, so the core acts on their falling edges.
+* kielo_combiner loads every other tap buffer with the same inverter.
+N1 ref_in REF VSS VSS nmos_rvt l=20n nfin=4 $ buffer load matched by the combiner's copies
+N2 ref_in REF VDD VDD pmos_rvt l=20n nfin=4 $ buffer load matched by the combiner's copies
 N3 fb_in FB VSS VSS nmos_rvt l=20n nfin=4 $ same as N1
 N4 fb_in FB VDD VDD pmos_rvt l=20n nfin=4 $ same as N2
 

@@ -254,7 +254,7 @@ def write_tuning_wave(path, plan, delays, drop=None):
     times = np.union1d(tap0[0], tap8[0])
     rows = [f"{time:.9e} {a:.6f} {b:.6f}" for time, a, b in
             zip(times, np.interp(times, *tap0), np.interp(times, *tap8))]
-    path.write_text("time v(tap0n) v(tap8n)\n" + "\n".join(rows) + "\n")
+    path.write_text("time v(buf0n) v(buf8n)\n" + "\n".join(rows) + "\n")
     return path
 
 
