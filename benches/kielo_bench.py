@@ -55,22 +55,32 @@ VC_STEP = 0.02
 RELATIVE_GAIN_GUESS = 0.5
 MAX_CANDIDATES = 6
 
-# Line delay of each band at code 0 and code 255 at each corner, from its blocks bench at 600 MHz
-# (doc/sizing.md, Bands). It only picks the first band and code to measure and the period at which
-# each band end runs; every figure comes from this run's transients.
-BAND_PLANS = {
-    "tt": {0: (955e-12, 626e-12), 1: (1140e-12, 741e-12), 2: (1372e-12, 886e-12),
-           3: (1646e-12, 1059e-12), 4: (2022e-12, 1299e-12)},
-    "ss": {0: (757e-12, 534e-12), 1: (934e-12, 652e-12), 2: (1156e-12, 802e-12),
-           3: (1421e-12, 982e-12), 4: (1789e-12, 1233e-12)},
-    "ff": {0: (923e-12, 588e-12), 1: (1086e-12, 692e-12), 2: (1276e-12, 812e-12),
-           3: (1492e-12, 948e-12), 4: (1779e-12, 1130e-12)},
-}
+# First guess of the band ends
+# Each band is BAND_STEP slower than the one below it and each band's code 0 end is BAND_SPAN
+# slower than its code 255 end. One probe edge scales this shape at the run's own condition. Only
+# the periods of the first band-end runs and the first candidates of the searches come from it,
+# and an end whose delay lands more than PERIOD_TOLERANCE off its period runs again at its delay.
+BAND_STEP = 1.19
+BAND_SPAN = 1.6
+PROBE_BAND = 2
+PROBE_CODE = CODE_TOP
+PROBE_STRETCH = 2.0
+PERIOD_TOLERANCE = 0.05
+END_RUNS = 3
+DEAD_STRETCH = 2.0
+
+# Offsets of the supply and temperature ranges for the drift runs
+VDD_RANGE = (0.665, 0.735)
+TEMP_RANGE = (-40.0, 125.0)
 
 
-def band_plan(corner):
-    """The corner's band plan, or the typical one for a corner not in the table."""
-    return BAND_PLANS.get(corner, BAND_PLANS["tt"])
+def shaped_plan(band, code, delay):
+    """Delays of every band end, scaled from one measured band and code through the band shape."""
+    if not delay > 0:
+        raise BenchError(f"probe delay {delay} is not positive")
+    relative = delay_at([(0, 1.0), (CODE_TOP, 1 / BAND_SPAN)], code) * BAND_STEP ** band
+    scale = delay / relative
+    return {other: (scale * BAND_STEP ** other, scale * BAND_STEP ** other / BAND_SPAN) for other in range(BANDS)}
 
 
 # Start and ceiling of every tuning run at a corner whose operating point fails
@@ -94,11 +104,16 @@ def band_step_settle(corner, code):
 
 # SIGNOFF_ variables that a sign-off run must set, by bench
 REQUIRED = {"blocks": ("CORNER", "VDD", "TEMP", "CSPREAD", "RSPREAD", "FREF", "DIR"),
+            "range": ("CORNER", "VDD", "TEMP", "CSPREAD", "RSPREAD", "FREF", "DIR"),
             "loop": ("CORNER", "VDD", "TEMP", "CSPREAD", "RSPREAD", "FREF", "WAKE_ERROR_PS", "DIR")}
 
 
 class BenchError(RuntimeError):
     pass
+
+
+class LineStill(BenchError):
+    """Tap 8 passes no edge at all."""
 
 
 def progress(text):
@@ -125,6 +140,10 @@ class Setting:
             base = CORNERS[args.corner]
             values = dict(CORNER=args.corner, VDD=base["vdd"], TEMP=base["temp"], CSPREAD=base["cspread"],
                           RSPREAD=base["rspread"], FREF=args.fref, WAKE_ERROR_PS=args.wake_error, DIR=args.dir)
+            if getattr(args, "temp", None) is not None:
+                values["TEMP"] = args.temp
+            if getattr(args, "vdd", None) is not None:
+                values["VDD"] = args.vdd
         try:
             self.corner = str(values["CORNER"])
             self.vdd = float(values["VDD"])
@@ -136,18 +155,44 @@ class Setting:
         except ValueError as error:
             raise BenchError(f"bad run setting: {error}") from None
         default = ROOT / "build" / "bench" / f"{args.bench}_{self.corner}_{self.fref / 1e6:.0f}MHz"
+        if not self.signoff and (self.temp, self.vdd) != (CORNERS[self.corner]["temp"], CORNERS[self.corner]["vdd"]):
+            default = default.with_name(default.name + f"_{self.temp:+.0f}C_{self.vdd * 1e3:.0f}mV")
         if args.bench == "loop":
             default = default.with_name(default.name + f"_{self.wake_error * 1e12:+.0f}ps")
         self.folder = pathlib.Path(values["DIR"] or default)
         self.cpu = 0.0
         self.fallback = KNOWN_STARTS.get(self.corner, (None, TUNING_CEILING))
 
-    def simulate(self, name, text, allow=()):
-        """Write one deck in its own folder, run it, and return the folder and the log."""
+    def simulate(self, name, text, allow=(), condition=None):
+        """Write one deck in its own folder, run it, and return the folder and the log.
+
+        condition moves the run's temperature or supply, as {"temp": ..., "vdd": ...}.
+        """
         folder = prepare(self.folder / name, self.corner, self.temp, self.vdd)
+        if condition:
+            header = folder / "header.spice"
+            header.write_text(retarget_header(header.read_text(), **condition))
         deck = folder / f"{name}.sp"
         deck.write_text(text)
         return folder, metered_run(self, deck, folder, allow)
+
+
+def retarget_header(text, temp=None, vdd=None):
+    """The header with its .temp line and its vdd parameter replaced where given.
+
+    Each must occur exactly once, so a header of another shape fails rather than runs at the
+    corner's own condition.
+    """
+    changes = [(r"(?im)^\.temp[ \t]+\S+[ \t]*$", temp, ".temp {:g}"),
+               (r"(?im)^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", vdd, ".param vdd={:g}")]
+    for pattern, value, line in changes:
+        if value is None:
+            continue
+        count = len(re.findall(pattern, text))
+        if count != 1:
+            raise BenchError(f"header has {count} lines for {line.format(value)!r}, need exactly one")
+        text = re.sub(pattern, line.format(value), text)
+    return text
 
 
 def metered_run(owner, deck, folder, allow=()):
@@ -398,6 +443,8 @@ def edge_delays(path, vdd, plan):
     # A fall lost elsewhere pairs every later arrival with the launch an edge before its own, and
     # the delay then reads a period long. The limit on each delay catches that wherever the line
     # is longer than 0.35 of its period, as it is in every tuning run.
+    if launch.size == rises.size and not arrival.size:
+        raise LineStill(f"{path.parent.name}: tap 8 passes none of {rises.size} edges")
     if launch.size != rises.size or arrival.size not in (rises.size - 1, rises.size):
         raise BenchError(f"{path.parent.name}: {launch.size} tap 0 and {arrival.size} tap 8 falls "
                          f"for {rises.size} reference edges")
@@ -411,7 +458,7 @@ def edge_delays(path, vdd, plan):
     return launch, arrival, delays
 
 
-def tuning_run(setting, name, segments, gated=False):
+def tuning_run(setting, name, segments, gated=False, condition=None):
     """Line delays of every segment of one transient, and the first edge after the gate opens.
 
     Where the operating point does not converge, the run is made again from a quiet transient,
@@ -426,7 +473,8 @@ def tuning_run(setting, name, segments, gated=False):
         tag = (name + (f"_quiet{quiet * 1e12:.0f}ps" if quiet else "")
                + (f"_{ceiling * 1e12:.0f}ps" if ceiling != TUNING_CEILING else ""))
         try:
-            folder, _ = setting.simulate(tag, text)
+            folder, _ = (setting.simulate(tag, text, condition=condition) if condition
+                         else setting.simulate(tag, text))
             break
         except SimulationError as error:
             message = str(error).lower()
@@ -529,20 +577,26 @@ def loop_gain(kline, up, down, capacitor):
 
 # Band table
 
+def dead_bands(table):
+    """Bands with a DAC end that passes no edge, shown as None in the table."""
+    return sorted({band for (band, _), delay in table.items() if delay is None})
+
+
 def band_order(table):
-    """Check that band b + 1 is slower than band b at both DAC ends."""
+    """Check that every live band is slower than the live band below it at both DAC ends."""
     bands = sorted({band for band, _ in table})
     if bands != list(range(len(bands))) or len(bands) < 2:
         raise measure.MeasureError(f"tuning table has bands {bands}, need 0 to n")
     missing = [(band, code) for band in bands for code in (0, CODE_TOP) if (band, code) not in table]
     if missing:
         raise measure.MeasureError(f"tuning table lacks {missing}")
-    for band in bands[:-1]:
+    live = [band for band in bands if band not in dead_bands(table)]
+    for below, band in zip(live, live[1:]):
         for code in (0, CODE_TOP):
-            if not table[band + 1, code] > table[band, code]:
+            if not table[band, code] > table[below, code]:
                 raise measure.MeasureError(
-                    f"band {band + 1} is not slower than band {band} at code {code} "
-                    f"({table[band + 1, code] * 1e12:.1f} against {table[band, code] * 1e12:.1f} ps)")
+                    f"band {band} is not slower than band {below} at code {code} "
+                    f"({table[band, code] * 1e12:.1f} against {table[below, code] * 1e12:.1f} ps)")
     return bands
 
 
@@ -550,10 +604,15 @@ def band_overlaps(table):
     """Overlap of each pair of neighbouring bands, as a share of the frequency where they meet.
 
     Band b + 1 is the slower one, so its fastest frequency must reach above band b's slowest.
+    A pair with a band that passes no edge has no overlap, and reads 0.
     """
     bands = band_order(table)
+    dead = dead_bands(table)
     overlaps = {}
     for band in bands[:-1]:
+        if band in dead or band + 1 in dead:
+            overlaps[band] = 0.0
+            continue
         slowest = 4 / table[band, 0]
         fastest_next = 4 / table[band + 1, CODE_TOP]
         overlaps[band] = (fastest_next - slowest) / slowest * 100
@@ -561,17 +620,25 @@ def band_overlaps(table):
 
 
 def tuning_figures(table):
+    """Range, overlaps, and each live band's output range and span (code 0 delay over code 255)."""
     overlaps = band_overlaps(table)
-    bands = sorted({band for band, _ in table})
-    slowest = {band: 4 / table[band, 0] / 1e9 for band in bands}
-    fastest = {band: 4 / table[band, CODE_TOP] / 1e9 for band in bands}
+    dead = dead_bands(table)
+    live = [band for band in sorted({band for band, _ in table}) if band not in dead]
+    if not live:
+        raise measure.MeasureError("no band passes an edge at either DAC end")
+    for band in dead:
+        progress(f"band {band} passes no edge, so it has no range and its overlaps read 0")
+    slowest = {band: 4 / table[band, 0] / 1e9 for band in live}
+    fastest = {band: 4 / table[band, CODE_TOP] / 1e9 for band in live}
     figures = {"fout_min_ghz": min(slowest.values()), "fout_max_ghz": max(fastest.values())}
     for band, overlap in overlaps.items():
         figures[f"band_overlap_{band}{band + 1}_pct"] = overlap
     figures["band_overlap_pct"] = min(overlaps.values())
-    for band in bands:
+    figures["bands_dead"] = len(dead)
+    for band in live:
         figures[f"band{band}_fout_low_ghz"] = slowest[band]
         figures[f"band{band}_fout_high_ghz"] = fastest[band]
+        figures[f"band{band}_span"] = table[band, 0] / table[band, CODE_TOP]
     return figures
 
 
@@ -614,96 +681,293 @@ def plan_band(plan, target):
     return min(plan, key=distance)
 
 
-# Blocks bench
+# Tuning at the run's condition
 
-def band_ends(setting):
-    """Delay of the line at both DAC ends of every band, VC at VMID.
+def probe(setting, period):
+    """Band plan at the run's condition, from one edge of the probe band and code."""
+    segment = Segment(PROBE_BAND, PROBE_CODE, period=PROBE_STRETCH * period, settle=0, measure=1)
+    try:
+        (delays,), _ = tuning_run(setting, "probe", [segment])
+    except LineStill as error:
+        raise BenchError(f"the probe band {PROBE_BAND} at code {PROBE_CODE} passes no edge ({error})") from None
+    plan = shaped_plan(PROBE_BAND, PROBE_CODE, float(delays[0]))
+    progress(f"probe: band {PROBE_BAND} code {PROBE_CODE} takes {delays[0] * 1e12:.1f} ps, so band 0 is "
+             f"guessed at {plan[0][0] * 1e12:.0f} ps and band {BANDS - 1} at {plan[BANDS - 1][0] * 1e12:.0f} ps "
+             "at code 0")
+    return plan
 
-    Each DAC end is one run through the bands, each band at a period equal to its planned delay,
-    the condition of a line locked there. A code step would need many more edges than a band
-    step before the bias and the starved rails settle again, so each end has its own run from
-    its own operating point. Where a band step settles too slowly, every band end runs alone.
+
+def near_period(delay, period):
+    return abs(delay / period - 1) <= PERIOD_TOLERANCE
+
+
+def band_ends(setting, plan):
+    """Delay of the line at both DAC ends of every band, VC at VMID, or None where it passes no edge.
+
+    Each band end runs at a period within PERIOD_TOLERANCE of its own delay, the condition of a
+    line locked there. The code 255 end of a band that passes no edge at code 0 is not timed.
     """
     table = {}
-    plan = band_plan(setting.corner)
     for end, code in enumerate((0, CODE_TOP)):
-        settle = band_step_settle(setting.corner, code)
-        if not settle:
-            for band in range(BANDS):
-                table[band, code] = end_delay(setting, band, code)
-            continue
-        segments = [Segment(band, code, period=plan[band][end], settle=3 if band == 0 else settle)
-                    for band in range(BANDS)]
-        values, _ = tuning_run(setting, f"ends_c{code}", segments)
-        for band, delays in enumerate(values):
-            table[band, code] = steady(f"band {band} code {code}", delays, relative=END_TOLERANCE)
+        periods = {band: plan[band][end] for band in range(BANDS) if (band, 0) not in table or table[band, 0]}
+        found = ends_at_code(setting, code, periods)
+        for band in range(BANDS):
+            table[band, code] = found.get(band)
     for band in range(BANDS):
-        progress(f"band {band}: {table[band, 0] * 1e12:.1f} ps at code 0, "
-                 f"{table[band, CODE_TOP] * 1e12:.1f} ps at code {CODE_TOP}")
+        slow, fast = table[band, 0], table[band, CODE_TOP]
+        progress(f"band {band}: " + ", ".join(f"{delay * 1e12:.1f} ps" if delay else "no edge"
+                                                for delay in (slow, fast)) + f" at codes 0 and {CODE_TOP}")
     return table
 
 
-def end_delay(setting, band, code):
-    """Steady line delay at one DAC end, the line running at the corner's planned delay there."""
-    planned = band_plan(setting.corner)[band][0 if code == 0 else 1]
-    segment = Segment(band, code, period=planned, settle=3)
-    (delays,), _ = tuning_run(setting, f"end_b{band}_c{code}", [segment])
-    return steady(f"band {band} code {code}", delays, relative=END_TOLERANCE)
+def ends_at_code(setting, code, periods):
+    """Steady delays of the given bands at one DAC end, from their guessed periods.
 
+    The bands run in one transient where a band step settles quickly enough, and those that land
+    off their period run again at their own delay. A transient that cannot be read, a band that is
+    not steady, and every band where a band step settles slowly are timed alone.
+    """
+    found, alone = {}, {}
+    pending = dict(periods)
+    settle = band_step_settle(setting.corner, code)
+    attempt = 0
+    while settle and pending and attempt < END_RUNS:
+        bands = sorted(pending)
+        segments = [Segment(band, code, period=pending[band], settle=settle if index else 3)
+                    for index, band in enumerate(bands)]
+        name = f"ends_c{code}" + (f"_{attempt}" if attempt else "")
+        attempt += 1
+        try:
+            values, _ = tuning_run(setting, name, segments)
+        except BenchError as error:
+            progress(f"{error}, so each band end is timed alone")
+            break
+        pending = {}
+        for segment, delays in zip(segments, values):
+            try:
+                delay = steady(f"band {segment.band} code {code}", delays, relative=END_TOLERANCE)
+            except BenchError as error:
+                progress(f"{error}, so it is timed alone")
+                alone[segment.band] = segment.period
+                continue
+            if near_period(delay, segment.period):
+                found[segment.band] = delay
+            else:
+                progress(f"band {segment.band} code {code}: {delay * 1e12:.1f} ps at a {segment.period * 1e12:.1f} ps "
+                         "period, running again at its delay")
+                pending[segment.band] = delay
+    alone.update(pending)
+    for band in sorted(alone):
+        found[band] = end_delay(setting, band, code, alone[band])
+    return found
+
+
+def end_delay(setting, band, code, period, condition=None, name=None):
+    """Steady line delay at one band and code, from a run at a period within PERIOD_TOLERANCE of it.
+
+    A run that fails on its edges runs once more at DEAD_STRETCH times its period. A line that
+    then still passes no edge has no delay there, and None is returned.
+    """
+    name = name or f"end_b{band}_c{code}"
+    stretched = False
+    for attempt in range(END_RUNS):
+        tag = name + (f"_{attempt}" if attempt else "")
+        try:
+            (delays,), _ = tuning_run(setting, tag, [Segment(band, code, period=period, settle=3)],
+                                      condition=condition)
+        except BenchError as error:
+            if stretched and isinstance(error, LineStill):
+                progress(f"{tag}: tap 8 passes no edge at a {period * 1e12:.0f} ps period either")
+                return None
+            if stretched:
+                raise
+            progress(f"{error}, running again at {DEAD_STRETCH:g} times the period")
+            period *= DEAD_STRETCH
+            stretched = True
+            continue
+        delay = steady(f"band {band} code {code}", delays, relative=END_TOLERANCE)
+        if near_period(delay, period):
+            return delay
+        progress(f"{tag}: {delay * 1e12:.1f} ps at a {period * 1e12:.1f} ps period, running again at its delay")
+        period = delay
+    raise BenchError(f"{name}: no run at a period within {PERIOD_TOLERANCE:.0%} of its delay in {END_RUNS} runs")
+
+
+def reach(table, period):
+    """The live band and code that the loop would take for a line delay of period.
+
+    A band that reaches the period is preferred, and among several the one whose range puts the
+    period nearest its geometric middle. Returns the band, the code clipped to the DAC and
+    whether the band reaches.
+    """
+    dead = dead_bands(table)
+    choices = []
+    for band in sorted({band for band, _ in table}):
+        if band in dead:
+            continue
+        slow, fast = table[band, 0], table[band, CODE_TOP]
+        code = code_for([(0, slow), (CODE_TOP, fast)], period)
+        reaches = 0 <= code <= CODE_TOP
+        choices.append((not reaches, abs(math.log(period / math.sqrt(slow * fast))), band,
+                        min(CODE_TOP, max(0, code)), reaches))
+    if not choices:
+        raise BenchError("no band passes an edge")
+    _, _, band, code, reaches = min(choices)
+    return band, code, reaches
+
+
+# Blocks bench
 
 def band_gain(setting, band, code, period, expected=0.0):
-    """K_line about VMID, the first-edge offset and the signed pump currents at one band and code.
+    """K_line about VMID, the first-edge offset, the delay at VMID and the pump currents at one band and code.
 
     With the expected line delay given, VC steps as soon as the last edge at the low VC has left,
     so a line shorter than the period needs no edge in flight across the step.
     """
     segments = [Segment(band, code, -VC_STEP, period, settle=1, delay=expected),
-                Segment(band, code, +VC_STEP, period, settle=1, delay=expected)]
-    (low, high), first = tuning_run(setting, f"gain_b{band}_c{code}", segments, gated=True)
+                Segment(band, code, +VC_STEP, period, settle=1, delay=expected),
+                Segment(band, code, 0.0, period, settle=1, delay=expected)]
+    (low, high, middle), first = tuning_run(setting, f"gain_b{band}_c{code}", segments, gated=True)
     late = steady(f"band {band} code {code} VC low", low)
     early = steady(f"band {band} code {code} VC high", high)
     kline = (late - early) / (2 * VC_STEP)
     up, down = pump_currents(setting, band, code)
-    return dict(kline=kline, up=up, down=down, first_offset=first - late, delay=late)
+    return dict(kline=kline, up=up, down=down, first_offset=first - late,
+                delay=steady(f"band {band} code {code} VC at VMID", middle))
+
+
+def end_gain(setting, band, code, period):
+    """K_line about VMID at a DAC end, the line running at the period of that end's delay."""
+    segments = [Segment(band, code, -VC_STEP, period, settle=3, delay=period),
+                Segment(band, code, +VC_STEP, period, settle=1, delay=period)]
+    (low, high), _ = tuning_run(setting, f"kline_b{band}_c{code}", segments)
+    late = steady(f"band {band} code {code} VC low", low)
+    early = steady(f"band {band} code {code} VC high", high)
+    return (late - early) / (2 * VC_STEP)
+
+
+# Bias copies at VMID and 20 mV either side, each with a sense device on VBN
+BIAS_DECK = """* KIELO bias gain about VMID
+.include header.spice
+.include cells.spice
+vdd vdd 0 {{vdd}}
+vbias bias_en 0 {{vdd}}
+vhalf half 0 {{vdd/2}}
+{codes}
+{copies}
+.control
+op
+print {currents}
+.endc
+.end
+"""
+
+BIAS_COPY = """xbias{k} vc{k} d0 d1 d2 d3 d4 d5 d6 d7 band1 band2 band3 band4 bias_en vbn{k} vbp{k} icp{k} vmid{k} vhi{k}
++ vlo{k} vdd 0 kielo_bias
+evc{k} vcz{k} 0 vmid{k} 0 1
+voff{k} vc{k} vcz{k} {offset:.6g}
+ndiode{k}a icps{k} icp{k} vdd vdd pmos_slvt l=20n nfin=48
+ndiode{k}b icp{k} icp{k} icps{k} vdd pmos_slvt l=20n nfin=48
+nsense{k} sense{k} vbn{k} 0 0 nmos_lvt l=20n nfin=8
+vsense{k} half sense{k} 0
+"""
+
+
+def relative_gain(low, middle, high, step):
+    """g, the relative change of a current per volt of VC, from currents at VMID - step, VMID and VMID + step."""
+    if not (low > 0 and middle > 0 and high > 0):
+        raise BenchError(f"bias currents {low:.3g}, {middle:.3g}, {high:.3g} A are not all positive")
+    return (high - low) / (2 * step * middle)
+
+
+def bias_gain(setting, band, code):
+    """g of the VBN current about VMID, from a DC operating point of the bias."""
+    offsets = (-VC_STEP, 0.0, VC_STEP)
+    copies = "".join(BIAS_COPY.format(k=k, offset=offset) for k, offset in enumerate(offsets))
+    text = BIAS_DECK.format(codes=code_sources(band, code), copies=copies,
+                            currents=" ".join(f"i(vsense{k})" for k in range(len(offsets))))
+    _, log = setting.simulate(f"bias_b{band}_c{code}", text)
+    currents = []
+    for k in range(len(offsets)):
+        match = re.search(rf"(?m)^i\(vsense{k}\)\s*=\s*([-+0-9.eE]+)", log)
+        if not match:
+            raise SimulationError(f"bias b{band} c{code}: no current printed for vsense{k}")
+        currents.append(float(match.group(1)))
+    gain = relative_gain(*currents, VC_STEP)
+    progress(f"bias at band {band} code {code}: VBN sense current " + ", ".join(f"{current * 1e6:.3f}" for current in currents)
+             + f" uA at VMID {-VC_STEP * 1e3:+.0f}, 0 and {VC_STEP * 1e3:+.0f} mV, g {gain:.3f} /V")
+    return gain
+
+
+def other_end(value, span):
+    """The end of span farther from value, the lower one on a tie."""
+    low, high = span
+    return high if round(high - value, 9) > round(value - low, 9) else low
+
+
+def drift(setting, band, code, period, reference):
+    """Delay at band and code, VC at VMID, at the other end of the temperature and of the supply range.
+
+    Each run changes only the one condition, and the fallback start of the run's own condition is
+    kept for later runs.
+    """
+    figures = {}
+    for key, span, unit in (("temp", TEMP_RANGE, "C"), ("vdd", VDD_RANGE, "V")):
+        there = other_end(getattr(setting, key), span)
+        kept = setting.fallback
+        delay = end_delay(setting, band, code, period, condition={key: there}, name=f"drift_{key}")
+        setting.fallback = kept
+        if delay is None:
+            raise BenchError(f"band {band} code {code} passes no edge at {key} {there:g} {unit}")
+        figures[f"drift_{key}_pct"] = (delay / reference - 1) * 100
+        figures[f"drift_{key}_at"] = there
+        progress(f"band {band} code {code} at {key} {there:g} {unit}: {delay * 1e12:.1f} ps against "
+                 f"{reference * 1e12:.1f} ps, {figures[f'drift_{key}_pct']:+.2f} %")
+    return figures
 
 
 def blocks(setting):
-    """Band ends, then the gain, first edge and pump currents of every band.
+    """Band ends, then the gain, first edge, K_line at the DAC ends, g and drift where the line meets the reference.
 
-    Every gain run is at the period 1/fref, at the band's code for the reference or at its DAC end
-    nearest to it. The same runs at the period at which such a band end would lock were tried and
-    left out, because they cost about as much and at ff the line needs more settling edges there
-    (doc/failures/line-ff-gain-period.md, where their first-edge figures are kept).
+    The gain run is at the period 1/fref, at the band's code for the reference, or at its DAC end
+    nearest to it where no band reaches.
     """
-    table = band_ends(setting)
+    period = 1 / setting.fref
+    table = band_ends(setting, probe(setting, period))
     figures = tuning_figures(table)
 
-    # Gain of every band at its point for the reference, or at its DAC end nearest to it
-    period = 1 / setting.fref
+    # Gain, first edge and delay at VMID where the line meets the reference
+    band, code, reaches = reach(table, period)
+    points = [(0, table[band, 0]), (CODE_TOP, table[band, CODE_TOP])]
+    if not reaches:
+        progress(f"no band reaches {period * 1e12:.1f} ps, band {band} at code {code} is nearest")
     capacitor = pump_capacitor() * setting.cspread
-    gains, offsets, reaching = {}, {}, []
-    for band in range(BANDS):
-        points = [(0, table[band, 0]), (CODE_TOP, table[band, CODE_TOP])]
-        code = code_for(points, period)
-        if 0 <= code <= CODE_TOP:
-            reaching.append(band)
-        code = min(CODE_TOP, max(0, code))
-        result = band_gain(setting, band, code, period, delay_at(points, code))
-        gains[band] = loop_gain(result["kline"], result["up"], result["down"], capacitor)
-        offsets[band] = result["first_offset"]
-        progress(f"band {band} code {code} at a {period * 1e12:.1f} ps period: "
-                 f"K_line {result['kline'] * 1e9:.3f} ps/mV, pump up "
-                 f"{result['up'] * 1e6:+.2f} uA, down {result['down'] * 1e6:+.2f} uA, a {gains[band]:.3f}, "
-                 f"first edge {offsets[band] * 1e12:+.1f} ps")
-    for band in range(BANDS):
-        figures[f"a_band{band}"] = gains[band]
-    figures["a_min"] = min(gains.values())
-    figures["a_max"] = max(gains.values())
-    for band in range(BANDS):
-        figures[f"first_edge_offset_b{band}_ps"] = offsets[band] * 1e12
+    result = band_gain(setting, band, code, period, delay_at(points, code))
+    gain = loop_gain(result["kline"], result["up"], result["down"], capacitor)
+    progress(f"band {band} code {code} at a {period * 1e12:.1f} ps period: K_line {result['kline'] * 1e9:.3f} ps/mV, "
+             f"pump up {result['up'] * 1e6:+.2f} uA, down {result['down'] * 1e6:+.2f} uA, a {gain:.3f}, "
+             f"first edge {result['first_offset'] * 1e12:+.1f} ps, {result['delay'] * 1e12:.1f} ps at VMID")
+    figures.update(band=band, dac_code=code, band_reaches=int(reaches), kline_ps_per_mv=result["kline"] * 1e9,
+                   pump_up_ua=result["up"] * 1e6, pump_down_ua=result["down"] * 1e6, loop_gain_a=gain,
+                   first_edge_offset_ps=result["first_offset"] * 1e12)
 
-    # Judge the first edge where a band can lock to the reference
-    figures["first_edge_offset_ps"] = measure.worst(offsets[band] for band in reaching or offsets) * 1e12
+    # K_line at both DAC ends of the band
+    for end in (0, CODE_TOP):
+        kline = end_gain(setting, band, end, table[band, end])
+        figures[f"kline_code{end}_ps_per_mv"] = kline * 1e9
+        progress(f"band {band} code {end}: K_line {kline * 1e9:.3f} ps/mV at a {table[band, end] * 1e12:.1f} ps period")
+
+    # Bias gain and drift at the same band and code
+    figures["g_per_v"] = bias_gain(setting, band, code)
+    figures.update(drift(setting, band, code, period, result["delay"]))
+    figures["cpu_s"] = setting.cpu
+    return figures, table
+
+
+def tuning_range(setting):
+    """The band ends alone: range, overlaps, and each band's output range and span."""
+    table = band_ends(setting, probe(setting, 1 / setting.fref))
+    figures = tuning_figures(table)
     figures["cpu_s"] = setting.cpu
     return figures, table
 
@@ -714,6 +978,8 @@ def draw_tuning(path, table, setting):
     import matplotlib.pyplot as plt
     figure_, axis = plt.subplots(figsize=(5.5, 3.8))
     for band in sorted({band for band, _ in table}):
+        if band in dead_bands(table):
+            continue
         codes = [0, CODE_TOP]
         axis.plot(codes, [4 / table[band, code] / 1e9 for code in codes], "o-", label=f"band {band}")
     axis.axhspan(2.4, 4.0, color="gray", alpha=0.15)
@@ -757,15 +1023,15 @@ def wake_candidate(setting, period, band, code, centre=None, known=None):
 def wake_point(setting, period, error):
     """Band and code whose line, running at period, has a delay of period + error with VC at VMID.
 
-    A line that drifted by error during standby wakes like this. Each candidate is measured at the
-    running period, and the code is corrected by the current law until the error is within a tenth
+    A line that drifted by error during standby wakes like this. The first candidate comes from the
+    probe's band plan at the run's condition. Each candidate is measured at the running period, and the code is corrected by the current law until the error is within a tenth
     of the wake error. A candidate predicted from a measured point also carries two VC offsets about
     the expected locked point, so the accepted one gives K_line there.
     """
     target = period + error
     tolerance = max(abs(error) / 10, 0.5e-12)
     centre = max(-0.12, min(0.12, error / (RELATIVE_GAIN_GUESS * period)))
-    plan = band_plan(setting.corner)
+    plan = probe(setting, period)
     band = plan_band(plan, target)
     code = min(CODE_TOP, max(0, code_for([(0, plan[band][0]), (CODE_TOP, plan[band][1])], target)))
     measured = {}
@@ -1122,20 +1388,22 @@ def count_devices():
 
 def main():
     parser = argparse.ArgumentParser(description="KIELO block and loop benches")
-    parser.add_argument("bench", choices=["blocks", "loop"])
+    parser.add_argument("bench", choices=["blocks", "range", "loop"])
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--fref", type=float, default=6e8)
     parser.add_argument("--wake-error", type=float, default=50.0, help="ps")
+    parser.add_argument("--temp", type=float, help="temperature in C instead of the corner's")
+    parser.add_argument("--vdd", type=float, help="supply in V instead of the corner's")
     parser.add_argument("--dir")
-    parser.add_argument("--plot", help="PNG of the tuning curves (blocks) or the lock transient (loop)")
+    parser.add_argument("--plot", help="PNG of the tuning curves (blocks, range) or the lock transient (loop)")
     args = parser.parse_args()
     try:
         setting = Setting(args)
         setting.folder.mkdir(parents=True, exist_ok=True)
         progress(f"{args.bench} at {setting.corner}, {setting.vdd} V, {setting.temp} C, "
                  f"fref {setting.fref / 1e6:.0f} MHz, in {setting.folder}")
-        if args.bench == "blocks":
-            figures, table = blocks(setting)
+        if args.bench in ("blocks", "range"):
+            figures, table = (blocks if args.bench == "blocks" else tuning_range)(setting)
             if args.plot:
                 draw_tuning(args.plot, table, setting)
         else:

@@ -12,8 +12,9 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.kielo_bench import (CODE_TOP, BenchError, band_plan, code_for, code_sources, figure,  # noqa: E402
-                                 metered_run, plan_band, quiet_retry, reference_pwl)
+from benches.kielo_bench import (CODE_TOP, PROBE_BAND, PROBE_CODE, BenchError, code_for,  # noqa: E402
+                                 code_sources, figure, metered_run, plan_band, quiet_retry, reference_pwl,
+                                 shaped_plan)
 from benches.spicerun import CORNERS, SimulationError, prepare  # noqa: E402
 from model import measure  # noqa: E402
 from model import skew  # noqa: E402
@@ -22,7 +23,9 @@ SIGMA_ONE_FIN = 0.025
 CELLS = 8
 
 # Seeds of the samples, one line each, the same parts at every temperature
-SEEDS = [20261220 + 7919 * index for index in range(30)]
+# CI runs the first CI_SAMPLES, and the long run takes more from the same list.
+SEEDS = [20261220 + 7919 * index for index in range(120)]
+CI_SAMPLES = 30
 
 # Timing of one run
 # The line starts from its operating point with REF low, and the edge of the second REF rise is
@@ -50,9 +53,13 @@ GAIN_GUESS = 0.4
 CONFIDENCE = 0.90
 
 # Nets of the line, refbuf and combiner that are ports of the flattened copy
+# The tap buffers' outputs are inner nets of the combiner, and all but BUF0N and BUF8N are
+# brought out to ports after flattening, so the runs can time them.
 TAPS = [f"tap{k}{side}" for k in range(CELLS + 1) for side in "pn"]
+BUFFERS = [f"buf{k}{side}" for k in range(CELLS + 1) for side in "pn"]
 PORTS = ["ref", "line_en", "vbn", "vbp", "band1", "band2", "band3", "band4", *TAPS, "cki", "buf0n", "buf8n", "vdd",
          "vss"]
+SAMPLE_PORTS = PORTS + [net for net in BUFFERS if net not in PORTS]
 WRAPPER = """.subckt {name} {ports}
 xref ref line_en tap0p tap0n refo refob vbn vbp vdd vss kielo_refbuf
 xline {taps} vbn vbp band1 band2 band3 band4 vdd vss kielo_line
@@ -90,7 +97,7 @@ npfd8n pfd8 buf8n 0 0 nmos_rvt l=20n nfin=4
 npfd8p pfd8 buf8n vdd vdd pmos_rvt l=20n nfin=4
 cpfd8 pfd8 0 {{0.6f*cspread}}
 
-xline ref line_en vbn vbp band1 band2 band3 band4 {taps} cki buf0n buf8n vdd 0 {subckt}
+xline {ports} {subckt}
 xobuf cki out_en ckout vdd 0 kielo_obuf
 cspine ckout 0 50f
 
@@ -229,7 +236,24 @@ def sample_netlist(name, library, offsets=None):
                              ntaps=" ".join(f"tap{k}n" for k in range(CELLS + 1)))
     library = dict(library)
     library.update(subcircuits(wrapper))
-    return offset_subcircuit(name, PORTS, flatten(name, library, PORTS), offsets)
+    lines = expose(flatten(name, library, PORTS), [net for net in BUFFERS if net not in PORTS], "xcomb")
+    return offset_subcircuit(name, SAMPLE_PORTS, lines, offsets)
+
+
+def expose(lines, nets, instance):
+    """Rename the inner nets NET_instance of flattened lines to NET, each of which must be found."""
+    inner = {f"{net}_{instance}": net for net in nets}
+    found = set()
+    renamed = []
+    for words in lines:
+        count = NODES[words[0][0]]
+        nodes = words[1:count + 1]
+        found.update(node for node in nodes if node in inner)
+        renamed.append([words[0], *[inner.get(node, node) for node in nodes], *words[count + 1:]])
+    missing = [inner[node].upper() for node in inner if node not in found]
+    if missing:
+        raise NetlistError(f"no net {', '.join(missing)} inside {instance}")
+    return renamed
 
 
 def offset_subcircuit(name, ports, lines, offsets=None):
@@ -260,20 +284,21 @@ def draws(seed):
 
 # Tap times
 
-def path_edges():
+def path_edges(prefix="tap"):
     """The combiner's path: TAP0N fall, TAP1P rise, TAP2N fall, and so on to TAP8N fall."""
-    return [(f"tap{k}n", "fall") if k % 2 == 0 else (f"tap{k}p", "rise") for k in range(CELLS + 1)]
+    return [(f"{prefix}{k}n", "fall") if k % 2 == 0 else (f"{prefix}{k}p", "rise") for k in range(CELLS + 1)]
 
 
-def tap_times(wave, vdd, launch_after, limit):
-    """Times of the path's edges for the first TAP0N fall after launch_after, from tap 0.
+def tap_times(wave, vdd, launch_after, limit, prefix="tap", origin=None):
+    """Times of the path's edges for the first TAP0N fall after launch_after, from origin or that fall.
 
     Each edge must follow the one before within limit, half a period, after which the other
-    rail's edge of the same tap would come first.
+    rail's edge of the same tap would come first. With prefix "buf" the path is that of the tap
+    buffers' outputs.
     """
     times = []
     start = launch_after
-    for name, edge in path_edges():
+    for name, edge in path_edges(prefix):
         found = measure.crossings(wave["time"], wave[f"v({name})"], vdd / 2, edge)
         found = found[found > start]
         if not found.size or found[0] - start > limit:
@@ -282,7 +307,17 @@ def tap_times(wave, vdd, launch_after, limit):
         times.append(found[0])
         start = found[0]
     times = np.array(times)
-    return times - times[0]
+    return times - (times[0] if origin is None else origin)
+
+
+def pair_skew(wave, vdd, fall, limit):
+    """TAP8P's rise less TAP8N's fall at time fall, for the rise nearest that fall."""
+    rises = measure.crossings(wave["time"], wave["v(tap8p)"], vdd / 2, "rise")
+    nearest = rises[np.argmin(np.abs(rises - fall))] if rises.size else None
+    if nearest is None or abs(nearest - fall) > limit:
+        raise measure.MeasureError(f"no rise of TAP8P within {limit * 1e12:.0f} ps of the TAP8N fall "
+                                   f"at {fall * 1e12:.0f} ps")
+    return nearest - fall
 
 
 def high_times(wave, vdd, launch):
@@ -352,7 +387,8 @@ class Bench:
         quiet = None if self.guess is not None else self.quiet
         while True:
             text = SAMPLE_DECK.format(flat="line_flat.spice", reference=reference_pwl(rises, periods),
-                                      codes=code_sources(band, code), offset=offset, taps=" ".join(TAPS),
+                                      codes=code_sources(band, code), offset=offset,
+                                      ports=" ".join("0" if net == "vss" else net for net in SAMPLE_PORTS),
                                       subckt="kielo_line_sample", analysis=quiet_start(analysis, quiet))
             deck.write_text(text)
             self.runs += 1
@@ -381,7 +417,7 @@ class Bench:
         rises = [REF_DELAY + k * self.period for k in range(timed if probe else timed + 1)]
         periods = [2 * PROBE_STOP * self.period] if probe else [self.period] * len(rises)
         stop = rises[timed - 1] + (PROBE_STOP if probe else STOP_AFTER) * self.period + 0.1e-9
-        vectors = [*TAPS, "cki", "ref"]
+        vectors = [*TAPS, *BUFFERS, "cki", "ref"]
 
         # Run again with a finer ceiling where the transient stops on its time step
         for ceiling in (CEILING, FINE_CEILING):
@@ -418,7 +454,11 @@ class Bench:
 
 
 def edges(wave, vdd, period, timed, name, count):
-    """Tap times of REF edge timed (and of the one before it from the third on) and its CKI high times."""
+    """Tap and buffer times and the tap 8 P/N skew of REF edge timed, and its CKI high times.
+
+    From the third edge on, the same figures of the edge before it are returned as previous,
+    previous_buffers and previous_pn. Buffer times count from the TAP0N fall.
+    """
     rises = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
     if rises.size != count:
         raise BenchError(f"{name}: {rises.size} REF rises, expected {count}")
@@ -429,11 +469,16 @@ def edges(wave, vdd, period, timed, name, count):
         launch = launches[launches > rise]
         if not launch.size or launch[0] > rise + period / 2:
             raise BenchError(f"{name}: no TAP0N fall within half a period of REF rise {edge}")
-        found[edge] = (launch[0], tap_times(wave, vdd, rise, period / 2))
-    launch, times = found[timed]
-    result = dict(times=times, highs=high_times(wave, vdd, launch))
+        taps = tap_times(wave, vdd, rise, period / 2)
+        found[edge] = dict(launch=launch[0], times=taps,
+                           buffers=tap_times(wave, vdd, rise, period / 2, prefix="buf", origin=launch[0]),
+                           pn=pair_skew(wave, vdd, launch[0] + taps[-1], period / 4))
+    timed_edge = found[timed]
+    result = dict(times=timed_edge["times"], buffers=timed_edge["buffers"], pn=timed_edge["pn"],
+                  highs=high_times(wave, vdd, timed_edge["launch"]))
     if timed >= CHECK_EDGE:
-        result["previous"] = found[timed - 1][1]
+        result.update(previous=found[timed - 1]["times"], previous_buffers=found[timed - 1]["buffers"],
+                      previous_pn=found[timed - 1]["pn"])
     return result
 
 
@@ -454,19 +499,15 @@ def clip(code):
 def operating_point(bench):
     """Band and code whose clean line has a delay within NEAR of the period, VC at VMID.
 
-    The corner's band plan, scaled by the first edge of a probe run, gives the first guess,
-    because the plan holds at the corner's own temperature only. Each run scales the plan by what
+    The first edge of a probe run at the probe band and code scales the block bench's band shape
+    at the run's own condition, as the block and loop benches do. Each run scales the plan by what
     it measured, and codes within a band follow the current law through the measured points.
     """
     period = bench.period
-    plan = dict(band_plan(bench.corner))
-    band = plan_band(plan, period)
-    code = clip(code_for([(0, plan[band][0]), (CODE_TOP, plan[band][1])], period))
-    probe = bench.simulate(f"probe_b{band}_c{code}", band, code, timed=1, probe=True)
-    ratio = probe["times"][-1] / planned(plan, band, code)
-    progress(f"probe, band {band} code {code}: first edge {probe['times'][-1] * 1e12:.1f} ps, "
-             f"{ratio:.3f} of the plan")
-    plan = {key: (slow * ratio, fast * ratio) for key, (slow, fast) in plan.items()}
+    probe = bench.simulate(f"probe_b{PROBE_BAND}_c{PROBE_CODE}", PROBE_BAND, PROBE_CODE, timed=1, probe=True)
+    plan = shaped_plan(PROBE_BAND, PROBE_CODE, probe["times"][-1])
+    progress(f"probe, band {PROBE_BAND} code {PROBE_CODE}: first edge {probe['times'][-1] * 1e12:.1f} ps, "
+             f"band 0 guessed at {plan[0][0] * 1e12:.0f} ps at code 0")
     band = plan_band(plan, period)
     code = clip(code_for([(0, plan[band][0]), (CODE_TOP, plan[band][1])], period))
     measured = {}
@@ -506,14 +547,25 @@ def operating_point(bench):
 # Samples
 
 def sample_figures(results, clean, period):
-    """Skew, cell spread and duty figures of the samples against the clean line."""
+    """Skew, cell spread, P/N skew and duty figures of the samples against the clean line.
+
+    The skew is taken at the tap buffers' outputs on the combiner's path, each sample scaled onto
+    its own BUF8N as the loop locks it. The line's share is the same at the taps, and the buffers'
+    share is what the buffers add to it.
+    """
     count = len(results)
     if count < 2:
         raise BenchError("the figures need at least two samples")
-    times = np.array([result["times"] for result in results])
-    deviation = skew.corrected_errors(times) - skew.corrected_errors(clean["previous"])
-    tap_rms = np.sqrt(np.mean(deviation ** 2, axis=0))
     middle = CELLS // 2
+    times = np.array([result["times"] for result in results])
+    buffers = np.array([result["buffers"] for result in results])
+    line = skew.corrected_errors(times) - skew.corrected_errors(clean["previous"])
+    deviation = skew.corrected_errors(buffers) - skew.corrected_errors(clean["previous_buffers"])
+    own = deviation - line
+    tap_rms = np.sqrt(np.mean(deviation ** 2, axis=0))
+    line_rms = float(np.sqrt(np.mean(line[:, middle] ** 2)))
+    own_rms = float(np.sqrt(np.mean(own[:, middle] ** 2)))
+    worst = int(np.argmax(np.abs(deviation[:, middle])))
 
     # Spread of each cell against the clean line, as a share of the mean cell delay
     cells = np.diff(times, axis=1)
@@ -530,6 +582,13 @@ def sample_figures(results, clean, period):
         figures[f"skew_rms_tap{tap}_ps"] = tap_rms[tap] * 1e12
     figures["skew_mid_rms_ps"] = tap_rms[middle] * 1e12
     figures["skew_mid_upper90_ps"] = skew.rms_upper_bound(tap_rms[middle], count, CONFIDENCE) * 1e12
+    figures["skew_mid_worst_ps"] = deviation[worst, middle] * 1e12
+    figures["skew_mid_worst_sample"] = worst
+    figures["skew_mid_line_ps"] = line_rms * 1e12
+    figures["skew_mid_buffers_ps"] = own_rms * 1e12
+    shares = line_rms ** 2 + own_rms ** 2
+    figures["skew_mid_line_share_pct"] = line_rms ** 2 / shares * 100 if shares else 0.0
+    figures["skew_mid_buffers_share_pct"] = own_rms ** 2 / shares * 100 if shares else 0.0
     for cell in range(CELLS):
         figures[f"sigma_e_cell{cell + 1}_pct"] = cell_sigma[cell] * 100
     figures["sigma_e_pct"] = sigma_e * 100
@@ -537,12 +596,23 @@ def sample_figures(results, clean, period):
     figures["cell_neighbour_correlation"] = neighbour
     figures["line_delay_sigma_ps"] = float(np.std(times[:, -1] - clean["previous"][-1])) * 1e12
 
+    # P/N skew at tap 8 against the clean line's
+    pairs = np.array([result["pn"] for result in results]) - clean["previous_pn"]
+    for index, value in enumerate(pairs):
+        figures[f"pn_skew_s{index:02d}_ps"] = value * 1e12
+    figures["pn_skew_rms_ps"] = float(np.sqrt(np.mean(pairs ** 2))) * 1e12
+    figures["pn_skew_worst_ps"] = measure.worst(pairs) * 1e12
+
     # Duty of the four output cycles, over the sample's own mean output cycle
-    # A locked loop scales the line onto T, which leaves each high time's share of the cycle as it is.
-    duties = np.array([4 * result["highs"] / result["times"][-1] for result in results]) * 100
+    # A locked loop scales the buffered line onto T, which leaves each high time's share of the
+    # cycle as it is.
+    duties = np.array([4 * result["highs"] / (result["buffers"][-1] - result["buffers"][0])
+                       for result in results]) * 100
+    sigmas = np.std(duties, axis=0, ddof=1)
     for cycle in range(CELLS // 2):
         figures[f"duty_mean_cycle{cycle}_pct"] = float(np.mean(duties[:, cycle]))
-        figures[f"duty_sigma_cycle{cycle}_pct"] = float(np.std(duties[:, cycle], ddof=1))
+        figures[f"duty_sigma_c{cycle}_pts"] = float(sigmas[cycle])
+    figures["duty_sigma_max_pts"] = float(np.max(sigmas))
     figures["duty_error_max_pct"] = float(np.max(np.abs(duties - 50)))
     for index, row in enumerate(duties):
         for cycle, value in enumerate(row):
@@ -590,10 +660,13 @@ def mismatch(bench, count, lock_index=None):
     band, code, clean = operating_point(bench)
     progress(f"starting guess of {bench.take_guess(band, code)} nodes from the clean line")
     clean_errors = skew.corrected_errors(clean["previous"])
+    clean_buffers = skew.corrected_errors(clean["previous_buffers"])
     figures = {"band": band, "dac_code": code, "clean_line_delay_ps": clean["delay"] * 1e12,
                "clean_line_error_ps": (clean["delay"] - period) * 1e12, "clean_settle_ps": clean["settle"] * 1e12,
                "clean_tap4_error_ps": clean_errors[CELLS // 2] * 1e12}
     progress("clean corrected tap errors (ps): " + " ".join(f"{value * 1e12:+6.2f}" for value in clean_errors))
+    progress("clean corrected buffer errors (ps): " + " ".join(f"{value * 1e12:+6.2f}" for value in clean_buffers)
+             + f", tap 8 P/N skew {clean['previous_pn'] * 1e12:+.2f} ps")
 
     # Run every sample at the clean line's point
     results = []
@@ -601,10 +674,12 @@ def mismatch(bench, count, lock_index=None):
         result = bench.simulate(f"sample_{index:02d}", band, code, seed=seed)
         results.append(result)
         error = (skew.corrected_errors(result["times"]) - clean_errors)[CELLS // 2]
-        duty = 4 * result["highs"] / result["times"][-1] * 100
+        buffered = (skew.corrected_errors(result["buffers"]) - clean_buffers)[CELLS // 2]
+        duty = 4 * result["highs"] / (result["buffers"][-1] - result["buffers"][0]) * 100
         progress(f"sample {index:2d} (seed {seed}): line {(result['times'][-1] - period) * 1e12:+6.1f} ps from T, "
-                 f"tap 4 {error * 1e12:+6.2f} ps, duty " + " ".join(f"{value:.2f}" for value in duty)
-                 + f" %, {bench.cpu:.0f} s so far")
+                 f"tap 4 {error * 1e12:+6.2f} ps, buffer 4 {buffered * 1e12:+6.2f} ps, tap 8 P/N "
+                 f"{(result['pn'] - clean['previous_pn']) * 1e12:+6.2f} ps, duty "
+                 + " ".join(f"{value:.2f}" for value in duty) + f" %, {bench.cpu:.0f} s so far")
     if count:
         found, _, _ = sample_figures(results, clean, period)
         figures.update(found)
@@ -625,7 +700,7 @@ def main():
     parser.add_argument("--corner", default="ss", choices=sorted(CORNERS))
     parser.add_argument("--temp", type=float, help="temperature in C instead of the corner's")
     parser.add_argument("--fref", type=float, default=6e8)
-    parser.add_argument("--samples", type=int, default=len(SEEDS), help="first samples of the seed list to run")
+    parser.add_argument("--samples", type=int, default=CI_SAMPLES, help="first samples of the seed list to run")
     parser.add_argument("--lock-sample", type=int, help="also lock this sample by VC and compare")
     parser.add_argument("--dir")
     args = parser.parse_args()

@@ -5,11 +5,14 @@ import numpy as np
 import pytest
 
 import benches.kielo_bench as bench
-from benches.kielo_bench import (BAND_PLANS, CODE_TOP, BenchError, Segment, band_order, band_overlaps, code_for,
-                                 loop_gain, plan_band, run_length, schedule, tuning_figures)
+from benches.kielo_bench import (CODE_TOP, BenchError, Segment, band_order, band_overlaps, code_for, loop_gain,
+                                 plan_band, run_length, schedule, tuning_figures)
 from model.measure import MeasureError
 
 PS = 1e-12
+
+# A band plan of the band shape, band 2 at code 255 taking 900 ps
+PLAN = bench.shaped_plan(bench.PROBE_BAND, bench.PROBE_CODE, 900 * PS)
 
 
 def table_from(delays):
@@ -102,9 +105,9 @@ def test_code_outside_the_band_is_not_clipped():
     assert code_for(points, 0.6e-9) > CODE_TOP
 
 
-@pytest.mark.parametrize("target, band", [(0.75e-9, 0), (1.05e-9, 2), (1.72e-9, 4), (1.3e-9, 3)])
+@pytest.mark.parametrize("target, band", [(0.8e-9, 0), (1.2e-9, 2), (2.0e-9, 4), (1.4e-9, 3)])
 def test_plan_band_puts_the_delay_nearest_the_middle(target, band):
-    assert plan_band(BAND_PLANS["tt"], target) == band
+    assert plan_band(PLAN, target) == band
 
 
 # Loop gain and run length
@@ -343,13 +346,13 @@ TT = argparse.Namespace(corner="tt")
 
 
 def fake_line(runs, shift=0.0):
-    """A tuning run whose delay follows the tt band plan plus shift and falls 0.8 ps a mV of VC."""
-    def tuning_run(setting, name, segments, gated=False):
+    """A tuning run whose delay follows PLAN plus shift and falls 0.8 ps a mV of VC; the probe has no shift."""
+    def tuning_run(setting, name, segments, gated=False, condition=None):
         runs.append((name, [segment.offset for segment in segments]))
         values = []
         for segment in segments:
-            slow, fast = BAND_PLANS["tt"][segment.band]
-            delay = bench.delay_at([(0, slow), (CODE_TOP, fast)], segment.code) + shift
+            slow, fast = PLAN[segment.band]
+            delay = bench.delay_at([(0, slow), (CODE_TOP, fast)], segment.code) + (0 if name == "probe" else shift)
             values.append(np.full(segment.measure, delay - 0.8e-9 * segment.offset))
         return values, values[0][0] + 0.4 * PS
     return tuning_run
@@ -358,12 +361,12 @@ def fake_line(runs, shift=0.0):
 def test_gain_run_at_a_measured_code_reuses_its_vmid_run(monkeypatch):
     runs = []
     monkeypatch.setattr(bench, "tuning_run", fake_line(runs))
-    slow, fast = BAND_PLANS["tt"][4]
+    slow, fast = PLAN[4]
     period = bench.delay_at([(0, slow), (CODE_TOP, fast)], 100) - 50 * PS
     point = bench.wake_point(TT, period, 50 * PS)
     centre = 50 * PS / (bench.RELATIVE_GAIN_GUESS * period)
-    assert [name for name, _ in runs] == ["wake_b4_c100", "wake_b4_c100_gain"]
-    assert runs[1][1] == pytest.approx([centre - bench.VC_STEP, centre + bench.VC_STEP])
+    assert [name for name, _ in runs] == ["probe", "wake_b4_c100", "wake_b4_c100_gain"]
+    assert runs[2][1] == pytest.approx([centre - bench.VC_STEP, centre + bench.VC_STEP])
     assert point["delay"] == pytest.approx(period + 50 * PS)
     assert point["first_offset"] == pytest.approx(0.4 * PS)
     assert point["kline"] == pytest.approx(0.8e-9)
@@ -372,12 +375,29 @@ def test_gain_run_at_a_measured_code_reuses_its_vmid_run(monkeypatch):
 def test_gain_run_at_a_new_code_measures_its_vmid_delay(monkeypatch):
     runs = []
     monkeypatch.setattr(bench, "tuning_run", fake_line(runs, shift=8 * PS))
-    slow, fast = BAND_PLANS["tt"][4]
+    slow, fast = PLAN[4]
     period = bench.delay_at([(0, slow), (CODE_TOP, fast)], 100) - 50 * PS
     bench.wake_point(TT, period, 50 * PS)
-    assert runs[0][0] == "wake_b4_c100"
-    assert runs[1][0].endswith("_gain") and runs[1][0] != "wake_b4_c100_gain"
-    assert runs[1][1][0] == 0.0 and len(runs[1][1]) == 3
+    assert runs[1][0] == "wake_b4_c100"
+    assert runs[2][0].endswith("_gain") and runs[2][0] != "wake_b4_c100_gain"
+    assert runs[2][1][0] == 0.0 and len(runs[2][1]) == 3
+
+
+def test_wake_search_follows_the_probe_not_a_fixed_plan(monkeypatch):
+    # A line 1.5 times slower everywhere puts a 1.2 ns target in band 1, where PLAN would pick band 2
+    runs = []
+
+    def slow_line(setting, name, segments, gated=False, condition=None):
+        runs.append(name)
+        values = [np.full(segment.measure, 1.5 * bench.delay_at([(0, PLAN[segment.band][0]),
+                                                                  (CODE_TOP, PLAN[segment.band][1])], segment.code)
+                          - 0.8e-9 * segment.offset) for segment in segments]
+        return values, values[0][0]
+
+    monkeypatch.setattr(bench, "tuning_run", slow_line)
+    point = bench.wake_point(TT, 1.2e-9 - 50 * PS, 50 * PS)
+    assert runs[0] == "probe" and runs[1].startswith("wake_b0_")
+    assert point["band"] == 0
 
 
 # Standby before wake
@@ -438,59 +458,343 @@ def test_failed_run_still_counts_its_cpu(tmp_path, monkeypatch):
     assert owner.cpu > 0
 
 
-# Period of the gain runs
+# Blocks bench at the reference
 
-def gain_periods(corner, monkeypatch):
-    setting = bench.Setting(arguments("blocks", corner=corner), env={})
-    plan = BAND_PLANS["tt"]
-    table = {(band, code): plan[band][0 if code == 0 else 1] for band in plan for code in (0, CODE_TOP)}
-    periods = {}
+TABLE = {(band, code): PLAN[band][0 if code == 0 else 1] for band in PLAN for code in (0, CODE_TOP)}
+
+
+def blocks_calls(corner, monkeypatch, table=TABLE, fref=6e8):
+    setting = bench.Setting(arguments("blocks", corner=corner, fref=fref), env={})
+    calls = {"gain": [], "ends": [], "bias": [], "drift": []}
 
     def gain(setting, band, code, period, expected=0.0):
-        periods[band] = (code, period, expected)
-        return dict(kline=0.5e-9, up=40e-6, down=-40e-6, first_offset=0.0, delay=expected)
+        calls["gain"].append((band, code, period, expected))
+        return dict(kline=0.5e-9, up=40e-6, down=-40e-6, first_offset=0.3 * PS, delay=period * 1.01)
 
-    monkeypatch.setattr(bench, "band_ends", lambda setting: table)
+    def end_gain(setting, band, code, period):
+        calls["ends"].append((band, code, period))
+        return 0.4e-9 if code == 0 else 0.6e-9
+
+    monkeypatch.setattr(bench, "probe", lambda setting, period: PLAN)
+    monkeypatch.setattr(bench, "band_ends", lambda setting, plan: dict(table))
     monkeypatch.setattr(bench, "band_gain", gain)
-    bench.blocks(setting)
-    return table, periods
+    monkeypatch.setattr(bench, "end_gain", end_gain)
+    monkeypatch.setattr(bench, "pump_capacitor", lambda: 100e-15)
+    monkeypatch.setattr(bench, "bias_gain", lambda setting, band, code: calls["bias"].append((band, code)) or 0.6)
+    monkeypatch.setattr(bench, "drift", lambda setting, band, code, period, reference:
+                        calls["drift"].append((band, code, period, reference)) or {"drift_temp_pct": 1.0})
+    figures, _ = bench.blocks(setting)
+    return figures, calls
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_gain_runs_at_the_reference_period_at_every_corner(corner, monkeypatch):
-    # At 600 MHz bands 0 to 3 of the typical plan run out at code 0, and band 4 reaches 1/fref
-    table, periods = gain_periods(corner, monkeypatch)
-    for band in range(4):
-        code, period, expected = periods[band]
-        assert code == 0
-        assert period == pytest.approx(1 / 6e8)
-        assert expected == pytest.approx(table[band, 0])
-    code, period, _ = periods[4]
-    assert 0 < code < CODE_TOP
-    assert period == pytest.approx(1 / 6e8)
+def test_blocks_measure_where_the_line_meets_the_reference(corner, monkeypatch):
+    # At 600 MHz only band 4 of PLAN reaches 1667 ps
+    figures, calls = blocks_calls(corner, monkeypatch)
+    (band, code, period, expected), = calls["gain"]
+    assert (band, period) == (4, pytest.approx(1 / 6e8))
+    assert code == code_for([(0, PLAN[4][0]), (CODE_TOP, PLAN[4][1])], 1 / 6e8)
+    assert expected == pytest.approx(1 / 6e8, rel=1e-3)
+    assert calls["ends"] == [(4, 0, PLAN[4][0]), (4, CODE_TOP, PLAN[4][1])]
+    assert calls["bias"] == [(4, code)] and calls["drift"] == [(4, code, period, pytest.approx(period * 1.01))]
+    assert figures["kline_code0_ps_per_mv"] == pytest.approx(0.4)
+    assert figures["kline_code255_ps_per_mv"] == pytest.approx(0.6)
+    assert figures["loop_gain_a"] == pytest.approx(0.5e-9 * 40e-6 / 100e-15 / 1.0 / (1.0 if corner == "tt" else
+                                                                                  {"ss": 1.2, "ff": 0.8}[corner]))
+    assert figures["band_reaches"] == 1 and figures["first_edge_offset_ps"] == pytest.approx(0.3)
+    assert figures["g_per_v"] == 0.6 and figures["drift_temp_pct"] == 1.0
+
+
+def test_blocks_go_on_past_a_dead_band(monkeypatch):
+    table = dict(TABLE)
+    table[2, 0] = table[2, CODE_TOP] = None
+    figures, calls = blocks_calls("tt", monkeypatch, table)
+    assert figures["band_overlap_pct"] == 0.0 and figures["bands_dead"] == 1
+    assert "band2_fout_low_ghz" not in figures
+    assert calls["gain"][0][0] == 4
+
+
+def test_blocks_take_the_nearest_band_where_none_reaches(monkeypatch):
+    figures, calls = blocks_calls("tt", monkeypatch, fref=3e8)
+    band, code, period, _ = calls["gain"][0]
+    assert (band, code, figures["band_reaches"]) == (4, 0, 0)
+
+
+# Which band meets a period
+
+def test_reach_prefers_the_band_nearest_its_middle_in_either_order():
+    # Bands of 1.0-0.6 ns and 1.3-0.8 ns both reach 0.95 ns; the second puts it nearer its middle
+    first = {(0, 0): 1.0e-9, (0, CODE_TOP): 0.6e-9, (1, 0): 1.3e-9, (1, CODE_TOP): 0.8e-9}
+    assert bench.reach(first, 0.95e-9)[0] == 1
+    second = {(0, 0): 1.3e-9, (0, CODE_TOP): 0.8e-9, (1, 0): 1.6e-9, (1, CODE_TOP): 0.94e-9}
+    assert bench.reach(second, 0.95e-9)[0] == 0
+
+
+def test_reach_prefers_a_band_that_reaches_over_a_nearer_middle():
+    table = {(0, 0): 1.0e-9, (0, CODE_TOP): 0.9e-9, (1, 0): 2.0e-9, (1, CODE_TOP): 1.0e-9}
+    band, code, reaches = bench.reach(table, 1.01e-9)
+    assert (band, reaches) == (1, True) and 0 <= code <= CODE_TOP
+
+
+def test_reach_without_a_live_band_fails():
+    with pytest.raises(BenchError):
+        bench.reach({(0, 0): None, (0, CODE_TOP): None, (1, 0): None, (1, CODE_TOP): None}, 1e-9)
+
+
+# Band ends at the run's condition
+
+def test_shaped_plan_known_answer():
+    plan = bench.shaped_plan(2, CODE_TOP, 900 * PS)
+    assert plan[2] == pytest.approx((900 * PS * bench.BAND_SPAN, 900 * PS))
+    assert plan[3][0] / plan[2][0] == pytest.approx(bench.BAND_STEP)
+    assert plan[0][1] == pytest.approx(900 * PS / bench.BAND_STEP ** 2)
+    # A probe at code 0 of band 0 scales the same shape
+    assert bench.shaped_plan(0, 0, plan[0][0])[4] == pytest.approx(plan[4])
+    with pytest.raises(BenchError):
+        bench.shaped_plan(2, CODE_TOP, 0.0)
+
+
+class EndLine:
+    """Stands in for tuning_run: delays by (band, code), None for a line that passes no edge.
+
+    A delay that needs more than LONGEST periods fails the run as a mispaired edge would.
+    """
+
+    def __init__(self, delays, sensitivity=0.0):
+        self.delays = delays
+        self.sensitivity = sensitivity
+        self.runs = []
+
+    def __call__(self, setting, name, segments, gated=False, condition=None):
+        self.runs.append((name, [(segment.band, segment.period) for segment in segments], condition))
+        values = []
+        for segment in segments:
+            delay = self.delays[segment.band, segment.code]
+            if delay is None:
+                raise bench.LineStill(f"{name}: tap 8 passes none")
+            if delay >= bench.LONGEST * segment.period:
+                raise BenchError(f"{name}: a line delay is outside")
+            delay *= 1 - self.sensitivity * (segment.period / delay - 1)
+            values.append(np.full(segment.measure, delay))
+        return values, None
+
+
+def end_setting(corner="tt"):
+    return bench.Setting(arguments("range", corner=corner), env={})
+
+
+def test_band_ends_run_again_at_their_own_delay(monkeypatch):
+    # The guess is 8 % long for band 3 at both ends, so only band 3 runs again
+    delays = dict(TABLE)
+    guess = {band: (slow * (1.08 if band == 3 else 1.0), fast * (1.08 if band == 3 else 1.0))
+             for band, (slow, fast) in PLAN.items()}
+    line = EndLine(delays, sensitivity=0.04)
+    monkeypatch.setattr(bench, "tuning_run", line)
+    table = bench.band_ends(end_setting(), guess)
+    assert [name for name, _, _ in line.runs] == ["ends_c0", "ends_c0_1", "ends_c255", "ends_c255_1"]
+    assert [band for band, _ in line.runs[1][1]] == [3]
+    for key, delay in delays.items():
+        assert table[key] == pytest.approx(delay, rel=0.003)
+
+
+def test_a_band_that_passes_no_edge_is_measured_as_dead(monkeypatch):
+    # Bands 1 to 3 pass no edge at code 0, as with the band switch on the wrong bit
+    delays = dict(TABLE)
+    for band in (1, 2, 3):
+        delays[band, 0] = None
+    line = EndLine(delays)
+    monkeypatch.setattr(bench, "tuning_run", line)
+    table = bench.band_ends(end_setting(), PLAN)
+    names = [name for name, _, _ in line.runs]
+    assert names[0] == "ends_c0" and "end_b1_c0" in names and "end_b1_c0_1" in names
+    assert [table[band, 0] is None for band in range(5)] == [False, True, True, True, False]
+    assert [table[band, CODE_TOP] is None for band in range(5)] == [False, True, True, True, False]
+    assert not any(f"_b{band}_c255" in name for name in names for band in (1, 2, 3))
+    figures = tuning_figures(table)
+    assert figures["band_overlap_pct"] == 0.0
+    assert figures["fout_min_ghz"] == pytest.approx(4 / PLAN[4][0] / 1e9)
+    assert figures["fout_max_ghz"] == pytest.approx(4 / PLAN[0][1] / 1e9)
+
+
+def test_a_slow_guess_runs_alone_at_a_longer_period(monkeypatch):
+    # Band 4 takes 1.6 times its guess, which no grouped run can pair
+    delays = dict(TABLE)
+    delays[4, 0] = 1.6 * PLAN[4][0]
+    line = EndLine(delays)
+    monkeypatch.setattr(bench, "tuning_run", line)
+    found = bench.ends_at_code(end_setting(), 0, {band: PLAN[band][0] for band in range(5)})
+    assert found[4] == pytest.approx(1.6 * PLAN[4][0])
+    names = [name for name, _, _ in line.runs]
+    assert names == ["ends_c0", "end_b0_c0", "end_b1_c0", "end_b2_c0", "end_b3_c0", "end_b4_c0", "end_b4_c0_1",
+                     "end_b4_c0_2"]
+    assert line.runs[6][1][0][1] == pytest.approx(bench.DEAD_STRETCH * PLAN[4][0])
+
+
+def test_end_delay_that_never_meets_its_period_fails(monkeypatch):
+    class Wandering:
+        def __call__(self, setting, name, segments, gated=False, condition=None):
+            return [np.full(segments[0].measure, 0.8 * segments[0].period)], None
+
+    monkeypatch.setattr(bench, "tuning_run", Wandering())
+    with pytest.raises(BenchError, match="no run"):
+        bench.end_delay(end_setting(), 2, 0, 1e-9)
+
+
+def test_dead_band_needs_a_second_run_to_be_called_dead(monkeypatch):
+    runs = []
+
+    def once_still(setting, name, segments, gated=False, condition=None):
+        runs.append(segments[0].period)
+        if len(runs) == 1:
+            raise bench.LineStill("still")
+        return [np.full(segments[0].measure, 1e-9)], None
+
+    monkeypatch.setattr(bench, "tuning_run", once_still)
+    assert bench.end_delay(end_setting(), 2, 0, 1e-9) == pytest.approx(1e-9)
+    assert runs == pytest.approx([1e-9, 2e-9, 1e-9])
 
 
 def test_ff_runs_each_code_0_end_alone_and_the_code_255_ends_in_one_run(monkeypatch):
-    setting = bench.Setting(arguments("blocks", corner="ff"), env={})
-    alone, together = [], []
-
-    def one_run(setting, name, segments, gated=False):
-        together.append((name, [(segment.band, segment.code, segment.settle) for segment in segments]))
-        return [np.array([segment.period] * 2) for segment in segments], None
-
-    def end(setting, band, code):
-        alone.append((band, code))
-        return BAND_PLANS["ff"][band][0]
-
-    monkeypatch.setattr(bench, "tuning_run", one_run)
-    monkeypatch.setattr(bench, "end_delay", end)
-    table = bench.band_ends(setting)
-    assert alone == [(band, 0) for band in range(bench.BANDS)]
-    assert together == [("ends_c255", [(0, CODE_TOP, 3)] + [(band, CODE_TOP, 2) for band in range(1, bench.BANDS)])]
-    assert table[4, CODE_TOP] == BAND_PLANS["ff"][4][1]
+    line = EndLine(dict(TABLE))
+    monkeypatch.setattr(bench, "tuning_run", line)
+    bench.band_ends(end_setting("ff"), PLAN)
+    names = [name for name, _, _ in line.runs]
+    assert names == [f"end_b{band}_c0" for band in range(5)] + ["ends_c255"]
 
 
 def test_band_step_settle_is_unknown_off_the_table():
     assert bench.band_step_settle("ff", 0) is None
     assert bench.band_step_settle("tt", 0) == 2
     assert bench.band_step_settle("nokit", CODE_TOP) is None
+
+
+def test_edge_delays_tell_a_still_line(tmp_path):
+    plan = schedule([Segment(2, 100, 0.0, 1e-9, settle=1)], False, 0.2e-9)
+    count = len(plan.rises) - plan.first
+    path = write_tuning_wave(tmp_path / "tuning.txt", plan, np.full(count, 900 * PS))
+    text = path.read_text().splitlines()
+    still = [text[0]] + [" ".join(line.split()[:2] + ["0.700000"]) for line in text[1:]]
+    path.write_text("\n".join(still) + "\n")
+    with pytest.raises(bench.LineStill):
+        bench.edge_delays(path, 0.7, plan)
+
+
+# Dead bands in the figures
+
+def test_dead_band_pairs_read_zero_and_live_ones_keep_their_overlap():
+    table = table_from([(1.0e-9, 0.6e-9), (1.5e-9, 0.9e-9), (2.2e-9, 1.3e-9), (3.0e-9, 2.0e-9)])
+    table[2, 0] = None
+    overlaps = band_overlaps(table)
+    assert overlaps[0] == pytest.approx(11.111, abs=1e-3)
+    assert overlaps[1] == 0.0 and overlaps[2] == 0.0
+
+
+def test_live_bands_around_a_dead_one_must_still_be_ordered():
+    table = table_from([(1.0e-9, 0.6e-9), (1.5e-9, 0.9e-9), (0.9e-9, 0.5e-9)])
+    table[1, 0] = None
+    with pytest.raises(MeasureError, match="not slower"):
+        band_overlaps(table)
+
+
+def test_no_live_band_fails():
+    table = table_from([(1.0e-9, 0.6e-9), (1.5e-9, 0.9e-9)])
+    for key in table:
+        table[key] = None
+    with pytest.raises(MeasureError, match="no band"):
+        tuning_figures(table)
+
+
+def test_span_is_code_0_over_code_255():
+    figures = tuning_figures(table_from([(1.0e-9, 0.625e-9), (1.5e-9, 0.9e-9)]))
+    assert figures["band0_span"] == pytest.approx(1.6)
+    assert figures["band1_span"] == pytest.approx(1.5 / 0.9)
+    assert figures["bands_dead"] == 0
+
+
+# Conditions of the drift runs
+
+HEADER = "* tt\n.include models.pm\n.temp 25\n.param vdd=0.7\n.param rspread=1.0\n.param vddio=0.9\n"
+
+
+def test_header_takes_the_other_temperature_and_supply():
+    text = bench.retarget_header(HEADER, temp=125, vdd=0.665)
+    assert ".temp 125\n" in text and ".param vdd=0.665\n" in text
+    assert ".param vddio=0.9" in text and ".temp 25" not in text and "vdd=0.7\n" not in text
+    assert bench.retarget_header(HEADER, vdd=0.735).count(".temp 25\n") == 1
+
+
+@pytest.mark.parametrize("text", [HEADER.replace(".temp 25\n", ""), HEADER + ".temp 30\n"])
+def test_header_without_exactly_one_temperature_fails(text):
+    with pytest.raises(BenchError, match="exactly one"):
+        bench.retarget_header(text, temp=-40)
+
+
+@pytest.mark.parametrize("value, span, end", [(25, (-40, 125), 125), (125, (-40, 125), -40), (-40, (-40, 125), 125),
+                                              (0.665, (0.665, 0.735), 0.735), (0.735, (0.665, 0.735), 0.665),
+                                              (0.70, (0.665, 0.735), 0.665)])
+def test_other_end_is_the_farther_one(value, span, end):
+    assert bench.other_end(value, span) == end
+
+
+def test_drift_runs_change_one_condition_each_and_keep_the_start(monkeypatch):
+    calls = []
+
+    def end_delay(setting, band, code, period, condition=None, name=None):
+        calls.append((band, code, period, condition, name))
+        setting.fallback = ("changed", 0)
+        return 1.03e-9 if "temp" in condition else 0.98e-9
+
+    monkeypatch.setattr(bench, "end_delay", end_delay)
+    setting = end_setting("ss")
+    kept = setting.fallback
+    figures = bench.drift(setting, 4, 90, 1e-9, 1.0e-9)
+    assert [call[3] for call in calls] == [{"temp": -40.0}, {"vdd": 0.735}]
+    assert figures["drift_temp_pct"] == pytest.approx(3.0) and figures["drift_vdd_pct"] == pytest.approx(-2.0)
+    assert figures["drift_temp_at"] == -40 and figures["drift_vdd_at"] == 0.735
+    assert setting.fallback == kept
+
+
+def test_drift_without_an_edge_fails(monkeypatch):
+    monkeypatch.setattr(bench, "end_delay", lambda *args, **kwargs: None)
+    with pytest.raises(BenchError, match="no edge"):
+        bench.drift(end_setting(), 4, 90, 1e-9, 1e-9)
+
+
+# Bias gain
+
+def test_relative_gain_known_answer():
+    # 10 % more current over 40 mV of VC is 2.5 /V, and the sign follows the currents
+    assert bench.relative_gain(0.95e-6, 1.0e-6, 1.05e-6, 0.02) == pytest.approx(2.5)
+    assert bench.relative_gain(1.05e-6, 1.0e-6, 0.95e-6, 0.02) == pytest.approx(-2.5)
+    with pytest.raises(BenchError):
+        bench.relative_gain(0.0, 1.0e-6, 1.05e-6, 0.02)
+
+
+class LogSetting:
+    def __init__(self, log):
+        self.log = log
+        self.texts = []
+
+    def simulate(self, name, text, allow=()):
+        self.texts.append(text)
+        return None, self.log
+
+
+def test_bias_gain_reads_the_three_sense_currents():
+    setting = LogSetting("i(vsense0) = 9.0e-06\ni(vsense1) = 1.0e-05\ni(vsense2) = 1.1e-05\n")
+    assert bench.bias_gain(setting, 4, 90) == pytest.approx(0.2e-5 / (0.04 * 1e-5))
+    deck = setting.texts[0]
+    assert "voff0 vc0 vcz0 -0.02" in deck and "voff2 vc2 vcz2 0.02" in deck
+    assert deck.count("kielo_bias") == 3 and "nsense1 sense1 vbn1 0 0" in deck
+
+
+def test_bias_gain_with_a_missing_current_fails():
+    with pytest.raises(bench.SimulationError, match="vsense2"):
+        bench.bias_gain(LogSetting("i(vsense0) = 9.0e-06\ni(vsense1) = 1.0e-05\n"), 4, 90)
+
+
+def test_range_bench_needs_its_variables():
+    env = {key: value for key, value in SIGNOFF.items() if key != "SIGNOFF_TEMP"}
+    with pytest.raises(BenchError, match="SIGNOFF_TEMP"):
+        bench.Setting(arguments("range"), env=env)
+    assert bench.Setting(arguments("range"), env=SIGNOFF).temp == 125.0

@@ -14,6 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 1 / 600e6
 VDD = 0.665
 PS = 1e-12
+PLAN = bench.shaped_plan(2, bench.CODE_TOP, 900 * PS)
 
 LIBRARY = """
 .subckt pair a b vdd vss
@@ -89,7 +90,32 @@ def test_seeds_repeat_and_differ():
 
     assert netlist(bench.SEEDS[0]) == netlist(bench.SEEDS[0])
     assert netlist(bench.SEEDS[0]) != netlist(bench.SEEDS[1])
-    assert len(set(bench.SEEDS)) == len(bench.SEEDS) >= 30
+    assert len(set(bench.SEEDS)) == len(bench.SEEDS) >= 100
+
+
+def test_ci_keeps_its_first_thirty_seeds():
+    assert bench.CI_SAMPLES == 30
+    assert bench.SEEDS[:30] == [20261220 + 7919 * index for index in range(30)]
+
+
+def test_every_buffer_output_is_a_port_of_the_sample():
+    netlist, _ = bench.sample_netlist("flat", product_library(), None)
+    ports = netlist.splitlines()[0].split()[2:]
+    assert ports == bench.SAMPLE_PORTS
+    assert set(bench.BUFFERS) <= set(ports)
+    body = netlist.splitlines()[1:]
+    assert any(line.split()[1] == "buf4p" for line in body if line.startswith("n"))
+    nodes = {node for line in body if line[0] in "nrc" for node in line.split()[1:3]}
+    assert "buf4p" in nodes and "buf4p_xcomb" not in nodes
+
+
+def test_missing_buffer_output_fails():
+    library = product_library()
+    ports, body = library["kielo_combiner"]
+    library["kielo_combiner"] = (ports, [["BUX5N" if word.lower() == "buf5n" else word
+                                          for word in words] for words in body])
+    with pytest.raises(bench.NetlistError, match="BUF5N"):
+        bench.sample_netlist("flat", library, None)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -127,8 +153,10 @@ def square(time, rises, falls, start_high=False):
     return level
 
 
-def synthetic(cells, rises=3, launch_lag=200 * PS, drop=None, comb=(10 * PS, 12 * PS)):
+def synthetic(cells, rises=3, launch_lag=200 * PS, drop=None, comb=(10 * PS, 12 * PS), buffers=None, pn=0.0):
+    """Taps, buffer outputs and CKI of a line of the given cells; buffer k lags tap k by buffers[k]."""
     times = np.concatenate([[0], np.cumsum(cells)])
+    lags = np.full(bench.CELLS + 1, 15 * PS) if buffers is None else np.asarray(buffers)
     ref = [100 * PS + k * PERIOD for k in range(rises)]
     time = np.arange(0, ref[-1] + 1.3 * PERIOD, 1 * PS)
     wave = {"time": time, "v(ref)": square(time, ref, [r + PERIOD / 2 for r in ref])}
@@ -138,12 +166,18 @@ def synthetic(cells, rises=3, launch_lag=200 * PS, drop=None, comb=(10 * PS, 12 
         other = [launch + PERIOD / 2 + times[k] for launch in launches]
         if k == drop:
             used, other = used[:1], other[:1]
+        shift = pn if k == bench.CELLS else 0.0
         if k % 2 == 0:
             wave[f"v(tap{k}n)"] = square(time, other, used, start_high=True)
-            wave[f"v(tap{k}p)"] = square(time, used, other)
+            wave[f"v(tap{k}p)"] = square(time, [t + shift for t in used], other)
         else:
             wave[f"v(tap{k}p)"] = square(time, used, other)
             wave[f"v(tap{k}n)"] = square(time, other, used, start_high=True)
+        late = [t + lags[k] for t in used]
+        late_other = [t + lags[k] for t in other]
+        wave[f"v(buf{k}n)"] = square(time, late_other, late, start_high=True) if k % 2 == 0 else \
+            square(time, late_other, late, start_high=True)
+        wave[f"v(buf{k}p)"] = square(time, late, late_other)
     cki_rises = [launch + times[2 * j] + comb[0] for launch in launches for j in range(4)]
     cki_falls = [launch + times[2 * j + 1] + comb[1] for launch in launches for j in range(4)]
     wave["v(cki)"] = square(time, cki_rises, cki_falls)
@@ -152,10 +186,15 @@ def synthetic(cells, rises=3, launch_lag=200 * PS, drop=None, comb=(10 * PS, 12 
 
 def test_edges_known_answer():
     cells = np.array([210, 205, 209, 207, 206, 208, 211, 204]) * PS
-    wave, times = synthetic(cells, rises=4)
+    lags = np.array([15, 16, 14, 15, 17, 15, 13, 15, 16]) * PS
+    wave, times = synthetic(cells, rises=4, buffers=lags, pn=3 * PS)
     result = bench.edges(wave, VDD, PERIOD, 3, "synthetic", 4)
     assert result["times"] == pytest.approx(times, abs=0.05 * PS)
     assert result["previous"] == pytest.approx(times, abs=0.05 * PS)
+    assert result["buffers"] == pytest.approx(times + lags, abs=0.05 * PS)
+    assert result["previous_buffers"] == pytest.approx(times + lags, abs=0.05 * PS)
+    assert result["pn"] == pytest.approx(3 * PS, abs=0.05 * PS)
+    assert result["previous_pn"] == pytest.approx(3 * PS, abs=0.05 * PS)
     highs = np.diff(times)[0::2] + 2 * PS
     assert result["highs"] == pytest.approx(highs, abs=0.05 * PS)
 
@@ -170,6 +209,25 @@ def test_edges_take_the_timed_edge():
 def test_missing_tap_edge_fails():
     wave, _ = synthetic(np.full(8, 208 * PS), drop=5)
     with pytest.raises(MeasureError, match="TAP5P"):
+        bench.edges(wave, VDD, PERIOD, 2, "synthetic", 3)
+
+
+@pytest.mark.parametrize("pn", [-6 * PS, 6 * PS])
+def test_pn_skew_takes_its_sign(pn):
+    wave, _ = synthetic(np.full(8, 208 * PS), pn=pn)
+    assert bench.edges(wave, VDD, PERIOD, 2, "synthetic", 3)["pn"] == pytest.approx(pn, abs=0.05 * PS)
+
+
+def test_missing_tap8p_rise_fails():
+    wave, _ = synthetic(np.full(8, 208 * PS), pn=PERIOD / 3)
+    with pytest.raises(MeasureError, match="TAP8P"):
+        bench.edges(wave, VDD, PERIOD, 2, "synthetic", 3)
+
+
+def test_missing_buffer_edge_fails():
+    wave, _ = synthetic(np.full(8, 208 * PS))
+    wave["v(buf3p)"] = np.zeros_like(wave["v(buf3p)"])
+    with pytest.raises(MeasureError, match="BUF3P"):
         bench.edges(wave, VDD, PERIOD, 2, "synthetic", 3)
 
 
@@ -195,14 +253,19 @@ def test_single_sample_fails():
 
 # Figures against the clean line
 
-def clean_result(cells):
-    times = np.concatenate([[0], np.cumsum(cells)])
-    return dict(previous=times, times=times)
+LAGS = np.full(9, 15 * PS)
 
 
-def result_of(cells, highs=None):
+def clean_result(cells, pn=0.0):
     times = np.concatenate([[0], np.cumsum(cells)])
-    return dict(times=times, highs=np.diff(times)[0::2] if highs is None else np.asarray(highs))
+    return dict(previous=times, times=times, previous_buffers=times + LAGS, buffers=times + LAGS,
+                previous_pn=pn, pn=pn)
+
+
+def result_of(cells, highs=None, lags=LAGS, pn=0.0):
+    times = np.concatenate([[0], np.cumsum(cells)])
+    return dict(times=times, highs=np.diff(times)[0::2] if highs is None else np.asarray(highs),
+                buffers=times + lags, pn=pn)
 
 
 def test_figures_known_answer():
@@ -222,6 +285,42 @@ def test_figures_known_answer():
     assert figures["skew_mid_law_ps"] == pytest.approx(PERIOD / PS * figures["sigma_e_pct"] / 100 / math.sqrt(32))
     assert figures["skew_mid_upper90_ps"] > figures["skew_mid_rms_ps"]
     assert figures["samples"] == 2
+    assert figures["skew_mid_line_ps"] == pytest.approx(4.0)
+    assert figures["skew_mid_buffers_ps"] == pytest.approx(0.0)
+    assert figures["skew_mid_line_share_pct"] == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("order", ["large first", "large last"])
+def test_buffer_share_and_worst_sample(order):
+    # Equal cells, and buffer 4 of the samples 3 ps early and 6 ps late: only the buffers add skew
+    clean = clean_result(np.full(8, 208 * PS))
+    early, late = LAGS.copy(), LAGS.copy()
+    early[4] -= 3 * PS
+    late[4] += 6 * PS
+    samples = [result_of(np.full(8, 208 * PS), lags=early), result_of(np.full(8, 208 * PS), lags=late)]
+    if order == "large first":
+        samples.reverse()
+    figures, _, _ = bench.sample_figures(samples, clean, PERIOD)
+    assert figures["skew_mid_rms_ps"] == pytest.approx(math.sqrt((9 + 36) / 2))
+    assert figures["skew_mid_buffers_ps"] == pytest.approx(math.sqrt((9 + 36) / 2))
+    assert figures["skew_mid_line_ps"] == pytest.approx(0.0)
+    assert figures["skew_mid_buffers_share_pct"] == pytest.approx(100.0)
+    assert figures["skew_mid_worst_ps"] == pytest.approx(6.0)
+    assert figures["skew_mid_worst_sample"] == (0 if order == "large first" else 1)
+
+
+@pytest.mark.parametrize("order", ["large first", "large last"])
+def test_pn_skew_figures_against_the_clean_line(order):
+    # The clean line's own P/N skew of 2 ps is taken off every sample
+    clean = clean_result(np.full(8, 208 * PS), pn=2 * PS)
+    values = [2 * PS - 9 * PS, 2 * PS + 4 * PS, 2 * PS]
+    if order == "large last":
+        values.reverse()
+    samples = [result_of(np.full(8, 208 * PS), pn=value) for value in values]
+    figures, _, _ = bench.sample_figures(samples, clean, PERIOD)
+    assert figures["pn_skew_rms_ps"] == pytest.approx(math.sqrt((81 + 16) / 3))
+    assert figures["pn_skew_worst_ps"] == pytest.approx(-9.0)
+    assert figures["pn_skew_s00_ps"] == pytest.approx(-9.0 if order == "large first" else 0.0)
 
 
 def test_duty_known_answer():
@@ -234,6 +333,21 @@ def test_duty_known_answer():
     assert duties[0] == pytest.approx([50, 198 / 416 * 100, 50, 218 / 416 * 100])
     assert figures["duty_error_max_pct"] == pytest.approx((218 * PS / (line / 4) - 0.5) * 100)
     assert figures["duty_s00_cycle1_pct"] == pytest.approx(198 / 416 * 100)
+    # Two samples a cycle give a sigma of the difference over the root of 2
+    assert figures["duty_sigma_c0_pts"] == pytest.approx(0.0)
+    assert figures["duty_sigma_c1_pts"] == pytest.approx((50 - 198 / 416 * 100) / math.sqrt(2))
+    assert figures["duty_sigma_c3_pts"] == pytest.approx((218 / 416 * 100 - 50) / math.sqrt(2))
+    assert figures["duty_sigma_max_pts"] == pytest.approx(figures["duty_sigma_c3_pts"])
+
+
+def test_duty_is_taken_over_the_buffered_line():
+    # Buffer 8 lags 8 ps more than buffer 0, so the locked output cycle is 2 ps longer
+    clean = clean_result(np.full(8, 208 * PS))
+    lags = LAGS.copy()
+    lags[8] += 8 * PS
+    figures, _, duties = bench.sample_figures([result_of(np.full(8, 208 * PS), lags=lags),
+                                               result_of(np.full(8, 208 * PS))], clean, PERIOD)
+    assert duties[0][0] == pytest.approx(4 * 208 / (8 * 208 + 8) * 100)
 
 
 def test_planned_meets_the_band_ends():
@@ -258,11 +372,11 @@ class LawBench:
 
     def simulate(self, name, band, code, offset=0.0, seed=None, timed=2, probe=False):
         self.names.append(name)
-        delay = self.scale * bench.planned(bench.band_plan("ss"), band, code) - self.kline * offset
+        delay = self.scale * bench.planned(PLAN, band, code) - self.kline * offset
         times = np.concatenate([[0], np.cumsum(self.cells * delay)])
-        result = dict(times=times, highs=np.diff(times)[0::2])
+        result = dict(times=times, highs=np.diff(times)[0::2], buffers=times + LAGS, pn=0.0)
         if timed >= bench.CHECK_EDGE:
-            result["previous"] = times.copy()
+            result.update(previous=times.copy(), previous_buffers=times + LAGS, previous_pn=0.0)
         return result
 
 
@@ -282,7 +396,7 @@ def test_search_without_a_band_fails():
 def test_lock_matches_the_correction():
     # A free line 1% slow: the correction and the lock then differ by 1% of each tap's error
     cells = np.array([1.02, 0.99, 1.0, 0.98, 1.01, 1.0, 1.01, 0.99]) / 8
-    fake = LawBench(1.01 * PERIOD / bench.planned(bench.band_plan("ss"), 4, 20), cells=cells)
+    fake = LawBench(1.01 * PERIOD / bench.planned(PLAN, 4, 20), cells=cells)
     free = fake.simulate("free", 4, 20)
     figures = bench.lock_check(fake, 4, 20, 0, free)
     assert abs(figures["lock_line_error_ps"]) <= bench.LOCK_TOLERANCE / PS
