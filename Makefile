@@ -5,7 +5,8 @@ CORNER ?= tt
 FREF ?= 6e8
 WAKE_ERROR ?= 50
 
-.PHONY: test unit logic signoff lock blocks tables pending pump-mismatch crossings mismatch-lock dac-mismatch clean
+.PHONY: test unit logic signoff lock blocks range tables pending pump-mismatch crossings mismatch-lock mismatch-long \
+	dac-mismatch clean
 
 # Run everything that CI runs
 test: unit logic signoff pending
@@ -31,6 +32,10 @@ lock:
 blocks:
 	$(PYTHON) benches/kielo_bench.py blocks --corner $(CORNER) --fref $(FREF)
 
+# Band ends alone, for the range and overlap at one corner
+range:
+	$(PYTHON) benches/kielo_bench.py range --corner $(CORNER) --fref $(FREF)
+
 # Planted pump mismatch against the clean loop (design review R6)
 pump-mismatch:
 	bash benches/pump_mismatch.sh
@@ -40,6 +45,12 @@ LOCK_SAMPLE ?= 18
 mismatch-lock:
 	$(PYTHON) benches/mismatch.py --corner ss --temp -40 --samples 0 --lock-sample $(LOCK_SAMPLE) --dir build/mismatch_lock/cold
 	$(PYTHON) benches/mismatch.py --corner ss --temp 125 --samples 0 --lock-sample $(LOCK_SAMPLE) --dir build/mismatch_lock/hot
+
+# The mismatch bench on more seeds than CI runs, at ss hot and cold (design review R27)
+LONG_SAMPLES ?= 100
+mismatch-long:
+	$(PYTHON) benches/mismatch.py --corner ss --temp -40 --samples $(LONG_SAMPLES) --dir build/mismatch_long/cold
+	$(PYTHON) benches/mismatch.py --corner ss --temp 125 --samples $(LONG_SAMPLES) --dir build/mismatch_long/hot
 
 # Seeded mismatch of the bias DAC over all 256 codes, cold at tt and ss (design review R15)
 dac-mismatch:

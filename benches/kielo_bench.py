@@ -468,6 +468,7 @@ def tuning_run(setting, name, segments, gated=False, condition=None):
     is known (KNOWN_STARTS) begins there, so no run pays for a start that fails.
     """
     quiet, ceiling = setting.fallback
+    spent = setting.cpu
     while True:
         text, plan = tuning_deck(segments, gated, quiet, ceiling)
         tag = (name + (f"_quiet{quiet * 1e12:.0f}ps" if quiet else "")
@@ -502,7 +503,8 @@ def tuning_run(setting, name, segments, gated=False, condition=None):
             if any(launch[index] - 50e-12 < change < arrival[index] for change in plan.changes[1:]):
                 raise BenchError(f"{name}: a setting changed while edge {index} was in the line")
         values.append(delays[measured])
-    progress(f"{name}: edges " + " ".join(f"{delay * 1e12:.1f}" for delay in delays) + " ps")
+    progress(f"{name}: edges " + " ".join(f"{delay * 1e12:.1f}" for delay in delays)
+             + f" ps, {setting.cpu - spent:.0f} s of CPU")
     return values, (delays[0] if gated else None)
 
 

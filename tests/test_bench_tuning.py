@@ -302,6 +302,7 @@ class ScriptedSetting:
         self.tags = []
         self.decks = []
         self.fallback = (None, bench.TUNING_CEILING)
+        self.cpu = 0.0
 
     def simulate(self, name, text, allow=()):
         self.tags.append(name)
