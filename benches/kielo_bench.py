@@ -68,6 +68,7 @@ PROBE_STRETCH = 2.0
 PERIOD_TOLERANCE = 0.05
 END_RUNS = 3
 DEAD_STRETCH = 2.0
+UNSTEADY_SETTLE = 3
 
 # Offsets of the supply and temperature ranges for the drift runs
 VDD_RANGE = (0.665, 0.735)
@@ -725,40 +726,37 @@ def band_ends(setting, plan):
 def ends_at_code(setting, code, periods):
     """Steady delays of the given bands at one DAC end, from their guessed periods.
 
-    The bands run in one transient where a band step settles quickly enough, and those that land
-    off their period run again at their own delay. A transient that cannot be read, a band that is
-    not steady, and every band where a band step settles slowly are timed alone.
+    The bands run in one transient where a band step settles quickly enough. A band that lands
+    off its period or is not steady there runs again alone at its last delay, because a band step
+    between distant periods loses the edges still in flight. Where the transient cannot be read,
+    and where a band step settles slowly, every band end is timed alone.
     """
-    found, alone = {}, {}
-    pending = dict(periods)
+    found, alone = {}, dict(periods)
     settle = band_step_settle(setting.corner, code)
-    attempt = 0
-    while settle and pending and attempt < END_RUNS:
-        bands = sorted(pending)
-        segments = [Segment(band, code, period=pending[band], settle=settle if index else 3)
+    if settle:
+        bands = sorted(periods)
+        segments = [Segment(band, code, period=periods[band], settle=settle if index else 3)
                     for index, band in enumerate(bands)]
-        name = f"ends_c{code}" + (f"_{attempt}" if attempt else "")
-        attempt += 1
         try:
-            values, _ = tuning_run(setting, name, segments)
+            values, _ = tuning_run(setting, f"ends_c{code}", segments)
         except BenchError as error:
             progress(f"{error}, so each band end is timed alone")
-            break
-        pending = {}
-        for segment, delays in zip(segments, values):
-            try:
-                delay = steady(f"band {segment.band} code {code}", delays, relative=END_TOLERANCE)
-            except BenchError as error:
-                progress(f"{error}, so it is timed alone")
-                alone[segment.band] = segment.period
-                continue
-            if near_period(delay, segment.period):
-                found[segment.band] = delay
-            else:
-                progress(f"band {segment.band} code {code}: {delay * 1e12:.1f} ps at a {segment.period * 1e12:.1f} ps "
-                         "period, running again at its delay")
-                pending[segment.band] = delay
-    alone.update(pending)
+            values = None
+        if values is not None:
+            alone = {}
+            for segment, delays in zip(segments, values):
+                try:
+                    delay = steady(f"band {segment.band} code {code}", delays, relative=END_TOLERANCE)
+                except BenchError as error:
+                    progress(f"{error}, so it runs alone at its last delay")
+                    alone[segment.band] = float(delays[-1])
+                    continue
+                if near_period(delay, segment.period):
+                    found[segment.band] = delay
+                else:
+                    progress(f"band {segment.band} code {code}: {delay * 1e12:.1f} ps at a "
+                             f"{segment.period * 1e12:.1f} ps period, so it runs alone at its delay")
+                    alone[segment.band] = delay
     for band in sorted(alone):
         found[band] = end_delay(setting, band, code, alone[band])
     return found
@@ -768,14 +766,16 @@ def end_delay(setting, band, code, period, condition=None, name=None):
     """Steady line delay at one band and code, from a run at a period within PERIOD_TOLERANCE of it.
 
     A run that fails on its edges runs once more at DEAD_STRETCH times its period. A line that
-    then still passes no edge has no delay there, and None is returned.
+    then still passes no edge has no delay there, and None is returned. A line that is not steady
+    runs again at its last delay with UNSTEADY_SETTLE more edges to settle.
     """
     name = name or f"end_b{band}_c{code}"
     stretched = False
+    settle = 3
     for attempt in range(END_RUNS):
         tag = name + (f"_{attempt}" if attempt else "")
         try:
-            (delays,), _ = tuning_run(setting, tag, [Segment(band, code, period=period, settle=3)],
+            (delays,), _ = tuning_run(setting, tag, [Segment(band, code, period=period, settle=settle)],
                                       condition=condition)
         except BenchError as error:
             if stretched and isinstance(error, LineStill):
@@ -787,7 +787,14 @@ def end_delay(setting, band, code, period, condition=None, name=None):
             period *= DEAD_STRETCH
             stretched = True
             continue
-        delay = steady(f"band {band} code {code}", delays, relative=END_TOLERANCE)
+        try:
+            delay = steady(f"band {band} code {code}", delays, relative=END_TOLERANCE)
+        except BenchError as error:
+            if attempt == END_RUNS - 1:
+                raise
+            progress(f"{error}, running again at its last delay with {UNSTEADY_SETTLE} more edges to settle")
+            period, settle = float(delays[-1]), settle + UNSTEADY_SETTLE
+            continue
         if near_period(delay, period):
             return delay
         progress(f"{tag}: {delay * 1e12:.1f} ps at a {period * 1e12:.1f} ps period, running again at its delay")

@@ -592,8 +592,8 @@ def test_band_ends_run_again_at_their_own_delay(monkeypatch):
     line = EndLine(delays, sensitivity=0.04)
     monkeypatch.setattr(bench, "tuning_run", line)
     table = bench.band_ends(end_setting(), guess)
-    assert [name for name, _, _ in line.runs] == ["ends_c0", "ends_c0_1", "ends_c255", "ends_c255_1"]
-    assert [band for band, _ in line.runs[1][1]] == [3]
+    assert [name for name, _, _ in line.runs] == ["ends_c0", "end_b3_c0", "ends_c255", "end_b3_c255"]
+    assert line.runs[1][1][0][1] == pytest.approx(TABLE[3, 0], rel=0.01)
     for key, delay in delays.items():
         assert table[key] == pytest.approx(delay, rel=0.003)
 
@@ -629,6 +629,27 @@ def test_a_slow_guess_runs_alone_at_a_longer_period(monkeypatch):
     assert names == ["ends_c0", "end_b0_c0", "end_b1_c0", "end_b2_c0", "end_b3_c0", "end_b4_c0", "end_b4_c0_1",
                      "end_b4_c0_2"]
     assert line.runs[6][1][0][1] == pytest.approx(bench.DEAD_STRETCH * PLAN[4][0])
+
+
+def test_an_unsteady_end_runs_alone_at_its_last_delay_with_more_settling(monkeypatch):
+    runs = []
+
+    def ringing(setting, name, segments, gated=False, condition=None):
+        segment = segments[0]
+        runs.append((name, segment.period, segment.settle))
+        if len(segments) > 1:
+            values = [np.full(one.measure, TABLE[one.band, 0]) for one in segments]
+            values[0] = np.array([1368 * PS, 1347 * PS])
+            return values, None
+        if segment.settle == 3:
+            return [np.array([1368 * PS, 1347 * PS])], None
+        return [np.full(segment.measure, 1350 * PS)], None
+
+    monkeypatch.setattr(bench, "tuning_run", ringing)
+    found = bench.ends_at_code(end_setting(), 0, {band: TABLE[band, 0] for band in range(5)})
+    assert found[0] == pytest.approx(1350 * PS)
+    assert runs[1] == ("end_b0_c0", pytest.approx(1347 * PS), 3)
+    assert runs[2] == ("end_b0_c0_1", pytest.approx(1347 * PS), 3 + bench.UNSTEADY_SETTLE)
 
 
 def test_end_delay_that_never_meets_its_period_fails(monkeypatch):
