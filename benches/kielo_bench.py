@@ -64,7 +64,7 @@ BAND_STEP = 1.19
 BAND_SPAN = 1.6
 PROBE_BAND = 2
 PROBE_CODE = CODE_TOP
-PROBE_STRETCH = 2.0
+PROBE_STRETCH = 1.0
 PERIOD_TOLERANCE = 0.05
 END_RUNS = 3
 DEAD_STRETCH = 2.0
@@ -687,12 +687,19 @@ def plan_band(plan, target):
 # Tuning at the run's condition
 
 def probe(setting, period):
-    """Band plan at the run's condition, from one edge of the probe band and code."""
-    segment = Segment(PROBE_BAND, PROBE_CODE, period=PROBE_STRETCH * period, settle=0, measure=1)
-    try:
-        (delays,), _ = tuning_run(setting, "probe", [segment])
-    except LineStill as error:
-        raise BenchError(f"the probe band {PROBE_BAND} at code {PROBE_CODE} passes no edge ({error})") from None
+    """Band plan at the run's condition, from one edge of the probe band and code.
+
+    The edge runs at the period first, and at DEAD_STRETCH times it where it cannot be timed there.
+    """
+    for stretch in (PROBE_STRETCH, PROBE_STRETCH * DEAD_STRETCH):
+        segment = Segment(PROBE_BAND, PROBE_CODE, period=stretch * period, settle=0, measure=1)
+        try:
+            (delays,), _ = tuning_run(setting, "probe" if stretch == PROBE_STRETCH else "probe_long", [segment])
+            break
+        except BenchError as error:
+            if stretch != PROBE_STRETCH:
+                raise BenchError(f"the probe band {PROBE_BAND} at code {PROBE_CODE} cannot be timed ({error})") from None
+            progress(f"{error}, running the probe again at {DEAD_STRETCH:g} times the period")
     plan = shaped_plan(PROBE_BAND, PROBE_CODE, float(delays[0]))
     progress(f"probe: band {PROBE_BAND} code {PROBE_CODE} takes {delays[0] * 1e12:.1f} ps, so band 0 is "
              f"guessed at {plan[0][0] * 1e12:.0f} ps and band {BANDS - 1} at {plan[BANDS - 1][0] * 1e12:.0f} ps "

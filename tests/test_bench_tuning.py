@@ -820,3 +820,25 @@ def test_range_bench_needs_its_variables():
     with pytest.raises(BenchError, match="SIGNOFF_TEMP"):
         bench.Setting(arguments("range"), env=env)
     assert bench.Setting(arguments("range"), env=SIGNOFF).temp == 125.0
+
+
+def test_probe_runs_again_at_a_longer_period_then_fails_plainly(monkeypatch):
+    periods = []
+
+    def slow(setting, name, segments, gated=False, condition=None):
+        periods.append((name, segments[0].period))
+        if len(periods) == 1:
+            raise BenchError("a line delay is outside 0 to 1.35 periods")
+        return [np.full(1, 900 * PS)], None
+
+    monkeypatch.setattr(bench, "tuning_run", slow)
+    plan = bench.probe(end_setting(), 1e-9)
+    assert all(plan[band] == pytest.approx(PLAN[band]) for band in PLAN)
+    assert periods == [("probe", pytest.approx(1e-9)), ("probe_long", pytest.approx(bench.DEAD_STRETCH * 1e-9))]
+
+    def still(setting, name, segments, gated=False, condition=None):
+        raise bench.LineStill("tap 8 passes none")
+
+    monkeypatch.setattr(bench, "tuning_run", still)
+    with pytest.raises(BenchError, match="cannot be timed"):
+        bench.probe(end_setting(), 1e-9)
