@@ -70,7 +70,7 @@ END_RUNS = 3
 DEAD_STRETCH = 2.0
 UNSTEADY_SETTLE = 3
 
-# Offsets of the supply and temperature ranges for the drift runs
+# Supply and temperature ranges of the drift runs
 VDD_RANGE = (0.665, 0.735)
 TEMP_RANGE = (-40.0, 125.0)
 
@@ -493,7 +493,7 @@ def tuning_run(setting, name, segments, gated=False, condition=None):
             else:
                 raise
     setting.fallback = (quiet, ceiling)
-    launch, arrival, delays = edge_delays(folder / "tuning.txt", setting.vdd, plan)
+    launch, arrival, delays = edge_delays(folder / "tuning.txt", (condition or {}).get("vdd", setting.vdd), plan)
 
     # Check that no setting changed while a measured edge was in the line
     values = []
