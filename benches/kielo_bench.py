@@ -630,7 +630,8 @@ def tuning_figures(table):
     if not live:
         raise measure.MeasureError("no band passes an edge at either DAC end")
     for band in dead:
-        progress(f"band {band} passes no edge, so it has no range and its overlaps read 0")
+        progress(f"band {band} passes no edge at a DAC end at its own delay, so it has no range and its "
+                 "overlaps read 0")
     slowest = {band: 4 / table[band, 0] / 1e9 for band in live}
     fastest = {band: 4 / table[band, CODE_TOP] / 1e9 for band in live}
     figures = {"fout_min_ghz": min(slowest.values()), "fout_max_ghz": max(fastest.values())}
@@ -773,11 +774,13 @@ def end_delay(setting, band, code, period, condition=None, name=None):
     """Steady line delay at one band and code, from a run at a period within PERIOD_TOLERANCE of it.
 
     A run that fails on its edges runs once more at DEAD_STRETCH times its period. A line that
-    then still passes no edge has no delay there, and None is returned. A line that is not steady
-    runs again at its last delay with UNSTEADY_SETTLE more edges to settle.
+    then still passes no edge, or passes its edges at the longer period only, has no delay of its
+    own there, and None is returned. A line that is not steady runs again at its last delay with
+    UNSTEADY_SETTLE more edges to settle.
     """
     name = name or f"end_b{band}_c{code}"
     stretched = False
+    longer = None
     settle = 3
     for attempt in range(END_RUNS):
         tag = name + (f"_{attempt}" if attempt else "")
@@ -787,6 +790,10 @@ def end_delay(setting, band, code, period, condition=None, name=None):
         except BenchError as error:
             if stretched and isinstance(error, LineStill):
                 progress(f"{tag}: tap 8 passes no edge at a {period * 1e12:.0f} ps period either")
+                return None
+            if stretched and longer:
+                progress(f"{error}: the line passes every edge at a longer period only, so it has no delay "
+                         "of its own here")
                 return None
             if stretched:
                 raise
@@ -805,6 +812,7 @@ def end_delay(setting, band, code, period, condition=None, name=None):
         if near_period(delay, period):
             return delay
         progress(f"{tag}: {delay * 1e12:.1f} ps at a {period * 1e12:.1f} ps period, running again at its delay")
+        longer = delay if stretched else longer
         period = delay
     raise BenchError(f"{name}: no run at a period within {PERIOD_TOLERANCE:.0%} of its delay in {END_RUNS} runs")
 

@@ -842,3 +842,23 @@ def test_probe_runs_again_at_a_longer_period_then_fails_plainly(monkeypatch):
     monkeypatch.setattr(bench, "tuning_run", still)
     with pytest.raises(BenchError, match="cannot be timed"):
         bench.probe(end_setting(), 1e-9)
+
+
+def test_an_end_that_runs_only_at_a_longer_period_has_no_delay(monkeypatch):
+    # Edges are lost at any period under 1.5 ns, and the line takes 1.34 ns
+    def losing(setting, name, segments, gated=False, condition=None):
+        if segments[0].period < 1.5e-9:
+            raise BenchError(f"{name}: 6 tap 0 and 4 tap 8 falls for 6 reference edges")
+        return [np.full(segments[0].measure, 1.34e-9)], None
+
+    monkeypatch.setattr(bench, "tuning_run", losing)
+    assert bench.end_delay(end_setting(), 0, 0, 1.35e-9) is None
+
+
+def test_an_end_that_never_runs_fails(monkeypatch):
+    def broken(setting, name, segments, gated=False, condition=None):
+        raise BenchError(f"{name}: a tap 0 fall is not within half a period of its REF rise")
+
+    monkeypatch.setattr(bench, "tuning_run", broken)
+    with pytest.raises(BenchError, match="half a period"):
+        bench.end_delay(end_setting(), 0, 0, 1.35e-9)
