@@ -953,8 +953,8 @@ def drift(setting, band, code, period, reference):
 def blocks(setting):
     """Band ends, then the gain, first edge, K_line at the DAC ends, g and drift where the line meets the reference.
 
-    The gain run is at the period 1/fref, at the band's code for the reference, or at its DAC end
-    nearest to it where no band reaches.
+    The gain run is at the period 1/fref, at the band's code for the reference. Where no band
+    reaches, it runs at the DAC end nearest the reference, at that end's own delay.
     """
     period = 1 / setting.fref
     table = band_ends(setting, probe(setting, period))
@@ -964,7 +964,9 @@ def blocks(setting):
     band, code, reaches = reach(table, period)
     points = [(0, table[band, 0]), (CODE_TOP, table[band, CODE_TOP])]
     if not reaches:
-        progress(f"no band reaches {period * 1e12:.1f} ps, band {band} at code {code} is nearest")
+        period = table[band, code]
+        progress(f"no band reaches {1e12 / setting.fref:.1f} ps, so band {band} is measured at code {code}, "
+                 f"its nearest end, at its own {period * 1e12:.1f} ps")
     capacitor = pump_capacitor() * setting.cspread
     result = band_gain(setting, band, code, period, delay_at(points, code))
     gain = loop_gain(result["kline"], result["up"], result["down"], capacitor)

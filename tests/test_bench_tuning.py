@@ -519,6 +519,8 @@ def test_blocks_take_the_nearest_band_where_none_reaches(monkeypatch):
     figures, calls = blocks_calls("tt", monkeypatch, fref=3e8)
     band, code, period, _ = calls["gain"][0]
     assert (band, code, figures["band_reaches"]) == (4, 0, 0)
+    assert period == pytest.approx(PLAN[4][0])
+    assert calls["drift"][0][2] == pytest.approx(PLAN[4][0])
 
 
 # Which band meets a period
