@@ -1,7 +1,7 @@
 # Blocks bench: over its CPU budget at tt
 
 ## What failed
-The blocks bench must stay under 8 core-minutes in CI, which is about 50 to 80 s of one core in a working session. On the netlists of commit 1f21c83 it took 150 s at tt before the changes of this note (`signoff sim signoff/kielo.toml blocks --corner tt`, commit 1f21c83), with two band-end runs and a gain run for each of the five bands. Since then it also times a probe edge, K_line at both DAC ends of the band that meets the reference, g from the bias and two drift runs, and it took 186 s at tt (`python3 benches/kielo_bench.py blocks --corner tt`, commit fbd3c15, two simulations running at once).
+The blocks bench must stay under 8 core-minutes in CI, which is about 50 to 80 s of one core in a working session. On the netlists of commit 1f21c83 it took 150 s at tt before the changes of this note (`signoff sim signoff/kielo.toml blocks --corner tt`, commit 1f21c83), with two band-end runs and a gain run for each of the five bands. Since then it also times a probe edge, K_line at both DAC ends of the band that meets the reference, g from the bias and two drift runs, and it took 186 s at tt (`python3 benches/kielo_bench.py blocks --corner tt`, commit fbd3c15) and 184 s (`signoff sim signoff/kielo.toml blocks --corner tt`, commit f9eea16), with two simulations running at once. Of the 184 s, the probe took 16, the band ends 43 and 30, the gain run 21, the K_line runs at the DAC ends 19 and 14, and the two drift runs 17 and 23, each in two runs.
 
 ## Cause
 The time step of the tuning decks is set by the truncation error of the line's slow edges, not by the step ceiling. Each band-end run takes about 14 000 time points at 1.4 ps on average and 30 to 40 s of one core, so the two band-end runs alone use most of the budget. The ceilings of 5 and 3 ps stop on their time step at "ref" at every condition tried since the tuning decks took chgtol=1e-16, and each run then starts again at 2 ps.
