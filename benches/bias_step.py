@@ -28,14 +28,18 @@ START_MODES = ("op", "op-fine", "ramp", "ramp-fine")
 REUSE = False
 SMOOTH = 60e-12
 
+LAUNCH = "v(buf0n)"
+ARRIVAL = "v(buf8n)"
 PROBES = {"vc": "v(vcx)", "xvc": "v(xbias.xvc)", "xmid": "v(xbias.xmid)", "ng": "v(xbias.ng)",
           "sum": "v(xbias.sum)", "vbn": "v(vbn)", "vbp": "v(vbp)", "in": "i(vrepn)", "ip": "i(vrepp)"}
 
-# Replica starve devices for the cell current, and ideal bias for the line where asked
+# Replicas of the VBN and VBP diodes for the cell current, and ideal bias for the line where asked
 REPLICAS = """vrepn repn 0 {vdd/2}
-nrepn repn vbn 0 0 nmos_lvt l=20n nfin=8
+nrepn1 repn vbn repnm 0 nmos_lvt l=20n nfin=16
+nrepn2 repnm vbn 0 0 nmos_lvt l=20n nfin=16
 vrepp repp 0 {vdd/2}
-nrepp repp vbp vdd vdd pmos_lvt l=20n nfin=8
+nrepp1 repp vbp reppm vdd pmos_lvt l=20n nfin=16
+nrepp2 reppm vbp vdd vdd pmos_lvt l=20n nfin=16
 """
 
 
@@ -77,10 +81,10 @@ def deck(band, code, period, offset, stop, mode, ideal=None):
         codes=bench.code_sources(band, code), offset=offset, spine=bench.SPINE_CAP, stop=stop, ceiling=ceiling,
         mode="uic" if ramp else "", method=bench.METHOD)
     names = " ".join(PROBES.values())
-    old = "wrdata tuning.txt v(tap0n) v(tap8n)"
+    old = f"wrdata tuning.txt {LAUNCH} {ARRIVAL}"
     if old not in text:
         raise bench.BenchError("TUNING_DECK has no wrdata line to extend")
-    text = text.replace(old, f"wrdata tuning.txt v(tap0n) v(tap8n) v(ref) {names}")
+    text = text.replace(old, f"{old} v(ref) {names}")
     extra = REPLICAS
     if ideal:
         # Hold the line's bias at the levels the real bias settles to, stepping with VC
@@ -102,13 +106,13 @@ def simulate(setting, name, text, reuse=False):
         folder = bench.prepare(folder, setting.corner, setting.temp, setting.vdd)
         path.write_text(text)
         bench.run(path, folder)
-    return measure.read_wrdata(folder / "tuning.txt", ["v(tap0n)", "v(tap8n)", *PROBES.values()])
+    return measure.read_wrdata(folder / "tuning.txt", [LAUNCH, ARRIVAL, *PROBES.values()])
 
 
 def edges(wave, vdd, count, period, start):
-    launch = measure.crossings(wave["time"], wave["v(tap0n)"], vdd / 2, "fall")
+    launch = measure.crossings(wave["time"], wave[LAUNCH], vdd / 2, "fall")
     launch = launch[launch > start]
-    arrival = measure.crossings(wave["time"], wave["v(tap8n)"], vdd / 2, "fall")
+    arrival = measure.crossings(wave["time"], wave[ARRIVAL], vdd / 2, "fall")
     arrival = arrival[arrival > launch[0]] if launch.size else arrival
     if launch.size < count or arrival.size < count:
         raise bench.BenchError(f"{launch.size} tap 0 and {arrival.size} tap 8 falls, need {count}")

@@ -23,15 +23,18 @@ VEN en 0 {{vdd}}
 VVC vc 0 {{vdd/2}}
 X1 vc d0 d1 d2 d3 d4 d5 d6 d7 band1 band2 band3 band4 en vbn vbp icp vmid vhi vlo vddb 0 kielo_bias
 
-* Measure I_B in a starve replica
+* Measure I_D in a replica of the VBN diode
 VREP rep 0 {{vdd/2}}
-NREP rep vbn 0 0 nmos_lvt l=20n nfin=8
+NREP1 rep vbn repm 0 nmos_lvt l=20n nfin=16
+NREP2 repm vbn 0 0 nmos_lvt l=20n nfin=16
 
-* Load VBN and VBP like the footers and headers of the 8 cells
+* Load VBN and VBP like the starve pairs of the 8 cells
 VLN loadn 0 {{vdd/2}}
-NLN loadn vbn 0 0 nmos_lvt l=20n nfin=2304
+NLN1 loadn vbn lnm 0 nmos_lvt l=20n nfin=3072
+NLN2 lnm vbn 0 0 nmos_lvt l=20n nfin=3072
 VLP loadp 0 {{vdd/2}}
-NLP loadp vbp vdd vdd pmos_lvt l=20n nfin=2368
+NLP1 loadp vbp lpm vdd pmos_lvt l=20n nfin=3072
+NLP2 lpm vbp vdd vdd pmos_lvt l=20n nfin=3072
 
 * Stand in for the pump's reference diode, a series pair
 NCP1 icps icpd vdd vdd pmos_slvt l=20n nfin={pump_fins}
@@ -90,10 +93,17 @@ def control(vdd):
             lines.append(f"let vcm_c{code}_{index} = v(vc) - v(vmid)")
             lines.append(f"print ibvc_c{code}_{index} vcm_c{code}_{index}")
 
-    # Power down
+    # Power down from a start at zero
+    # The parked bias holds some nodes only by leakage between off devices, which has no operating
+    # point at -40 C, so the parked state is the end of a short transient instead.
     setting(128, 0, vc=f"{vdd / 2:.4f}", en=0)
-    lines += ["let off_ib = -i(vrep)", "let off_icp = i(vicp)", "let off_idd = -i(vddb)",
-              "let off_vbn = v(vbn)", "let off_vbp = v(vbp)", "print off_ib off_icp off_idd off_vbn off_vbp"]
+    lines.pop()
+    lines.append("tran 20p 30n uic")
+    for name, probe, sign in (("ib", "i(vrep)", "-"), ("icp", "i(vicp)", ""), ("idd", "i(vddb)", "-"),
+                              ("vbn", "v(vbn)", ""), ("vbp", "v(vbp)", "")):
+        lines.append(f"meas tran off_{name}_end find {probe} at=29n")
+        lines.append(f"let off_{name} = {sign}off_{name}_end")
+    lines.append("print off_ib off_icp off_idd off_vbn off_vbp")
     return "\n".join(lines)
 
 

@@ -1,78 +1,139 @@
 * Loop bias and ladder
 .subckt kielo_bias VC D0 D1 D2 D3 D4 D5 D6 D7 BAND1 BAND2 BAND3 BAND4 EN VBN VBP ICP VMID VHI VLO VDD VSS
 
-* Set the reference current
-* The current is (VDD - VSG of NR1) / RREF, about 20 uA at tt. It rises with VDD and with temperature and falls with R.
-* The diode is as large as each tail, because NT1's gate-drain capacitance carries every VC step onto
-* PREF. A smaller diode lets that kick hold back NT2 and the whole VC path for about 0.1 ns.
-NR1 PREF PREF VDD VDD pmos_lvt l=20n nfin=32 $ reference diode, 32 fins to match the tails
-RREF PREF RBOT {24.75k*rspread}
-NR2 RBOT EN VSS VSS nmos_lvt l=20n nfin=32 $ power-down switch, drop under 5 mV
+* Divide VDD for the reference
+* The switch sits at the top, so VR falls to VSS with EN low.
+NV1 VTOP LBOT VDD VDD pmos_lvt l=20n nfin=8 $ on while LBOT is low, under 1 mV drop at 2.3 uA
+RA VTOP VR {192k*rspread}
+RB VR VSS {108k*rspread}
+
+* Force VR across RREF
+* The current is VR / RREF, a fixed share of VDD over an ideal resistor, so it is flat over
+* temperature and follows the supply as the cells' swing does.
+* NF3 copies NF2 at the same current and gate, so the pass pair's drain sits on XMID and every
+* tail pair sees the pass pair's drain voltage at any temperature.
+NR1 RM PREF VDD VDD pmos_rvt l=20n nfin=32 $ reference diode pair, the master of every tail
+NR2 PREF PREF RM VDD pmos_slvt l=20n nfin=32 $ slvt below rvt for a stiff self-cascode
+NR4 RP PREF VDD VDD pmos_rvt l=20n nfin=32 $ pass pair, 1:1 with the tails
+NR5 X PREF RP VDD pmos_slvt l=20n nfin=32 $ pass pair, lower device
+NF3 X VMID Y VDD pmos_slvt l=20n nfin=128 $ replica of NF2
+RREF Y VSS {12.6k*rspread}
+NR6 PREF OUT VSS VSS nmos_lvt l=20n nfin=32 $ sinks the reference diode's current, at the loads' density
+NR3 PREF EN VDD VDD pmos_lvt l=20n nfin=4 $ park PREF high while EN is low
+
+* Amplify VR against Y
+* The tail is a resistor, so the amplifier runs whatever the reference does and the zero-current
+* state cannot hold: with Y at VSS all of the tail flows in NA2 and pulls OUT up.
+NV2 OS LBOT VDD VDD pmos_lvt l=20n nfin=8 $ tail switch
+RT OS OT {24k*rspread}
+NA1 OD VR OT VDD pmos_slvt l=20n nfin=16 $ reference input on the mirror's diode side
+NA2 OUT Y OT VDD pmos_slvt l=20n nfin=16 $ feedback input
+NO1 OD OD VSS VSS nmos_lvt l=20n nfin=8 $ load diode
+NO2 OUT OD VSS VSS nmos_lvt l=20n nfin=8 $ load on the output side
+NO3 OUT LBOT VSS VSS nmos_lvt l=20n nfin=2 $ hold OUT low while EN is low
+CC OUT VSS {150f*cspread} $ dominant pole of the reference loop, which rang with the wire load alone
 
 * Transconduct VC against VMID
-* The VC term is added to the reference ahead of the DAC, so g is about RREF / (RG (VDD - VSG of NR1)) at every code.
-* ICP follows VC by the same factor, which keeps the loop gain independent of where VC sits.
-* The branch runs at eight times the 50 units the DAC needs, so that XVC, XMID and NG settle within
-* about 0.15 ns and the edge launched with a pump pulse sees the new current.
-NT1 XVC PREF VDD VDD pmos_lvt l=20n nfin=32 $ tail, 1:1 with the reference diode
-NT2 XMID PREF VDD VDD pmos_lvt l=20n nfin=32 $ tail, 1:1 with the reference diode
+* The VC term is added to the reference ahead of the DAC, so g is RREF / (RG VR) times the
+* followers' gain, a ratio of resistors over VDD.
+* The branch runs at 20 uA, so that XVC, XMID and NG settle within about 0.2 ns and the edge
+* launched with a pump pulse sees the new current.
+NT1 T1M PREF VDD VDD pmos_rvt l=20n nfin=32 $ tail pair, 1:1 with the pass pair
+NT3 XVC PREF T1M VDD pmos_slvt l=20n nfin=32 $ tail pair, lower device
+NT2 T2M PREF VDD VDD pmos_rvt l=20n nfin=32 $ tail pair, 1:1 with the pass pair
+NT4 XMID PREF T2M VDD pmos_slvt l=20n nfin=32 $ tail pair, lower device
 NF1 XVC VC VSS VDD pmos_slvt l=20n nfin=128 $ follower, wide for low VSG and top headroom
 NF2 XMID VMID NG VDD pmos_slvt l=20n nfin=128 $ follower, matched to NF1
-RG XVC XMID {67.5k*rspread}
+RG XVC XMID {72k*rspread}
 
 * Carry the VC step straight onto VBN
-* VBN's 8 I_B diode and the line's decoupling form a pole of about 0.15 ns behind NG and SUM.
-* CFF lets VBN jump to its new level when XVC moves, and the DC path takes over as CFF discharges.
-* At 40 fF the jump is a little larger than VBN's final change, which makes up for VBP. VBP still
-* follows VBN through its own pole of about 0.15 ns.
-CFF XVC VBN {40f*cspread}
+* VBN's diode and the line's decoupling form a pole behind NG and SUM. CFF lets VBN jump when XVC
+* moves, and the DC path takes over as CFF discharges.
+* At 80 fF the jump is about twice VBN's final change. The extra footer current pulls VBP down
+* while the header diode, whose pole is 1 to 2 ns on one I_D, catches up. At 40 fF the first
+* edge saw 0.67 of the change at tt, and at 100 fF edges 1 to 3 overshot by up to 25 % at ss.
+CFF XVC VBN {80f*cspread}
 
 * Scale the DAC unit
-NG NG NG VSS VSS nmos_lvt l=20n nfin=400 $ 400 fins carry 400 units at VC = VMID, one a fin as in the legs
+NG NG NG VSS VSS nmos_lvt l=20n nfin=200 $ 200 units at VC = VMID, one a fin as in the legs, 100 nA so that hot leakage stays small
+
+* Bias the DAC cascode
+* NKR sits at NG's density and NKB at NK's, so SUMN rests at NG's level and every leg sees the
+* drain voltage of NG whatever VDD and the temperature do.
+NT5 T5M PREF VDD VDD pmos_rvt l=20n nfin=4 $ an eighth of the pass pair
+NT6 VK PREF T5M VDD pmos_slvt l=20n nfin=4 $ lower device
+NKB VK VK KS VSS nmos_lvt l=20n nfin=12 $ NK's density at code 128
+NKR KS KS VSS VSS nmos_lvt l=20n nfin=25 $ NG's density
+NK SUM VK SUMN VSS nmos_lvt l=20n nfin=256 $ cascode of the DAC legs
 
 * Sum the DAC legs
-ND8 SUM NG VSS VSS nmos_lvt l=20n nfin=320 $ base of 384 units, 320 fins to offset DIBL compression
+ND8 SUMN NG VSS VSS nmos_lvt l=20n nfin=370 $ base of 384 units, 370 fins to offset the compression of the cascode and the copies
 ND0 DD0 NG VSS VSS nmos_lvt l=20n nfin=1 $ 1 unit
-NS0 SUM D0 DD0 VSS nmos_lvt l=20n nfin=1 $ switch scaled with its leg
+NS0 SUMN D0 DD0 VSS nmos_rvt l=20n nfin=1 $ switch scaled with its leg, rvt because lvt leaked 1 % of the current at 125 C
 ND1 DD1 NG VSS VSS nmos_lvt l=20n nfin=2 $ 2 units
-NS1 SUM D1 DD1 VSS nmos_lvt l=20n nfin=2 $ switch scaled with its leg
+NS1 SUMN D1 DD1 VSS nmos_rvt l=20n nfin=2 $ switch scaled with its leg
 ND2 DD2 NG VSS VSS nmos_lvt l=20n nfin=4 $ 4 units
-NS2 SUM D2 DD2 VSS nmos_lvt l=20n nfin=4 $ switch scaled with its leg
+NS2 SUMN D2 DD2 VSS nmos_rvt l=20n nfin=4 $ switch scaled with its leg
 ND3 DD3 NG VSS VSS nmos_lvt l=20n nfin=8 $ 8 units
-NS3 SUM D3 DD3 VSS nmos_lvt l=20n nfin=8 $ switch scaled with its leg
+NS3 SUMN D3 DD3 VSS nmos_rvt l=20n nfin=8 $ switch scaled with its leg
 ND4 DD4 NG VSS VSS nmos_lvt l=20n nfin=16 $ 16 units
-NS4 SUM D4 DD4 VSS nmos_lvt l=20n nfin=16 $ switch scaled with its leg
+NS4 SUMN D4 DD4 VSS nmos_rvt l=20n nfin=16 $ switch scaled with its leg
 ND5 DD5 NG VSS VSS nmos_lvt l=20n nfin=32 $ 32 units
-NS5 SUM D5 DD5 VSS nmos_lvt l=20n nfin=32 $ switch scaled with its leg
+NS5 SUMN D5 DD5 VSS nmos_rvt l=20n nfin=32 $ switch scaled with its leg
 ND6 DD6 NG VSS VSS nmos_lvt l=20n nfin=64 $ 64 units
-NS6 SUM D6 DD6 VSS nmos_lvt l=20n nfin=64 $ switch scaled with its leg
+NS6 SUMN D6 DD6 VSS nmos_rvt l=20n nfin=64 $ switch scaled with its leg
 ND7 DD7 NG VSS VSS nmos_lvt l=20n nfin=128 $ 128 units
-NS7 SUM D7 DD7 VSS nmos_lvt l=20n nfin=128 $ switch scaled with its leg
-NP1 SUM SUM VDD VDD pmos_lvt l=20n nfin=16 $ DAC output diode
-NP2 VBN SUM VDD VDD pmos_lvt l=20n nfin=128 $ 8:1 copy, the cell bias runs at 8 I_B for a stiff VBN
-NP3 PD SUM VDD VDD pmos_lvt l=20n nfin=16 $ 1:1 copy to the pump mirror
+NS7 SUMN D7 DD7 VSS nmos_rvt l=20n nfin=128 $ switch scaled with its leg
+
+* Mirror the DAC current out
+NP5 P1M SUM VDD VDD pmos_rvt l=20n nfin=64 $ DAC output diode pair
+NP1 SUM SUM P1M VDD pmos_slvt l=20n nfin=64 $ DAC output diode pair, lower device
+* NP2 and NP6 against NP1 and NP5 set the cells' current density, 62:64 for 3 uA a fin at code 128.
+NP6 P2M SUM VDD VDD pmos_rvt l=20n nfin=62 $ copy pair into VBN, the density ratio
+NP2 VBN SUM P2M VDD pmos_slvt l=20n nfin=62 $ copy pair into VBN, lower device
+NP7 P3M SUM VDD VDD pmos_rvt l=20n nfin=32 $ half copy pair to the pump mirror, the pump's current at 200 units
+NP3 PD SUM P3M VDD pmos_slvt l=20n nfin=32 $ half copy pair, lower device
 * Pull SUM to VDD while EN is low, or hot leakage of the DAC legs reaches VBN and ICP.
 NP4 SUM EN VDD VDD pmos_lvt l=20n nfin=2 $ power-down pull-up
 
 * Drive the cell bias
-* The diodes carry eight times I_B at the cells' current density, so the line's switching kicks on VBN
-* and VBP die out in a fraction of a nanosecond and the bias starts up within a few.
-* Keep the VBP branch at 8 I_B. At 16 I_B VBP follows a VC step about twice as fast, but it also
-* recovers faster from the line's start-up kick, and the first edge after standby ran 5 ps slower.
-NB1 VBN VBN VSS VSS nmos_lvt l=20n nfin=64 $ 8 I_B in 64 fins, the cell contract density of I_B per 8 fins
-NB2 VBP VBN VSS VSS nmos_lvt l=20n nfin=64 $ 1:1 with NB1
-NB3 VBP VBP VDD VDD pmos_lvt l=20n nfin=64 $ 8 I_B in 64 fins, the cell contract density
-NB5 VBP EN VDD VDD pmos_lvt l=20n nfin=8 $ park VBP high against the 64-fin diodes
+NB1 VBN VBN BNM VSS nmos_lvt l=20n nfin=16 $ footer diode pair, 3 uA a fin at code 128
+NB6 BNM VBN VSS VSS nmos_lvt l=20n nfin=16 $ footer diode pair, lower device
+NB2 VBP VBN BMM VSS nmos_lvt l=20n nfin=16 $ mirror pair, 1:1 with the footer diode
+NB7 BMM VBN VSS VSS nmos_lvt l=20n nfin=16 $ mirror pair, lower device
+NB8 BPM VBP VDD VDD pmos_lvt l=20n nfin=16 $ header diode pair, 3 uA a fin at code 128
+NB3 VBP VBP BPM VDD pmos_lvt l=20n nfin=16 $ header diode pair, lower device
+NB5 VBP EN VDD VDD pmos_lvt l=20n nfin=8 $ park VBP high
 * Use the ladder foot as the inverted enable. It rises to VDD through the ladder once NL1 opens.
-NB4 VBN LBOT VSS VSS nmos_lvt l=20n nfin=8 $ park VBN low against the 128-fin copy
+NB4 VBN LBOT VSS VSS nmos_lvt l=20n nfin=8 $ park VBN low
+
+* Speed up the start
+* VBN and VBP carry about 0.8 pF each with the line and the reference buffer, on diodes of one
+* I_D. Slewing them takes about 6 ns and their time constant is about 1.3 ns. Until END crosses
+* mid-supply, about 5 ns after EN rises, a copy of the bias at twice the current and twice the
+* size drives each node in parallel, so the node heads for its own final level three times
+* faster and rests there when the copy drops out.
+RE EN END {75k*rspread}
+CE END VSS {100f*cspread}
+NQ3 ENDB END VDD VDD pmos_lvt l=20n nfin=4 $ squares END, so the copies cut off at once
+NQ4 ENDB END VSS VSS nmos_lvt l=20n nfin=4 $ squares END
+NQ1 QPM SUM VDD VDD pmos_rvt l=20n nfin=120 $ copy pair into VBN, twice NP6
+NQ2 QP SUM QPM VDD pmos_slvt l=20n nfin=120 $ copy pair into VBN, twice NP2
+NQ5 VBN ENDB QP VSS nmos_lvt l=20n nfin=64 $ start switch
+NQ6 QD VBN QDM VSS nmos_lvt l=20n nfin=32 $ diode pair on VBN, twice the footer diode
+NQ7 QDM VBN VSS VSS nmos_lvt l=20n nfin=32 $ diode pair on VBN, lower device
+NQ8 VBN ENDB QD VSS nmos_lvt l=20n nfin=64 $ start switch
+NQ9 QN VBN QNM VSS nmos_lvt l=20n nfin=32 $ mirror pair on VBP, twice NB2
+NQ10 QNM VBN VSS VSS nmos_lvt l=20n nfin=32 $ mirror pair on VBP, lower device
+NQ11 VBP ENDB QN VSS nmos_lvt l=20n nfin=64 $ start switch
+NQ12 QEM VBP VDD VDD pmos_lvt l=20n nfin=32 $ diode pair on VBP, twice the header diode
+NQ13 QE VBP QEM VDD pmos_lvt l=20n nfin=32 $ diode pair on VBP, lower device
+NQ14 VBP ENDB QE VSS nmos_lvt l=20n nfin=64 $ start switch
 
 * Scale the pump current by band
 * The legs are rvt on an lvt diode, so their share of I_B follows exp(-dVT / n kT/q) and is about
-* 1.6 times larger at ss than at tt. This cancels the line's delay gain and g, which both fall hot,
-* and holds a = K_line I_cp / C_c near 0.27 over the corners. The diode runs at about 0.7 uA a fin,
-* so the ratio moves by only about 13 % over the DAC range.
-* The legs were cut to 0.7 of their first size once the faster VC path and the first-edge parts
-* had raised a to 0.33 to 0.44 at tt, 1 GHz, and the wider pump mirrors had raised I_cp by 13 %.
+* 1.6 times larger at ss than at tt. The diode runs at about 0.7 uA a fin, so the ratio moves by
+* only about 13 % over the DAC range.
 NC0 PD PD VSS VSS nmos_lvt l=20n nfin=36 $ pump mirror diode, weak inversion for a ratio that holds over the codes
 NC6 PD LBOT VSS VSS nmos_lvt l=20n nfin=2 $ park the pump mirror off
 NC1 ICP PD VSS VSS nmos_rvt l=20n nfin=394 $ band 4 remainder, 0.358
@@ -96,11 +157,26 @@ RL4 VLO LBOT {15.25k*rspread}
 NL1 LBOT EN VSS VSS nmos_lvt l=20n nfin=16 $ power-down switch, about 250 ohm on, which RL4 makes up
 
 * Load every net with wire
+Cw_VTOP VTOP VSS {cwire*cspread}
+Cw_VR VR VSS {cwire*cspread}
+Cw_X X VSS {cwire*cspread}
+Cw_Y Y VSS {cwire*cspread}
+Cw_OS OS VSS {cwire*cspread}
+Cw_OT OT VSS {cwire*cspread}
+Cw_OD OD VSS {cwire*cspread}
+Cw_OUT OUT VSS {cwire*cspread}
+Cw_RP RP VSS {cwire*cspread}
 Cw_PREF PREF VSS {cwire*cspread}
-Cw_RBOT RBOT VSS {cwire*cspread}
+Cw_RM RM VSS {cwire*cspread}
+Cw_T1M T1M VSS {cwire*cspread}
+Cw_T2M T2M VSS {cwire*cspread}
+Cw_T5M T5M VSS {cwire*cspread}
 Cw_XVC XVC VSS {cwire*cspread}
 Cw_XMID XMID VSS {cwire*cspread}
 Cw_NG NG VSS {cwire*cspread}
+Cw_VK VK VSS {cwire*cspread}
+Cw_KS KS VSS {cwire*cspread}
+Cw_SUMN SUMN VSS {cwire*cspread}
 Cw_DD0 DD0 VSS {cwire*cspread}
 Cw_DD1 DD1 VSS {cwire*cspread}
 Cw_DD2 DD2 VSS {cwire*cspread}
@@ -110,9 +186,25 @@ Cw_DD5 DD5 VSS {cwire*cspread}
 Cw_DD6 DD6 VSS {cwire*cspread}
 Cw_DD7 DD7 VSS {cwire*cspread}
 Cw_SUM SUM VSS {cwire*cspread}
+Cw_P1M P1M VSS {cwire*cspread}
+Cw_P2M P2M VSS {cwire*cspread}
+Cw_P3M P3M VSS {cwire*cspread}
 Cw_PD PD VSS {cwire*cspread}
 Cw_VBN VBN VSS {cwire*cspread}
+Cw_BNM BNM VSS {cwire*cspread}
+Cw_BMM BMM VSS {cwire*cspread}
+Cw_BPM BPM VSS {cwire*cspread}
 Cw_VBP VBP VSS {cwire*cspread}
+Cw_END END VSS {cwire*cspread}
+Cw_ENDB ENDB VSS {cwire*cspread}
+Cw_QPM QPM VSS {cwire*cspread}
+Cw_QP QP VSS {cwire*cspread}
+Cw_QD QD VSS {cwire*cspread}
+Cw_QDM QDM VSS {cwire*cspread}
+Cw_QN QN VSS {cwire*cspread}
+Cw_QNM QNM VSS {cwire*cspread}
+Cw_QEM QEM VSS {cwire*cspread}
+Cw_QE QE VSS {cwire*cspread}
 Cw_ICP ICP VSS {cwire*cspread}
 Cw_CB1 CB1 VSS {cwire*cspread}
 Cw_CB2 CB2 VSS {cwire*cspread}

@@ -54,7 +54,8 @@ def square(time, period, first_fall, vdd=0.7):
 def test_edges_pair_tap8_with_its_own_launch():
     period, delay = 1000 * PS, 980 * PS
     time = np.arange(0, 12e-9, 1 * PS)
-    wave = {"time": time, "v(tap0n)": square(time, period, 0.3e-9), "v(tap8n)": square(time, period, 0.3e-9 + delay)}
+    wave = {"time": time, bias_step.LAUNCH: square(time, period, 0.3e-9),
+            bias_step.ARRIVAL: square(time, period, 0.3e-9 + delay)}
     launch, arrival = bias_step.edges(wave, 0.7, 5, period, 0.2e-9)
     assert launch[0] == pytest.approx(0.3e-9, abs=1 * PS)
     assert arrival - launch == pytest.approx(np.full(5, delay), abs=1 * PS)
@@ -63,7 +64,7 @@ def test_edges_pair_tap8_with_its_own_launch():
 def test_edges_too_few_fail():
     period = 1000 * PS
     time = np.arange(0, 3e-9, 1 * PS)
-    wave = {"time": time, "v(tap0n)": square(time, period, 0.3e-9), "v(tap8n)": square(time, period, 1.2e-9)}
+    wave = {"time": time, bias_step.LAUNCH: square(time, period, 0.3e-9), bias_step.ARRIVAL: square(time, period, 1.2e-9)}
     with pytest.raises(BenchError):
         bias_step.edges(wave, 0.7, 5, period, 0.2e-9)
 
