@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-# Delay line band sweep
+# Delay line sweep with the stand-in bias
 import argparse
 import concurrent.futures
 import json
+import math
 import pathlib
 import sys
 
@@ -10,137 +11,392 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches.spicerun import prepare, run, measures  # noqa: E402
+from benches.spicerun import SimulationError, leaf_cells, prepare, run  # noqa: E402
+from model import measure  # noqa: E402
 
-DAC_ENDS = (19.2e-6, 31.95e-6)
-TAPS = [f"TAP{k}{side}" for k in range(9) for side in "PN"]
+# Conditions: corner, temperature, supply, rspread and cspread
+CONDITIONS = {
+    "tt": ("tt", 25, 0.70, 1.0, 1.0),
+    "ss": ("ss", 125, 0.665, 1.2, 1.2),
+    "ff": ("ff", -40, 0.735, 0.8, 0.8),
+    "ss_cold_lo": ("ss", -40, 0.665, 1.2, 1.2),
+    "ss_cold_hi": ("ss", -40, 0.735, 1.2, 1.2),
+    "ff_hot_lo": ("ff", 125, 0.665, 0.8, 0.8),
+    "ff_hot_hi": ("ff", 125, 0.735, 0.8, 0.8),
+    "ss_rc_low": ("ss", 125, 0.665, 0.8, 0.8),
+    "ss_cold_rc_low": ("ss", -40, 0.665, 0.8, 0.8),
+    "ff_rc_high": ("ff", -40, 0.735, 1.2, 1.2),
+    "ff_hot_rc_high": ("ff", 125, 0.735, 1.2, 1.2),
+}
+PLAN_CONDITIONS = ("tt", "ss", "ff", "ss_cold_lo", "ss_cold_hi", "ff_hot_lo", "ff_hot_hi")
+
+# Stand-in bias: I_D into each series-pair diode of 16 fins a device
+UNIT_CURRENT = 48e-6 / 512
+CODE_BASE = 384
+CODE_TOP = 255
+GAIN = 0.6
+BANDS = 5
+REF_START = 0.3e-9
+EDGES = 4
+TAPS = [f"tap{k}{side}" for k in range(9) for side in "pn"]
+
+# Range aims of the band plan
+LOWEST_OUTPUT = 2.28e9
+HIGHEST_OUTPUT = 4.2e9
+LEAST_OVERLAP = 0.15
+SPAN_LIMIT = 1.8
+SWING = 0.9
+
+DECK = """* KIELO line point with the stand-in bias
+.include header.spice
+.include cells.spice
+.include levels.spice
+vdd vdd 0 {{vdd}}
+vddl vddl 0 {{vdd}}
+vddr vddr 0 {{vdd}}
+
+* bias the starve pairs through series-pair diodes, as kielo_bias does
+ibn vddr vbn {{{current:.6e}*(vdd/0.7)/rspread}}
+ndn1 vbn vbn xdn 0 nmos_lvt l=20n nfin=16
+ndn2 xdn vbn 0 0 nmos_lvt l=20n nfin=16
+ibp vbp 0 {{{current:.6e}*(vdd/0.7)/rspread}}
+ndp1 vbp vbp xdp vddr pmos_lvt l=20n nfin=16
+ndp2 xdp vbp vddr vddr pmos_lvt l=20n nfin=16
+{bands}
+
+* drive REF through a pad resistance, the gate open
+vref refsrc 0 pulse(0 {{vdd}} {start:.6g} 20p 20p {high:.6g} {period:.6g})
+rref refsrc ref 100
+ven line_en 0 {{vdd}}
+xref ref line_en tap0p tap0n refo refob vbn vbp vddr 0 kielo_refbuf
+cro refo 0 {{4f*cspread}}
+crob refob 0 {{2f*cspread}}
+xline {taps} vbn vbp band1 band2 band3 band4 vddl 0 kielo_line
+
+* load every tap with a tap buffer's first stage and the stage it drives
+{loads}
+{extra}
+.options method=trap
+.tran 1p {stop:.6g} 0 {ceiling:.6g}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata waves.txt {vectors}
+.endc
+.end
+"""
 
 
-def line_deck(band, bias, stop, period=None):
-    lines = ["* Delay line testbench", ".include header.spice", ".include cells.spice",
-             ".include levels.spice", "",
-             "VDD VDD 0 {vdd}", "VDDL VDDL 0 {vdd}", "VSS VSS 0 0"]
-
-    # Bias the starve devices through the 8-fin diodes of the bias block
-    lines += [f"IBN VDD VBN {{{bias:.5e}/rspread}}", "NDN VBN VBN VSS VSS nmos_lvt l=20n nfin=8",
-              f"IBP VBP VSS {{{bias:.5e}/rspread}}", "NDP VBP VBP VDD VDD pmos_lvt l=20n nfin=8"]
-    for index in range(1, 5):
-        lines.append(f"VB{index} BAND{index} 0 {'{vdd}' if index <= band else 0}")
-
-    # Drive tap 0 with starved-stage edges behind 200 ohm
-    if period is None:
-        lines += ["VIP SP 0 PWL(0 0 0.2n 0 0.28n {vdd})", "VIN SN 0 PWL(0 {vdd} 0.2n {vdd} 0.28n 0)"]
-    else:
-        high = period / 2 - 80e-12
-        lines += [f"VIP SP 0 PULSE(0 {{vdd}} 0.2n 80p 80p {high:.4e} {period:.4e})",
-                  f"VIN SN 0 PULSE({{vdd}} 0 0.2n 80p 80p {high:.4e} {period:.4e})"]
-    lines += ["RIP SP TAP0P 200", "RIN SN TAP0N 200",
-              "XLINE " + " ".join(TAPS) + " VBN VBP BAND1 BAND2 BAND3 BAND4 VDDL VSS kielo_line"]
-
-    # Load every tap with the combiner gate stand-in, and tap 8 also with the PFD input
-    # Each stand-in drains into its own source through a resistor. A drain tied straight to
-    # the source makes the operating point singular, and a floating drain fails it at -40 C.
-    loads = [(f"C{tap}", tap) for tap in TAPS] + [("FB", "TAP8N")]
-    for name, tap in loads:
-        lines.append(f"N{name}N D{name}N {tap} VSS VSS nmos_rvt l=20n nfin=2")
-        lines.append(f"N{name}P D{name}P {tap} VDD VDD pmos_rvt l=20n nfin=2")
-        lines.append(f"RD{name}N D{name}N VSS {{200*rspread}}")
-        lines.append(f"RD{name}P D{name}P VDD {{200*rspread}}")
-
-    # Start the bias nodes near their values
-    lines += ["", ".options method=trap klu", ".nodeset v(VBN)=0.3 v(VBP)=0.4",
-              f".tran 1p {stop:.4e}"]
-    if period is None:
-        lines.append(".meas tran dline trig v(TAP0P) val={vdd/2} rise=1 targ v(TAP8P) val={vdd/2} rise=1")
-        for k in range(1, 9):
-            lines.append(f".meas tran d{k} trig v(TAP{k - 1}P) val={{vdd/2}} rise=1 "
-                         f"targ v(TAP{k}P) val={{vdd/2}} rise=1")
-    else:
-        lines.append(f".meas tran iline avg i(VDDL) from={stop - 2 * period:.4e} to={stop:.4e}")
-        lines.append(".meas tran pline param='-iline*vdd'")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+def progress(text):
+    print(f"[line] {text}", flush=True)
 
 
-def simulate(job):
-    corner, band, bias, stop, period, workdir = job
-    tag = f"{corner}_b{band}_{bias * 1e9:.0f}n" + ("" if period is None else f"_p{period * 1e12:.0f}")
-    rundir = prepare(pathlib.Path(workdir) / tag, corner)
-    deck = rundir / "tb_line.sp"
-    deck.write_text(line_deck(band, bias, stop, period))
-    found = measures(run(deck, rundir, allow=("singular matrix",)))
-    return job, found
+def current(code, vc=0.0):
+    """I_D of the stand-in bias at tt, 0.7 V, for a DAC code and VC - VMID."""
+    return UNIT_CURRENT * (CODE_BASE + code) * (1 + GAIN * vc)
 
 
-def delay_stop(corner, band):
-    scale = {"tt": 1.0, "ss": 1.1, "ff": 0.95}[corner]
-    return 0.6e-9 + 8 * 1.6 * 190e-12 * 1.12 ** band * scale
+def tap_loads():
+    lines = []
+    for tap in TAPS:
+        lines += [f"nb{tap}n bx{tap} {tap} 0 0 nmos_rvt l=20n nfin=72",
+                  f"nb{tap}p bx{tap} {tap} vdd vdd pmos_rvt l=20n nfin=72",
+                  f"no{tap}n bo{tap} bx{tap} 0 0 nmos_rvt l=20n nfin=12",
+                  f"no{tap}p bo{tap} bx{tap} vdd vdd pmos_rvt l=20n nfin=12",
+                  f"cbo{tap} bo{tap} 0 {{2f*cspread}}",
+                  f"cbx{tap} bx{tap} 0 {{cwire*cspread}}"]
+    return "\n".join(lines)
+
+
+def deck(band, code, period, vc=0.0, edges=EDGES, longest=None, ceiling=2e-12, extra="", vectors=None):
+    longest = longest or max(1.4 * period, 3.3e-9)
+    stop = REF_START + (edges - 1) * period + longest + 0.3e-9
+    bands = "\n".join(f"vband{k} band{k} 0 {'{vdd}' if band >= k else '0'}" for k in range(1, 5))
+    vectors = vectors or " ".join(f"v({tap})" for tap in TAPS) + " i(vddl) i(vddr)"
+    text = DECK.format(current=current(code, vc), bands=bands, start=REF_START, high=period / 2 - 20e-12,
+                       period=period, taps=" ".join(TAPS), loads=tap_loads(), extra=extra, stop=stop,
+                       ceiling=ceiling, vectors=vectors)
+    return text, stop
+
+
+def use_netlists(rundir, variant):
+    """Lay out the blocks, with the variant folder's own copies where it has them."""
+    def source(path):
+        own = pathlib.Path(variant) / path.name if variant else None
+        return (own if own and own.exists() else path).read_text() + "\n"
+
+    (rundir / "cells.spice").write_text("".join(source(path) for path in leaf_cells()))
+    (rundir / "levels.spice").write_text(source(ROOT / "spice" / "kielo_line.sp"))
+
+
+def simulate(folder, condition, text, variant=None):
+    corner, temp, vdd, rspread, cspread = CONDITIONS[condition]
+    rundir = prepare(pathlib.Path(folder), corner, temp, vdd, {"rspread": rspread, "cspread": cspread})
+    use_netlists(rundir, variant)
+    (rundir / "line.sp").write_text(text)
+    run(rundir / "line.sp", rundir)
+    return measure.read_wrdata(rundir / "waves.txt", [f"v({tap})" for tap in TAPS] + ["i(vddl)", "i(vddr)"])
+
+
+def path_edges(wave, vdd, start, first="n"):
+    """Tap times of the edge that leaves after start along one path of the line.
+
+    Path n is the combiner's (TAP0N falls, TAP1P rises, TAP2N falls, ...) and path p the other.
+    """
+    times = []
+    for k in range(9):
+        side = first if k % 2 == 0 else ("p" if first == "n" else "n")
+        edge = "fall" if side == "n" else "rise"
+        found = measure.crossings(wave["time"], wave[f"v(tap{k}{side})"], vdd / 2, edge)
+        found = found[found > (times[-1] if times else start)]
+        if not found.size:
+            raise measure.MeasureError(f"tap {k}{side} has no {edge} after {start * 1e12:.0f} ps")
+        times.append(found[0])
+    return np.array(times)
+
+
+def launches(wave, vdd):
+    return measure.crossings(wave["time"], wave["v(tap0n)"], vdd / 2, "fall")
+
+
+def line_delays(wave, vdd, period):
+    """Delay of every REF edge through the line on the combiner's path, paired edge by edge."""
+    launch = launches(wave, vdd)
+    arrival = measure.crossings(wave["time"], wave["v(tap8n)"], vdd / 2, "fall")
+    launch = launch[launch > REF_START]
+    count = min(launch.size, arrival.size)
+    if count < 2:
+        raise measure.MeasureError(f"{launch.size} tap 0 and {arrival.size} tap 8 falls")
+    delays = arrival[:count] - launch[:count]
+    if np.any(delays <= 0):
+        raise measure.MeasureError("a tap 8 fall comes before its tap 0 fall")
+    return launch[:count], delays
+
+
+def swing_margin(wave, vdd, after):
+    """The least share of the supply that any tap reaches on either side after a time.
+
+    Each stretch between two mid-rail crossings must reach within 1 - SWING of its rail.
+    """
+    time = wave["time"]
+    worst = 1.0
+    for tap in TAPS[2:]:
+        voltage = wave[f"v({tap})"]
+        crossing = np.sort(np.concatenate([measure.crossings(time, voltage, vdd / 2, edge) for edge in ("rise", "fall")]))
+        crossing = crossing[crossing > after]
+        for begin, end in zip(crossing[:-1], crossing[1:]):
+            inside = (time > begin) & (time < end)
+            if not inside.any():
+                continue
+            segment = voltage[inside]
+            reach = segment.max() / vdd if segment.mean() > vdd / 2 else 1 - segment.min() / vdd
+            worst = min(worst, reach)
+    return worst
+
+
+def supply_power(wave, vdd, begin, period):
+    time = wave["time"]
+    inside = (time >= begin) & (time <= begin + period)
+    if inside.sum() < 10:
+        raise measure.MeasureError("too few points for the power")
+    line = -np.trapezoid(wave["i(vddl)"][inside], time[inside]) / period * vdd
+    stage = -np.trapezoid(wave["i(vddr)"][inside], time[inside]) / period * vdd
+    return line, stage
+
+
+def point(folder, condition, band, code, period, vc=0.0, variant=None, edges=EDGES, extra=""):
+    """Run one band, code and period; return the delays, the first-edge offset, the swing and power."""
+    corner, temp, vdd, _, _ = CONDITIONS[condition]
+    text, stop = deck(band, code, period, vc, edges, extra=extra)
+    wave = simulate(folder, condition, text, variant)
+    launch, delays = line_delays(wave, vdd, period)
+    steady = delays[-1]
+    result = dict(condition=condition, band=band, code=code, period=period, vc=vc,
+                  delays=[float(value) for value in delays], delay=float(steady),
+                  first_offset=float(delays[0] - steady), settled=float(delays[-1] - delays[-2]))
+    result["swing"] = swing_margin(wave, vdd, launch[0])
+    begin = launch[-2]
+    if begin + period < wave["time"][-1]:
+        line, stage = supply_power(wave, vdd, begin, period)
+        result.update(line_power=float(line), stage_power=float(stage))
+    tn = path_edges(wave, vdd, launch[-1] - 50e-12, "n")
+    tp = path_edges(wave, vdd, launch[-1] - 50e-12 - period / 2 * 0, "p")
+    result["pn_skew8"] = float((tp[8] - tn[8]) - (tp[0] - tn[0]))
+    result["taps"] = [float(value - tn[0]) for value in tn]
+    return result
+
+
+def run_points(jobs, workers):
+    """Run (folder, condition, band, code, period, vc, variant) jobs two at a time."""
+    results = []
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        futures = {pool.submit(point, *job): job for job in jobs}
+        for future in concurrent.futures.as_completed(futures):
+            job = futures[future]
+            try:
+                results.append(future.result())
+            except (SimulationError, measure.MeasureError) as error:
+                results.append(dict(condition=job[1], band=job[2], code=job[3], period=job[4], vc=job[5],
+                                    error=str(error)))
+                progress(f"{job[1]} band {job[2]} code {job[3]}: FAILED {error}")
+    return results
+
+
+def ends(args):
+    """Delay of every band end at each condition, run at its own delay as a locked line would be."""
+    conditions = args.conditions.split(",")
+    bands = [int(value) for value in args.bands.split(",")]
+    guess = {}
+    jobs = [(f"{args.dir}/guess_{c}_b{b}_c{k}", c, b, k, 1.0e-9 * (1.3 ** b) * (1.3 if k == 0 else 0.85), 0.0, args.variant)
+            for c in conditions for b in bands for k in (0, CODE_TOP)]
+    progress(f"first pass, {len(jobs)} runs")
+    for result in run_points(jobs, args.jobs):
+        if "error" not in result:
+            guess[(result["condition"], result["band"], result["code"])] = result["delay"]
+    jobs = [(f"{args.dir}/end_{c}_b{b}_c{k}", c, b, k, guess[(c, b, k)], 0.0, args.variant)
+            for c in conditions for b in bands for k in (0, CODE_TOP) if (c, b, k) in guess]
+    progress(f"second pass at each end's own delay, {len(jobs)} runs")
+    table = {}
+    failed = 0
+    for result in run_points(jobs, args.jobs):
+        key = (result["condition"], result["band"], result["code"])
+        if "error" in result:
+            failed += 1
+            continue
+        table[key] = result
+    for condition in conditions:
+        for band in bands:
+            if (condition, band, 0) not in table or (condition, band, CODE_TOP) not in table:
+                failed += 1
+    report_plan(table, conditions, bands)
+    pathlib.Path(args.dir).mkdir(parents=True, exist_ok=True)
+    (pathlib.Path(args.dir) / "ends.json").write_text(json.dumps({f"{c} {b} {k}": value for (c, b, k), value in table.items()}, indent=1))
+    return failed
+
+
+def report_plan(table, conditions, bands):
+    print("condition band  code0_ps  code255_ps  span   out_GHz       overlap_pct  swing  first_ps")
+    worst = dict(low=0.0, high=1e12, overlap=1.0, span=0.0)
+    for condition in conditions:
+        for band in bands:
+            slow = table.get((condition, band, 0))
+            fast = table.get((condition, band, CODE_TOP))
+            if not slow or not fast:
+                print(f"{condition:14s} {band}  no edge")
+                continue
+            span = slow["delay"] / fast["delay"]
+            text = (f"{condition:14s} {band}  {slow['delay'] * 1e12:8.1f}  {fast['delay'] * 1e12:9.1f}  {span:5.3f}  "
+                    f"{4 / slow['delay'] / 1e9:5.2f}-{4 / fast['delay'] / 1e9:5.2f}")
+            previous = table.get((condition, band - 1, 0))
+            if previous:
+                overlap = previous["delay"] / fast["delay"] - 1
+                text += f"  {100 * overlap:8.1f}"
+                worst["overlap"] = min(worst["overlap"], overlap)
+            else:
+                text += "          "
+            text += (f"  {min(slow['swing'], fast['swing']):5.3f}  "
+                     f"{slow['first_offset'] * 1e12:+.2f} {fast['first_offset'] * 1e12:+.2f}")
+            worst["span"] = max(worst["span"], span)
+            print(text, flush=True)
+        low = table.get((condition, max(bands), 0))
+        high = table.get((condition, min(bands), CODE_TOP))
+        if low and high:
+            print(f"{condition}: lowest output {4 / low['delay'] / 1e9:.3f} GHz, highest {4 / high['delay'] / 1e9:.3f} GHz")
+            worst["low"] = max(worst["low"], 4 / low["delay"])
+            worst["high"] = min(worst["high"], 4 / high["delay"])
+    print(f"lowest_output_ghz = {worst['low'] / 1e9:.4g}")
+    print(f"highest_output_ghz = {worst['high'] / 1e9:.4g}")
+    print(f"least_overlap_pct = {100 * worst['overlap']:.4g}")
+    print(f"widest_span = {worst['span']:.4g}")
+
+
+def code_for(delays, target):
+    """DAC code that puts the line on target, from the delays at both ends taken as a power law of I_D."""
+    slow, fast = delays
+    exponent = math.log(slow / fast) / math.log((CODE_BASE + CODE_TOP) / CODE_BASE)
+    current_ratio = (slow / target) ** (1 / exponent)
+    return CODE_BASE * current_ratio - CODE_BASE
+
+
+def swing(args):
+    """Full swing at every tap, in every band at both DAC ends, at 600 MHz and 1 GHz."""
+    conditions = args.conditions.split(",")
+    bands = [int(value) for value in args.bands.split(",")]
+    jobs = [(f"{args.dir}/swing_{c}_b{b}_c{k}_{f / 1e6:.0f}", c, b, k, 1 / f, 0.0, args.variant)
+            for c in conditions for b in bands for k in (0, CODE_TOP) for f in (600e6, 1e9)]
+    failed = 0
+    least = 1.0
+    for result in sorted(run_points(jobs, args.jobs), key=lambda r: (r["condition"], r["band"], r["code"], r["period"])):
+        label = f"{result['condition']} band {result['band']} code {result['code']} {1e-6 / result['period']:.0f} MHz"
+        if "error" in result:
+            failed += 1
+            print(f"{label}: no edge ({result['error']})", flush=True)
+            continue
+        good = result["swing"] >= SWING
+        failed += not good
+        least = min(least, result["swing"])
+        print(f"{label}: line {result['delay'] * 1e12:.1f} ps, swing {result['swing']:.3f}{'' if good else ' SHORT'}", flush=True)
+    print(f"least_swing = {least:.4g}")
+    return failed
+
+
+def gains(args):
+    """K_line at each band's middle code at 600 MHz and 1 GHz, and the line power at tt, 1 GHz."""
+    condition = args.conditions.split(",")[0]
+    bands = [int(value) for value in args.bands.split(",")]
+    step = 0.02
+    jobs = []
+    for band in bands:
+        for frequency in (600e6, 1e9):
+            for vc in (-step, step):
+                jobs.append((f"{args.dir}/gain_{condition}_b{band}_{frequency / 1e6:.0f}_{vc * 1e3:+.0f}", condition, band,
+                             128, 1 / frequency, vc, args.variant))
+    found = {(r["band"], round(1e-6 / r["period"]), round(r["vc"] * 1e3)): r for r in run_points(jobs, args.jobs)}
+    failed = 0
+    for band in bands:
+        for frequency in (600, 1000):
+            low, high = found.get((band, frequency, -20)), found.get((band, frequency, 20))
+            if not low or not high or "error" in low or "error" in high:
+                failed += 1
+                print(f"{condition} band {band} {frequency} MHz: no gain")
+                continue
+            gain = (low["delay"] - high["delay"]) / (2 * step) * 1e9
+            print(f"{condition} band {band} code 128 {frequency} MHz: line {0.5 * (low['delay'] + high['delay']) * 1e12:.1f} ps, "
+                  f"K_line {gain:.3f} ps/mV", flush=True)
+    return failed
+
+
+def power(args):
+    """Line and tap 0 stage power at tt and 1 GHz, at the code that puts the line on the period."""
+    band = int(args.bands.split(",")[0])
+    period = 1e-9
+    ends_found = run_points([(f"{args.dir}/power_end_{k}", "tt", band, k, period, 0.0, args.variant) for k in (0, CODE_TOP)], args.jobs)
+    delays = {r["code"]: r["delay"] for r in ends_found if "error" not in r}
+    if len(delays) < 2:
+        return 1
+    code = min(max(code_for((delays[0], delays[CODE_TOP]), period), 0), CODE_TOP)
+    result = point(f"{args.dir}/power_lock", "tt", band, round(code), period, 0.0, args.variant, edges=6)
+    print(f"tt band {band} code {round(code)} 1 GHz: line {result['delay'] * 1e12:.1f} ps", flush=True)
+    print(f"line_power_mw = {result['line_power'] * 1e3:.4g}")
+    print(f"tap0_stage_power_mw = {result['stage_power'] * 1e3:.4g}")
+    return 0
 
 
 def main():
-    parser = argparse.ArgumentParser(description="line delay by band, DAC end and corner")
-    parser.add_argument("--corners", default="tt,ss,ff")
+    parser = argparse.ArgumentParser(description="delay line band ends, swing, gain and power with the stand-in bias")
+    parser.add_argument("mode", choices=("ends", "swing", "gain", "power"))
+    parser.add_argument("--conditions", default=",".join(PLAN_CONDITIONS))
     parser.add_argument("--bands", default="0,1,2,3,4")
-    parser.add_argument("--dir", default="build/line_sweep")
+    parser.add_argument("--dir", default=str(ROOT / "build" / "line_sweep"))
+    parser.add_argument("--variant", help="folder of kielo_*.sp files to use in place of the project's")
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--power", help="band,I_B: only measure the line supply power with a 1 GHz input at tt")
-    parser.add_argument("--out", default="build/line_sweep/line_sweep.json")
     args = parser.parse_args()
-    corners = args.corners.split(",")
-    bands = [int(value) for value in args.bands.split(",")]
-
-    # Measure the supply power over the last two of six 1 GHz cycles
-    if args.power:
-        band, bias = args.power.split(",")
-        job = ("tt", int(band), float(bias), 6e-9, 1e-9, args.dir)
-        _, found = simulate(job)
-        print(f"tt band {band} I_B {float(bias) * 1e6:.2f} uA, 1 GHz: "
-              f"line_power_mw = {found['pline'] * 1e3:.3f}", flush=True)
-        return
-
-    # Queue the DAC ends at every corner and a 5% step about 25 uA at tt
-    jobs = [(corner, band, bias, delay_stop(corner, band), None, args.dir)
-            for corner in corners for band in bands for bias in DAC_ENDS]
-    if "tt" in corners:
-        jobs += [("tt", band, bias, delay_stop("tt", band), None, args.dir)
-                 for band in bands for bias in (25e-6 / 1.025, 25e-6 * 1.025)]
-
-    results = {}
-    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        for (corner, band, bias, _, _, _), found in pool.map(simulate, jobs):
-            results[f"{corner} {band} {bias:.4e}"] = found
-            print(f"{corner} band {band} I_B {bias * 1e6:.2f} uA: line {found['dline'] * 1e12:.1f} ps, "
-                  f"cell {found['dline'] / 8 * 1e12:.1f} ps", flush=True)
-
-    # Tabulate cell delay, band ratios and overlaps
-    table = {}
-    for corner in corners:
-        for band in bands:
-            slow = results[f"{corner} {band} {DAC_ENDS[0]:.4e}"]["dline"] / 8
-            fast = results[f"{corner} {band} {DAC_ENDS[1]:.4e}"]["dline"] / 8
-            table[(corner, band)] = (fast, slow)
-    print("corner band  fast_ps  slow_ps  fout_GHz_range  ratio_to_prev  overlap_pct")
-    for corner in corners:
-        for band in bands:
-            fast, slow = table[(corner, band)]
-            text = f"{corner:6s} {band:4d} {fast * 1e12:8.1f} {slow * 1e12:8.1f}   " \
-                   f"{4 / (8 * slow) / 1e9:.2f}-{4 / (8 * fast) / 1e9:.2f}"
-            if (corner, band - 1) in table:
-                previous = table[(corner, band - 1)]
-                text += f"   {fast / previous[0]:.3f}   {100 * (previous[1] / fast - 1):.1f}"
-            print(text, flush=True)
-    if "tt" in corners:
-        for band in bands:
-            low = results[f"tt {band} {25e-6 / 1.025:.4e}"]["dline"]
-            high = results[f"tt {band} {25e-6 * 1.025:.4e}"]["dline"]
-            local = -np.log(high / low) / np.log(1.025 ** 2)
-            fast, slow = table[("tt", band)]
-            ends = np.log(slow / fast) / np.log(DAC_ENDS[1] / DAC_ENDS[0])
-            print(f"tt band {band}: sensitivity -dln(delay)/dln(I_B) = {local:.3f} at 25 uA, "
-                  f"{ends:.3f} over the DAC range", flush=True)
-    pathlib.Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    pathlib.Path(args.out).write_text(json.dumps(results, indent=1))
+    failed = {"ends": ends, "swing": swing, "gain": gains, "power": power}[args.mode](args)
+    if failed:
+        print(f"{failed} points failed", flush=True)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
