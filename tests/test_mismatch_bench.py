@@ -78,9 +78,9 @@ def test_product_line_has_every_device_offset():
     device_lines = [line for line in netlist.splitlines() if line.startswith("n")]
     assert devices == len(device_lines) == 26 + 36 + 8 * 36 + 158
     assert all("delvtrand=" in line for line in device_lines)
-    footer = next(line for line in device_lines if line.startswith("nf_x4_xline "))
+    footer = next(line for line in device_lines if line.startswith("nf1_x4_xline "))
     assert footer.split()[1] == "vns_x4_xline"
-    assert float(footer.split("delvtrand=")[1]) == pytest.approx(0.025 / math.sqrt(288))
+    assert float(footer.split("delvtrand=")[1]) == pytest.approx(0.025 / math.sqrt(320))
 
 
 def test_seeds_repeat_and_differ():
