@@ -221,8 +221,10 @@ def point(folder, condition, band, code, period, vc=0.0, variant=None, edges=EDG
         line, stage = supply_power(wave, vdd, begin, period)
         result.update(line_power=float(line), stage_power=float(stage))
     tn = path_edges(wave, vdd, launch[-1] - 50e-12, "n")
-    tp = path_edges(wave, vdd, launch[-1] - 50e-12 - period / 2 * 0, "p")
+    tp = path_edges(wave, vdd, launch[-1] - 50e-12, "p")
     result["pn_skew8"] = float((tp[8] - tn[8]) - (tp[0] - tn[0]))
+    skews = [(tp[k] - tn[k]) * (1 if k % 2 == 0 else -1) for k in range(9)]
+    result["pn_skews"] = [float(value - skews[0]) for value in skews]
     result["taps"] = [float(value - tn[0]) for value in tn]
     return result
 

@@ -2,63 +2,63 @@
 .subckt kielo_dcell INP INN OUTP OUTN VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS
 
 * starve pairs, shared by both sides
-NH1 VPS VBP XH VDD pmos_lvt l=20n nfin=320 $ series pair, 20 times the 16-fin VBP diode pair
-NH2 XH VBP VDD VDD pmos_lvt l=20n nfin=320 $ upper half of the header pair
-NF1 VNS VBN XF VSS nmos_lvt l=20n nfin=320 $ series pair, 20 times the 16-fin VBN diode pair
-NF2 XF VBN VSS VSS nmos_lvt l=20n nfin=320 $ lower half of the footer pair
+NH1 VPS VBP XH VDD pmos_lvt l=20n nfin=480 $ series pair, 30 times the 16-fin VBP diode pair
+NH2 XH VBP VDD VDD pmos_lvt l=20n nfin=480 $ upper half of the header pair
+NF1 VNS VBN XF VSS nmos_lvt l=20n nfin=480 $ series pair, 30 times the 16-fin VBN diode pair
+NF2 XF VBN VSS VSS nmos_lvt l=20n nfin=480 $ lower half of the footer pair
 
 * starved inverters
-NPP OUTP INN VPS VDD pmos_rvt l=20n nfin=1280 $ never limits the current, its gate is most of the band 0 load
-NNP OUTP INN VNS VSS nmos_rvt l=20n nfin=1280 $ as NPP
-NPN OUTN INP VPS VDD pmos_rvt l=20n nfin=1280 $ as NPP
-NNN OUTN INP VNS VSS nmos_rvt l=20n nfin=1280 $ as NPP
+NPP OUTP INN VPS VDD pmos_rvt l=20n nfin=1920 $ never limits the current, its gate is most of the band 0 load
+NNP OUTP INN VNS VSS nmos_rvt l=20n nfin=1920 $ as NPP
+NPN OUTN INP VPS VDD pmos_rvt l=20n nfin=1920 $ as NPP
+NNN OUTN INP VNS VSS nmos_rvt l=20n nfin=1920 $ as NPP
 
 * cross-coupled pair on the starved rails
-NLPP OUTP OUTN VPS VDD pmos_rvt l=20n nfin=640 $ half the inverter, pulls a planted P/N skew down to a seventh by the fourth cell on
-NLNP OUTP OUTN VNS VSS nmos_rvt l=20n nfin=640 $ as NLPP
-NLPN OUTN OUTP VPS VDD pmos_rvt l=20n nfin=640 $ as NLPP
-NLNN OUTN OUTP VNS VSS nmos_rvt l=20n nfin=640 $ as NLPP
+NLPP OUTP OUTN VPS VDD pmos_rvt l=20n nfin=960 $ half the inverter, pulls a planted P/N skew down to a seventh by the fourth cell on
+NLNP OUTP OUTN VNS VSS nmos_rvt l=20n nfin=960 $ as NLPP
+NLPN OUTN OUTP VPS VDD pmos_rvt l=20n nfin=960 $ as NLPP
+NLNN OUTN OUTP VNS VSS nmos_rvt l=20n nfin=960 $ as NLPP
 
 * band switches and loads
 * A transmission gate passes the whole swing, so a rise and a fall see the same load.
 * A single nmos or pmos switch loads one edge early in its swing and the other late, and at
 * ss and -40 C the difference shortened every tap's high time until the edges met by tap 8.
-NS1P OUTP BAND1 B1P VSS nmos_slvt l=20n nfin=96 $ with NT1P, RC with the cap a few ps
-NT1P OUTP BAND1B B1P VDD pmos_slvt l=20n nfin=96 $ passes the high half of the swing
-NS1N OUTN BAND1 B1N VSS nmos_slvt l=20n nfin=96 $ as NS1P
-NT1N OUTN BAND1B B1N VDD pmos_slvt l=20n nfin=96 $ as NT1P
-NS2P OUTP BAND2 B2P VSS nmos_slvt l=20n nfin=96 $ as NS1P
-NT2P OUTP BAND2B B2P VDD pmos_slvt l=20n nfin=96 $ as NT1P
-NS2N OUTN BAND2 B2N VSS nmos_slvt l=20n nfin=96 $ as NS1P
-NT2N OUTN BAND2B B2N VDD pmos_slvt l=20n nfin=96 $ as NT1P
-NS3P OUTP BAND3 B3P VSS nmos_slvt l=20n nfin=96 $ as NS1P
-NT3P OUTP BAND3B B3P VDD pmos_slvt l=20n nfin=96 $ as NT1P
-NS3N OUTN BAND3 B3N VSS nmos_slvt l=20n nfin=96 $ as NS1P
-NT3N OUTN BAND3B B3N VDD pmos_slvt l=20n nfin=96 $ as NT1P
-NS4P OUTP BAND4 B4P VSS nmos_slvt l=20n nfin=96 $ as NS1P
-NT4P OUTP BAND4B B4P VDD pmos_slvt l=20n nfin=96 $ as NT1P
-NS4N OUTN BAND4 B4N VSS nmos_slvt l=20n nfin=96 $ as NS1P
-NT4N OUTN BAND4B B4N VDD pmos_slvt l=20n nfin=96 $ as NT1P
-CB1P B1P VSS {43f*cspread}
-CB1N B1N VSS {43f*cspread}
-CB2P B2P VSS {58f*cspread}
-CB2N B2N VSS {58f*cspread}
-CB3P B3P VSS {72f*cspread}
-CB3N B3N VSS {72f*cspread}
-CB4P B4P VSS {105f*cspread}
-CB4N B4N VSS {105f*cspread}
+NS1P OUTP BAND1 B1P VSS nmos_slvt l=20n nfin=144 $ with NT1P, RC with the cap a few ps
+NT1P OUTP BAND1B B1P VDD pmos_slvt l=20n nfin=144 $ passes the high half of the swing
+NS1N OUTN BAND1 B1N VSS nmos_slvt l=20n nfin=144 $ as NS1P
+NT1N OUTN BAND1B B1N VDD pmos_slvt l=20n nfin=144 $ as NT1P
+NS2P OUTP BAND2 B2P VSS nmos_slvt l=20n nfin=144 $ as NS1P
+NT2P OUTP BAND2B B2P VDD pmos_slvt l=20n nfin=144 $ as NT1P
+NS2N OUTN BAND2 B2N VSS nmos_slvt l=20n nfin=144 $ as NS1P
+NT2N OUTN BAND2B B2N VDD pmos_slvt l=20n nfin=144 $ as NT1P
+NS3P OUTP BAND3 B3P VSS nmos_slvt l=20n nfin=144 $ as NS1P
+NT3P OUTP BAND3B B3P VDD pmos_slvt l=20n nfin=144 $ as NT1P
+NS3N OUTN BAND3 B3N VSS nmos_slvt l=20n nfin=144 $ as NS1P
+NT3N OUTN BAND3B B3N VDD pmos_slvt l=20n nfin=144 $ as NT1P
+NS4P OUTP BAND4 B4P VSS nmos_slvt l=20n nfin=144 $ as NS1P
+NT4P OUTP BAND4B B4P VDD pmos_slvt l=20n nfin=144 $ as NT1P
+NS4N OUTN BAND4 B4N VSS nmos_slvt l=20n nfin=144 $ as NS1P
+NT4N OUTN BAND4B B4N VDD pmos_slvt l=20n nfin=144 $ as NT1P
+CB1P B1P VSS {64.5f*cspread}
+CB1N B1N VSS {64.5f*cspread}
+CB2P B2P VSS {87f*cspread}
+CB2N B2N VSS {87f*cspread}
+CB3P B3P VSS {108f*cspread}
+CB3N B3N VSS {108f*cspread}
+CB4P B4P VSS {157.5f*cspread}
+CB4N B4N VSS {157.5f*cspread}
 
 * park the plates of unselected bands
 * An off switch alone leaves its plate to leakage. Both plates rest at VSS, where neither
 * gate of the off switch conducts.
-NR1P B1P BAND1B VSS VSS nmos_rvt l=20n nfin=16 $ on only while band 1 is off
-NR1N B1N BAND1B VSS VSS nmos_rvt l=20n nfin=16 $ as NR1P
-NR2P B2P BAND2B VSS VSS nmos_rvt l=20n nfin=16 $ as NR1P
-NR2N B2N BAND2B VSS VSS nmos_rvt l=20n nfin=16 $ as NR1P
-NR3P B3P BAND3B VSS VSS nmos_rvt l=20n nfin=16 $ as NR1P
-NR3N B3N BAND3B VSS VSS nmos_rvt l=20n nfin=16 $ as NR1P
-NR4P B4P BAND4B VSS VSS nmos_rvt l=20n nfin=16 $ as NR1P
-NR4N B4N BAND4B VSS VSS nmos_rvt l=20n nfin=16 $ as NR1P
+NR1P B1P BAND1B VSS VSS nmos_rvt l=20n nfin=24 $ on only while band 1 is off
+NR1N B1N BAND1B VSS VSS nmos_rvt l=20n nfin=24 $ as NR1P
+NR2P B2P BAND2B VSS VSS nmos_rvt l=20n nfin=24 $ as NR1P
+NR2N B2N BAND2B VSS VSS nmos_rvt l=20n nfin=24 $ as NR1P
+NR3P B3P BAND3B VSS VSS nmos_rvt l=20n nfin=24 $ as NR1P
+NR3N B3N BAND3B VSS VSS nmos_rvt l=20n nfin=24 $ as NR1P
+NR4P B4P BAND4B VSS VSS nmos_rvt l=20n nfin=24 $ as NR1P
+NR4N B4N BAND4B VSS VSS nmos_rvt l=20n nfin=24 $ as NR1P
 
 * wire loads
 Cw_VPS VPS VSS {cwire*cspread*wirex}

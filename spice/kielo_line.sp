@@ -16,10 +16,10 @@ X8 TAP7P TAP7N TAP8P TAP8N VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B 
 * device (which broke the operating point at -40 C) and no current flows. Floating drains were
 * pumped 120 mV beyond the rails while the line ran and relaxed in standby, and joined drains
 * kept a history through their 10k, which moved the first edge of cell 8 by 3 to 5 ps.
-NDPP DPP TAP8P VDD VDD pmos_rvt l=20n nfin=1280 $ gate of the inverter pmos a cell input drives
-NDNP DNP TAP8P VSS VSS nmos_rvt l=20n nfin=1280 $ gate of the inverter nmos a cell input drives
-NDPN DPN TAP8N VDD VDD pmos_rvt l=20n nfin=1280 $ gate of the inverter pmos a cell input drives
-NDNN DNN TAP8N VSS VSS nmos_rvt l=20n nfin=1280 $ gate of the inverter nmos a cell input drives
+NDPP DPP TAP8P VDD VDD pmos_rvt l=20n nfin=1920 $ gate of the inverter pmos a cell input drives
+NDNP DNP TAP8P VSS VSS nmos_rvt l=20n nfin=1920 $ gate of the inverter nmos a cell input drives
+NDPN DPN TAP8N VDD VDD pmos_rvt l=20n nfin=1920 $ gate of the inverter pmos a cell input drives
+NDNN DNN TAP8N VSS VSS nmos_rvt l=20n nfin=1920 $ gate of the inverter nmos a cell input drives
 RDPP DPP VDD {200*rspread}
 RDNP DNP VSS {200*rspread}
 RDPN DPN VDD {200*rspread}
@@ -28,38 +28,38 @@ RDNN DNN VSS {200*rspread}
 * load tap 0 like a cell output
 * Tap 0 must carry the band loads of a cell, or the refbuf edge is faster than every
 * cell edge and the first cell runs about 20% short.
-NT1P TAP0P BAND1 T1P VSS nmos_slvt l=20n nfin=96 $ same transmission gate as the cell band 1
-NU1P TAP0P BAND1B T1P VDD pmos_slvt l=20n nfin=96 $ pmos half of the gate
-NT1N TAP0N BAND1 T1N VSS nmos_slvt l=20n nfin=96 $ as NT1P
-NU1N TAP0N BAND1B T1N VDD pmos_slvt l=20n nfin=96 $ as NU1P
-NT2P TAP0P BAND2 T2P VSS nmos_slvt l=20n nfin=96 $ as NT1P
-NU2P TAP0P BAND2B T2P VDD pmos_slvt l=20n nfin=96 $ as NU1P
-NT2N TAP0N BAND2 T2N VSS nmos_slvt l=20n nfin=96 $ as NT1P
-NU2N TAP0N BAND2B T2N VDD pmos_slvt l=20n nfin=96 $ as NU1P
-NT3P TAP0P BAND3 T3P VSS nmos_slvt l=20n nfin=96 $ as NT1P
-NU3P TAP0P BAND3B T3P VDD pmos_slvt l=20n nfin=96 $ as NU1P
-NT3N TAP0N BAND3 T3N VSS nmos_slvt l=20n nfin=96 $ as NT1P
-NU3N TAP0N BAND3B T3N VDD pmos_slvt l=20n nfin=96 $ as NU1P
-NT4P TAP0P BAND4 T4P VSS nmos_slvt l=20n nfin=96 $ as NT1P
-NU4P TAP0P BAND4B T4P VDD pmos_slvt l=20n nfin=96 $ as NU1P
-NT4N TAP0N BAND4 T4N VSS nmos_slvt l=20n nfin=96 $ as NT1P
-NU4N TAP0N BAND4B T4N VDD pmos_slvt l=20n nfin=96 $ as NU1P
-CT1P T1P VSS {43f*cspread}
-CT1N T1N VSS {43f*cspread}
-CT2P T2P VSS {58f*cspread}
-CT2N T2N VSS {58f*cspread}
-CT3P T3P VSS {72f*cspread}
-CT3N T3N VSS {72f*cspread}
-CT4P T4P VSS {105f*cspread}
-CT4N T4N VSS {105f*cspread}
-NRT1P T1P BAND1B VSS VSS nmos_rvt l=20n nfin=16 $ parks the plate at VSS while band 1 is off, as in the cell
-NRT1N T1N BAND1B VSS VSS nmos_rvt l=20n nfin=16 $ as NRT1P
-NRT2P T2P BAND2B VSS VSS nmos_rvt l=20n nfin=16 $ as NRT1P
-NRT2N T2N BAND2B VSS VSS nmos_rvt l=20n nfin=16 $ as NRT1P
-NRT3P T3P BAND3B VSS VSS nmos_rvt l=20n nfin=16 $ as NRT1P
-NRT3N T3N BAND3B VSS VSS nmos_rvt l=20n nfin=16 $ as NRT1P
-NRT4P T4P BAND4B VSS VSS nmos_rvt l=20n nfin=16 $ as NRT1P
-NRT4N T4N BAND4B VSS VSS nmos_rvt l=20n nfin=16 $ as NRT1P
+NT1P TAP0P BAND1 T1P VSS nmos_slvt l=20n nfin=144 $ same transmission gate as the cell band 1
+NU1P TAP0P BAND1B T1P VDD pmos_slvt l=20n nfin=144 $ pmos half of the gate
+NT1N TAP0N BAND1 T1N VSS nmos_slvt l=20n nfin=144 $ as NT1P
+NU1N TAP0N BAND1B T1N VDD pmos_slvt l=20n nfin=144 $ as NU1P
+NT2P TAP0P BAND2 T2P VSS nmos_slvt l=20n nfin=144 $ as NT1P
+NU2P TAP0P BAND2B T2P VDD pmos_slvt l=20n nfin=144 $ as NU1P
+NT2N TAP0N BAND2 T2N VSS nmos_slvt l=20n nfin=144 $ as NT1P
+NU2N TAP0N BAND2B T2N VDD pmos_slvt l=20n nfin=144 $ as NU1P
+NT3P TAP0P BAND3 T3P VSS nmos_slvt l=20n nfin=144 $ as NT1P
+NU3P TAP0P BAND3B T3P VDD pmos_slvt l=20n nfin=144 $ as NU1P
+NT3N TAP0N BAND3 T3N VSS nmos_slvt l=20n nfin=144 $ as NT1P
+NU3N TAP0N BAND3B T3N VDD pmos_slvt l=20n nfin=144 $ as NU1P
+NT4P TAP0P BAND4 T4P VSS nmos_slvt l=20n nfin=144 $ as NT1P
+NU4P TAP0P BAND4B T4P VDD pmos_slvt l=20n nfin=144 $ as NU1P
+NT4N TAP0N BAND4 T4N VSS nmos_slvt l=20n nfin=144 $ as NT1P
+NU4N TAP0N BAND4B T4N VDD pmos_slvt l=20n nfin=144 $ as NU1P
+CT1P T1P VSS {64.5f*cspread}
+CT1N T1N VSS {64.5f*cspread}
+CT2P T2P VSS {87f*cspread}
+CT2N T2N VSS {87f*cspread}
+CT3P T3P VSS {108f*cspread}
+CT3N T3N VSS {108f*cspread}
+CT4P T4P VSS {157.5f*cspread}
+CT4N T4N VSS {157.5f*cspread}
+NRT1P T1P BAND1B VSS VSS nmos_rvt l=20n nfin=24 $ parks the plate at VSS while band 1 is off, as in the cell
+NRT1N T1N BAND1B VSS VSS nmos_rvt l=20n nfin=24 $ as NRT1P
+NRT2P T2P BAND2B VSS VSS nmos_rvt l=20n nfin=24 $ as NRT1P
+NRT2N T2N BAND2B VSS VSS nmos_rvt l=20n nfin=24 $ as NRT1P
+NRT3P T3P BAND3B VSS VSS nmos_rvt l=20n nfin=24 $ as NRT1P
+NRT3N T3N BAND3B VSS VSS nmos_rvt l=20n nfin=24 $ as NRT1P
+NRT4P T4P BAND4B VSS VSS nmos_rvt l=20n nfin=24 $ as NRT1P
+NRT4N T4N BAND4B VSS VSS nmos_rvt l=20n nfin=24 $ as NRT1P
 
 * hold the bias nodes
 * Every edge kicks VBN and VBP through the starve devices, and the cells that switch together
@@ -104,16 +104,16 @@ Cw_T4N T4N VSS {cwire*cspread*wirex}
 * switch together in opposite directions and their kicks cancel, but on the first half period
 * after standby cells 1 to 4 switch alone. With 8 fins the first edge ran about 1.8 ps slower
 * than with 64 at 600 MHz, tt and ss.
-NIB1N BAND1B BAND1 VSS VSS nmos_rvt l=20n nfin=64 $ holds the switch gates against the kicks of the switching outputs
-NIB1P BAND1B BAND1 VDD VDD pmos_rvt l=20n nfin=64 $ pairs NIB1N
+NIB1N BAND1B BAND1 VSS VSS nmos_rvt l=20n nfin=96 $ holds the switch gates against the kicks of the switching outputs
+NIB1P BAND1B BAND1 VDD VDD pmos_rvt l=20n nfin=96 $ pairs NIB1N
 Cw_BAND1B BAND1B VSS {cwire*cspread*wirex}
-NIB2N BAND2B BAND2 VSS VSS nmos_rvt l=20n nfin=64 $ as NIB1N
-NIB2P BAND2B BAND2 VDD VDD pmos_rvt l=20n nfin=64 $ pairs NIB2N
+NIB2N BAND2B BAND2 VSS VSS nmos_rvt l=20n nfin=96 $ as NIB1N
+NIB2P BAND2B BAND2 VDD VDD pmos_rvt l=20n nfin=96 $ pairs NIB2N
 Cw_BAND2B BAND2B VSS {cwire*cspread*wirex}
-NIB3N BAND3B BAND3 VSS VSS nmos_rvt l=20n nfin=64 $ as NIB1N
-NIB3P BAND3B BAND3 VDD VDD pmos_rvt l=20n nfin=64 $ pairs NIB3N
+NIB3N BAND3B BAND3 VSS VSS nmos_rvt l=20n nfin=96 $ as NIB1N
+NIB3P BAND3B BAND3 VDD VDD pmos_rvt l=20n nfin=96 $ pairs NIB3N
 Cw_BAND3B BAND3B VSS {cwire*cspread*wirex}
-NIB4N BAND4B BAND4 VSS VSS nmos_rvt l=20n nfin=64 $ as NIB1N
-NIB4P BAND4B BAND4 VDD VDD pmos_rvt l=20n nfin=64 $ pairs NIB4N
+NIB4N BAND4B BAND4 VSS VSS nmos_rvt l=20n nfin=96 $ as NIB1N
+NIB4P BAND4B BAND4 VDD VDD pmos_rvt l=20n nfin=96 $ pairs NIB4N
 Cw_BAND4B BAND4B VSS {cwire*cspread*wirex}
 .ends kielo_line

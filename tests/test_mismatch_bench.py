@@ -80,7 +80,7 @@ def test_product_line_has_every_device_offset():
     assert all("delvtrand=" in line for line in device_lines)
     footer = next(line for line in device_lines if line.startswith("nf1_x4_xline "))
     assert footer.split()[1] == "vns_x4_xline"
-    assert float(footer.split("delvtrand=")[1]) == pytest.approx(0.025 / math.sqrt(320))
+    assert float(footer.split("delvtrand=")[1]) == pytest.approx(0.025 / math.sqrt(480))
 
 
 def test_seeds_repeat_and_differ():
