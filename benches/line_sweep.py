@@ -46,6 +46,15 @@ HIGHEST_OUTPUT = 4.2e9
 LEAST_OVERLAP = 0.15
 SPAN_LIMIT = 1.8
 SWING = 0.9
+QUIET_STEP = 2e-12
+
+# Hold the stand-in bias nodes in the sweeps
+# The stand-in diodes carry only I_D, so the kick of the starting line decays over several ns and
+# the delay of the first ten edges drifts by up to 8%. The steady delay is the same with these
+# capacitors, which keep the first edges within a few ps of it. The first-edge runs leave them out.
+STIFF = "cstiffn vbn 0 20p\ncstiffp vbp vddr 20p"
+QUIET_TIME = 6e-9
+QUIET_EDGES = 14
 
 DECK = """* KIELO line point with the stand-in bias
 .include header.spice
@@ -205,11 +214,27 @@ def supply_power(wave, vdd, begin, period):
     return line, stage
 
 
-def point(folder, condition, band, code, period, vc=0.0, variant=None, edges=EDGES, extra=""):
-    """Run one band, code and period; return the delays, the first-edge offset, the swing and power."""
+def point(folder, condition, band, code, period, vc=0.0, variant=None, edges=EDGES, extra="", quiet=None):
+    """Run one band, code and period; return the delays, the first-edge offset, the swing and power.
+
+    The run starts from the DC operating point. Where that fails, the point is run again from a
+    quiet transient of QUIET_STEP steps and marked as such, so the failure stays on record.
+    """
     corner, temp, vdd, _, _ = CONDITIONS[condition]
     text, stop = deck(band, code, period, vc, edges, extra=extra)
-    wave = simulate(folder, condition, text, variant)
+    if quiet:
+        text = text.replace("\nrun\n", f"\noptran 0 0 0 {QUIET_STEP:.6g} {QUIET_TIME:.6g} 0\nrun\n", 1)
+    try:
+        wave = simulate(folder, condition, text, variant)
+    except SimulationError as error:
+        if quiet is not None or "op failed" not in str(error).lower():
+            raise
+        progress(f"{condition} band {band} code {code}: no operating point, running from a quiet start")
+        # Drop the stiff bias capacitors, which the quiet start cannot charge, and run more edges instead
+        result = point(folder + "_quiet", condition, band, code, period, vc, variant, max(edges, QUIET_EDGES),
+                       extra.replace(STIFF, ""), quiet=True)
+        result["quiet"] = True
+        return result
     launch, delays = line_delays(wave, vdd, period)
     steady = delays[-1]
     result = dict(condition=condition, band=band, code=code, period=period, vc=vc,
@@ -229,11 +254,11 @@ def point(folder, condition, band, code, period, vc=0.0, variant=None, edges=EDG
     return result
 
 
-def run_points(jobs, workers):
+def run_points(jobs, workers, extra=STIFF):
     """Run (folder, condition, band, code, period, vc, variant) jobs two at a time."""
     results = []
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        futures = {pool.submit(point, *job): job for job in jobs}
+        futures = {pool.submit(point, *job, EDGES, extra): job for job in jobs}
         for future in concurrent.futures.as_completed(futures):
             job = futures[future]
             try:
@@ -297,7 +322,7 @@ def report_plan(table, conditions, bands):
                 worst["overlap"] = min(worst["overlap"], overlap)
             else:
                 text += "          "
-            text += (f"  {min(slow['swing'], fast['swing']):5.3f}  "
+            text += (f"  {min(slow['swing'], fast['swing']):5.3f}{'q' if slow.get('quiet') or fast.get('quiet') else ' '} "
                      f"{slow['first_offset'] * 1e12:+.2f} {fast['first_offset'] * 1e12:+.2f}")
             worst["span"] = max(worst["span"], span)
             print(text, flush=True)
@@ -378,7 +403,7 @@ def power(args):
     if len(delays) < 2:
         return 1
     code = min(max(code_for((delays[0], delays[CODE_TOP]), period), 0), CODE_TOP)
-    result = point(f"{args.dir}/power_lock", "tt", band, round(code), period, 0.0, args.variant, edges=6)
+    result = point(f"{args.dir}/power_lock", "tt", band, round(code), period, 0.0, args.variant, edges=6, extra=STIFF)
     print(f"tt band {band} code {round(code)} 1 GHz: line {result['delay'] * 1e12:.1f} ps", flush=True)
     print(f"line_power_mw = {result['line_power'] * 1e3:.4g}")
     print(f"tap0_stage_power_mw = {result['stage_power'] * 1e3:.4g}")
