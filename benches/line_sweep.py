@@ -119,7 +119,7 @@ def tap_loads():
 
 
 def deck(band, code, period, vc=0.0, edges=EDGES, longest=None, ceiling=2e-12, extra="", vectors=None):
-    longest = longest or max(1.4 * period, 3.3e-9)
+    longest = longest or max(1.4 * period, 5.0e-9)
     stop = REF_START + (edges - 1) * period + longest + 0.3e-9
     bands = "\n".join(f"vband{k} band{k} 0 {'{vdd}' if band >= k else '0'}" for k in range(1, 5))
     vectors = vectors or " ".join(f"v({tap})" for tap in TAPS) + " i(vddl) i(vddr)"

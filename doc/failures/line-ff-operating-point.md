@@ -67,3 +67,20 @@ The tuning deck now loads CKI with kielo_obuf and the 50 fF spine, as kielo_dll 
 
 ## Later failure: the quiet start at band 4
 With the window ladder lowered to a quarter of its resistance (doc/failures/loop-first-comparison-shift.md), the quiet start itself stopped on its time step at ff in band 4 and code 0, in the blocks bench and in the loop bench's wake search at 600 MHz ("Transient op failed, timestep too small"). The bench read that message as a stop of the tuning transient and retried at 3 and 2 ps ceilings, which did not touch the quiet start's 5 ps step, so both benches stopped. A quiet start of 2 ps steps found the point where 5 ps did not (and 5 ps with a 1 ns supply ramp did not). The tuning run now tells the two failures apart: a failed quiet start is made again with 2 ps steps, and a failed tuning transient with the next finer ceiling. The benches now start every ff tuning run from a quiet start of 2 ps steps at a 3 ps ceiling (KNOWN_STARTS of benches/kielo_bench.py), which costs about 10 s of one core more than one of 5 ps steps but never stops, and keep the fallbacks for any run that still fails. Steps of 5 ps gave the same edges within 0.01 ps wherever they ran (the code 255 band ends and the band 4, code 40 gain run in /work/runs/blockscpu2_exp/ff_q5_c255 and ff_q5_g4), but in band 4 they ran at code 15 and code 40 and stopped at codes 0 and 43 (the clean-clone CI of commit e654d38), so no rule by band and code picks them without paying for a stop. Reusing one quiet start for later runs did not work (doc/failures/bench-ff-start-from-guess.md). Runs: the failing bench runs in the clean-clone `signoff run` of commit 66be996 (blocks and loop at ff, 600 MHz, -50 ps), the optran steps on that deck in /work/runs/optran_*, and the blocks and loop benches at ff with the fix in `signoff sim signoff/kielo.toml blocks loop --corner ff` on commit bd64572 (/work/runs/fig2_ff).
+
+## Coupled cell with the stand-in bias
+
+The coupled cell (series-pair starve devices, cross-coupled pair at half the inverter, transmission-gate band switches, no restore stacks and no NQP or NQN) was run with benches/line_sweep.py, which biases the line through ideal currents into series-pair diodes, drives tap 0 from kielo_refbuf and loads every tap with a stand-in of the tap buffer's 72-fin first stage. At ff (-40 C) the operating point failed in every band at both DAC ends, and at ss, -40 C and 0.735 V in bands 2 and 3, while tt, ss, ss at -40 C and 0.665 V and ff at 125 C converged.
+
+| Attempt | Result |
+|---|---|
+| Every node of the converged tt point checked for a path to a supply or source through devices with at least 150 mV of gate drive or through resistors | all 189 nodes reached, none is held only by leakage or by off devices |
+| Tap buffer stand-ins removed (ff, band 0, code 0) | converges |
+| Stand-ins kept on tap 0, tap 1 or tap 8 only | converges |
+| Stand-ins on every P tap, every N tap or every odd tap | fails |
+| Cross-coupled pair cut to 1 fin, with every stand-in | fails |
+| KLU, 100 gmin and source steps with 500 iterations, noopiter (diagnosis only) | fail |
+
+The failure grows with the number of identical inverter stages hung on the line and does not depend on the pair, so it is the continuation of ngspice on the -40 C models again, as in the first cut. The sweep therefore runs a point whose operating point fails from a 6 ns quiet transient of 2 ps steps and marks it (`q` in the ends table), so the failure stays visible. Not fixed.
+
+Runs: `python3 benches/line_sweep.py ends` on commit e7e913c (build/ends2, build/ends3) and the diagnosis decks of the table, made from the same sweep deck.

@@ -125,3 +125,20 @@ The band ends, a and the overlaps stay within 0.3 points of the CI runs (a from 
 ## Runs
 
 The ff runs after standby are listed in their table, under /work/runs/, made with `python3 benches/first_edge.py` and its `--period`, `--start`, `--quiet-time`, `--extra` (ideal sources) and `--probe` options. `python3 benches/kielo_bench.py blocks --corner C --fref 6e8` (build/fe/blk_F_tt600, blk_F_ss600, blk_F_ff600), `python3 benches/first_edge.py` at 1 GHz (build/fe/F_tt1000, F_ss1000) and at band 4, code 0 (build/fe/F_ss600_c0), and the attempts above. Before this revision: `python3 benches/line_history.py` (build/final/history), the same with `--variant build/var/orig` for the netlists before this revision (build/before/history), and the diagnosis runs named above, made with its `--variant`, `--probe`, `--swap` and `--extra` options at tt and 1 GHz unless stated.
+
+## Coupled cell with the stand-in bias
+
+Without NQP and NQN the start of the line again kicks VBN up and VBP down through the gate-drain capacitance of the starve pairs, and the stand-in diodes (16 fins a device at I_D) hold the bias nodes only weakly. With benches/line_sweep.py's deck and no extra capacitance, the first edge after rest ran 29.5 ps fast at tt in band 0 at code 255 and 1 GHz, 115 ps fast in band 4 at code 0 and 600 MHz, and 53 ps fast at ff in band 2 at code 128, and the delay settled over about 6 ns. A probe at tt, band 0, showed the mean of VBN 4.3 mV high and of VBP 6.2 mV low over the first period, halving about every nanosecond.
+
+| Attempt | tt, band 0, code 255, 1 GHz | tt, band 4, code 0, 600 MHz | ff, band 2, code 128, 1.2 ns |
+|---|---|---|---|
+| As built | -29.54 ps | -115.28 ps | -53.08 ps |
+| 1 pF more on VBN and VBP | -13.10 ps | -52.43 ps | -29.19 ps |
+| 4 pF more on VBN and VBP | -3.15 ps | -1.23 ps | -9.46 ps |
+| Diodes and I_D eight times larger | -9.88 ps | -15.81 ps | -11.86 ps |
+| The same with 1 pF more | -8.25 ps | -14.40 ps | -11.93 ps |
+| The same with 100 pF, close to an ideal bias | -0.40 ps | +12.60 ps | -0.96 ps |
+
+With an ideal bias the first edge is within 1 ps of the steady delay where the line is shorter than its period. In band 4 at code 0 and 600 MHz the line is 1.19 periods long, and there the first edge runs 12.6 ps slow, because on steady edges each cell still carries the tail of the edge before. The larger capacitors only spread the kick over more edges (with 4 pF the delay still drifts by 0.5 ps an edge after ten edges), so the cause is the bias impedance against the coupling of the starve pairs, which the bias block sets. Not fixed in the line. The blocks bench's first edge has not been run with the coupled cell, because the replacement kielo_bias has not landed.
+
+Runs: scratch decks built from benches/line_sweep.py's deck with the capacitors and diodes named, on commit 3049a12.
