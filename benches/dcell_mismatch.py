@@ -19,7 +19,7 @@ from model import measure  # noqa: E402
 
 SIGMA_ONE_FIN = 0.025
 TARGET = 0.011
-UNIT_DIVISOR = 20
+UNIT_DIVISOR = 30
 CHAIN_CELLS = 6
 PERIOD = 1 / 600e6
 LOCK_TOLERANCE = 0.5e-12
@@ -170,7 +170,7 @@ def coupling(args):
             jobs = [(f"{args.dir}/r{ratio:g}_{tag}_c{code}", args.condition, args.band, code, PERIOD, 0.0, str(variant))
                     for code in ((0, ls.CODE_TOP) if tag == "clean" else (0,))]
             for job in jobs:
-                results[(tag, job[3])] = ls.point(*job)
+                results[(tag, job[3])] = ls.point(*job, ls.EDGES, ls.STIFF)
         clean, plant, fast = results[("clean", 0)], results[("planted", 0)], results[("clean", ls.CODE_TOP)]
         shift = [p - c for p, c in zip(skew_by_tap(plant), skew_by_tap(clean))]
         print(f"{ratio:5.2f}  {fins:9d}  {clean['pn_skew8'] * 1e12:14.2f}  {plant['pn_skew8'] * 1e12:16.2f}  "
