@@ -6,10 +6,12 @@
 VDD VDD 0 {vdd}
 VDDL VDDL 0 {vdd}
 VSS VSS 0 0
-IBN VDD VBN {3.19500e-05/rspread}
-NDN VBN VBN VSS VSS nmos_lvt l=20n nfin=8
-IBP VBP VSS {3.19500e-05/rspread}
-NDP VBP VBP VDD VDD pmos_lvt l=20n nfin=8
+IBN VDD VBN {5.99063e-05*(vdd/0.7)/rspread}
+NDN1 VBN VBN XDN VSS nmos_lvt l=20n nfin=16
+NDN2 XDN VBN VSS VSS nmos_lvt l=20n nfin=16
+IBP VBP VSS {5.99063e-05*(vdd/0.7)/rspread}
+NDP1 VBP VBP XDP VDD pmos_lvt l=20n nfin=16
+NDP2 XDP VBP VDD VDD pmos_lvt l=20n nfin=16
 VB1 BAND1 0 0
 VB2 BAND2 0 0
 VB3 BAND3 0 0
@@ -97,7 +99,6 @@ RFBN DFBN VSS {200*rspread}
 RFBP DFBP VDD {200*rspread}
 
 .options method=trap
-.nodeset v(VBN)=0.3 v(VBP)=0.4
 .tran 1p 2.2000e-09
 .meas tran dline trig v(TAP0P) val={vdd/2} rise=1 targ v(TAP8P) val={vdd/2} rise=1
 .meas tran d1 trig v(TAP0P) val={vdd/2} rise=1 targ v(TAP1P) val={vdd/2} rise=1

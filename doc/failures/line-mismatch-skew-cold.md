@@ -16,3 +16,7 @@ Not fixed. Design review R17 gives the route: the starve devices as series pairs
 
 ## Runs
 `signoff sim signoff/kielo.toml mismatch -j 2` on commit 20fa0a3 (/work/runs/mismatch_ss), and the locked sample of doc/sizing.md (Line mismatch), /work/runs/mismatch_lock_cold and mismatch_lock_hot.
+
+## Coupled cell
+
+The coupled cell (series-pair starve devices of 480 fins a device, cross-coupled pair at half the inverter) was sized by impedance level scaling from a unit cell of 16-fin pairs, whose sigma_e at ss was 5.86% at 125 C and 5.62% at -40 C (a factor of 28.4 against 1.1%), and built at 30 times the unit. With the stand-in bias, `python3 benches/dcell_mismatch.py line` (30 seeded samples of the refbuf and the line, 600 MHz) gives the figures of doc/sizing.md (Line mismatch), within the line's share of about 3.3 ps at both temperatures. The sign-off mismatch bench (benches/mismatch.py) still runs with the first-cut kielo_bias and has not been run on the coupled cell.
