@@ -36,26 +36,18 @@ RBP VBP VBPF {3k*rspread}
 CBP VBPF VDD {200f*cspread}
 
 * drive tap 0 with a copy of the delay cell stage
-NH VPS VBPF VDD VDD pmos_lvt l=20n nfin=288 $ 36x the 8-fin VBP diode, the gate drivers were matched with this size, not the 296 of the cell
-NF VNS VBNF VSS VSS nmos_lvt l=20n nfin=288 $ as the delay cell, 36x the 8-fin VBN diode
+NH1 VPS VBPF XH VDD pmos_lvt l=20n nfin=480 $ as the delay cell
+NH2 XH VBPF VDD VDD pmos_lvt l=20n nfin=480 $ as the delay cell
+NF1 VNS VBNF XF VSS nmos_lvt l=20n nfin=480 $ as the delay cell
+NF2 XF VBNF VSS VSS nmos_lvt l=20n nfin=480 $ as the delay cell
 NPP TAP0P GATEP VPS VDD pmos_rvt l=20n nfin=1920 $ as the delay cell inverter
 NNP TAP0P GATEP VNS VSS nmos_rvt l=20n nfin=1920 $ as the delay cell inverter
 NPN TAP0N GATEN VPS VDD pmos_rvt l=20n nfin=1920 $ as the delay cell inverter
 NNN TAP0N GATEN VNS VSS nmos_rvt l=20n nfin=1920 $ as the delay cell inverter
-NLPP TAP0P TAP0N VPS VDD pmos_rvt l=20n nfin=192 $ as the delay cell keeper
-NLNP TAP0P TAP0N VNS VSS nmos_rvt l=20n nfin=192 $ as the delay cell keeper
-NLPN TAP0N TAP0P VPS VDD pmos_rvt l=20n nfin=192 $ as the delay cell keeper
-NLNN TAP0N TAP0P VNS VSS nmos_rvt l=20n nfin=192 $ as the delay cell keeper
-
-* restore the rails before each rising REF edge, as in the delay cell
-NUP1 UA GATEN VDD VDD pmos_rvt l=20n nfin=192 $ as the delay cell
-NUP2 VPS TAP0P UA VDD pmos_rvt l=20n nfin=192 $ as the delay cell
-NDN1 DA GATEP VSS VSS nmos_rvt l=20n nfin=192 $ as the delay cell
-NDN2 VNS TAP0N DA VSS nmos_rvt l=20n nfin=192 $ as the delay cell
-
-* cancel the starve coupling as the delay cell does
-NQP VSS VBPF VNS VDD pmos_lvt l=20n nfin=430 $ the delay cell's earlier size, kept because the filter holds this stage's kicks off the line
-NQN VDD VBNF VPS VSS nmos_lvt l=20n nfin=358 $ as the delay cell
+NLPP TAP0P TAP0N VPS VDD pmos_rvt l=20n nfin=960 $ as the delay cell pair
+NLNP TAP0P TAP0N VNS VSS nmos_rvt l=20n nfin=960 $ as the delay cell pair
+NLPN TAP0N TAP0P VPS VDD pmos_rvt l=20n nfin=960 $ as the delay cell pair
+NLNN TAP0N TAP0P VNS VSS nmos_rvt l=20n nfin=960 $ as the delay cell pair
 
 * add wire loads
 Cw_REFOB REFOB VSS {cwire*cspread}
@@ -69,8 +61,8 @@ Cw_VBNF VBNF VSS {cwire*cspread}
 Cw_VBPF VBPF VSS {cwire*cspread}
 Cw_VPS VPS VSS {cwire*cspread*wirex}
 Cw_VNS VNS VSS {cwire*cspread*wirex}
-Cw_UA UA VSS {cwire*cspread*wirex}
-Cw_DA DA VSS {cwire*cspread*wirex}
+Cw_XH XH VSS {cwire*cspread*wirex}
+Cw_XF XF VSS {cwire*cspread*wirex}
 Cw_TAP0P TAP0P VSS {cwire*cspread*wirex}
 Cw_TAP0N TAP0N VSS {cwire*cspread*wirex}
 .ends kielo_refbuf
