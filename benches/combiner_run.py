@@ -14,6 +14,7 @@ from benches.spicerun import CORNERS, SimulationError, measures, prepare, run  #
 DECK = ROOT / "benches" / "tb_combiner.sp"
 START = 200e-12
 PERIODS = (1e-9, 1.667e-9)
+RAMP = 350e-12
 
 
 def crossings(time, wave, level, rising):
@@ -41,12 +42,33 @@ def cycles(time, wave, level, period):
     return result, delay
 
 
-def simulate(corner, period, wirex=1.0, ramp=80e-12):
+def slope(time, wave, level, rising, first):
+    """Slope in V/s where the wave first crosses level after first."""
+    times = crossings(time, wave, level, rising)
+    times = times[times >= first]
+    if not times.size:
+        raise SimulationError("no buffer edge in the last period")
+    index = np.searchsorted(time, times[0])
+    return times[0], abs(wave[index] - wave[index - 1]) / (time[index] - time[index - 1])
+
+
+def edges(data, vdd, period):
+    """Delay and mid-rail slope of the buffers on taps 0N, 1P, 4N and 8N in the last period."""
+    first = START + 3 * period - 0.3 * period
+    result = {}
+    for name, column, rising in (("0N", 3, False), ("1P", 5, True), ("8N", 7, False), ("4N", 9, False)):
+        tap, _ = slope(data[:, 0], data[:, column], vdd / 2, rising, first)
+        out, rate = slope(data[:, 0], data[:, column + 1], vdd / 2, rising, tap)
+        result[name] = (out - tap, rate)
+    return result
+
+
+def simulate(corner, period, wirex=1.0, ramp=RAMP):
     label = f"{corner}_{period * 1e12:.0f}ps" + ("" if wirex == 1.0 else f"_wirex{wirex:g}")
-    label += "" if ramp == 80e-12 else f"_ramp{ramp * 1e12:.0f}ps"
+    label += "" if ramp == RAMP else f"_ramp{ramp * 1e12:.0f}ps"
     rundir = ROOT / "build" / "combiner" / label
     prepare(rundir, corner, params={"wirex": wirex})
-    deck = DECK.read_text().replace(".param tper=1n tramp=80p", f".param tper={period:.4e} tramp={ramp:.4e}")
+    deck = DECK.read_text().replace(".param tper=1n tramp=350p", f".param tper={period:.4e} tramp={ramp:.4e}")
     (rundir / DECK.name).write_text(deck)
     print(f"running {label}", flush=True)
     log = run(rundir / DECK.name, rundir)
@@ -55,10 +77,14 @@ def simulate(corner, period, wirex=1.0, ramp=80e-12):
     vdd = CORNERS[corner]["vdd"]
     output, delay = cycles(data[:, 0], data[:, 1], vdd / 2, period)
     internal, _ = cycles(data[:, 0], data[:, 2], vdd / 2, period)
+    buffers = edges(data, vdd, period)
+    last = data[:, 0] >= START + 3 * period
+    kick = {"P": np.max(np.abs(data[last, 11] - data[last, 12])),
+            "N": np.max(np.abs(data[last, 9] - data[last, 13]))}
     power = {"combiner": -values["icomb"] * vdd, "buffer": -values["ibuf"] * vdd}
     charge = {rail: [abs(values[f"q{rail}{k}"]) for k in range(9)] for rail in "pn"}
     return dict(label=label, corner=corner, period=period, wirex=wirex, output=output,
-                internal=internal, delay=delay, power=power, park=values["ypark"], charge=charge)
+                internal=internal, delay=delay, buffers=buffers, kick=kick, power=power, park=values["ypark"], charge=charge)
 
 
 def report(result):
@@ -71,6 +97,10 @@ def report(result):
           f"park {result['park'] * 1e3:5.2f} mV  power uW combiner "
           f"{result['power']['combiner'] * 1e6:6.1f} buffer {result['power']['buffer'] * 1e6:6.1f}",
           flush=True)
+    print(f"{'':>22}  buffers " + "  ".join(
+        f"{name} delay {delay * 1e12:5.1f} ps slope {rate * 1e-9:5.1f} mV/ps"
+        for name, (delay, rate) in result["buffers"].items())
+          + f"  kick on tap 4 P {result['kick']['P'] * 1e3:.1f} mV N {result['kick']['N'] * 1e3:.1f} mV", flush=True)
     return worst
 
 
@@ -91,7 +121,7 @@ def main():
     parser = argparse.ArgumentParser(description="combiner and buffer duty at the corners")
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS))
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--ramp", type=float, default=80e-12, help="tap ramp, 0 to 100 %%, in seconds")
+    parser.add_argument("--ramp", type=float, default=RAMP, help="tap ramp, 0 to 100 %%, in seconds")
     parser.add_argument("--no-wire", action="store_true", help="skip the wirex=2 runs")
     args = parser.parse_args()
     cases = [(corner, period, 1.0, args.ramp) for corner in (args.corner or ["tt", "ss", "ff"])

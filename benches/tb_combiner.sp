@@ -2,7 +2,7 @@
 .include header.spice
 .include cells.spice
 
-.param tper=1n tramp=80p tstart=200p
+.param tper=1n tramp=350p tstart=200p
 .param tenable={tstart+tper+3*tper/16}
 .param tstop={tstart+4.25*tper}
 .options method=trap
@@ -12,12 +12,18 @@ Vddc vddc 0 {vdd}
 Vddb vddb 0 {vdd}
 
 * drive eight-phase taps, tap k rising at k*tper/8
+* Each tap node carries a line tap's load, so the first stage's Miller kick moves it by only a few
+* millivolts, as on the line. The 0 V sources carry the combiner's own rail current.
 .subckt tapsource P N
 .param k=0
 Vp sp 0 PULSE(0 {vdd} {tstart+k*tper/8-tramp/2} {tramp} {tramp} {tper/2-tramp} {tper})
 Vn sn 0 PULSE({vdd} 0 {tstart+k*tper/8-tramp/2} {tramp} {tramp} {tper/2-tramp} {tper})
-Rp sp P 1k
-Rn sn N 1k
+Rp sp rp {100*rspread}
+Rn sn rn {100*rspread}
+Cp rp 0 {300f*cspread}
+Cn rn 0 {300f*cspread}
+Vmp rp P 0
+Vmn rn N 0
 .ends tapsource
 
 Xt0 tap0p tap0n tapsource k=0
@@ -30,6 +36,9 @@ Xt6 tap6p tap6n tapsource k=6
 Xt7 tap7p tap7n tapsource k=7
 Xt8 tap8p tap8n tapsource k=8
 
+* copy tap 4 without the combiner, to show the first stage's kick on the tap
+Xref4 ref4p ref4n tapsource k=4
+
 * enable after one whole period, while CKI is low
 Ven sen 0 PWL(0 0 {tenable} 0 {tenable+20p} {vdd})
 Ren sen en 100
@@ -39,6 +48,14 @@ Xcomb tap0p tap1p tap2p tap3p tap4p tap5p tap6p tap7p tap8p
 + tap0n tap1n tap2n tap3n tap4n tap5n tap6n tap7n tap8n cki buf0n buf8n vddc 0 kielo_combiner
 Xbuf cki en y vddb 0 kielo_obuf
 Cspine y 0 {50f*cspread}
+
+* load BUF0N and BUF8N with the PFD's input inverters
+Npfd0n pfd0 buf0n 0 0 nmos_rvt l=20n nfin=4
+Npfd0p pfd0 buf0n vddc vddc pmos_rvt l=20n nfin=4
+Cpfd0 pfd0 0 {0.6f*cspread}
+Npfd8n pfd8 buf8n 0 0 nmos_rvt l=20n nfin=4
+Npfd8p pfd8 buf8n vddc vddc pmos_rvt l=20n nfin=4
+Cpfd8 pfd8 0 {0.6f*cspread}
 
 * preset the levels before the first edge
 * Without these the ss operating point needed source stepping after gmin stepping failed.
@@ -55,24 +72,24 @@ Cspine y 0 {50f*cspread}
 .meas tran ibuf AVG i(vddb) FROM={tstart+2*tper} TO={tstart+4*tper}
 
 * measure the charge each tap rail draws over its rising tap edge
-.meas tran qp0 INTEG i(v.xt0.vp) FROM={tstart+3*tper+0*tper/8-50p} TO={tstart+3*tper+0*tper/8+75p}
-.meas tran qp1 INTEG i(v.xt1.vp) FROM={tstart+3*tper+1*tper/8-50p} TO={tstart+3*tper+1*tper/8+75p}
-.meas tran qp2 INTEG i(v.xt2.vp) FROM={tstart+3*tper+2*tper/8-50p} TO={tstart+3*tper+2*tper/8+75p}
-.meas tran qp3 INTEG i(v.xt3.vp) FROM={tstart+3*tper+3*tper/8-50p} TO={tstart+3*tper+3*tper/8+75p}
-.meas tran qp4 INTEG i(v.xt4.vp) FROM={tstart+3*tper+4*tper/8-50p} TO={tstart+3*tper+4*tper/8+75p}
-.meas tran qp5 INTEG i(v.xt5.vp) FROM={tstart+3*tper+5*tper/8-50p} TO={tstart+3*tper+5*tper/8+75p}
-.meas tran qp6 INTEG i(v.xt6.vp) FROM={tstart+3*tper+6*tper/8-50p} TO={tstart+3*tper+6*tper/8+75p}
-.meas tran qp7 INTEG i(v.xt7.vp) FROM={tstart+3*tper+7*tper/8-50p} TO={tstart+3*tper+7*tper/8+75p}
-.meas tran qp8 INTEG i(v.xt8.vp) FROM={tstart+3*tper+8*tper/8-50p} TO={tstart+3*tper+8*tper/8+75p}
-.meas tran qn0 INTEG i(v.xt0.vn) FROM={tstart+3*tper+0*tper/8-50p} TO={tstart+3*tper+0*tper/8+75p}
-.meas tran qn1 INTEG i(v.xt1.vn) FROM={tstart+3*tper+1*tper/8-50p} TO={tstart+3*tper+1*tper/8+75p}
-.meas tran qn2 INTEG i(v.xt2.vn) FROM={tstart+3*tper+2*tper/8-50p} TO={tstart+3*tper+2*tper/8+75p}
-.meas tran qn3 INTEG i(v.xt3.vn) FROM={tstart+3*tper+3*tper/8-50p} TO={tstart+3*tper+3*tper/8+75p}
-.meas tran qn4 INTEG i(v.xt4.vn) FROM={tstart+3*tper+4*tper/8-50p} TO={tstart+3*tper+4*tper/8+75p}
-.meas tran qn5 INTEG i(v.xt5.vn) FROM={tstart+3*tper+5*tper/8-50p} TO={tstart+3*tper+5*tper/8+75p}
-.meas tran qn6 INTEG i(v.xt6.vn) FROM={tstart+3*tper+6*tper/8-50p} TO={tstart+3*tper+6*tper/8+75p}
-.meas tran qn7 INTEG i(v.xt7.vn) FROM={tstart+3*tper+7*tper/8-50p} TO={tstart+3*tper+7*tper/8+75p}
-.meas tran qn8 INTEG i(v.xt8.vn) FROM={tstart+3*tper+8*tper/8-50p} TO={tstart+3*tper+8*tper/8+75p}
+.meas tran qp0 INTEG i(v.xt0.vmp) FROM={tstart+3*tper+0*tper/8-50p} TO={tstart+3*tper+0*tper/8+75p}
+.meas tran qp1 INTEG i(v.xt1.vmp) FROM={tstart+3*tper+1*tper/8-50p} TO={tstart+3*tper+1*tper/8+75p}
+.meas tran qp2 INTEG i(v.xt2.vmp) FROM={tstart+3*tper+2*tper/8-50p} TO={tstart+3*tper+2*tper/8+75p}
+.meas tran qp3 INTEG i(v.xt3.vmp) FROM={tstart+3*tper+3*tper/8-50p} TO={tstart+3*tper+3*tper/8+75p}
+.meas tran qp4 INTEG i(v.xt4.vmp) FROM={tstart+3*tper+4*tper/8-50p} TO={tstart+3*tper+4*tper/8+75p}
+.meas tran qp5 INTEG i(v.xt5.vmp) FROM={tstart+3*tper+5*tper/8-50p} TO={tstart+3*tper+5*tper/8+75p}
+.meas tran qp6 INTEG i(v.xt6.vmp) FROM={tstart+3*tper+6*tper/8-50p} TO={tstart+3*tper+6*tper/8+75p}
+.meas tran qp7 INTEG i(v.xt7.vmp) FROM={tstart+3*tper+7*tper/8-50p} TO={tstart+3*tper+7*tper/8+75p}
+.meas tran qp8 INTEG i(v.xt8.vmp) FROM={tstart+3*tper+8*tper/8-50p} TO={tstart+3*tper+8*tper/8+75p}
+.meas tran qn0 INTEG i(v.xt0.vmn) FROM={tstart+3*tper+0*tper/8-50p} TO={tstart+3*tper+0*tper/8+75p}
+.meas tran qn1 INTEG i(v.xt1.vmn) FROM={tstart+3*tper+1*tper/8-50p} TO={tstart+3*tper+1*tper/8+75p}
+.meas tran qn2 INTEG i(v.xt2.vmn) FROM={tstart+3*tper+2*tper/8-50p} TO={tstart+3*tper+2*tper/8+75p}
+.meas tran qn3 INTEG i(v.xt3.vmn) FROM={tstart+3*tper+3*tper/8-50p} TO={tstart+3*tper+3*tper/8+75p}
+.meas tran qn4 INTEG i(v.xt4.vmn) FROM={tstart+3*tper+4*tper/8-50p} TO={tstart+3*tper+4*tper/8+75p}
+.meas tran qn5 INTEG i(v.xt5.vmn) FROM={tstart+3*tper+5*tper/8-50p} TO={tstart+3*tper+5*tper/8+75p}
+.meas tran qn6 INTEG i(v.xt6.vmn) FROM={tstart+3*tper+6*tper/8-50p} TO={tstart+3*tper+6*tper/8+75p}
+.meas tran qn7 INTEG i(v.xt7.vmn) FROM={tstart+3*tper+7*tper/8-50p} TO={tstart+3*tper+7*tper/8+75p}
+.meas tran qn8 INTEG i(v.xt8.vmn) FROM={tstart+3*tper+8*tper/8-50p} TO={tstart+3*tper+8*tper/8+75p}
 
 * write Y and CKI
 * Quit after wrdata, because batch mode would otherwise run the transient a second time.
@@ -80,7 +97,7 @@ Cspine y 0 {50f*cspread}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata edges.txt v(y) v(cki)
+wrdata edges.txt v(y) v(cki) v(tap0n) v(buf0n) v(tap1p) v(xcomb.buf1p) v(tap8n) v(buf8n) v(tap4n) v(xcomb.buf4n) v(tap4p) v(ref4p) v(ref4n)
 quit
 .endc
 .end

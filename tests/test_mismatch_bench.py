@@ -76,7 +76,7 @@ def test_clean_line_carries_no_offset():
 def test_product_line_has_every_device_offset():
     netlist, devices = bench.sample_netlist("flat", product_library(), constant(1.0))
     device_lines = [line for line in netlist.splitlines() if line.startswith("n")]
-    assert devices == len(device_lines) == 30 + 28 + 8 * 32 + 158
+    assert devices == len(device_lines) == 30 + 28 + 8 * 32 + 198
     assert all("delvtrand=" in line for line in device_lines)
     footer = next(line for line in device_lines if line.startswith("nf_x4_xline "))
     assert footer.split()[1] == "vns_x4_xline"
