@@ -2,6 +2,7 @@
 # Combiner and buffer duty run
 import argparse
 import pathlib
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -154,6 +155,7 @@ def main():
     load = max(report_load(result) for result in results)
     print(f"worst_duty_error_pct = {max(worst.values()) * 100:.3f}")
     print(f"tap_load_spread_pct = {load * 100:.3f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     return 0
 
 

@@ -3,6 +3,7 @@
 import argparse
 import pathlib
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -279,6 +280,7 @@ def main():
         for cycle in range(4):
             print(f"duty_sigma_cycle{cycle}_pct_{tag} = {result['duty_sigma_pct'][cycle]:.4f}")
         print(f"duty_worst_offset_pct_{tag} = {result['duty_worst_pct']:+.3f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     return 0
 
 

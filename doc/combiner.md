@@ -1,0 +1,89 @@
+# Combiner and tap buffers
+
+kielo_combiner turns the eight-phase line into the output clock. CKI rises at the falls of TAP0N, TAP2N, TAP4N and TAP6N and falls at the rises of TAP1P, TAP3P, TAP5P and TAP7P, so every edge lies on the path that one line edge takes through the cells. Pulse j is a NOR of TAP2jN and TAP(2j+1)P. Two NOR gates merge the pulses in pairs and a NAND joins the pairs, and every series pair in that tree is split into two half stacks of opposite order, so each pulse meets the same stack on both of its edges.
+
+Every tap, P and N, passes a buffer of the same size before it reaches a gate. The line's edges cross mid-rail at only about 2 mV/ps, and a gate on the raw tap would move its pulse edge by about 1 ps for each millivolt of threshold. Only the buffer's first stage sees that slow edge. Its output stage drives the pulse gates with edges of 40 to 120 mV/ps, where the 12 mV threshold spread of a 4-fin pulse gate moves the edge by 0.1 to 0.3 ps. The PFD takes the buffered TAP0N and TAP8N (BUF0N and BUF8N), so the loop closes on the same path as the output edges.
+
+Every buffer output carries the same load: one pulse gate input and one copy of the PFD's 4-fin input inverter. BUF0N and BUF8N drive the PFD's own inverters. The buffers of the taps that the combiner does not use drive spare pulse gates (odd tap N to next even tap P), and BUF8N drives a whole copy of pulse gate 0 with a copy of the merge gate input on its output, because the loop locks BUF8N to BUF0N. The spare rails draw the same charge from the line as the used ones (within 0.014% at every corner).
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| TAP0P to TAP8P | in | line taps, P rail |
+| TAP0N to TAP8N | in | line taps, N rail |
+| CKI | out | combined clock into kielo_obuf |
+| BUF0N | out | buffered TAP0N, the PFD's REF input |
+| BUF8N | out | buffered TAP8N, the PFD's FB input |
+| VDD, VSS | supply | |
+
+## Sizing
+
+| Devices | Size | Reason |
+|---|---|---|
+| First stage (NBkS1 to NBkS4) | nmos_slvt 28 + 28, pmos_slvt 44 + 44, series pairs | The pulse widths follow its switching point at about 1 ps a millivolt. slvt series pairs move that point by 12 mV over tt, ss and ff, against 15 mV for rvt, and draw about a quarter of the power of single slvt devices. The 144 fins of gate equal the rvt 72 + 72 that the line is sized against. The pmos share sets the point 2 mV above mid-rail at tt. |
+| Second stage (NBkS5, NBkS6) | nmos_rvt 5, pmos_rvt 4 | Edges of 40 to 120 mV/ps into the pulse gates. A 12-fin stage rang under the tuning decks' 5 ps steps. The stronger nmos starts the pulses early enough to centre the duty at tt. |
+| PFD inverter copies (NPIkS) | rvt 4 / 4 and 0.6 fF | Same as the PFD's input inverter on BUF0N and BUF8N |
+| Pulse and spare gates (N1 to N36) | nmos_slvt 4, pmos_slvt 4 + 4 in series | 12.5 mV of threshold spread a device. The weak pull-up's slow rise shortens the pulses most at ss and takes up the first stage's drift over the corners. |
+| Tap 8 merge copy (N37, N38) | rvt 2 / 4 | Same gate load on DUMMYT8 as on PULSE0 |
+| Merge and join gates (N41 to N58) | rvt 2 and 2 + 2, 3 and 2 + 2 | Half stacks of opposite order, as before |
+| Node capacitors (CS_) | 1 fF, 1.4 fF on spare gate outputs | Hold each gate output and stack node to an edge that the tuning decks' 5 ps steps can follow |
+
+The combiner has 198 devices, against 54 without the buffers. At about 32 us of one core per device and time point in CI, you pay for each of them in the loop deck.
+
+## Running the benches
+
+The combiner bench drives all 18 taps with ideal eight-phase edges of 350 ps (2 mV/ps) from a line tap's load (100 ohm and 300 fF, scaled by the corner), loads BUF0N and BUF8N with the PFD's input inverters and drives the spine through kielo_obuf. It runs tt, ss and ff at 1 GHz and 600 MHz and tt with doubled wire load:
+
+```
+python3 benches/combiner_run.py
+```
+
+It prints the high time and duty of the four output cycles at the spine and at CKI, the delay and mid-rail slope of the buffers on taps 0N, 1P, 4N and 8N, the largest move of tap 4 against an unloaded copy of its source, the power of the combiner and of the output buffer, and the charge that each tap rail draws over its rising edge.
+
+The mismatch bench runs the buffers, the combiner and the output buffer into 50 fF alone, at ss, -40 C and 125 C, with the taps of a line locked at 600 MHz. Every device of the combiner gets its own threshold offset (`delvtrand`), drawn as 25 mV over the square root of nfin by `numpy.random.default_rng` from each of 30 fixed seeds:
+
+```
+python3 benches/tapbuf_mismatch.py
+```
+
+It prints the rms delay error of each buffer on the combiner's path against the clean part, the buffers' share of the tap 4 skew, b4 - (b0 + b8)/2, and the sigma of each output cycle's duty. A cycle's duty is its CKI high time over a quarter period, less an eighth of b8 - b0, which is how far the loop closes each cell up once it has put BUF8N one period after BUF0N.
+
+## Results
+
+Combiner bench, `python3 benches/combiner_run.py` on commit 16c03ce:
+
+| Corner | Spine duty, 1 GHz (%) | Spine duty, 600 MHz (%) | Buffer delay 0N / 1P (ps) | Slope at the pulse gate 0N / 1P (mV/ps) | Move of tap 4 (mV) | Power, 1 GHz, combiner / output buffer (uW) |
+|---|---|---|---|---|---|---|
+| tt | 49.68 | 49.92 | 14.6 / 18.3 | 88 / 62 | 2.8 | 375 / 122 |
+| ss | 50.35 | 50.54 | 14.4 / 26.3 | 58 / 41 | 2.5 | 343 / 126 |
+| ff | 48.98 | 49.43 | 13.6 / 13.0 | 115 / 89 | 3.1 | 491 / 117 |
+
+The four cycles agree within 0.05 ps at every corner. Doubled wire load at tt shortens the high times by 0.2 to 0.3 ps and delays the output by 5.9 ps. The spread of the tap rail charge over taps 1 to 8 is at most 0.014%. The first cut of the buffers moved tap 4 by 3.7 mV at tt (the same bench with the netlist of commit 1f21c83). The combiner power includes the PFD's two input inverters. Together with the output buffer it is 0.50 mW at tt and 1 GHz.
+
+Mismatch bench, `python3 benches/tapbuf_mismatch.py` on commit 16c03ce, 30 samples:
+
+| Figure | ss, -40 C | ss, 125 C |
+|---|---|---|
+| Buffer delay error, rms over the nine buffers (ps) | 0.75 to 1.24 | 0.82 to 1.34 |
+| Buffers' tap 4 skew, rms (ps) | 1.28 | 1.38 |
+| Duty of the clean part, cycles 0 to 3 (%) | 48.71 | 50.73 |
+| Duty sigma, cycles 0 to 3 (points) | 0.47, 0.68, 0.67, 0.51 | 0.54, 0.76, 0.74, 0.56 |
+| Worst sample off 50% (points) | -2.60 | +2.65 |
+
+The duty sigma stays under 1 point in every cycle. The tap 4 share is above the 1.2 ps that the skew target leaves the buffers (doc/failures/tapbuf-skew-share.md).
+
+Tuning decks, `python3 benches/kielo_bench.py blocks` on commit 16c03ce. With the tuning deck's charge tolerance (chgtol=1e-16) removed, every tuning run at tt and ss runs at its 5 ps ceiling:
+
+| Corner | Charge tolerance | Result | CPU (s) |
+|---|---|---|---|
+| tt | removed | passes, no fallback | 77 |
+| ss | removed | passes, no fallback | 70 |
+| tt | 1e-16, as committed | stops at the steady check of band 1's gain run | |
+| ff | 1e-16, as committed | passes at the known start's 3 ps ceiling | 173 |
+
+The unbuffered combiner took 59 s at tt and the first cut of the buffers 148 s. The charge tolerance doubles the time points of a tuning run and is no longer needed (doc/failures/combiner-tuning-timestep.md). At ff without it, band 0 at code 0 settles too slowly for the steady check (1.15 ps against 0.99 ps), and the first cut of the buffers stopped there with the option as well (1.58 ps).
+
+## Special cases
+
+The first stage's switching point still follows temperature, so at the crossings the duty moves by about 1 point either way of the corners (48.7% at ss and -40 C, 600 MHz). The spine duty in the loop also carries the line's own duty, whose header was set for the earlier combiner's pulses, which ran about 1% short.
