@@ -84,6 +84,15 @@ Tuning decks, `python3 benches/kielo_bench.py blocks` on commit 16c03ce. With th
 
 The unbuffered combiner took 59 s at tt and the first cut of the buffers 148 s. The charge tolerance doubles the time points of a tuning run and is no longer needed (doc/failures/combiner-tuning-timestep.md). At ff without it, band 0 at code 0 settles too slowly for the steady check (1.15 ps against 0.99 ps), and the first cut of the buffers stopped there with the option as well (1.58 ps).
 
+Loop runs at 1 GHz and +50 ps of wake error, `python3 benches/kielo_bench.py loop --fref 1e9` on commit 16c03ce with the charge tolerance removed, give these spine duties:
+
+| Corner | Duty, cycles 0 to 3 (%) | Static phase (ps) | Power (mW) | CPU (s) |
+|---|---|---|---|---|
+| tt | 51.34, 51.38, 51.26, 52.24 | 1.87 | 5.22 | 64 |
+| ss | 50.59, 50.90, 50.57, 52.62 | 6.74 | 4.75 | 71 |
+
+The loop deck has 924 devices. Every cycle runs about 1 point long at tt, because the line's header still makes up the pulses of the earlier combiner, which ran about 1% short. Cycle 3 also carries the static phase.
+
 ## Special cases
 
-The first stage's switching point still follows temperature, so at the crossings the duty moves by about 1 point either way of the corners (48.7% at ss and -40 C, 600 MHz). The spine duty in the loop also carries the line's own duty, whose header was set for the earlier combiner's pulses, which ran about 1% short.
+The first stage's switching point still follows temperature, so at the crossings the duty moves by about 1 point either way of the corners (48.7% at ss and -40 C, 600 MHz). 
