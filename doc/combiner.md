@@ -95,4 +95,4 @@ The loop deck has 924 devices. Every cycle runs about 1 point long at tt, becaus
 
 ## Special cases
 
-The first stage's switching point still follows temperature, so at the crossings the duty moves by about 1 point either way of the corners (48.7% at ss and -40 C, 600 MHz). 
+The first stage's switching point still follows temperature. At ss and 600 MHz the CKI duty of the mismatch bench's clean part reads 50.7% at 125 C and 48.7% at -40 C. The combiner was not run at ff and 125 C.
