@@ -11,110 +11,110 @@ NB0P1 BX0P TAP0P NS0P VSS nmos_slvt l=20n nfin=28 $ 28 + 28 and 44 + 44 fins kee
 NB0P2 NS0P TAP0P VSS VSS nmos_slvt l=20n nfin=28 $ series pair, about 1 ps of delay spread on the 2 mV/ps edge
 NB0P3 BX0P TAP0P PS0P VDD pmos_slvt l=20n nfin=44 $ 44 fins against 28 put the switching point 2 mV above mid-rail at tt
 NB0P4 PS0P TAP0P VDD VDD pmos_slvt l=20n nfin=44 $ series pair with NB0P3
-NB0P5 BUF0P BX0P VSS VSS nmos_rvt l=20n nfin=5 $ 5 fins against 4 start the pulses early enough to centre the duty at tt
-NB0P6 BUF0P BX0P VDD VDD pmos_rvt l=20n nfin=4 $ edge of 60 to 120 mV/ps into the pulse gate, no faster
+NB0P5 BUF0P BX0P VSS VSS nmos_rvt l=20n nfin=3 $ 3 fins, slow enough to keep the duty within 47 to 53% at ss, -40 C and ff, 125 C
+NB0P6 BUF0P BX0P VDD VDD pmos_rvt l=20n nfin=3 $ edge of 33 to 90 mV/ps into the pulse gate
 NB0N1 BX0N TAP0N NS0N VSS nmos_slvt l=20n nfin=28 $ as NB0P1
 NB0N2 NS0N TAP0N VSS VSS nmos_slvt l=20n nfin=28 $ as NB0P2
 NB0N3 BX0N TAP0N PS0N VDD pmos_slvt l=20n nfin=44 $ as NB0P3
 NB0N4 PS0N TAP0N VDD VDD pmos_slvt l=20n nfin=44 $ as NB0P4
-NB0N5 BUF0N BX0N VSS VSS nmos_rvt l=20n nfin=5 $ as NB0P5
-NB0N6 BUF0N BX0N VDD VDD pmos_rvt l=20n nfin=4 $ as NB0P6
+NB0N5 BUF0N BX0N VSS VSS nmos_rvt l=20n nfin=3 $ as NB0P5
+NB0N6 BUF0N BX0N VDD VDD pmos_rvt l=20n nfin=3 $ as NB0P6
 NB1P1 BX1P TAP1P NS1P VSS nmos_slvt l=20n nfin=28 $ as NB0P1
 NB1P2 NS1P TAP1P VSS VSS nmos_slvt l=20n nfin=28 $ as NB0P2
 NB1P3 BX1P TAP1P PS1P VDD pmos_slvt l=20n nfin=44 $ as NB0P3
 NB1P4 PS1P TAP1P VDD VDD pmos_slvt l=20n nfin=44 $ as NB0P4
-NB1P5 BUF1P BX1P VSS VSS nmos_rvt l=20n nfin=5 $ as NB0P5
-NB1P6 BUF1P BX1P VDD VDD pmos_rvt l=20n nfin=4 $ as NB0P6
+NB1P5 BUF1P BX1P VSS VSS nmos_rvt l=20n nfin=3 $ as NB0P5
+NB1P6 BUF1P BX1P VDD VDD pmos_rvt l=20n nfin=3 $ as NB0P6
 NB1N1 BX1N TAP1N NS1N VSS nmos_slvt l=20n nfin=28 $ as NB0P1
 NB1N2 NS1N TAP1N VSS VSS nmos_slvt l=20n nfin=28 $ as NB0P2
 NB1N3 BX1N TAP1N PS1N VDD pmos_slvt l=20n nfin=44 $ as NB0P3
 NB1N4 PS1N TAP1N VDD VDD pmos_slvt l=20n nfin=44 $ as NB0P4
-NB1N5 BUF1N BX1N VSS VSS nmos_rvt l=20n nfin=5 $ as NB0P5
-NB1N6 BUF1N BX1N VDD VDD pmos_rvt l=20n nfin=4 $ as NB0P6
+NB1N5 BUF1N BX1N VSS VSS nmos_rvt l=20n nfin=3 $ as NB0P5
+NB1N6 BUF1N BX1N VDD VDD pmos_rvt l=20n nfin=3 $ as NB0P6
 NB2P1 BX2P TAP2P NS2P VSS nmos_slvt l=20n nfin=28 $ as NB0P1
 NB2P2 NS2P TAP2P VSS VSS nmos_slvt l=20n nfin=28 $ as NB0P2
 NB2P3 BX2P TAP2P PS2P VDD pmos_slvt l=20n nfin=44 $ as NB0P3
 NB2P4 PS2P TAP2P VDD VDD pmos_slvt l=20n nfin=44 $ as NB0P4
-NB2P5 BUF2P BX2P VSS VSS nmos_rvt l=20n nfin=5 $ as NB0P5
-NB2P6 BUF2P BX2P VDD VDD pmos_rvt l=20n nfin=4 $ as NB0P6
+NB2P5 BUF2P BX2P VSS VSS nmos_rvt l=20n nfin=3 $ as NB0P5
+NB2P6 BUF2P BX2P VDD VDD pmos_rvt l=20n nfin=3 $ as NB0P6
 NB2N1 BX2N TAP2N NS2N VSS nmos_slvt l=20n nfin=28 $ as NB0P1
 NB2N2 NS2N TAP2N VSS VSS nmos_slvt l=20n nfin=28 $ as NB0P2
 NB2N3 BX2N TAP2N PS2N VDD pmos_slvt l=20n nfin=44 $ as NB0P3
 NB2N4 PS2N TAP2N VDD VDD pmos_slvt l=20n nfin=44 $ as NB0P4
-NB2N5 BUF2N BX2N VSS VSS nmos_rvt l=20n nfin=5 $ as NB0P5
-NB2N6 BUF2N BX2N VDD VDD pmos_rvt l=20n nfin=4 $ as NB0P6
+NB2N5 BUF2N BX2N VSS VSS nmos_rvt l=20n nfin=3 $ as NB0P5
+NB2N6 BUF2N BX2N VDD VDD pmos_rvt l=20n nfin=3 $ as NB0P6
 NB3P1 BX3P TAP3P NS3P VSS nmos_slvt l=20n nfin=28 $ as NB0P1
 NB3P2 NS3P TAP3P VSS VSS nmos_slvt l=20n nfin=28 $ as NB0P2
 NB3P3 BX3P TAP3P PS3P VDD pmos_slvt l=20n nfin=44 $ as NB0P3
 NB3P4 PS3P TAP3P VDD VDD pmos_slvt l=20n nfin=44 $ as NB0P4
-NB3P5 BUF3P BX3P VSS VSS nmos_rvt l=20n nfin=5 $ as NB0P5
-NB3P6 BUF3P BX3P VDD VDD pmos_rvt l=20n nfin=4 $ as NB0P6
+NB3P5 BUF3P BX3P VSS VSS nmos_rvt l=20n nfin=3 $ as NB0P5
+NB3P6 BUF3P BX3P VDD VDD pmos_rvt l=20n nfin=3 $ as NB0P6
 NB3N1 BX3N TAP3N NS3N VSS nmos_slvt l=20n nfin=28 $ as NB0P1
 NB3N2 NS3N TAP3N VSS VSS nmos_slvt l=20n nfin=28 $ as NB0P2
 NB3N3 BX3N TAP3N PS3N VDD pmos_slvt l=20n nfin=44 $ as NB0P3
 NB3N4 PS3N TAP3N VDD VDD pmos_slvt l=20n nfin=44 $ as NB0P4
-NB3N5 BUF3N BX3N VSS VSS nmos_rvt l=20n nfin=5 $ as NB0P5
-NB3N6 BUF3N BX3N VDD VDD pmos_rvt l=20n nfin=4 $ as NB0P6
+NB3N5 BUF3N BX3N VSS VSS nmos_rvt l=20n nfin=3 $ as NB0P5
+NB3N6 BUF3N BX3N VDD VDD pmos_rvt l=20n nfin=3 $ as NB0P6
 NB4P1 BX4P TAP4P NS4P VSS nmos_slvt l=20n nfin=28 $ as NB0P1
 NB4P2 NS4P TAP4P VSS VSS nmos_slvt l=20n nfin=28 $ as NB0P2
 NB4P3 BX4P TAP4P PS4P VDD pmos_slvt l=20n nfin=44 $ as NB0P3
 NB4P4 PS4P TAP4P VDD VDD pmos_slvt l=20n nfin=44 $ as NB0P4
-NB4P5 BUF4P BX4P VSS VSS nmos_rvt l=20n nfin=5 $ as NB0P5
-NB4P6 BUF4P BX4P VDD VDD pmos_rvt l=20n nfin=4 $ as NB0P6
+NB4P5 BUF4P BX4P VSS VSS nmos_rvt l=20n nfin=3 $ as NB0P5
+NB4P6 BUF4P BX4P VDD VDD pmos_rvt l=20n nfin=3 $ as NB0P6
 NB4N1 BX4N TAP4N NS4N VSS nmos_slvt l=20n nfin=28 $ as NB0P1
 NB4N2 NS4N TAP4N VSS VSS nmos_slvt l=20n nfin=28 $ as NB0P2
 NB4N3 BX4N TAP4N PS4N VDD pmos_slvt l=20n nfin=44 $ as NB0P3
 NB4N4 PS4N TAP4N VDD VDD pmos_slvt l=20n nfin=44 $ as NB0P4
-NB4N5 BUF4N BX4N VSS VSS nmos_rvt l=20n nfin=5 $ as NB0P5
-NB4N6 BUF4N BX4N VDD VDD pmos_rvt l=20n nfin=4 $ as NB0P6
+NB4N5 BUF4N BX4N VSS VSS nmos_rvt l=20n nfin=3 $ as NB0P5
+NB4N6 BUF4N BX4N VDD VDD pmos_rvt l=20n nfin=3 $ as NB0P6
 NB5P1 BX5P TAP5P NS5P VSS nmos_slvt l=20n nfin=28 $ as NB0P1
 NB5P2 NS5P TAP5P VSS VSS nmos_slvt l=20n nfin=28 $ as NB0P2
 NB5P3 BX5P TAP5P PS5P VDD pmos_slvt l=20n nfin=44 $ as NB0P3
 NB5P4 PS5P TAP5P VDD VDD pmos_slvt l=20n nfin=44 $ as NB0P4
-NB5P5 BUF5P BX5P VSS VSS nmos_rvt l=20n nfin=5 $ as NB0P5
-NB5P6 BUF5P BX5P VDD VDD pmos_rvt l=20n nfin=4 $ as NB0P6
+NB5P5 BUF5P BX5P VSS VSS nmos_rvt l=20n nfin=3 $ as NB0P5
+NB5P6 BUF5P BX5P VDD VDD pmos_rvt l=20n nfin=3 $ as NB0P6
 NB5N1 BX5N TAP5N NS5N VSS nmos_slvt l=20n nfin=28 $ as NB0P1
 NB5N2 NS5N TAP5N VSS VSS nmos_slvt l=20n nfin=28 $ as NB0P2
 NB5N3 BX5N TAP5N PS5N VDD pmos_slvt l=20n nfin=44 $ as NB0P3
 NB5N4 PS5N TAP5N VDD VDD pmos_slvt l=20n nfin=44 $ as NB0P4
-NB5N5 BUF5N BX5N VSS VSS nmos_rvt l=20n nfin=5 $ as NB0P5
-NB5N6 BUF5N BX5N VDD VDD pmos_rvt l=20n nfin=4 $ as NB0P6
+NB5N5 BUF5N BX5N VSS VSS nmos_rvt l=20n nfin=3 $ as NB0P5
+NB5N6 BUF5N BX5N VDD VDD pmos_rvt l=20n nfin=3 $ as NB0P6
 NB6P1 BX6P TAP6P NS6P VSS nmos_slvt l=20n nfin=28 $ as NB0P1
 NB6P2 NS6P TAP6P VSS VSS nmos_slvt l=20n nfin=28 $ as NB0P2
 NB6P3 BX6P TAP6P PS6P VDD pmos_slvt l=20n nfin=44 $ as NB0P3
 NB6P4 PS6P TAP6P VDD VDD pmos_slvt l=20n nfin=44 $ as NB0P4
-NB6P5 BUF6P BX6P VSS VSS nmos_rvt l=20n nfin=5 $ as NB0P5
-NB6P6 BUF6P BX6P VDD VDD pmos_rvt l=20n nfin=4 $ as NB0P6
+NB6P5 BUF6P BX6P VSS VSS nmos_rvt l=20n nfin=3 $ as NB0P5
+NB6P6 BUF6P BX6P VDD VDD pmos_rvt l=20n nfin=3 $ as NB0P6
 NB6N1 BX6N TAP6N NS6N VSS nmos_slvt l=20n nfin=28 $ as NB0P1
 NB6N2 NS6N TAP6N VSS VSS nmos_slvt l=20n nfin=28 $ as NB0P2
 NB6N3 BX6N TAP6N PS6N VDD pmos_slvt l=20n nfin=44 $ as NB0P3
 NB6N4 PS6N TAP6N VDD VDD pmos_slvt l=20n nfin=44 $ as NB0P4
-NB6N5 BUF6N BX6N VSS VSS nmos_rvt l=20n nfin=5 $ as NB0P5
-NB6N6 BUF6N BX6N VDD VDD pmos_rvt l=20n nfin=4 $ as NB0P6
+NB6N5 BUF6N BX6N VSS VSS nmos_rvt l=20n nfin=3 $ as NB0P5
+NB6N6 BUF6N BX6N VDD VDD pmos_rvt l=20n nfin=3 $ as NB0P6
 NB7P1 BX7P TAP7P NS7P VSS nmos_slvt l=20n nfin=28 $ as NB0P1
 NB7P2 NS7P TAP7P VSS VSS nmos_slvt l=20n nfin=28 $ as NB0P2
 NB7P3 BX7P TAP7P PS7P VDD pmos_slvt l=20n nfin=44 $ as NB0P3
 NB7P4 PS7P TAP7P VDD VDD pmos_slvt l=20n nfin=44 $ as NB0P4
-NB7P5 BUF7P BX7P VSS VSS nmos_rvt l=20n nfin=5 $ as NB0P5
-NB7P6 BUF7P BX7P VDD VDD pmos_rvt l=20n nfin=4 $ as NB0P6
+NB7P5 BUF7P BX7P VSS VSS nmos_rvt l=20n nfin=3 $ as NB0P5
+NB7P6 BUF7P BX7P VDD VDD pmos_rvt l=20n nfin=3 $ as NB0P6
 NB7N1 BX7N TAP7N NS7N VSS nmos_slvt l=20n nfin=28 $ as NB0P1
 NB7N2 NS7N TAP7N VSS VSS nmos_slvt l=20n nfin=28 $ as NB0P2
 NB7N3 BX7N TAP7N PS7N VDD pmos_slvt l=20n nfin=44 $ as NB0P3
 NB7N4 PS7N TAP7N VDD VDD pmos_slvt l=20n nfin=44 $ as NB0P4
-NB7N5 BUF7N BX7N VSS VSS nmos_rvt l=20n nfin=5 $ as NB0P5
-NB7N6 BUF7N BX7N VDD VDD pmos_rvt l=20n nfin=4 $ as NB0P6
+NB7N5 BUF7N BX7N VSS VSS nmos_rvt l=20n nfin=3 $ as NB0P5
+NB7N6 BUF7N BX7N VDD VDD pmos_rvt l=20n nfin=3 $ as NB0P6
 NB8P1 BX8P TAP8P NS8P VSS nmos_slvt l=20n nfin=28 $ as NB0P1
 NB8P2 NS8P TAP8P VSS VSS nmos_slvt l=20n nfin=28 $ as NB0P2
 NB8P3 BX8P TAP8P PS8P VDD pmos_slvt l=20n nfin=44 $ as NB0P3
 NB8P4 PS8P TAP8P VDD VDD pmos_slvt l=20n nfin=44 $ as NB0P4
-NB8P5 BUF8P BX8P VSS VSS nmos_rvt l=20n nfin=5 $ as NB0P5
-NB8P6 BUF8P BX8P VDD VDD pmos_rvt l=20n nfin=4 $ as NB0P6
+NB8P5 BUF8P BX8P VSS VSS nmos_rvt l=20n nfin=3 $ as NB0P5
+NB8P6 BUF8P BX8P VDD VDD pmos_rvt l=20n nfin=3 $ as NB0P6
 NB8N1 BX8N TAP8N NS8N VSS nmos_slvt l=20n nfin=28 $ as NB0P1
 NB8N2 NS8N TAP8N VSS VSS nmos_slvt l=20n nfin=28 $ as NB0P2
 NB8N3 BX8N TAP8N PS8N VDD pmos_slvt l=20n nfin=44 $ as NB0P3
 NB8N4 PS8N TAP8N VDD VDD pmos_slvt l=20n nfin=44 $ as NB0P4
-NB8N5 BUF8N BX8N VSS VSS nmos_rvt l=20n nfin=5 $ as NB0P5
-NB8N6 BUF8N BX8N VDD VDD pmos_rvt l=20n nfin=4 $ as NB0P6
+NB8N5 BUF8N BX8N VSS VSS nmos_rvt l=20n nfin=3 $ as NB0P5
+NB8N6 BUF8N BX8N VDD VDD pmos_rvt l=20n nfin=3 $ as NB0P6
 
 * load every buffer like the two that drive the PFD
 * BUF0N and BUF8N drive the PFD's 4-fin input inverters, so every other buffer carries a copy.
