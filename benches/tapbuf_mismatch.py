@@ -71,6 +71,8 @@ cpfd8 pfd8 0 {{0.6f*cspread}}
 .nodeset v(tap0p)=0 v(tap1p)=0 v(tap2p)=0 v(tap3p)=0 v(tap4p)=0 v(tap5p)=0 v(tap6p)=0 v(tap7p)=0 v(tap8p)=0
 + v(tap0n)={{vdd}} v(tap1n)={{vdd}} v(tap2n)={{vdd}} v(tap3n)={{vdd}} v(tap4n)={{vdd}} v(tap5n)={{vdd}}
 + v(tap6n)={{vdd}} v(tap7n)={{vdd}} v(tap8n)={{vdd}} v(xcomb.pair01)={{vdd}} v(xcomb.pair23)={{vdd}} v(cki)=0
+{buffers}
++ v(xobuf.ab)={{vdd}} v(xobuf.b1)=0 v(xobuf.b2)={{vdd}} v(ckout)=0
 
 .options method=trap
 .tran 1p {stop:.6e} 0 {step:.6e}
@@ -236,7 +238,9 @@ def simulate(temp, seed):
         (rundir / "sample.spice").write_text(text)
     vdd = CORNERS[CORNER]["vdd"]
     sources = "\n".join(f"xt{k} tap{k}p tap{k}n tapsource k={k}" for k in range(9))
-    deck = DECK.format(period=PERIOD, ramp=vdd / SLEW, start=START, sources=sources, subckt=subckt,
+    buffers = "\n".join(f"+ v(xcomb.bx{k}p)={{vdd}} v({buffer_name(k, 'p')})=0 v(xcomb.bx{k}n)=0 v({buffer_name(k, 'n')})={{vdd}}"
+                        for k in range(9))
+    deck = DECK.format(period=PERIOD, ramp=vdd / SLEW, start=START, sources=sources, buffers=buffers, subckt=subckt,
                        stop=STOP, step=STEP, vectors=" ".join(vectors()))
     (rundir / "sample.sp").write_text(deck)
     run(rundir / "sample.sp", rundir)

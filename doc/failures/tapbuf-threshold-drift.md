@@ -16,12 +16,13 @@ Each pulse runs from a falling N tap to a rising P tap, so an offset of the firs
 | rvt 60 / 84, pulse gate pmos 3 fins, second stage 6 / 4 | | 49.7 / 51.2 / 48.0 | 198 |
 | slvt 62 / 82 | -2.3 / +3.3 / -5.4 | 50.0 / 51.2 / 49.1 | 1535 |
 | slvt series pairs 28 / 44, pulse gate pmos 4 fins, second stage 5 / 4 | +2.0 / +9.5 / -2.3 | 49.7 / 50.4 / 49.0 | 375 |
+| the same, second stage 3 / 3 | | 49.3 / 49.8 / 48.6 | 374 |
 
-Single slvt devices hold the point best but draw four times the power through the slow edge. Series pairs of slvt devices cut that current, and the pulse gates' 4-fin pmos pair, whose slow rise shortens the pulses most at ss, takes up most of their remaining drift. The last row is the netlist of commit 16c03ce.
+Single slvt devices hold the point best but draw four times the power through the slow edge. Series pairs of slvt devices cut that current, and the pulse gates' 4-fin pmos pair, whose slow rise shortens the pulses most at ss, takes up most of their remaining drift. The row before last is the netlist of commit 16c03ce. The second stage went down to 3 fins a side in commit 0d59dcb to hold the duty at the crossings (doc/failures/tapbuf-crossing-duty.md).
 
 ## Still open
 
-The duty still follows temperature at the crossings. The mismatch bench's clean part reads 48.7% cold and 50.7% hot at ss and 600 MHz.
+The duty still follows temperature at the crossings (doc/failures/tapbuf-crossing-duty.md).
 
 ## Runs
 
