@@ -2,9 +2,9 @@
 
 kielo_combiner turns the eight-phase line into the output clock. CKI rises at the falls of TAP0N, TAP2N, TAP4N and TAP6N and falls at the rises of TAP1P, TAP3P, TAP5P and TAP7P, so every edge lies on the path that one line edge takes through the cells. Pulse j is a NOR of TAP2jN and TAP(2j+1)P. Two NOR gates merge the pulses in pairs and a NAND joins the pairs, and every series pair in that tree is split into two half stacks of opposite order, so each pulse meets the same stack on both of its edges.
 
-Every tap, P and N, passes a buffer of the same size before it reaches a gate. The line's edges cross mid-rail at only about 2 mV/ps, and a gate on the raw tap would move its pulse edge by about 1 ps for each millivolt of threshold. Only the buffer's first stage sees that slow edge. Its output stage drives the pulse gates with edges of 40 to 120 mV/ps, where the 12 mV threshold spread of a 4-fin pulse gate moves the edge by 0.1 to 0.3 ps. The PFD takes the buffered TAP0N and TAP8N (BUF0N and BUF8N), so the loop closes on the same path as the output edges.
+Every tap, P and N, passes a buffer of the same size before it reaches a gate. The line's edges cross mid-rail at only about 2 mV/ps, and a gate on the raw tap would move its pulse edge by about 1 ps for each millivolt of threshold. Only the buffer's first stage sees that slow edge. Its output stage drives the pulse gates with edges of 33 to 90 mV/ps, where the 12 mV threshold spread of a 4-fin pulse gate moves the edge by 0.15 to 0.4 ps. The PFD takes the buffered TAP0N and TAP8N (BUF0N and BUF8N), so the loop closes on the same path as the output edges.
 
-Every buffer output carries the same load: one pulse gate input and one copy of the PFD's 4-fin input inverter. BUF0N and BUF8N drive the PFD's own inverters. The buffers of the taps that the combiner does not use drive spare pulse gates (odd tap N to next even tap P), and BUF8N drives a whole copy of pulse gate 0 with a copy of the merge gate input on its output, because the loop locks BUF8N to BUF0N. The spare rails draw the same charge from the line as the used ones (within 0.014% at every corner).
+Every buffer output carries the same load: one pulse gate input and one copy of the PFD's 4-fin input inverter. BUF0N and BUF8N drive the PFD's own inverters. The buffers of the taps that the combiner does not use drive spare pulse gates (odd tap N to next even tap P), and BUF8N drives a whole copy of pulse gate 0 with a copy of the merge gate input on its output, because the loop locks BUF8N to BUF0N. The spare rails draw the same charge from the line as the used ones (within 0.02% at every corner).
 
 ## Ports
 
@@ -22,7 +22,7 @@ Every buffer output carries the same load: one pulse gate input and one copy of 
 | Devices | Size | Reason |
 |---|---|---|
 | First stage (NBkS1 to NBkS4) | nmos_slvt 28 + 28, pmos_slvt 44 + 44, series pairs | The pulse widths follow its switching point at about 1 ps a millivolt. slvt series pairs move that point by 12 mV over tt, ss and ff, against 15 mV for rvt, and draw about a quarter of the power of single slvt devices. The 144 fins of gate equal the rvt 72 + 72 that the line is sized against. The pmos share sets the point 2 mV above mid-rail at tt. |
-| Second stage (NBkS5, NBkS6) | nmos_rvt 5, pmos_rvt 4 | Edges of 40 to 120 mV/ps into the pulse gates. A 12-fin stage rang under the tuning decks' 5 ps steps. The stronger nmos starts the pulses early enough to centre the duty at tt. |
+| Second stage (NBkS5, NBkS6) | nmos_rvt 3, pmos_rvt 3 | Edges of 33 to 90 mV/ps into the pulse gates. A 12-fin stage rang under the tuning decks' 5 ps steps. At 3 fins the duty stays within 47 to 53% from ss, -40 C to ff, 125 C. |
 | PFD inverter copies (NPIkS) | rvt 4 / 4 and 0.6 fF | Same as the PFD's input inverter on BUF0N and BUF8N |
 | Pulse and spare gates (N1 to N36) | nmos_slvt 4, pmos_slvt 4 + 4 in series | 12.5 mV of threshold spread a device. The weak pull-up's slow rise shortens the pulses most at ss and takes up the first stage's drift over the corners. |
 | Tap 8 merge copy (N37, N38) | rvt 2 / 4 | Same gate load on DUMMYT8 as on PULSE0 |
@@ -51,48 +51,54 @@ It prints the rms delay error of each buffer on the combiner's path against the 
 
 ## Results
 
-Combiner bench, `python3 benches/combiner_run.py` on commit 16c03ce:
+Combiner bench, `python3 benches/combiner_run.py` on commit 71bbd52:
 
 | Corner | Spine duty, 1 GHz (%) | Spine duty, 600 MHz (%) | Buffer delay 0N / 1P (ps) | Slope at the pulse gate 0N / 1P (mV/ps) | Move of tap 4 (mV) | Power, 1 GHz, combiner / output buffer (uW) |
 |---|---|---|---|---|---|---|
-| tt | 49.68 | 49.92 | 14.6 / 18.3 | 88 / 62 | 2.8 | 375 / 122 |
-| ss | 50.35 | 50.54 | 14.4 / 26.3 | 58 / 41 | 2.5 | 343 / 126 |
-| ff | 48.98 | 49.43 | 13.6 / 13.0 | 115 / 89 | 3.1 | 491 / 117 |
+| tt | 49.28 | 49.68 | 16.1 / 18.9 | 64 / 52 | 2.8 | 374 / 122 |
+| ss | 49.77 | 50.20 | 16.8 / 27.4 | 42 / 33 | 2.5 | 343 / 126 |
+| ff | 48.64 | 49.23 | 14.7 / 13.3 | 88 / 72 | 3.2 | 490 / 117 |
 
-The four cycles agree within 0.05 ps at every corner. Doubled wire load at tt shortens the high times by 0.2 to 0.3 ps and delays the output by 5.9 ps. The spread of the tap rail charge over taps 1 to 8 is at most 0.014%. The first cut of the buffers moved tap 4 by 3.7 mV at tt (the same bench with the netlist of commit 1f21c83). The combiner power includes the PFD's two input inverters. Together with the output buffer it is 0.50 mW at tt and 1 GHz.
+The four cycles agree within 0.07 ps at every corner. Doubled wire load at tt shortens the high times by 0.3 to 0.4 ps and delays the output by 6.3 ps. The spread of the tap rail charge over taps 1 to 8 is at most 0.02%. The first cut of the buffers moved tap 4 by 3.7 mV at tt (the same bench with the netlist of commit 1f21c83). The combiner power includes the PFD's two input inverters. Together with the output buffer it is 0.50 mW at tt and 1 GHz. The bench took 57 s of CPU.
 
-Mismatch bench, `python3 benches/tapbuf_mismatch.py` on commit 16c03ce, 30 samples:
+Crossings, `python3 benches/crossings.py --blocks combiner` on commit 71bbd52, spine duty at 1 GHz against the criterion of 47 to 53%:
+
+| tt | ss | ff | ss, -40 C | ff, 125 C, 0.665 V | ff, passives 1.2 | ss, passives 0.8 |
+|---|---|---|---|---|---|---|
+| 49.28 | 49.77 | 48.64 | 47.12 | 52.67 | 48.14 | 51.67 |
+
+Mismatch bench, `python3 benches/tapbuf_mismatch.py` on commit 71bbd52, 30 samples, 171 s of CPU:
 
 | Figure | ss, -40 C | ss, 125 C |
 |---|---|---|
-| Buffer delay error, rms over the nine buffers (ps) | 0.75 to 1.24 | 0.82 to 1.34 |
-| Buffers' tap 4 skew, rms (ps) | 1.28 | 1.38 |
-| Duty of the clean part, cycles 0 to 3 (%) | 48.71 | 50.73 |
-| Duty sigma, cycles 0 to 3 (points) | 0.47, 0.68, 0.67, 0.51 | 0.54, 0.76, 0.74, 0.56 |
-| Worst sample off 50% (points) | -2.60 | +2.65 |
+| Buffer delay error, rms over the nine buffers (ps) | 0.83 to 1.32 | 1.01 to 1.50 |
+| Buffers' tap 4 skew, rms (ps) | 1.38 | 1.57 |
+| Duty of the clean part, 600 MHz (%) | 48.47 | 50.39 |
+| Duty sigma, cycles 0 to 3 (points) | 0.51, 0.72, 0.68, 0.53 | 0.59, 0.82, 0.75, 0.60 |
+| Worst sample off 50% (points) | -2.88 | +2.46 |
 
 The duty sigma stays under 1 point in every cycle. The tap 4 share is above the 1.2 ps that the skew target leaves the buffers (doc/failures/tapbuf-skew-share.md).
 
-Tuning decks, `python3 benches/kielo_bench.py blocks` on commit 16c03ce. With the tuning deck's charge tolerance (chgtol=1e-16) removed, every tuning run at tt and ss runs at its 5 ps ceiling:
+Blocks bench, `python3 benches/kielo_bench.py blocks` on commit 71bbd52 (tt on 0d59dcb, the same netlist). Every tuning run at tt and ss runs at its 5 ps ceiling:
 
-| Corner | Charge tolerance | Result | CPU (s) |
+| Corner | Tuning deck options | Result | CPU (s) |
 |---|---|---|---|
-| tt | removed | passes, no fallback | 77 |
-| ss | removed | passes, no fallback | 70 |
-| tt | 1e-16, as committed | stops at the steady check of band 1's gain run | |
-| ff | 1e-16, as committed | passes at the known start's 3 ps ceiling | 173 |
+| tt | as committed, chgtol=1e-16 | passes | 110 |
+| tt | chgtol removed | passes | 76 |
+| ss | as committed | passes | 94 |
+| ff | as committed | stops at the steady check of band 0 at code 0 | |
 
-The unbuffered combiner took 59 s at tt and the first cut of the buffers 148 s. The charge tolerance doubles the time points of a tuning run and is no longer needed (doc/failures/combiner-tuning-timestep.md). At ff without it, band 0 at code 0 settles too slowly for the steady check (1.15 ps against 0.99 ps), and the first cut of the buffers stopped there with the option as well (1.58 ps).
+The unbuffered combiner took 59 s at tt and the first cut of the buffers 148 s. The charge tolerance is no longer needed and costs about 45% of the CPU at tt, because it doubles the time points of the band end runs (doc/failures/combiner-tuning-timestep.md). At ff, band 0 at code 0 runs about 75 ps longer than its planned period and its delay alternates by 1 to 2 ps from edge to edge (997.1, 1003.2, 998.4, 1001.2, 999.3 ps), and the first cut of the buffers stopped at the same check.
 
-Loop runs at 1 GHz and +50 ps of wake error, `python3 benches/kielo_bench.py loop --fref 1e9` on commit 16c03ce with the charge tolerance removed, give these spine duties:
+Loop runs at 1 GHz and +50 ps of wake error, `python3 benches/kielo_bench.py loop --fref 1e9` on commit 71bbd52:
 
 | Corner | Duty, cycles 0 to 3 (%) | Static phase (ps) | Power (mW) | CPU (s) |
 |---|---|---|---|---|
-| tt | 51.34, 51.38, 51.26, 52.24 | 1.87 | 5.22 | 64 |
-| ss | 50.59, 50.90, 50.57, 52.62 | 6.74 | 4.75 | 71 |
+| tt | 50.96, 51.05, 50.89, 51.87 | 1.71 | 5.22 | 133 |
+| ss | 50.03, 50.37, 50.06, 52.11 | 6.78 | 4.75 | 134 |
 
-The loop deck has 924 devices. Every cycle runs about 1 point long at tt, because the line's header still makes up the pulses of the earlier combiner, which ran about 1% short. Cycle 3 also carries the static phase.
+The loop deck has 924 devices. The cycles run long at tt because the line's header still makes up the pulses of the earlier combiner, which ran about 1% short, and cycle 3 also carries the static phase. The same tt run with the loop deck's charge tolerance removed took 64 s on commit 16c03ce.
 
 ## Special cases
 
-The first stage's switching point still follows temperature. At ss and 600 MHz the CKI duty of the mismatch bench's clean part reads 50.7% at 125 C and 48.7% at -40 C. The combiner was not run at ff and 125 C.
+The first stage's switching point follows temperature more than process, so the duty is lowest at ss, -40 C and highest at ff, 125 C (doc/failures/tapbuf-crossing-duty.md). The crossings at 0.735 V were not run.
