@@ -26,7 +26,7 @@ Every buffer output carries the same load: one pulse gate input and one copy of 
 | PFD inverter copies (NPIkS) | rvt 4 / 4 and 0.6 fF | Same as the PFD's input inverter on BUF0N and BUF8N |
 | Pulse and spare gates (N1 to N36) | nmos_slvt 4, pmos_slvt 4 + 4 in series | 12.5 mV of threshold spread a device. The weak pull-up's slow rise shortens the pulses most at ss and takes up the first stage's drift over the corners. |
 | Tap 8 merge copy (N37, N38) | rvt 2 / 4 | Same gate load on DUMMYT8 as on PULSE0 |
-| Merge and join gates (N41 to N58) | rvt 2 and 2 + 2, 3 and 2 + 2 | Half stacks of opposite order, as before |
+| Merge and join gates (N41 to N58) | rvt 2 and 2 + 2, 3 and 2 + 2 | Half stacks of opposite order, so every pulse meets the same stack |
 | Node capacitors (CS_) | 1 fF, 1.4 fF on spare gate outputs | Hold each gate output and stack node to an edge that the tuning decks' 5 ps steps can follow |
 
 The combiner has 198 devices, against 54 without the buffers. At about 32 us of one core per device and time point in CI, you pay for each of them in the loop deck.
