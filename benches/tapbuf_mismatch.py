@@ -67,15 +67,17 @@ npfd8n pfd8 buf8n 0 0 nmos_rvt l=20n nfin=4
 npfd8p pfd8 buf8n vdd vdd pmos_rvt l=20n nfin=4
 cpfd8 pfd8 0 {{0.6f*cspread}}
 
-* preset the levels before the first edge
-.nodeset v(tap0p)=0 v(tap1p)=0 v(tap2p)=0 v(tap3p)=0 v(tap4p)=0 v(tap5p)=0 v(tap6p)=0 v(tap7p)=0 v(tap8p)=0
+* start from the levels before the first edge
+.ic v(tap0p)=0 v(tap1p)=0 v(tap2p)=0 v(tap3p)=0 v(tap4p)=0 v(tap5p)=0 v(tap6p)=0 v(tap7p)=0 v(tap8p)=0
 + v(tap0n)={{vdd}} v(tap1n)={{vdd}} v(tap2n)={{vdd}} v(tap3n)={{vdd}} v(tap4n)={{vdd}} v(tap5n)={{vdd}}
 + v(tap6n)={{vdd}} v(tap7n)={{vdd}} v(tap8n)={{vdd}} v(xcomb.pair01)={{vdd}} v(xcomb.pair23)={{vdd}} v(cki)=0
 {buffers}
-+ v(xobuf.ab)={{vdd}} v(xobuf.b1)=0 v(xobuf.b2)={{vdd}} v(ckout)=0
++ v(xobuf.ab)={{vdd}} v(xobuf.b1)=0 v(xobuf.b2)={{vdd}} v(ckout)=0 v(en)={{vdd}} v(pfd0)=0 v(pfd8)=0
++ v(buf0n)={{vdd}} v(buf8n)={{vdd}}
 
+* Start without an operating point, because gmin and source stepping fail on some cold samples
 .options method=trap
-.tran 1p {stop:.6e} 0 {step:.6e}
+.tran 1p {stop:.6e} 0 {step:.6e} uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -117,8 +119,12 @@ def combiner_text(cells):
     return match.group(0)
 
 
-def sample_subckt(text, rng, name):
-    """The subcircuit renamed, with a threshold offset of 25 mV over root nfin on every device."""
+def sample_subckt(text, rng, name, only=None):
+    """The subcircuit renamed, with a threshold offset of 25 mV over root nfin on every device.
+
+    With only set, devices whose names do not match it keep their draw but get no offset, so the
+    samples stay the same parts.
+    """
     lines, count = [], 0
     for line in text.splitlines():
         if re.match(r"(?i)^\.subckt\s", line):
@@ -131,6 +137,8 @@ def sample_subckt(text, rng, name):
             if not fins:
                 raise SimulationError(f"device without nfin: {line}")
             offset = rng.normal(0.0, SIGMA_ONE_FIN / np.sqrt(int(fins.group(1))))
+            if only and not re.fullmatch(only, body.split()[0], flags=re.IGNORECASE):
+                offset = 0.0
             line = f"{body.rstrip()} delvtrand={offset:.6e}"
             count += 1
         lines.append(line)
@@ -224,7 +232,29 @@ def summary(clean, samples):
 
 # Runs
 
-def simulate(temp, seed):
+def preset_levels():
+    """Levels of the combiner's inner nodes before the first edge, in groups of a few.
+
+    The stack nodes of the off first-stage pairs are held only by leakage, so they start at the
+    rail of their on neighbour and settle within the first period.
+    """
+    groups = []
+    for k in range(9):
+        for side, bx, buf, inverter in (("p", "{vdd}", "0", "{vdd}"), ("n", "0", "{vdd}", "0")):
+            group = [(f"bx{k}{side}", bx), (f"ns{k}{side}", "0"), (f"ps{k}{side}", "{vdd}")]
+            group.append((f"buf{k}{side}", buf) if f"{k}{side}" not in ("0n", "8n") else None)
+            group.append((f"pi{k}{side}", inverter) if f"{k}{side}" not in ("0n", "8n") else None)
+            groups.append([item for item in group if item])
+    gates = [(f"pulse{j}", "0") for j in range(4)] + [(f"dummy{j}", "0") for j in range(4)]
+    stacks = [(f"stack{j}", "{vdd}") for j in range(4)] + [(f"dstack{j}", "{vdd}") for j in range(4)]
+    rest = [("dummyt8", "0"), ("dstackt8", "{vdd}"), ("merget8", "{vdd}"), ("dummyt0", "{vdd}"),
+            ("pstack01a", "{vdd}"), ("pstack01b", "{vdd}"), ("pstack23a", "{vdd}"), ("pstack23b", "{vdd}"),
+            ("nstacka", "0"), ("nstackb", "0")]
+    groups += [gates, stacks, rest]
+    return groups
+
+
+def simulate(temp, seed, only=None):
     label = f"t{temp:+.0f}_" + ("clean" if seed is None else f"s{seed}")
     rundir = ROOT / "build" / "tapbuf_mismatch" / label
     prepare(rundir, CORNER, temp=temp)
@@ -234,12 +264,12 @@ def simulate(temp, seed):
         subckt = "kielo_combiner"
     else:
         subckt = "kielo_combiner_sample"
-        text, _ = sample_subckt(combiner_text(cells), np.random.default_rng(seed), subckt)
+        text, _ = sample_subckt(combiner_text(cells), np.random.default_rng(seed), subckt, only)
         (rundir / "sample.spice").write_text(text)
     vdd = CORNERS[CORNER]["vdd"]
     sources = "\n".join(f"xt{k} tap{k}p tap{k}n tapsource k={k}" for k in range(9))
-    buffers = "\n".join(f"+ v(xcomb.bx{k}p)={{vdd}} v({buffer_name(k, 'p')})=0 v(xcomb.bx{k}n)=0 v({buffer_name(k, 'n')})={{vdd}}"
-                        for k in range(9))
+    buffers = "\n".join("+ " + " ".join(f"v(xcomb.{node})={level}" for node, level in group)
+                        for group in preset_levels())
     deck = DECK.format(period=PERIOD, ramp=vdd / SLEW, start=START, sources=sources, buffers=buffers, subckt=subckt,
                        stop=STOP, step=STEP, vectors=" ".join(vectors()))
     (rundir / "sample.sp").write_text(deck)
@@ -254,13 +284,14 @@ def main():
     parser = argparse.ArgumentParser(description="tap buffer and combiner mismatch at ss, hot and cold")
     parser.add_argument("--samples", type=int, default=len(SEEDS))
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--only", help="offsets only on devices whose names match this pattern, for example NB.*")
     args = parser.parse_args()
     seeds = SEEDS[:args.samples]
 
     # run the clean parts and the samples, two decks at a time
     results = {}
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        jobs = {(temp, seed): pool.submit(simulate, temp, seed) for temp in TEMPERATURES
+        jobs = {(temp, seed): pool.submit(simulate, temp, seed, args.only) for temp in TEMPERATURES
                 for seed in [None, *seeds]}
         try:
             for (temp, seed), job in jobs.items():

@@ -46,6 +46,15 @@ def test_every_device_takes_an_offset_over_root_fins():
     assert "Cw_Y Y VSS {cwire*cspread*wirex}" in text
 
 
+def test_only_keeps_the_draws_of_the_other_devices():
+    text, count = bench.sample_subckt(COMBINER, Draws(2.0), "s", only="NB2")
+    offsets = [float(line.split("delvtrand=")[1]) for line in text.splitlines() if line.startswith("N")]
+    assert count == 2 and offsets == pytest.approx([0.0, 2 * 0.025 / 4])
+    seeded, _ = bench.sample_subckt(COMBINER, np.random.default_rng(3), "s", only="NB2")
+    full, _ = bench.sample_subckt(COMBINER, np.random.default_rng(3), "s")
+    assert seeded.splitlines()[-3] == full.splitlines()[-3]
+
+
 def test_seeded_samples_repeat():
     first, _ = bench.sample_subckt(COMBINER, np.random.default_rng(7), "s")
     second, _ = bench.sample_subckt(COMBINER, np.random.default_rng(7), "s")
