@@ -57,14 +57,37 @@ Npfd8n pfd8 buf8n 0 0 nmos_rvt l=20n nfin=4
 Npfd8p pfd8 buf8n vddc vddc pmos_rvt l=20n nfin=4
 Cpfd8 pfd8 0 {0.6f*cspread}
 
-* preset the levels before the first edge
-* Without these the ss operating point needed source stepping after gmin stepping failed.
-.nodeset v(tap0p)=0 v(tap1p)=0 v(tap2p)=0 v(tap3p)=0 v(tap4p)=0 v(tap5p)=0 v(tap6p)=0 v(tap7p)=0 v(tap8p)=0
-+ v(tap0n)={vdd} v(tap1n)={vdd} v(tap2n)={vdd} v(tap3n)={vdd} v(tap4n)={vdd} v(tap5n)={vdd} v(tap6n)={vdd} v(tap7n)={vdd} v(tap8n)={vdd}
-+ v(xcomb.pair01)={vdd} v(xcomb.pair23)={vdd} v(cki)=0 v(en)=0
-+ v(xbuf.ab)={vdd} v(xbuf.b1)=0 v(xbuf.b2)={vdd} v(y)=0
+* start from the levels before the first edge
+* The stack nodes of the off first-stage pairs are held only by leakage, and at -40 C gmin and
+* source stepping found no operating point, so the run starts from these levels instead.
+.ic v(tap0p)=0 v(tap1p)=0 v(tap2p)=0 v(tap3p)=0 v(tap4p)=0 v(tap5p)=0 v(tap6p)=0 v(tap7p)=0 v(tap8p)=0
++ v(tap0n)={vdd} v(tap1n)={vdd} v(tap2n)={vdd} v(tap3n)={vdd} v(tap4n)={vdd} v(tap5n)={vdd}
++ v(tap6n)={vdd} v(tap7n)={vdd} v(tap8n)={vdd} v(ref4p)=0 v(ref4n)={vdd}
++ v(xcomb.pair01)={vdd} v(xcomb.pair23)={vdd} v(cki)=0 v(buf0n)={vdd} v(buf8n)={vdd} v(pfd0)=0 v(pfd8)=0
++ v(xcomb.bx0p)={vdd} v(xcomb.ns0p)=0 v(xcomb.ps0p)={vdd} v(xcomb.buf0p)=0 v(xcomb.pi0p)={vdd}
++ v(xcomb.bx0n)=0 v(xcomb.ns0n)=0 v(xcomb.ps0n)={vdd}
++ v(xcomb.bx1p)={vdd} v(xcomb.ns1p)=0 v(xcomb.ps1p)={vdd} v(xcomb.buf1p)=0 v(xcomb.pi1p)={vdd}
++ v(xcomb.bx1n)=0 v(xcomb.ns1n)=0 v(xcomb.ps1n)={vdd} v(xcomb.buf1n)={vdd} v(xcomb.pi1n)=0
++ v(xcomb.bx2p)={vdd} v(xcomb.ns2p)=0 v(xcomb.ps2p)={vdd} v(xcomb.buf2p)=0 v(xcomb.pi2p)={vdd}
++ v(xcomb.bx2n)=0 v(xcomb.ns2n)=0 v(xcomb.ps2n)={vdd} v(xcomb.buf2n)={vdd} v(xcomb.pi2n)=0
++ v(xcomb.bx3p)={vdd} v(xcomb.ns3p)=0 v(xcomb.ps3p)={vdd} v(xcomb.buf3p)=0 v(xcomb.pi3p)={vdd}
++ v(xcomb.bx3n)=0 v(xcomb.ns3n)=0 v(xcomb.ps3n)={vdd} v(xcomb.buf3n)={vdd} v(xcomb.pi3n)=0
++ v(xcomb.bx4p)={vdd} v(xcomb.ns4p)=0 v(xcomb.ps4p)={vdd} v(xcomb.buf4p)=0 v(xcomb.pi4p)={vdd}
++ v(xcomb.bx4n)=0 v(xcomb.ns4n)=0 v(xcomb.ps4n)={vdd} v(xcomb.buf4n)={vdd} v(xcomb.pi4n)=0
++ v(xcomb.bx5p)={vdd} v(xcomb.ns5p)=0 v(xcomb.ps5p)={vdd} v(xcomb.buf5p)=0 v(xcomb.pi5p)={vdd}
++ v(xcomb.bx5n)=0 v(xcomb.ns5n)=0 v(xcomb.ps5n)={vdd} v(xcomb.buf5n)={vdd} v(xcomb.pi5n)=0
++ v(xcomb.bx6p)={vdd} v(xcomb.ns6p)=0 v(xcomb.ps6p)={vdd} v(xcomb.buf6p)=0 v(xcomb.pi6p)={vdd}
++ v(xcomb.bx6n)=0 v(xcomb.ns6n)=0 v(xcomb.ps6n)={vdd} v(xcomb.buf6n)={vdd} v(xcomb.pi6n)=0
++ v(xcomb.bx7p)={vdd} v(xcomb.ns7p)=0 v(xcomb.ps7p)={vdd} v(xcomb.buf7p)=0 v(xcomb.pi7p)={vdd}
++ v(xcomb.bx7n)=0 v(xcomb.ns7n)=0 v(xcomb.ps7n)={vdd} v(xcomb.buf7n)={vdd} v(xcomb.pi7n)=0
++ v(xcomb.bx8p)={vdd} v(xcomb.ns8p)=0 v(xcomb.ps8p)={vdd} v(xcomb.buf8p)=0 v(xcomb.pi8p)={vdd}
++ v(xcomb.bx8n)=0 v(xcomb.ns8n)=0 v(xcomb.ps8n)={vdd}
++ v(xcomb.pulse0)=0 v(xcomb.pulse1)=0 v(xcomb.pulse2)=0 v(xcomb.pulse3)=0 v(xcomb.dummy0)=0 v(xcomb.dummy1)=0 v(xcomb.dummy2)=0 v(xcomb.dummy3)=0
++ v(xcomb.stack0)={vdd} v(xcomb.stack1)={vdd} v(xcomb.stack2)={vdd} v(xcomb.stack3)={vdd} v(xcomb.dstack0)={vdd} v(xcomb.dstack1)={vdd} v(xcomb.dstack2)={vdd} v(xcomb.dstack3)={vdd}
++ v(xcomb.dummyt8)=0 v(xcomb.dstackt8)={vdd} v(xcomb.merget8)={vdd} v(xcomb.dummyt0)={vdd} v(xcomb.pstack01a)={vdd} v(xcomb.pstack01b)={vdd} v(xcomb.pstack23a)={vdd} v(xcomb.pstack23b)={vdd} v(xcomb.nstacka)=0 v(xcomb.nstackb)=0
++ v(en)=0 v(xbuf.ab)={vdd} v(xbuf.b1)=0 v(xbuf.b2)={vdd} v(y)=0
 
-.tran 0.5p {tstop} 0 0.5p
+.tran 0.5p {tstop} 0 0.5p uic
 
 * measure parking and supply current over the last two periods
 .meas tran ypark MAX v(y) FROM=0 TO={tenable}

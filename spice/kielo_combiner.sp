@@ -218,34 +218,34 @@ N33 DUMMYT8 BUF8N VSS VSS nmos_slvt l=20n nfin=4 $ copy of N1
 N34 DUMMYT8 VSS VSS VSS nmos_slvt l=20n nfin=4 $ copy of N2, held off
 N35 DSTACKT8 VSS VDD VDD pmos_slvt l=20n nfin=4 $ copy of N3, held on
 N36 DUMMYT8 BUF8N DSTACKT8 VDD pmos_slvt l=20n nfin=4 $ copy of N4
-N37 MERGET8 DUMMYT8 VSS VSS nmos_rvt l=20n nfin=2 $ copy of the merge gate's nmos input
-N38 MERGET8 DUMMYT8 VDD VDD pmos_rvt l=20n nfin=4 $ copy of its two pmos inputs
+N37 MERGET8 DUMMYT8 VSS VSS nmos_rvt l=20n nfin=4 $ copy of the merge gate's nmos input
+N38 MERGET8 DUMMYT8 VDD VDD pmos_rvt l=20n nfin=8 $ copy of its two pmos inputs
 N39 DUMMYT0 BUF0P VSS VSS nmos_slvt l=20n nfin=4 $ copy of N2
 N40 DUMMYT0 BUF0P VDD VDD pmos_slvt l=20n nfin=4 $ copy of N3 with its inner device on
 
 * merge the pulses in pairs
 * Each series pair is split into two half stacks of opposite order, so every pulse sees
 * the same stack on both edges. Plain stacks spread the 4 GHz output cycles over 6 ps.
-N41 PAIR01 PULSE0 VSS VSS nmos_rvt l=20n nfin=2 $ pulls low at tap 0
-N42 PAIR01 PULSE1 VSS VSS nmos_rvt l=20n nfin=2 $ pulls low at tap 2
-N43 PSTACK01A PULSE0 VDD VDD pmos_rvt l=20n nfin=2 $ half of a 4-fin series pair
-N44 PAIR01 PULSE1 PSTACK01A VDD pmos_rvt l=20n nfin=2 $ half of a 4-fin series pair
-N45 PSTACK01B PULSE1 VDD VDD pmos_rvt l=20n nfin=2 $ mirror half stack
-N46 PAIR01 PULSE0 PSTACK01B VDD pmos_rvt l=20n nfin=2 $ mirror half stack
-N47 PAIR23 PULSE2 VSS VSS nmos_rvt l=20n nfin=2 $ pulls low at tap 4
-N48 PAIR23 PULSE3 VSS VSS nmos_rvt l=20n nfin=2 $ pulls low at tap 6
-N49 PSTACK23A PULSE2 VDD VDD pmos_rvt l=20n nfin=2 $ as N43
-N50 PAIR23 PULSE3 PSTACK23A VDD pmos_rvt l=20n nfin=2 $ as N44
-N51 PSTACK23B PULSE3 VDD VDD pmos_rvt l=20n nfin=2 $ as N45
-N52 PAIR23 PULSE2 PSTACK23B VDD pmos_rvt l=20n nfin=2 $ as N46
+N41 PAIR01 PULSE0 VSS VSS nmos_rvt l=20n nfin=4 $ pulls low at tap 0, at 2 fins this tree set most of the duty spread under mismatch
+N42 PAIR01 PULSE1 VSS VSS nmos_rvt l=20n nfin=4 $ pulls low at tap 2
+N43 PSTACK01A PULSE0 VDD VDD pmos_rvt l=20n nfin=4 $ half of a series pair of 8 fins
+N44 PAIR01 PULSE1 PSTACK01A VDD pmos_rvt l=20n nfin=4 $ half of a series pair of 8 fins
+N45 PSTACK01B PULSE1 VDD VDD pmos_rvt l=20n nfin=4 $ mirror half stack
+N46 PAIR01 PULSE0 PSTACK01B VDD pmos_rvt l=20n nfin=4 $ mirror half stack
+N47 PAIR23 PULSE2 VSS VSS nmos_rvt l=20n nfin=4 $ pulls low at tap 4
+N48 PAIR23 PULSE3 VSS VSS nmos_rvt l=20n nfin=4 $ pulls low at tap 6
+N49 PSTACK23A PULSE2 VDD VDD pmos_rvt l=20n nfin=4 $ as N43
+N50 PAIR23 PULSE3 PSTACK23A VDD pmos_rvt l=20n nfin=4 $ as N44
+N51 PSTACK23B PULSE3 VDD VDD pmos_rvt l=20n nfin=4 $ as N45
+N52 PAIR23 PULSE2 PSTACK23B VDD pmos_rvt l=20n nfin=4 $ as N46
 
 * join the pairs
-N53 CKI PAIR01 VDD VDD pmos_rvt l=20n nfin=3 $ rising edge at taps 0 and 2
-N54 CKI PAIR23 VDD VDD pmos_rvt l=20n nfin=3 $ rising edge at taps 4 and 6
-N55 CKI PAIR01 NSTACKA VSS nmos_rvt l=20n nfin=2 $ half of a 4-fin series pair
-N56 NSTACKA PAIR23 VSS VSS nmos_rvt l=20n nfin=2 $ half of a 4-fin series pair
-N57 CKI PAIR23 NSTACKB VSS nmos_rvt l=20n nfin=2 $ mirror half stack
-N58 NSTACKB PAIR01 VSS VSS nmos_rvt l=20n nfin=2 $ mirror half stack
+N53 CKI PAIR01 VDD VDD pmos_rvt l=20n nfin=6 $ rising edge at taps 0 and 2, sized with the merge gates
+N54 CKI PAIR23 VDD VDD pmos_rvt l=20n nfin=6 $ rising edge at taps 4 and 6
+N55 CKI PAIR01 NSTACKA VSS nmos_rvt l=20n nfin=4 $ half of a series pair of 8 fins
+N56 NSTACKA PAIR23 VSS VSS nmos_rvt l=20n nfin=4 $ half of a series pair of 8 fins
+N57 CKI PAIR23 NSTACKB VSS nmos_rvt l=20n nfin=4 $ mirror half stack
+N58 NSTACKB PAIR01 VSS VSS nmos_rvt l=20n nfin=4 $ mirror half stack
 
 * slow the gate and stack nodes
 * Each gate output and stack node carries 1 fF. With the wire load alone these nodes switched in
@@ -271,12 +271,12 @@ CS_PSTACK23A PSTACK23A VSS {1f*cspread}
 CS_PSTACK23B PSTACK23B VSS {1f*cspread}
 CS_NSTACKA NSTACKA VSS {1f*cspread}
 CS_NSTACKB NSTACKB VSS {1f*cspread}
-* The spare gate outputs carry 1 fF and about 0.4 fF for the merge gate input they lack.
-CS_DUMMY0 DUMMY0 VSS {1.4f*cspread}
-CS_DUMMY1 DUMMY1 VSS {1.4f*cspread}
-CS_DUMMY2 DUMMY2 VSS {1.4f*cspread}
-CS_DUMMY3 DUMMY3 VSS {1.4f*cspread}
-CS_DUMMYT0 DUMMYT0 VSS {1.4f*cspread}
+* The spare gate outputs carry 1 fF and about 0.8 fF for the merge gate input they lack.
+CS_DUMMY0 DUMMY0 VSS {1.8f*cspread}
+CS_DUMMY1 DUMMY1 VSS {1.8f*cspread}
+CS_DUMMY2 DUMMY2 VSS {1.8f*cspread}
+CS_DUMMY3 DUMMY3 VSS {1.8f*cspread}
+CS_DUMMYT0 DUMMYT0 VSS {1.8f*cspread}
 
 * add wire load
 Cw_BX0P BX0P VSS {cwire*cspread*wirex}
