@@ -265,6 +265,7 @@ CS_DSTACK2 DSTACK2 VSS {1f*cspread}
 CS_DSTACK3 DSTACK3 VSS {1f*cspread}
 CS_DSTACKT8 DSTACKT8 VSS {1f*cspread}
 CS_DUMMYT8 DUMMYT8 VSS {1f*cspread}
+CS_MERGET8 MERGET8 VSS {1f*cspread}
 CS_PSTACK01A PSTACK01A VSS {1f*cspread}
 CS_PSTACK01B PSTACK01B VSS {1f*cspread}
 CS_PSTACK23A PSTACK23A VSS {1f*cspread}
