@@ -29,9 +29,11 @@ The charge tolerance of 1e-16 more than doubles the time points where the decks 
 
 The second stage has 5 fins (nmos) and 4 (pmos), every gate output and stack node of the combiner carries 1 fF (1.4 fF on the spare gate outputs, which lack the merge gate input), and the tap 8 dummy is a whole copy of pulse gate 0 with a copy of the merge gate input on its output. With the final netlist (commit 16c03ce) the tuning decks run at 5 ps with the same time points as the unbuffered combiner, and the blocks bench at tt takes 77 s of CPU without the charge tolerance (see doc/combiner.md).
 
+When the merge and join gates were doubled (commit 08a2c5b), the copy of the merge gate input on the tap 8 dummy became a 12-fin inverter with only its wire load. It rang at the tap 8 edge, and the first gain run at tt fell back to 3 ps (116 s of CPU without the charge tolerance). With 1 fF on its output as on every other gate output (commit 2bba195) the blocks bench at tt takes 74 s without the charge tolerance and 115 s with it, every run at 5 ps.
+
 ## Still open
 
-With the charge tolerance of 1e-16 still in the tuning deck of benches/kielo_bench.py, the tt blocks bench on commit 16c03ce stops at the steady check of band 1's gain run (1176.96 and 1176.38 ps, 0.58 ps against the 0.5 ps tolerance), where the run without the option reads 1176.3 and 1176.3 ps. The option is no longer needed by the combiner and should be removed from the tuning and loop decks.
+With the charge tolerance of 1e-16 still in the tuning deck of benches/kielo_bench.py, the tt blocks bench on commit 16c03ce stopped at the steady check of band 1's gain run (1176.96 and 1176.38 ps, 0.58 ps against the 0.5 ps tolerance), where the run without the option read 1176.3 and 1176.3 ps. Later netlists pass that check with the option, but it still costs about 55% more CPU in the blocks bench and about twice the CPU of a loop run. It is no longer needed by the combiner and should be removed from the tuning and loop decks.
 
 ## Runs
 

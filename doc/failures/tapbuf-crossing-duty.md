@@ -20,11 +20,11 @@ The first stage's switching point follows temperature far more than process. A D
 | 4, 3 / 3 | 49.28 | 49.77 | 48.64 | 47.12 | 52.67 | 48.14 | 51.67 |
 | 4, 3 / 2 | 50.87 | 52.20 | 49.77 | 48.87 | 54.42 | 49.35 | 53.89 |
 
-All figures are the spine duty at 1 GHz in percent.
+All figures are the spine duty at 1 GHz in percent. With the merge and join gates then doubled (commit 2bba195) the last-but-one row reads 49.14, 49.96, 48.39, 47.26, 52.23, 48.05 and 51.38%, because the faster tree follows the corners less.
 
 ## Fix
 
-The second stage has 3 fins a side (commit 0d59dcb). Every condition of the crossing run is then within 47 to 53%, with 0.12 points to spare at ss, -40 C. The corners read 49.28 (tt), 49.77 (ss) and 48.64% (ff), so the worst corner moved from 1.02 to 1.36 points off 50%. A first stage whose switching point does not follow temperature would need single slvt devices at equal fins, which hold it within 2 mV over temperature but sit 18 mV below mid-rail and draw four times the power.
+The second stage has 3 fins a side (commit 0d59dcb). Every condition of the crossing run is then within 47 to 53%, with 0.12 points to spare at ss, -40 C, and 0.26 points since the merge gates were doubled. The corners read 49.14 (tt), 49.96 (ss) and 48.39% (ff) on commit 2bba195, so the worst corner moved from 1.02 to 1.61 points off 50%, over the 1.2 points that the combiner and output buffer have in the duty budget. A first stage whose switching point does not follow temperature would need single slvt devices at equal fins, which hold it within 2 mV over temperature but sit 18 mV below mid-rail and draw four times the power.
 
 ## Runs
 

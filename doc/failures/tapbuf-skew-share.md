@@ -12,7 +12,7 @@ Each buffer's delay error is 0.75 to 1.34 ps rms, most of it the first stage's s
 
 Series pairs of 36 and 56 fins (184 fins of gate) gave 1.15 ps cold and 1.26 ps hot, with the duty at 1 GHz at 49.5, 50.1 and 48.8% (tt, ss, ff) and 94 uW more at tt. That load is 28% more than the line is sized against, so the 144-fin stage was kept.
 
-The second stage then went down to 3 fins a side to hold the duty at the crossings (doc/failures/tapbuf-crossing-duty.md). Its own threshold spread now shows on the first stage's output edge, and the share rose to 1.38 ps cold and 1.57 ps hot, with each buffer at 0.83 to 1.50 ps (commit 0d59dcb with the bench's presets of the following commit). This is the figure that stands. The 184-fin first stage would bring it back to about 1.2 and 1.4 ps if the line can take the load.
+The second stage then went down to 3 fins a side to hold the duty at the crossings (doc/failures/tapbuf-crossing-duty.md). Its own threshold spread now shows on the first stage's output edge, and the share rose to 1.38 ps cold and 1.57 ps hot, with each buffer at 0.83 to 1.50 ps (commit 0d59dcb, and the same on commit 2bba195). This is the figure that stands. The 184-fin first stage would bring it back to about 1.2 and 1.4 ps if the line can take the load.
 
 ## Runs
 
