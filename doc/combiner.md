@@ -49,6 +49,8 @@ python3 benches/tapbuf_mismatch.py
 
 It prints the rms delay error of each buffer on the combiner's path against the clean part, the buffers' share of the tap 4 skew, b4 - (b0 + b8)/2, and the sigma of each output cycle's duty. A cycle's duty is its CKI high time over a quarter period, less an eighth of b8 - b0, which is how far the loop closes each cell up once it has put BUF8N one period after BUF0N.
 
+To see which devices set the spread, `--only` takes a pattern of device names (for example `--only "NB.*"` for the buffers) and puts the offsets on those devices alone, with each sample's draws unchanged.
+
 ## Results
 
 Combiner bench, `python3 benches/combiner_run.py` on commit 2bba195:
