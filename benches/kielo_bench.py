@@ -289,7 +289,7 @@ xbias vcx d0 d1 d2 d3 d4 d5 d6 d7 band1 band2 band3 band4 bias_en vbn vbp icp vm
 + vdd 0 kielo_bias
 xcpl up upb dn dnb icp 0 0 vmid vcx vdd 0 kielo_cp
 
-.options method={method} chgtol=1e-16
+.options method={method}
 .tran 1p {stop:.6g} 0 {ceiling:.6g} {mode}
 .control
 set wr_singlescale
@@ -1138,7 +1138,7 @@ cspine ckout 0 {spine}
 
 * Start from a supply ramp with every node at 0 V, because the whole deck's operating point
 * does not converge (gmin and source stepping both fail at tt).
-.options method={method} chgtol=1e-16
+.options method={method}
 .tran 1p {limit:.6g} 0 {ceiling:.6g} uic
 
 * Run to the fall of STBY, then on in chunks until settled or to the planned cycles
