@@ -110,29 +110,6 @@ NB5 VBP EN VDD VDD pmos_lvt l=20n nfin=8 $ park VBP high
 * Use the ladder foot as the inverted enable. It rises to VDD through the ladder once NL1 opens.
 NB4 VBN LBOT VSS VSS nmos_lvt l=20n nfin=8 $ park VBN low
 
-* Speed up the start
-* VBN and VBP carry about 0.8 pF each with the line and the reference buffer, on diodes of one
-* I_D. Slewing them takes about 6 ns and their time constant is about 1.3 ns. Until END crosses
-* mid-supply, about 5 ns after EN rises, a copy of the bias at twice the current and twice the
-* size drives each node in parallel, so the node heads for its own final level three times
-* faster and rests there when the copy drops out.
-RE EN END {75k*rspread}
-CE END VSS {100f*cspread}
-NQ3 ENDB END VDD VDD pmos_lvt l=20n nfin=4 $ squares END, so the copies cut off at once
-NQ4 ENDB END VSS VSS nmos_lvt l=20n nfin=4 $ squares END
-NQ1 QPM SUM VDD VDD pmos_rvt l=20n nfin=120 $ copy pair into VBN, twice NP6
-NQ2 QP SUM QPM VDD pmos_slvt l=20n nfin=120 $ copy pair into VBN, twice NP2
-NQ5 VBN ENDB QP VSS nmos_lvt l=20n nfin=64 $ start switch
-NQ6 QD VBN QDM VSS nmos_lvt l=20n nfin=32 $ diode pair on VBN, twice the footer diode
-NQ7 QDM VBN VSS VSS nmos_lvt l=20n nfin=32 $ diode pair on VBN, lower device
-NQ8 VBN ENDB QD VSS nmos_lvt l=20n nfin=64 $ start switch
-NQ9 QN VBN QNM VSS nmos_lvt l=20n nfin=32 $ mirror pair on VBP, twice NB2
-NQ10 QNM VBN VSS VSS nmos_lvt l=20n nfin=32 $ mirror pair on VBP, lower device
-NQ11 VBP ENDB QN VSS nmos_lvt l=20n nfin=64 $ start switch
-NQ12 QEM VBP VDD VDD pmos_lvt l=20n nfin=32 $ diode pair on VBP, twice the header diode
-NQ13 QE VBP QEM VDD pmos_lvt l=20n nfin=32 $ diode pair on VBP, lower device
-NQ14 VBP ENDB QE VSS nmos_lvt l=20n nfin=64 $ start switch
-
 * Scale the pump current by band
 * The legs are rvt on an lvt diode, so their share of I_B follows exp(-dVT / n kT/q) and is about
 * 1.6 times larger at ss than at tt. The diode runs at about 0.7 uA a fin, so the ratio moves by
@@ -198,16 +175,6 @@ Cw_BNM BNM VSS {cwire*cspread}
 Cw_BMM BMM VSS {cwire*cspread}
 Cw_BPM BPM VSS {cwire*cspread}
 Cw_VBP VBP VSS {cwire*cspread}
-Cw_END END VSS {cwire*cspread}
-Cw_ENDB ENDB VSS {cwire*cspread}
-Cw_QPM QPM VSS {cwire*cspread}
-Cw_QP QP VSS {cwire*cspread}
-Cw_QD QD VSS {cwire*cspread}
-Cw_QDM QDM VSS {cwire*cspread}
-Cw_QN QN VSS {cwire*cspread}
-Cw_QNM QNM VSS {cwire*cspread}
-Cw_QEM QEM VSS {cwire*cspread}
-Cw_QE QE VSS {cwire*cspread}
 Cw_ICP ICP VSS {cwire*cspread}
 Cw_CB1 CB1 VSS {cwire*cspread}
 Cw_CB2 CB2 VSS {cwire*cspread}
