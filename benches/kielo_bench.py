@@ -60,8 +60,8 @@ MAX_CANDIDATES = 6
 # slower than its code 255 end. One probe edge scales this shape at the run's own condition. Only
 # the periods of the first band-end runs and the first candidates of the searches come from it,
 # and an end whose delay lands more than PERIOD_TOLERANCE off its period runs again at its delay.
-BAND_STEP = 1.19
-BAND_SPAN = 1.6
+BAND_STEP = 1.29
+BAND_SPAN = 1.53
 PROBE_BAND = 2
 PROBE_CODE = CODE_TOP
 PROBE_STRETCH = 1.0
@@ -870,6 +870,34 @@ def end_gain(setting, band, code, period):
     return (late - early) / (2 * VC_STEP)
 
 
+def end_gains(setting, table, capacitor):
+    """K_line and a at both DAC ends of every live band, each end running at its own delay.
+
+    One transient a DAC end holds every live band at VMID + VC_STEP, at the period of the band end's
+    delay at VMID from the table, so K_line is the fall of the delay over that step. A band end
+    whose run cannot be read is measured alone, about VMID.
+    """
+    live = [band for band in range(BANDS) if band not in dead_bands(table)]
+    gains = {}
+    for code in (0, CODE_TOP):
+        segments = [Segment(band, code, +VC_STEP, table[band, code], settle=3 if index == 0 else 2,
+                            delay=table[band, code]) for index, band in enumerate(live)]
+        try:
+            values, _ = tuning_run(setting, f"klines_c{code}", segments)
+            klines = {band: (table[band, code] - steady(f"band {band} code {code} VC high", delays)) / VC_STEP
+                      for band, delays in zip(live, values)}
+        except BenchError as error:
+            progress(f"{error}, so each band end's K_line is measured alone")
+            klines = {band: end_gain(setting, band, code, table[band, code]) for band in live}
+        for band in live:
+            up, down = pump_currents(setting, band, code)
+            gains[band, code] = (klines[band], loop_gain(klines[band], up, down, capacitor))
+            progress(f"band {band} code {code}: K_line {klines[band] * 1e9:.3f} ps/mV at a "
+                     f"{table[band, code] * 1e12:.1f} ps period, pump up {up * 1e6:+.2f} uA, down "
+                     f"{down * 1e6:+.2f} uA, a {gains[band, code][1]:.3f}")
+    return gains
+
+
 # Bias copies at VMID and 20 mV either side, each with a sense device on VBN
 BIAS_DECK = """* KIELO bias gain about VMID
 .include header.spice
@@ -977,11 +1005,15 @@ def blocks(setting):
                    pump_up_ua=result["up"] * 1e6, pump_down_ua=result["down"] * 1e6, loop_gain_a=gain,
                    first_edge_offset_ps=result["first_offset"] * 1e12)
 
-    # K_line at both DAC ends of the band
-    for end in (0, CODE_TOP):
-        kline = end_gain(setting, band, end, table[band, end])
-        figures[f"kline_code{end}_ps_per_mv"] = kline * 1e9
-        progress(f"band {band} code {end}: K_line {kline * 1e9:.3f} ps/mV at a {table[band, end] * 1e12:.1f} ps period")
+    # K_line and a at both DAC ends of every live band
+    gains = end_gains(setting, table, capacitor)
+    for (end_band, end), (kline, end_a) in sorted(gains.items()):
+        figures[f"kline_b{end_band}_c{end}_ps_per_mv"] = kline * 1e9
+        figures[f"a_b{end_band}_c{end}"] = end_a
+    figures["kline_code0_ps_per_mv"] = gains[band, 0][0] * 1e9
+    figures[f"kline_code{CODE_TOP}_ps_per_mv"] = gains[band, CODE_TOP][0] * 1e9
+    figures["a_min"] = min(value for _, value in gains.values())
+    figures["a_max"] = max(value for _, value in gains.values())
 
     # Bias gain and drift at the same band and code
     figures["g_per_v"] = bias_gain(setting, band, code)

@@ -480,6 +480,16 @@ def blocks_calls(corner, monkeypatch, table=TABLE, fref=6e8):
     monkeypatch.setattr(bench, "band_ends", lambda setting, plan: dict(table))
     monkeypatch.setattr(bench, "band_gain", gain)
     monkeypatch.setattr(bench, "end_gain", end_gain)
+
+    def end_gains(setting, table, capacitor):
+        live = [band for band in range(bench.BANDS) if table[band, 0] and table[band, CODE_TOP]]
+        for band in live:
+            for code in (0, CODE_TOP):
+                calls["ends"].append((band, code, table[band, code]))
+        return {(band, code): (end_gain(setting, band, code, table[band, code]), 0.2 + 0.01 * band + (code == 0) * 0.05)
+                for band in live for code in (0, CODE_TOP)}
+
+    monkeypatch.setattr(bench, "end_gains", end_gains)
     monkeypatch.setattr(bench, "pump_capacitor", lambda: 100e-15)
     monkeypatch.setattr(bench, "bias_gain", lambda setting, band, code: calls["bias"].append((band, code)) or 0.6)
     monkeypatch.setattr(bench, "drift", lambda setting, band, code, period, reference:
@@ -496,7 +506,9 @@ def test_blocks_measure_where_the_line_meets_the_reference(corner, monkeypatch):
     assert (band, period) == (4, pytest.approx(1 / 6e8))
     assert code == code_for([(0, PLAN[4][0]), (CODE_TOP, PLAN[4][1])], 1 / 6e8)
     assert expected == pytest.approx(1 / 6e8, rel=1e-3)
-    assert calls["ends"] == [(4, 0, PLAN[4][0]), (4, CODE_TOP, PLAN[4][1])]
+    assert (4, 0, PLAN[4][0]) in calls["ends"] and (4, CODE_TOP, PLAN[4][1]) in calls["ends"]
+    assert figures["a_min"] == pytest.approx(0.2) and figures["a_max"] == pytest.approx(0.29)
+    assert figures["a_b2_c0"] == pytest.approx(0.27) and figures["kline_b2_c255_ps_per_mv"] == pytest.approx(0.6)
     assert calls["bias"] == [(4, code)] and calls["drift"] == [(4, code, period, pytest.approx(period * 1.01))]
     assert figures["kline_code0_ps_per_mv"] == pytest.approx(0.4)
     assert figures["kline_code255_ps_per_mv"] == pytest.approx(0.6)
@@ -864,3 +876,38 @@ def test_an_end_that_never_runs_fails(monkeypatch):
     monkeypatch.setattr(bench, "tuning_run", broken)
     with pytest.raises(BenchError, match="half a period"):
         bench.end_delay(end_setting(), 0, 0, 1.35e-9)
+
+
+def test_end_gains_take_kline_from_the_step_over_vmid(monkeypatch):
+    # Band b at code c runs 2 ps faster per band at VMID + 20 mV, so K_line is (b + 1) * 0.1 ps/mV
+    table = {(band, code): (1000 + 100 * band + (code == 0) * 400) * PS for band in range(5) for code in (0, CODE_TOP)}
+    table[1, 0] = None
+    runs = []
+
+    def tuning_run(setting, name, segments, gated=False, condition=None):
+        runs.append([(segment.band, segment.code, segment.offset, segment.period) for segment in segments])
+        return [np.array([table[s.band, s.code] - 2 * (s.band + 1) * PS] * 2) for s in segments], None
+
+    monkeypatch.setattr(bench, "tuning_run", tuning_run)
+    monkeypatch.setattr(bench, "pump_currents", lambda setting, band, code: (30e-6 * (band + 1), -30e-6 * (band + 1)))
+    gains = bench.end_gains(None, table, 100e-15)
+    assert sorted({band for band, _ in gains}) == [0, 2, 3, 4]
+    assert all(offset == pytest.approx(bench.VC_STEP) for run in runs for _, _, offset, _ in run)
+    assert runs[0][1][3] == table[2, 0]
+    kline, a = gains[3, CODE_TOP]
+    assert kline == pytest.approx(8 * PS / 0.02)
+    assert a == pytest.approx(kline * 120e-6 / 100e-15)
+
+
+def test_end_gains_fall_back_to_a_run_alone(monkeypatch):
+    table = {(band, code): 1000 * PS * (band + 1) for band in range(5) for code in (0, CODE_TOP)}
+
+    def tuning_run(setting, name, segments, gated=False, condition=None):
+        raise bench.BenchError("a setting changed while edge 3 was in the line")
+
+    alone = []
+    monkeypatch.setattr(bench, "tuning_run", tuning_run)
+    monkeypatch.setattr(bench, "end_gain", lambda setting, band, code, period: alone.append(band) or 1e-9)
+    monkeypatch.setattr(bench, "pump_currents", lambda setting, band, code: (10e-6, -10e-6))
+    gains = bench.end_gains(None, table, 100e-15)
+    assert len(alone) == 10 and gains[4, 0][1] == pytest.approx(1e-9 * 10e-6 / 100e-15)
