@@ -105,7 +105,7 @@ def test_code_outside_the_band_is_not_clipped():
     assert code_for(points, 0.6e-9) > CODE_TOP
 
 
-@pytest.mark.parametrize("target, band", [(0.8e-9, 0), (1.2e-9, 2), (2.0e-9, 4), (1.4e-9, 3)])
+@pytest.mark.parametrize("target, band", [(0.65e-9, 0), (1.1e-9, 2), (2.0e-9, 4), (1.4e-9, 3)])
 def test_plan_band_puts_the_delay_nearest_the_middle(target, band):
     assert plan_band(PLAN, target) == band
 
@@ -385,7 +385,7 @@ def test_gain_run_at_a_new_code_measures_its_vmid_delay(monkeypatch):
 
 
 def test_wake_search_follows_the_probe_not_a_fixed_plan(monkeypatch):
-    # A line 1.5 times slower everywhere puts a 1.2 ns target in band 1, where PLAN would pick band 2
+    # A line 1.5 times slower everywhere puts a 1.0 ns target in band 0, where PLAN would pick band 2
     runs = []
 
     def slow_line(setting, name, segments, gated=False, condition=None):
@@ -396,7 +396,8 @@ def test_wake_search_follows_the_probe_not_a_fixed_plan(monkeypatch):
         return values, values[0][0]
 
     monkeypatch.setattr(bench, "tuning_run", slow_line)
-    point = bench.wake_point(TT, 1.2e-9 - 50 * PS, 50 * PS)
+    assert bench.plan_band(PLAN, 1.0e-9) == 2
+    point = bench.wake_point(TT, 1.0e-9 - 50 * PS, 50 * PS)
     assert runs[0] == "probe" and runs[1].startswith("wake_b0_")
     assert point["band"] == 0
 
