@@ -53,6 +53,7 @@ def main():
     parser.add_argument("--period", type=float, help="reference period of the gain runs (s), 1/fref unless given")
     parser.add_argument("--start", nargs=2, type=float, metavar=("QUIET", "CEILING"),
                         help="quiet step and time step ceiling (s) to start from, skipping the fallbacks")
+    parser.add_argument("--edges", type=int, help="run one segment of this many edges at VMID instead of the gain run")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
     if args.quiet_time:
@@ -60,7 +61,8 @@ def main():
 
     # Write every tap, and the probes, from the blocks bench's tuning deck
     vectors = " ".join(TAPS + [f"v({name})" for name in args.probe])
-    kb.TUNING_DECK = kb.TUNING_DECK.replace("wrdata tuning.txt v(tap0n) v(tap8n)", f"wrdata tuning.txt {vectors}")
+    kb.TUNING_DECK = kb.TUNING_DECK.replace("wrdata tuning.txt v(buf0n) v(buf8n)",
+                                            f"wrdata tuning.txt v(buf0n) v(buf8n) {vectors}")
     extra = "\n".join(args.extra).replace("{", "{{").replace("}", "}}")
     kb.TUNING_DECK = kb.TUNING_DECK.replace("\n.options method", f"\n{extra}\n.options method")
 
@@ -85,6 +87,14 @@ def main():
         name = f"gain_b{band}_c{code}"
         label = f"{args.corner} {1e-6 / period:.0f} MHz band {band} code {code}"
         progress(f"{label}: running")
+        if args.edges:
+            segments = [kb.Segment(band, code, 0.0, period, settle=0, measure=args.edges)]
+            (delays,), first = kb.tuning_run(setting, name, segments, gated=True)
+            cells = cell_offsets(sorted(setting.folder.glob(name + "*"))[-1], setting.vdd)
+            return (f"{label}: edges " + " ".join(f"{value * 1e12:.2f}" for value in delays)
+                    + f" ps, first_edge_offset {(first - delays[-1]) * 1e12:+.2f} ps, second "
+                    f"{(delays[1] - delays[-1]) * 1e12:+.2f} ps, third {(delays[2] - delays[-1]) * 1e12:+.2f} ps\n"
+                    "  cells 1 to 8, first minus fourth (ps): " + " ".join(f"{value * 1e12:+.2f}" for value in cells))
         segments = [kb.Segment(band, code, -kb.VC_STEP, period), kb.Segment(band, code, +kb.VC_STEP, period)]
         (low, high), first = kb.tuning_run(setting, name, segments, gated=True)
         steady = float(low[-1])

@@ -88,24 +88,24 @@ NS7 SUMN D7 DD7 VSS nmos_rvt l=20n nfin=128 $ switch scaled with its leg
 * Mirror the DAC current out
 NP5 P1M SUM VDD VDD pmos_rvt l=20n nfin=64 $ DAC output diode pair
 NP1 SUM SUM P1M VDD pmos_slvt l=20n nfin=64 $ DAC output diode pair, lower device
-* NP2 and NP6 against NP1 and NP5 set the diodes' current, 496:64 for 384 uA at code 128. The diodes
-* carry eight times the first cut's 48 uA at the same 3 uA a fin, because the line draws about
-* 9 fC from each bias node as it starts, and on one 48 uA diode that slowed the line by 10 %
-* over the first ten edges after a setting changed.
-NP6 P2M SUM VDD VDD pmos_rvt l=20n nfin=496 $ copy pair into VBN, the diode current
-NP2 VBN SUM P2M VDD pmos_slvt l=20n nfin=496 $ copy pair into VBN, lower device
+* NP2 and NP6 against NP1 and NP5 set the diodes' current, 1984:64 for 1.54 mA at code 128. The
+* line's starve pairs draw about 18 fC from VBP and 13 fC from VBN as it starts, and the error
+* that this leaves on the delay integrates to that charge over the diode's conductance. At 384 uA
+* the first edge after standby ran 4 % fast and the delay settled over five edges.
+NP6 P2M SUM VDD VDD pmos_rvt l=20n nfin=1984 $ copy pair into VBN, the diode current
+NP2 VBN SUM P2M VDD pmos_slvt l=20n nfin=1984 $ copy pair into VBN, lower device
 NP7 P3M SUM VDD VDD pmos_rvt l=20n nfin=32 $ half copy pair to the pump mirror, the pump's current at 200 units
 NP3 PD SUM P3M VDD pmos_slvt l=20n nfin=32 $ half copy pair, lower device
 * Pull SUM to VDD while EN is low, or hot leakage of the DAC legs reaches VBN and ICP.
 NP4 SUM EN VDD VDD pmos_lvt l=20n nfin=2 $ power-down pull-up
 
 * Drive the cell bias
-NB1 VBN VBN BNM VSS nmos_lvt l=20n nfin=128 $ footer diode pair, 3 uA a fin at code 128, a quarter of the cells' starve pairs
-NB6 BNM VBN VSS VSS nmos_lvt l=20n nfin=128 $ footer diode pair, lower device
-NB2 VBP VBN BMM VSS nmos_lvt l=20n nfin=128 $ mirror pair, 1:1 with the footer diode
-NB7 BMM VBN VSS VSS nmos_lvt l=20n nfin=128 $ mirror pair, lower device
-NB8 BPM VBP VDD VDD pmos_lvt l=20n nfin=128 $ header diode pair, 3 uA a fin at code 128
-NB3 VBP VBP BPM VDD pmos_lvt l=20n nfin=128 $ header diode pair, lower device
+NB1 VBN VBN BNM VSS nmos_lvt l=20n nfin=512 $ footer diode pair, 3 uA a fin at code 128 as in the cells' starve pairs
+NB6 BNM VBN VSS VSS nmos_lvt l=20n nfin=512 $ footer diode pair, lower device
+NB2 VBP VBN BMM VSS nmos_lvt l=20n nfin=512 $ mirror pair, 1:1 with the footer diode
+NB7 BMM VBN VSS VSS nmos_lvt l=20n nfin=512 $ mirror pair, lower device
+NB8 BPM VBP VDD VDD pmos_lvt l=20n nfin=512 $ header diode pair, 3 uA a fin at code 128
+NB3 VBP VBP BPM VDD pmos_lvt l=20n nfin=512 $ header diode pair, lower device
 NB5 VBP EN VDD VDD pmos_lvt l=20n nfin=8 $ park VBP high
 * Use the ladder foot as the inverted enable. It rises to VDD through the ladder once NL1 opens.
 NB4 VBN LBOT VSS VSS nmos_lvt l=20n nfin=8 $ park VBN low

@@ -7,6 +7,13 @@ NH2 XH VBP VDD VDD pmos_lvt l=20n nfin=480 $ upper half of the header pair
 NF1 VNS VBN XF VSS nmos_lvt l=20n nfin=480 $ series pair, 30 times the 16-fin VBN diode pair
 NF2 XF VBN VSS VSS nmos_lvt l=20n nfin=480 $ lower half of the footer pair
 
+* cancel the starve pairs' start-up charge
+* When the line starts, the channels of the starve pairs lose charge as VPS falls and VNS rises,
+* which pulls VBP down and VBN up for the first edges. An nmos on VBP and a pmos on VBN, each
+* with its channel on the opposite rail, give back charge of the other sign in the same edges.
+NKP VNS VBP VNS VSS nmos_lvt l=20n nfin=120 $ first edge within 0.5 ps at tt, band 0, code 0 and 255
+NKN VPS VBN VPS VDD pmos_lvt l=20n nfin=120 $ as NKP
+
 * starved inverters
 NPP OUTP INN VPS VDD pmos_rvt l=20n nfin=1920 $ never limits the current, its gate is most of the band 0 load
 NNP OUTP INN VNS VSS nmos_rvt l=20n nfin=1920 $ as NPP

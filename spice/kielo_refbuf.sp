@@ -29,10 +29,11 @@ NG4 GATEN REFOB GATEY VDD pmos_rvt l=20n nfin=690 $ see NG3
 * isolate the starve gates from the line's bias
 * The stage switches at both edges of REF, in the same eighths of the period as cells 4 and 8.
 * Tied straight to VBN and VBP, its kicks slowed and sped the cells that switch next, in a
-* pattern of four cells. The filter spreads them over several eighths and settles in a few ns.
-RBN VBN VBNF {3k*rspread}
+* pattern of four cells. The filter spreads them over a few eighths. At 3 kohm its own slow
+* recovery from the stage's start-up charge made cell 1 run 5 ps fast on the first edge in band 4.
+RBN VBN VBNF {1k*rspread}
 CBN VBNF VSS {200f*cspread}
-RBP VBP VBPF {3k*rspread}
+RBP VBP VBPF {1k*rspread}
 CBP VBPF VDD {200f*cspread}
 
 * drive tap 0 with a copy of the delay cell stage
@@ -40,6 +41,8 @@ NH1 VPS VBPF XH VDD pmos_lvt l=20n nfin=480 $ as the delay cell
 NH2 XH VBPF VDD VDD pmos_lvt l=20n nfin=480 $ as the delay cell
 NF1 VNS VBNF XF VSS nmos_lvt l=20n nfin=480 $ as the delay cell
 NF2 XF VBNF VSS VSS nmos_lvt l=20n nfin=480 $ as the delay cell
+NKP VNS VBPF VNS VSS nmos_lvt l=20n nfin=120 $ as the delay cell
+NKN VPS VBNF VPS VDD pmos_lvt l=20n nfin=120 $ as the delay cell
 NPP TAP0P GATEP VPS VDD pmos_rvt l=20n nfin=1920 $ as the delay cell inverter
 NNP TAP0P GATEP VNS VSS nmos_rvt l=20n nfin=1920 $ as the delay cell inverter
 NPN TAP0N GATEN VPS VDD pmos_rvt l=20n nfin=1920 $ as the delay cell inverter

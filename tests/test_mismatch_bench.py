@@ -77,7 +77,7 @@ def test_clean_line_carries_no_offset():
 def test_product_line_has_every_device_offset():
     netlist, devices = bench.sample_netlist("flat", product_library(), constant(1.0))
     device_lines = [line for line in netlist.splitlines() if line.startswith("n")]
-    assert devices == len(device_lines) == 26 + 36 + 8 * 36 + 198
+    assert devices == len(device_lines) == 28 + 36 + 8 * 38 + 198
     assert all("delvtrand=" in line for line in device_lines)
     footer = next(line for line in device_lines if line.startswith("nf1_x4_xline "))
     assert footer.split()[1] == "vns_x4_xline"
