@@ -18,17 +18,19 @@ g is a ratio of resistors over VDD. CFF carries a VC step straight onto VBN.
 
 The binary DAC sums legs of one fin for each unit on NG, at 100 nA a unit. A cascode holds the
 legs' drains at NG's level, so the DAC current does not follow VDD through DIBL. The DAC current is
-copied into the footer diode on VBN, a series pair of nmos_lvt of 16 fins a device. An nmos_lvt
+copied into the footer diode on VBN, a series pair of nmos_lvt of 512 fins a device. An nmos_lvt
 series pair of the same size mirrors it into the header diode on VBP, a pmos_lvt series pair of
-16 fins a device, so the header and footer currents are equal. At code 128, VC = VMID, tt, 25 C
-and 0.7 V each diode carries 48 uA, 3 uA a fin a device. The copy pair NP2 and NP6 against the
-DAC diode pair NP1 and NP5 (62 to 64 fins) sets that density, and you change it there. A half
+512 fins a device, so the header and footer currents are equal. At code 128, VC = VMID, tt, 25 C
+and 0.7 V each diode carries 1.54 mA, 3 uA a fin a device as in the cells' starve pairs. The copy
+pair NP2 and NP6 against the DAC diode pair NP1 and NP5 (1984 to 64 fins) sets that density, and
+you change it there. The diodes are this large because the line's starve pairs draw about 18 fC
+from VBP and 13 fC from VBN as the line starts, and the delay error that this leaves adds up to
+that charge over the diodes' conductance (doc/failures/line-first-edge.md). A half
 copy feeds the pump mirror, whose band legs scale ICP with the DAC current. The window ladder
 gives VMID = VDD / 2 and VMID +- 40 mV.
 
 The amplifier's tail is a resistor, so it runs whether or not the reference does, and the
-zero-current state cannot hold. For about 5 ns after EN rises, copies of twice the mirrors and
-twice the diodes drive VBN and VBP in parallel with their own diodes, then drop out. With EN low,
+zero-current state cannot hold. With EN low,
 VBN is parked at VSS, VBP at VDD, and the reference, the DAC, the ladders and the mirrors carry no
 current.
 
@@ -46,8 +48,33 @@ current.
 | VMID, VHI, VLO | out | window ladder, 0.5 VDD and +- 40 mV |
 | VDD, VSS | supply | |
 
-The line draws no DC current from VBN or VBP and holds each with 300 fF. The reference buffer
-takes them through its own RC filter.
+The line draws no DC current from VBN or VBP and holds each with 300 fF. Every cell and the
+reference buffer's stage carry NKP and NKN, which give back the starve pairs' start-up charge, and
+the reference buffer takes VBN and VBP through its own RC filter of 1 kohm and 200 fF.
+
+## First edge after standby
+
+You can time the first edge at one band and code, at the line's own delay, with
+
+```
+python3 benches/first_edge.py --corner tt --fref 1e9 --period 1.0921e-9 --gain 0:0 --edges 8
+```
+
+which prints every edge and each cell's first minus fourth delay. `--variant` takes a folder of
+trial netlists, and `--extra` and `--probe` add deck lines and written nodes. On commit 9b5fe94 the
+blocks bench (`python3 benches/kielo_bench.py blocks --corner C --fref 6e8`) read these first
+edges against the steady delay.
+
+| Corner | Band 0 | Band 1 | Band 2 | Band 3 | Band 4 |
+|---|---|---|---|---|---|
+| tt, code 0 | +0.3 ps | -2.1 ps | -3.2 ps (code 46, judged) | | -4.7 ps |
+| tt, code 255 | +0.6 ps | -1.4 ps | | -3.3 ps | -3.6 ps |
+| ss, code 0 | +2.6 ps | -0.3 ps | -2.0 ps | | -3.2 ps |
+
+The limit is 2 ps, so bands 1 to 4 still miss at tt. The ss bench stopped on the steady check of
+its gain run, and ff was not run. `python3 benches/bias_settle.py --startup --corner tt` on the same
+commit settled every start within 9.4 ns, with the parked supply current at ss, 125 C and 0.665 V
+at 2.6 uA.
 
 ## Running the benches
 

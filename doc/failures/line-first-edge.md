@@ -142,3 +142,58 @@ Without NQP and NQN the start of the line again kicks VBN up and VBP down throug
 With an ideal bias the first edge is within 1 ps of the steady delay where the line is shorter than its period. In band 4 at code 0 and 600 MHz the line is 1.19 periods long, and there the first edge runs 12.6 ps slow, because on steady edges each cell still carries the tail of the edge before. The larger capacitors only spread the kick over more edges (with 4 pF the delay still drifts by 0.5 ps an edge after ten edges), so the cause is the bias impedance against the coupling of the starve pairs, which the bias block sets. Not fixed in the line. The blocks bench's first edge has not been run with the coupled cell, because the replacement kielo_bias has not landed.
 
 Runs: scratch decks built from benches/line_sweep.py's deck with the capacitors and diodes named, on commit 3049a12.
+
+## Coupled cell on the integrated bias
+
+### What failed
+
+With the VDD-proportional bias and its diodes at 384 uA, the first edge after standby ran 3 to 4 % fast in every band, and the delay then settled over four to five edges. At tt, band 0, code 0, run at its own 1092 ps, the edges were 1050.9, 1083.5, 1089.4, 1091.4 and 1092.1 ps (-41.6 ps), and band 4 at code 0 and 3058 ps read -50.0 ps. The tt blocks bench stopped at its gain run (band 2, code 45 at 600 MHz), whose edges 1680.5, 1684.6 and 1685.4 ps were not steady.
+
+### Cause
+
+The starve pairs rest with no current and their drains at the rails, so their channels are fully inverted. While the line runs their drains move and the mean channel charge is lower. With ideal sources on VBN and VBP, the charge that those sources delivered after the gate opened was 18 fC from VBP and 13.5 fC into VBN, almost all of it within the first period and in steps as each cell switched for the first time. The mean of VBP fell 5.7 mV and VBN rose 2.3 mV over the first period, and both recovered with the diodes' time constant (0.75 and 0.45 ns). The error that this leaves on the delay adds up to the charge over the diode's conductance, so larger decoupling only spreads it over more edges.
+
+With ideal VBN and VBP the same point reads +8.6 ps, and band 0 at code 255 +6.7 ps, while band 4 at code 0 reads -0.4 ps. That residue is the cell's own history. A line of one period starts each edge of a cell while the tail of that cell's edge before is still on its outputs (TAP3P at 25 mV and VPS 38 mV under VDD 300 ps before the edge, against -4 mV and VDD after standby), so the first edge has further to go.
+
+### Attempts
+
+Each row was run with `python3 benches/first_edge.py --corner tt --fref 1e9 --period P --gain B:C --edges 8` and `--variant` for the trial netlists, on commit 4deb1a4 with the change named.
+
+| Change | Band 0, code 0 | Band 0, code 255 | Band 4, code 0 |
+|---|---|---|---|
+| None | -41.55 ps | -24.43 ps | -50.0 ps (blocks bench) |
+| Ideal sources on VBN and VBP, for diagnosis | +8.60 ps | +6.68 ps | -0.44 ps |
+| Ideal source on VBP alone, for diagnosis | -4.65 ps | | |
+| Cascode above each starve pair, gates on ideal 0.15 and 0.55 V | -29.99 ps | | |
+| The same with ideal VBN and VBP | +16.24 ps | | |
+| Diodes and their copy at four times the current (1.54 mA) | -5.91 ps, second edge -1.41 ps | | -12.13 ps |
+| The same with NKP and NKN of 120 fins in every cell and the refbuf stage | -0.46 ps, second edge -1.02 ps | +0.35 ps | -7.36 ps |
+| The same with 240 fins | +5.36 ps | | |
+| 120 fins, the refbuf's NKP and NKN at 240 fins | | | -6.62 ps |
+| 120 fins, the refbuf's filter at 1 kohm (kept) | | | -4.61 ps, second edge -0.10 ps |
+
+1. A cascode between each starve pair and its drain (attempt at the cause) keeps VPS and VNS off the pair's drain, but removed only 4 of the 50 ps, because the charge is in the channels of the current-setting pair, which still move from no current to saturation when the line starts.
+2. A lower-impedance drive cuts the error by about the ratio of the conductances. Four times the diode current gave about a third of the bias part. Reaching 2 ps this way would take about 25 times the current, over 10 mA on each node, beyond the power budget. A follower or amplifier on the node meets the same limit, because at the timescale of the first period its impedance is about one over the output device's gm.
+3. Holding the pairs at rest near their running state needs their running current in standby, which the standby budget does not allow, so it was not built.
+
+Since no change at the cause held, the charge is given back in the same edges. NKP is an nmos_lvt with its gate on VBP and its source and drain on VNS, and NKN a pmos_lvt with its gate on VBN on VPS. When the line starts, VNS rises and NKP's channel empties, which lifts VBP as the header pair's channel pulls it down, and NKN does the same for VBN. Each cell cancels its own charge as it switches, so cells 1 to 4 no longer need their partners on the first edge. The balance is set by size, so it does not track the starve pairs exactly over the corners.
+
+The refbuf stage takes VBN and VBP through its RC filter. At 3 kohm the filter recovered from the stage's own start-up charge in about 0.8 ns, and cell 1 ran 5 ps fast on the first edge in band 4. At 1 kohm it reads -2.2 ps. In the unlocked spacing run (`python3 benches/line_spacing.py --corners tt --freqs 1000 --point tt:1000:1:39 --no-lock`), the worst half-cycle was 5.83 % with 1 kohm against 7.14 % with 3 kohm, so the four-cell pattern did not return.
+
+### Result
+
+The blocks bench on commit 9b5fe94 (`python3 benches/kielo_bench.py blocks --corner C --fref 6e8`) gives these first edges against the steady delay. The end runs start from the operating point with the line at rest, as after standby.
+
+| Corner | Band 0 | Band 1 | Band 2 | Band 3 | Band 4 | Gain run (judged) |
+|---|---|---|---|---|---|---|
+| tt, code 0 | +0.3 ps | -2.1 ps | | | -4.7 ps | -3.2 ps (band 2, code 46) |
+| tt, code 255 | +0.6 ps | -1.4 ps | | -3.3 ps | -3.6 ps | |
+| ss, code 0 | +2.6 ps | -0.3 ps | -2.0 ps | | -3.2 ps | |
+
+Bands timed together in one transient are left out, because their first edge follows a band step. At tt the second edge is within 0.5 ps of the steady delay in every band, and the gain run passes its steady checks. At ss the gain run (band 2, code 120) stopped because the second and third edges at VMID - 20 mV differed by 0.51 ps (1683.5, 1683.9, 1684.5 ps) against the bench's 0.5 ps. At VMID the same point reads -1.27, -0.54 and -0.02 ps on its first three edges. Its cells show the corner balance of the cancellation. The even cells, whose falls the footer sets, run 1 ps slow and the odd cells run fast, so at ss NKN gives back more charge than VBN lost. The ff blocks bench was not run.
+
+The first edge still misses the 2 ps limit in bands 1 to 4 at tt and in bands 0 and 4 at ss, by up to 2.7 ps. The history residue of band 0 (+8.6 ps with ideal bias) is now offset by the remaining bias kick, so a fix of either one alone moves the other's error into view.
+
+### Runs
+
+Under build/ of the worktree: fe_base, fe_e1, fe_e1p, fe_e1probe, fe_e1_b4, fe_e1_b0c255, fe_casc15, fe_casc15i, fe_d4, fe_d4_b4, fe_k120, fe_k240, fe_k120_b4, fe_k120_b0c255, fe_r240_b4, fe_r1k_b4 (first_edge.py), blk_base_tt600 (blocks bench on 4deb1a4), blk_fin_tt600 and blk_fin_ss600 (blocks bench on 9b5fe94), fe_ss_cur (`--corner ss --fref 6e8 --gain 2:120 --edges 6` on 9b5fe94), sp_3k and sp_1k (spacing).
