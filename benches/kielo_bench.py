@@ -848,9 +848,9 @@ def band_gain(setting, band, code, period, expected=0.0):
     With the expected line delay given, VC steps as soon as the last edge at the low VC has left,
     so a line shorter than the period needs no edge in flight across the step.
     """
-    segments = [Segment(band, code, -VC_STEP, period, settle=1, delay=expected),
-                Segment(band, code, +VC_STEP, period, settle=1, delay=expected),
-                Segment(band, code, 0.0, period, settle=1, delay=expected)]
+    segments = [Segment(band, code, -VC_STEP, period, settle=2, delay=expected),
+                Segment(band, code, +VC_STEP, period, settle=2, delay=expected),
+                Segment(band, code, 0.0, period, settle=2, delay=expected)]
     (low, high, middle), first = tuning_run(setting, f"gain_b{band}_c{code}", segments, gated=True)
     late = steady(f"band {band} code {code} VC low", low)
     early = steady(f"band {band} code {code} VC high", high)
