@@ -16,11 +16,14 @@ def main():
     parser.add_argument("--corner", default="ff")
     parser.add_argument("--bands", default="0,1,2,3,4")
     parser.add_argument("--codes", default="0,255")
+    parser.add_argument("--temp", type=float, help="temperature in C instead of the corner's")
+    parser.add_argument("--vdd", type=float, help="supply in V instead of the corner's")
+    parser.add_argument("--guess", type=float, default=1.2e-9, help="band 2, code 255 delay that shapes the periods")
     parser.add_argument("--dir", required=True)
     args = parser.parse_args()
     setting = bench.Setting(argparse.Namespace(bench="blocks", corner=args.corner, fref=6e8, wake_error=0,
-                                               dir=args.dir), env={})
-    plan = bench.band_plan(args.corner)
+                                               temp=args.temp, vdd=args.vdd, dir=args.dir), env={})
+    plan = bench.shaped_plan(bench.PROBE_BAND, bench.PROBE_CODE, args.guess)
 
     # Run each point once at its planned delay, with no quiet-start retry
     failures = 0

@@ -15,3 +15,25 @@ Each band spans only 1.47 to 1.48 to 1 at ss and at ff, 125 C, against 1.54 at t
 | Every capacitor and the fixed load a tenth larger (127, 167, 220, 290 fF, 88 fF) | 2.27 (ff, 125 C, 0.735 V) | 4.38 (ss, -40 C, 0.665 V) | 9.7% (ss, bands 0 and 1) | build/ends5, commit 38b5a5a |
 
 All three are `python3 benches/line_sweep.py ends`. The fit gave the least overlap that any spacing can reach with these spans as 12.4% (80 fF fixed load) to 13.1% (90 fF), so re-spacing alone cannot reach 15%. The last plan is kept, because it is the only one that meets both ends. Moving part of band 1's capacitance into bands 2 to 4 would even out the ss overlaps near 11%. A wider span at the hot corners is needed for 15%, from a starve pair that stays in saturation through the edge or a cell whose delay follows the current more closely.
+
+## With the real bias and tap buffers
+With kielo_bias (series-pair diodes of 128 fins a device) and the slvt series-pair tap buffers of kielo_combiner, the same capacitors (commit 4deb1a4) read 7.5% between bands 0 and 1 at ss, 9.0 to 10.2% between the others, and a lowest output of 2.338 GHz at ff, 125 C and 0.735 V (`python3 benches/kielo_bench.py range --corner ss` and `--corner ff --temp 125 --vdd 0.735`). That is under the specification's 10% at ss. Every band spans only 1.44 to 1.45 at the hot conditions, against 1.48 with the ideal-current bias.
+
+Two causes take the span below the DAC's 1.664.
+
+| Cause | Measured | Run |
+|---|---|---|
+| The bias's VBP copy compresses at the top codes | current of a 128-fin lvt series pair on VBN and VBP at half the supply, code 255 over code 0: 1.626 and 1.573 at ss, 125 C, 1.619 and 1.571 at ff, 125 C, 1.660 and 1.628 at ss, -40 C | DC operating point of kielo_bias with sense pairs, in build/biasratio |
+| The starve pairs leave saturation in the edge | a 16-fin series pair mirrored from the bench's 16-fin diode gives 1.646 of current ratio above 0.25 V of drain voltage, but 1.581 at 0.15 V and 1.497 at 0.10 V at ss, 125 C (1.625 and 1.545 at -40 C) | DC sweep in build/biasratio/m.sp |
+
+The footer's drain is VNS, which sits at the falling output less the inverter's drop, so near the mid-rail crossing it has about 0.2 V and less when hot. Sizes of the inverters moved the span at ss, band 2, only a little (`python3 benches/line_sweep.py ends --conditions ss --bands 0,2 --variant build/var/...`): 1.44 at 480 fins, 1.47 at 960, 1.48 at 1920 and 1.49 at 3840, and lvt or slvt inverters lowered it to 1.44 and 1.37.
+
+A straight-line fit of each condition's band ends against the switched-in capacitance (residuals within 1.4%) gives the best plan for a given pair of range ends. Most of the band 0 load is device capacitance, which cspread does not scale, and it narrows the spread between the slow-cold and fast-hot conditions. An ideal fixed load that dominates it widens that spread by up to the 1.5 of cspread, so it lowers the overlap. More device capacitance instead (inverters and pair 1.5 times wider, fixed load near zero) would raise the least overlap at ss to about 13% at the full margins in the fit, but that line had no operating point at ss, -40 C (build/ls_big2), so it was not pursued.
+
+| Plan | Lowest output, worst (GHz) | Highest output, worst (GHz) | Least overlap at ss, fit | Runs |
+|---|---|---|---|---|
+| 88 fF fixed load, 127, 167, 220, 290 fF (real bias) | 2.338 (ff, 125 C, 0.735 V) | 4.38 (ss, -40 C, 0.665 V, ideal-current bias) | 7.5% measured | range bench at commit 4deb1a4, build/base_* |
+| Fit optimum for 2.28 and 4.2 GHz (100, 128, 170, 225, 299 fF) | 2.28 | 4.2 | 9.5% | build/plan/opt.py |
+| Fit optimum for 2.35 and 4.08 GHz (111, 123, 161, 210, 274 fF), kept | see the band plan of the sizing guide | | 11.2% | build/plan/pick.py |
+
+The kept plan trades half of each 5% range margin for overlap at ss, so that the specification's rows on range and overlap hold with some margin at every condition that runs. The 15% aim at ss needs a span of about 1.51 there, which in turn needs the VBP copy of the bias to hold the DAC ratio and the footer to keep about 0.25 V on its drain through the edge.

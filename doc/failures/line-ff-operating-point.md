@@ -84,3 +84,26 @@ The coupled cell (series-pair starve devices, cross-coupled pair at half the inv
 The failure grows with the number of identical inverter stages hung on the line and does not depend on the pair, so it is the continuation of ngspice on the -40 C models again, as in the first cut. The sweep therefore runs a point whose operating point fails from a 6 ns quiet transient of 2 ps steps and marks it (`q` in the ends table), so the failure stays visible. Not fixed.
 
 Runs: `python3 benches/line_sweep.py ends` on commit e7e913c (build/ends2, build/ends3) and the diagnosis decks of the table, made from the same sweep deck.
+
+## Real bias and tap buffers
+With kielo_bias and the slvt series-pair tap buffers in the tuning deck of benches/kielo_bench.py, the operating point fails at ss, -40 C as well as at ff, -40 C, and the range bench stops at both. At ss, -40 C, 0.665 V its quiet start of 5 ps steps gave no tap 0 edge at all in the probe run. At ff the band 2, code 0 end still moved 179 ps before its first reference edge after the 2 ps quiet start (`python3 benches/kielo_bench.py range --corner ss --temp -40 --vdd 0.665` and `--corner ff`, commit 4deb1a4, build/base_sscl and build/base_ff).
+
+The deck's `.op` was cut down part by part (band 2, code 255, build/opdiag, about 30 s of one core a run).
+
+| Deck | ss, -40 C, 0.665 V | ff, -40 C |
+|---|---|---|
+| as the bench writes it | fails | fails |
+| refbuf, line and bias | converges (dynamic gmin) | converges (source stepping only) |
+| with the combiner's tap buffers, first stages only | | converges (source stepping only) |
+| with the whole tap buffers | | fails |
+| with the combiner and spine buffer, no PFD, no pump | converges | fails |
+| with the pump, no PFD | converges | fails |
+| with the PFD, no pump | fails | |
+| as above, 1 Gohm from the PFD's up_pull and dn_pull to VSS (diagnosis only) | converges | converges |
+| as above, 1 Gohm on the PFD's block stack nodes instead | fails | |
+| whole deck, 1 Gohm on up_pull, dn_pull and the idle pump's inner nodes (diagnosis only) | | fails |
+| 1 Gohm or 10 Mohm from every tap buffer stack node to its rail (diagnosis only) | | fails |
+
+At ss, -40 C the node at fault is in kielo_pfd. With EN low and both detector inputs resting high, ref_in and up_q are low, so N9 and N10 are off and up_pull (dn_pull on the DN side) is reached only through N11 and N15, whose sources it is, at the threshold below up_arm and up_n. That node is held by leakage alone, and a 1 Gohm path is enough for the operating point. The fix belongs to the PFD (a path to VSS for up_pull and dn_pull while the detector is idle), not to the line.
+
+At ff, -40 C no single node was found. The line alone with its bias needs source stepping there, and each added group of stages (the 36 tap buffer second stages, the idle pump) tips it over. The pump's inner nodes (up_source, dn_source, dummy and the stacks) are also held by leakage while EN is low, but shunting them did not help. A variant of the cell with inverters and pair 1.5 times wider lost its operating point at ss, -40 C with the stand-in loads as well (build/ls_big2), so the margin of the continuation falls with the device width. Not fixed. The line's own files were not changed for it.
