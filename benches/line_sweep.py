@@ -410,16 +410,56 @@ def power(args):
     return 0
 
 
+def end_gain(bench, setting, band, code, period):
+    """K_line about VMID at one band end, the line running at that end's delay.
+
+    Each VC step gets five edges to settle, because the low step at band 0 and code 0 still moved
+    by 0.7 ps after three at tt.
+    """
+    step = bench.VC_STEP
+    segments = [bench.Segment(band, code, -step, period, settle=5, delay=period),
+                bench.Segment(band, code, +step, period, settle=5, delay=period)]
+    (low, high), _ = bench.tuning_run(setting, f"kline_b{band}_c{code}", segments)
+    late = bench.steady(f"band {band} code {code} VC low", low, relative=bench.END_TOLERANCE)
+    early = bench.steady(f"band {band} code {code} VC high", high, relative=bench.END_TOLERANCE)
+    return (late - early) / (2 * step)
+
+
+def end_klines(args):
+    """K_line at both DAC ends of every band, on the range bench's deck with the real bias and loads."""
+    from benches import kielo_bench as bench
+    corner = args.conditions.split(",")[0]
+    if corner not in ("tt", "ss", "ff"):
+        raise SystemExit("kline runs at a corner: tt, ss or ff")
+    setting = bench.Setting(argparse.Namespace(bench="range", corner=corner, fref=6e8, wake_error=0, temp=None,
+                                               vdd=None, dir=args.dir), env={})
+
+    # Time the band ends, then step VC about VMID at each
+    table = bench.band_ends(setting, bench.probe(setting, 1 / 6e8))
+    failed = 0
+    print("band  code  line_ps  kline_ps_per_mv", flush=True)
+    for band in range(BANDS):
+        for code in (0, CODE_TOP):
+            if not table[band, code]:
+                failed += 1
+                print(f"{band:4d}  {code:4d}  no edge", flush=True)
+                continue
+            kline = end_gain(bench, setting, band, code, table[band, code])
+            print(f"{band:4d}  {code:4d}  {table[band, code] * 1e12:7.1f}  {kline * 1e9:.3f}", flush=True)
+    print(f"cpu_s = {setting.cpu:.0f}")
+    return failed
+
+
 def main():
     parser = argparse.ArgumentParser(description="delay line band ends, swing, gain and power with the stand-in bias")
-    parser.add_argument("mode", choices=("ends", "swing", "gain", "power"))
+    parser.add_argument("mode", choices=("ends", "swing", "gain", "power", "kline"))
     parser.add_argument("--conditions", default=",".join(PLAN_CONDITIONS))
     parser.add_argument("--bands", default="0,1,2,3,4")
     parser.add_argument("--dir", default=str(ROOT / "build" / "line_sweep"))
     parser.add_argument("--variant", help="folder of kielo_*.sp files to use in place of the project's")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
-    failed = {"ends": ends, "swing": swing, "gain": gains, "power": power}[args.mode](args)
+    failed = {"ends": ends, "swing": swing, "gain": gains, "power": power, "kline": end_klines}[args.mode](args)
     if failed:
         print(f"{failed} points failed", flush=True)
     return 1 if failed else 0

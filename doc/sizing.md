@@ -8,7 +8,7 @@ The combiner's edges lie on the path TAP0N fall, TAP1P rise, TAP2N fall and so o
 
 VBN is the gate of an nmos_lvt series-pair diode of 16 fins a device and VBP of a pmos_lvt one, each carrying I_D = I_u (384 + code) (1 + g (VC - VMID)), 48 uA at code 128 and VC = VMID at tt (3 uA a fin a device). I_u is proportional to VDD / (R rspread) and flat over temperature, and g is about 0.6 /V. A starve pair of F fins a device carries I_D F / 16, so the 480-fin pairs of the cell carry 30 I_D.
 
-Until the replacement kielo_bias is in the project, the line benches bias the line with ideal currents of 48 uA (384 + code) / 512 (VDD / 0.7) / rspread into such diodes (benches/line_sweep.py, benches/dcell_mismatch.py). Every tap, P and N, drives a stand-in of the tap buffer's first stage (nmos_rvt and pmos_rvt of 72 fins) and the 12-fin stage after it, and tap 0 is driven by kielo_refbuf.
+kielo_bias now drives VBN and VBP from series-pair diodes of 128 fins a device at 384 uA at code 128, the same 3 uA a fin, so the starve pairs carry 3.75 times the diode current. Its VBP copy holds only 1.57 of the DAC's 1.664 current ratio at ss, 125 C (1.63 at VBN), which costs about 0.03 of every band's span there (doc/failures/line-band-overlap-ss.md). The band plan below uses the real bias. The mismatch and sweep benches still bias the line with ideal currents of 48 uA (384 + code) / 512 (VDD / 0.7) / rspread into such diodes (benches/line_sweep.py, benches/dcell_mismatch.py). Every tap, P and N, drives a stand-in of the tap buffer's first stage (nmos_rvt and pmos_rvt of 72 fins) and the 12-fin stage after it, and tap 0 is driven by kielo_refbuf.
 
 ## Pair strength
 
@@ -62,23 +62,37 @@ The skew meets the line's share with room at both temperatures. It is below the 
 
 ## Band plan
 
-The band capacitors were re-spaced for the temperature-flat reference from a straight-line fit of each condition's band-end delays against the selected capacitance, and the fixed load was added because band 0 otherwise ran far above the top of the range at every condition. `python3 benches/line_sweep.py ends` runs every band end at its own delay, as a locked line runs, at tt, ss, ff, ss at -40 C and ff at 125 C, the last two at 0.665 and 0.735 V. Each figure below is from that command on commit 38b5a5a. The output is 4 / line delay.
+The band plan is made with the real bias and tap buffers. You run it with `python3 benches/kielo_bench.py range --corner C`, adding `--temp` and `--vdd` for the crossings. Each band end runs at its own delay, as a locked line runs, and the output is 4 / line delay. The fixed load and the band capacitors were placed from a straight-line fit of each condition's band ends against the switched-in capacitance (doc/failures/line-band-overlap-ss.md), aiming at 2.35 and 4.08 GHz for the range ends. Every figure below is from commit a333cf8.
 
-| Condition | Band 0, code 255 (ps, GHz) | Band 4, code 0 (ps, GHz) | Overlaps 0-1, 1-2, 2-3, 3-4 (%) | Spans, bands 0 to 4 |
+| Condition | Lowest output (GHz) | Highest output (GHz) | Overlaps 0-1, 1-2, 2-3, 3-4 (%) | Spans, bands 0 to 4 | One core (s) |
+|---|---|---|---|---|---|
+| tt | 1.321 | 5.336 | 19.7, 20.0, 19.9, 19.7 | 1.528, 1.527, 1.529, 1.527, 1.528 | 93 |
+| ss | 1.136 | 4.810 | 9.9, 10.9, 11.4, 11.7 | 1.448, 1.450, 1.452, 1.452, 1.452 | 193 |
+| ff, 125 C, 0.665 V | 2.172 | 7.147 | 17.7, 17.4, 17.1, 16.3 | 1.433, 1.437, 1.441, 1.444, 1.444 | 140 |
+| ff, 125 C, 0.735 V | 2.357 | 7.719 | 18.6, 18.4, 18.0, 17.3 | 1.444, 1.444, 1.449, 1.452, 1.452 | 137 |
+
+The range bench stops at ff (-40 C) and at ss, -40 C, because the tuning deck has no operating point there and its quiet start does not give clean first edges (doc/failures/line-ff-operating-point.md). For ss, -40 C the line was run instead with the ideal-current bias and the stand-in loads (`python3 benches/line_sweep.py ends --conditions ss_cold_lo,ss_cold_hi`, same commit).
+
+| Condition | Lowest output (GHz) | Highest output (GHz) | Overlaps 0-1, 1-2, 2-3, 3-4 (%) | Spans |
 |---|---|---|---|---|
-| tt | 706, 5.67 | 3046, 1.313 | 18.7, 19.2, 19.3, 19.2 | 1.541, 1.541, 1.541, 1.541, 1.541 |
-| ss | 782, 5.11 | 3616, 1.106 | 9.7, 11.2, 12.0, 12.4 | 1.478, 1.479, 1.480, 1.481, 1.481 |
-| ff (q) | 599, 6.68 | 2303, 1.737 | 26.2, 26.0, 25.4, 24.8 | 1.571, 1.571, 1.571, 1.570, 1.570 |
-| ss, -40 C, 0.665 V | 914, 4.38 | 4682, 0.854 | 14.5, 16.3, 17.4, 18.1 | 1.566, 1.567, 1.567, 1.568, 1.568 |
-| ss, -40 C, 0.735 V | 854, 4.68 | 4295, 0.931 | 15.6, -, -, - | 1.572, 1.571, 1.571 |
-| ff, 125 C, 0.665 V | 538, 7.44 | 1900, 2.105 | 19.4, 19.0, 18.5, 17.9 | 1.474, 1.475, 1.477, 1.478, 1.479 |
-| ff, 125 C, 0.735 V | 506, 7.91 | 1764, 2.268 | 20.1, 19.7, 19.2, 18.5 | 1.475, 1.477, 1.479, 1.481, 1.482 |
+| ss, -40 C, 0.665 V | 0.864 | 4.118 | 17.2, band 2 failed, 19.8 | 1.566 to 1.568 |
+| ss, -40 C, 0.735 V | 0.941 | 4.416 | 18.3, 18.6 (q), 19.3 (q), 21.1 | 1.562 to 1.572 |
 
-The worst figures are a lowest output of 2.268 GHz (ff, 125 C, 0.735 V), a highest output of 4.376 GHz (ss, -40 C, 0.665 V), a least overlap of 9.7% (ss, bands 0 and 1) and a widest span of 1.572.
+Points marked q ran from a quiet start and had not settled. At ff (-40 C) nothing was measured on this plan.
 
-The lowest and highest outputs meet the 5% margins at every condition, and every span is under 1.8. The least overlap misses the 15% aim at ss, where both the span and the corner spread are least favourable (doc/failures/line-band-overlap-ss.md). At ff and at ss, -40 C, 0.735 V in bands 2 and 3 the operating point fails, so those points run from a quiet transient and are marked q. The ff points settle over about ten edges after that start, and two of the ss, -40 C, 0.735 V points had not settled, so their overlaps are not used (doc/failures/line-ff-operating-point.md).
+The worst figures that were measured are a lowest output of 2.357 GHz (ff, 125 C, 0.735 V), a highest output of 4.118 GHz (ss, -40 C, 0.665 V, ideal-current bias), a least overlap of 9.9% (ss, bands 0 and 1) and a widest span of 1.572. Both range ends meet the specification with about 2% and 3% of margin, short of the 5% aim. The overlap at ss is just under the specification's 10%, and the 15% aim is missed there, because every band spans only 1.45 when hot (doc/failures/line-band-overlap-ss.md).
 
-Every tap reaches at least 0.94 of its rail at every band end and condition that starts from its operating point, at the period the band end locks to. At 600 MHz every band at both DAC ends passes a full-swing edge at ss, -40 C, 0.735 V and at ff with passives at 1.2 (`python3 benches/line_sweep.py swing --conditions ss_cold_hi,ff_rc_high` on commit 3049a12). At 1 GHz bands 3 and 4 at code 0 do not, because their cells are slower than a quarter of the period there, and the band search never selects them at that reference.
+`python3 benches/line_sweep.py kline --conditions tt` (commit a333cf8 netlists) steps VC by 20 mV either side of VMID at each band end, with the line at that end's delay.
+
+| Band | Code 0 line (ps) | K_line at code 0 (ps/mV) | Code 255 line (ps) | K_line at code 255 (ps/mV) |
+|---|---|---|---|---|
+| 0 | 1145.8 | 0.566 | 749.7 | 0.343 |
+| 1 | 1461.7 | 0.737 | 957.4 | 0.454 |
+| 2 | 1862.7 | 0.949 | 1218.2 | 0.588 |
+| 3 | 2372.0 | 1.219 | 1552.9 | 0.763 |
+| 4 | 3027.9 | 1.562 | 1981.5 | 0.978 |
+
+K_line is 0.49 to 0.52 of the line delay per volt in every band. The run took 248 s of one core.
 
 ## Gain and power
 
@@ -112,8 +126,8 @@ K_line is 0.40 to 0.51 of the line delay per volt, close to g T times the line's
 | NPP, NNP, NPN, NNN | kielo_dcell, kielo_refbuf | pmos_rvt, nmos_rvt | 1920 | inverters, never limit the current, their gate is most of the band 0 load |
 | NLPP, NLNP, NLPN, NLNN | kielo_dcell, kielo_refbuf | pmos_rvt, nmos_rvt | 960 | cross-coupled pair at half the inverter (Pair strength) |
 | NS1P to NS4N, NT1P to NT4N | kielo_dcell | nmos_slvt, pmos_slvt | 144 each | transmission gates, so a rise and a fall see the same band load (doc/failures/dcell-edge-asymmetry.md) |
-| CLP, CLN | kielo_dcell | capacitor | 88 fF times cspread | fixed load, places band 0 at the top of the range |
-| CB1 to CB4 (P and N) | kielo_dcell | capacitor | 127, 167, 220, 290 fF times cspread | band steps (Band plan) |
+| CLP, CLN | kielo_dcell | capacitor | 111 fF times cspread | fixed load, places band 0 at the top of the range |
+| CB1 to CB4 (P and N) | kielo_dcell | capacitor | 123, 161, 210, 274 fF times cspread | band steps (Band plan) |
 | NR1P to NR4N | kielo_dcell | nmos_rvt | 24 | park an unselected plate at VSS |
 | NT1P to NU4N, CT0P to CT4N, NRT1P to NRT4N | kielo_line | as the cell | as the cell | load tap 0 like a cell output |
 | NDPP, NDNP, NDPN, NDNN | kielo_line | pmos_rvt, nmos_rvt | 1920 | next-cell input on tap 8, drains tied to their sources through 200 ohm |
@@ -125,4 +139,4 @@ Every internal net of the cell (VPS, VNS, XH, XF, the plates) and both outputs c
 
 ## Open points
 
-The first edge after rest runs fast by tens of picoseconds with the stand-in diodes, because the start of the line kicks VBN and VBP through the starve pairs and the diodes carry only I_D (doc/failures/line-first-edge.md). The operating point still fails at ff (-40 C) with the tap buffer stand-ins on every tap (doc/failures/line-ff-operating-point.md). The blocks and loop benches have not been run on the coupled cell, because they use kielo_bias, whose replacement has not landed.
+The first edge after rest is recorded in doc/failures/line-first-edge.md. The tuning deck has no operating point at ff (-40 C) or at ss, -40 C, so the range bench does not run there (doc/failures/line-ff-operating-point.md). At ss, -40 C the cause is the idle PFD's up_pull and dn_pull, which are held by leakage alone. The overlap at ss is under 15% and the range margins are under 5% (doc/failures/line-band-overlap-ss.md).
