@@ -34,6 +34,6 @@ A straight-line fit of each condition's band ends against the switched-in capaci
 |---|---|---|---|---|
 | 88 fF fixed load, 127, 167, 220, 290 fF (real bias) | 2.338 (ff, 125 C, 0.735 V) | 4.38 (ss, -40 C, 0.665 V, ideal-current bias) | 7.5% measured | range bench at commit 4deb1a4, build/base_* |
 | Fit optimum for 2.28 and 4.2 GHz (100, 128, 170, 225, 299 fF) | 2.28 | 4.2 | 9.5% | build/plan/opt.py |
-| Fit optimum for 2.35 and 4.08 GHz (111, 123, 161, 210, 274 fF), kept | see the band plan of the sizing guide | | 11.2% | build/plan/pick.py |
+| Fit optimum for 2.35 and 4.08 GHz (111, 123, 161, 210, 274 fF), kept | 2.357 (ff, 125 C, 0.735 V) | 4.118 (ss, -40 C, 0.665 V, ideal-current bias) | 11.2% in the fit, 9.9% measured (bands 0 and 1) | range bench and `python3 benches/line_sweep.py ends --conditions ss_cold_lo,ss_cold_hi` at commit a333cf8 |
 
-The kept plan trades half of each 5% range margin for overlap at ss, so that the specification's rows on range and overlap hold with some margin at every condition that runs. The 15% aim at ss needs a span of about 1.51 there, which in turn needs the VBP copy of the bias to hold the DAC ratio and the footer to keep about 0.25 V on its drain through the edge.
+The kept plan trades half of each 5% range margin for overlap at ss, so that the specification's rows on range and overlap hold with some margin at every condition that runs. The fit overestimates the overlap of bands 0 and 1 at ss, whose load bends away from the straight line, so the measured least overlap there is 9.9%, just under the 10% row. Moving about 2.5 fF from band 1 to band 2 should even the ss overlaps near 10.4%, which was not run. The 15% aim at ss needs a span of about 1.51 there, which in turn needs the VBP copy of the bias to hold the DAC ratio and the footer to keep about 0.25 V on its drain through the edge.
