@@ -28,13 +28,14 @@ SEEDS = [20261220 + 7919 * index for index in range(120)]
 CI_SAMPLES = 30
 
 # Timing of one run
-# The line starts from its operating point with REF low, and the edge of the second REF rise is
-# timed. One more REF rise follows, so tap 0 falls again as the timed edge reaches tap 8, as in a
-# locked line. The clean line's runs time a third edge as well, to show that the second has settled.
+# The line starts from its operating point with REF low, and the edge of the third REF rise is
+# timed, because the coupled cell's second edge was still 0.52 ps off its third at ss and -40 C.
+# One more REF rise follows, so tap 0 falls again as the timed edge reaches tap 8, as in a locked
+# line. The clean line's runs time a fourth edge as well, to show that the third has settled.
 REF_DELAY = 0.1e-9
 QUIET_TIME = 12e-9
-TIMED_EDGE = 2
-CHECK_EDGE = 3
+TIMED_EDGE = 3
+CHECK_EDGE = 4
 STOP_AFTER = 1.2
 PROBE_STOP = 2.5
 CEILING = 6e-12
@@ -517,7 +518,7 @@ def operating_point(bench):
         delay = result["previous"][-1]
         measured[band, code] = dict(result, settle=settle, delay=delay)
         progress(f"clean line, band {band} code {code}: {delay * 1e12:.1f} ps at a {period * 1e12:.1f} ps "
-                 f"period, edges 2 and 3 apart by {settle * 1e12:.2f} ps at most")
+                 f"period, edges {CHECK_EDGE - 1} and {CHECK_EDGE} apart by {settle * 1e12:.2f} ps at most")
         if abs(delay / period - 1) <= NEAR:
             break
 
@@ -540,7 +541,7 @@ def operating_point(bench):
         raise BenchError(f"no code within {NEAR * 100:g}% of the period after {len(measured)} runs "
                          f"(best band {band} code {code}, {best['delay'] * 1e12:.1f} ps)")
     if best["settle"] > SETTLED_EDGE:
-        raise BenchError(f"the clean line's second edge is {best['settle'] * 1e12:.2f} ps off its third")
+        raise BenchError(f"the clean line's timed edge is {best['settle'] * 1e12:.2f} ps off the edge after it")
     return band, code, best
 
 

@@ -187,8 +187,8 @@ def synthetic(cells, rises=3, launch_lag=200 * PS, drop=None, comb=(10 * PS, 12 
 def test_edges_known_answer():
     cells = np.array([210, 205, 209, 207, 206, 208, 211, 204]) * PS
     lags = np.array([15, 16, 14, 15, 17, 15, 13, 15, 16]) * PS
-    wave, times = synthetic(cells, rises=4, buffers=lags, pn=3 * PS)
-    result = bench.edges(wave, VDD, PERIOD, 3, "synthetic", 4)
+    wave, times = synthetic(cells, rises=bench.CHECK_EDGE + 1, buffers=lags, pn=3 * PS)
+    result = bench.edges(wave, VDD, PERIOD, bench.CHECK_EDGE, "synthetic", bench.CHECK_EDGE + 1)
     assert result["times"] == pytest.approx(times, abs=0.05 * PS)
     assert result["previous"] == pytest.approx(times, abs=0.05 * PS)
     assert result["buffers"] == pytest.approx(times + lags, abs=0.05 * PS)
