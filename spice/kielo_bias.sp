@@ -112,18 +112,20 @@ NB4 VBN LBOT VSS VSS nmos_lvt l=20n nfin=8 $ park VBN low
 
 * Scale the pump current by band
 * The legs are rvt on an lvt diode, so their share of I_B follows exp(-dVT / n kT/q) and is about
-* 1.6 times larger at ss than at tt. The diode runs at about 0.7 uA a fin, so the ratio moves by
-* only about 13 % over the DAC range.
+* 1.6 times larger at ss than at tt, which holds a within the window where the coupled line's gain
+* per volt falls hot. The diode runs at about 0.7 uA a fin, so the ratio moves by only about 13 % over
+* the DAC range. Each band's total was set from the a that the blocks bench measured at both DAC
+* ends of that band at tt, for a = 0.27 there.
 NC0 PD PD VSS VSS nmos_lvt l=20n nfin=36 $ pump mirror diode, weak inversion for a ratio that holds over the codes
 NC6 PD LBOT VSS VSS nmos_lvt l=20n nfin=2 $ park the pump mirror off
-NC1 ICP PD VSS VSS nmos_rvt l=20n nfin=394 $ band 4 remainder, 0.358
-NC2 CB1 PD VSS VSS nmos_rvt l=20n nfin=235 $ dropped by BAND1, band 0 set 4 % high for ss
+NC1 ICP PD VSS VSS nmos_rvt l=20n nfin=310 $ band 4 alone
+NC2 CB1 PD VSS VSS nmos_rvt l=20n nfin=239 $ dropped by BAND1, band 0 is 973 fins in all
 NW1 ICP BAND1 CB1 VDD pmos_slvt l=20n nfin=80 $ passes the leg with a small drop while ICP is low
-NC3 CB2 PD VSS VSS nmos_rvt l=20n nfin=221 $ dropped by BAND2, band 1 set 3 % high for ss
+NC3 CB2 PD VSS VSS nmos_rvt l=20n nfin=188 $ dropped by BAND2, band 1 is 734 fins
 NW2 ICP BAND2 CB2 VDD pmos_slvt l=20n nfin=64 $ passes the leg with a small drop while ICP is low
-NC4 CB3 PD VSS VSS nmos_rvt l=20n nfin=143 $ dropped by BAND3
+NC4 CB3 PD VSS VSS nmos_rvt l=20n nfin=135 $ dropped by BAND3, band 2 is 546 fins
 NW3 ICP BAND3 CB3 VDD pmos_slvt l=20n nfin=40 $ passes the leg with a small drop while ICP is low
-NC5 CB4 PD VSS VSS nmos_rvt l=20n nfin=108 $ dropped by BAND4
+NC5 CB4 PD VSS VSS nmos_rvt l=20n nfin=101 $ dropped by BAND4, band 3 is 411 fins
 NW4 ICP BAND4 CB4 VDD pmos_slvt l=20n nfin=28 $ passes the leg with a small drop while ICP is low
 
 * Divide VDD for the window
