@@ -2,9 +2,9 @@
 .subckt kielo_dcell INP INN OUTP OUTN VBN VBP BAND1 BAND2 BAND3 BAND4 BAND1B BAND2B BAND3B BAND4B VDD VSS
 
 * starve pairs, shared by both sides
-NH1 VPS VBP XH VDD pmos_lvt l=20n nfin=480 $ series pair, 30 times the 16-fin VBP diode pair
-NH2 XH VBP VDD VDD pmos_lvt l=20n nfin=480 $ upper half of the header pair
-NF1 VNS VBN XF VSS nmos_lvt l=20n nfin=480 $ series pair, 30 times the 16-fin VBN diode pair
+NH1 VPS VBP XH VDD pmos_lvt l=20n nfin=512 $ series pair, 1:1 with the VBP diode pair, 7 % over the footer so the header-limited high times match the low times at tt and ss
+NH2 XH VBP VDD VDD pmos_lvt l=20n nfin=512 $ upper half of the header pair
+NF1 VNS VBN XF VSS nmos_lvt l=20n nfin=480 $ series pair, 15/16 of the VBN diode pair
 NF2 XF VBN VSS VSS nmos_lvt l=20n nfin=480 $ lower half of the footer pair
 
 * cancel the starve pairs' start-up charge

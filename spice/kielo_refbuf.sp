@@ -37,8 +37,8 @@ RBP VBP VBPF {1k*rspread}
 CBP VBPF VDD {200f*cspread}
 
 * drive tap 0 with a copy of the delay cell stage
-NH1 VPS VBPF XH VDD pmos_lvt l=20n nfin=480 $ as the delay cell
-NH2 XH VBPF VDD VDD pmos_lvt l=20n nfin=480 $ as the delay cell
+NH1 VPS VBPF XH VDD pmos_lvt l=20n nfin=512 $ as the delay cell
+NH2 XH VBPF VDD VDD pmos_lvt l=20n nfin=512 $ as the delay cell
 NF1 VNS VBNF XF VSS nmos_lvt l=20n nfin=480 $ as the delay cell
 NF2 XF VBNF VSS VSS nmos_lvt l=20n nfin=480 $ as the delay cell
 NKP VNS VBPF VNS VSS nmos_lvt l=20n nfin=120 $ as the delay cell
