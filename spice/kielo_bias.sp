@@ -54,6 +54,13 @@ RG XVC XMID {72k*rspread}
 * edge saw 0.67 of the change at tt, and at 100 fF edges 1 to 3 overshot by up to 25 % at ss.
 CFF XVC VBN {80f*cspread}
 
+* Carry the VC step onto VBP as well
+* SUM falls as the DAC current rises, so CFFP pulls VBP down with it and the header follows a pump
+* pulse within the same edge as the footer. Without it VBP lagged through its diode by most of a
+* period at ss, the first corrections after wake were half the later ones, and the step response
+* disagreed with the model by 20 % at ss and 1 GHz (12 % with it).
+CFFP SUM VBP {80f*cspread}
+
 * Scale the DAC unit
 NG NG NG VSS VSS nmos_lvt l=20n nfin=200 $ 200 units at VC = VMID, one a fin as in the legs, 100 nA so that hot leakage stays small
 
