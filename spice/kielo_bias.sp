@@ -1,15 +1,24 @@
 * Loop bias and ladder
 .subckt kielo_bias VC D0 D1 D2 D3 D4 D5 D6 D7 BAND1 BAND2 BAND3 BAND4 EN VBN VBP ICP VMID VHI VLO VDD VSS
 
-* Divide VDD for the reference
-* The switch sits at the top, so VR falls to VSS with EN low.
-NV1 VTOP LBOT VDD VDD pmos_lvt l=20n nfin=8 $ on while LBOT is low, under 1 mV drop at 2.3 uA
-RA VTOP VR {192k*rspread}
-RB VR VSS {108k*rspread}
+* Take VR from a diode
+* VR is a fixed share of an rvt diode's VGS, which falls by about 0.15 %/K cold and 0.18 %/K hot
+* as the coupled cell's delay at a fixed current does, and does not follow VDD. The diode runs on a
+* quarter of the pass pair's current, so its density, and with it the slope, holds at every
+* corner. RS gives the diode a small current of its own, so VR is never zero and the
+* zero-current state cannot hold.
+* The switch sits at the top, so VQ and VR fall to VSS with EN low.
+NV1 VTOP LBOT VDD VDD pmos_lvt l=20n nfin=8 $ on while LBOT is low
+RS VTOP VQ {1meg*rspread}
+NT7 T7M PREF VDD VDD pmos_rvt l=20n nfin=8 $ a quarter of the pass pair
+NT8 VQ PREF T7M VDD pmos_slvt l=20n nfin=8 $ lower device
+NQ1 VQ VQ VSS VSS nmos_rvt l=20n nfin=16 $ about 0.4 uA a fin, where the slope matches the cell's
+RA VQ VR {72k*rspread}
+RB VR VSS {528k*rspread}
 
 * Force VR across RREF
-* The current is VR / RREF, a fixed share of VDD over an ideal resistor, so it is flat over
-* temperature and follows the supply as the cells' swing does.
+* The current is VR / RREF over an ideal resistor, so the line's delay at fixed codes holds over
+* temperature and supply.
 * NF3 copies NF2 at the same current and gate, so the pass pair's drain sits on XMID and every
 * tail pair sees the pass pair's drain voltage at any temperature.
 NR1 RM PREF VDD VDD pmos_rvt l=20n nfin=32 $ reference diode pair, the master of every tail
@@ -138,6 +147,8 @@ NL1 LBOT EN VSS VSS nmos_lvt l=20n nfin=16 $ power-down switch, about 250 ohm on
 
 * Load every net with wire
 Cw_VTOP VTOP VSS {cwire*cspread}
+Cw_VQ VQ VSS {cwire*cspread}
+Cw_T7M T7M VSS {cwire*cspread}
 Cw_VR VR VSS {cwire*cspread}
 Cw_X X VSS {cwire*cspread}
 Cw_Y Y VSS {cwire*cspread}
