@@ -2,19 +2,18 @@
 .subckt kielo_bias VC D0 D1 D2 D3 D4 D5 D6 D7 BAND1 BAND2 BAND3 BAND4 EN VBN VBP ICP VMID VHI VLO VDD VSS
 
 * Take VR from a diode
-* VR is a fixed share of an rvt diode's VGS, which falls by about 0.15 %/K cold and 0.18 %/K hot
-* as the coupled cell's delay at a fixed current does, and does not follow VDD. The diode runs on a
-* quarter of the pass pair's current, so its density, and with it the slope, holds at every
-* corner. RS gives the diode a small current of its own, so VR is never zero and the
-* zero-current state cannot hold.
+* VR is a fixed share of an rvt diode's VGS at about 0.2 uA a fin, which falls by about 0.16 %/K
+* as the coupled cell's delay at a fixed current does, and hardly follows VDD. The diode runs
+* mostly on a copy of the reference current, and RS keeps VR above VSS, so the zero-current state
+* cannot hold.
 * The switch sits at the top, so VQ and VR fall to VSS with EN low.
 NV1 VTOP LBOT VDD VDD pmos_lvt l=20n nfin=8 $ on while LBOT is low
-RS VTOP VQ {1meg*rspread}
+RS VTOP VQ {500k*rspread} $ about a sixth of the diode current
 NT7 T7M PREF VDD VDD pmos_rvt l=20n nfin=8 $ a quarter of the pass pair
 NT8 VQ PREF T7M VDD pmos_slvt l=20n nfin=8 $ lower device
-NQ1 VQ VQ VSS VSS nmos_rvt l=20n nfin=16 $ about 0.4 uA a fin, where the slope matches the cell's
-RA VQ VR {72k*rspread}
-RB VR VSS {528k*rspread}
+NQ1 VQ VQ VSS VSS nmos_rvt l=20n nfin=24 $ sets the slope, 16 fins left the line 3 % fast at 125 C
+RA VQ VR {56k*rspread} $ with RB, VR at 0.907 of VQ for 1.54 mA into VBN at code 128 and tt
+RB VR VSS {544k*rspread}
 
 * Force VR across RREF
 * The current is VR / RREF over an ideal resistor, so the line's delay at fixed codes holds over
@@ -44,7 +43,7 @@ CC OUT VSS {150f*cspread} $ dominant pole of the reference loop, which rang with
 
 * Transconduct VC against VMID
 * The VC term is added to the reference ahead of the DAC, so g is RREF / (RG VR) times the
-* followers' gain, a ratio of resistors over VDD.
+* followers' gain. g rises hot as VR falls, so g I_D and the loop gain hold.
 * The branch runs at 20 uA, so that XVC, XMID and NG settle within about 0.2 ns and the edge
 * launched with a pump pulse sees the new current.
 NT1 T1M PREF VDD VDD pmos_rvt l=20n nfin=32 $ tail pair, 1:1 with the pass pair
