@@ -157,6 +157,13 @@ def spread(values):
     return float((values.max() - values.min()) / 2 / middle)
 
 
+def supply_exponent(low, high, supplies=(SUPPLIES[0], SUPPLIES[-1])):
+    """Exponent x of a current that goes as VDD^x, from its values at the two ends of the supply range."""
+    if not (low > 0 and high > 0):
+        raise DriftError("a supply exponent needs two positive currents")
+    return float(np.log(high / low) / np.log(supplies[1] / supplies[0]))
+
+
 def gain(low, centre, high, step=GAIN_STEP):
     """Relative gain g of a current with VC, from points at VMID - step, VMID and VMID + step."""
     if not centre > 0 or not step > 0:
@@ -201,24 +208,26 @@ def report_dc(corner, found):
           f"{'g /V':>6} {'VMID V':>7}")
     worst = {}
     for code in CODES:
-        ratios, gains, balance = [], [], []
+        gains, balance = [], []
         for temp in TEMPS:
             for supply in SUPPLIES:
                 key = lambda kind, offset=0: found[point_name(kind, code, temp, supply, offset)]
                 footer, header = key("in"), abs(key("ip"))
                 ratio = footer / supply
                 value = gain(key("in", -1), footer, key("in", 1))
-                ratios.append(ratio)
                 gains.append(value)
                 balance.append(header / footer)
                 print(f"{code:>4} {temp:>6} {supply:>6.3f} {footer * 1e6:>9.3f} {header * 1e6:>9.3f} "
                       f"{ratio * 1e6:>10.3f} {value:>6.3f} {key('vmid'):>7.4f}")
-        print(f"ratio_spread_code{code}_pct = {spread(ratios) * 100:.3f}")
+        current = lambda temp, supply: found[point_name("in", code, temp, supply)]
+        print(f"current_cold_over_nominal_code{code} = {current(-40, 0.70) / current(25, 0.70):.4f}")
+        print(f"current_hot_over_nominal_code{code} = {current(125, 0.70) / current(25, 0.70):.4f}")
+        print(f"current_supply_exponent_code{code} = {supply_exponent(current(25, 0.665), current(25, 0.735)):.4f}")
         print(f"g_min_code{code}_per_v = {min(gains):.4f}")
         print(f"g_max_code{code}_per_v = {max(gains):.4f}")
         print(f"header_over_footer_code{code}_min = {min(balance):.4f}")
         print(f"header_over_footer_code{code}_max = {max(balance):.4f}")
-        worst[code] = (spread(ratios), min(gains), max(gains))
+        worst[code] = (min(gains), max(gains))
     nominal = found[point_name("in", 128, 25, 0.70)]
     print(f"i_vbn_code128_25c_0v70_ua = {nominal * 1e6:.3f}")
     return worst

@@ -108,8 +108,10 @@ def startup_deck(start, vdd):
         supply = "vdd vdd 0 {vdd}\nvddb vddb 0 {vdd}"
         enable, stop, mode = "{vdd}", RUN, "uic"
         # Every node of the reference and the mirrors sits where no current flows
+        # VQ and VR start at VSS, below where RS alone would hold them, so the start cannot lean on
+        # the diode.
         initial = (f".ic v(x1.pref)={vdd} v(x1.rm)={vdd} v(x1.out)=0 v(x1.x)=0 v(x1.y)=0 v(x1.sum)={vdd} "
-                   f"v(x1.ng)=0 v(vbn)=0 v(vbp)={vdd} v(en)={vdd} v(x1.vr)={vdd * 0.36:.4f} v(x1.vtop)={vdd}")
+                   f"v(x1.ng)=0 v(vbn)=0 v(vbp)={vdd} v(en)={vdd} v(x1.vq)=0 v(x1.vr)=0 v(x1.vtop)={vdd}")
     else:
         raise ValueError(f"unknown start {start}")
     codes = "\n".join(f"vd{k} d{k} 0 0" for k in range(7))

@@ -81,3 +81,20 @@ def test_settle_time_unsettled_fails():
     time = np.arange(0, 40e-9, 10e-12)
     with pytest.raises(SimulationError):
         settle_time(time, np.sin(time / 1e-9), 0.0, 0.5e-3)
+
+
+# Supply exponent of a current
+
+def test_supply_exponent_known_answer():
+    low, high = 1e-3 * 0.665 ** 0.3, 1e-3 * 0.735 ** 0.3
+    assert bias_drift.supply_exponent(low, high) == pytest.approx(0.3)
+
+
+def test_supply_exponent_of_a_flat_current_is_zero():
+    assert bias_drift.supply_exponent(1.5e-3, 1.5e-3) == 0.0
+
+
+@pytest.mark.parametrize("pair", [(0.0, 1e-3), (1e-3, -1e-3), (float("nan"), 1e-3)])
+def test_supply_exponent_of_bad_currents_fails(pair):
+    with pytest.raises(bias_drift.DriftError):
+        bias_drift.supply_exponent(*pair)
