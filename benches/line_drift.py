@@ -17,7 +17,7 @@ TEMPS = (-40.0, 25.0, 125.0)
 SUPPLIES = (0.665, 0.70, 0.735)
 NOMINAL = (25.0, 0.70)
 POINTS = ((2, 128),)
-FIRST_GUESS = 1.44e-9
+FIRST_GUESS = (2, 128, 1.44e-9)
 
 # Quiet start of a run that failed on its edges
 # At ss and -40 C the bias takes up to about 29 ns to start, so a 4 ns quiet transient can leave
@@ -66,6 +66,12 @@ def parse_point(text):
     if not (0 <= band < bench.BANDS and 0 <= code <= bench.CODE_TOP):
         raise argparse.ArgumentTypeError(f"{text!r} is outside the bands or the DAC")
     return band, code
+
+
+def first_guess(band, code):
+    """A first period for a band and code, from the band shape scaled to FIRST_GUESS at tt."""
+    plan = bench.shaped_plan(*FIRST_GUESS)
+    return bench.delay_at([(0, plan[band][0]), (bench.CODE_TOP, plan[band][1])], code)
 
 
 def condition_delay(corner, temp, vdd, band, code, guess, folder):
@@ -130,7 +136,7 @@ def main():
     try:
         with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
             progress(f"nominal runs at {len(corners)} corners and {len(points)} points")
-            collect({(corner, point, NOMINAL): launch(pool, corner, point, NOMINAL, FIRST_GUESS)
+            collect({(corner, point, NOMINAL): launch(pool, corner, point, NOMINAL, first_guess(*point))
                      for corner in corners for point in points})
             others = [condition for condition in conditions if condition != NOMINAL]
             progress(f"{len(others)} conditions at each corner and point")

@@ -62,3 +62,14 @@ def test_point_known_answer():
 def test_garbled_point_fails(text):
     with pytest.raises(argparse.ArgumentTypeError):
         line_drift.parse_point(text)
+
+
+# First period of a run
+
+def test_first_guess_is_the_known_point():
+    band, code, delay = line_drift.FIRST_GUESS
+    assert line_drift.first_guess(band, code) == pytest.approx(delay)
+
+
+def test_first_guess_is_slower_at_higher_bands_and_lower_codes():
+    assert line_drift.first_guess(0, 255) < line_drift.first_guess(2, 128) < line_drift.first_guess(4, 0)
