@@ -2,9 +2,14 @@
 
 ## Design
 
-The bias turns a fixed share of the supply into the current that sets every cell of the line.
-A resistor ladder takes VR = 0.36 VDD, and an amplifier forces VR across the ideal resistor RREF,
-so the reference current VR / RREF follows VDD and is flat over temperature. A replica of the VMID
+The bias sets the current of every cell of the line so that the line's delay at fixed codes holds
+over temperature and supply. An amplifier forces VR across the ideal resistor RREF, and VR is a
+fixed share (0.907, from RA and RB) of the VGS of an rvt diode, NQ1. The diode runs at about
+0.2 uA a fin, mostly on a quarter of the reference current, where its VGS falls with temperature
+about as fast as the coupled cell's delay at a fixed current does. VGS hardly follows VDD, and
+neither must the current, because the cell's delay at a fixed current falls with the supply only
+a little. RS feeds the diode from the switched top of the ladder, so VR never sits at VSS and the
+zero-current state cannot hold. A replica of the VMID
 follower sits between the reference's pass pair and RREF, so the pass pair and the two tails of
 the VC transconductor see the same drain voltage at any temperature. Every pmos mirror is a
 series pair with an rvt device above an slvt device, which keeps its ratio within a fraction of
@@ -14,7 +19,8 @@ The transconductor adds (VC - VMID) / RG to the reference ahead of the DAC, so t
 
 I_D = I_u (384 + code) (1 + g (VC - VMID)), with g about RREF / (RG VR) = 0.6 per volt.
 
-g is a ratio of resistors over VDD. CFF carries a VC step straight onto VBN.
+g rises hot as VR falls, so g I_D, and with it the loop gain, holds. CFF carries a VC step
+straight onto VBN.
 
 The binary DAC sums legs of one fin for each unit on NG, at 100 nA a unit. A cascode holds the
 legs' drains at NG's level, so the DAC current does not follow VDD through DIBL. The DAC current is
@@ -29,8 +35,7 @@ that charge over the diodes' conductance (doc/failures/line-first-edge.md). A ha
 copy feeds the pump mirror, whose band legs scale ICP with the DAC current. The window ladder
 gives VMID = VDD / 2 and VMID +- 40 mV.
 
-The amplifier's tail is a resistor, so it runs whether or not the reference does, and the
-zero-current state cannot hold. With EN low,
+The amplifier's tail is a resistor, so it runs whether or not the reference does. With EN low,
 VBN is parked at VSS, VBP at VDD, and the reference, the DAC, the ladders and the mirrors carry no
 current.
 
@@ -78,6 +83,18 @@ at 2.6 uA.
 
 ## Running the benches
 
+Time the line on the real bias over -40, 25 and 125 C and 0.665, 0.70 and 0.735 V at tt, ss and
+ff with
+
+```
+python3 benches/line_drift.py
+```
+
+Each run is the tuning deck of the blocks bench at one band and code, VC at VMID, at a period
+within 5 % of the line's own delay. Band 2 at code 128 is timed unless you give `--point band:code`
+(repeatable), and `--corner` limits the corners. The spread is half the range of the nine delays
+over its middle, and the plan allows 5 % of range, so it must stay within +-2.5 %.
+
 Run the DC figures and the stand-in line over temperature and supply at tt, ss and ff:
 
 ```
@@ -86,7 +103,8 @@ python3 benches/bias_drift.py
 
 Add `--corner tt` for one corner and `--no-line` to skip the stand-in line. The current into VBN
 and VBP comes from the operating points of the two diodes, with VC tied to VMID as the loop bench
-ties it. The stand-in line exists only in this bench.
+ties it. The stand-in line exists only in this bench and follows its own law, not the coupled
+cell's.
 
 Run the start-up from a supply ramp, from EN and from the zero-current state at the corners, at
 ss, -40 C and ff, 125 C at both supplies, and with the passives against the transistors:
@@ -102,33 +120,54 @@ line's response to a VC step with the present delay cell.
 
 ## Results
 
-Every figure below was made on commit 6b81257 with the command named in its row. The spread is
-the largest deviation of I/VDD from the middle of its range over -40, 25 and 125 C and 0.665,
-0.70 and 0.735 V.
+The line's delay at fixed codes, VC at VMID, over the nine conditions of temperature and supply
+(`python3 benches/line_drift.py`, with `--point 0:255 --point 4:0` for two band ends and
+`--corner tt --point 4:255 --point 0:0` for the other two):
+
+| Band and code | Aim | tt | ss | ff | Commit |
+|---|---|---|---|---|---|
+| Band 2, code 128, at 25 C and 0.70 V (ps) | | 1439.7 | 1801.4 | 1113.0 | f0833c9 |
+| Band 2, code 128, spread (%) | +-2.5 | +-1.11 | +-1.16 | +-1.05 | f0833c9 |
+| Band 0, code 255, spread (%) | +-2.5 | +-2.67 | +-2.65 | +-2.55 | 3e02850 |
+| Band 4, code 0, spread (%) | +-2.5 | +-3.30 | +-3.25 | +-3.24 | 3e02850 |
+| Band 4, code 255 and band 0, code 0, spread (%) | +-2.5 | +-1.44, +-1.67 | not run | not run | 3e02850 |
+| Same with VDD-proportional VR, band 2, code 128 (%) | | +-16.2 | +-15.9 | +-16.0 | 9c4e7e2 |
+
+Band 2 at code 128 runs about 1 % slower at 25 C than at either end of the temperature range,
+because the cell's own law bends more hot than cold. Band 0 at code 255 and band 4 at code 0
+miss, because the cell's delay at a fixed current falls faster with temperature at low current,
+and somewhat faster with the band capacitors in. At tt and 0.70 V the line at code 0 runs 2.7 %
+(band 0) and 4.8 % (band 4) fast at 125 C, and at code 255 1.9 % slow (band 0) and 0.4 % fast
+(band 4). One law of VR cannot follow both corners of the tuning plane, so the DAC's base and its
+coded legs would need currents of their own slopes (doc/failures/bias-line-drift-fixed-codes.md).
+
+The DC figures were made with `python3 benches/bias_drift.py` on f0833c9 over the same nine
+conditions, with `python3 benches/bias_sweep.py --corner C` on 3e02850 at each corner's own
+condition, and with `python3 benches/bias_settle.py --startup` on f0833c9.
 
 | Figure | Aim | tt | ss | ff | Command |
 |---|---|---|---|---|---|
-| Current into VBN at code 128, 25 C, 0.70 V (uA) | 48 / rspread | 48.15 | 40.07 | 60.22 | bias_drift.py |
-| I/VDD spread, codes 0, 128, 255 (%) | 2 | 1.78, 1.40, 1.05 | 1.58, 1.24, 0.93 | 1.96, 1.54, 1.15 | bias_drift.py |
-| g over the grid, every code (1/V) | 0.45 to 0.75 | 0.543 to 0.649 | 0.551 to 0.653 | 0.535 to 0.644 | bias_drift.py |
-| Header over footer current, code 128 | 1 | 0.980 to 1.009 | 0.978 to 1.004 | 0.981 to 1.010 | bias_drift.py |
-| Stand-in line delay at code 128, spread (%) | 5 | 10.1 | 9.6 | 10.1 | bias_drift.py |
-| DAC span, code 255 over code 0 | 1.664 | 1.650 | 1.629 | 1.654 | bias_sweep.py |
-| ICP over I_D at code 128, band 0 | | 1.75 | 2.87 | 1.05 | bias_sweep.py |
-| Bias supply current, codes 0 and 255 (uA) | | 244, 328 | 197, 263 | 319, 429 | bias_sweep.py |
-| Parked supply current (nA) | | 36 | 874 | 1.3 | bias_sweep.py |
-| VBN t63 after a 30 mV VC step (ps) | 150 to 200 | 24 | 54 | 10 | bias_step.py |
-| VBP t63 after a 30 mV VC step (ps) | | 447 | 1010 | 216 | bias_step.py |
-| Share of the delay change seen by edge 0 | 1 | 1.03 to 1.15 | 0.90 to 1.08 | 1.13 to 1.16 | bias_step.py |
-| VBN, VBP and VMID settled after start-up (ns) | 7 | 15.4 to 19.1 | 24.0 to 26.9 | 9.8 to 12.9 | bias_settle.py --startup |
+| Current into VBN at code 128, 25 C, 0.70 V (uA) | | 1540 | 1328 | 1884 | bias_drift.py |
+| Same at -40 C and at 125 C over 25 C, code 128 | 1.10, 0.82 | 1.104, 0.838 | 1.097, 0.842 | 1.106, 0.839 | bias_drift.py |
+| Supply exponent of the current at 25 C, codes 0, 128, 255 | | 0.089, 0.095, 0.102 | 0.079, 0.087, 0.096 | 0.099, 0.103, 0.110 | bias_drift.py |
+| g over the grid, every code (1/V) | 0.45 to 0.75 | 0.552 to 0.693 | 0.538 to 0.676 | 0.559 to 0.697 | bias_drift.py |
+| Header over footer current, code 128 | 1 | 0.975 to 1.016 | 0.972 to 1.010 | 0.976 to 1.018 | bias_drift.py |
+| Stand-in line delay at code 128, spread (%) | | 7.1 | 7.4 | 6.9 | bias_drift.py |
+| DAC current at code 128 (uA) | | 48.09 | 34.63 | 65.39 | bias_sweep.py |
+| DAC span, code 255 over code 0 | 1.664 | 1.650 | 1.626 | 1.654 | bias_sweep.py |
+| ICP over I_D at code 128, band 0 | | 1.75 | 2.84 | 1.06 | bias_sweep.py |
+| Bias supply current, codes 0 and 255 (uA) | | 2485, 4018 | 1808, 2881 | 3367, 5464 | bias_sweep.py |
+| Parked supply current (nA) | | 143 | 2612 | 77 | bias_sweep.py |
+| VBN, VBP and VMID settled after start-up (ns) | 7 | 4.6 to 6.3 | 6.0 to 8.4 | 3.2 to 4.3 | bias_settle.py --startup |
 
-At the crossings the start-up settles in 19.8 to 28.7 ns at ss, -40 C and in 11.1 to 13.7 ns at
-ff, 125 C, and in 14.5 to 21.2 ns with the passives against the transistors. Every start reaches
-its own current, and with EN low VBN stays within 0.2 mV of VSS and VBP within 0.1 mV of VDD.
-The EN start at ss, -40 C and 0.665 V stops on "timestep too small" at the EN edge and gives no
-figure.
+The current now falls by about 0.16 %/K, and g rises with it, so g reads highest hot and at the
+lowest supply. At the crossings the start-up settles in 6.8 to 9.0 ns at ss, -40 C and in 2.8 to
+4.4 ns at ff, 125 C, and in 3.4 to 8.2 ns with the passives against the transistors. Every start
+reaches its own current, including the EN start at ss, -40 C and 0.665 V, and with EN low VBN
+stays within 1.6 mV of VSS and VBP within 1.0 mV of VDD. Eight of the 27 starts still miss the
+7 ns aim at ss and at ff with passives of 1.2 (doc/failures/bias-startup-settling.md).
 
-The start-up settling, VBP's lag behind a VC step and the stand-in line's drift miss their aims.
-Their causes and attempts are in doc/failures/bias-startup-settling.md,
-doc/failures/bias-vbp-lag.md and doc/failures/bias-standin-line-drift.md. The pump legs are still
-rvt on an lvt diode, so ICP over I_D still carries the temperature slope that once offset g.
+The VC step figures (VBN and VBP t63, the share of the delay change seen by the first edge) were
+made on 6b81257 with the VDD-proportional reference and were not run again. At 25 C the new
+reference gives the same current, but the sign-off corners run it about 16 % lower (ss, 125 C)
+and 10 % higher (ff, -40 C) than before.

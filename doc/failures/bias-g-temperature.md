@@ -13,6 +13,10 @@ and ff and every code (`python3 benches/bias_drift.py`, 6b81257). The pump legs 
 an lvt diode, so ICP over I_D is now 1.75 at tt, 2.87 at ss and 1.05 at ff at code 128
 (`python3 benches/bias_sweep.py`, 6b81257), and a follows that ratio.
 
+With VR taken from an rvt diode's VGS, so that the line's delay at fixed codes holds over
+temperature, g rises hot as VR falls and reads 0.538 to 0.697 per volt at tt, ss and ff, every
+code and the whole grid (`python3 benches/bias_drift.py`, f0833c9).
+
 ## First version
 Not fixed in the first version. A reference current that is flat over temperature, which R25 already requires, makes g flat with it. The pump legs' temperature slope was sized with the present reference, so it must be reduced (for example with lvt legs on an slvt diode) once the reference is compensated, or a rises by about 1.6 times from hot to cold.
 

@@ -18,3 +18,10 @@ follows VDD then shortens the delay with the supply, and the falling threshold s
 This is the stand-in's law, not the new cell's. The delay cell must make its delay follow its
 swing (VDD) over I, or the reference must follow the cell's own law, which needs a reference
 voltage that does not follow VDD. The final drift comes from the real line.
+
+## Outcome
+The real line needs a current that falls by about 0.16 %/K and barely follows VDD, and the
+reference now takes VR from a diode to give it. The stand-in line then spreads by 6.9 to 7.4 %
+(`python3 benches/bias_drift.py`, f0833c9), while the real line at band 2 and code 128 holds
+within +-1.2 % (doc/failures/bias-line-drift-fixed-codes.md).
+
