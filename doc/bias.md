@@ -141,6 +141,11 @@ and somewhat faster with the band capacitors in. At tt and 0.70 V the line at co
 (band 4). One law of VR cannot follow both corners of the tuning plane, so the DAC's base and its
 coded legs would need currents of their own slopes (doc/failures/bias-line-drift-fixed-codes.md).
 
+On the blocks bench at tt (`signoff sim signoff/kielo.toml blocks --corner tt`, 826dd85) the
+line at band 2 and code 46 moves by -2.9 % from 25 to 125 C and by +0.1 % from 0.70 to 0.665 V,
+against -16.8 % and +4.2 % with the VDD-proportional reference. The bench at ss stops in its drift
+run at -40 C with either reference (doc/failures/bias-startup-settling.md).
+
 The DC figures were made with `python3 benches/bias_drift.py` on f0833c9 over the same nine
 conditions, with `python3 benches/bias_sweep.py --corner C` on 3e02850 at each corner's own
 condition, and with `python3 benches/bias_settle.py --startup` on f0833c9.

@@ -26,3 +26,18 @@ The kept version settles in 10 to 17 ns at ff and at ss with passives of 0.8, 15
 and 20 to 29 ns at ss and at ss, -40 C. The EN start at ss, -40 C and 0.665 V stops on
 "timestep too small" at the EN edge and has no figure. A shorter settling needs more current in
 the diodes, which the contract fixes, or a bias node that the line loads less.
+
+## Diode reference and the tuning decks' quiet start
+With the larger diodes and the diode reference, every start settles within 9.0 ns and the EN
+start at ss, -40 C and 0.665 V now runs. Eight of 27 starts, at ss and at ff with passives of 1.2,
+still take 7.2 to 9.0 ns (`python3 benches/bias_settle.py --startup`, f0833c9).
+
+The blocks bench at ss stops in its drift run at -40 C (`signoff sim signoff/kielo.toml blocks
+--corner ss`, 826dd85), and it stops there in the same way with the VDD-proportional reference of
+126bfc8 put back. The tuning deck has no operating point at ss and -40 C, and its quiet start of
+4 ns leaves the line still, because OUT slews on CC from the tail current alone and VBN reaches
+its level only after about 4.5 ns. Tap 0 then misses the first reference edge. A transient of
+that deck from 0 V brought VBN up by 3.5 ns with CC at 100 fF, or with a 4-fin lvt follower from
+PREF onto OUT. The follower leaked so much hot that the current at 125 C rose above its 25 C value
+and was dropped, and CC was not changed, because the reference loop's settling was not run
+again. benches/line_drift.py runs such a point again from a quiet start of 20 ns.
