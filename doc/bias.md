@@ -9,9 +9,9 @@ fixed share (0.907, from RA and RB) of the VGS of an rvt diode, NQ1. The diode r
 about as fast as the coupled cell's delay at a fixed current does. VGS hardly follows VDD, and
 neither must the current, because the cell's delay at a fixed current falls with the supply only
 a little. RS feeds the diode from the switched top of the ladder, so VR never sits at VSS and the
-zero-current state cannot hold. A replica of the VMID
-follower sits between the reference's pass pair and RREF, so the pass pair and the two tails of
-the VC transconductor see the same drain voltage at any temperature. Every pmos mirror is a
+zero-current state cannot hold. A replica of the VMID follower sits between the reference's pass
+pair and RREF, so the pass pair and the two tails of the VC transconductor see the same drain
+voltage at any temperature. Every pmos mirror is a
 series pair with an rvt device above an slvt device, which keeps its ratio within a fraction of
 a percent over the drain swings it sees.
 
