@@ -42,7 +42,7 @@ TUNING_CEILING = 5e-12
 FINE_CEILING = 2e-12
 CEILINGS = (TUNING_CEILING, 3e-12, FINE_CEILING)
 QUIET_STEPS = (5e-12, 2e-12)
-QUIET_TIME = 4e-9
+QUIET_TIME = 12e-9
 TUNING_START = 0.2e-9
 LOOP_CEILING = 3e-12
 METHOD = "trap"
@@ -409,10 +409,9 @@ def tuning_deck(segments, gated, quiet, ceiling):
 
     # Find the operating point as a transient from 0 V with every source at its value at time 0
     # ngspice's optran skips the plain Newton, gmin and source stepping, and the tuning run starts
-    # from the last point. After 2 ns the bias has not yet started the line at ff and code 0, and
-    # tap 8 misses the first edges. After 4 ns the refbuf's filtered VBP is 0.5 mV from where it
-    # settles, and the first edge after the gate opens (ff, band 1) is within 0.1 ps of the one
-    # after 10 ns. Only nodes held by leakage (the idle pump and PFD stacks) still move then.
+    # from the last point. The diode-referenced bias takes up to about 9 ns to start at -40 C, and
+    # after 4 ns the line still moved 121 to 179 ps before the first reference edge at ff and gave
+    # one tap 8 fall too few at ss and -40 C, so the quiet transient runs for 12 ns.
     # Steps of 10 and 20 ps stop this transient at ff in every band with plates switched in, and
     # 5 ps stops it at band 4 and code 0 with the stiffer window ladder, where 2 ps runs.
     if quiet:
