@@ -60,6 +60,13 @@ N30 up_t VSS up_n VDD pmos_rvt l=20n nfin=2 $ always on, pairs N29
 N31 UP up_t VSS VSS nmos_rvt l=20n nfin=10 $ drives the dummy switch and the sign flops
 N32 UP up_t VDD VDD pmos_rvt l=20n nfin=10 $ matched to N31
 
+* Hold the pull-down nodes while disabled
+* With EN low and both inputs resting high, up_pull and dn_pull reach the rails only through
+* devices in subthreshold, and the operating point failed at -40 C. Each is lifted to VDD while
+* EN is low, where every device on it is off.
+N65 up_pull en_d VDD VDD pmos_rvt l=20n nfin=1 $ off once EN has risen, minimum
+N66 dn_pull en_d VDD VDD pmos_rvt l=20n nfin=1 $ as N65
+
 * DN side input pull-down
 N33 dn_pull fb_in VSS VSS nmos_rvt l=20n nfin=6 $ mirror of N9
 N34 dn_pull dn_q VSS VSS nmos_rvt l=20n nfin=6 $ mirror of N10
