@@ -9,7 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import kielo_bench as bench  # noqa: E402
-from benches.spicerun import SimulationError  # noqa: E402
+from benches.spicerun import SimulationError, prepare  # noqa: E402
 
 # A channel joins its drain and source where the gate is at most this far below threshold, or
 # where it carries this much current a fin. An off slvt device leaks about 60 pA a fin at ff and
@@ -166,7 +166,6 @@ def check(setting, band, code, quiet, length):
     folder.mkdir(parents=True, exist_ok=True)
 
     # Write the deck with saves of every channel
-    from benches.spicerun import prepare
     prepare(folder, setting.corner, setting.temp, setting.vdd)
     elements = deck_elements(folder, text)
     devices = [element for element in elements if element[0] == "n"]
@@ -200,10 +199,11 @@ def main():
     parser.add_argument("--codes", default="0,255")
     parser.add_argument("--quiet", type=float, default=0.0, help="quiet-start step in s, or 0 for the plain operating point")
     parser.add_argument("--length", type=float, default=12e-9, help="quiet-start length in s")
-    parser.add_argument("--dir", required=True)
+    parser.add_argument("--dir", help="run folder, build/op_check/<corner> by default")
     args = parser.parse_args()
+    folder = args.dir or str(ROOT / "build" / "op_check" / args.corner)
     setting = bench.Setting(argparse.Namespace(bench="blocks", corner=args.corner, fref=6e8, wake_error=0,
-                                               temp=args.temp, vdd=args.vdd, dir=args.dir), env={})
+                                               temp=args.temp, vdd=args.vdd, dir=folder), env={})
 
     # Check every band end
     failures = 0

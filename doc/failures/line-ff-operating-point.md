@@ -84,3 +84,34 @@ The coupled cell (series-pair starve devices, cross-coupled pair at half the inv
 The failure grows with the number of identical inverter stages hung on the line and does not depend on the pair, so it is the continuation of ngspice on the -40 C models again, as in the first cut. The sweep therefore runs a point whose operating point fails from a 6 ns quiet transient of 2 ps steps and marks it (`q` in the ends table), so the failure stays visible. Not fixed.
 
 Runs: `python3 benches/line_sweep.py ends` on commit e7e913c (build/ends2, build/ends3) and the diagnosis decks of the table, made from the same sweep deck.
+
+## Tracing the nodes at -40 C
+benches/op_check.py writes the tuning deck of one band end, finds its operating point (or runs a quiet transient in its place), and traces every node to a rail or a source through resistors and conducting channels. A channel conducts where its gate is no more than 150 mV below threshold or it carries over 1 nA a fin (a diode from 0.2 nA a fin). Every node that it cannot reach is printed with the gate drive of each channel on it. With the tuning deck at ff, band 2, code 0, after a 12 ns quiet start, the nodes held by leakage alone were these.
+
+| Block | Nodes | State in the tuning deck |
+|---|---|---|
+| kielo_pfd | up_pull, dn_pull | both pull-downs off while EN is low, reached only through the sources of N11, N15 and N35, N39 |
+| kielo_pfd | up_block_n1, up_block_n2 and the DN copies, reset_stack | stack nodes between off devices, charged to a threshold below VDD or resting near VSS |
+| kielo_cp | diode_stack, dn_stack, follower_tail (at ss also dn_source, follower_mirror and preset_mid) | the idle pump, whose mirrors are off while EN is low |
+| kielo_combiner | NS0P to NS8P, PS0N to PS8N | the midpoints of the first stages' series pairs on the side that is off |
+
+No node of the line, the refbuf or the bias is among them. The PFD's pull-down nodes now rise to VDD through a 1-fin pmos on each while EN is low (N65, N66). Both are off while the detector runs, so the PFD's timing is unchanged. This adds 2 devices.
+
+## Bisecting the deck at ff
+Each row is one `.op` of the tuning deck at ff, band 2, code 0, on commit ae38017, with blocks left out. The decks were written by hand from the tuning deck of benches/kielo_bench.py and were not kept.
+
+| Deck | Operating point |
+|---|---|
+| refbuf, line and bias | converges at once |
+| as above, without the NKP and NKN devices of every cell and the refbuf | converges at once |
+| with the combiner's tap buffers, first stages only | converges by dynamic gmin stepping |
+| with the whole tap buffers, nothing after them | fails |
+| as above, without NKP and NKN | fails |
+| whole deck, without NKP and NKN | fails |
+| whole tap buffers, node sets at the first-stage solution with the second-stage outputs at their logic levels | converges at once (0.3 s) |
+
+The second stages are 36 plain 3-fin inverters on nodes that the first stages drive hard, and they feed nothing back, so no node they add is held by leakage. From a guess near the answer, Newton converges at once on the same deck, so its DC point exists and is well conditioned, and the failure is in the path that gmin and source stepping take from 0 V. The singular-matrix warnings that ngspice prints during gmin stepping name the internal nodes of NKP and NKN (their drain and source are one node), but the deck fails in the same way without them.
+
+A quiet start is not a DC point either. After 12 ns the idle pump's nodes still move, because its mirrors run at a few tens of nA into the 150 fF of the dummy node, so node sets from a quiet start (the whole deck, 12 ns of 2 ps steps) did not converge. No circuit change was found that gives the deck an operating point at ff. The tuning runs at ff and at -40 C keep their quiet start (doc/failures/bench-quiet-start-cold.md).
+
+Runs: `python3 benches/op_check.py --corner ff --bands 2 --codes 0 --quiet 2e-12 --length 12e-9` on commit 101f2e0 (before N65 and N66) for the node table, and the hand-written `.op` decks of the bisection on commit ae38017.
