@@ -25,9 +25,10 @@ The bench should quiet the deck for 12 ns (QUIET_TIME = 12e-9 in benches/kielo_b
 |---|---|---|
 | range, ss, -40 C, 0.665 V, QUIET_TIME 4 ns as drawn | band 0, code 0 gives 5 tap 0 falls for 6 reference edges | |
 | range, ss, -40 C, 0.665 V, QUIET_TIME 12 ns | completes, 0.84 to 4.26 GHz, least overlap 14.1 % | 155 |
+| range, ss, -40 C, 0.735 V, QUIET_TIME 12 ns | completes, 0.92 to 4.61 GHz, least overlap 15.2 % | 138 |
 | range, ff, QUIET_TIME 12 ns | completes, 1.73 to 6.62 GHz, least overlap 24.1 % | 236 |
 
 The circuit fix would shorten the bias start-up itself, for example by starting OUT from a level nearer its settled 0.27 V or by a larger tail current while OUT is low. kielo_bias was not changed here.
 
 ## Runs
-The traces are the tuning deck of `benches/kielo_bench.py` with REF held low, run as a transient from 0 V (`uic`) to 16 ns in 2 ps steps, on commit 101f2e0. The range runs set QUIET_TIME from a wrapper that imports the bench and calls its main, with `range --corner ss --temp -40 --vdd 0.665` and `range --corner ff`.
+The traces are the tuning deck of `benches/kielo_bench.py` with REF held low, run as a transient from 0 V (`uic`) to 16 ns in 2 ps steps, on commit 101f2e0. The range runs set QUIET_TIME from a wrapper that imports the bench and calls its main, with `range --corner ss --temp -40 --vdd 0.665`, `--vdd 0.735` and `range --corner ff`.
