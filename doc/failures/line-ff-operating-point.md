@@ -95,7 +95,7 @@ benches/op_check.py writes the tuning deck of one band end, finds its operating 
 | kielo_cp | diode_stack, dn_stack, follower_tail (at ss also dn_source, follower_mirror and preset_mid) | the idle pump, whose mirrors are off while EN is low |
 | kielo_combiner | NS0P to NS8P, PS0N to PS8N | the midpoints of the first stages' series pairs on the side that is off |
 
-No node of the line, the refbuf or the bias is among them. The PFD's pull-down nodes now rise to VDD through a 1-fin pmos on each while EN is low (N65, N66). Both are off while the detector runs, and while the line is gated in standby both inputs rest high, so N9 and N33 are off and the pull-ups draw no current. This adds 2 devices. The loop bench at tt ran to its end with them, locking in 6 reference cycles and relocking in 9 with a static phase error of 0.46 ps (`python3 benches/kielo_bench.py loop --corner tt` on commit ae38017, 107 s of one core).
+No node of the line, the refbuf or the bias is among them. The PFD's pull-down nodes now rise to VDD through a 1-fin pmos on each while EN is low (N65, N66). Both are off while the detector runs, and while the line is gated in standby both inputs rest high, so N9 and N33 are off and the pull-ups draw no current. This adds 2 devices. The loop bench at tt ran to its end with them, locking in 6 reference cycles and relocking in 9 with a static phase error of 0.46 ps (`python3 benches/kielo_bench.py loop --corner tt` on commit ae38017, 107 s of one core). The range bench at tt and ss completed on the same commit from the operating point (`python3 benches/kielo_bench.py range --corner tt` and `--corner ss`, 52 and 80 s of one core).
 
 ## Bisecting the deck at ff
 Each row is one `.op` of the tuning deck at ff, band 2, code 0, on commit ae38017, with blocks left out. The decks were written by hand from the tuning deck of benches/kielo_bench.py and were not kept.
