@@ -516,45 +516,46 @@ def steady(name, delays, relative=0.0):
     return float(delays[-1])
 
 
-# Pump currents into VC, held at VMID plus an offset, one copy with UP on and one with DN on
-PUMP_DECK = """* KIELO pump currents
+# Pump current into VC, held at VMID plus an offset, with UP alone on or with both sources on
+# Both on steers both sources into VC, as during the PFD's reset pulse, and DN is the difference
+# of the two runs. A copy with DN alone on steers the whole UP current into the dummy node, which
+# its follower cannot sink, and the operating point of that copy, or of both copies in one deck,
+# failed at ff and -40 C.
+PUMP_DECK = """* KIELO pump current
 .include header.spice
 .include cells.spice
 vdd vdd 0 {{vdd}}
 vbias bias_en 0 {{vdd}}
 {codes}
 vhigh high 0 {{vdd}}
-xbiasu vcu d0 d1 d2 d3 d4 d5 d6 d7 band1 band2 band3 band4 bias_en vbnu vbpu icpu vmidu vhiu vlou
+xbias vc d0 d1 d2 d3 d4 d5 d6 d7 band1 band2 band3 band4 bias_en vbn vbp icp vmid vhi vlo
 + vdd 0 kielo_bias
-evcu vcu0 0 vmidu 0 1
-voffu vcu vcu0 {offset:.6g}
-vsenseu vcu cpu 0
-xcpu high 0 0 high icpu bias_en 0 vmidu cpu vdd 0 kielo_cp
-xbiasd vcd d0 d1 d2 d3 d4 d5 d6 d7 band1 band2 band3 band4 bias_en vbnd vbpd icpd vmidd vhid vlod
-+ vdd 0 kielo_bias
-evcd vcd0 0 vmidd 0 1
-voffd vcd vcd0 {offset:.6g}
-vsensed vcd cpd 0
-xcpd 0 high high 0 icpd bias_en 0 vmidd cpd vdd 0 kielo_cp
+evc vc0 0 vmid 0 1
+voff vc vc0 {offset:.6g}
+vsense vc cp 0
+xcp high 0 {dn} {dnb} icp bias_en 0 vmid cp vdd 0 kielo_cp
 .control
 op
-print i(vsenseu) i(vsensed)
+print i(vsense)
 .endc
 .end
 """
 
 
 def pump_currents(setting, band, code, offset=0.0):
-    """Signed currents into VC with UP on and with DN on: UP positive, DN negative."""
-    text = PUMP_DECK.format(codes=code_sources(band, code), offset=offset)
-    _, log = setting.simulate(f"pump_b{band}_c{code}", text)
+    """Signed currents into VC with UP on and with DN on: UP positive, DN negative.
+
+    DN is the current with both sources on less the current with UP alone on.
+    """
     found = {}
-    for name in ("u", "d"):
-        match = re.search(rf"(?m)^i\(vsense{name}\)\s*=\s*([-+0-9.eE]+)", log)
+    for name, dn, dnb in (("up", "0", "high"), ("both", "high", "0")):
+        text = PUMP_DECK.format(codes=code_sources(band, code), offset=offset, dn=dn, dnb=dnb)
+        _, log = setting.simulate(f"pump_b{band}_c{code}_{name}", text)
+        match = re.search(r"(?m)^i\(vsense\)\s*=\s*([-+0-9.eE]+)", log)
         if not match:
-            raise SimulationError(f"pump b{band} c{code}: no current printed for vsense{name}")
+            raise SimulationError(f"pump b{band} c{code}: no current printed with {name} on")
         found[name] = -float(match.group(1))
-    return found["u"], found["d"]
+    return found["up"], found["both"] - found["up"]
 
 
 def pump_capacitor():

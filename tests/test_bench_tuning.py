@@ -912,3 +912,27 @@ def test_end_gains_fall_back_to_a_run_alone(monkeypatch):
     monkeypatch.setattr(bench, "pump_currents", lambda setting, band, code: (10e-6, -10e-6))
     gains = bench.end_gains(None, table, 100e-15)
     assert len(alone) == 10 and gains[4, 0][1] == pytest.approx(1e-9 * 10e-6 / 100e-15)
+
+
+def test_pump_currents_take_dn_from_both_on_less_up(monkeypatch):
+    logs = {"up": "i(vsense) = -3.0e-05\n", "both": "i(vsense) = 2.0e-06\n"}
+    decks = {}
+
+    class Owner:
+        def simulate(self, name, text):
+            key = name.rsplit("_", 1)[1]
+            decks[key] = text
+            return None, logs[key]
+
+    up, down = bench.pump_currents(Owner(), 2, 100)
+    assert up == pytest.approx(30e-6) and down == pytest.approx(-32e-6)
+    assert "xcp high 0 0 high" in decks["up"] and "xcp high 0 high 0" in decks["both"]
+
+
+def test_pump_currents_fail_on_a_missing_print():
+    class Owner:
+        def simulate(self, name, text):
+            return None, "no figure here\n"
+
+    with pytest.raises(bench.SimulationError):
+        bench.pump_currents(Owner(), 0, 0)
