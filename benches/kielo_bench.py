@@ -85,17 +85,17 @@ def shaped_plan(band, code, delay):
 
 
 # Start and ceiling of every tuning run at a corner whose operating point fails
-# At ff the plain operating point fails in 7 of the 10 band ends, a quiet start of 5 ps steps
-# stops at band 4 and code 0, and the 5 ps ceiling stops the tuning transient
-# (doc/failures/line-ff-operating-point.md).
-KNOWN_STARTS = {"ff": (QUIET_STEPS[-1], CEILINGS[1])}
+# At ff the plain operating point fails in every band (doc/failures/line-ff-operating-point.md).
+# On the coupled line a quiet start of 5 ps steps runs there, and the 5 ps ceiling stops the
+# band-end transient at code 0, where 3 ps runs. The blocks bench at ff read the same figures as
+# with 2 ps quiet steps and took 248 s of one core against 385 s.
+KNOWN_STARTS = {"ff": (QUIET_STEPS[0], CEILINGS[1])}
 
 
 # Edges that settle the line after a band and period step while it runs, by corner and DAC end
-# The error of the first edge after the step decays by about 0.2 an edge at tt and at once at ss.
-# At ff and code 0 it decays by only 0.4 to 0.5 an edge, from up to 25 ps, so every band end
-# there runs alone. At ff and code 255 it decays by 0.3 to 0.4 an edge from 1.2 ps.
-BAND_STEP_SETTLE = {"tt": {0: 2, CODE_TOP: 2}, "ss": {0: 2, CODE_TOP: 2}, "ff": {CODE_TOP: 2}}
+# On the coupled line with the diode-referenced bias a band step settles within two edges at every
+# corner and DAC end, so each DAC end runs as one transient through the bands.
+BAND_STEP_SETTLE = {"tt": {0: 2, CODE_TOP: 2}, "ss": {0: 2, CODE_TOP: 2}, "ff": {0: 2, CODE_TOP: 2}}
 
 
 def band_step_settle(corner, code):

@@ -425,17 +425,17 @@ def test_known_start_is_the_first_try_at_ff():
     scripted.fallback = setting.fallback
     with pytest.raises(bench.SimulationError, match="no more runs"):
         bench.tuning_run(scripted, "end", [Segment(0, 0, period=1e-9)])
-    assert scripted.tags == ["end_quiet2ps_3ps"]
-    assert "optran 0 0 0 2e-12" in scripted.decks[0]
+    assert scripted.tags == ["end_quiet5ps_3ps"]
+    assert "optran 0 0 0 5e-12" in scripted.decks[0]
     assert ".tran 1p" in scripted.decks[0] and " 0 3e-12 " in scripted.decks[0]
 
 
-def test_failed_known_start_is_not_tried_again():
-    scripted = ScriptedSetting([OP_FAILED])
+def test_failed_known_start_goes_finer_once_and_no_further():
+    scripted = ScriptedSetting([OP_FAILED, OP_FAILED])
     scripted.fallback = bench.KNOWN_STARTS["ff"]
     with pytest.raises(bench.SimulationError, match="Transient op failed"):
         bench.tuning_run(scripted, "end", [Segment(0, 0, period=1e-9)])
-    assert scripted.tags == ["end_quiet2ps_3ps"]
+    assert scripted.tags == ["end_quiet5ps_3ps", "end_quiet2ps_3ps"]
 
 
 def test_typical_corner_starts_from_the_operating_point():
@@ -691,16 +691,25 @@ def test_dead_band_needs_a_second_run_to_be_called_dead(monkeypatch):
     assert runs == pytest.approx([1e-9, 2e-9, 1e-9])
 
 
-def test_ff_runs_each_code_0_end_alone_and_the_code_255_ends_in_one_run(monkeypatch):
+def test_ff_runs_each_dac_end_in_one_run(monkeypatch):
     line = EndLine(dict(TABLE))
     monkeypatch.setattr(bench, "tuning_run", line)
+    bench.band_ends(end_setting("ff"), PLAN)
+    names = [name for name, _, _ in line.runs]
+    assert names == ["ends_c0", "ends_c255"]
+
+
+def test_a_slow_band_step_runs_each_end_alone(monkeypatch):
+    line = EndLine(dict(TABLE))
+    monkeypatch.setattr(bench, "tuning_run", line)
+    monkeypatch.setattr(bench, "BAND_STEP_SETTLE", {"ff": {CODE_TOP: 2}})
     bench.band_ends(end_setting("ff"), PLAN)
     names = [name for name, _, _ in line.runs]
     assert names == [f"end_b{band}_c0" for band in range(5)] + ["ends_c255"]
 
 
 def test_band_step_settle_is_unknown_off_the_table():
-    assert bench.band_step_settle("ff", 0) is None
+    assert bench.band_step_settle("ff", 0) == 2
     assert bench.band_step_settle("tt", 0) == 2
     assert bench.band_step_settle("nokit", CODE_TOP) is None
 
