@@ -518,28 +518,46 @@ def steady(name, delays, relative=0.0):
 
 # Pump current into VC, held at VMID plus an offset, with UP alone on or with both sources on
 # Both on steers both sources into VC, as during the PFD's reset pulse, and DN is the difference
-# of the two runs. A copy with DN alone on steers the whole UP current into the dummy node, which
-# its follower cannot sink, and the operating point of that copy, or of both copies in one deck,
-# failed at ff and -40 C.
+# of the two runs. With one source steered into the dummy node its follower cannot hold that node,
+# and the operating point of such a deck failed at ff and -40 C from one code to the next, so each
+# deck starts from a supply ramp, as the loop deck does, and averages the current once the bias has
+# settled. The two windows must agree, or the run fails as not settled.
 PUMP_DECK = """* KIELO pump current
 .include header.spice
 .include cells.spice
-vdd vdd 0 {{vdd}}
-vbias bias_en 0 {{vdd}}
+vdd vdd 0 pwl(0 0 200p {{vdd}})
+vbias bias_en 0 pwl(0 0 200p {{vdd}})
 {codes}
-vhigh high 0 {{vdd}}
+vhigh high 0 pwl(0 0 200p {{vdd}})
 xbias vc d0 d1 d2 d3 d4 d5 d6 d7 band1 band2 band3 band4 bias_en vbn vbp icp vmid vhi vlo
 + vdd 0 kielo_bias
 evc vc0 0 vmid 0 1
 voff vc vc0 {offset:.6g}
 vsense vc cp 0
 xcp high 0 {dn} {dnb} icp bias_en 0 vmid cp vdd 0 kielo_cp
-.control
-op
-print i(vsense)
-.endc
+.options method=trap
+.tran 5p {stop:.6g} 0 10p uic
+.meas tran early avg i(vsense) from={early_from:.6g} to={early_to:.6g}
+.meas tran late avg i(vsense) from={late_from:.6g} to={stop:.6g}
 .end
 """
+PUMP_EARLY = (12e-9, 14e-9)
+PUMP_LATE = (16e-9, 20e-9)
+PUMP_SETTLED = 0.005
+
+
+def pump_current(log, name):
+    """The late average of the sensed current, once it agrees with the early one."""
+    values = {}
+    for window in ("early", "late"):
+        match = re.search(rf"(?m)^{window}\s*=\s*([-+0-9.eE]+)", log)
+        if not match:
+            raise SimulationError(f"{name}: no {window} pump current in the log")
+        values[window] = float(match.group(1))
+    late, early = values["late"], values["early"]
+    if abs(late - early) > PUMP_SETTLED * max(abs(late), 1e-9):
+        raise SimulationError(f"{name}: pump current not settled ({early * 1e6:.3f} then {late * 1e6:.3f} uA)")
+    return late
 
 
 def pump_currents(setting, band, code, offset=0.0):
@@ -549,12 +567,12 @@ def pump_currents(setting, band, code, offset=0.0):
     """
     found = {}
     for name, dn, dnb in (("up", "0", "high"), ("both", "high", "0")):
-        text = PUMP_DECK.format(codes=code_sources(band, code), offset=offset, dn=dn, dnb=dnb)
-        _, log = setting.simulate(f"pump_b{band}_c{code}_{name}", text)
-        match = re.search(r"(?m)^i\(vsense\)\s*=\s*([-+0-9.eE]+)", log)
-        if not match:
-            raise SimulationError(f"pump b{band} c{code}: no current printed with {name} on")
-        found[name] = -float(match.group(1))
+        text = PUMP_DECK.format(codes=code_sources(band, code), offset=offset, dn=dn, dnb=dnb,
+                                early_from=PUMP_EARLY[0], early_to=PUMP_EARLY[1], late_from=PUMP_LATE[0],
+                                stop=PUMP_LATE[1])
+        tag = f"pump_b{band}_c{code}_{name}"
+        _, log = setting.simulate(tag, text)
+        found[name] = -pump_current(log, tag)
     return found["up"], found["both"] - found["up"]
 
 

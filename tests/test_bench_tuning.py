@@ -924,7 +924,8 @@ def test_end_gains_fall_back_to_a_run_alone(monkeypatch):
 
 
 def test_pump_currents_take_dn_from_both_on_less_up(monkeypatch):
-    logs = {"up": "i(vsense) = -3.0e-05\n", "both": "i(vsense) = 2.0e-06\n"}
+    logs = {"up": "early = -3.0e-05 from= 1.2e-08 to= 1.4e-08\nlate = -3.0e-05 from= 1.6e-08 to= 2e-08\n",
+            "both": "early = 2.0e-06\nlate = 2.0e-06\n"}
     decks = {}
 
     class Owner:
@@ -936,12 +937,15 @@ def test_pump_currents_take_dn_from_both_on_less_up(monkeypatch):
     up, down = bench.pump_currents(Owner(), 2, 100)
     assert up == pytest.approx(30e-6) and down == pytest.approx(-32e-6)
     assert "xcp high 0 0 high" in decks["up"] and "xcp high 0 high 0" in decks["both"]
+    assert "uic" in decks["up"] and "pwl(0 0 200p" in decks["both"]
 
 
-def test_pump_currents_fail_on_a_missing_print():
+@pytest.mark.parametrize("log", ["no figure here\n", "early = -3.0e-05\nlate = failed\n",
+                                 "early = -3.0e-05\nlate = -3.3e-05\n"])
+def test_pump_currents_fail_on_a_missing_or_unsettled_current(log):
     class Owner:
         def simulate(self, name, text):
-            return None, "no figure here\n"
+            return None, log
 
     with pytest.raises(bench.SimulationError):
         bench.pump_currents(Owner(), 0, 0)
