@@ -126,21 +126,28 @@ NB5 VBP EN VDD VDD pmos_lvt l=20n nfin=8 $ park VBP high
 NB4 VBN LBOT VSS VSS nmos_lvt l=20n nfin=8 $ park VBN low
 
 * Scale the pump current by band
-* The legs are rvt on an lvt diode, so their share of I_B follows exp(-dVT / n kT/q) and is about
-* 1.6 times larger at ss than at tt, which holds a within the window where the coupled line's gain
-* per volt falls hot. The diode runs at about 0.7 uA a fin, so the ratio moves by only about 13 % over
-* the DAC range. Each band's total was set from the a that the blocks bench measured at both DAC
-* ends of that band at tt, for a = 0.27 there.
+* Each leg is an rvt and an lvt device on the lvt diode, each carrying half the leg's current at tt.
+* The rvt half's share follows exp(-dVT / n kT/q), 1.75 times its tt value at ss and 0.53 times at
+* ff, so the leg grows by 1.38 at ss and falls to 0.77 at ff. That holds a near 0.27 where the line's
+* gain per volt falls hot, and the same legs all rvt had left a at 0.17 to 0.23 at ff and 0.31 to
+* 0.38 at ss. Each band's total was set from the a that the blocks bench measured at both DAC ends
+* of that band at tt. The diode runs at about 0.7 uA a fin, so the ratio moves by only about 13 %
+* over the DAC range.
 NC0 PD PD VSS VSS nmos_lvt l=20n nfin=36 $ pump mirror diode, weak inversion for a ratio that holds over the codes
 NC6 PD LBOT VSS VSS nmos_lvt l=20n nfin=2 $ park the pump mirror off
-NC1 ICP PD VSS VSS nmos_rvt l=20n nfin=310 $ band 4 alone
-NC2 CB1 PD VSS VSS nmos_rvt l=20n nfin=239 $ dropped by BAND1, band 0 is 973 fins in all
+NC1 ICP PD VSS VSS nmos_rvt l=20n nfin=155 $ band 4 alone, rvt half
+NC7 ICP PD VSS VSS nmos_lvt l=20n nfin=16 $ band 4 alone, lvt half, a tenth of the rvt fins for the same current at tt
+NC2 CB1 PD VSS VSS nmos_rvt l=20n nfin=120 $ dropped by BAND1, rvt half
+NC8 CB1 PD VSS VSS nmos_lvt l=20n nfin=12 $ dropped by BAND1, lvt half
 NW1 ICP BAND1 CB1 VDD pmos_slvt l=20n nfin=80 $ passes the leg with a small drop while ICP is low
-NC3 CB2 PD VSS VSS nmos_rvt l=20n nfin=188 $ dropped by BAND2, band 1 is 734 fins
+NC3 CB2 PD VSS VSS nmos_rvt l=20n nfin=94 $ dropped by BAND2, rvt half
+NC9 CB2 PD VSS VSS nmos_lvt l=20n nfin=10 $ dropped by BAND2, lvt half
 NW2 ICP BAND2 CB2 VDD pmos_slvt l=20n nfin=64 $ passes the leg with a small drop while ICP is low
-NC4 CB3 PD VSS VSS nmos_rvt l=20n nfin=135 $ dropped by BAND3, band 2 is 546 fins
+NC4 CB3 PD VSS VSS nmos_rvt l=20n nfin=68 $ dropped by BAND3, rvt half
+NC10 CB3 PD VSS VSS nmos_lvt l=20n nfin=7 $ dropped by BAND3, lvt half
 NW3 ICP BAND3 CB3 VDD pmos_slvt l=20n nfin=40 $ passes the leg with a small drop while ICP is low
-NC5 CB4 PD VSS VSS nmos_rvt l=20n nfin=101 $ dropped by BAND4, band 3 is 411 fins
+NC5 CB4 PD VSS VSS nmos_rvt l=20n nfin=50 $ dropped by BAND4, rvt half
+NC11 CB4 PD VSS VSS nmos_lvt l=20n nfin=5 $ dropped by BAND4, lvt half
 NW4 ICP BAND4 CB4 VDD pmos_slvt l=20n nfin=28 $ passes the leg with a small drop while ICP is low
 
 * Divide VDD for the window
