@@ -5,6 +5,7 @@ import concurrent.futures
 import json
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -450,16 +451,174 @@ def end_klines(args):
     return failed
 
 
+# Band plan fit from range bench runs
+PLAN_LOADS = ("CLP", "CB1P", "CB2P", "CB3P", "CB4P")
+LEAST_LOAD = 10.0
+FIT_MARGIN = 0.005
+
+
+def plan_loads(text):
+    """Fixed load and band capacitors of a cell netlist, in fF."""
+    values = []
+    for name in PLAN_LOADS:
+        found = re.findall(rf"(?im)^{name}\s+\S+\s+\S+\s+{{([0-9.]+)f\*cspread}}", text)
+        if len(found) != 1:
+            raise SystemExit(f"{name}: {len(found)} lines in the cell netlist, need exactly one")
+        values.append(float(found[0]))
+    return np.array(values)
+
+
+def range_ends(path):
+    """Band end delays in ps of one range bench output, as {(band, code): delay}, or a reason it has none."""
+    figures = dict(re.findall(r"(?m)^(band\d_fout_(?:low|high)_ghz) = (\S+)$", pathlib.Path(path).read_text()))
+    table = {}
+    for band in range(BANDS):
+        for code, side in ((0, "low"), (CODE_TOP, "high")):
+            value = figures.get(f"band{band}_fout_{side}_ghz")
+            if value is None:
+                return f"no band {band} {side} end"
+            table[band, code] = 4e3 / float(value)
+    return table
+
+
+def switched(loads):
+    """Ideal capacitance on an output in each band, fixed load included, in fF."""
+    return np.cumsum(loads)
+
+
+def fit_condition(runs):
+    """Least-squares delay = a + s C + t band at each DAC end, in ps, C the ideal capacitance in fF.
+
+    runs pairs each run's band-end table with the loads it was made with. The band term carries
+    the device capacitance of every transmission gate that is switched in.
+    """
+    rows = np.vstack([np.column_stack([np.ones(BANDS), switched(loads), np.arange(BANDS)]) for _, loads in runs])
+    fits, worst = {}, 0.0
+    for code in (0, CODE_TOP):
+        delays = np.array([table[band, code] for table, _ in runs for band in range(BANDS)])
+        coefficients = np.linalg.lstsq(rows, delays, rcond=None)[0]
+        worst = max(worst, float(np.max(np.abs(rows @ coefficients / delays - 1))))
+        fits[code] = coefficients
+    return fits, worst
+
+
+def predict(fits, loads):
+    """Delays of every band end for a plan, from one condition's fits."""
+    rows = np.column_stack([np.ones(BANDS), switched(loads), np.arange(BANDS)])
+    return {(band, code): float(rows[band] @ fits[code]) for code in fits for band in range(BANDS)}
+
+
+def plan_figures(delays):
+    lowest = 4e3 / delays[BANDS - 1, 0]
+    highest = 4e3 / delays[0, CODE_TOP]
+    overlaps = [delays[band, 0] / delays[band + 1, CODE_TOP] - 1 for band in range(BANDS - 1)]
+    spans = [delays[band, 0] / delays[band, CODE_TOP] for band in range(BANDS)]
+    return lowest, highest, overlaps, spans
+
+
+def feasible_plan(fits, overlap, margin):
+    """A plan with every overlap at least overlap and both range ends met, or None (a linear program)."""
+    from scipy.optimize import linprog
+
+    # Capacitance of band b as a row over the five loads
+    below = np.tril(np.ones((BANDS, BANDS)))
+    rows, bounds = [], []
+    for fit in fits.values():
+        slow, fast = fit[0], fit[CODE_TOP]
+
+        # Keep band 4 slow enough and band 0 fast enough
+        rows.append(-slow[1] * below[BANDS - 1])
+        bounds.append(slow[0] + slow[2] * (BANDS - 1) - 4e12 / LOWEST_OUTPUT * (1 + margin))
+        rows.append(fast[1] * below[0])
+        bounds.append(4e12 / HIGHEST_OUTPUT / (1 + margin) - fast[0])
+
+        # Overlap each band with the next
+        for band in range(BANDS - 1):
+            rows.append((1 + overlap) * fast[1] * below[band + 1] - slow[1] * below[band])
+            bounds.append(slow[0] + slow[2] * band - (1 + overlap) * (fast[0] + fast[2] * (band + 1)))
+    result = linprog(np.ones(BANDS), A_ub=np.array(rows), b_ub=np.array(bounds),
+                     bounds=[(LEAST_LOAD, None)] * BANDS, method="highs")
+    return result.x if result.status == 0 else None
+
+
+def best_plan(fits, margin):
+    """The plan with the largest least overlap, by bisection on the overlap."""
+    low, high = 0.0, 0.5
+    plan = feasible_plan(fits, low, margin)
+    if plan is None:
+        return None, None
+    while high - low > 1e-4:
+        middle = 0.5 * (low + high)
+        found = feasible_plan(fits, middle, margin)
+        if found is None:
+            high = middle
+        else:
+            low, plan = middle, found
+    return plan, low
+
+
+def run_loads(folder, name, default):
+    """Loads of one range run, from the cell netlist of its probe deck where it is kept."""
+    deck = folder / name / "probe" / "cells.spice"
+    return plan_loads(deck.read_text()) if deck.exists() else default
+
+
+def fit(args):
+    """Fit every condition's band ends against capacitance and print the plan of largest least overlap.
+
+    Each folder of --dir holds range bench outputs as NAME.out beside the run folder NAME, and runs
+    of the same NAME in several folders are fitted together.
+    """
+    default = (np.array([float(value) for value in args.plan.split(",")]) if args.plan
+               else plan_loads((ROOT / "spice" / "kielo_dcell.sp").read_text()))
+    runs, failed = {}, 0
+    for folder in [pathlib.Path(value) for value in args.dir.split(",")]:
+        for path in sorted(folder.glob("*.out")):
+            table = range_ends(path)
+            if isinstance(table, str):
+                progress(f"{folder.name}/{path.stem}: {table}, left out of the fit")
+                failed += 1
+                continue
+            loads = run_loads(folder, path.stem, default)
+            progress(f"{folder.name}/{path.stem}: loads " + ", ".join(f"{value:g}" for value in loads) + " fF")
+            runs.setdefault(path.stem, []).append((table, loads))
+    fits = {}
+    for name, found in runs.items():
+        fits[name], worst = fit_condition(found)
+        progress(f"{name}: {len(found)} runs fitted, worst residual {100 * worst:.2f} %")
+    if not fits:
+        progress("no range run to fit")
+        return 1
+
+    plan, overlap = best_plan(fits, args.margin)
+    if plan is None:
+        progress("no plan meets both range ends")
+        return failed + 1
+    plan = np.round(plan)
+    print("fixed_load_ff = %g" % plan[0])
+    for band in range(1, BANDS):
+        print(f"band{band}_capacitor_ff = {plan[band]:g}")
+    print(f"least_overlap_fit_pct = {100 * overlap:.4g}")
+    print("condition       lowest_GHz  highest_GHz  overlaps_pct                 spans")
+    for name, condition in fits.items():
+        lowest, highest, overlaps, spans = plan_figures(predict(condition, plan))
+        print(f"{name:15s} {lowest:10.3f}  {highest:11.3f}  " + ", ".join(f"{100 * value:5.1f}" for value in overlaps)
+              + "   " + ", ".join(f"{value:.3f}" for value in spans), flush=True)
+    return failed
+
+
 def main():
     parser = argparse.ArgumentParser(description="delay line band ends, swing, gain and power with the stand-in bias")
-    parser.add_argument("mode", choices=("ends", "swing", "gain", "power", "kline"))
+    parser.add_argument("mode", choices=("ends", "swing", "gain", "power", "kline", "fit"))
     parser.add_argument("--conditions", default=",".join(PLAN_CONDITIONS))
     parser.add_argument("--bands", default="0,1,2,3,4")
     parser.add_argument("--dir", default=str(ROOT / "build" / "line_sweep"))
     parser.add_argument("--variant", help="folder of kielo_*.sp files to use in place of the project's")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--plan", help="fixed load and band capacitors of the fitted runs in fF, CL,CB1,..,CB4")
+    parser.add_argument("--margin", type=float, default=FIT_MARGIN, help="share kept beyond each range end in the fit")
     args = parser.parse_args()
-    failed = {"ends": ends, "swing": swing, "gain": gains, "power": power, "kline": end_klines}[args.mode](args)
+    failed = {"ends": ends, "swing": swing, "gain": gains, "power": power, "kline": end_klines, "fit": fit}[args.mode](args)
     if failed:
         print(f"{failed} points failed", flush=True)
     return 1 if failed else 0
