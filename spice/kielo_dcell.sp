@@ -49,18 +49,18 @@ NT4N OUTN BAND4B B4N VDD pmos_slvt l=20n nfin=144 $ as NT1P
 * fixed load
 * It sets band 0 at the top of the range at ss and -40 C. Without it band 0 ran faster than
 * needed there, and the band steps had to cover a wider range with less overlap.
-CLP OUTP VSS {111f*cspread}
-CLN OUTN VSS {111f*cspread}
+CLP OUTP VSS {137f*cspread}
+CLN OUTN VSS {137f*cspread}
 
 * band capacitors
-CB1P B1P VSS {123f*cspread}
-CB1N B1N VSS {123f*cspread}
-CB2P B2P VSS {161f*cspread}
-CB2N B2N VSS {161f*cspread}
-CB3P B3P VSS {210f*cspread}
-CB3N B3N VSS {210f*cspread}
-CB4P B4P VSS {274f*cspread}
-CB4N B4N VSS {274f*cspread}
+CB1P B1P VSS {92f*cspread}
+CB1N B1N VSS {92f*cspread}
+CB2P B2P VSS {118f*cspread}
+CB2N B2N VSS {118f*cspread}
+CB3P B3P VSS {150f*cspread}
+CB3N B3N VSS {150f*cspread}
+CB4P B4P VSS {189f*cspread}
+CB4N B4N VSS {189f*cspread}
 
 * park the plates of unselected bands
 * An off switch alone leaves its plate to leakage. Both plates rest at VSS, where neither

@@ -44,16 +44,16 @@ NT4P TAP0P BAND4 T4P VSS nmos_slvt l=20n nfin=144 $ as NT1P
 NU4P TAP0P BAND4B T4P VDD pmos_slvt l=20n nfin=144 $ as NU1P
 NT4N TAP0N BAND4 T4N VSS nmos_slvt l=20n nfin=144 $ as NT1P
 NU4N TAP0N BAND4B T4N VDD pmos_slvt l=20n nfin=144 $ as NU1P
-CT0P TAP0P VSS {111f*cspread}
-CT0N TAP0N VSS {111f*cspread}
-CT1P T1P VSS {123f*cspread}
-CT1N T1N VSS {123f*cspread}
-CT2P T2P VSS {161f*cspread}
-CT2N T2N VSS {161f*cspread}
-CT3P T3P VSS {210f*cspread}
-CT3N T3N VSS {210f*cspread}
-CT4P T4P VSS {274f*cspread}
-CT4N T4N VSS {274f*cspread}
+CT0P TAP0P VSS {137f*cspread}
+CT0N TAP0N VSS {137f*cspread}
+CT1P T1P VSS {92f*cspread}
+CT1N T1N VSS {92f*cspread}
+CT2P T2P VSS {118f*cspread}
+CT2N T2N VSS {118f*cspread}
+CT3P T3P VSS {150f*cspread}
+CT3N T3N VSS {150f*cspread}
+CT4P T4P VSS {189f*cspread}
+CT4N T4N VSS {189f*cspread}
 NRT1P T1P BAND1B VSS VSS nmos_rvt l=20n nfin=24 $ parks the plate at VSS while band 1 is off, as in the cell
 NRT1N T1N BAND1B VSS VSS nmos_rvt l=20n nfin=24 $ as NRT1P
 NRT2P T2P BAND2B VSS VSS nmos_rvt l=20n nfin=24 $ as NRT1P
