@@ -47,8 +47,9 @@ NT4P OUTP BAND4B B4P VDD pmos_slvt l=20n nfin=144 $ as NT1P
 NS4N OUTN BAND4 B4N VSS nmos_slvt l=20n nfin=144 $ as NS1P
 NT4N OUTN BAND4B B4N VDD pmos_slvt l=20n nfin=144 $ as NT1P
 * fixed load
-* It sets band 0 at the top of the range at ss and -40 C. Without it band 0 ran faster than
-* needed there, and the band steps had to cover a wider range with less overlap.
+* It holds band 0 at code 255 just above the top of the range at ss, where that end is slowest.
+* Without it band 0 ran faster than needed, and the band steps had to cover a wider range with
+* less overlap.
 CLP OUTP VSS {137f*cspread}
 CLN OUTN VSS {137f*cspread}
 

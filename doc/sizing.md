@@ -62,37 +62,64 @@ The skew meets the line's share with room at both temperatures. It is below the 
 
 ## Band plan
 
-The band plan is made with the real bias and tap buffers. You run it with `python3 benches/kielo_bench.py range --corner C`, adding `--temp` and `--vdd` for the crossings. Each band end runs at its own delay, as a locked line runs, and the output is 4 / line delay. The fixed load and the band capacitors were placed from a straight-line fit of each condition's band ends against the switched-in capacitance (doc/failures/line-band-overlap-ss.md), aiming at 2.35 and 4.08 GHz for the range ends. Every figure below is from commit a333cf8.
+The band plan is made with the real bias and tap buffers. You run it with `python3 benches/kielo_bench.py range --corner C`, adding `--temp` and `--vdd` for the crossings. Each band end runs at its own delay, as a locked line runs, and the output is 4 / line delay. The bench runs at all seven conditions, because its tuning deck starts from a 12 ns quiet transient where it has no operating point.
+
+With the diode-referenced bias the line at fixed codes holds within about 3 % over temperature and supply at the band ends, so the range ends need little margin for drift. The band 0 end at code 255 is slowest at ss (125 C), and the band 4 end at code 0 is fastest at ff, 125 C and 0.735 V. The plan places these two ends about 2 % beyond 4.2 and 2.28 GHz and spends the rest of the range on overlap.
+
+| Load | Earlier plan (fF) | Plan (fF) |
+|---|---|---|
+| Fixed load (CLP, CLN, CT0P, CT0N) | 111 | 137 |
+| Band 1 (CB1P, CB1N, CT1P, CT1N) | 123 | 92 |
+| Band 2 | 161 | 118 |
+| Band 3 | 210 | 150 |
+| Band 4 | 274 | 189 |
+
+Every value is times cspread. The earlier plan was spaced for the VDD-proportional reference, whose line drifted by about 16 % at fixed codes.
+
+### Fit
+
+The loads come from a fit of each condition's band ends. At each DAC end the delay is taken as a + s C + t b, where C is the ideal capacitance on an output (the fixed load and the band capacitors switched in) and b the band. The band term carries the device capacitance of the transmission gates that are switched in, worth 10 to 32 fF of ideal capacitance a band by condition. A linear program then finds the loads with the largest least overlap over the seven conditions while both range ends stay 2 % beyond 2.28 and 4.2 GHz. You run it with `python3 benches/line_sweep.py fit --dir FOLDER --margin 0.02`, where the folder holds the output of each range run as NAME.out beside its run folder NAME. Several folders, given with commas, are fitted together by NAME.
+
+On the range runs of commit 0615683 (the earlier plan) the fit's residuals were within 0.2 %. It predicted 4.287 GHz and 18.2 % of least overlap at ss, and the plan measured 4.288 GHz and 18.1 %.
+
+### Results
+
+Every figure is from `python3 benches/kielo_bench.py range --corner C [--temp T --vdd V]` on commit c4943ee.
 
 | Condition | Lowest output (GHz) | Highest output (GHz) | Overlaps 0-1, 1-2, 2-3, 3-4 (%) | Spans, bands 0 to 4 | One core (s) |
 |---|---|---|---|---|---|
-| tt | 1.321 | 5.336 | 19.7, 20.0, 19.9, 19.7 | 1.528, 1.527, 1.529, 1.527, 1.528 | 93 |
-| ss | 1.136 | 4.810 | 9.9, 10.9, 11.4, 11.7 | 1.448, 1.450, 1.452, 1.452, 1.452 | 193 |
-| ff, 125 C, 0.665 V | 2.172 | 7.147 | 17.7, 17.4, 17.1, 16.3 | 1.433, 1.437, 1.441, 1.444, 1.444 | 140 |
-| ff, 125 C, 0.735 V | 2.357 | 7.719 | 18.6, 18.4, 18.0, 17.3 | 1.444, 1.444, 1.449, 1.452, 1.452 | 137 |
+| tt | 1.588 | 5.227 | 27.2, 26.6, 26.1, 25.7 | 1.530, 1.530, 1.531, 1.530, 1.531 | 109 |
+| ss | 1.265 | 4.288 | 18.5, 18.3, 18.1, 18.1 | 1.456, 1.462, 1.461, 1.460, 1.461 | 87 |
+| ff | 2.137 | 6.533 | 32.9, 32.2, 31.5, 30.9 | 1.560, 1.560, 1.559, 1.561, 1.561 | 357 |
+| ss, -40 C, 0.665 V | 1.221 | 4.528 | 24.8, 24.5, 24.4, 24.5 | 1.548, 1.550, 1.549, 1.550, 1.550 | 123 |
+| ss, -40 C, 0.735 V | 1.228 | 4.537 | 26.6, 26.2, 25.9, 26.0 | 1.564, 1.566, 1.563, 1.564, 1.564 | 111 |
+| ff, 125 C, 0.665 V | 2.222 | 6.227 | 23.9, 23.1, 22.7, 22.1 | 1.448, 1.447, 1.450, 1.452, 1.453 | 347 |
+| ff, 125 C, 0.735 V | 2.248 | 6.275 | 24.6, 23.8, 23.5, 22.9 | 1.453, 1.452, 1.456, 1.458, 1.459 | 342 |
 
-The range bench stops at ff (-40 C) and at ss, -40 C, because the tuning deck has no operating point there and its quiet start does not give clean first edges (doc/failures/line-ff-operating-point.md). For ss, -40 C the line was run instead with the ideal-current bias and the stand-in loads (`python3 benches/line_sweep.py ends --conditions ss_cold_lo,ss_cold_hi`, same commit).
+| Figure | Aim | Worst | Where |
+|---|---|---|---|
+| Lowest output | 2.28 GHz at most | 2.248 GHz | ff, 125 C, 0.735 V |
+| Highest output | 4.2 GHz at least | 4.288 GHz | ss |
+| Least overlap | 15 % | 18.1 % | ss, bands 2 and 3, 3 and 4 |
+| Widest span | under 1.8 | 1.566 | ss, -40 C, 0.735 V |
 
-| Condition | Lowest output (GHz) | Highest output (GHz) | Overlaps 0-1, 1-2, 2-3, 3-4 (%) | Spans |
-|---|---|---|---|---|
-| ss, -40 C, 0.665 V | 0.864 | 4.118 | 17.2, band 2 failed, 19.8 | 1.566 to 1.568 |
-| ss, -40 C, 0.735 V | 0.941 | 4.416 | 18.3, 18.6 (q), 19.3 (q), 21.1 | 1.562 to 1.572 |
+Every aim is met at every condition. The overlap is least at ss, where every band spans only 1.46 against 1.55 to 1.56 at -40 C, and where cspread of 1.2 makes each band step largest against the device capacitance, which it does not scale (doc/failures/line-band-overlap-ss.md). The earlier plan gave 1.965 and 4.549 GHz at the worst conditions (ff, 125 C, 0.735 V and ss) and 10.5 % at ss, bands 0 and 1 (the same bench on commit 0615683).
 
-Points marked q ran from a quiet start and had not settled. At ff (-40 C) nothing was measured on this plan.
+The bench's first guess of the band ends still assumes a band step of 1.29, against the 1.17 to 1.25 of this plan, so most band ends run twice, and tt takes 109 s of one core where 47 s is enough with a guessed step of 1.21 (the same run with the bench's BAND_STEP set from a wrapper).
 
-The worst figures that were measured are a lowest output of 2.357 GHz (ff, 125 C, 0.735 V), a highest output of 4.118 GHz (ss, -40 C, 0.665 V, ideal-current bias), a least overlap of 9.9% (ss, bands 0 and 1) and a widest span of 1.572. Both range ends meet the specification with about 2% and 3% of margin, short of the 5% aim. The overlap at ss is just under the specification's 10%, and the 15% aim is missed there, because every band spans only 1.45 when hot (doc/failures/line-band-overlap-ss.md).
+### Line gain at the band ends
 
-`python3 benches/line_sweep.py kline --conditions tt` (commit a333cf8 netlists) steps VC by 20 mV either side of VMID at each band end, with the line at that end's delay.
+`python3 benches/line_sweep.py kline --conditions tt` (commit c4943ee) steps VC by 20 mV either side of VMID at each band end, with the line at that end's delay.
 
 | Band | Code 0 line (ps) | K_line at code 0 (ps/mV) | Code 255 line (ps) | K_line at code 255 (ps/mV) |
 |---|---|---|---|---|
-| 0 | 1145.8 | 0.566 | 749.7 | 0.343 |
-| 1 | 1461.7 | 0.737 | 957.4 | 0.454 |
-| 2 | 1862.7 | 0.949 | 1218.2 | 0.588 |
-| 3 | 2372.0 | 1.219 | 1552.9 | 0.763 |
-| 4 | 3027.9 | 1.562 | 1981.5 | 0.978 |
+| 0 | 1170.6 | 0.585 | 765.2 | 0.354 |
+| 1 | 1408.9 | 0.712 | 920.5 | 0.448 |
+| 2 | 1703.5 | 0.862 | 1113.0 | 0.538 |
+| 3 | 2068.2 | 1.054 | 1351.3 | 0.654 |
+| 4 | 2518.6 | 1.287 | 1645.6 | 0.806 |
 
-K_line is 0.49 to 0.52 of the line delay per volt in every band. The run took 248 s of one core.
+K_line is 0.46 to 0.51 of the line delay per volt in every band. The run took 269 s of one core.
 
 ## Gain and power
 
@@ -126,8 +153,8 @@ K_line is 0.40 to 0.51 of the line delay per volt, close to g T times the line's
 | NPP, NNP, NPN, NNN | kielo_dcell, kielo_refbuf | pmos_rvt, nmos_rvt | 1920 | inverters, never limit the current, their gate is most of the band 0 load |
 | NLPP, NLNP, NLPN, NLNN | kielo_dcell, kielo_refbuf | pmos_rvt, nmos_rvt | 960 | cross-coupled pair at half the inverter (Pair strength) |
 | NS1P to NS4N, NT1P to NT4N | kielo_dcell | nmos_slvt, pmos_slvt | 144 each | transmission gates, so a rise and a fall see the same band load (doc/failures/dcell-edge-asymmetry.md) |
-| CLP, CLN | kielo_dcell | capacitor | 111 fF times cspread | fixed load, places band 0 at the top of the range |
-| CB1 to CB4 (P and N) | kielo_dcell | capacitor | 123, 161, 210, 274 fF times cspread | band steps (Band plan) |
+| CLP, CLN | kielo_dcell | capacitor | 137 fF times cspread | fixed load, places band 0 at code 255 at the top of the range at ss |
+| CB1 to CB4 (P and N) | kielo_dcell | capacitor | 92, 118, 150, 189 fF times cspread | band steps (Band plan) |
 | NR1P to NR4N | kielo_dcell | nmos_rvt | 24 | park an unselected plate at VSS |
 | NT1P to NU4N, CT0P to CT4N, NRT1P to NRT4N | kielo_line | as the cell | as the cell | load tap 0 like a cell output |
 | NDPP, NDNP, NDPN, NDNN | kielo_line | pmos_rvt, nmos_rvt | 1920 | next-cell input on tap 8, drains tied to their sources through 200 ohm |
@@ -139,4 +166,4 @@ Every internal net of the cell (VPS, VNS, XH, XF, the plates) and both outputs c
 
 ## Open points
 
-The first edge after rest is recorded in doc/failures/line-first-edge.md. The tuning deck has no operating point at ff (-40 C) or at ss, -40 C, so the range bench does not run there (doc/failures/line-ff-operating-point.md). At ss, -40 C the cause is the idle PFD's up_pull and dn_pull, which are held by leakage alone. The overlap at ss is under 15% and the range margins are under 5% (doc/failures/line-band-overlap-ss.md).
+The first edge after rest is recorded in doc/failures/line-first-edge.md. The tuning deck has no DC operating point at ss, -40 C, and every tuning run at the ff corner starts from a quiet transient (doc/failures/line-ff-operating-point.md). Both quiet starts last 12 ns, so the range bench takes about 350 s of one core at ff at either temperature. The bench's guessed band step (Band plan) doubles most band-end runs on this plan.

@@ -37,3 +37,15 @@ A straight-line fit of each condition's band ends against the switched-in capaci
 | Fit optimum for 2.35 and 4.08 GHz (111, 123, 161, 210, 274 fF), kept | 2.357 (ff, 125 C, 0.735 V) | 4.118 (ss, -40 C, 0.665 V, ideal-current bias) | 11.2% in the fit, 9.9% measured (bands 0 and 1) | range bench and `python3 benches/line_sweep.py ends --conditions ss_cold_lo,ss_cold_hi` at commit a333cf8 |
 
 The kept plan trades half of each 5% range margin for overlap at ss, so that the specification's rows on range and overlap hold with some margin at every condition that runs. The fit overestimates the overlap of bands 0 and 1 at ss, whose load bends away from the straight line, so the measured least overlap there is 9.9%, just under the 10% row. Moving about 2.5 fF from band 1 to band 2 should even the ss overlaps near 10.4%, which was not run. The 15% aim at ss needs a span of about 1.51 there, which in turn needs the VBP copy of the bias to hold the DAC ratio and the footer to keep about 0.25 V on its drain through the edge.
+
+## With the diode-referenced bias
+The plan above was spaced for the VDD-proportional reference, whose line drifted by about 16 % at fixed codes, so its range ends carried margin for that drift. With the diode reference the line holds within about 3 % at the band ends, and the same plan wasted coverage. It read 10.5 % between bands 0 and 1 at ss, a lowest output of 1.965 GHz at ff, 125 C and 0.735 V and a highest output of 4.549 GHz at ss, where 2.28 and 4.2 GHz were needed. The band 0 end at code 255 is now slowest at ss (125 C), and no longer at ss and -40 C.
+
+The band ends of all seven conditions were fitted as delay = a + s C + t b at each DAC end, where C is the ideal capacitance on an output and b the band (`python3 benches/line_sweep.py fit`). The band term stands for the device capacitance of the transmission gates switched in, worth 10 to 32 fF of ideal capacitance a band by condition, and it cut the worst residual from 1.4 % (a straight line in C alone) to 0.2 %. A linear program then gives the loads of largest least overlap with both range ends held a margin beyond their aims. Each percent of margin costs about 0.65 points of overlap in the fit (18.9 % at 1 %, 18.2 % at 2 %, 17.6 % at 3 %).
+
+| Plan | Lowest output, worst (GHz) | Highest output, worst (GHz) | Least overlap | Runs |
+|---|---|---|---|---|
+| Earlier plan (111 fF fixed load, 123, 161, 210, 274 fF) | 1.965 (ff, 125 C, 0.735 V) | 4.549 (ss) | 10.5 % (ss, bands 0 and 1) | range bench at the seven conditions, commit 0615683 |
+| Fit with 2 % margin (137 fF fixed load, 92, 118, 150, 189 fF), kept | 2.248 (ff, 125 C, 0.735 V) | 4.288 (ss) | 18.1 % (ss, bands 2 and 3) | range bench at the seven conditions, commit c4943ee |
+
+The fit predicted 4.287 GHz and 18.2 % at ss and 2.211 and 2.236 GHz at ff, 125 C, and the runs agree within 0.5 %. The 15 % aim is now met at every condition with spans of 1.46 at ss, because the range ends no longer need the drift margin. The causes of the narrow span at ss above still stand. The range bench is `python3 benches/kielo_bench.py range --corner C`, with `--temp -40` or `--temp 125` and `--vdd 0.665` or `--vdd 0.735` for the crossings.
