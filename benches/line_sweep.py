@@ -454,7 +454,7 @@ def end_klines(args):
 # Band plan fit from range bench runs
 PLAN_LOADS = ("CLP", "CB1P", "CB2P", "CB3P", "CB4P")
 LEAST_LOAD = 10.0
-FIT_MARGIN = 0.005
+FIT_MARGIN = 0.02
 
 
 def plan_loads(text):
@@ -520,7 +520,7 @@ def feasible_plan(fits, overlap, margin):
     """A plan with every overlap at least overlap and both range ends met, or None (a linear program)."""
     from scipy.optimize import linprog
 
-    # Capacitance of band b as a row over the five loads
+    # Sum the loads that each band switches in
     below = np.tril(np.ones((BANDS, BANDS)))
     rows, bounds = [], []
     for fit in fits.values():
@@ -558,9 +558,18 @@ def best_plan(fits, margin):
 
 
 def run_loads(folder, name, default):
-    """Loads of one range run, from the cell netlist of its probe deck where it is kept."""
-    deck = folder / name / "probe" / "cells.spice"
-    return plan_loads(deck.read_text()) if deck.exists() else default
+    """Loads of one range run, from the cell netlists of its decks, or default where it kept none.
+
+    Every deck of the run must carry the same loads, so a run made across a netlist change fails.
+    """
+    found = {tuple(plan_loads(deck.read_text())) for deck in (folder / name).glob("*/cells.spice")}
+    if len(found) > 1:
+        raise SystemExit(f"{folder / name}: its decks carry {len(found)} different plans")
+    if found:
+        return np.array(found.pop())
+    if default is None:
+        raise SystemExit(f"{folder / name}: no deck with a cell netlist, give the plan with --plan")
+    return default
 
 
 def fit(args):
@@ -569,8 +578,7 @@ def fit(args):
     Each folder of --dir holds range bench outputs as NAME.out beside the run folder NAME, and runs
     of the same NAME in several folders are fitted together.
     """
-    default = (np.array([float(value) for value in args.plan.split(",")]) if args.plan
-               else plan_loads((ROOT / "spice" / "kielo_dcell.sp").read_text()))
+    default = np.array([float(value) for value in args.plan.split(",")]) if args.plan else None
     runs, failed = {}, 0
     for folder in [pathlib.Path(value) for value in args.dir.split(",")]:
         for path in sorted(folder.glob("*.out")):
@@ -615,7 +623,7 @@ def main():
     parser.add_argument("--dir", default=str(ROOT / "build" / "line_sweep"))
     parser.add_argument("--variant", help="folder of kielo_*.sp files to use in place of the project's")
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--plan", help="fixed load and band capacitors of the fitted runs in fF, CL,CB1,..,CB4")
+    parser.add_argument("--plan", help="fixed load and band capacitors in fF (CL,CB1,..,CB4) of runs that kept no deck")
     parser.add_argument("--margin", type=float, default=FIT_MARGIN, help="share kept beyond each range end in the fit")
     args = parser.parse_args()
     failed = {"ends": ends, "swing": swing, "gain": gains, "power": power, "kline": end_klines, "fit": fit}[args.mode](args)

@@ -78,9 +78,9 @@ Every value is times cspread. The earlier plan was spaced for the VDD-proportion
 
 ### Fit
 
-The loads come from a fit of each condition's band ends. At each DAC end the delay is taken as a + s C + t b, where C is the ideal capacitance on an output (the fixed load and the band capacitors switched in) and b the band. The band term carries the device capacitance of the transmission gates that are switched in, worth 10 to 32 fF of ideal capacitance a band by condition. A linear program then finds the loads with the largest least overlap over the seven conditions while both range ends stay 2 % beyond 2.28 and 4.2 GHz. You run it with `python3 benches/line_sweep.py fit --dir FOLDER --margin 0.02`, where the folder holds the output of each range run as NAME.out beside its run folder NAME. Several folders, given with commas, are fitted together by NAME.
+The loads come from a fit of each condition's band ends. At each DAC end the delay is taken as a + s C + t b, where C is the ideal capacitance on an output (the fixed load and the band capacitors switched in) and b the band. The band term carries the device capacitance of the transmission gates that are switched in, worth 10 to 32 fF of ideal capacitance a band by condition. A linear program then finds the loads with the largest least overlap over the seven conditions while both range ends stay 2 % beyond 2.28 and 4.2 GHz. You run it with `python3 benches/line_sweep.py fit --dir FOLDER`, where the folder holds the output of each range run as NAME.out beside its run folder NAME. Several folders, given with commas, are fitted together by NAME.
 
-On the range runs of commit 0615683 (the earlier plan) the fit's residuals were within 0.2 %. It predicted 4.287 GHz and 18.2 % of least overlap at ss, and the plan measured 4.288 GHz and 18.1 %.
+On the range runs of commit 0615683 (the earlier plan) the fit's residuals were within 0.2 %. It predicted 4.287 GHz and 18.2 % of least overlap at ss, and the plan measured 4.288 GHz and 18.1 %. Fitted again on both sets of runs together, the fit moves no load by more than 2 fF and gives 18.1 %, so the plan was not run again.
 
 ### Results
 
