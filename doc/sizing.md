@@ -123,26 +123,26 @@ K_line is 0.46 to 0.51 of the line delay per volt in every band. The run took 26
 
 ## Gain and power
 
-`python3 benches/line_sweep.py power --bands 0` and `--bands 1` on commit 38b5a5a lock the line at tt and 1 GHz by the bias code and average the supply over one period.
+`python3 benches/line_sweep.py power --bands 0` and `--bands 1` on commit ef1f9c9 lock the line at tt and 1 GHz by the bias code and average the supply over one period.
 
 | Band, code at 1 GHz | Line (mW) | Tap 0 stage of kielo_refbuf (mW) |
 |---|---|---|
-| 0, 39 | 4.14 | 0.84 |
-| 1, 190 | 5.18 | 0.98 |
+| 0, 76 | 4.52 | 0.89 |
+| 1, 187 | 5.29 | 0.99 |
 
-The search keeps band 0 at tt and 1 GHz, so the line draws about 4.1 mW there, against about 2.5 mW for the first-cut line.
+In band 0 at tt and 1 GHz the line draws about 4.5 mW, against about 2.5 mW for the first-cut line. The larger fixed load of this plan costs about 0.4 mW against the earlier plan's 4.14 mW at code 39 (commit 38b5a5a, whose fixed load was 88 fF).
 
-`python3 benches/line_sweep.py gain --conditions tt` on commit 1f32093 gives K_line at code 128 from the line delay at VC = VMID - 20 mV and VMID + 20 mV (I_D times 0.988 and 1.012), at each reference period.
+`python3 benches/line_sweep.py gain --conditions tt` on commit 127479d gives K_line at code 128 from the line delay at VC = VMID - 20 mV and VMID + 20 mV (I_D times 0.988 and 1.012), at each reference period.
 
 | Band | Line at 600 MHz (ps) | K_line at 600 MHz (ps/mV) | Line at 1 GHz (ps) | K_line at 1 GHz (ps/mV) |
 |---|---|---|---|---|
-| 0 | 862 | 0.436 | 857 | 0.420 |
-| 1 | 1112 | 0.562 | 1099 | 0.538 |
-| 2 | 1431 | 0.719 | 1399 | 0.624 |
-| 3 | 1839 | 0.919 | 1733 | 0.686 |
-| 4 | 2352 | 1.089 | (3180, over three periods) | (1.004) |
+| 0 | 921.6 | 0.468 | 915.7 | 0.450 |
+| 1 | 1104.8 | 0.560 | 1093.9 | 0.542 |
+| 2 | 1332.1 | 0.675 | 1312.2 | 0.618 |
+| 3 | 1612.6 | 0.810 | 1557.5 | 0.637 |
+| 4 | 1957.2 | 0.978 | 1837.0 | 0.763 |
 
-K_line is 0.40 to 0.51 of the line delay per volt, close to g T times the line's sensitivity to its current (about 0.8). Only tt was run, so the spread of a over the corners is not yet known.
+K_line is 0.41 to 0.51 of the line delay per volt, close to g T times the line's sensitivity to its current (about 0.8). It falls where the line is much longer than the period, as in bands 3 and 4 at 1 GHz. Only tt was run.
 
 ## Sizing table
 
