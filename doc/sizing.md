@@ -119,7 +119,7 @@ The bench's first guess of the band ends still assumes a band step of 1.29, agai
 | 3 | 2068.2 | 1.054 | 1351.3 | 0.654 |
 | 4 | 2518.6 | 1.287 | 1645.6 | 0.806 |
 
-K_line is 0.46 to 0.51 of the line delay per volt in every band. The run took 269 s of one core.
+K_line is 0.46 to 0.51 of the line delay per volt in every band. The run took 269 s of one core. The blocks bench at tt (`python3 benches/kielo_bench.py blocks --corner tt`, commit ef1f9c9) reads a of 0.21 to 0.29 over the ten band ends, least at band 4 and code 0, and 0.242 at band 3 and code 111, where it locks at 600 MHz.
 
 ## Gain and power
 
