@@ -60,7 +60,7 @@ MAX_CANDIDATES = 6
 # slower than its code 255 end. One probe edge scales this shape at the run's own condition. Only
 # the periods of the first band-end runs and the first candidates of the searches come from it,
 # and an end whose delay lands more than PERIOD_TOLERANCE off its period runs again at its delay.
-BAND_STEP = 1.29
+BAND_STEP = 1.21
 BAND_SPAN = 1.53
 PROBE_BAND = 2
 PROBE_CODE = CODE_TOP

@@ -385,7 +385,7 @@ def test_gain_run_at_a_new_code_measures_its_vmid_delay(monkeypatch):
 
 
 def test_wake_search_follows_the_probe_not_a_fixed_plan(monkeypatch):
-    # A line 1.5 times slower everywhere puts a 1.0 ns target in band 0, where PLAN would pick band 2
+    # A line 1.5 times slower everywhere puts a 1.0 ns target in band 0, where PLAN would pick band 1
     runs = []
 
     def slow_line(setting, name, segments, gated=False, condition=None):
@@ -396,7 +396,7 @@ def test_wake_search_follows_the_probe_not_a_fixed_plan(monkeypatch):
         return values, values[0][0]
 
     monkeypatch.setattr(bench, "tuning_run", slow_line)
-    assert bench.plan_band(PLAN, 1.0e-9) == 2
+    assert bench.plan_band(PLAN, 1.0e-9) == 1
     point = bench.wake_point(TT, 1.0e-9 - 50 * PS, 50 * PS)
     assert runs[0] == "probe" and runs[1].startswith("wake_b0_")
     assert point["band"] == 0
