@@ -6,9 +6,7 @@ The combiner's edges lie on the path TAP0N fall, TAP1P rise, TAP2N fall and so o
 
 ## Bias contract
 
-VBN is the gate of an nmos_lvt series-pair diode of 16 fins a device and VBP of a pmos_lvt one, each carrying I_D = I_u (384 + code) (1 + g (VC - VMID)), 48 uA at code 128 and VC = VMID at tt (3 uA a fin a device). I_u is proportional to VDD / (R rspread) and flat over temperature, and g is about 0.6 /V. A starve pair of F fins a device carries I_D F / 16, so the 480-fin pairs of the cell carry 30 I_D.
-
-kielo_bias now drives VBN and VBP from series-pair diodes of 128 fins a device at 384 uA at code 128, the same 3 uA a fin, so the starve pairs carry 3.75 times the diode current. Its VBP copy holds only 1.57 of the DAC's 1.664 current ratio at ss, 125 C (1.63 at VBN), which costs about 0.03 of every band's span there (doc/failures/line-band-overlap-ss.md). The band plan below uses the real bias. The mismatch and sweep benches still bias the line with ideal currents of 48 uA (384 + code) / 512 (VDD / 0.7) / rspread into such diodes (benches/line_sweep.py, benches/dcell_mismatch.py). Every tap, P and N, drives a stand-in of the tap buffer's first stage (nmos_rvt and pmos_rvt of 72 fins) and the 12-fin stage after it, and tap 0 is driven by kielo_refbuf.
+VBN is the gate of an nmos_lvt series-pair diode of 512 fins a device and VBP of a pmos_lvt one, each carrying I_D = I_u (384 + code) (1 + g (VC - VMID)), 1.54 mA at code 128 and VC = VMID at tt (3 uA a fin a device). I_u follows a share of an rvt diode's VGS over an ideal resistor, which holds the line's delay at fixed codes over temperature and supply (doc/bias.md), and g is 0.53 to 0.70 /V. A starve pair of F fins a device carries I_D F / 512, so the footer pairs of 480 fins carry 15/16 of I_D and the header pairs of 512 fins carry I_D. The diodes are that large because the starve pairs' channel charge moves as the line starts (doc/failures/bias-diode-drive.md, doc/failures/line-first-edge.md). The mismatch and sweep benches of this page bias the line with ideal currents of 48 uA (384 + code) / 512 (VDD / 0.7) / rspread into series-pair diodes of 16 fins (benches/line_sweep.py, benches/dcell_mismatch.py), so their starve pairs run at the same density. The unit cell and the line mismatch runs below were made with 480-fin header pairs, before the header was set 7 % over the footer for the spine duty (doc/failures/dcell-header-duty.md).
 
 ## Pair strength
 
@@ -148,8 +146,9 @@ K_line is 0.41 to 0.51 of the line delay per volt, close to g T times the line's
 
 | Device | Block | Type | Fins or value | Reason |
 |---|---|---|---|---|
-| NH1, NH2 | kielo_dcell, kielo_refbuf | pmos_lvt | 480 each, in series | header pair, 30 times the 16-fin VBP diode pair, set by the unit cell's sigma_e |
-| NF1, NF2 | kielo_dcell, kielo_refbuf | nmos_lvt | 480 each, in series | footer pair, 30 times the VBN diode pair |
+| NH1, NH2 | kielo_dcell, kielo_refbuf | pmos_lvt | 512 each, in series | header pair, set by the unit cell's sigma_e, 7 % over the footer so the high times match the low times at the spine |
+| NF1, NF2 | kielo_dcell, kielo_refbuf | nmos_lvt | 480 each, in series | footer pair, set by the unit cell's sigma_e, 15/16 of the 512-fin VBN diode pair |
+| NKP, NKN | kielo_dcell, kielo_refbuf | nmos_lvt, pmos_lvt | 120 | return the starve pairs' start-up charge to VBP and VBN (doc/failures/line-first-edge.md) |
 | NPP, NNP, NPN, NNN | kielo_dcell, kielo_refbuf | pmos_rvt, nmos_rvt | 1920 | inverters, never limit the current, their gate is most of the band 0 load |
 | NLPP, NLNP, NLPN, NLNN | kielo_dcell, kielo_refbuf | pmos_rvt, nmos_rvt | 960 | cross-coupled pair at half the inverter (Pair strength) |
 | NS1P to NS4N, NT1P to NT4N | kielo_dcell | nmos_slvt, pmos_slvt | 144 each | transmission gates, so a rise and a fall see the same band load (doc/failures/dcell-edge-asymmetry.md) |
@@ -166,4 +165,4 @@ Every internal net of the cell (VPS, VNS, XH, XF, the plates) and both outputs c
 
 ## Open points
 
-The first edge after rest is recorded in doc/failures/line-first-edge.md. The tuning deck has no DC operating point at ss, -40 C, and every tuning run at the ff corner starts from a quiet transient (doc/failures/line-ff-operating-point.md). Both quiet starts last 12 ns, so the range bench takes about 350 s of one core at ff at either temperature. The bench's guessed band step (Band plan) doubles most band-end runs on this plan.
+The first edge after rest is recorded in doc/failures/line-first-edge.md. The tuning deck has no DC operating point at ss, -40 C, and every tuning run at the ff corner starts from a quiet transient (doc/failures/line-ff-operating-point.md). Both quiet starts last 12 ns, so the range bench takes about 350 s of one core at ff at either temperature. 
