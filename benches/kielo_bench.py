@@ -604,7 +604,12 @@ def dead_bands(table):
 
 
 def band_order(table):
-    """Check that every live band is slower than the live band below it at both DAC ends."""
+    """The bands of the table, and the neighbouring live pairs whose upper band is not slower.
+
+    A band switch on the wrong bit can leave a band faster than the one below it at a DAC end.
+    That is a state of the line to be measured, so it is returned rather than raised, and the
+    overlaps of such a pair read 0.
+    """
     bands = sorted({band for band, _ in table})
     if bands != list(range(len(bands))) or len(bands) < 2:
         raise measure.MeasureError(f"tuning table has bands {bands}, need 0 to n")
@@ -612,26 +617,29 @@ def band_order(table):
     if missing:
         raise measure.MeasureError(f"tuning table lacks {missing}")
     live = [band for band in bands if band not in dead_bands(table)]
+    unordered = set()
     for below, band in zip(live, live[1:]):
         for code in (0, CODE_TOP):
             if not table[band, code] > table[below, code]:
-                raise measure.MeasureError(
-                    f"band {band} is not slower than band {below} at code {code} "
-                    f"({table[band, code] * 1e12:.1f} against {table[below, code] * 1e12:.1f} ps)")
-    return bands
+                progress(f"band {band} is not slower than band {below} at code {code} "
+                         f"({table[band, code] * 1e12:.1f} against {table[below, code] * 1e12:.1f} ps), "
+                         "so their overlap reads 0")
+                unordered.add((below, band))
+    return bands, unordered
 
 
 def band_overlaps(table):
     """Overlap of each pair of neighbouring bands, as a share of the frequency where they meet.
 
     Band b + 1 is the slower one, so its fastest frequency must reach above band b's slowest.
-    A pair with a band that passes no edge has no overlap, and reads 0.
+    A pair with a band that passes no edge, or whose upper band is not the slower, has no
+    overlap, and reads 0. A gap between two ordered bands reads as a negative overlap.
     """
-    bands = band_order(table)
+    bands, unordered = band_order(table)
     dead = dead_bands(table)
     overlaps = {}
     for band in bands[:-1]:
-        if band in dead or band + 1 in dead:
+        if band in dead or band + 1 in dead or (band, band + 1) in unordered:
             overlaps[band] = 0.0
             continue
         slowest = 4 / table[band, 0]

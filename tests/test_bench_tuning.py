@@ -44,19 +44,29 @@ def test_overlap_missing_band_fails():
 
 
 @pytest.mark.parametrize("code", [0, CODE_TOP])
-def test_swapped_bands_fail_before_any_overlap(code):
+def test_swapped_bands_read_no_overlap(code):
     # A swapped band switch can make a band faster than the one below at one DAC end
     delays = [[1.0e-9, 0.6e-9], [1.5e-9, 0.9e-9], [2.2e-9, 1.3e-9]]
     index = 0 if code == 0 else 1
     delays[1][index], delays[2][index] = delays[2][index], delays[1][index]
-    with pytest.raises(MeasureError, match="not slower"):
-        band_overlaps(table_from(delays))
-    with pytest.raises(MeasureError):
-        tuning_figures(table_from(delays))
+    overlaps = band_overlaps(table_from(delays))
+    assert 0.0 in (overlaps[0], overlaps[1])
+    assert tuning_figures(table_from(delays))["band_overlap_pct"] <= 0.0
 
 
 def test_band_order_accepts_ordered_bands():
-    assert band_order(table_from([(1.0e-9, 0.6e-9), (1.5e-9, 0.9e-9), (2.2e-9, 1.3e-9)])) == [0, 1, 2]
+    assert band_order(table_from([(1.0e-9, 0.6e-9), (1.5e-9, 0.9e-9), (2.2e-9, 1.3e-9)])) == ([0, 1, 2], set())
+
+
+def test_band_order_names_the_pair_out_of_order():
+    bands, unordered = band_order(table_from([(1.0e-9, 0.6e-9), (0.9e-9, 0.7e-9), (2.2e-9, 1.3e-9)]))
+    assert bands == [0, 1, 2] and unordered == {(0, 1)}
+
+
+def test_gap_between_bands_reads_negative():
+    overlaps = band_overlaps(table_from([(1.0e-9, 0.6e-9), (1.6e-9, 1.1e-9)]))
+    assert overlaps[0] == pytest.approx((1 / 1.1 - 1 / 1.0) / (1 / 1.0) * 100)
+    assert overlaps[0] < 0
 
 
 @pytest.mark.parametrize("order", ["small first", "small last"])
@@ -735,11 +745,11 @@ def test_dead_band_pairs_read_zero_and_live_ones_keep_their_overlap():
     assert overlaps[1] == 0.0 and overlaps[2] == 0.0
 
 
-def test_live_bands_around_a_dead_one_must_still_be_ordered():
+def test_live_bands_around_a_dead_one_are_still_checked_in_order():
     table = table_from([(1.0e-9, 0.6e-9), (1.5e-9, 0.9e-9), (0.9e-9, 0.5e-9)])
     table[1, 0] = None
-    with pytest.raises(MeasureError, match="not slower"):
-        band_overlaps(table)
+    assert band_order(table)[1] == {(0, 2)}
+    assert band_overlaps(table) == {0: 0.0, 1: 0.0}
 
 
 def test_no_live_band_fails():
