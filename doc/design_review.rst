@@ -238,17 +238,19 @@ is not built yet, the finding is also an open row of ``signoff/pending``.
      - Single 64-fin mirrors set every high time against every low time, so their mismatch moves
        the duty.
      - serious
-     - Comes with the series-pair mirrors.
-     - The mismatch bench (``benches/mismatch.py``) prints each sample's duty beside its skew: 2.2
-       to 3.8 points of duty sigma at ss, mostly from the combiner's pulse gates (pending
-       ``duty_mismatch``, ``kielo:spec:skew_mid_tap``).
+     - The VBN and VBP diodes and the cells' starve devices are series pairs (doc/sizing.md,
+       doc/bias.md), and every tap passes a buffer ahead of the combiner.
+     - The mismatch bench prints each cycle's duty sigma, held by the project's row
+       ``duty_sigma_mismatch``: 0.53 to 0.91 points at -40 C and 0.69 to 1.13 points at 125 C in
+       the clean-clone ``signoff run signoff/kielo.toml`` of commit 616a383. Cycle 2 misses 1 point at 125 C (pending
+       ``kielo:spec:duty_sigma_mismatch``).
    * - R17
      - More fins at the same current do not cut the cells' mismatch in the cold corner.
      - serious
-     - Comes with the impedance level scaling through series pairs.
-     - ``skew_mid_tap`` (mismatch bench, 30 seeded samples at ss): 9.56 ps at -40 C and 4.42 ps at
-       125 C, with sigma_e of 2.98 and 1.57 % a cell, before the scaling is applied (pending
-       ``kielo:spec:skew_mid_tap``).
+     - The starve devices are series pairs of 480 and 512 fins a device, 30 times the coupled unit cell,
+       taken from the unit cell's sigma_e at the worse of ss hot and cold (doc/sizing.md).
+     - ``skew_mid_tap`` (30 seeded samples at ss, at the tap buffers' outputs): 2.98 ps at -40 C and
+       2.79 ps at 125 C, with sigma_e of 0.89 and 0.90 % a cell, in the clean-clone ``signoff run signoff/kielo.toml`` of commit 616a383.
    * - R18
      - The wake error was made by shifting the reference period, so the 1 GHz runs left the
        specification's range.
@@ -271,7 +273,7 @@ is not built yet, the finding is also an open row of ``signoff/pending``.
      - ``lock_corners`` and every loop row at ff.
    * - R20
      - phase_errors stopped silently with tap 8, the band order was assumed, a steadiness check
-       compared an edge with itself, the pump's sign was dropped, a missing SIGNOFF_ variable fell
+       compared an edge with itself, the pump's sign was dropped, a missing ``SIGNOFF_`` variable fell
        back to a default, the loop analysis had no known-answer test, and reference_spur was neither
        built nor listed.
      - serious
@@ -316,5 +318,100 @@ is not built yet, the finding is also an open row of ``signoff/pending``.
    * - R25
      - The reference current rises 1.6 times from -40 to 125 C at fixed codes.
      - serious
-     - Comes with the temperature-compensated reference.
-     - Pending (``bias_temperature``).
+     - The reference is a share of an rvt diode's VGS forced across an ideal resistor, so the current
+       falls by about 0.16 %/K as the coupled cell's delay at a fixed current does (doc/bias.md).
+     - ``benches/line_drift.py``: +-1.1 to 1.2 % at band 2, code 128 over -40 to 125 C and the supply
+       range at tt, ss and ff; +-2.6 % and +-3.3 % at the band ends (pending
+       ``line_drift_band_ends``). The blocks bench prints the drift at its condition.
+   * - R26
+     - The range held only at the three sign-off corners; at ff, 125 C no band reached 600 MHz and at
+       ss, -40 C bands 2 to 4 passed no edge.
+     - serious
+     - The diode-referenced bias, the coupled cell and a band plan fitted at seven conditions. The
+       benches find their band and code from a probe edge at their own condition.
+     - The range bench's rows at ss, -40 C and ff, 125 C, both supplies: 1.22 to 2.25 GHz lowest, 4.53
+       to 6.27 GHz highest, at least 22.0 % overlap, every band passing an edge, in the clean-clone ``signoff run signoff/kielo.toml`` of commit 616a383.
+       ``make loop-crossings`` is not built yet (pending ``crossings``).
+   * - R27
+     - Keepers at a tenth of the inverter let the P and N halves part by more than 30 ps at tap 8 in a
+       quarter of the samples.
+     - serious
+     - A cross-coupled pair at half the inverter on the cell's own starved rails, chosen by a planted
+       header offset swept over the pair strength (doc/sizing.md, Pair strength).
+     - The mismatch bench prints the P/N skew at tap 8 of every sample: 3.25 ps rms, 7.96 ps worst at
+       -40 C and 3.18 ps rms, 6.95 ps worst at 125 C, in the clean-clone ``signoff run signoff/kielo.toml`` of commit 616a383. ``make mismatch-long`` runs 100
+       samples a temperature (README, Results).
+   * - R28
+     - The combiner's pulse gates saw the slow tap edges, so the output duty spread by 2.2 to 3.8
+       points a cycle under mismatch.
+     - serious
+     - A two-stage buffer of one size on every tap, P and N, with equal output loads, ahead of the
+       combiner and the PFD; doubled merge and join gates (doc/combiner.md).
+     - The project's row ``duty_sigma_mismatch``: 0.91 points at -40 C and 1.13 points at 125 C, in
+       the clean-clone ``signoff run signoff/kielo.toml`` of commit 616a383 (pending ``kielo:spec:duty_sigma_mismatch``).
+   * - R29
+     - The settled phase depends on the sign of the wake error.
+     - serious
+     - Comes with the replica-biased pump.
+     - The loop bench prints the settled phase of both signs: 4.1 to 10.7 ps apart in the clean-clone ``signoff run signoff/kielo.toml`` of commit 616a383 (pending
+       ``pump_span``).
+   * - R30
+     - A band switch on the wrong bit stopped the blocks bench instead of failing a row.
+     - serious
+     - A band that passes no edge, or a pair of bands out of order, is measured as one with no overlap,
+       whose overlap reads 0 with its reason, and the bench goes on.
+     - The [[fault]] ``band_switch_wrong_bit`` reads -9.9 % of least overlap at ss, -40 C and is caught
+       by ``band_overlap_slow_cold`` in the clean-clone ``signoff run signoff/kielo.toml`` of commit 616a383.
+   * - R31
+     - At -40 C the line had no DC operating point, so every ff tuning run started from a quiet
+       transient.
+     - minor
+     - The PFD's pull-down nodes, held by subthreshold devices alone while it is disabled, are lifted
+       to VDD. The operating point still fails at ff and at ss, -40 C in some bands, although it
+       exists (doc/failures/line-ff-operating-point.md); those runs start from a 12 ns quiet
+       transient.
+     - The blocks and range benches print their CPU time (pending ``line_operating_point_cold``,
+       ``loop_cpu_time``).
+   * - R32
+     - A 10 % drift at fixed codes runs the DAC to its end before 125 C.
+     - serious
+     - The drift is held near 1 % in the middle of the bands by the diode-referenced bias; the search
+       and its move threshold come with the sequencer.
+     - ``benches/line_drift.py`` and the blocks bench's drift figures (R25); the model and cocotb drift
+       ramp come with the logic (pending ``line_drift_band_ends``, ``sequencer``).
+   * - R33
+     - A cross-coupled pair whose current does not follow the bias widens the span and raises a.
+     - serious
+     - The pair runs from the cell's own starved rails, so its share of the current is fixed.
+     - The blocks bench measures K_line at both DAC ends of every band and every band's span: spans 1.45
+       to 1.56 and a from 0.21 to 0.32 over every band end at tt, ss and ff, in the clean-clone ``signoff run signoff/kielo.toml`` of commit 616a383.
+   * - R34
+     - Tap buffers of 8 fins would add about 3.8 ps at tap 4.
+     - serious
+     - The buffers' first stages are slvt series pairs of 28 and 44 fins a device, and the skew is
+       taken at the buffers' outputs with the line's and the buffers' parts printed.
+     - The mismatch bench: the buffers' part at tap 4 is 1.64 ps at -40 C and 2.25 ps at 125 C against
+       the 1.2 ps of the split, and the whole skew 2.98 and 2.79 ps, in the clean-clone ``signoff run signoff/kielo.toml`` of commit 616a383.
+   * - R35
+     - With a supply-flat reference the delay follows the swing, so one supply per crossing can pass
+       while the other fails.
+     - serious
+     - The reference barely follows VDD, as the cell's delay at a fixed current does, and the range rows
+       hold both supplies at both crossings.
+     - The range bench's six rows at ss, -40 C and ff, 125 C, 0.665 and 0.735 V, met in the clean-clone ``signoff run signoff/kielo.toml`` of commit 616a383.
+   * - R36
+     - Twelve loop runs at 15 core-minutes exceed the 200 core-minute ceiling.
+     - minor
+     - The fault is aimed at the range bench's row, the ff tuning runs start from 5 ps quiet steps,
+       every DAC end runs as one transient, and the pump currents come from short transients.
+     - CI prints its total CPU time; the benches took 2735 s of one core in this session's build
+       (about 270 core-minutes in CI's) in that run (pending ``loop_cpu_time``).
+   * - R37
+     - Equal tap buffers with unequal loads delay differently, and the pump's amplifier and the
+       reference need a known start.
+     - minor
+     - Every buffer output carries one pulse-gate input and one copy of the PFD's input inverter. The
+       reference's start resistor keeps VR above VSS, and every start of the bias settles within
+       about 10 ns (doc/bias.md).
+     - The loop bench's wake at every corner: VC moves by under 0.1 mV over the four periods before wake in
+       the clean-clone ``signoff run signoff/kielo.toml`` of commit 616a383; ``benches/bias_settle.py --startup`` at every corner and crossing.

@@ -19,5 +19,13 @@ Every tap, P and N, now passes a buffer ahead of the pulse gates (doc/combiner.m
 ## Still open
 On the whole line's mismatch bench (`signoff sim signoff/kielo.toml mismatch --corner ss -j 2`, commit 2bba195) the duty spreads by 1.32 to 1.77 points a cycle at -40 C and 1.01 to 1.27 points at 125 C, against 2.2 to 3.8 points before the buffers. The line's own part of 1.2 to 1.5 points cold is not changed by the buffers and alone exceeds the 1 point.
 
+## On the coupled line
+With the coupled delay cell, its series-pair starve devices and header pairs 7 % over the footers,
+the whole line's mismatch bench reads a duty spread of 0.53, 0.63, 0.91 and 0.66 points for cycles 0
+to 3 at -40 C and 0.69, 0.78, 1.13 and 0.80 points at 125 C (the clean-clone `signoff run
+signoff/kielo.toml` of commit 616a383, 30 samples at ss and 600 MHz). Three changes have been made
+and measured against it: the tap buffers, the doubled merge and join gates, and the coupled line.
+Cycle 2 at 125 C still misses the 1 point of the project's row (pending `kielo:spec:duty_sigma_mismatch`).
+
 ## Runs
 `signoff sim signoff/kielo.toml mismatch -j 2` on commit 20fa0a3 (/work/runs/mismatch_ss). The split into line and combiner parts was computed from the waveforms of the same run folders.
