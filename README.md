@@ -108,7 +108,17 @@ The skew is taken at the tap buffers' outputs on the combiner's path.
 The duty of cycle 2 misses the project's 1 point row at 125 C (pending
 `kielo:spec:duty_sigma_mismatch`).
 
-MISMATCH_LONG
+`make mismatch-long` runs the same bench outside CI with 100 samples at each temperature (run
+on commit 226c4c5, whose netlists are those of 616a383):
+
+| Figure | ss, -40 C | ss, 125 C |
+|---|---|---|
+| Middle-tap skew, rms (ps) | 3.24 | 3.28 |
+| 90% upper bound (ps) | 3.57 | 3.62 |
+| Worst sample (ps) | 8.68 (sample 93) | 8.51 (sample 85) |
+| sigma_e per cell (%) | 0.87 | 0.89 |
+| P/N skew at tap 8, rms and worst (ps) | 3.37, -10.07 | 3.27, -10.29 |
+| Output duty sigma, worst cycle (points) | 0.76 | 0.94 |
 
 The whole run took 9.5 minutes on 8 cores in this session's ngspice build and 2735 s of one core
 in its benches (46 core-minutes). CI's stock ngspice is 6 to 10 times slower, so CI takes about
@@ -137,7 +147,7 @@ Run the tests (pytest, the logic's Icarus bench, and the whole `signoff run sign
 make test
 ```
 
-A whole run takes about 35 minutes on 8 cores. While you work, run one bench at one corner with
+A whole run took 52 minutes (3099 s) in CI at commit 5bafa0b. While you work, run one bench at one corner with
 `signoff sim signoff/kielo.toml loop --corner tt`.
 
 Five runs stay outside CI. `make mismatch-long` runs the mismatch bench with 100 seeded samples at
