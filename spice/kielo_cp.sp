@@ -8,8 +8,8 @@
 * ss, and UP fell 25 % below DN with VC 138 mV above VMID.
 N1 icp_stack ICP VDD VDD pmos_slvt l=20n nfin=48 $ reference diode, upper half, 48 fins for headroom at VC = VMID + 150 mV
 N2 ICP ICP icp_stack VDD pmos_slvt l=20n nfin=48 $ reference diode, lower half
-N3 up_stack ICP VDD VDD pmos_slvt l=20n nfin=48 $ UP source, 1:1 with N1 and N2
-N4 up_source ICP up_stack VDD pmos_slvt l=20n nfin=48 $ UP source, lower half
+N3 up_stack vbp VDD VDD pmos_slvt l=20n nfin=64 $ UP source, set by the amplifier
+N4 up_source vbp up_stack VDD pmos_slvt l=20n nfin=64 $ UP source, lower half
 N5 feed_stack ICP VDD VDD pmos_slvt l=20n nfin=46 $ 46 fins because the feed sits at a higher drain voltage than N1
 N6 dn_bias ICP feed_stack VDD pmos_slvt l=20n nfin=46 $ feed, lower half
 N7 dn_bias dn_bias diode_stack VSS nmos_slvt l=20n nfin=48 $ DN diode, upper half, 48 fins for headroom at VC = VMID - 150 mV
@@ -23,13 +23,40 @@ N12 dummy UP up_source VDD pmos_slvt l=20n nfin=48 $ same as N11 so both paths m
 N13 VC DN dn_source VSS nmos_slvt l=20n nfin=48 $ same gate load as N11 for the PFD
 N14 dummy DNB dn_source VSS nmos_slvt l=20n nfin=48 $ same as N13 so both paths match
 
+* Replica of the output branch
+NR1 replica_up_stack vbp VDD VDD pmos_slvt l=20n nfin=16 $ quarter of N3
+NR2 replica_up vbp replica_up_stack VDD pmos_slvt l=20n nfin=16 $ quarter of N4
+NR3 replica VSS replica_up VDD pmos_slvt l=20n nfin=12 $ quarter of N11, held on
+NR4 replica VDD replica_dn VSS nmos_slvt l=20n nfin=12 $ quarter of N13, held on
+NR5 replica_dn dn_bias replica_dn_stack VSS nmos_slvt l=20n nfin=12 $ quarter of N9
+NR6 replica_dn_stack dn_bias VSS VSS nmos_slvt l=20n nfin=12 $ quarter of N10
+
+* Replica amplifier
+NA1 amp_mirror replica amp_tail VSS nmos_slvt l=20n nfin=8 $ input
+NA2 vbp VC amp_tail VSS nmos_slvt l=20n nfin=8 $ input
+NA3 amp_mirror amp_mirror VDD VDD pmos_slvt l=20n nfin=4 $ mirror
+NA4 vbp amp_mirror VDD VDD pmos_slvt l=20n nfin=4 $ mirror
+NA5 amp_tail dn_bias VSS VSS nmos_slvt l=20n nfin=3 $ tail
+NA6 vbp EN VDD VDD pmos_rvt l=20n nfin=1 $ off
+NA7 vbp dn_bias VSS VSS nmos_rvt l=20n nfin=1 $ bleed
+Cvbp vbp VDD {10f*cspread}
+Cm vbp miller {40f*cspread}
+Rm miller replica {4k*rspread}
+
 * Dummy node follower
 * The input pair is nmos because VC sits at or above mid-supply in normal
 * operation. Below about 0.25 V the tail loses headroom and the dummy node lags VC.
-N15 follower_mirror VC follower_tail VSS nmos_slvt l=20n nfin=24 $ weak inversion for a low common mode
-N16 dummy dummy follower_tail VSS nmos_slvt l=20n nfin=24 $ matched to N15
-N17 follower_mirror follower_mirror VDD VDD pmos_slvt l=20n nfin=8 $ mirror load
-N18 dummy follower_mirror VDD VDD pmos_slvt l=20n nfin=8 $ mirror load, matched to N17
+* Every device is a series pair, which halves the drain-induced offset of the
+* dummy node: a source switched from the dummy node to VC shares its drain charge
+* with VC by that offset.
+N15 follower_mirror VC follower_in_stack VSS nmos_slvt l=20n nfin=24 $ weak inversion for a low common mode
+N31 follower_in_stack VC follower_tail VSS nmos_slvt l=20n nfin=24 $ lower half of N15
+N16 dummy dummy follower_out_stack VSS nmos_slvt l=20n nfin=24 $ matched to N15
+N32 follower_out_stack dummy follower_tail VSS nmos_slvt l=20n nfin=24 $ lower half of N16
+N17 follower_mirror_stack follower_mirror VDD VDD pmos_slvt l=20n nfin=8 $ mirror load
+N33 follower_mirror follower_mirror follower_mirror_stack VDD pmos_slvt l=20n nfin=8 $ lower half of N17
+N18 follower_load_stack follower_mirror VDD VDD pmos_slvt l=20n nfin=8 $ mirror load, matched to N17
+N34 dummy follower_mirror follower_load_stack VDD pmos_slvt l=20n nfin=8 $ lower half of N18
 N19 follower_tail dn_bias VSS VSS nmos_slvt l=20n nfin=12 $ single device, about I_ICP
 
 * Enable
@@ -81,10 +108,23 @@ Cw_dn_bias dn_bias VSS {cwire*cspread}
 Cw_dummy dummy VSS {cwire*cspread}
 Cw_follower_mirror follower_mirror VSS {cwire*cspread}
 Cw_follower_tail follower_tail VSS {cwire*cspread}
+Cw_follower_in_stack follower_in_stack VSS {cwire*cspread}
+Cw_follower_out_stack follower_out_stack VSS {cwire*cspread}
+Cw_follower_mirror_stack follower_mirror_stack VSS {cwire*cspread}
+Cw_follower_load_stack follower_load_stack VSS {cwire*cspread}
 Cw_enable_n enable_n VSS {cwire*cspread}
 Cw_preset_mid preset_mid VSS {cwire*cspread}
 Cw_preset_n preset_n VSS {cwire*cspread}
 Cw_preset_g preset_g VSS {cwire*cspread}
 Cw_preset_gn preset_gn VSS {cwire*cspread}
+Cw_vbp vbp VSS {cwire*cspread}
+Cw_replica_up_stack replica_up_stack VSS {cwire*cspread}
+Cw_replica_up replica_up VSS {cwire*cspread}
+Cw_replica replica VSS {cwire*cspread}
+Cw_replica_dn replica_dn VSS {cwire*cspread}
+Cw_replica_dn_stack replica_dn_stack VSS {cwire*cspread}
+Cw_amp_mirror amp_mirror VSS {cwire*cspread}
+Cw_amp_tail amp_tail VSS {cwire*cspread}
+Cw_miller miller VSS {cwire*cspread}
 Cw_VC VC VSS {cwire*cspread}
 .ends kielo_cp

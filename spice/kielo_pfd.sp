@@ -47,18 +47,19 @@ N23 up_block reset_n VDD VDD pmos_rvt l=20n nfin=1 $ reset edge, minimum
 N24 up_block en_d VDD VDD pmos_rvt l=20n nfin=1 $ minimum
 
 * UP complementary outputs
-* UPB passes two inverters and UP a transmission gate and one inverter, so the
-* two cross within a few ps of each other at every corner. A pump switch pair
-* driven one inverter apart leaves a current source cut off for a whole gate
-* delay and dumps its drain charge into VC when the pair changes over.
+* UPB passes two inverters and UP a transmission gate and one inverter. Both
+* final inverters pull down harder than they pull up, so UPB and UP cross low
+* and both pmos switches conduct while the UP source changes over. The weak
+* pull-up of up_q holds the fall of UPB back, which centres the net charge at
+* zero error over tt, ss and ff and VMID +- 100 mV.
 N25 up_q up_n VSS VSS nmos_rvt l=20n nfin=6 $ drives the UPB inverter, the core and the reset gate
-N26 up_q up_n VDD VDD pmos_rvt l=20n nfin=6 $ matched to N25
-N27 UPB up_q VSS VSS nmos_rvt l=20n nfin=6 $ drives the 24-fin VC switch alone
-N28 UPB up_q VDD VDD pmos_rvt l=20n nfin=6 $ matched to N27
+N26 up_q up_n VDD VDD pmos_rvt l=20n nfin=5 $ one fin under N25, sets the UPB fall against UP
+N27 UPB up_q VSS VSS nmos_rvt l=20n nfin=5 $ drives the 48-fin VC switch alone
+N28 UPB up_q VDD VDD pmos_rvt l=20n nfin=3 $ slow rise, so UPB crosses UP low
 N29 up_t VDD up_n VSS nmos_rvt l=20n nfin=2 $ always on, delay matched to N25 and N26
 N30 up_t VSS up_n VDD pmos_rvt l=20n nfin=2 $ always on, pairs N29
-N31 UP up_t VSS VSS nmos_rvt l=20n nfin=10 $ drives the dummy switch and the sign flops
-N32 UP up_t VDD VDD pmos_rvt l=20n nfin=10 $ matched to N31
+N31 UP up_t VSS VSS nmos_rvt l=20n nfin=12 $ drives the dummy switch and the sign flops
+N32 UP up_t VDD VDD pmos_rvt l=20n nfin=7 $ slow rise, as N28
 
 * Hold the pull-down nodes while disabled
 * With EN low and both inputs resting high, up_pull and dn_pull reach the rails only through
@@ -92,14 +93,16 @@ N47 dn_block reset_n VDD VDD pmos_rvt l=20n nfin=1 $ mirror of N23
 N48 dn_block en_d VDD VDD pmos_rvt l=20n nfin=1 $ mirror of N24
 
 * DN complementary outputs
-N49 dn_q dn_n VSS VSS nmos_rvt l=20n nfin=6 $ mirror of N25
-N50 dn_q dn_n VDD VDD pmos_rvt l=20n nfin=6 $ mirror of N26
-N51 DNB dn_q VSS VSS nmos_rvt l=20n nfin=6 $ mirror of N27
-N52 DNB dn_q VDD VDD pmos_rvt l=20n nfin=6 $ mirror of N28
+* The mirror image of the UP side: both final inverters pull up harder, so DN
+* and DNB cross high and both nmos switches conduct while the DN sink changes over.
+N49 dn_q dn_n VSS VSS nmos_rvt l=20n nfin=5 $ mirror of N26, sets the DNB rise against DN
+N50 dn_q dn_n VDD VDD pmos_rvt l=20n nfin=6 $ mirror of N25
+N51 DNB dn_q VSS VSS nmos_rvt l=20n nfin=3 $ mirror of N28
+N52 DNB dn_q VDD VDD pmos_rvt l=20n nfin=5 $ mirror of N27
 N53 dn_t VDD dn_n VSS nmos_rvt l=20n nfin=2 $ mirror of N29
 N54 dn_t VSS dn_n VDD pmos_rvt l=20n nfin=2 $ mirror of N30
-N55 DN dn_t VSS VSS nmos_rvt l=20n nfin=10 $ mirror of N31
-N56 DN dn_t VDD VDD pmos_rvt l=20n nfin=10 $ mirror of N32
+N55 DN dn_t VSS VSS nmos_rvt l=20n nfin=7 $ mirror of N32
+N56 DN dn_t VDD VDD pmos_rvt l=20n nfin=12 $ mirror of N31
 
 * Reset gate
 N57 reset_a up_q reset_stack VSS nmos_rvt l=20n nfin=2 $ series pair, 2 fins
