@@ -471,7 +471,7 @@ def pfdcp_judge(condition, folder, text):
         wake = figure(found, f"{key}_wake_first_up_mv")
         rows.append(Row(f"{name}: UP from the first tap 0 edge after wake (mV)", wake, f"< {vdd * 500:.0f}",
                         wake < vdd * 500, 1))
-        rows.append(Row(f"{name}: VC start off VMID, worst (mV)", figure(found, f"{key}_vc_offset_worst_mv"), "", None))
+        rows.append(Row(f"{name}: charge change over one cycle (ps)", figure(found, f"{key}_cycle_change_ps"), "", None))
     failures = re.findall(r"(?m)^\[pfd_cp\] FAIL (.*)$", text)
     broken = [line for line in failures if re.search(r"ngspice|not printed|'", line)]
     if broken:
