@@ -16,10 +16,13 @@ def main():
     parser.add_argument("--corner", default="ss")
     parser.add_argument("--band", type=int, default=2)
     parser.add_argument("--code", type=int, default=55)
+    parser.add_argument("--temp", type=float, help="temperature in C instead of the corner's")
+    parser.add_argument("--vdd", type=float, help="supply in V instead of the corner's")
     parser.add_argument("--dir", help="run folder")
     args = parser.parse_args()
     args.bench, args.fref, args.wake_error = "blocks", 1e9, 0.0
-    args.dir = args.dir or str(ROOT / "build" / "pump_span" / f"{args.corner}_b{args.band}_c{args.code}")
+    condition = "" if args.temp is None and args.vdd is None else f"_{args.temp}C_{args.vdd}V"
+    args.dir = args.dir or str(ROOT / "build" / "pump_span" / f"{args.corner}{condition}_b{args.band}_c{args.code}")
     setting = bench.Setting(args)
 
     # Hold VC at each offset, the bias following it as in the loop

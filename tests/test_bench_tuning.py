@@ -959,3 +959,25 @@ def test_pump_currents_fail_on_a_missing_or_unsettled_current(log):
 
     with pytest.raises(bench.SimulationError):
         bench.pump_currents(Owner(), 0, 0)
+
+
+# Pump current windows
+
+def test_pump_current_takes_the_late_window_once_it_agrees():
+    assert bench.pump_current("early = -5.000e-05\nlate = -5.001e-05\n", "up") == pytest.approx(-5.001e-05)
+
+
+def test_pump_current_moving_by_a_percent_is_not_settled():
+    with pytest.raises(bench.SimulationError):
+        bench.pump_current("early = -5.000e-05\nlate = -5.050e-05\n", "up")
+
+
+def test_net_current_of_a_matched_pump_may_move_by_nanoamps():
+    assert bench.pump_current("early = 4.8e-08\nlate = 4.7e-08\n", "both") == pytest.approx(4.7e-08)
+    with pytest.raises(bench.SimulationError):
+        bench.pump_current("early = 4.8e-08\nlate = 2.0e-08\n", "both")
+
+
+def test_pump_current_without_a_window_fails():
+    with pytest.raises(bench.SimulationError):
+        bench.pump_current("late = 4.7e-08\n", "both")
