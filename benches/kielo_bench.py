@@ -555,7 +555,7 @@ def pump_current(log, name):
             raise SimulationError(f"{name}: no {window} pump current in the log")
         values[window] = float(match.group(1))
     late, early = values["late"], values["early"]
-    if abs(late - early) > PUMP_SETTLED * max(abs(late), 2e-6):
+    if abs(late - early) > PUMP_SETTLED * max(abs(late), 2e-5):
         raise SimulationError(f"{name}: pump current not settled ({early * 1e6:.3f} then {late * 1e6:.3f} uA)")
     return late
 

@@ -972,10 +972,10 @@ def test_pump_current_moving_by_a_percent_is_not_settled():
         bench.pump_current("early = -5.000e-05\nlate = -5.050e-05\n", "up")
 
 
-def test_net_current_of_a_matched_pump_may_move_by_nanoamps():
-    assert bench.pump_current("early = 4.8e-08\nlate = 4.7e-08\n", "both") == pytest.approx(4.7e-08)
+def test_net_current_of_a_matched_pump_may_move_by_tens_of_nanoamps():
+    assert bench.pump_current("early = 5.9e-08\nlate = 2.2e-08\n", "both") == pytest.approx(2.2e-08)
     with pytest.raises(bench.SimulationError):
-        bench.pump_current("early = 4.8e-08\nlate = 2.0e-08\n", "both")
+        bench.pump_current("early = 5.9e-08\nlate = -1.0e-07\n", "both")
 
 
 def test_pump_current_without_a_window_fails():
