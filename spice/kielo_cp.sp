@@ -8,14 +8,19 @@
 * ss, and UP fell 25 % below DN with VC 138 mV above VMID.
 N1 icp_stack ICP VDD VDD pmos_slvt l=20n nfin=48 $ reference diode, upper half, 48 fins for headroom at VC = VMID + 150 mV
 N2 ICP ICP icp_stack VDD pmos_slvt l=20n nfin=48 $ reference diode, lower half
-N3 up_stack vbp VDD VDD pmos_slvt l=20n nfin=64 $ UP source, set by the amplifier
-N4 up_source vbp up_stack VDD pmos_slvt l=20n nfin=64 $ UP source, lower half
 N5 feed_stack ICP VDD VDD pmos_slvt l=20n nfin=46 $ 46 fins because the feed sits at a higher drain voltage than N1
 N6 dn_bias ICP feed_stack VDD pmos_slvt l=20n nfin=46 $ feed, lower half
 N7 dn_bias dn_bias diode_stack VSS nmos_slvt l=20n nfin=48 $ DN diode, upper half, 48 fins for headroom at VC = VMID - 150 mV
 N8 diode_stack dn_bias VSS VSS nmos_slvt l=20n nfin=48 $ DN diode, lower half
 N9 dn_source dn_bias dn_stack VSS nmos_slvt l=20n nfin=48 $ DN sink, 1:1 with N7 and N8
 N10 dn_stack dn_bias VSS VSS nmos_slvt l=20n nfin=48 $ DN sink, lower half
+
+* UP source on the amplifier
+* vbp comes from the replica amplifier, not from ICP, so the UP current follows the DN
+* current at every VC. 64 fins instead of 48 run the pair at a lower density, which took UP - DN
+* at ss, VMID + 150 mV and 95 uA from 5.4 % to 2.6 % in the first replica version.
+N3 up_stack vbp VDD VDD pmos_slvt l=20n nfin=64 $ UP source, upper half
+N4 up_source vbp up_stack VDD pmos_slvt l=20n nfin=64 $ UP source, lower half
 
 * Steering switches
 N11 VC UPB up_source VDD pmos_slvt l=20n nfin=48 $ 48 fins leave the source its headroom at VC = 0.5 V
@@ -24,6 +29,8 @@ N13 VC DN dn_source VSS nmos_slvt l=20n nfin=48 $ same gate load as N11 for the 
 N14 dummy DNB dn_source VSS nmos_slvt l=20n nfin=48 $ same as N13 so both paths match
 
 * Replica of the output branch
+* Both sources of a quarter-size copy flow into the replica node, whose voltage settles where
+* they are equal. Each device is a quarter of its counterpart, the switches held on.
 NR1 replica_up_stack vbp VDD VDD pmos_slvt l=20n nfin=16 $ quarter of N3
 NR2 replica_up vbp replica_up_stack VDD pmos_slvt l=20n nfin=16 $ quarter of N4
 NR3 replica VSS replica_up VDD pmos_slvt l=20n nfin=12 $ quarter of N11, held on
@@ -31,14 +38,27 @@ NR4 replica VDD replica_dn VSS nmos_slvt l=20n nfin=12 $ quarter of N13, held on
 NR5 replica_dn dn_bias replica_dn_stack VSS nmos_slvt l=20n nfin=12 $ quarter of N9
 NR6 replica_dn_stack dn_bias VSS VSS nmos_slvt l=20n nfin=12 $ quarter of N10
 
-* Replica amplifier
-NA1 amp_mirror replica amp_tail VSS nmos_slvt l=20n nfin=8 $ input
-NA2 vbp VC amp_tail VSS nmos_slvt l=20n nfin=8 $ input
+* Hold the replica node at VC
+* A high replica node means too much UP current, so it drives the diode side and raises vbp.
+* The nmos inputs run at about 0.4 uA a fin, where their tail keeps some headroom with VC
+* down to 0.18 V at ss and -40 C, and vbp stays above the tail with VC up to VMID + 150 mV.
+NA1 amp_mirror replica amp_tail VSS nmos_slvt l=20n nfin=8 $ input from the replica
+NA2 vbp VC amp_tail VSS nmos_slvt l=20n nfin=8 $ input from VC
 NA3 amp_mirror amp_mirror VDD VDD pmos_slvt l=20n nfin=4 $ mirror
-NA4 vbp amp_mirror VDD VDD pmos_slvt l=20n nfin=4 $ mirror
-NA5 amp_tail dn_bias VSS VSS nmos_slvt l=20n nfin=3 $ tail
-NA6 vbp EN VDD VDD pmos_rvt l=20n nfin=1 $ off
+NA4 vbp amp_mirror VDD VDD pmos_slvt l=20n nfin=4 $ mirror, drives the UP sources
+NA5 amp_tail dn_bias VSS VSS nmos_slvt l=20n nfin=3 $ tail, about an eighth of the DN current
+NA6 vbp EN VDD VDD pmos_rvt l=20n nfin=1 $ holds the UP sources off while disabled
+
+* Keep the UP source on with both inputs off
+* With VC and the replica node near VSS nothing pulls vbp down, the UP source stays off and
+* the DN leakage holds VC there. A weak rvt bleed of 0.01 to 0.1 uA pulls vbp down instead,
+* at the cost of about 1 mV of amplifier offset.
 NA7 vbp dn_bias VSS VSS nmos_rvt l=20n nfin=1 $ bleed
+
+* Compensate the replica loop
+* The replica node and vbp are both high-impedance nodes. 50 fF on vbp alone left 6 to 11
+* degrees of phase margin, and the Miller capacitor with its nulling resistor gives 67 to
+* 106 degrees at 89 MHz to 1.4 GHz over the corners, ICP and VC.
 Cvbp vbp VDD {10f*cspread}
 Cm vbp miller {40f*cspread}
 Rm miller replica {4k*rspread}
