@@ -30,17 +30,18 @@ not rows of the specification, which the loop bench judges at the three corners.
 The blocks that changed in this revision (reference buffer, line, pump, PFD with pump, bias) were
 run on the netlists of commit e01c659 (`python3 benches/crossings.py --blocks
 refbuf,line,cp,pfdcp,bias`, build/crossings2), and their tables are kept in
-doc/crossings_tables.md. The other blocks (PFD, window comparator, sign flops, divider, combiner
-with the output buffer) have not changed since commit 3932f55, on which the whole set ran
-(build/crossings). The divider was run again at tt, ss and ss_cold after its bench was mended.
+doc/crossings_tables.md. The pump and the PFD with the pump ran again on commit 1133f76, and
+the PFD and the sign flops on commit a4d2d67 (doc/crossings_pump_tables.md, build/crossings_cp
+and build/crossings_pfd). The other blocks (window comparator, divider, combiner with the output
+buffer) have not changed since commit 3932f55, on which the whole set ran (build/crossings). The divider was run again at tt, ss and ss_cold after its bench was mended.
 
 | Block | tt | ss | ff | ss_cold | ff_hot_lowv | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|---|---|
 | refbuf | pass | bench counts one edge early | pass | pass | pass | pass | pass |
 | line | pass | cells alternate by 16 % | no operating point | pass | cells alternate by 16 % | no operating point | pass |
 | pfd | pass | pass | pass | pass | pass | pass | pass |
-| cp | pass | pass | -1.77 ps on matched pulses | pass | -1.72 ps | -1.76 ps | pass |
-| pfd and cp | pass | pass | 3.3 ps at zero error | 9.3 ps at zero error | pass | 7.6 ps at zero error | pass |
+| cp | pass | pass | pass | pass | pass | pass | pass |
+| pfd and cp | pass | pass | pass | pass | pass | pass | pass |
 | bias | pass | pass | pass | g 0.82 /V | no run (time step) | pass | pass |
 | wcomp | pass | pass | pass | pass | pass | pass | pass |
 | rtflop | pass | sign pair from 8 ps | pass | pass | pass | pass | pass |
@@ -65,13 +66,14 @@ with the output buffer) have not changed since commit 3932f55, on which the whol
 - **Reference buffer, ss.** The bench's measures take an edge one period early at ss (-904.9 ps
   from REF to TAP0P), so none of its figures there can be read. The other conditions give a first
   gated edge within 0.2 ps of steady, where ff read -2.87 ps before the first-edge work.
-- **Pump and PFD, low pump current.** The wider pump (doc/failures/cp-headroom-wide-vc.md) keeps
-  UP and DN matched over more of the VC span at ss, but its net charge at zero phase error is
-  3.3 ps of I_cp at ff, 9.3 ps at ss_cold and 7.6 ps at ff_rc_high at 600 MHz, where I_cp is
-  lowest (the 24-fin pump gave 1.3, 2.4 and 0.6 ps). The pump alone gives -1.7 to -1.8 ps on
-  matched 30 ps pulses at ff against its 1.5 ps budget. The loop at ff and 600 MHz settles
-  7.9 ps off, inside the 10 ps limit. The replica-biased pump of `pump_span` in signoff/pending
-  is meant to remove both.
+- **Pump and PFD, low pump current.** The 48-fin pump without a replica gave 3.3 ps of I_cp of
+  net charge at zero phase error at ff, 9.3 ps at ss_cold and 7.6 ps at ff_rc_high at 600 MHz,
+  and -1.7 to -1.8 ps on matched 30 ps pulses at ff. The replica-biased pump and the PFD's new
+  output stage were run on the netlists of commit 1133f76 (`python3 benches/crossings.py
+  --blocks cp,pfdcp --jobs 1`, build/crossings_cp), whose tables are in
+  doc/crossings_pump_tables.md. Both pass at every condition. UP and DN agree within 0.09 % at
+  VMID, the net charge at zero error is -0.57 to +1.45 ps except 2.2 ps at ff_rc_high, where the
+  bias gives only 30 uA at band 2, code 128, and matched 30 ps pulses give -0.35 to -1.44 ps.
 - **Divider, ss_cold.** The operating point of `benches/tb_div4.sp` did not converge, because the
   stack node of the clock gate was held only by leakage while CK and RN were both low at the
   bench's start. With a 1 Gohm diagnostic resistor on that node the same deck divided by exactly 4
