@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from benches.bias_settle import EVENTS, PUMP_EVENTS, settle  # noqa: E402
 from benches.bias_sweep import DECK as BIAS_DC_DECK, control as bias_dc_control  # noqa: E402
 from benches.combiner_run import cycles as combiner_cycles  # noqa: E402
+from benches.refbuf_run import LINE_TOLERANCE, STEADY_TOLERANCE  # noqa: E402
 from benches.spicerun import measures  # noqa: E402
 
 PYTHON = sys.executable or "python3"
@@ -107,40 +108,62 @@ def limit_text(low, high, unit=""):
 # Reference buffer
 
 def refbuf_commands(condition, folder):
-    return [deck(ROOT / "benches" / "tb_refbuf.sp", condition, folder)]
+    return [script("refbuf_run.py", condition, folder)]
 
 
 def refbuf_judge(condition, folder, text):
     found = measures(text)
     vdd = condition.vdd
-    period_ps = 1000.0
-    rows = []
-    for name, label in (("ref_to_tap0p_rise", "REF rise to TAP0P rise (ps)"),
-                        ("ref_to_tap0n_fall", "REF rise to TAP0N fall (ps)"),
-                        ("ref_to_tap0p_fall", "REF fall to TAP0P fall (ps)"),
-                        ("tap0p_rise", "TAP0P rise, 20 to 80 % (ps)"),
-                        ("tap0n_fall", "TAP0N fall, 20 to 80 % (ps)"),
-                        ("tap1p_rise", "TAP1P rise, 20 to 80 % (ps)"),
-                        ("tap1_delay", "TAP0P to TAP1P rise (ps)")):
-        value = figure(found, name) * 1e12
+    period_ps = figure(found, "period_ps")
+    rows = [Row("band, code", f"{figure(found, 'band'):.0f}, {figure(found, 'code'):.0f}")]
+    line = figure(found, "line_delay_ps")
+    rows.append(Row("line delay at VMID, TAP0N to TAP8N fall (ps)", line,
+                    f"within {LINE_TOLERANCE * 100:g} % of {period_ps:g}", abs(line / period_ps - 1) <= LINE_TOLERANCE, 1))
+    for name, label in (("ref_to_tap0n_fall_ps", "REF rise to TAP0N fall (ps)"),
+                        ("ref_to_tap0p_rise_ps", "REF rise to TAP0P rise (ps)"),
+                        ("ref_fall_to_tap0p_fall_ps", "REF fall to TAP0P fall (ps)"),
+                        ("ref_fall_to_tap0n_rise_ps", "REF fall to TAP0N rise (ps)"),
+                        ("tap0p_rise_20_80_ps", "TAP0P rise, 20 to 80 % (ps)"),
+                        ("tap0n_fall_20_80_ps", "TAP0N fall, 20 to 80 % (ps)"),
+                        ("tap1p_rise_20_80_ps", "TAP1P rise, 20 to 80 % (ps)"),
+                        ("tap0n_to_tap1p_rise_ps", "TAP0N fall to TAP1P rise (ps)")):
+        value = figure(found, name)
         rows.append(Row(label, value, "> 0", value > 0, 1))
-    rows.append(Row("tap 0 skew, P rise to N fall (ps)", figure(found, "tap0_skew") * 1e12, "", None, 1))
-    rows.append(Row("tap 0 skew, P fall to N rise (ps)", figure(found, "tap0_skew_fall") * 1e12, "", None, 1))
-    shift = figure(found, "first_edge_shift_ps")
-    rows.append(Row("first gated edge minus steady (ps)", shift, f"within +-{FIRST_EDGE_PS:g}",
+    rows.append(Row("REF rise to BUF0N fall (ps)", figure(found, "ref_to_buf0n_fall_ps"), "", None, 1))
+    rows.append(Row("tap 0 skew, P rise to N fall (ps)", figure(found, "tap0_skew_rise_ps"), "", None, 1))
+    rows.append(Row("tap 0 skew, P fall to N rise (ps)", figure(found, "tap0_skew_fall_ps"), "", None, 1))
+
+    # Judge the first gated edge at BUF0N, the PFD's input, as the blocks bench judges the line's
+    spread = figure(found, "buf0n_steady_spread_ps")
+    rows.append(Row("REF to BUF0N, spread of steady edges 5 to 7 (ps)", spread,
+                    f"<= {STEADY_TOLERANCE * 1e12:g}", spread <= STEADY_TOLERANCE * 1e12))
+    shift = figure(found, "buf0n_first_ps")
+    rows.append(Row("REF to BUF0N, first gated edge minus steady (ps)", shift, f"within +-{FIRST_EDGE_PS:g}",
                     abs(shift) <= FIRST_EDGE_PS))
-    settle_ps = figure(found, "en_settle") * 1e12
+    rows.append(Row("REF to BUF0N, second gated edge minus steady (ps)", figure(found, "buf0n_second_ps"), "", None))
+    rows.append(Row("REF to TAP0N, first gated edge minus steady (ps)", figure(found, "tap0n_first_ps"), "", None))
+    rows.append(Row("REF to TAP0P, first gated edge minus steady (ps)", figure(found, "tap0p_first_ps"), "", None))
+    rows.append(Row("line, first gated edge minus steady (ps)", figure(found, "line_first_ps"), "", None))
+    rows.append(Row("line, spread of steady edges 5 to 7 (ps)", figure(found, "line_steady_spread_ps"), "", None))
+
+    # Check the gate and the swing
+    settle_ps = figure(found, "en_settle_ps")
     rows.append(Row("LINE_EN high after REF fall (ps)", settle_ps, f"< {period_ps / 2 - 20:g} (REF low)",
                     settle_ps < period_ps / 2 - 20, 1))
-    for name, label, low in (("tap0_closed_before", "TAP0P while gated, before (mV)", True),
-                             ("tap0_closed_after", "TAP0P while gated, after (mV)", True),
-                             ("tap0n_closed_after", "TAP0N while gated, after (mV)", False)):
-        value = figure(found, name)
-        if low:
-            rows.append(Row(label, value * 1e3, f"<= {0.1 * vdd * 1e3:.0f}", value <= 0.1 * vdd, 1))
-        else:
-            rows.append(Row(label, value * 1e3, f">= {0.9 * vdd * 1e3:.0f}", value >= 0.9 * vdd, 1))
-    rows.append(Row("supply current (uA)", -figure(found, "supply_current") * 1e6, "", None, 0))
+    for key, text in (("before", "before"), ("after", "after")):
+        value = figure(found, f"tap0p_shut_{key}_mv")
+        rows.append(Row(f"TAP0P while gated, {text} (mV)", value, f"<= {0.1 * vdd * 1e3:.0f}",
+                        value <= 0.1 * vdd * 1e3, 1))
+        value = figure(found, f"tap0n_shut_{key}_mv")
+        rows.append(Row(f"TAP0N while gated, {text} (mV)", value, f">= {0.9 * vdd * 1e3:.0f}",
+                        value >= 0.9 * vdd * 1e3, 1))
+    for name in ("tap0p", "tap0n", "tap1p", "tap1n"):
+        high, low = figure(found, f"{name}_high_mv"), figure(found, f"{name}_low_mv")
+        rows.append(Row(f"{name.upper()} high, steady cycle (mV)", high, f">= {0.9 * vdd * 1e3:.0f}",
+                        high >= 0.9 * vdd * 1e3, 1))
+        rows.append(Row(f"{name.upper()} low, steady cycle (mV)", low, f"<= {0.1 * vdd * 1e3:.0f}",
+                        low <= 0.1 * vdd * 1e3, 1))
+    rows.append(Row("refbuf supply current (uA)", figure(found, "supply_current_ua"), "", None, 0))
     return rows
 
 
@@ -480,7 +503,7 @@ def pfdcp_judge(condition, folder, text):
 
 
 BLOCKS = {
-    "refbuf": ("benches/tb_refbuf.sp", refbuf_commands, refbuf_judge),
+    "refbuf": ("benches/tb_refbuf.sp through benches/refbuf_run.py", refbuf_commands, refbuf_judge),
     "line": ("benches/tb_line.sp", line_commands, line_judge),
     "pfd": ("benches/tb_pfd.py", pfd_commands, pfd_judge),
     "cp": ("benches/tb_cp.py", cp_commands, cp_judge),
