@@ -15,6 +15,7 @@ from model import measure  # noqa: E402
 
 DECK = ROOT / "benches" / "tb_refbuf.sp"
 SETTING = re.compile(r"(?im)^\.param[ \t]+fck[ \t]*=[ \t]*(\S+)[ \t]+band[ \t]*=[ \t]*(\d+)[ \t]+code[ \t]*=[ \t]*(\d+)[ \t]*$")
+SUFFIXES = {None: 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
 VECTORS = ["v(ref)", "v(en)", "v(tap0p)", "v(tap0n)", "v(tap1p)", "v(tap1n)", "v(tap8n)", "v(buf0n)",
            "v(vbn)", "v(vbp)", "i(vddr)"]
 
@@ -48,7 +49,10 @@ def default_setting():
     if len(found) != 1:
         raise BenchError(f"{DECK.name}: {len(found)} lines of .param fck band code, need exactly one")
     fck, band, code = found[0]
-    return float(fck.lower().replace("g", "e9").replace("meg", "e6")), int(band), int(code)
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)(meg|g|k)?", fck.lower())
+    if not match:
+        raise BenchError(f"{DECK.name}: cannot read fck={fck}")
+    return float(match.group(1)) * SUFFIXES[match.group(2)], int(band), int(code)
 
 
 def deck_text(fref, band, code, quiet):
