@@ -29,6 +29,7 @@ STEADY_TOLERANCE = kb.STEADY_TOLERANCE
 # The line is on its period when its delay at VMID is within this share of it
 LINE_TOLERANCE = 0.02
 LINE_RUNS = 3
+LONGEST_LINE = 2.0
 
 
 class BenchError(RuntimeError):
@@ -119,16 +120,18 @@ def analyse(path, vdd, period):
             raise BenchError(f"tap 0 follows REF rise {index} by more than half a period")
 
     # Pair each tap 8 fall with its tap 0 fall in order
-    # A line near one period long may deliver an edge just after the next one has entered.
+    # A line near one period long may deliver an edge just after the next one has entered, and a
+    # line off its period in a placing run may be up to two periods long, which the run's length
+    # leaves room for.
     launch = ref_rises[list(GATED)] + np.array(edges["tap0n"])
     arrival = cross("tap8n", "fall")
     if np.any(arrival < launch[0]):
         raise BenchError("TAP8N falls before the first gated edge")
-    if arrival.size < launch.size:
+    if arrival.size != launch.size:
         raise BenchError(f"{arrival.size} TAP8N falls for {launch.size} gated edges")
-    edges["line"] = arrival[:launch.size] - launch
-    if np.any((edges["line"] <= 0) | (edges["line"] >= kb.LONGEST * period)):
-        raise BenchError(f"a line delay is outside 0 to {kb.LONGEST:g} periods")
+    edges["line"] = arrival - launch
+    if np.any((edges["line"] <= 0) | (edges["line"] >= LONGEST_LINE * period)):
+        raise BenchError(f"a line delay is outside 0 to {LONGEST_LINE:g} periods")
     edges = {key: np.array(values) for key, values in edges.items()}
     steady = [index - GATED[0] for index in STEADY]
     result = {}
@@ -189,8 +192,8 @@ def analyse(path, vdd, period):
         result[f"tap0n_shut_{key}_mv"] = wave["v(tap0n)"][shut].min() * 1e3
 
     # Average the refbuf's own supply over the steady cycles
-    span = (time >= ref_rises[STEADY[0]]) & (time <= ref_rises[STEADY[-1] + 1])
-    result["supply_current_ua"] = -np.trapezoid(wave["i(vddr)"][span], time[span]) / (time[span][-1] - time[span][0]) * 1e6
+    result["supply_current_ua"] = measure.average_power(time, 1.0, wave["i(vddr)"], ref_rises[STEADY[0]],
+                                                        ref_rises[STEADY[-1] + 1]) * 1e6
     return result
 
 

@@ -5,10 +5,10 @@
 .options method=trap
 
 * set the reference and the line's band and DAC code
-* Band 1 at code 128 runs the line at about 1094 ps at tt with VC at VMID, near the 1 GHz period
-* it is locked to. benches/refbuf_run.py rewrites this line with the setting that puts the line on
-* the period at the condition it runs.
-.param fck=1g band=1 code=128
+* Band 0 at code 73 runs the line at 1009 ps at tt with VC at VMID, where the loop would lock it
+* to the 1 GHz period. benches/refbuf_run.py rewrites this line with the band and code that put
+* the line within 2 % of the period at the condition it runs.
+.param fck=1g band=0 code=73
 .param tper={1/fck}
 
 VDD VDD 0 {vdd}

@@ -77,14 +77,14 @@ def test_gate_and_supply_figures(tmp_path):
 
 def test_line_beyond_its_limit_fails(tmp_path):
     with pytest.raises(refbuf_run.BenchError):
-        refbuf_run.analyse(write_waves(tmp_path / "waves.txt", line=1.4e-9), VDD, PERIOD)
+        refbuf_run.analyse(write_waves(tmp_path / "waves.txt", line=2.1e-9), VDD, PERIOD)
 
 
 # Setting of the line
 
 def test_deck_setting_is_rewritten_once():
     fref, band, code = refbuf_run.default_setting()
-    assert (fref, band, code) == (1e9, 1, 128)
+    assert (fref, band, code) == (1e9, 0, 73)
     text = refbuf_run.deck_text(8e8, 3, 17, 5e-12)
     assert ".param fck=800000000 band=3 code=17" in text
     assert refbuf_run.SETTING.findall(text) == [("800000000", "3", "17")]
