@@ -28,7 +28,7 @@ STEADY_TOLERANCE = kb.STEADY_TOLERANCE
 
 # The line is on its period when its delay at VMID is within this share of it
 LINE_TOLERANCE = 0.02
-LINE_RUNS = 3
+LINE_RUNS = 4
 LONGEST_LINE = 2.0
 
 
@@ -198,15 +198,19 @@ def analyse(path, vdd, period):
 
 
 def next_setting(runs, period):
-    """Band and code for the line to meet period, from the runs made so far."""
+    """Band and code for the line to meet period, from the runs made so far.
+
+    The last run's band is kept where it reaches the period, by the secant of two runs in it or by
+    the band shape through the last run, and the loop's choice of band is taken where it does not.
+    """
     band, code, delay = runs[-1]
     same = [(other_code, other_delay) for other_band, other_code, other_delay in runs[:-1]
             if other_band == band and other_code != code]
-    if same:
-        guess = kb.code_for([same[-1], (code, delay)], period)
-        if 0 <= guess <= kb.CODE_TOP:
-            return band, guess
     plan = kb.shaped_plan(band, code, delay)
+    guess = kb.code_for([same[-1], (code, delay)] if same else [(0, plan[band][0]), (kb.CODE_TOP, plan[band][1])],
+                        period)
+    if 0 <= guess <= kb.CODE_TOP:
+        return band, guess
     table = {(other, 0): slow for other, (slow, _) in plan.items()}
     table.update({(other, kb.CODE_TOP): fast for other, (_, fast) in plan.items()})
     chosen, guess, _ = kb.reach(table, period)

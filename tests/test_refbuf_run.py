@@ -91,9 +91,14 @@ def test_deck_setting_is_rewritten_once():
     assert "\noptran 0 0 0 5e-12" in text
 
 
-def test_next_setting_moves_to_a_faster_band():
+def test_next_setting_keeps_a_band_that_reaches():
     band, code = refbuf_run.next_setting([(1, 128, 1.1e-9)], PERIOD)
-    assert band == 0 and 0 <= code <= 255
+    assert band == 1 and 128 < code <= 255
+
+
+def test_next_setting_moves_to_a_slower_band():
+    band, code = refbuf_run.next_setting([(0, 73, 0.82e-9)], PERIOD)
+    assert band == 1 and 0 <= code <= 255
 
 
 def test_next_setting_interpolates_within_a_band():
