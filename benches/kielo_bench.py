@@ -74,6 +74,11 @@ UNSTEADY_SETTLE = 3
 VDD_RANGE = (0.665, 0.735)
 TEMP_RANGE = (-40.0, 125.0)
 
+# Reference range, the search's band move and the share of the headroom the drift may use
+REFERENCE_RANGE = (6e8, 1e9)
+MOVE_THRESHOLD = 0.08
+DRIFT_SHARE = 0.75
+
 
 def shaped_plan(band, code, delay):
     """Delays of every band end, scaled from one measured band and code through the band shape."""
@@ -1004,6 +1009,79 @@ def drift(setting, band, code, period, reference):
     return figures
 
 
+# Drift headroom
+
+def headroom(table, band, period):
+    """Drift of the delay at fixed codes that the DAC can follow in a band, as a fraction.
+
+    A line locked at period in a band whose code 0 end is slow and code 255 end is fast can get
+    faster by 1 - period / slow before code 0 no longer holds it, and slower by period / fast - 1
+    before code 255 no longer does. The nearer end sets the headroom, which is negative where the
+    band does not reach the period.
+    """
+    slow, fast = table[band, 0], table[band, CODE_TOP]
+    return min(1 - period / slow, period / fast - 1)
+
+
+def kept_band(table, period, threshold=MOVE_THRESHOLD):
+    """The band that the search keeps for a period.
+
+    The band search keeps the first live band whose code 0 end reaches the period. Where that band
+    leaves less headroom than the threshold, the search moves once to the live neighbour beyond the
+    nearer DAC end if the neighbour leaves more.
+    """
+    live = [band for band in sorted({band for band, _ in table}) if band not in dead_bands(table)]
+    if not live:
+        raise measure.MeasureError("no band passes an edge at either DAC end")
+    band = next((band for band in live if table[band, 0] >= period), live[-1])
+    left = headroom(table, band, period)
+    if left >= threshold:
+        return band
+    near_slow_end = 1 - period / table[band, 0] <= period / table[band, CODE_TOP] - 1
+    index = live.index(band) + (1 if near_slow_end else -1)
+    if 0 <= index < len(live) and headroom(table, live[index], period) > left:
+        return live[index]
+    return band
+
+
+def headroom_periods(table, reference=REFERENCE_RANGE):
+    """Both reference ends and the middle of every overlap of live neighbours that lies between them.
+
+    The middle of an overlap is the geometric mean of the faster band's code 0 end and the slower
+    band's code 255 end.
+    """
+    shortest, longest = 1 / max(reference), 1 / min(reference)
+    live = [band for band in sorted({band for band, _ in table}) if band not in dead_bands(table)]
+    periods = [shortest, longest]
+    for faster, slower in zip(live, live[1:]):
+        middle = math.sqrt(table[faster, 0] * table[slower, CODE_TOP])
+        if shortest < middle < longest:
+            periods.append(middle)
+    return sorted(periods)
+
+
+def headroom_figures(table, drift_pct, reference=REFERENCE_RANGE, threshold=MOVE_THRESHOLD):
+    """Worst headroom that the search leaves over the reference range, and whether it covers the drift.
+
+    The drift is covered when it uses at most DRIFT_SHARE of the worst headroom.
+    """
+    worst = None
+    for period in headroom_periods(table, reference):
+        band = kept_band(table, period, threshold)
+        left = headroom(table, band, period)
+        code = code_for([(0, table[band, 0]), (CODE_TOP, table[band, CODE_TOP])], period)
+        progress(f"headroom at a {period * 1e12:.1f} ps period: band {band} code {code}, {left * 100:.2f} %")
+        if worst is None or left < worst[0]:
+            worst = (left, period, band, code)
+    left, period, band, code = worst
+    figures = {"headroom_min_pct": left * 100, "headroom_period_ps": period * 1e12, "headroom_band": band,
+               "headroom_code": code, "drift_pct": drift_pct,
+               "drift_covered": int(left > 0 and drift_pct <= DRIFT_SHARE * left * 100)}
+    if left > 0:
+        figures["drift_headroom_ratio"] = drift_pct / (left * 100)
+    return figures
+
+
 def blocks(setting):
     """Band ends, then the gain, first edge, K_line at the DAC ends, g and drift where the line meets the reference.
 
@@ -1044,6 +1122,11 @@ def blocks(setting):
     # Bias gain and drift at the same band and code
     figures["g_per_v"] = bias_gain(setting, band, code)
     figures.update(drift(setting, band, code, period, result["delay"]))
+
+    # Headroom over the reference range against the drift
+    # Both moves are added as magnitudes, because temperature and supply can move together.
+    drift_pct = abs(figures["drift_temp_pct"]) + abs(figures["drift_vdd_pct"])
+    figures.update(headroom_figures(table, drift_pct))
     figures["cpu_s"] = setting.cpu
     return figures, table
 

@@ -504,7 +504,8 @@ def blocks_calls(corner, monkeypatch, table=TABLE, fref=6e8):
     monkeypatch.setattr(bench, "pump_capacitor", lambda: 100e-15)
     monkeypatch.setattr(bench, "bias_gain", lambda setting, band, code: calls["bias"].append((band, code)) or 0.6)
     monkeypatch.setattr(bench, "drift", lambda setting, band, code, period, reference:
-                        calls["drift"].append((band, code, period, reference)) or {"drift_temp_pct": 1.0})
+                        calls["drift"].append((band, code, period, reference))
+                        or {"drift_temp_pct": 1.0, "drift_vdd_pct": -0.5})
     figures, _ = bench.blocks(setting)
     return figures, calls
 
@@ -527,6 +528,7 @@ def test_blocks_measure_where_the_line_meets_the_reference(corner, monkeypatch):
                                                                                   {"ss": 1.2, "ff": 0.8}[corner]))
     assert figures["band_reaches"] == 1 and figures["first_edge_offset_ps"] == pytest.approx(0.3)
     assert figures["g_per_v"] == 0.6 and figures["drift_temp_pct"] == 1.0
+    assert figures["drift_pct"] == pytest.approx(1.5) and "headroom_min_pct" in figures
 
 
 def test_blocks_go_on_past_a_dead_band(monkeypatch):
