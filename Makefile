@@ -5,7 +5,7 @@ CORNER ?= tt
 FREF ?= 6e8
 WAKE_ERROR ?= 50
 
-.PHONY: test unit logic signoff lock blocks range tables pending pump-mismatch crossings mismatch-lock mismatch-long \
+.PHONY: test unit logic signoff lock blocks range tables pending pump-mismatch crossings loop-crossings mismatch-lock mismatch-long \
 	dac-mismatch clean
 
 # Run everything that CI runs
@@ -60,6 +60,13 @@ dac-mismatch:
 # Every block's shortest bench at the corners and the crossings (doc/crossings.md)
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# Loop bench at ss, -40 C and ff, 125 C, both supplies, references and wake signs (design review R26)
+# LOOP_ONLY picks runs by the words of their names, for example LOOP_ONLY=ff,735mV,1000MHz,-50ps.
+JOBS ?= 2
+LOOP_ONLY ?=
+loop-crossings:
+	$(PYTHON) benches/loop_crossings.py --jobs $(JOBS) $(addprefix --only ,$(LOOP_ONLY))
 
 # Regenerate the gm/ID and delay tables
 tables:
