@@ -5,7 +5,7 @@ CORNER ?= tt
 FREF ?= 6e8
 WAKE_ERROR ?= 50
 
-.PHONY: test unit logic signoff lock blocks range tables pending pump-mismatch crossings loop-crossings mismatch-lock mismatch-long \
+.PHONY: test unit logic signoff lock blocks gains range tables pending pump-mismatch crossings loop-crossings mismatch-lock mismatch-long \
 	dac-mismatch clean
 
 # Run everything that CI runs
@@ -31,6 +31,10 @@ lock:
 
 blocks:
 	$(PYTHON) benches/kielo_bench.py blocks --corner $(CORNER) --fref $(FREF)
+
+# Loop gain and first edge where the line meets the reference and at both DAC ends of every band
+gains:
+	$(PYTHON) benches/kielo_bench.py gains --corner $(CORNER) --fref $(FREF)
 
 # Band ends alone, for the range and overlap at one corner
 range:

@@ -70,6 +70,12 @@ END_RUNS = 3
 DEAD_STRETCH = 2.0
 UNSTEADY_SETTLE = 3
 
+# Code 0 delay over code 255 delay of a band, for the periods of the code 0 ends
+# The measured spans lie between 1.447 (ff, 125 C) and 1.564 (ss, -40 C, 0.735 V), so 1.50 puts
+# every code 0 end within 4.3 % of its period. BAND_SPAN, the shape of the wake search's first
+# guess, stays at the typical 1.53, so the loop's candidates do not move.
+END_SPAN = 1.50
+
 # Supply and temperature ranges of the drift runs
 VDD_RANGE = (0.665, 0.735)
 TEMP_RANGE = (-40.0, 125.0)
@@ -89,12 +95,20 @@ def shaped_plan(band, code, delay):
     return {other: (scale * BAND_STEP ** other, scale * BAND_STEP ** other / BAND_SPAN) for other in range(BANDS)}
 
 
-# Start and ceiling of every tuning run at a corner whose operating point fails
-# At ff the plain operating point fails in every band (doc/failures/line-ff-operating-point.md).
-# On the coupled line a quiet start of 5 ps steps runs there, and the 5 ps ceiling stops the
-# band-end transient at code 0, where 3 ps runs. The blocks bench at ff read the same figures as
-# with 2 ps quiet steps and took 248 s of one core against 385 s.
-KNOWN_STARTS = {"ff": (QUIET_STEPS[0], CEILINGS[1])}
+# Start and ceiling of the first tuning run at a corner and temperature
+# The operating point fails at -40 C, in every band at ff and in some at ss
+# (doc/failures/line-ff-operating-point.md), so cold runs begin from a quiet start of 5 ps steps.
+# It converges at 25 and 125 C, also at ff, so warm runs begin there and fall back to a quiet start
+# only where it fails. At ff the 5 ps ceiling stops the band-end transient at code 0, where 3 ps
+# runs. The blocks bench at ff read the same figures as with 2 ps quiet steps and took 248 s of one
+# core against 385 s.
+COLD = 0.0
+KNOWN_CEILINGS = {"ff": CEILINGS[1]}
+
+
+def known_start(corner, temp):
+    """Quiet-start step (None for the operating point) and step ceiling of a first tuning run."""
+    return (QUIET_STEPS[0] if temp < COLD else None), KNOWN_CEILINGS.get(corner, TUNING_CEILING)
 
 
 # Edges that settle the line after a band and period step while it runs, by corner and DAC end
@@ -111,6 +125,7 @@ def band_step_settle(corner, code):
 # SIGNOFF_ variables that a sign-off run must set, by bench
 REQUIRED = {"blocks": ("CORNER", "VDD", "TEMP", "CSPREAD", "RSPREAD", "FREF", "DIR"),
             "range": ("CORNER", "VDD", "TEMP", "CSPREAD", "RSPREAD", "FREF", "DIR"),
+            "gains": ("CORNER", "VDD", "TEMP", "CSPREAD", "RSPREAD", "FREF", "DIR"),
             "loop": ("CORNER", "VDD", "TEMP", "CSPREAD", "RSPREAD", "FREF", "WAKE_ERROR_PS", "DIR")}
 
 
@@ -167,7 +182,7 @@ class Setting:
             default = default.with_name(default.name + f"_{self.wake_error * 1e12:+.0f}ps")
         self.folder = pathlib.Path(values["DIR"] or default)
         self.cpu = 0.0
-        self.fallback = KNOWN_STARTS.get(self.corner, (None, TUNING_CEILING))
+        self.fallback = known_start(self.corner, self.temp)
 
     def simulate(self, name, text, allow=(), condition=None):
         """Write one deck in its own folder, run it, and return the folder and the log.
@@ -469,8 +484,9 @@ def tuning_run(setting, name, segments, gated=False, condition=None):
     Where the operating point does not converge, the run is made again from a quiet transient,
     and where that stops, from one with a finer step. Where the tuning transient stops on its time
     step, it is made again with the next finer ceiling.
-    Later runs of the bench start from the setting that last completed, and a corner whose start
-    is known (KNOWN_STARTS) begins there, so no run pays for a start that fails.
+    Later runs of the bench start from the setting that last completed, and the first begins at
+    the known start of its corner and temperature (known_start), so no run pays for a start that
+    fails.
     """
     quiet, ceiling = setting.fallback
     spent = setting.cpu
@@ -707,6 +723,17 @@ def delay_at(points, code):
     return delay0 + (delay1 - delay0) * (1 / (CODE_BASE + code) - x0) / (x1 - x0)
 
 
+def scaled_band(ends, code, delay):
+    """A band's planned (code 0, code 255) ends scaled through one measured delay at a code.
+
+    The plan's span carries the fixed part of the delay, which the pure current law leaves out,
+    so a code predicted from one point through the scaled ends lands nearer.
+    """
+    slow, fast = ends
+    scale = delay / delay_at([(0, slow), (CODE_TOP, fast)], code)
+    return [(0, scale * slow), (CODE_TOP, scale * fast)]
+
+
 def plan_band(plan, target):
     """The band whose planned range puts the delay nearest its geometric middle."""
     def distance(band):
@@ -747,14 +774,18 @@ def band_ends(setting, plan):
     """Delay of the line at both DAC ends of every band, VC at VMID, or None where it passes no edge.
 
     Each band end runs at a period within PERIOD_TOLERANCE of its own delay, the condition of a
-    line locked there. The code 255 end of a band that passes no edge at code 0 is not timed.
+    line locked there. The code 255 ends run first at the probe's plan, and each code 0 end then
+    runs at its own band's code 255 delay times END_SPAN. The code 0 end of a band that passes no
+    edge at code 255 is not timed.
     """
     table = {}
-    for end, code in enumerate((0, CODE_TOP)):
-        periods = {band: plan[band][end] for band in range(BANDS) if (band, 0) not in table or table[band, 0]}
-        found = ends_at_code(setting, code, periods)
-        for band in range(BANDS):
-            table[band, code] = found.get(band)
+    found = ends_at_code(setting, CODE_TOP, {band: plan[band][1] for band in range(BANDS)})
+    for band in range(BANDS):
+        table[band, CODE_TOP] = found.get(band)
+    periods = {band: table[band, CODE_TOP] * END_SPAN for band in range(BANDS) if table[band, CODE_TOP]}
+    found = ends_at_code(setting, 0, periods)
+    for band in range(BANDS):
+        table[band, 0] = found.get(band)
     for band in range(BANDS):
         slow, fast = table[band, 0], table[band, CODE_TOP]
         progress(f"band {band}: " + ", ".join(f"{delay * 1e12:.1f} ps" if delay else "no edge"
@@ -991,13 +1022,15 @@ def other_end(value, span):
 def drift(setting, band, code, period, reference):
     """Delay at band and code, VC at VMID, at the other end of the temperature and of the supply range.
 
-    Each run changes only the one condition, and the fallback start of the run's own condition is
-    kept for later runs.
+    Each run changes only the one condition. The temperature run begins at the known start of its
+    own temperature, and the fallback start of the bench's condition is kept for later runs.
     """
     figures = {}
     for key, span, unit in (("temp", TEMP_RANGE, "C"), ("vdd", VDD_RANGE, "V")):
         there = other_end(getattr(setting, key), span)
         kept = setting.fallback
+        if key == "temp":
+            setting.fallback = known_start(setting.corner, there)
         delay = end_delay(setting, band, code, period, condition={key: there}, name=f"drift_{key}")
         setting.fallback = kept
         if delay is None:
@@ -1082,24 +1115,59 @@ def headroom_figures(table, drift_pct, reference=REFERENCE_RANGE, threshold=MOVE
     return figures
 
 
-def blocks(setting):
-    """Band ends, then the gain, first edge, K_line at the DAC ends, g and drift where the line meets the reference.
+def reference_point(setting, table):
+    """Band, code and period where the line meets the reference, and whether a band reaches it.
 
-    The gain run is at the period 1/fref, at the band's code for the reference. Where no band
-    reaches, it runs at the DAC end nearest the reference, at that end's own delay.
+    The period is 1/fref. Where no band reaches, it is the delay of the DAC end nearest the reference.
     """
     period = 1 / setting.fref
-    table = band_ends(setting, probe(setting, period))
-    figures = tuning_figures(table)
-
-    # Gain, first edge and delay at VMID where the line meets the reference
     band, code, reaches = reach(table, period)
-    points = [(0, table[band, 0]), (CODE_TOP, table[band, CODE_TOP])]
     if not reaches:
         period = table[band, code]
         progress(f"no band reaches {1e12 / setting.fref:.1f} ps, so band {band} is measured at code {code}, "
                  f"its nearest end, at its own {period * 1e12:.1f} ps")
+    return band, code, period, reaches
+
+
+def blocks(setting):
+    """Band ends, then the delay, g and drift where the line meets the reference, and the headroom."""
+    table = band_ends(setting, probe(setting, 1 / setting.fref))
+    figures = tuning_figures(table)
+
+    # Delay at VMID where the line meets the reference
+    band, code, period, reaches = reference_point(setting, table)
+    delay = end_delay(setting, band, code, period, name=f"reference_b{band}_c{code}")
+    if delay is None:
+        raise BenchError(f"band {band} code {code} passes no edge at a {period * 1e12:.1f} ps period")
+    progress(f"band {band} code {code} at a {period * 1e12:.1f} ps period: {delay * 1e12:.1f} ps at VMID")
+    figures.update(band=band, dac_code=code, band_reaches=int(reaches), reference_delay_ps=delay * 1e12)
+
+    # Bias gain and drift at the same band and code
+    figures["g_per_v"] = bias_gain(setting, band, code)
+    figures.update(drift(setting, band, code, period, delay))
+
+    # Headroom over the reference range against the drift
+    # Both moves are added as magnitudes, because temperature and supply can move together.
+    drift_pct = abs(figures["drift_temp_pct"]) + abs(figures["drift_vdd_pct"])
+    figures.update(headroom_figures(table, drift_pct))
+    figures["cpu_s"] = setting.cpu
+    return figures, table
+
+
+def band_gains(setting):
+    """The band ends, the gain and first edge where the line meets the reference, and K_line and a at
+    both DAC ends of every live band.
+
+    No row reads these, and every loop run measures its own gain and first edge, so they run outside
+    the blocks bench.
+    """
+    table = band_ends(setting, probe(setting, 1 / setting.fref))
+    figures = tuning_figures(table)
+
+    # Gain and first edge where the line meets the reference
+    band, code, period, reaches = reference_point(setting, table)
     capacitor = pump_capacitor() * setting.cspread
+    points = [(0, table[band, 0]), (CODE_TOP, table[band, CODE_TOP])]
     result = band_gain(setting, band, code, period, delay_at(points, code))
     gain = loop_gain(result["kline"], result["up"], result["down"], capacitor)
     progress(f"band {band} code {code} at a {period * 1e12:.1f} ps period: K_line {result['kline'] * 1e9:.3f} ps/mV, "
@@ -1118,15 +1186,6 @@ def blocks(setting):
     figures[f"kline_code{CODE_TOP}_ps_per_mv"] = gains[band, CODE_TOP][0] * 1e9
     figures["a_min"] = min(value for _, value in gains.values())
     figures["a_max"] = max(value for _, value in gains.values())
-
-    # Bias gain and drift at the same band and code
-    figures["g_per_v"] = bias_gain(setting, band, code)
-    figures.update(drift(setting, band, code, period, result["delay"]))
-
-    # Headroom over the reference range against the drift
-    # Both moves are added as magnitudes, because temperature and supply can move together.
-    drift_pct = abs(figures["drift_temp_pct"]) + abs(figures["drift_vdd_pct"])
-    figures.update(headroom_figures(table, drift_pct))
     figures["cpu_s"] = setting.cpu
     return figures, table
 
@@ -1212,7 +1271,7 @@ def wake_point(setting, period, error):
         progress(f"band {band} code {code}: {result['delay'] * 1e12:.1f} ps at a {period * 1e12:.1f} ps "
                  f"period, {miss * 1e12:+.1f} ps from the target")
         points = [(known, value["delay"]) for (other, known), value in measured.items() if other == band]
-        following = code_for(points, target)
+        following = code_for(points if len(points) > 1 else scaled_band(plan[band], *points[0]), target)
 
         # Move once to the neighbouring band when the law puts the target outside this one
         if abs(miss) > tolerance and not 0 <= following <= CODE_TOP:
@@ -1555,7 +1614,7 @@ def count_devices():
 
 def main():
     parser = argparse.ArgumentParser(description="KIELO block and loop benches")
-    parser.add_argument("bench", choices=["blocks", "range", "loop"])
+    parser.add_argument("bench", choices=["blocks", "range", "gains", "loop"])
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--fref", type=float, default=6e8)
     parser.add_argument("--wake-error", type=float, default=50.0, help="ps")
@@ -1569,8 +1628,8 @@ def main():
         setting.folder.mkdir(parents=True, exist_ok=True)
         progress(f"{args.bench} at {setting.corner}, {setting.vdd} V, {setting.temp} C, "
                  f"fref {setting.fref / 1e6:.0f} MHz, in {setting.folder}")
-        if args.bench in ("blocks", "range"):
-            figures, table = (blocks if args.bench == "blocks" else tuning_range)(setting)
+        if args.bench in ("blocks", "range", "gains"):
+            figures, table = {"blocks": blocks, "range": tuning_range, "gains": band_gains}[args.bench](setting)
             if args.plot:
                 draw_tuning(args.plot, table, setting)
         else:

@@ -412,6 +412,33 @@ def test_wake_search_follows_the_probe_not_a_fixed_plan(monkeypatch):
     assert point["band"] == 0
 
 
+def test_scaled_band_passes_through_the_measured_point():
+    ends = bench.scaled_band(PLAN[3], 100, 1.5e-9)
+    assert bench.delay_at(ends, 100) == pytest.approx(1.5e-9)
+    assert ends[0][1] / ends[1][1] == pytest.approx(PLAN[3][0] / PLAN[3][1])
+
+
+def test_one_point_correction_follows_the_band_shape(monkeypatch):
+    # Candidates run 3 % slower than the probe's plan, so one measured point and the plan's span
+    # predict the code exactly, and the first corrected code is the one kept
+    runs = []
+
+    def slower_line(setting, name, segments, gated=False, condition=None):
+        runs.append(name)
+        scale = 1.0 if name == "probe" else 1.03
+        values = [np.full(segment.measure, scale * bench.delay_at([(0, PLAN[segment.band][0]),
+                                                                    (CODE_TOP, PLAN[segment.band][1])], segment.code)
+                          - 0.8e-9 * segment.offset) for segment in segments]
+        return values, values[0][0]
+
+    monkeypatch.setattr(bench, "tuning_run", slower_line)
+    slow, fast = PLAN[3]
+    target = 1.03 * bench.delay_at([(0, slow), (CODE_TOP, fast)], 120)
+    point = bench.wake_point(TT, target - 50 * PS, 50 * PS)
+    assert len(runs) == 3 and runs[2].endswith("_gain")
+    assert (point["band"], point["code"]) == (3, 120)
+
+
 # Standby before wake
 
 @pytest.mark.parametrize("fref, cycles", [(6e8, 4), (1e9, 5)])
@@ -442,7 +469,7 @@ def test_known_start_is_the_first_try_at_ff():
 
 def test_failed_known_start_goes_finer_once_and_no_further():
     scripted = ScriptedSetting([OP_FAILED, OP_FAILED])
-    scripted.fallback = bench.KNOWN_STARTS["ff"]
+    scripted.fallback = bench.known_start("ff", -40)
     with pytest.raises(bench.SimulationError, match="Transient op failed"):
         bench.tuning_run(scripted, "end", [Segment(0, 0, period=1e-9)])
     assert scripted.tags == ["end_quiet5ps_3ps", "end_quiet2ps_3ps"]
@@ -450,6 +477,15 @@ def test_failed_known_start_goes_finer_once_and_no_further():
 
 def test_typical_corner_starts_from_the_operating_point():
     assert bench.Setting(arguments("blocks", corner="tt"), env={}).fallback == (None, bench.TUNING_CEILING)
+
+
+@pytest.mark.parametrize("corner, temp, start", [("ff", -40, (5e-12, 3e-12)), ("ff", 125, (None, 3e-12)),
+                                                 ("ss", -40, (5e-12, 5e-12)), ("ss", 125, (None, 5e-12)),
+                                                 ("tt", 25, (None, 5e-12))])
+def test_cold_runs_start_quiet_and_warm_ones_from_the_operating_point(corner, temp, start):
+    assert bench.known_start(corner, temp) == pytest.approx(start)
+    setting = bench.Setting(arguments("blocks", corner=corner, temp=temp), env={})
+    assert setting.fallback == pytest.approx(start)
 
 
 def test_failed_run_still_counts_its_cpu(tmp_path, monkeypatch):
@@ -475,9 +511,9 @@ def test_failed_run_still_counts_its_cpu(tmp_path, monkeypatch):
 TABLE = {(band, code): PLAN[band][0 if code == 0 else 1] for band in PLAN for code in (0, CODE_TOP)}
 
 
-def blocks_calls(corner, monkeypatch, table=TABLE, fref=6e8):
+def blocks_calls(corner, monkeypatch, table=TABLE, fref=6e8, gains=False):
     setting = bench.Setting(arguments("blocks", corner=corner, fref=fref), env={})
-    calls = {"gain": [], "ends": [], "bias": [], "drift": []}
+    calls = {"gain": [], "ends": [], "bias": [], "drift": [], "reference": []}
 
     def gain(setting, band, code, period, expected=0.0):
         calls["gain"].append((band, code, period, expected))
@@ -487,9 +523,14 @@ def blocks_calls(corner, monkeypatch, table=TABLE, fref=6e8):
         calls["ends"].append((band, code, period))
         return 0.4e-9 if code == 0 else 0.6e-9
 
+    def end_delay(setting, band, code, period, condition=None, name=None):
+        calls["reference"].append((band, code, period, name))
+        return period * 1.01
+
     monkeypatch.setattr(bench, "probe", lambda setting, period: PLAN)
     monkeypatch.setattr(bench, "band_ends", lambda setting, plan: dict(table))
     monkeypatch.setattr(bench, "band_gain", gain)
+    monkeypatch.setattr(bench, "end_delay", end_delay)
     monkeypatch.setattr(bench, "end_gain", end_gain)
 
     def end_gains(setting, table, capacitor):
@@ -506,7 +547,7 @@ def blocks_calls(corner, monkeypatch, table=TABLE, fref=6e8):
     monkeypatch.setattr(bench, "drift", lambda setting, band, code, period, reference:
                         calls["drift"].append((band, code, period, reference))
                         or {"drift_temp_pct": 1.0, "drift_vdd_pct": -0.5})
-    figures, _ = bench.blocks(setting)
+    figures, _ = (bench.band_gains if gains else bench.blocks)(setting)
     return figures, calls
 
 
@@ -514,21 +555,34 @@ def blocks_calls(corner, monkeypatch, table=TABLE, fref=6e8):
 def test_blocks_measure_where_the_line_meets_the_reference(corner, monkeypatch):
     # At 600 MHz only band 4 of PLAN reaches 1667 ps
     figures, calls = blocks_calls(corner, monkeypatch)
-    (band, code, period, expected), = calls["gain"]
+    (band, code, period, name), = calls["reference"]
     assert (band, period) == (4, pytest.approx(1 / 6e8))
     assert code == code_for([(0, PLAN[4][0]), (CODE_TOP, PLAN[4][1])], 1 / 6e8)
+    assert name == f"reference_b4_c{code}"
+    assert calls["gain"] == [] and calls["ends"] == [] and "a_min" not in figures and "loop_gain_a" not in figures
+    assert calls["bias"] == [(4, code)] and calls["drift"] == [(4, code, period, pytest.approx(period * 1.01))]
+    assert figures["reference_delay_ps"] == pytest.approx(1.01e12 / 6e8)
+    assert figures["band_reaches"] == 1
+    assert figures["g_per_v"] == 0.6 and figures["drift_temp_pct"] == 1.0
+    assert figures["drift_pct"] == pytest.approx(1.5) and "headroom_min_pct" in figures
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_band_gains_measure_the_reference_and_both_dac_ends_of_every_band(corner, monkeypatch):
+    figures, calls = blocks_calls(corner, monkeypatch, gains=True)
+    (band, code, period, expected), = calls["gain"]
+    assert (band, period) == (4, pytest.approx(1 / 6e8))
     assert expected == pytest.approx(1 / 6e8, rel=1e-3)
+    assert calls["drift"] == [] and calls["reference"] == []
+    assert figures["loop_gain_a"] == pytest.approx(0.5e-9 * 40e-6 / 100e-15 / 1.0 / (1.0 if corner == "tt" else
+                                                                                  {"ss": 1.2, "ff": 0.8}[corner]))
+    assert figures["first_edge_offset_ps"] == pytest.approx(0.3)
+    assert figures["kline_code0_ps_per_mv"] == pytest.approx(0.4)
+    assert figures["kline_code255_ps_per_mv"] == pytest.approx(0.6)
     assert (4, 0, PLAN[4][0]) in calls["ends"] and (4, CODE_TOP, PLAN[4][1]) in calls["ends"]
     assert figures["a_min"] == pytest.approx(0.2) and figures["a_max"] == pytest.approx(0.29)
     assert figures["a_b2_c0"] == pytest.approx(0.27) and figures["kline_b2_c255_ps_per_mv"] == pytest.approx(0.6)
-    assert calls["bias"] == [(4, code)] and calls["drift"] == [(4, code, period, pytest.approx(period * 1.01))]
-    assert figures["kline_code0_ps_per_mv"] == pytest.approx(0.4)
-    assert figures["kline_code255_ps_per_mv"] == pytest.approx(0.6)
-    assert figures["loop_gain_a"] == pytest.approx(0.5e-9 * 40e-6 / 100e-15 / 1.0 / (1.0 if corner == "tt" else
-                                                                                  {"ss": 1.2, "ff": 0.8}[corner]))
-    assert figures["band_reaches"] == 1 and figures["first_edge_offset_ps"] == pytest.approx(0.3)
-    assert figures["g_per_v"] == 0.6 and figures["drift_temp_pct"] == 1.0
-    assert figures["drift_pct"] == pytest.approx(1.5) and "headroom_min_pct" in figures
+    assert figures["band_overlap_pct"] > 0
 
 
 def test_blocks_go_on_past_a_dead_band(monkeypatch):
@@ -537,12 +591,12 @@ def test_blocks_go_on_past_a_dead_band(monkeypatch):
     figures, calls = blocks_calls("tt", monkeypatch, table)
     assert figures["band_overlap_pct"] == 0.0 and figures["bands_dead"] == 1
     assert "band2_fout_low_ghz" not in figures
-    assert calls["gain"][0][0] == 4
+    assert calls["reference"][0][0] == 4
 
 
 def test_blocks_take_the_nearest_band_where_none_reaches(monkeypatch):
     figures, calls = blocks_calls("tt", monkeypatch, fref=3e8)
-    band, code, period, _ = calls["gain"][0]
+    band, code, period, _ = calls["reference"][0]
     assert (band, code, figures["band_reaches"]) == (4, 0, 0)
     assert period == pytest.approx(PLAN[4][0])
     assert calls["drift"][0][2] == pytest.approx(PLAN[4][0])
@@ -619,8 +673,11 @@ def test_band_ends_run_again_at_their_own_delay(monkeypatch):
     line = EndLine(delays, sensitivity=0.04)
     monkeypatch.setattr(bench, "tuning_run", line)
     table = bench.band_ends(end_setting(), guess)
-    assert [name for name, _, _ in line.runs] == ["ends_c0", "end_b3_c0", "ends_c255", "end_b3_c255"]
-    assert line.runs[1][1][0][1] == pytest.approx(TABLE[3, 0], rel=0.01)
+    assert [name for name, _, _ in line.runs] == ["ends_c255", "end_b3_c255", "ends_c0"]
+    assert line.runs[1][1][0][1] == pytest.approx(TABLE[3, CODE_TOP], rel=0.01)
+    # Each code 0 end runs at its own code 255 delay times END_SPAN
+    periods = dict(line.runs[2][1])
+    assert periods[3] == pytest.approx(table[3, CODE_TOP] * bench.END_SPAN)
     for key, delay in delays.items():
         assert table[key] == pytest.approx(delay, rel=0.003)
 
@@ -634,14 +691,24 @@ def test_a_band_that_passes_no_edge_is_measured_as_dead(monkeypatch):
     monkeypatch.setattr(bench, "tuning_run", line)
     table = bench.band_ends(end_setting(), PLAN)
     names = [name for name, _, _ in line.runs]
-    assert names[0] == "ends_c0" and "end_b1_c0" in names and "end_b1_c0_1" in names
+    assert names[:2] == ["ends_c255", "ends_c0"] and "end_b1_c0" in names and "end_b1_c0_1" in names
     assert [table[band, 0] is None for band in range(5)] == [False, True, True, True, False]
-    assert [table[band, CODE_TOP] is None for band in range(5)] == [False, True, True, True, False]
-    assert not any(f"_b{band}_c255" in name for name in names for band in (1, 2, 3))
+    assert bench.dead_bands(table) == [1, 2, 3]
     figures = tuning_figures(table)
     assert figures["band_overlap_pct"] == 0.0
     assert figures["fout_min_ghz"] == pytest.approx(4 / PLAN[4][0] / 1e9)
     assert figures["fout_max_ghz"] == pytest.approx(4 / PLAN[0][1] / 1e9)
+
+
+def test_a_band_dead_at_code_255_is_not_timed_at_code_0(monkeypatch):
+    delays = dict(TABLE)
+    delays[2, CODE_TOP] = None
+    line = EndLine(delays)
+    monkeypatch.setattr(bench, "tuning_run", line)
+    table = bench.band_ends(end_setting(), PLAN)
+    assert table[2, 0] is None and table[2, CODE_TOP] is None
+    assert not any(name.startswith("end_b2_c0") for name, _, _ in line.runs)
+    assert [band for band, _ in line.runs[-1][1]] == [0, 1, 3, 4]
 
 
 def test_a_slow_guess_runs_alone_at_a_longer_period(monkeypatch):
@@ -708,7 +775,7 @@ def test_ff_runs_each_dac_end_in_one_run(monkeypatch):
     monkeypatch.setattr(bench, "tuning_run", line)
     bench.band_ends(end_setting("ff"), PLAN)
     names = [name for name, _, _ in line.runs]
-    assert names == ["ends_c0", "ends_c255"]
+    assert names == ["ends_c255", "ends_c0"]
 
 
 def test_a_slow_band_step_runs_each_end_alone(monkeypatch):
@@ -717,7 +784,7 @@ def test_a_slow_band_step_runs_each_end_alone(monkeypatch):
     monkeypatch.setattr(bench, "BAND_STEP_SETTLE", {"ff": {CODE_TOP: 2}})
     bench.band_ends(end_setting("ff"), PLAN)
     names = [name for name, _, _ in line.runs]
-    assert names == [f"end_b{band}_c0" for band in range(5)] + ["ends_c255"]
+    assert names == ["ends_c255"] + [f"end_b{band}_c0" for band in range(5)]
 
 
 def test_band_step_settle_is_unknown_off_the_table():
@@ -805,8 +872,18 @@ def test_drift_runs_change_one_condition_each_and_keep_the_start(monkeypatch):
     monkeypatch.setattr(bench, "end_delay", end_delay)
     setting = end_setting("ss")
     kept = setting.fallback
+    starts = []
+    original = end_delay
+
+    def recording(setting, *args, **kwargs):
+        starts.append(setting.fallback)
+        return original(setting, *args, **kwargs)
+
+    monkeypatch.setattr(bench, "end_delay", recording)
     figures = bench.drift(setting, 4, 90, 1e-9, 1.0e-9)
     assert [call[3] for call in calls] == [{"temp": -40.0}, {"vdd": 0.735}]
+    # The cold run starts quiet, the supply run at the bench's own start
+    assert starts == [bench.known_start("ss", -40), kept]
     assert figures["drift_temp_pct"] == pytest.approx(3.0) and figures["drift_vdd_pct"] == pytest.approx(-2.0)
     assert figures["drift_temp_at"] == -40 and figures["drift_vdd_at"] == 0.735
     assert setting.fallback == kept
