@@ -1395,7 +1395,10 @@ abridge_out [dband1 dband2 dband3 dband4 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dpfd dc
 # the VC preset start with the supply. At ss the ladder charges C_c from 0 V with a time constant
 # of 1.7 ns, and VC is 0.1 mV from its settled value after 14 ns. The four reference periods of
 # the standby check and the standby power window follow that time.
+# The time constant follows R and C, so the time is scaled by rspread times cspread against ss
+# (STANDBY_SPREAD). VC settled with 1.2 ns at tt and 0.9 ns at ff.
 STANDBY_TIME = 14e-9
+STANDBY_SPREAD = 1.2 * 1.2
 LOOP_REF_START = 1.5e-9
 
 # Largest move of VC over the four reference periods before wake
@@ -1403,14 +1406,19 @@ LOOP_REF_START = 1.5e-9
 STANDBY_VC_DRIFT = 0.25e-3
 
 
-def standby_cycles(period):
-    """Logic cycles from reset to the release of STBY that first cover STANDBY_TIME and four periods.
+def standby_cycles(period, settle=STANDBY_TIME):
+    """Logic cycles from reset to the release of STBY that first cover settle and four periods.
 
     CLK_DIV first rises on the second REF rise, and benches/loop_top.sv releases its back door
     after that edge, so STBY can fall on the second CLK_DIV rise at the earliest.
     """
     first = LOOP_REF_START + period
-    return max(2, math.ceil((STANDBY_TIME + 4 * period - first) / (4 * period)) + 1)
+    return max(2, math.ceil((settle + 4 * period - first) / (4 * period)) + 1)
+
+
+def standby_time(rspread, cspread):
+    """The time VC takes to settle in standby at the corner's R and C spread."""
+    return STANDBY_TIME * rspread * cspread / STANDBY_SPREAD
 
 
 def build_logic(folder):
@@ -1449,7 +1457,7 @@ def loop(setting, plot=None):
     folder = setting.folder / "loop"
     folder.mkdir(parents=True, exist_ok=True)
     vvp = build_logic(folder)
-    standby = standby_cycles(period)
+    standby = standby_cycles(period, standby_time(setting.rspread, setting.cspread))
     plusargs = f'"+band={band}" "+dac={code}" "+wake={standby}"'
     logic = LOGIC.format(vvp=vvp.name, plusargs=plusargs)
     first = min(FIRST_CHECK, cycles)

@@ -441,6 +441,17 @@ def test_one_point_correction_follows_the_band_shape(monkeypatch):
 
 # Standby before wake
 
+@pytest.mark.parametrize("corner, fref, cycles", [("ss", 6e8, 4), ("ss", 1e9, 5), ("tt", 6e8, 3), ("tt", 1e9, 4),
+                                                  ("ff", 6e8, 3), ("ff", 1e9, 3)])
+def test_standby_follows_the_corner_r_and_c(corner, fref, cycles):
+    spread = {"tt": 1.0, "ss": 1.2, "ff": 0.8}[corner]
+    settle = bench.standby_time(spread, spread)
+    assert settle == pytest.approx(14e-9 * spread ** 2 / 1.44)
+    period = 1 / fref
+    assert bench.standby_cycles(period, settle) == cycles
+    wake = bench.LOOP_REF_START + period + (cycles - 1) * 4 * period
+    assert settle + 4 * period <= wake < settle + 8 * period
+
 @pytest.mark.parametrize("fref, cycles", [(6e8, 4), (1e9, 5)])
 def test_standby_covers_the_settling_and_the_check_window(fref, cycles):
     period = 1 / fref
