@@ -18,4 +18,4 @@ Three faults of the bench, none of the buffer.
 
 ## Runs
 
-After the fix, `python3 benches/crossings.py --blocks refbuf --jobs 2 --out build/crossings_refbuf` on commit ef61c94 passed at all seven conditions. The first gated edge at BUF0N reads -1.13 to +0.58 ps from the steady edge, TAP0P stays under 23 mV and TAP0N over 648 mV while gated, and every tap 0 and tap 1 rail swings past both rails in the steady cycle.
+After the fix, `python3 benches/crossings.py --blocks refbuf --jobs 2 --out build/crossings_refbuf` on commit ef61c94 passed at all seven conditions. The first gated edge at BUF0N reads -1.13 to +0.58 ps from the steady edge, TAP0P stays under 23 mV and TAP0N over 648 mV while gated, and every tap 0 and tap 1 rail comes within 5 mV of each supply rail or beyond it in the steady cycle.
