@@ -223,10 +223,12 @@ is not built yet, the finding is also an open row of ``signoff/pending``.
      - The pump's steering switches were driven one inverter apart, so a source was cut off while
        its partner opened.
      - serious
-     - The PFD delivers UP/UPB and DN/DNB as matched pairs (two inverters against a transmission
-       gate and one inverter), and a capacitor holds the pump's dummy node.
-     - ``benches/pfd_cp_sweep.py`` prints the net charge per cycle at zero error at every corner
-       (doc/pfd_cp.md); ``static_phase`` (loop bench).
+     - The PFD delivers UP/UPB and DN/DNB as pairs of two inverters against a transmission gate and
+       one inverter, whose final inverters cross the UP pair low and the DN pair high, so both
+       switches of a pair conduct while it changes over; a capacitor holds the pump's dummy node.
+     - The sign-off bench ``pfd_cp`` and its row ``pfd_cp_net_charge``: at most 1.39 ps of I_cp at
+       tt, ss and ff with VC at VMID and VMID +- 100 mV (``signoff sim signoff/kielo.toml pfd_cp``,
+       commit 1235bc1, doc/pfd_cp.md); ``static_phase`` (loop bench).
    * - R15
      - The binary DAC is not monotonic under mismatch.
      - serious
@@ -286,8 +288,8 @@ is not built yet, the finding is also an open row of ``signoff/pending``.
      - serious
      - An explicit reset delay of two inverters, sized so that the shortest pulses reach both rails
        at ff.
-     - ``benches/pfd_cp_sweep.py`` sweeps -20 to +20 ps at every corner and checks the slope
-       against I_cp near zero (doc/pfd_cp.md).
+     - ``benches/pfd_cp_sweep.py`` sweeps -20 to +20 ps at every corner and crossing and checks the
+       slope against I_cp near zero (doc/pfd_cp.md, doc/crossings_pump_tables.md).
    * - R22
      - The plan said that LOCK needs VC inside its window.
      - serious
@@ -352,9 +354,12 @@ is not built yet, the finding is also an open row of ``signoff/pending``.
    * - R29
      - The settled phase depends on the sign of the wake error.
      - serious
-     - Comes with the replica-biased pump.
-     - The loop bench prints the settled phase of both signs: 4.1 to 10.7 ps apart in the clean-clone ``signoff run signoff/kielo.toml`` of commit 616a383 (pending
-       ``pump_span``).
+     - A replica of the pump's output branch and an amplifier set the UP source so that UP equals DN
+       at the VC of the moment: within 1.55 % over VMID +- 150 mV at tt, ss, ff, ss at -40 C and ff
+       at 125 C (``benches/pump_span.py``, commit 1235bc1).
+     - The loop bench prints the settled phase of both signs: 0.02 to 0.85 ps apart at tt, ss and ff except 1.38 ps at ff and
+       1 GHz on the netlists of commit 13f9b30 (doc/pfd_cp.md, pending ``wake_sign_spread``), against
+       4.1 to 10.7 ps apart in the clean-clone ``signoff run signoff/kielo.toml`` of commit 616a383.
    * - R30
      - A band switch on the wrong bit stopped the blocks bench instead of failing a row.
      - serious
@@ -412,6 +417,7 @@ is not built yet, the finding is also an open row of ``signoff/pending``.
      - minor
      - Every buffer output carries one pulse-gate input and one copy of the PFD's input inverter. The
        reference's start resistor keeps VR above VSS, and every start of the bias settles within
-       about 10 ns (doc/bias.md).
+       about 10 ns (doc/bias.md). The pump's amplifier runs from the pump's own DN bias whenever
+       CP_EN is high, which it stays through standby.
      - The loop bench's wake at every corner: VC moves by under 0.1 mV over the four periods before wake in
        the clean-clone ``signoff run signoff/kielo.toml`` of commit 616a383; ``benches/bias_settle.py --startup`` at every corner and crossing.

@@ -34,5 +34,8 @@ The uneven final inverters make both pairs cross on the side where their switche
 ## Fix
 The last row is kept, with the follower's devices as series pairs. The net charge is -0.74 to +1.39 ps over the nine points, and the worst is at ff and VMID with 0.11 ps to spare. Channel-charge dummies on VC and on the dummy node (four 24-fin devices driven by UP, DNB, UPB and DN) moved the charge by about -0.7 ps and the VC kick by a third, and were not kept.
 
+## In the loop
+The charge left at zero error is a charge (about +0.07 to +0.09 fC at ff), so it weighs more where a band runs the pump at a lower current. At ff and 600 MHz (band 4, code 40, 28 uA) the PFD and pump give +3.6 ps of I_cp and the loop settles at -4.85 and -4.00 ps for the two wake signs. At ff and 1 GHz they give +1.01 ps at VMID + 113 mV (band 2, code 113) and +0.28 ps at VMID - 103 mV (band 1, code 80), and the loop settles 1.38 ps apart (-1.45 and -0.07 ps), over the 1 ps aimed at. The other 0.65 ps of that spread was not traced.
+
 ## Runs
 The bench and the scratch copies on the netlists of commit d474053 and then of commit 13f9b30, which holds the kept version (`signoff sim signoff/kielo.toml pfd_cp --corner C` on commit 1235bc1 for the final figures in doc/pfd_cp.md).
