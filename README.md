@@ -62,10 +62,13 @@ timed at the buffered TAP0N and TAP8N, which the PFD compares.
 | Reference cycles run after wake | | 32 / 28 | 24 / 22 | 24 / 22 | 20 / 20 | 36 / 36 | 32 / 24 |
 | One core (s) | | 116 / 106 | 71 / 73 | 102 / 103 | 76 / 67 | 149 / 182 | 123 / 114 |
 
-The duty error is judged at 1 GHz only and power at tt only. The two wake signs still settle 4 to
-11 ps apart, because UP and DN part at the ends of the VC span (pending `pump_span`), and the
-settled phase at ff, 600 MHz and -50 ps is 5.6 ps against the 5 ps design target. The loop deck has
-1013 devices. The first edge after standby sits 0.4 to 4.1 ps off the steady delay in these runs,
+The duty error is judged at 1 GHz only and power at tt only. In these runs the two wake signs
+settle 4 to 11 ps apart, because UP and DN parted at the ends of the VC span, and the settled phase
+at ff, 600 MHz and -50 ps is 5.6 ps against the 5 ps design target. The replica-biased pump that
+followed keeps UP and DN within 1.6 % over the span, and its loop runs settle 0.02 to 1.38 ps apart
+with the worst settled phase at -4.85 ps (doc/pfd_cp.md, pending `wake_sign_spread` and
+`static_phase_margin`); this table has not been run on it. The loop deck had 1013 devices and has
+1030 with that pump. The first edge after standby sits 0.4 to 4.1 ps off the steady delay in these runs,
 which the model carries (pending `line_first_edge`).
 
 The blocks bench (`python3 benches/kielo_bench.py blocks`) measures every band end at its own
