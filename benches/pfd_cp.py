@@ -168,7 +168,8 @@ def window(period, cycle):
 def copies():
     """Tag, phase error and VC hold of every PFD and pump copy: held at zero and at a small error,
     free at zero."""
-    held = [(f"h{index}", error, [f"vsense_h{index} vc hold_h{index} 0", f"rhold_h{index} hold_h{index} vc_h{index} 200"])
+    held = [(f"h{index}", error,
+             [f"vsense_h{index} vc hold_h{index} 0", f"rhold_h{index} hold_h{index} vc_h{index} 200"])
             for index, error in enumerate(ERRORS_PS)]
     return held + [("f", 0, ["rfree vc vc_f 10meg"])]
 
