@@ -53,9 +53,10 @@ mismatch-long:
 	$(PYTHON) benches/mismatch.py --corner ss --temp 125 --samples $(LONG_SAMPLES) --dir build/mismatch_long/hot
 
 # Seeded mismatch of the bias DAC over all 256 codes, cold at tt and ss (design review R15)
+DAC_SAMPLES ?= 30
 dac-mismatch:
-	$(PYTHON) benches/dac_mismatch.py --corner tt --temp -40 --dir build/dac_mismatch/tt_cold
-	$(PYTHON) benches/dac_mismatch.py --corner ss --temp -40 --dir build/dac_mismatch/ss_cold
+	$(PYTHON) benches/dac_mismatch.py --corner tt --temp -40 --samples $(DAC_SAMPLES) --dir build/dac_mismatch/tt_cold
+	$(PYTHON) benches/dac_mismatch.py --corner ss --temp -40 --samples $(DAC_SAMPLES) --dir build/dac_mismatch/ss_cold
 
 # Every block's shortest bench at the corners and the crossings (doc/crossings.md)
 crossings:

@@ -100,6 +100,22 @@ def test_summary_takes_the_worst_sample_and_carry():
     assert summary["carry_3sigma_code"] == 127
     assert summary["carry_3sigma_lsb"] == pytest.approx(abs(np.mean(top)) + 3 * np.std(top, ddof=1))
     assert summary["step_share_max_code"] == 127
+    assert summary["step_3sigma_code"] == 127
+    assert summary["step_3sigma_lsb"] == pytest.approx(summary["carry_3sigma_lsb"])
+
+
+def test_summary_finds_a_segment_carry_off_the_binary_carries():
+    # Segments of 64 units: the third turns on at 191 to 192, and its size moves from sample to sample
+    codes = np.arange(bench.CODES)
+    results = []
+    for size in (64.0, 63.0, 65.5, 62.5):
+        current = BASE + UNIT * (codes + (size - 64) * (codes >= 192))
+        results.append(bench.step_figures(current))
+    summary = bench.sample_summary(results)
+    errors = np.array([result["errors"][191] for result in results])
+    assert summary["step_3sigma_code"] == 191
+    assert summary["step_3sigma_lsb"] == pytest.approx(abs(np.mean(errors)) + 3 * np.std(errors, ddof=1))
+    assert summary["carry_3sigma_lsb"] < summary["step_3sigma_lsb"]
 
 
 def test_summary_needs_two_samples():
@@ -107,23 +123,49 @@ def test_summary_needs_two_samples():
         bench.sample_summary([bench.step_figures(binary_dac(IDEAL))])
 
 
-# Sweep and print lines
+# Code sources and the sweep's table
 
-def test_sweep_alters_only_the_bits_that_move():
-    lines = bench.sweep_lines(0.7).splitlines()
-    assert lines.count("op") == bench.CODES
-    alters = [line for line in lines if line.startswith("alter")]
-    assert len(alters) == bench.BITS + sum(bin(code ^ (code + 1)).count("1") for code in range(bench.CODES - 1))
-    assert lines[lines.index("print i_code128") - 10:lines.index("print i_code128") - 2] == [
-        "alter vd0 0", "alter vd1 0", "alter vd2 0", "alter vd3 0", "alter vd4 0", "alter vd5 0", "alter vd6 0",
-        "alter vd7 0.7"]
+def bit_levels(code, vdd=0.7):
+    """Bit voltages at a code, from the bench's own bit expressions turned into Python."""
+    levels = []
+    for line in bench.code_lines().splitlines()[1:]:
+        expression = line.split("v = ", 1)[1].replace("{vdd}", repr(vdd)).replace("v(code)", repr(float(code)))
+        levels.append(eval(expression, {"floor": math.floor, "min": min, "max": max}))
+    return levels
 
 
-def test_missing_print_fails():
-    log = "".join(f"i_code{code} = {1e-4 + code * 1e-7:.6e}\n" for code in range(bench.CODES))
-    assert bench.currents(log)[255] == pytest.approx(1e-4 + 255e-7)
+def test_bits_sit_on_the_rails_at_whole_codes():
+    for code in (0, 1, 63, 64, 127, 128, 200, 255):
+        assert bit_levels(code) == pytest.approx([0.7 * ((code >> bit) & 1) for bit in range(bench.BITS)])
+
+
+def test_bits_ramp_between_codes():
+    assert bit_levels(127.5) == pytest.approx([0.35] * bench.BITS)
+    assert bit_levels(127.25) == pytest.approx([0.7] * 7 + [0.0])
+    assert bit_levels(127.75) == pytest.approx([0.0] * 7 + [0.7])
+    # A sweep value just short of a whole code reads as that code
+    assert bit_levels(128 - 1e-9) == pytest.approx([0.0] * 7 + [0.7])
+
+
+def test_sweep_table_gives_whole_codes():
+    rows = [(step * bench.SWEEP_STEP, 1e-4 + step * bench.SWEEP_STEP * 1e-7)
+            for step in range(int(255 / bench.SWEEP_STEP) + 1)]
+    table = "".join(f" {code:.6e}\t{current:.6e}\n" for code, current in rows)
+    current = bench.currents(table)
+    assert current.shape == (bench.CODES,)
+    assert current[255] == pytest.approx(1e-4 + 255e-7)
+    assert current[17] == pytest.approx(1e-4 + 17e-7)
+
+
+def test_short_sweep_table_fails():
+    table = "".join(f" {code:.6e}\t{1e-4 + code * 1e-7:.6e}\n" for code in range(200))
     with pytest.raises(BenchError):
-        bench.currents(log.replace("i_code200 =", "i_code2000 ="))
+        bench.currents(table)
+
+
+def test_empty_table_fails():
+    with pytest.raises(BenchError):
+        bench.currents("")
 
 
 # Sample netlist
