@@ -47,7 +47,7 @@ xbias vmid d0 d1 d2 d3 d4 d5 d6 d7 band1 band2 band3 band4 en vbn vbp icp vmid v
 + {subckt}
 
 * One LSB is about 0.2 % of the sensed current, so the default reltol of 1e-3 would blur the steps
-.options reltol=1e-5 abstol=1e-13 vntol=1e-8 itl2=500
+.options reltol=1e-4 abstol=1e-13 vntol=1e-8 itl2=500
 
 .control
 dc vcode 0 {last} {step}

@@ -69,36 +69,72 @@ CFF XVC VBN {80f*cspread}
 * disagreed with the model by 20 % at ss and 1 GHz (12 % with it).
 CFFP SUM VBP {80f*cspread}
 
-* Scale the DAC unit
-NG NG NG VSS VSS nmos_lvt l=20n nfin=200 $ 200 units at VC = VMID, one a fin as in the legs, 100 nA so that hot leakage stays small
+* Turn the reference branch into the DAC voltage
+* VN is the 200-unit branch over RN, 0.15 V at tt. The DAC current is VN over a switched
+* conductance, so the law I_DAC = I_u (384 + code) is a ratio of ideal resistors. Single-fin units
+* in weak inversion spread by about one unit each, which no unit size the loop deck can pay for
+* brings under one LSB at the carries.
+RN NG VSS {7.53k*rspread} $ 200 units, 0.4 % over 1.5 Mohm / 200 for the switches and the hold loop
 
-* Bias the DAC cascode
-* NKR sits at NG's density and NKB at NK's, so SUMN rests at NG's level and every leg sees the
-* drain voltage of NG whatever VDD and the temperature do.
-NT5 T5M PREF VDD VDD pmos_rvt l=20n nfin=4 $ an eighth of the pass pair
-NT6 VK PREF T5M VDD pmos_slvt l=20n nfin=4 $ lower device
-NKB VK VK KS VSS nmos_lvt l=20n nfin=12 $ NK's density at code 128
-NKR KS KS VSS VSS nmos_lvt l=20n nfin=25 $ NG's density
-NK SUM VK SUMN VSS nmos_lvt l=20n nfin=256 $ cascode of the DAC legs
+* Hold SUMN on VN
+* The pair runs at about 0.18 uA a fin and NK at up to 0.25 uA a fin, so the pair's VSG exceeds
+* NK's VGS by 0.1 to 0.12 V at every corner and the output side of the pair stays saturated.
+NDT DT PREF VDD VDD pmos_rvt l=20n nfin=32 $ tail, 21 to 26 uA, for a fast hold loop
+NDA DA NG DT VDD pmos_rvt l=20n nfin=64 $ reference input on the mirror's diode side, wide for a small offset
+NDB VK SUMN DT VDD pmos_rvt l=20n nfin=64 $ feedback input
+NDL DA DA VSS VSS nmos_rvt l=20n nfin=64 $ load diode, rvt so that DA sits near VK and the offset stays small
+NDO VK DA VSS VSS nmos_rvt l=20n nfin=64 $ load on the output side
+* RVK parks NK off while EN is low. A device on LBOT left VK held by nothing for a moment as EN
+* rose, and the start from EN stopped on timestep too small at ss, -40 C and at ff, 125 C.
+RVK VK VSS {2meg*rspread} $ takes 0.15 uA of the pair's 12 uA a side
+NK SUM VK SUMN VSS nmos_slvt l=20n nfin=256 $ pass device and cascode of the DAC
 
-* Sum the DAC legs
-ND8 SUMN NG VSS VSS nmos_lvt l=20n nfin=370 $ base of 384 units, 370 fins to offset the compression of the cascode and the copies
-ND0 DD0 NG VSS VSS nmos_lvt l=20n nfin=1 $ 1 unit
-NS0 SUMN D0 DD0 VSS nmos_rvt l=20n nfin=1 $ switch scaled with its leg, rvt because lvt leaked 1 % of the current at 125 C
-ND1 DD1 NG VSS VSS nmos_lvt l=20n nfin=2 $ 2 units
-NS1 SUMN D1 DD1 VSS nmos_rvt l=20n nfin=2 $ switch scaled with its leg
-ND2 DD2 NG VSS VSS nmos_lvt l=20n nfin=4 $ 4 units
-NS2 SUMN D2 DD2 VSS nmos_rvt l=20n nfin=4 $ switch scaled with its leg
-ND3 DD3 NG VSS VSS nmos_lvt l=20n nfin=8 $ 8 units
-NS3 SUMN D3 DD3 VSS nmos_rvt l=20n nfin=8 $ switch scaled with its leg
-ND4 DD4 NG VSS VSS nmos_lvt l=20n nfin=16 $ 16 units
-NS4 SUMN D4 DD4 VSS nmos_rvt l=20n nfin=16 $ switch scaled with its leg
-ND5 DD5 NG VSS VSS nmos_lvt l=20n nfin=32 $ 32 units
-NS5 SUMN D5 DD5 VSS nmos_rvt l=20n nfin=32 $ switch scaled with its leg
-ND6 DD6 NG VSS VSS nmos_lvt l=20n nfin=64 $ 64 units
-NS6 SUMN D6 DD6 VSS nmos_rvt l=20n nfin=64 $ switch scaled with its leg
-ND7 DD7 NG VSS VSS nmos_lvt l=20n nfin=128 $ 128 units
-NS7 SUMN D7 DD7 VSS nmos_rvt l=20n nfin=128 $ switch scaled with its leg
+* Sum the binary legs
+* Every leg is an ideal resistor over an rvt switch of one fin a unit. The switch takes 0.4 to
+* 0.6 % of VN in every leg, and its leakage at 125 C is about 0.6 % of the leg's current.
+RD8 SUMN VSS {4000*rspread} $ base of 384 units, 375 in ohms to offset the compression of the copies
+RD0 SUMN DD0 {1.5meg*rspread} $ 1 unit
+NS0 DD0 D0 VSS VSS nmos_rvt l=20n nfin=1
+RD1 SUMN DD1 {750k*rspread} $ 2 units
+NS1 DD1 D1 VSS VSS nmos_rvt l=20n nfin=2
+RD2 SUMN DD2 {375k*rspread} $ 4 units
+NS2 DD2 D2 VSS VSS nmos_rvt l=20n nfin=4
+RD3 SUMN DD3 {187.5k*rspread} $ 8 units
+NS3 DD3 D3 VSS VSS nmos_rvt l=20n nfin=8
+RD4 SUMN DD4 {93.75k*rspread} $ 16 units
+NS4 DD4 D4 VSS VSS nmos_rvt l=20n nfin=16
+RD5 SUMN DD5 {46.875k*rspread} $ 32 units
+NS5 DD5 D5 VSS VSS nmos_rvt l=20n nfin=32
+
+* Decode D7 and D6 into three segments of 64 units
+* Segment A is on from code 64 (D6 or D7), B from 128 (D7) and C from 192 (D6 and D7), so the
+* logic keeps its binary code and no decoder gates are needed. Each path through a network has the
+* on-resistance of one 64-fin switch. With both of A's switches on, A gains about 0.1 LSB at 192.
+RSA SUMN SA {23.4375k*rspread} $ 64 units
+NSA6 SA D6 VSS VSS nmos_rvt l=20n nfin=64
+NSA7 SA D7 VSS VSS nmos_rvt l=20n nfin=64
+RSB SUMN SB {23.4375k*rspread} $ 64 units
+NSB SB D7 VSS VSS nmos_rvt l=20n nfin=64
+RSC SUMN SC {23.4375k*rspread} $ 64 units
+NSC6 SC D6 SCM VSS nmos_rvt l=20n nfin=128 $ series pair, twice the fins of one switch
+NSC7 SCM D7 VSS VSS nmos_rvt l=20n nfin=128 $ series pair, lower device
+* RSCP holds SCM while both switches are off and passes 1.5 nA, 0.015 LSB, while only NSC7 is on.
+RSCP SC SCM {100meg*rspread}
+
+* Slow the switch nodes
+* With only their wire, the nodes under the resistors took most of a 20 ps code edge through the
+* switches' gate overlap, and the transient stopped on timestep too small at a step of every bit
+* at ff. Each node carries 0.05 fF for each unit of its leg, so every leg turns off in about 75 ps.
+CS0 DD0 VSS {0.05f*cspread}
+CS1 DD1 VSS {0.1f*cspread}
+CS2 DD2 VSS {0.2f*cspread}
+CS3 DD3 VSS {0.4f*cspread}
+CS4 DD4 VSS {0.8f*cspread}
+CS5 DD5 VSS {1.6f*cspread}
+CSA SA VSS {3.2f*cspread}
+CSB SB VSS {3.2f*cspread}
+CSC SC VSS {3.2f*cspread}
+CSCM SCM VSS {3.2f*cspread}
 
 * Mirror the DAC current out
 NP5 P1M SUM VDD VDD pmos_rvt l=20n nfin=64 $ DAC output diode pair
@@ -176,12 +212,12 @@ Cw_PREF PREF VSS {cwire*cspread}
 Cw_RM RM VSS {cwire*cspread}
 Cw_T1M T1M VSS {cwire*cspread}
 Cw_T2M T2M VSS {cwire*cspread}
-Cw_T5M T5M VSS {cwire*cspread}
 Cw_XVC XVC VSS {cwire*cspread}
 Cw_XMID XMID VSS {cwire*cspread}
 Cw_NG NG VSS {cwire*cspread}
+Cw_DT DT VSS {cwire*cspread}
+Cw_DA DA VSS {cwire*cspread}
 Cw_VK VK VSS {cwire*cspread}
-Cw_KS KS VSS {cwire*cspread}
 Cw_SUMN SUMN VSS {cwire*cspread}
 Cw_DD0 DD0 VSS {cwire*cspread}
 Cw_DD1 DD1 VSS {cwire*cspread}
@@ -189,8 +225,10 @@ Cw_DD2 DD2 VSS {cwire*cspread}
 Cw_DD3 DD3 VSS {cwire*cspread}
 Cw_DD4 DD4 VSS {cwire*cspread}
 Cw_DD5 DD5 VSS {cwire*cspread}
-Cw_DD6 DD6 VSS {cwire*cspread}
-Cw_DD7 DD7 VSS {cwire*cspread}
+Cw_SA SA VSS {cwire*cspread}
+Cw_SB SB VSS {cwire*cspread}
+Cw_SC SC VSS {cwire*cspread}
+Cw_SCM SCM VSS {cwire*cspread}
 Cw_SUM SUM VSS {cwire*cspread}
 Cw_P1M P1M VSS {cwire*cspread}
 Cw_P2M P2M VSS {cwire*cspread}

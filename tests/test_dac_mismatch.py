@@ -179,7 +179,7 @@ def test_sample_senses_np2_and_offsets_every_device():
     lines = netlist.splitlines()
     assert lines[0].split()[-1] == bench.SENSE_NET
     devices_found = [line for line in lines if line.startswith("n")]
-    assert devices == len(devices_found) == 78
+    assert devices == len(devices_found) == 72
     for line in devices_found:
         fins = int(line.split("nfin=")[1].split()[0])
         assert float(line.split("delvtrand=")[1]) == pytest.approx(0.025 / math.sqrt(fins), rel=1e-5)
@@ -190,4 +190,4 @@ def test_sample_senses_np2_and_offsets_every_device():
 
 def test_clean_sample_has_no_offsets():
     netlist, devices = bench.sensed_netlist(product_bias(), None)
-    assert devices == 78 and "delvtrand" not in netlist
+    assert devices == 72 and "delvtrand" not in netlist
