@@ -6,7 +6,7 @@ The combiner's edges lie on the path TAP0N fall, TAP1P rise, TAP2N fall and so o
 
 ## Bias contract
 
-VBN is the gate of an nmos_lvt series-pair diode of 512 fins a device and VBP of a pmos_lvt one, each carrying I_D = I_u (384 + code) (1 + g (VC - VMID)), 1.54 mA at code 128 and VC = VMID at tt (3 uA a fin a device). I_u follows a share of an rvt diode's VGS over an ideal resistor, which holds the line's delay at fixed codes over temperature and supply (doc/bias.md), and g is 0.53 to 0.70 /V. A starve pair of F fins a device carries I_D F / 512, so the footer pairs of 480 fins carry 15/16 of I_D and the header pairs of 512 fins carry I_D. The diodes are that large because the starve pairs' channel charge moves as the line starts (doc/failures/bias-diode-drive.md, doc/failures/line-first-edge.md). The mismatch and sweep benches of this page bias the line with ideal currents of 48 uA (384 + code) / 512 (VDD / 0.7) / rspread into series-pair diodes of 16 fins (benches/line_sweep.py, benches/dcell_mismatch.py), so their starve pairs run at the same density. The unit cell and the line mismatch runs below were made with 480-fin header pairs, before the header was set 7 % over the footer for the spine duty (doc/failures/dcell-header-duty.md).
+VBN is the gate of an nmos_lvt series-pair diode of 512 fins a device and VBP of a pmos_lvt one, each carrying I_D = I_u (384 + code) (1 + g (VC - VMID)), 1.54 mA at code 128 and VC = VMID at tt (3 uA a fin a device). The code sets I_D through a conductance DAC of ideal resistors, so a code step carries no threshold spread of the DAC's own devices (doc/bias.md). I_u follows a share of an rvt diode's VGS over an ideal resistor, which holds the line's delay at fixed codes over temperature and supply (doc/bias.md), and g is 0.53 to 0.70 /V. A starve pair of F fins a device carries I_D F / 512, so the footer pairs of 480 fins carry 15/16 of I_D and the header pairs of 512 fins carry I_D. The diodes are that large because the starve pairs' channel charge moves as the line starts (doc/failures/bias-diode-drive.md, doc/failures/line-first-edge.md). The mismatch and sweep benches of this page bias the line with ideal currents of 48 uA (384 + code) / 512 (VDD / 0.7) / rspread into series-pair diodes of 16 fins (benches/line_sweep.py, benches/dcell_mismatch.py), so their starve pairs run at the same density. The unit cell and the line mismatch runs below were made with 480-fin header pairs, before the header was set 7 % over the footer for the spine duty (doc/failures/dcell-header-duty.md).
 
 ## Pair strength
 

@@ -22,8 +22,23 @@ The budget of the architecture allows one step of at most 0.26 % of the delay, a
 ## Cause
 The DAC units are single fins at 31 to 43 nA at -40 C (one LSB into VBN is eight units), deep in weak inversion, where a threshold offset moves a leg's current exponentially. A leg of n fins then spreads by about the root of n units, so the carry from 127 to 128 compares 128 units of ND7 against 127 units in ND0 to ND6 with a spread of about 16 units, which the measured sigma of 18.7 LSB matches. The binary weighting leaves the largest carries with the largest spread. Even the clean DAC misses the step budget at code 0, since one LSB is 0.28 % of the current there.
 
-## Fix
-None yet. Design review R15 gives the route: a segmented DAC with unary upper segments and binary lower legs on units large enough that every step has the right sign or errs by at most one LSB under mismatch. The same bench will measure it.
-
 ## Runs
-`python3 benches/dac_mismatch.py --corner tt --temp -40` and `--corner ss --temp -40` on commit 56f79f3, in /work/runs/dacbench_tt_cold and /work/runs/dacbench_ss_cold (the two runs of `make dac-mismatch`), 478 s and 502 s of one core.
+`python3 benches/dac_mismatch.py --corner tt --temp -40` and `--corner ss --temp -40` on commit 56f79f3 (the two runs of `make dac-mismatch`), 478 s and 502 s of one core.
+
+## The diode-referenced bias and its cascoded DAC
+The same failure stands on the bias with the diode reference and the cascode on the legs, where the units run at 100 nA. The bench now sweeps the codes in one DC sweep, which reads the same steps as the operating points at every code, at a fifth of the time.
+
+| Figure at -40 C | tt | ss |
+|---|---|---|
+| Samples that ran | 21 of 30 (sample 21 has no operating point at code 0) | 5 |
+| Samples with a step of the wrong sign | all | all |
+| Worst step of all samples | -60.96 LSB, 127 to 128 | +29.18 LSB, 127 to 128 |
+| Step error at 127 to 128, mean and sigma (first 5 samples) | +1.05 and 18.9 LSB | +1.06 and 18.8 LSB |
+
+These are `python3 benches/dac_mismatch.py --corner tt --temp -40 --samples 30` and `--corner ss --temp -40 --samples 5` on commit 9276524, which changes only the bench.
+
+## Fix
+The attempt that follows is recorded with its figures in doc/bias.md (DAC).
+
+1. A segmented DAC whose units are ideal resistors. A hand analysis (doc/bias.md) shows that no transistor unit that the loop deck can pay for brings the carries under one LSB: at 100 nA a fin and -40 C a unit spreads by 1.2 units over the root of its fins, and a carry between a 64-unit segment and the binary legs below it needs about 1650 fins or fin-stacks a unit. The DAC is therefore a switched conductance held at VN by a hold loop, with binary legs for D0 to D5 and three 64-unit segments decoded by switch networks on D6 and D7. With `make dac-mismatch` (30 samples at tt and ss, -40 C) on commit e934c44 no step has the wrong sign, and the worst step is +0.100 LSB at tt and +0.105 LSB at ss, at 191 to 192.
+
