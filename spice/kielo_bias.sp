@@ -71,9 +71,9 @@ CFFP SUM VBP {80f*cspread}
 
 * Turn the reference branch into the DAC voltage
 * VN is the 200-unit branch over RN, 0.15 V at tt. The DAC current is VN over a switched
-* conductance, so the law I_DAC = I_u (384 + code) is a ratio of ideal resistors. Single-fin units
-* in weak inversion spread by about one unit each, which no unit size the loop deck can pay for
-* brings under one LSB at the carries.
+* conductance, so the law I_DAC = I_u (384 + code) is a ratio of ideal resistors. Transistor units
+* are not used, because a one-fin unit at 100 nA spreads by 1.2 units at -40 C and a 64-unit carry
+* would need about 1650 fins a unit to stay within one LSB.
 RN NG VSS {7.53k*rspread} $ 200 units, 0.4 % over 1.5 Mohm / 200 for the switches and the hold loop
 
 * Hold SUMN on VN
