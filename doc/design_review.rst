@@ -230,10 +230,11 @@ is not built yet, the finding is also an open row of ``signoff/pending``.
    * - R15
      - The binary DAC is not monotonic under mismatch.
      - serious
-     - Comes with the segmented DAC.
+     - A segmented conductance DAC: ideal-resistor legs held at VN by a hold loop, binary legs for
+       D0 to D5 and three 64-unit segments decoded by switch networks on D6 and D7 (doc/bias.md).
      - ``benches/dac_mismatch.py`` (``make dac-mismatch``) prints the worst step of every seeded
-       sample over all 256 codes at tt and ss, -40 C. The binary DAC misses
-       (doc/failures/dac-binary-mismatch.md, pending ``dac_mismatch``).
+       sample over all 256 codes at tt and ss, -40 C. In 30 samples each no step has the wrong
+       sign and the worst is +0.105 LSB (commit e934c44, doc/failures/dac-binary-mismatch.md).
    * - R16
      - Single 64-fin mirrors set every high time against every low time, so their mismatch moves
        the duty.
@@ -298,7 +299,7 @@ is not built yet, the finding is also an open row of ``signoff/pending``.
      - A separate tracking DAC would cost range at ss and CPU in every loop run.
      - serious
      - No separate tracking DAC.
-     - Comes with the segmented DAC and the search (pending ``sequencer``).
+     - The segmented DAC is built (R15). The search is pending (``sequencer``).
    * - R24
      - The CPU time of the loop runs exceeded the 30-minute aim of CI.
      - serious
