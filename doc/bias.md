@@ -140,23 +140,24 @@ hold loop and output mirrors), and the binary DAC's samples spread by 23 % on 21
 
 ### Band plan and loop gain
 
-`signoff sim signoff/kielo.toml blocks --corner tt` (600 MHz) gave these figures on e934c44 and on
-d474053, the binary DAC.
+`signoff sim signoff/kielo.toml blocks --corner tt` and `--corner ss` (600 MHz) gave these figures
+on e934c44 and on d474053, the binary DAC.
 
-| Figure | Binary DAC, d474053 | Conductance DAC, e934c44 |
-|---|---|---|
-| Lowest and highest output (GHz) | 1.589, 5.228 | 1.591, 5.234 |
-| Least band overlap (%) | 25.70 | 25.63 |
-| Span of band 0 and band 4 | 1.530, 1.531 | 1.529, 1.530 |
-| Band and code at the probe | 3, 110 | 3, 110 |
-| g (1/V) | 0.567 | 0.556 |
-| a at the probe, least and most over the band ends | 0.240, 0.215, 0.280 | 0.235, 0.210, 0.276 |
-| K_line at the probe, code 0 and code 255 of band 3 (ps/mV) | 0.840, 1.024, 0.632 | 0.822, 0.999, 0.622 |
-| Line drift from 25 to 125 C, and from 0.70 to 0.665 V (%) | -1.51, +0.30 | -2.09, +0.28 |
+| Figure | tt, binary DAC | tt, conductance DAC | ss, binary DAC | ss, conductance DAC |
+|---|---|---|---|---|
+| Lowest and highest output (GHz) | 1.589, 5.228 | 1.591, 5.234 | 1.265, 4.281 | 1.272, 4.299 |
+| Least band overlap (%) | 25.70 | 25.63 | 18.20 | 17.97 |
+| Span of band 0 and band 4 | 1.530, 1.531 | 1.529, 1.530 | 1.456, 1.462 | 1.453, 1.459 |
+| Band and code at the probe | 3, 110 | 3, 110 | 2, 125 | 2, 121 |
+| g (1/V) | 0.567 | 0.556 | 0.625 | 0.576 |
+| a at the probe, least and most over the band ends | 0.240, 0.215, 0.280 | 0.235, 0.210, 0.276 | 0.259, 0.221, 0.320 | 0.239, 0.205, 0.301 |
+| K_line at the probe (ps/mV) | 0.840 | 0.822 | 0.836 | 0.773 |
+| Line drift to the other temperature, and to the other supply (%) | -1.51, +0.30 | -2.09, +0.28 | -1.13, -1.36 | -0.77, -1.32 |
 
-The band plan is unchanged. g, a and K_line are about 2 % lower because of the hold loop's
-finite gain, and the line at fixed codes runs 0.6 % faster at 125 C because that gain is lowest
-hot.
+The band plan is unchanged. g, a and K_line are 2 % lower at tt and 8 % lower at ss, because the
+hold loop's gain is finite and lowest hot. Its output resistance is that of single 20 nm devices, and
+series-pair loads would raise it if the loop gain needs the margin back. The line at fixed codes
+runs 0.6 % faster at 125 C at tt for the same reason.
 
 ## Ports
 
