@@ -2,7 +2,6 @@
 # Bias DAC mismatch bench
 import argparse
 import pathlib
-import re
 import sys
 
 import numpy as np
