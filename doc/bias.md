@@ -159,6 +159,12 @@ hold loop's gain is finite and lowest hot. Its output resistance is that of sing
 series-pair loads would raise it if the loop gain needs the margin back. The line at fixed codes
 runs 0.6 % faster at 125 C at tt for the same reason.
 
+One loop run, `python3 benches/kielo_bench.py loop --corner tt --fref 6e8 --wake-error 50`, on
+e934c44 and on d474053 gave the same lock (10 and 13 cycles from the wake and from the fall of
+STBY), a settled phase of -0.72 against -0.69 ps, the model within 8.75 against 8.79 % of the
+transistors on the step, a of 0.219 against 0.223 from the phase decay and 7.92 against 7.90 mW.
+The deck has 1007 devices against 1013.
+
 ## Ports
 
 | Port | Direction | Function |
