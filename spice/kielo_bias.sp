@@ -73,7 +73,9 @@ CFFP SUM VBP {80f*cspread}
 * VN is the 200-unit branch over RN, 0.15 V at tt. The DAC current is VN over a switched
 * conductance, so the law I_DAC = I_u (384 + code) is a ratio of ideal resistors. Transistor units
 * are not used, because a one-fin unit at 100 nA spreads by 1.2 units at -40 C and a 64-unit carry
-* would need about 1650 fins a unit to stay within one LSB.
+* would need about 1650 fins a unit to stay within one LSB. At the 100 nA a fin that hot leakage
+* allows, that costs 1650 times the current or a stack of eight devices in every leg. The unit
+* resistors must match within 3 % (one sigma), which the seeded mismatch bench does not model.
 RN NG VSS {7.53k*rspread} $ 200 units, 0.4 % over 1.5 Mohm / 200 for the switches and the hold loop
 
 * Hold SUMN on VN
