@@ -84,3 +84,33 @@ with the output buffer) have not changed since commit 3932f55, on which the whol
   `sign_flops_ss`. The searches that use the pair are not built yet.
 
 Every failure above is listed under `crossings` in signoff/pending.
+
+## The loop at the crossings
+
+The line is slowest at ss and -40 C and fastest at ff and 125 C. The loop bench is run there at
+both supplies, both references and both wake signs, sixteen runs in all, with:
+
+```
+make loop-crossings
+```
+
+which calls `python3 benches/loop_crossings.py`. It runs `JOBS` loop benches at a time (2 unless
+you set it), each in its own folder under `build/loop_crossings/`, keeps every run's figures, log
+and exit status there, and prints a table of the stored band and code, lock, relock, settled
+phase, duty error, power and CPU of every run. A run that exited with an error, printed a line
+that is not a figure, lacks a figure of the table or left more than 1 ps of decay is marked
+FAILED with its reason, and the script then exits with an error. `LOOP_ONLY` picks runs by the
+words of their names (for example `LOOP_ONLY=ff,125C,735mV,1000MHz,-50ps`), and
+`python3 benches/loop_crossings.py --collect` tabulates the folders without running them again.
+The table is also written to `summary.md` in that folder.
+
+Two of the sixteen runs were made on commit 6bea4d0:
+
+| Run | Band, code | Lock, relock (cycles) | Settled phase (ps) | a, blocks and decay | Bandwidth over f_ref | Model against transistors (%) | Duty error (%) | Power (mW) | One core (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 0.665 V, 600 MHz, +50 ps | 2, 102 | 14, 17 | -0.28 | 0.153, 0.155 | 0.0268 | 5.3 | 1.33 | 6.22 | 1306 |
+| ff, 125 C, 0.735 V, 1 GHz, -50 ps | 1, 73 | 4, 7 | -2.51 | 0.454, 0.564 | 0.132 | 21.0 | 1.44 | 10.52 | 525 |
+
+Both settle. At ff and 125 C the loop gain is over the design's 0.40, and the bandwidth and the
+model's step error are over the limits that the corners' rows apply
+(doc/failures/loop-crossing-ff-hot-gain.md). The other fourteen runs follow the new DAC and pump.
