@@ -27,26 +27,32 @@ not rows of the specification, which the loop bench judges at the three corners.
 
 ## Results
 
-The blocks that changed in this revision (reference buffer, line, pump, PFD with pump, bias) were
-run on the netlists of commit e01c659 (`python3 benches/crossings.py --blocks
-refbuf,line,cp,pfdcp,bias`, build/crossings2), and their tables are kept in
-doc/crossings_tables.md. The pump and the PFD with the pump ran again on commit 1133f76, and
-the PFD and the sign flops on commit a4d2d67 (doc/crossings_pump_tables.md, build/crossings_cp
-and build/crossings_pfd). The other blocks (window comparator, divider, combiner with the output
-buffer) have not changed since commit 3932f55, on which the whole set ran (build/crossings). The divider was run again at tt, ss and ss_cold after its bench was mended.
+Every block ran again on the present netlists. The reference buffer ran on commit ef61c94 with its
+bench on the loop bias and the product's loads (`python3 benches/crossings.py --blocks refbuf`).
+The line, the PFD, the window comparator, the sign flops, the divider and the combiner with the
+output buffer ran on commit d474053 (`--blocks refbuf,line,pfd,wcomp,rtflop,div4,combiner`), whose
+netlists of those blocks are those of this revision. The pump and the PFD with the pump ran on
+commit 1133f76 and the PFD and the sign flops again on commit a4d2d67, after the replica-biased pump
+and the PFD's new output inverters (doc/crossings_pump_tables.md). The bias with the segmented DAC
+ran on commit f1634bf (`--blocks bias`). Each table is in the `summary.md` that the script writes.
 
 | Block | tt | ss | ff | ss_cold | ff_hot_lowv | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|---|---|
-| refbuf | pass | bench counts one edge early | pass | pass | pass | pass | pass |
-| line | pass | cells alternate by 16 % | no operating point | pass | cells alternate by 16 % | no operating point | pass |
+| refbuf | pass | pass | pass | pass | pass | pass | pass |
+| line | pass | pass | pass | pass | pass | pass | pass |
 | pfd | pass | pass | pass | pass | pass | pass | pass |
 | cp | pass | pass | pass | pass | pass | pass | pass |
 | pfd and cp | pass | pass | pass | pass | pass | pass | pass |
-| bias | pass | pass | pass | g 0.82 /V | no run (time step) | pass | pass |
+| bias | pass | pass | pass | pass | pass | pass | pass |
 | wcomp | pass | pass | pass | pass | pass | pass | pass |
 | rtflop | pass | sign pair from 8 ps | pass | pass | pass | pass | pass |
-| div4 | pass | pass | pass | pass after the bench fix | pass | pass | pass |
+| div4 | pass | pass | pass | pass | pass | pass | pass |
 | combiner and obuf | pass | pass | pass | pass | pass | pass | pass |
+
+The first gated edge of the reference buffer, timed at BUF0N as the PFD sees it, sits -1.13 to
++0.58 ps from a steady edge at 1 GHz. g of the bias stays within 0.528 to 0.639 /V at every
+condition and code. The sign flops at ss still need 8 ps of phase error for a reliable pair
+(pending `sign_flops_ss`).
 
 ## What failed and what was done
 
@@ -57,15 +63,19 @@ buffer) have not changed since commit 3932f55, on which the whole set ran (build
 - **Line bench, ff and ff_rc_high.** With the rail restore stacks and the stronger band parts of
   the first-edge work, the line alone finds no operating point at -40 C, as the tuning decks do
   (doc/failures/line-ff-operating-point.md). The blocks bench starts its tuning runs from a quiet
-  transient there and the loop bench from a supply ramp; this bench does neither yet.
+  transient there and the loop bench from a supply ramp. On the coupled line of commit d474053
+  the line bench finds its operating point and passes at every condition.
 - **Line bench, ss and ff_hot_lowv.** The single edge that this bench launches from a DC start
   now runs alternately fast and slow through the cells (87 and 63 ps at ss, where the criterion is
   10 % of the mean of cells 2 to 7). The loop at ss, where the line runs at its reference, gives
   duty errors of 1.2 to 1.7 %, so the alternation belongs to the first edge from a DC state with
-  the restore stacks; it was not investigated further and stays listed.
-- **Reference buffer, ss.** The bench's measures take an edge one period early at ss (-904.9 ps
-  from REF to TAP0P), so none of its figures there can be read. The other conditions give a first
-  gated edge within 0.2 ps of steady, where ff read -2.87 ps before the first-edge work.
+  the restore stacks. The coupled line of commit d474053 runs every cell within 10 % at every
+  condition.
+- **Reference buffer, every condition.** On commit d474053 the bench still biased the buffer and
+  two cells from a 25 uA stand-in into 8-fin diodes, far from the product's bias, and read first
+  gated edges 3 to 17 ps off. It now runs on kielo_bias with VC at VMID, the whole line, the
+  combiner, the PFD and the flops as loads, with the line placed within 2 % of the period, and
+  passes at every condition (doc/failures/bench-refbuf-standin-bias.md).
 - **Pump and PFD, low pump current.** The 48-fin pump without a replica gave 3.3 ps of I_cp of
   net charge at zero phase error at ff, 9.3 ps at ss_cold and 7.6 ps at ff_rc_high at 600 MHz,
   and -1.7 to -1.8 ps on matched 30 ps pulses at ff. The replica-biased pump and the PFD's new
@@ -80,12 +90,12 @@ buffer) have not changed since commit 3932f55, on which the whole set ran (build
   at 50.0 % duty. The bench now starts with CK high (doc/failures/bench-div4-start.md).
 - **Bias, ss_cold and ff_hot_lowv.** g is 0.82 /V at ss_cold against the 0.45 to 0.75 budget, the
   temperature coefficient of the reference current (design review R25, `bias_temperature`). At
-  ff_hot_lowv the bias bench's transient stopped on its time step with the faster VC path; it was
-  not rerun.
+  ff_hot_lowv the bias bench's transient stopped on its time step with the faster VC path. The
+  diode-referenced bias with the segmented DAC (commit f1634bf) passes at every condition.
 - **Sign flops, ss.** The sign pair is correct from 8 ps (budget 6 ps), as recorded in
   `sign_flops_ss`. The searches that use the pair are not built yet.
 
-Every failure above is listed under `crossings` in signoff/pending.
+The sign flops at ss are listed as `sign_flops_ss` in signoff/pending.
 
 ## The loop at the crossings
 
@@ -115,4 +125,7 @@ Two of the sixteen runs were made on commit 6bea4d0:
 
 Both settle. At ff and 125 C the loop gain is over the design's 0.40, and the bandwidth and the
 model's step error are over the limits that the corners' rows apply
-(doc/failures/loop-crossing-ff-hot-gain.md). The other fourteen runs follow the new DAC and pump.
+(doc/failures/loop-crossing-ff-hot-gain.md). Those two runs had the earlier pump and DAC. The
+sixteen runs on the replica-biased pump and the segmented DAC were started and stopped unfinished,
+because each takes 8 to 22 minutes of one core in the stock ngspice and they would not end before
+the clean-clone CI run; they are listed under `crossings` in signoff/pending.
