@@ -129,7 +129,10 @@ Cases from the second review
      - not built yet
      - Budget drift over temperature and supply and choose the move threshold to keep headroom at
        both DAC ends.
-     - Comes with the sequencer and a drift ramp in the model (pending).
+     - The blocks bench prints the worst headroom over the reference range and the drift at its
+       condition: 10.9, 7.5 and 10.6 % of headroom against 2.4, 2.1 and 4.0 % of drift at tt, ss and
+       ff (clean-clone ``signoff run signoff/kielo.toml`` of commit f1634bf). The move threshold and
+       the drift ramp come with the sequencer and the model (pending ``drift_ramp_case``).
    * - C5
      - A frozen lock detector kept LOCK high through standby, or the normal count made it 128
        reference cycles late after wake.
@@ -334,7 +337,9 @@ is not built yet, the finding is also an open row of ``signoff/pending``.
        benches find their band and code from a probe edge at their own condition.
      - The range bench's rows at ss, -40 C and ff, 125 C, both supplies: 1.22 to 2.25 GHz lowest, 4.53
        to 6.27 GHz highest, at least 22.0 % overlap, every band passing an edge, in the clean-clone ``signoff run signoff/kielo.toml`` of commit 616a383.
-       ``make loop-crossings`` is not built yet (pending ``crossings``).
+       ``make loop-crossings`` runs the loop at both crossings with both supplies; two of its
+       sixteen runs were made on commit 6bea4d0, and at ff, 125 C and 1 GHz a reads 0.564 (pending
+       ``crossings``, doc/crossings.md).
    * - R27
      - Keepers at a tenth of the inverter let the P and N halves part by more than 30 ps at tap 8 in a
        quarter of the samples.
@@ -383,8 +388,9 @@ is not built yet, the finding is also an open row of ``signoff/pending``.
      - serious
      - The drift is held near 1 % in the middle of the bands by the diode-referenced bias; the search
        and its move threshold come with the sequencer.
-     - ``benches/line_drift.py`` and the blocks bench's drift figures (R25); the model and cocotb drift
-       ramp come with the logic (pending ``line_drift_band_ends``, ``sequencer``).
+     - ``benches/line_drift.py`` and the blocks bench's drift and headroom figures: the drift is at
+       most 0.38 of the worst headroom at tt, ss and ff (commit f1634bf, README); the model and
+       cocotb drift ramp come with the logic (pending ``line_drift_band_ends``, ``drift_ramp_case``).
    * - R33
      - A cross-coupled pair whose current does not follow the bias widens the span and raises a.
      - serious
@@ -410,8 +416,10 @@ is not built yet, the finding is also an open row of ``signoff/pending``.
      - minor
      - The fault is aimed at the range bench's row, the ff tuning runs start from 5 ps quiet steps,
        every DAC end runs as one transient, and the pump currents come from short transients.
-     - CI prints its total CPU time; the benches took 2735 s of one core in this session's build
-       (about 270 core-minutes in CI's) in that run (pending ``loop_cpu_time``).
+     - CI prints its total CPU time; the benches took 2735 s of one core in a faster build than
+       CI's in the run of commit 616a383, and CI took 3099 s on 8 cores. The blocks bench now runs
+       about half the time points and the loop runs 9 to 22 % fewer (doc/failures/bench-blocks-cpu.md,
+       doc/failures/bench-loop-cpu.md); CI stays over its aim (pending ``loop_cpu_time``).
    * - R37
      - Equal tap buffers with unequal loads delay differently, and the pump's amplifier and the
        reference need a known start.

@@ -38,55 +38,85 @@ reference cycle, a = K_line I_cp / C_c, is set by ratios of mirrors and capacito
 
 ## Results
 
-Every figure below is from transistors (the schematic, no layout), from the clean-clone
-`signoff run signoff/kielo.toml` of commit 616a383, whose netlists and benches are those of this
-revision. Every binding row that has a bench is met at every corner, reference and wake sign.
-The loop bench (`python3 benches/kielo_bench.py loop`) starts in standby with its stored codes, waits
-until VC has settled on VMID, wakes with the line's delay set E away from the reference period, and
-runs with every analog block as transistors and the logic in Icarus through ngspice's d_cosim. It
-checks its own settling every two reference cycles from the sixteenth after wake. The phase is
-timed at the buffered TAP0N and TAP8N, which the PFD compares.
+Every figure below is from transistors (the schematic, no layout). The loop bench
+(`python3 benches/kielo_bench.py loop`) starts in standby with its stored codes, waits until VC has
+settled on VMID, wakes with the line's delay set E away from the reference period, and runs with
+every analog block as transistors and the logic in Icarus through ngspice's d_cosim. It checks its
+own settling every two reference cycles from the sixteenth after wake. The phase is timed at the
+buffered TAP0N and TAP8N, which the PFD compares.
+
+The table gives the twelve loop runs on the replica-biased pump and the PFD's present output stage
+(`python3 benches/kielo_bench.py loop --corner C --fref F --wake-error E` on the netlists of commit
+13f9b30, CPU in the stock ngspice build). The segmented DAC and the bench's CPU cuts came after.
+Six of the runs were made again in a clean-clone `signoff run signoff/kielo.toml` of commit f1634bf,
+which has the netlists and benches of this revision, before that run was stopped for time: tt at
+both references and signs, and ss at -50 ps at both references. They settle within 0.03 ps of the
+table, lock in the same cycles or one more, and give the same power within 0.01 mW.
 
 | Figure | Limit | tt 600 MHz +50 / -50 ps | tt 1 GHz +50 / -50 ps | ss 600 MHz +50 / -50 ps | ss 1 GHz +50 / -50 ps | ff 600 MHz +50 / -50 ps | ff 1 GHz +50 / -50 ps |
 |---|---|---|---|---|---|---|---|
-| First phase error (ps) | within a fifth of E | +47.4 / -52.6 | +51.9 / -52.5 | +47.1 / -54.0 | +49.4 / -59.1 | +41.2 / -54.2 | +48.4 / -54.7 |
-| Lock (reference cycles) | 30 | 10 / 7 | 8 / 6 | 8 / 7 | 6 / 6 | 10 / 9 | 9 / 6 |
-| Relock from the fall of STBY (cycles) | 30 | 13 / 10 | 11 / 9 | 11 / 10 | 9 / 9 | 13 / 12 | 12 / 9 |
-| Settled phase (ps) | 10 | -0.7 / -4.9 | +2.1 / -3.9 | +1.8 / -3.0 | +5.1 / -5.5 | -1.5 / -5.6 | +1.6 / -5.2 |
-| Loop bandwidth over f_ref | 1/60 to 1/10 | 0.040 / 0.049 | 0.055 / 0.068 | 0.053 / 0.059 | 0.071 / 0.080 | 0.034 / 0.042 | 0.040 / 0.067 |
-| Model against transistors on the step (%) | 20 | 8.8 / 4.6 | 11.2 / 9.2 | 13.2 / 8.2 | 18.8 / 14.4 | 6.0 / 3.7 | 8.4 / 6.5 |
-| Worst output duty error (%) | 3 at 1 GHz | 1.1 / 1.0 | 1.2 / 1.7 | 2.1 / 1.9 | 1.8 / 0.7 | 2.2 / 2.2 | 2.1 / 2.3 |
-| Supply power, locked (mW) | 13 at 1 GHz, tt | 7.9 / 7.9 | 9.4 / 8.1 | 6.1 / 6.1 | 7.1 / 7.1 | 9.9 / 9.9 | 12.2 / 10.6 |
-| Standby power over active (%) | 10 (stretch) | 28.7 / 30.6 | 28.1 / 30.5 | 28.5 / 30.6 | 29.2 / 32.9 | 28.7 / 30.5 | 27.8 / 30.2 |
-| a from block runs / from the phase decay | 0.15 to 0.40 (design) | 0.23 / 0.22, 0.25 / 0.26 | 0.25 / 0.29, 0.31 / 0.35 | 0.25 / 0.28, 0.27 / 0.31 | 0.26 / 0.36, 0.31 / 0.39 | 0.21 / 0.19, 0.23 / 0.23 | 0.24 / 0.22, 0.31 / 0.34 |
-| Reference cycles run after wake | | 32 / 28 | 24 / 22 | 24 / 22 | 20 / 20 | 36 / 36 | 32 / 24 |
-| One core (s) | | 116 / 106 | 71 / 73 | 102 / 103 | 76 / 67 | 149 / 182 | 123 / 114 |
+| Lock (reference cycles) | 30 | 9 / 8 | 7 / 6 | 8 / 7 | 6 / 6 | 10 / 9 | 8 / 7 |
+| Relock from the fall of STBY (cycles) | 30 | 12 / 11 | 10 / 9 | 11 / 10 | 9 / 9 | 13 / 12 | 11 / 10 |
+| Settled phase (ps) | 10 (5 design) | -1.88 / -1.20 | +0.04 / +0.76 | -0.10 / -0.12 | +1.63 / +1.65 | -4.85 / -4.00 | -1.45 / -0.07 |
+| Settled phases of the two signs apart (ps) | 1 (design) | 0.68 | 0.72 | 0.02 | 0.02 | 0.85 | 1.38 |
+| Model against transistors on the step (%) | 20 | 9.6 / 5.4 | 12.0 / 9.2 | 14.0 / 8.6 | 19.97 / 14.4 | 7.2 / 4.6 | 8.6 / 7.3 |
+| Worst output duty error (%) | 3 at 1 GHz | 1.09 / 1.09 | 1.21 / 1.62 | 1.87 / 1.87 | 1.11 / 1.10 | 2.20 / 2.19 | 2.02 / 2.33 |
+| Supply power, locked (mW) | 13 at 1 GHz, tt | 7.92 / 7.91 | 9.42 / 8.07 | 6.15 / 6.14 | 7.13 / 7.11 | 9.93 / 9.93 | 12.18 / 10.63 |
+| Locked line against a tuning run at the same VC (ps) | 1 (design) | -0.24 / -0.10 | -0.18 / -0.17 | -0.64 / -0.42 | -0.59 / -0.67 | -0.37 / -0.17 | -0.31 / -0.20 |
+| One core, stock ngspice (s) | | 746 / 710 | 427 / 382 | 584 / 724 | 498 / 456 | 1271 / 1436 | 627 / 926 |
 
-The duty error is judged at 1 GHz only and power at tt only. In these runs the two wake signs
-settle 4 to 11 ps apart, because UP and DN parted at the ends of the VC span, and the settled phase
-at ff, 600 MHz and -50 ps is 5.6 ps against the 5 ps design target. The replica-biased pump that
-followed keeps UP and DN within 1.6 % over the span, and its loop runs settle 0.02 to 1.38 ps apart
-with the worst settled phase at -4.85 ps (doc/pfd_cp.md, pending `wake_sign_spread` and
-`static_phase_margin`); this table has not been run on it. The loop deck had 1013 devices and has
-1030 with that pump. The first edge after standby sits 0.4 to 4.1 ps off the steady delay in these runs,
-which the model carries (pending `line_first_edge`).
+The loop bandwidth is 0.038 to 0.087 of the reference in every run, inside 1/60 to 1/10. The duty
+error is judged at 1 GHz only and power at tt only. Standby draws 28 to 33 % of active power, over
+the 10 % stretch goal (pending `standby_power`). The two wake signs settle within 1 ps of each other
+except at ff and 1 GHz, 1.38 ps (pending `wake_sign_spread`). The model's step error at ss, 1 GHz and
++50 ps is 19.97 % against 20 %. The pump still moves VC by 1 to 5.5 mV around each pulse, but the
+locked line follows it by under 1 ps. The loop deck has 1024 devices. The first edge after standby
+sits off the steady delay, which the model carries (pending `line_first_edge`).
+
+The PFD and pump bench (`signoff sim signoff/kielo.toml pfd_cp`) holds VC at VMID and VMID +- 100 mV,
+drives the PFD with matched edges and takes the net charge per cycle at zero phase error over I_cp.
+A planted UP source that no longer matches the replica reads 11.7 ps at tt and is caught by its row.
+
+| Corner | VMID - 100 mV | VMID | VMID + 100 mV | Limit |
+|---|---|---|---|---|
+| tt | +0.25 | +0.53 | +0.45 | 1.5 ps |
+| ss | +0.17 | -0.00 | -0.74 | 1.5 ps |
+| ff | +0.67 | +1.39 | +1.09 | 1.5 ps |
+
+UP and DN agree within 1.55 % over VMID +- 150 mV at tt, ss, ff, ss at -40 C and ff at 125 C
+(`python3 benches/pump_span.py`, commit 1235bc1). The segmented DAC steps the right way in every
+one of 30 seeded samples at tt and at ss, -40 C, with a worst step of +0.105 LSB (`make
+dac-mismatch`, commit e934c44). Its units are ideal resistors, whose matching the kit cannot model
+(doc/bias.md, pending `dac_unit_matching`).
 
 The blocks bench (`python3 benches/kielo_bench.py blocks`) measures every band end at its own
-delay, K_line and a at both DAC ends of every band, g, the first edge where a band reaches the
-reference, and the drift of the locked line's delay at that band and code to the other end of the
-temperature range and of the supply. The range bench (`python3 benches/kielo_bench.py range`) times
-the band ends alone at the two crossings where the line is slowest and fastest, at both supplies.
-Both find their band and code from a probe edge at their own condition.
+delay, g, and the drift of the locked line's delay at the band and code of a 600 MHz lock to the
+other end of the temperature range and of the supply. From the band ends it finds the worst DAC
+headroom that the search leaves over the reference range (a period at the middle of each band
+overlap and at the two reference ends) and compares it with the drift. K_line and a at both DAC
+ends of every band and the first edge after standby are measured by `make gains`, outside CI, which
+has not been run on this revision. The
+range bench (`python3 benches/kielo_bench.py range`) times the band ends alone at the two crossings
+where the line is slowest and fastest, at both supplies. Both find their band and code from a probe
+edge at their own condition. The first three rows come from the clean-clone `signoff run
+signoff/kielo.toml` of commit f1634bf (stock ngspice), the other four from that of commit 616a383,
+whose line is that of this revision.
 
-| Condition | Lowest output (GHz) | Highest output (GHz) | Least band overlap (%) | Spans | a over the band ends | g (/V) | Drift to the other temperature, supply (%) | One core (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.59 | 5.23 | 25.7 | 1.530 to 1.531 | 0.21 to 0.28 | 0.567 | -1.51 at 125 C, +0.30 at 0.665 V | 139 |
-| ss | 1.26 | 4.28 | 18.2 | 1.456 to 1.462 | 0.22 to 0.32 | 0.625 | -1.13 at -40 C, -1.36 at 0.735 V | 166 |
-| ff | 2.14 | 6.53 | 30.8 | 1.559 to 1.560 | 0.23 to 0.31 | 0.530 | -3.18 at 125 C, -0.14 at 0.665 V | 200 |
-| ss, -40 C, 0.665 V | 1.22 | 4.53 | 24.4 | 1.548 to 1.550 | | | | 100 |
-| ss, -40 C, 0.735 V | 1.23 | 4.54 | 26.0 | 1.563 to 1.564 | | | | 119 |
-| ff, 125 C, 0.665 V | 2.22 | 6.22 | 22.0 | 1.447 to 1.453 | | | | 122 |
-| ff, 125 C, 0.735 V | 2.25 | 6.27 | 22.8 | 1.451 to 1.458 | | | | 119 |
+| Condition | Lowest output (GHz) | Highest output (GHz) | Least band overlap (%) | Spans | g (/V) | Drift to the other temperature, supply (%) | Worst headroom (%) | Drift over headroom | One core (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.59 | 5.23 | 25.6 | 1.528 to 1.530 | 0.556 | -2.09 at 125 C, +0.28 at 0.665 V | 10.9 | 0.22 | 475 |
+| ss | 1.27 | 4.30 | 18.0 | 1.455 to 1.460 | 0.576 | -0.77 at -40 C, -1.32 at 0.735 V | 7.5 | 0.28 | 517 |
+| ff | 2.14 | 6.54 | 30.7 | 1.556 to 1.559 | 0.522 | -3.78 at 125 C, -0.23 at 0.665 V | 10.6 | 0.38 | 733 |
+| ss, -40 C, 0.665 V | 1.22 | 4.53 | 24.4 | 1.548 to 1.550 | | | | | 100 (session build) |
+| ss, -40 C, 0.735 V | 1.23 | 4.54 | 26.0 | 1.563 to 1.564 | | | | | 119 (session build) |
+| ff, 125 C, 0.665 V | 2.22 | 6.22 | 22.0 | 1.447 to 1.453 | | | | | 122 (session build) |
+| ff, 125 C, 0.735 V | 2.25 | 6.27 | 22.8 | 1.451 to 1.458 | | | | | 119 (session build) |
+
+The worst headroom covers the drift with more than a quarter to spare at every corner. At ss the
+1 GHz end sits 7.5 % from band 0's fast end, under the search's 8 % move threshold, with no faster
+band to move to. At ff the drift to 125 C reads -3.78 %, against -3.18 % in the run of commit
+616a383, because the segmented DAC's current falls less hot than the mirror DAC's did (pending
+`line_drift_band_ends`).
 
 Every band passes an edge at both DAC ends at every condition above. The tuning decks have no DC
 operating point at ff and at ss, -40 C, so their runs there start from a 12 ns quiet transient
@@ -123,10 +153,11 @@ on commit 226c4c5, whose netlists are those of 616a383):
 | P/N skew at tap 8, rms and worst (ps) | 3.37, -10.07 | 3.27, -10.29 |
 | Output duty sigma, worst cycle (points) | 0.76 | 0.94 |
 
-The whole run took 9.5 minutes on 8 cores in this session's ngspice build and 2735 s of one core
-in its benches (46 core-minutes). CI's stock ngspice is 6 to 10 times slower, so CI takes about
-270 core-minutes, over its aim of 200, and the blocks bench and the ff loop runs are over their
-per-run aims (pending `loop_cpu_time`).
+The clean-clone run of commit 616a383 took 2735 s of one core in its benches in a faster ngspice
+build than CI's, and CI took 3099 s on 8 cores for it. The blocks bench now costs about half of
+what it did and a loop run 9 to 22 % fewer time points (doc/failures/bench-blocks-cpu.md,
+doc/failures/bench-loop-cpu.md), but CI stays over its aim of 30 minutes and 200 core-minutes
+(pending `loop_cpu_time`).
 
 Rows that are not met, and parts that are not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints at the end of every run.
