@@ -185,9 +185,9 @@ def initial(tag, offset, pfd, pump):
     return f".ic {text} v(vc_{tag})={{vdd/2+{offset:.6g}}}"
 
 
-def charge_deck(period, icp, offset, tag, error, hold, pfd, pump):
+def charge_deck(period, icp, offset, tag, error, hold, pfd, pump, cycles=CYCLES):
     """One PFD and pump at a phase error, from the PFD's reset state and the pump's idle state."""
-    stop = window(period, CYCLES)[1]
+    stop = window(period, cycles)[1]
     lines = ["* PFD and pump charge per cycle", ".include header.spice", ".include cells.spice",
              "vdd vdd 0 {vdd}", "vmid vmid 0 {vdd/2}", "vlow low 0 0",
              "evc vc0 0 vmid 0 1", f"voff vc vc0 {offset:.6g}",
@@ -209,11 +209,11 @@ def charge_deck(period, icp, offset, tag, error, hold, pfd, pump):
 
     # charge over the last two cycles, the amplifier's output, pulses and switch gate swing
     half = "{vdd/2}"
-    late = f"td={edge_time(period, CYCLES) - period / 4:.6e}"
-    start, end = window(period, CYCLES)
+    late = f"td={edge_time(period, cycles) - period / 4:.6e}"
+    start, end = window(period, cycles)
     span = f"from={start:.6e} to={end - 1e-12:.6e}"
     if tag != "f":
-        for cycle in (CYCLES - 1, CYCLES):
+        for cycle in (cycles - 1, cycles):
             first, last = window(period, cycle)
             lines.append(f".meas tran q_{tag}_{cycle} integ i(vsense_{tag}) from={first:.6e} to={last:.6e}")
         lines.append(f".meas tran vbp_{tag} find v(xc{tag}.vbp) at={end - 1e-12:.6e}")

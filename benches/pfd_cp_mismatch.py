@@ -24,6 +24,10 @@ CLOSE_PS = 0.25
 SECANT_STEPS = 3
 FURTHEST_PS = 60.0
 
+# A sample far off balance moves its dummy node for longer, so a copy whose charge has not
+# settled by the last of the usual cycles is run again over more cycles.
+LONG_CYCLES = 8
+
 
 class BenchError(RuntimeError):
     pass
@@ -41,9 +45,9 @@ def tag_for(error):
     return ("m" if error < 0 else "p") + f"{abs(error):.2f}".replace(".", "_")
 
 
-def charge_at(found, tag, icp, vdd):
+def charge_at(found, tag, icp, vdd, cycles=pfd_cp.CYCLES):
     """Charge per cycle into VC of one held copy, with the failures that void it."""
-    names = [f"q_{tag}_{pfd_cp.CYCLES - 1}", f"q_{tag}_{pfd_cp.CYCLES}", f"vbp_{tag}", f"vbp0_{tag}",
+    names = [f"q_{tag}_{cycles - 1}", f"q_{tag}_{cycles}", f"vbp_{tag}", f"vbp0_{tag}",
              f"upmax_{tag}", f"dnmax_{tag}", f"upbmin_{tag}", f"dnbmin_{tag}"]
     missing = [name for name in names if name not in found]
     if missing:
@@ -67,21 +71,22 @@ def charge_at(found, tag, icp, vdd):
 def zero_phase(points, icp):
     """Phase error in s at which the charge per cycle is zero, from the measured (error, charge) points.
 
-    Inside the bracket the two nearest points either side are joined by a line. Outside it, the
-    point nearest the zero must lie within CLOSE_PS of I_cp of it, or None is returned so that
-    another run is made. Raises when the charge does not rise with the error.
+    Two points either side of the zero and no further apart than the bracket are joined by a
+    line. Otherwise the point nearest the zero must lie within CLOSE_PS of I_cp of it, and the
+    line through it and the next nearest point is used. None asks for another run. Raises
+    when the charge does not rise with the error.
     """
     ordered = sorted(points.items())
     for (low, q_low), (high, q_high) in zip(ordered, ordered[1:]):
         if q_high <= q_low:
             raise BenchError(f"charge falls from {low * 1e12:+.2f} to {high * 1e12:+.2f} ps")
+    width = (max(BRACKET_PS) - min(BRACKET_PS)) * 1e-12 * (1 + 1e-9)
     for (low, q_low), (high, q_high) in zip(ordered, ordered[1:]):
-        if q_low <= 0 <= q_high:
+        if q_low <= 0 <= q_high and high - low <= width:
             return low - q_low * (high - low) / (q_high - q_low)
-    nearest = min(ordered, key=lambda point: abs(point[1]))
-    if abs(nearest[1]) <= CLOSE_PS * 1e-12 * icp:
-        (low, q_low), (high, q_high) = ordered[:2] if nearest == ordered[0] else ordered[-2:]
-        return low - q_low * (high - low) / (q_high - q_low)
+    (e1, q1), (e2, q2) = sorted(ordered, key=lambda point: abs(point[1]))[:2]
+    if abs(q1) <= CLOSE_PS * 1e-12 * icp:
+        return e1 - q1 * (e2 - e1) / (q2 - q1)
     return None
 
 
@@ -133,12 +138,16 @@ class Sample:
 
         def charge(error):
             tag = tag_for(error * 1e12)
-            deck = pfd_cp.charge_deck(period, self.icp, 0.0, tag, error * 1e12, held(tag), pfd, pump)
-            found = measures(pfd_cp.simulate(self.folder, f"charge_{tag}.sp", deck, self.cpu))
-            value, failures = charge_at(found, tag, mean, self.setting["vdd"])
-            if failures:
-                raise BenchError(f"{error * 1e12:+.2f} ps: " + "; ".join(failures))
-            points[error] = value
+            for cycles in (pfd_cp.CYCLES, LONG_CYCLES):
+                deck = pfd_cp.charge_deck(period, self.icp, 0.0, tag, error * 1e12, held(tag), pfd, pump, cycles)
+                found = measures(pfd_cp.simulate(self.folder, f"charge_{tag}.sp", deck, self.cpu))
+                value, failures = charge_at(found, tag, mean, self.setting["vdd"], cycles)
+                if not failures:
+                    points[error] = value
+                    return
+                progress(f"sample {self.index:2d} at {error * 1e12:+.2f} ps over {cycles} cycles: "
+                         + "; ".join(failures))
+            raise BenchError(f"{error * 1e12:+.2f} ps: " + "; ".join(failures))
 
         for error in BRACKET_PS:
             charge(error * 1e-12)
