@@ -15,6 +15,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.device_offsets import PUMP_SEEDS, OffsetError, offset_cells  # noqa: E402
 from benches.spicerun import CORNERS, SimulationError, prepare, run  # noqa: E402
 from model import measure  # noqa: E402
 from model import loop as loopmodel  # noqa: E402
@@ -180,19 +181,29 @@ class Setting:
             default = default.with_name(default.name + f"_{self.temp:+.0f}C_{self.vdd * 1e3:.0f}mV")
         if args.bench == "loop":
             default = default.with_name(default.name + f"_{self.wake_error * 1e12:+.0f}ps")
+        self.pump_sample = getattr(args, "pump_sample", None)
+        if self.pump_sample is not None:
+            default = default.with_name(default.name + f"_s{self.pump_sample:02d}")
         self.folder = pathlib.Path(values["DIR"] or default)
         self.cpu = 0.0
         self.fallback = known_start(self.corner, self.temp)
 
-    def simulate(self, name, text, allow=(), condition=None):
+    def simulate(self, name, text, allow=(), condition=None, seed=None):
         """Write one deck in its own folder, run it, and return the folder and the log.
 
-        condition moves the run's temperature or supply, as {"temp": ..., "vdd": ...}.
+        condition moves the run's temperature or supply, as {"temp": ..., "vdd": ...}. seed puts
+        seeded threshold offsets on every device of the PFD and pump in this deck's cells.spice.
         """
         folder = prepare(self.folder / name, self.corner, self.temp, self.vdd)
         if condition:
             header = folder / "header.spice"
             header.write_text(retarget_header(header.read_text(), **condition))
+        if seed is not None:
+            cells = folder / "cells.spice"
+            offset, counts = offset_cells(cells.read_text(), seed)
+            cells.write_text(offset)
+            progress(f"{name}: offsets of seed {seed} on " + ", ".join(f"{count} devices of {cell}"
+                                                                      for cell, count in counts.items()))
         deck = folder / f"{name}.sp"
         deck.write_text(text)
         return folder, metered_run(self, deck, folder, allow)
@@ -1437,6 +1448,11 @@ def loop(setting, plot=None):
     error = setting.wake_error
     figures = {"ref_period_ps": period * 1e12, "wake_error_ps": error * 1e12}
     progress(f"reference period {period * 1e12:.1f} ps, wake error {error * 1e12:+.1f} ps")
+    sample = setting.pump_sample
+    if sample is not None:
+        figures["pump_sample"] = sample
+        progress(f"PFD and pump sample {sample} (seed {PUMP_SEEDS[sample]}) in the loop deck, "
+                 "the block runs on the clean netlist")
 
     # Choose the stored codes and measure the gain there
     point = wake_point(setting, period, error)
@@ -1454,7 +1470,8 @@ def loop(setting, plot=None):
                    bw_ratio_blocks=measure.bandwidth_ratio(gain))
 
     # Run the whole deck from standby
-    folder = setting.folder / "loop"
+    name = "loop" if sample is None else f"loop_s{sample:02d}"
+    folder = setting.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     vvp = build_logic(folder)
     standby = standby_cycles(period, standby_time(setting.rspread, setting.cspread))
@@ -1477,7 +1494,8 @@ def loop(setting, plot=None):
                             first=(first + 0.5) * period, step=CHECK_STEP * period, checks=checks,
                             part=part, verdict=verdict, history=history, judge=judge,
                             signals=" ".join(LOOP_SIGNALS))
-    folder, log = setting.simulate("loop", text, allow=("simulation interrupted",))
+    folder, log = setting.simulate(name, text, allow=("simulation interrupted",),
+                                   seed=None if sample is None else PUMP_SEEDS[sample])
     for line in re.findall(r"(?m)^settling check.*$", log):
         progress(line)
     figures.update(analyse(folder / waves, setting.vdd, period, error, gain, point["first_offset"]))
@@ -1630,7 +1648,14 @@ def main():
     parser.add_argument("--vdd", type=float, help="supply in V instead of the corner's")
     parser.add_argument("--dir")
     parser.add_argument("--plot", help="PNG of the tuning curves (blocks, range) or the lock transient (loop)")
+    parser.add_argument("--pump-sample", type=int,
+                        help="loop only: seeded offsets of this PFD and pump sample in the loop deck")
     args = parser.parse_args()
+    if args.pump_sample is not None:
+        if args.bench != "loop":
+            parser.error("--pump-sample applies to the loop bench only")
+        if not 0 <= args.pump_sample < len(PUMP_SEEDS):
+            parser.error(f"--pump-sample must lie in 0 to {len(PUMP_SEEDS) - 1}")
     try:
         setting = Setting(args)
         setting.folder.mkdir(parents=True, exist_ok=True)
@@ -1642,7 +1667,7 @@ def main():
                 draw_tuning(args.plot, table, setting)
         else:
             figures = loop(setting, args.plot)
-    except (BenchError, SimulationError, measure.MeasureError) as error:
+    except (BenchError, SimulationError, OffsetError, measure.MeasureError) as error:
         progress(f"failed: {error}")
         return 1
     for name, value in figures.items():
