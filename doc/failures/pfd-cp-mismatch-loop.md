@@ -49,6 +49,10 @@ Every run is at tt (0.70 V, 25 C), 1 GHz and a -50 ps wake error, on band 0 and 
 
 The cycles are those of the last reference period, counted from the first CKOUT rise after the last TAP0N fall that four whole cycles follow. In the 30-cycle run the first three cycles are 276 to 280 ps long, so the fourth is cut to 164.6 ps with only 25 ps low. In the 90-cycle run that short low pulse has gone. The three rises of each period come 285 and 282 ps apart, and the next period's first rise follows 432 ps after the third.
 
+## A sample that settles
+
+Sample 18 puts the zero-charge phase at -20.84 ps in the mismatch bench at tt. In the loop at tt, 1 GHz and a -50 ps wake error it settles, with 0.07 ps of decay left after 18 cycles, at -18.46 ps (lock in 5 cycles, relock in 8). The fourth output cycle of each reference period then has a duty of 45.64 % (cycles 0 to 3 read 48.34, 48.85, 48.86 and 45.64 %), so the duty error is 4.36 % against the 3 % of the specification. Power is 8.15 mW. The run is `python3 benches/kielo_bench.py loop --corner tt --fref 1e9 --wake-error -50 --pump-sample 18`, on commit ce93ade of branch `loopsample`, whose netlists are those of the sample 2 runs.
+
 ## Runs
 
 The two loop bench runs ran on commit 75f10dc of branch `loopsample`, and the mismatch bench and the scratch runs on commit cb4bf60, which adds only tests to it. You can repeat them with:
