@@ -86,9 +86,9 @@ def currents_deck(icp, offset):
         lines += [f"iicp_{tag} icp_{tag} 0 {icp:.6g}", f"vsense_{tag} vc vc_{tag} 0",
                   f"x{tag} {switches} icp_{tag} high 0 vmid vc_{tag} vdd 0 kielo_cp"]
     lines += [".control", "op", "let iup = -i(vsense_up)", "let idn = iup + i(vsense_both)",
-              "let ileak = -i(vsense_idle)", "let replica_offset = v(xidle.replica) - v(vc)",
-              "let dummy_offset = v(xidle.dummy) - v(vc)",
-              "print iup idn ileak replica_offset dummy_offset", "print all", ".endc", ".end"]
+              "let ileak = -i(vsense_idle)", "let dummy_offset = v(xidle.dummy) - v(vc)",
+              "let vbp_shift = v(xidle.vbp) - v(icp_idle)",
+              "print iup idn ileak dummy_offset vbp_shift", "print all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -356,7 +356,7 @@ def bench(setting):
         log = simulate(rundir, "currents.sp", currents_deck(icp, offset), cpu)
         up, down = printed(log, "iup"), printed(log, "idn")
         pump = pump_state(log)
-        static = {name: printed(log, name) for name in ("ileak", "replica_offset", "dummy_offset")}
+        static = {name: printed(log, name) for name in ("ileak", "dummy_offset", "vbp_shift")}
         progress(f"UP {up * 1e6:.2f} uA, DN {down * 1e6:.2f} uA")
 
         # Settle the PFD in reset
@@ -380,8 +380,8 @@ def bench(setting):
     figure("pump_down_ua", down * 1e6)
     figure("pump_mismatch_pct", 200 * (up - down) / (up + down))
     figure("pump_leak_na", static["ileak"] * 1e9)
-    figure("replica_offset_mv", static["replica_offset"] * 1e3)
     figure("dummy_offset_mv", static["dummy_offset"] * 1e3)
+    figure("vbp_trim_mv", static["vbp_shift"] * 1e3)
     for name, value in figures.items():
         figure(name, value)
     return failures

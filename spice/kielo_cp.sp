@@ -3,23 +3,22 @@
 
 * Reference diode and mirrors
 * Every mirror device is a series pair, which halves the drain-induced
-* threshold shift. A single device let the UP current fall 7 % from VC = 0.2 V
-* to VMID at ss. At 24 fins a pair left the UP source too little headroom at
-* ss, and UP fell 25 % below DN with VC 138 mV above VMID.
-N1 icp_stack ICP VDD VDD pmos_slvt l=20n nfin=48 $ reference diode, upper half, 48 fins for headroom at VC = VMID + 150 mV
-N2 ICP ICP icp_stack VDD pmos_slvt l=20n nfin=48 $ reference diode, lower half
-N5 feed_stack ICP VDD VDD pmos_slvt l=20n nfin=46 $ 46 fins because the feed sits at a higher drain voltage than N1
-N6 dn_bias ICP feed_stack VDD pmos_slvt l=20n nfin=46 $ feed, lower half
+* threshold shift. The pmos side runs at 62 fins a half so that the UP source
+* can have 64 fins and still sit at its DN current when vbp equals ICP.
+N1 icp_stack ICP VDD VDD pmos_slvt l=20n nfin=62 $ reference diode, upper half, 62 fins so 64 on the UP source match DN with vbp at ICP
+N2 ICP ICP icp_stack VDD pmos_slvt l=20n nfin=62 $ reference diode, lower half
+N5 feed_stack ICP VDD VDD pmos_slvt l=20n nfin=59 $ feed, 59 of 62 because it sits at a higher drain voltage than N1
+N6 dn_bias ICP feed_stack VDD pmos_slvt l=20n nfin=59 $ feed, lower half
 N7 dn_bias dn_bias diode_stack VSS nmos_slvt l=20n nfin=48 $ DN diode, upper half, 48 fins for headroom at VC = VMID - 150 mV
 N8 diode_stack dn_bias VSS VSS nmos_slvt l=20n nfin=48 $ DN diode, lower half
 N9 dn_source dn_bias dn_stack VSS nmos_slvt l=20n nfin=48 $ DN sink, 1:1 with N7 and N8
 N10 dn_stack dn_bias VSS VSS nmos_slvt l=20n nfin=48 $ DN sink, lower half
 
-* UP source on the amplifier
-* vbp comes from the replica amplifier, not from ICP, so the UP current follows the DN
-* current at every VC. 64 fins instead of 48 run the pair at a lower density, which took UP - DN
-* at ss, VMID + 150 mV and 95 uA from 5.4 % to 2.6 % in the first replica version.
-N3 up_stack vbp VDD VDD pmos_slvt l=20n nfin=64 $ UP source, upper half
+* UP source
+* Its gate (vbp) sits at the reference diode's voltage plus the trim that the
+* calibration amplifier holds on Ch, so the UP current equals the DN current
+* through these very devices at whatever VC the loop needs.
+N3 up_stack vbp VDD VDD pmos_slvt l=20n nfin=64 $ UP source, upper half, 64 fins for headroom at VMID + 150 mV and 100 uA
 N4 up_source vbp up_stack VDD pmos_slvt l=20n nfin=64 $ UP source, lower half
 
 * Steering switches
@@ -28,56 +27,52 @@ N12 dummy UP up_source VDD pmos_slvt l=20n nfin=48 $ same as N11 so both paths m
 N13 VC DN dn_source VSS nmos_slvt l=20n nfin=48 $ same gate load as N11 for the PFD
 N14 dummy DNB dn_source VSS nmos_slvt l=20n nfin=48 $ same as N13 so both paths match
 
-* Replica of the output branch
-* Both sources of a quarter-size copy flow into the replica node, whose voltage settles where
-* they are equal. Each device is a quarter of its counterpart, the switches held on.
-NR1 replica_up_stack vbp VDD VDD pmos_slvt l=20n nfin=16 $ quarter of N3
-NR2 replica_up vbp replica_up_stack VDD pmos_slvt l=20n nfin=16 $ quarter of N4
-NR3 replica VSS replica_up VDD pmos_slvt l=20n nfin=12 $ quarter of N11, held on
-NR4 replica VDD replica_dn VSS nmos_slvt l=20n nfin=12 $ quarter of N13, held on
-NR5 replica_dn dn_bias replica_dn_stack VSS nmos_slvt l=20n nfin=12 $ quarter of N9
-NR6 replica_dn_stack dn_bias VSS VSS nmos_slvt l=20n nfin=12 $ quarter of N10
+* Calibration amplifier
+* While both sources are idle they both flow into the dummy node, which then
+* integrates UP - DN. The amplifier compares the dummy node with VC and moves
+* vbp until the dummy node sits at VC, which holds UP = DN. Its offset is the
+* dummy node's offset from VC, and each switching shares the sources' drain
+* charge with VC by that offset, so the pair is large (2 x 64 fins a side) and
+* the mirror is a stack of four 4-fin devices in moderate inversion, whose
+* offset reaches the input divided by gm_p/gm_n of about 0.3. The inputs are
+* lvt so that the tail sits low enough for NA2 to keep its drain headroom with
+* VC at VMID + 150 mV, hot.
+NA1a amp_mirror dummy amp_i1 VSS nmos_lvt l=20n nfin=64 $ input from the dummy node, upper half, 64 fins for about 3 mV sigma over the pair
+NA1b amp_i1 dummy amp_tail VSS nmos_lvt l=20n nfin=64 $ input from the dummy node, lower half
+NA2a amp_out VC amp_j1 VSS nmos_lvt l=20n nfin=64 $ input from VC, upper half, matched to NA1a
+NA2b amp_j1 VC amp_tail VSS nmos_lvt l=20n nfin=64 $ input from VC, lower half
+NA3a amp_mirror amp_mirror amp_m1 VDD pmos_slvt l=20n nfin=4 $ mirror diode, four in series for about 4 mV sigma at the input
+NA3b amp_m1 amp_mirror amp_m2 VDD pmos_slvt l=20n nfin=4 $ mirror diode, second of four
+NA3c amp_m2 amp_mirror amp_m3 VDD pmos_slvt l=20n nfin=4 $ mirror diode, third of four
+NA3d amp_m3 amp_mirror VDD VDD pmos_slvt l=20n nfin=4 $ mirror diode, fourth of four
+NA4a amp_out amp_mirror amp_o1 VDD pmos_slvt l=20n nfin=4 $ mirror output, matched to NA3a
+NA4b amp_o1 amp_mirror amp_o2 VDD pmos_slvt l=20n nfin=4 $ mirror output, second of four
+NA4c amp_o2 amp_mirror amp_o3 VDD pmos_slvt l=20n nfin=4 $ mirror output, third of four
+NA4d amp_o3 amp_mirror VDD VDD pmos_slvt l=20n nfin=4 $ mirror output, fourth of four
+NA5 amp_tail dn_bias VSS VSS nmos_slvt l=20n nfin=2 $ tail, about a seventh of the DN current, small enough for the mirror's headroom at 140 uA
+NA6 vbp EN VDD VDD pmos_rvt l=20n nfin=1 $ holds the UP source off while disabled
 
-* Hold the replica node at VC
-* A high replica node means too much UP current, so it drives the diode side and raises vbp.
-* The nmos inputs run at about 0.4 uA a fin, where their tail keeps some headroom with VC
-* down to 0.18 V at ss and -40 C, and vbp stays above the tail with VC up to VMID + 150 mV.
-NA1 amp_mirror replica amp_tail VSS nmos_slvt l=20n nfin=8 $ input from the replica
-NA2 vbp VC amp_tail VSS nmos_slvt l=20n nfin=8 $ input from VC
-NA3 amp_mirror amp_mirror VDD VDD pmos_slvt l=20n nfin=4 $ mirror
-NA4 vbp amp_mirror VDD VDD pmos_slvt l=20n nfin=4 $ mirror, drives the UP sources
-NA5 amp_tail dn_bias VSS VSS nmos_slvt l=20n nfin=3 $ tail, about an eighth of the DN current
-NA6 vbp EN VDD VDD pmos_rvt l=20n nfin=1 $ holds the UP sources off while disabled
+* Cut the amplifier off vbp while UP is on
+* While UP is on VC, the dummy node loses the DN current and says nothing about UP - DN, so
+* the amplifier is cut off vbp and Ch holds the trim through the pulse and the reset overlap.
+* A bench that holds UP on for good then reads the UP source at the reference diode's voltage
+* through Rb, within a few % of DN over the VC span. While DN alone is on, the amplifier stays
+* on vbp and starts to answer the UP charge that the dummy node takes.
+NG1 amp_out UP vbp VDD pmos_rvt l=20n nfin=1 $ rvt and 1 fin, so its leakage moves vbp by under 0.1 mV through Rb
 
-* Keep the UP source on with both inputs off
-* With VC and the replica node near VSS nothing pulls vbp down, the UP source stays off and
-* the DN leakage holds VC there. A weak rvt bleed of 0.01 to 0.1 uA pulls vbp down instead,
-* at the cost of about 1 mV of amplifier offset.
-NA7 vbp dn_bias VSS VSS nmos_rvt l=20n nfin=1 $ bleed
-
-* Compensate the replica loop
-* The replica node and vbp are both high-impedance nodes. 50 fF on vbp alone left 6 to 11
-* degrees of phase margin, and the Miller capacitor with its nulling resistor gives 67 to
-* 106 degrees at 89 MHz to 1.4 GHz over the corners, ICP and VC.
-Cvbp vbp VDD {10f*cspread}
-Cm vbp miller {40f*cspread}
-Rm miller replica {4k*rspread}
-
-* Dummy node follower
-* The input pair is nmos because VC sits at or above mid-supply in normal
-* operation. Below about 0.25 V the tail loses headroom and the dummy node lags VC.
-* Every device is a series pair, which halves the drain-induced offset of the
-* dummy node: a source switched from the dummy node to VC shares its drain charge
-* with VC by that offset.
-N15 follower_mirror VC follower_in_stack VSS nmos_slvt l=20n nfin=24 $ weak inversion for a low common mode
-N31 follower_in_stack VC follower_tail VSS nmos_slvt l=20n nfin=24 $ lower half of N15
-N16 dummy dummy follower_out_stack VSS nmos_slvt l=20n nfin=24 $ matched to N15
-N32 follower_out_stack dummy follower_tail VSS nmos_slvt l=20n nfin=24 $ lower half of N16
-N17 follower_mirror_stack follower_mirror VDD VDD pmos_slvt l=20n nfin=8 $ mirror load
-N33 follower_mirror follower_mirror follower_mirror_stack VDD pmos_slvt l=20n nfin=8 $ lower half of N17
-N18 follower_load_stack follower_mirror VDD VDD pmos_slvt l=20n nfin=8 $ mirror load, matched to N17
-N34 dummy follower_mirror follower_load_stack VDD pmos_slvt l=20n nfin=8 $ lower half of N18
-N19 follower_tail dn_bias VSS VSS nmos_slvt l=20n nfin=12 $ single device, about I_ICP
+* Hold the trim
+* Ch holds vbp against the reference diode's voltage, so vbp follows ICP from power-up and
+* the amplifier only has to move it by the trim (within about 20 mV under mismatch). Rz puts
+* the zero of the calibration loop (dummy node and Ch, two integrators) below its unity-gain
+* frequency, which runs from about 20 MHz at 20 uA to 1.4 GHz at 140 uA because the
+* amplifier's tail and the UP source both scale with ICP; 1.5 pF with 3 kohm keeps 60 degrees
+* of phase margin at both ends. Rb gives vbp its DC level while the amplifier is cut off (a
+* bench that holds UP on, an operating point) and pulls the UP source back on if both
+* amplifier inputs are ever off, with VC near VSS. The amplifier supplies its current, under
+* 5 nA for a 20 mV trim, which moves the dummy node by well under 0.1 mV.
+Rb vbp ICP {4meg*rspread}
+Rz vbp hold {3k*rspread}
+Ch hold ICP {1.5p*cspread}
 
 * Enable
 N20 enable_n EN VSS VSS nmos_rvt l=20n nfin=1 $ static, minimum
@@ -99,10 +94,8 @@ N30 preset_n PRESET VDD VDD pmos_rvt l=20n nfin=2 $ matched to N29
 
 * Ramp the switch gates
 * With sharp gate edges the pmos halves opened last and alone, and their channel charge
-* lifted VMID by 56 mV at tt. The ladder took a few hundred ps to pull it back, and the
-* bias passed the step to the line just as the first edge after wake left, 6 ps slow.
-* Ramped gates keep VC, the middle node and VMID joined until the channels are nearly
-* gone, so the charge spreads over C_c and VC moves by under 0.3 mV.
+* lifted VMID by 56 mV at tt. Ramped gates keep VC, the middle node and VMID joined until the
+* channels are nearly gone, so the charge spreads over C_c and VC moves by under 0.3 mV.
 RPG PRESET preset_g {60k*rspread}
 RPGN preset_n preset_gn {60k*rspread}
 
@@ -110,11 +103,16 @@ RPGN preset_n preset_gn {60k*rspread}
 * 120 fF sets a near 0.27 at tt with the band-scaled pump current of kielo_bias.
 Cc VC VSS {120f*cspread}
 
-* Hold the dummy node
-* While only one of UP and DN is on, the dummy node carries a whole pump current that the
-* follower cannot supply at once. A source switched over from a dummy node that has moved
-* shares its drain charge with VC, which flattened the charge curve within 6 ps of zero.
+* Dummy node
+* While only one of UP and DN is on, the dummy node takes that pulse's charge, and a source
+* switched over from a dummy node that has moved shares its drain charge with VC. 150 fF
+* keeps a 4 ps pulse's move near 1 mV, and it is the loop's integrating capacitor.
 Cd dummy VSS {150f*cspread}
+
+* Give the dummy node a DC level with both sources on VC
+* With UP and DN both held on, the dummy node has only switch leakage, and the operating point
+* did not converge at ff and -40 C. 10 Mohm to VC carries under 0.1 nA in normal operation.
+Rdh dummy VC {10meg*rspread}
 
 * Wire load
 Cw_icp_stack icp_stack VSS {cwire*cspread}
@@ -126,25 +124,23 @@ Cw_dn_stack dn_stack VSS {cwire*cspread}
 Cw_dn_source dn_source VSS {cwire*cspread}
 Cw_dn_bias dn_bias VSS {cwire*cspread}
 Cw_dummy dummy VSS {cwire*cspread}
-Cw_follower_mirror follower_mirror VSS {cwire*cspread}
-Cw_follower_tail follower_tail VSS {cwire*cspread}
-Cw_follower_in_stack follower_in_stack VSS {cwire*cspread}
-Cw_follower_out_stack follower_out_stack VSS {cwire*cspread}
-Cw_follower_mirror_stack follower_mirror_stack VSS {cwire*cspread}
-Cw_follower_load_stack follower_load_stack VSS {cwire*cspread}
 Cw_enable_n enable_n VSS {cwire*cspread}
 Cw_preset_mid preset_mid VSS {cwire*cspread}
 Cw_preset_n preset_n VSS {cwire*cspread}
 Cw_preset_g preset_g VSS {cwire*cspread}
 Cw_preset_gn preset_gn VSS {cwire*cspread}
 Cw_vbp vbp VSS {cwire*cspread}
-Cw_replica_up_stack replica_up_stack VSS {cwire*cspread}
-Cw_replica_up replica_up VSS {cwire*cspread}
-Cw_replica replica VSS {cwire*cspread}
-Cw_replica_dn replica_dn VSS {cwire*cspread}
-Cw_replica_dn_stack replica_dn_stack VSS {cwire*cspread}
+Cw_hold hold VSS {cwire*cspread}
 Cw_amp_mirror amp_mirror VSS {cwire*cspread}
+Cw_amp_out amp_out VSS {cwire*cspread}
 Cw_amp_tail amp_tail VSS {cwire*cspread}
-Cw_miller miller VSS {cwire*cspread}
+Cw_amp_i1 amp_i1 VSS {cwire*cspread}
+Cw_amp_j1 amp_j1 VSS {cwire*cspread}
+Cw_amp_m1 amp_m1 VSS {cwire*cspread}
+Cw_amp_m2 amp_m2 VSS {cwire*cspread}
+Cw_amp_m3 amp_m3 VSS {cwire*cspread}
+Cw_amp_o1 amp_o1 VSS {cwire*cspread}
+Cw_amp_o2 amp_o2 VSS {cwire*cspread}
+Cw_amp_o3 amp_o3 VSS {cwire*cspread}
 Cw_VC VC VSS {cwire*cspread}
 .ends kielo_cp

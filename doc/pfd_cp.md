@@ -4,51 +4,37 @@ The phase detector (kielo_pfd) compares the fall of TAP8N with the next fall of 
 
 The pump (kielo_cp) steers its UP source and DN sink between VC and a dummy node. Each side delivers a complementary pair to the pump's steering switches. UPB and DNB pass two inverters, and UP and DN a transmission gate and one inverter. The final inverters of the UP side pull down harder than they pull up, and those of the DN side pull up harder than they pull down. UP and UPB therefore cross low, where both pmos switches conduct, and DN and DNB cross high, where both nmos switches conduct, so neither source is cut off while it changes over. The first stage of UPB (up_q) has one pmos fin fewer than nmos fins, and that of DNB one nmos fin fewer, which holds the fall of UPB and the rise of DNB back by the amount that centres the net charge at zero phase error. UP and DN load the sign flops equally.
 
-## Replica bias
+## Calibrated UP source
 
-The DN sink is a mirror of ICP, as before. The UP source is no longer a mirror of ICP. Its gate (vbp) is driven by an amplifier that holds a quarter-size replica of the output branch at the VC of the moment, so the UP current equals the DN current at whatever VC the loop needs.
+The DN sink is a mirror of ICP. The UP source is set equal to it through the very devices that drive VC: while both sources are idle they both flow into the dummy node, which then integrates UP - DN, and an amplifier that compares the dummy node with VC moves the UP source's gate (vbp) until the dummy node sits at VC. Over a locked cycle the charge into the dummy node must then be zero, so the UP current equals the DN current and the pulse charges are equal, whatever the devices' thresholds. What is left is the PFD's timing, the switches and the amplifier's offset: the dummy node sits that offset off VC, and each switching shares the sources' drain charge with VC by it, about 0.15 ps of I_cp per mV at tt (an amplifier with 18 mV of offset gave +2.67 ps).
 
 | Part | Devices | Function |
 |---|---|---|
-| Reference | N1, N2 (ICP diode), N5, N6 (feed), N7, N8 (DN diode) | DN bias from the bias block's ICP |
-| Output branch | N3, N4 (UP source, 64 fins), N9, N10 (DN sink, 48 fins), N11 to N14 (48-fin switches) | steers each source to VC or the dummy node |
-| Replica | NR1, NR2 (16 fins), NR3 (switch held on), NR4 (switch held on), NR5, NR6 (12 fins) | the output branch at a quarter of its current, both sources into the replica node |
-| Amplifier | NA1, NA2 (8-fin nmos pair), NA3, NA4 (mirror), NA5 (tail on dn_bias) | drives vbp until the replica node sits at VC |
-| Compensation | Cm 40 fF and Rm 4 kohm from vbp to the replica node, Cvbp 10 fF to VDD | Miller pole splitting with a nulling resistor |
-| Bleed | NA7 (1-fin nmos_rvt on dn_bias) | pulls vbp down if both amplifier inputs are off |
-| Dummy follower | N15 to N19, N31 to N34 (series pairs) | holds the dummy node at VC |
+| Reference | N1, N2 (ICP diode, 62 fins a half), N5, N6 (feed, 59), N7, N8 (DN diode, 48) | DN bias from the bias block's ICP |
+| Output branch | N3, N4 (UP source, 64 fins a half), N9, N10 (DN sink, 48), N11 to N14 (48-fin switches) | steers each source to VC or the dummy node |
+| Amplifier | NA1a/b, NA2a/b (lvt pair, two 64-fin devices in series a side), NA3a-d, NA4a-d (mirror, four 4-fin devices in series a side), NA5 (2-fin tail on dn_bias) | drives vbp until the dummy node sits at VC |
+| Gate | NG1 (1-fin pmos_rvt, gate UP) | cuts the amplifier off vbp while UP is on |
+| Hold | Ch 1.5 pF and Rz 3 kohm from vbp to ICP, Rb 4 Mohm from vbp to ICP | holds the trim, sets the loop's zero, gives vbp its DC level |
+| Dummy node | Cd 150 fF, Rdh 10 Mohm to VC | the loop's integrating node; DC level with both sources on VC |
+| Enable | NA6, N20 to N23 | EN low lifts ICP and vbp to VDD and pulls dn_bias to VSS |
 | Preset | N24 to N30, RPG, RPGN | T switch from VC to VMID with ramped gates |
 
-The replica node carries the replica's UP current in and its DN current out, so it settles where the two are equal. The amplifier compares it with VC and moves vbp, which sets both the replica's and the output branch's UP source, until the replica node equals VC. The output branch then sees the same drain voltages as the replica and delivers the same ratio of currents. The amplifier's inputs are nmos in weak inversion (about 0.4 uA a fin, with a tail of about an eighth of the DN current), so its tail keeps some headroom down to VC = 0.18 V at ss and -40 C. Its output sits at the UP source's gate (0.33 to 0.58 V), which leaves NA2 about 0.1 V of drain headroom at ss and VMID + 150 mV.
+vbp sits at the reference diode's voltage plus the trim held on Ch. Ch is tied to ICP, so vbp follows ICP from power-up and after EN rises, and the amplifier moves it by only the trim: 0.2 to 1 mV on the clean pump at VMID and up to about 20 mV under mismatch. While UP is on, the dummy node loses the DN current and says nothing about UP - DN, so NG1 cuts the amplifier off and Ch holds the trim through the pulse and the reset overlap. A bench that holds UP on for good (the blocks bench's pump current, `benches/pump_span.py`, the currents deck of `benches/pfd_cp.py`) therefore reads the UP source at the reference diode's voltage through Rb, untrimmed, while the pump in the loop runs trimmed. While DN alone is on the amplifier stays on vbp.
 
-The amplifier takes its tail from dn_bias, so it runs whenever the pump is enabled. CP_EN stays high through standby, and the sources are then steered into the dummy node with VC at VMID through the preset, so the amplifier has settled when the loop wakes. EN low lifts ICP and vbp to VDD and pulls dn_bias to VSS.
+The calibration loop has two integrators, the dummy node (Cd) and Ch, and Rz puts its zero below the unity-gain frequency. Both the amplifier's tail and the UP source's transconductance scale with ICP, so the unity-gain frequency runs from about 20 MHz at 20 uA to 1.4 GHz at 140 uA. `python3 benches/cp_loop_gain.py` breaks the loop at the amplifier's dummy input and gives, at tt, ss, ff, ss at -40 C and ff at 125 C, ICP of 20, 50 and 140 uA and VC at VMID and VMID +- 150 mV, phase margins of 61 to 122 degrees. At ss, 140 uA and VMID + 150 mV the UP source and the amplifier's output run out of headroom and the loop's low-frequency gain falls to 11 dB (unity gain at 4 MHz); every other copy has 39 to 69 dB.
 
-The replica loop (vbp to the replica node through the UP source's gain, back to vbp through the amplifier) has two high-impedance nodes. With 50 fF on vbp alone its phase margin was 6 to 11 degrees (doc/failures/cp-replica-loop-stability.md). With the Miller capacitor it is 67 to 106 degrees and the unity-gain frequency 89 MHz to 1.4 GHz, for ICP of 20 to 140 uA and VC at VMID and VMID +- 150 mV at tt, ss, ff, ss at -40 C and ff at 125 C. This holds with VC held by a source, with VC free on C_c (preset open) and with VC held by the preset switch (preset closed), because VC only reaches the loop through the gate of NA2.
+After a lone 50 ps UP pulse at tt and 44 uA the dummy node moves by 14.7 mV and is back within 2.8 mV of VC 1 ns later and within 0.4 mV 1.5 ns later. The amplifier's offset over VC and the corners is +0.1 to +1.0 mV on the clean pump (`dummy_offset_mv` of the PFD and pump bench) and about 4.5 mV sigma under the specification's mismatch (3.2 mV from the pair, 3.7 mV from the mirror, operating points of 60 seeded pumps).
 
-If VC ever fell to VSS, both amplifier inputs would be off and, without NA7, vbp would float up and leave the UP source off (doc/failures/cp-replica-lockup.md). NA7 bleeds 0.01 to 0.1 uA, so vbp falls and the UP source turns on. It moves the amplifier's balance by about 1 mV in normal operation.
-
-The dummy follower is a 5-transistor buffer with every device a series pair. A source switched from the dummy node to VC shares its drain charge with VC by the follower's offset, which is now 3.7 to 5.5 mV at VMID - 100 mV and 1.7 to 2.9 mV at VMID at tt, ss and ff (9.0 and 5.1 mV at tt with single devices).
+If VC ever fell to VSS, both amplifier inputs would be off, the amplifier would give no current and Rb would pull vbp back to the reference diode's voltage, so the UP source stays on. Through Ch that takes some microseconds from a vbp held high.
 
 | Cell | Devices | Change in this version |
 |---|---|---|
-| kielo_pfd | 66 (unchanged) | final inverters and the first UPB and DNB stage resized |
-| kielo_cp | 47 (was 30) | replica 6, amplifier 7, follower as series pairs 4 |
-
-The loop deck has 1030 devices (1013 before).
+| kielo_pfd | 66 (unchanged) | none |
+| kielo_cp | 40 (was 47) | replica (6), follower (9) and bleed (1) removed, amplifier 17 (was 6), gate 1 |
 
 ## Matching over the VC span
 
-`python3 benches/pump_span.py --corner C --band B --code K` holds VC at VMID - 150 mV to VMID + 150 mV in 50 mV steps with kielo_bias following it, and reads UP and DN as the block and loop benches do. On the netlists of commit 1235bc1 the worst UP - DN over the span is:
-
-| Condition | Band 2, code 128 (%) | Band 0, code 255 (%) |
-|---|---|---|
-| tt | 0.11 | 0.22 |
-| ss | 0.36 | 1.55 |
-| ff | 0.09 | 0.11 |
-| ss, -40 C, 0.665 V | 0.08 | 0.12 |
-| ff, 125 C, 0.735 V | 0.20 | 0.50 |
-
-Band 0 at code 255 draws the largest pump current (about 100 uA), and its worst case (ss, VMID + 150 mV, 103.1 against 104.7 uA) is where the UP source runs short of headroom. Before the replica, UP and DN parted by up to 14 % at the ends of the span.
+`python3 benches/pump_span.py --corner C --band B --code K` holds VC at VMID - 150 mV to VMID + 150 mV in 50 mV steps with kielo_bias following it, and reads UP and DN as the block and loop benches do, with UP held on. It therefore reads the untrimmed UP source against DN. At tt, band 2 and code 128 UP - DN runs from +8.1 % at VMID - 150 mV through -0.3 % at VMID to -5.8 % at VMID + 100 mV. In the loop the trim takes this out: the charge decks start from the idle pump's operating point, where the trim has settled, and with every device offset of the specification the pump alone leaves 0.88 ps rms of static phase at ss.
 
 ## Net charge at zero error
 
@@ -77,23 +63,23 @@ The run is valid only if all of these hold, and the bench exits non-zero otherwi
 - every pump switch gate reaches 95 % of the supply;
 - the bias windows agree, every deck completes, and no measure fails.
 
-It prints `net_charge_ps`, the magnitude of the charge at zero error over the mean of UP and DN, which the row `pfd_cp_net_charge` holds to at most 1.5 ps at tt, ss and ff and at offsets of -100, 0 and +100 mV. It also prints the signed value, the currents and their mismatch, the amplifier's and the follower's offsets, and `vc_kick_mv`, the largest excursion of the free copy's VC around the pulses outside the band between its values before and after them.
+It prints `net_charge_ps`, the magnitude of the charge at zero error over the mean of UP and DN, which the row `pfd_cp_net_charge` holds to at most 1.5 ps at tt, ss and ff and at offsets of -100, 0 and +100 mV. It also prints the signed value, the currents and their mismatch (UP untrimmed, see above), the dummy node's offset from VC and the trim on vbp in the idle pump (`dummy_offset_mv`, `vbp_trim_mv`), and `vc_kick_mv`, the largest excursion of the free copy's VC around the pulses outside the band between its values before and after them.
 
-Figures from `signoff sim signoff/kielo.toml pfd_cp --corner C` on commit 1235bc1 (the same as `python3 benches/pfd_cp.py` on commit 13f9b30, whose netlists are unchanged):
+Figures from `python3 benches/pfd_cp.py --corner C --vc-offset X` on the netlists of the commit that brought in the calibrated UP source (UP is the untrimmed source held on, DN the sink):
 
-| Corner | VC - VMID (mV) | ICP (uA) | UP (uA) | DN (uA) | UP - DN (%) | Net charge (ps of I_cp) | Slope over I_cp | Dummy offset (mV) | VC kick (mV) | One core (s) |
+| Corner | VC - VMID (mV) | ICP (uA) | UP untrimmed (uA) | DN (uA) | UP - DN (%) | Net charge (ps of I_cp) | Slope over I_cp | Dummy offset (mV) | VC kick (mV) | One core (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -100 | 41.2 | 43.09 | 43.11 | -0.06 | +0.25 | 0.94 | +3.9 | 2.7 | 10 |
-| tt | 0 | 44.1 | 47.15 | 47.17 | -0.06 | +0.53 | 1.03 | +1.8 | 0.9 | 11 |
-| tt | +100 | 46.9 | 51.05 | 51.09 | -0.08 | +0.45 | 1.02 | -0.8 | 3.6 | 8 |
-| ss | -100 | 39.5 | 41.11 | 41.14 | -0.08 | +0.17 | 0.94 | +5.5 | 1.7 | 8 |
-| ss | 0 | 42.5 | 45.33 | 45.36 | -0.07 | -0.00 | 1.02 | +2.9 | 1.1 | 8 |
-| ss | +100 | 45.4 | 49.16 | 49.23 | -0.13 | -0.74 | 0.99 | -1.3 | 3.4 | 8 |
-| ff | -100 | 44.9 | 48.23 | 48.26 | -0.07 | +0.67 | 0.92 | +3.7 | 4.2 | 8 |
-| ff | 0 | 47.8 | 52.64 | 52.68 | -0.07 | +1.39 | 1.01 | +1.7 | 1.0 | 7 |
-| ff | +100 | 50.7 | 56.95 | 57.00 | -0.08 | +1.09 | 1.04 | -0.6 | 4.2 | 8 |
+| tt | -100 | 41.6 | 46.01 | 43.54 | +5.51 | -1.34 | 0.91 | +0.19 | 2.4 | 21 |
+| tt | 0 | 44.5 | 47.60 | 47.56 | +0.09 | -0.05 | 1.04 | +0.28 | 1.0 | 21 |
+| tt | +100 | 47.3 | 48.76 | 51.44 | -5.35 | +0.52 | 1.06 | +0.33 | 3.5 | 21 |
+| ss | -100 | 40.4 | 42.16 | 41.79 | +0.90 | -1.87 | 0.91 | +0.57 | 1.5 | 18 |
+| ss | 0 | 43.1 | 43.82 | 45.64 | -4.06 | -0.56 | 1.05 | +0.75 | 1.0 | 18 |
+| ss | +100 | 45.9 | 44.84 | 49.28 | -9.43 | -0.19 | 1.04 | +1.00 | 3.3 | 19 |
+| ff | -100 | 45.3 | 51.09 | 48.78 | +4.63 | -1.07 | 0.90 | +0.14 | 3.7 | 21 |
+| ff | 0 | 48.2 | 52.18 | 53.18 | -1.90 | +0.72 | 1.03 | +0.20 | 1.1 | 20 |
+| ff | +100 | 51.1 | 52.81 | 57.49 | -8.49 | +1.12 | 1.09 | +0.22 | 4.0 | 19 |
 
-The first version of the replica pump, with the PFD as it was, gave 1.9 to 4.6 ps. The path to these figures is in doc/failures/pfd-cp-net-charge.md. The margin at ff and VMID is 0.11 ps.
+The row misses at ss and VMID - 100 mV (-1.87 ps against 1.5 ps). The charge falls by 1.3 to 1.8 ps from VMID to VMID - 100 mV at every corner; the replica-biased pump's dummy follower sat 2 to 4 mV further above VC at low VC than at VMID and offset that trend, and the calibrated pump holds the dummy node within 1 mV of VC everywhere (doc/failures/cp-calibrated-net-charge-trend.md). The slope over I_cp reads 0.90 to 1.09 because it is taken over the mean of the untrimmed UP and DN; the trimmed pump's slope is within a few % of 1.
 
 The VC kick is under 0.5 mV nowhere. Near VMID it is about 1 mV. At VMID +- 100 mV one pair of switches crosses where both of its devices are nearly off (the nmos pair at high VC, the pmos pair at low VC), its source node dips by up to 140 mV, and VC refills it for the length of the pulse. In the loop the line does not follow the kick, see below.
 
@@ -157,4 +143,4 @@ The locked line runs within 0.10 to 0.67 ps of the tuning runs at the same VC in
 
 ## Planted pump mismatch
 
-A larger UP source sets a known static error without any other change. `make pump-mismatch` applies tests/faults/pump_mismatch.patch, which gives N3 and N4 of kielo_cp 75 fins where the replica's UP pair has 16 (a quarter of 64). At tt, VMID and band 2, code 128 UP then exceeds DN by 15.7 % and the net charge at zero error is 11.7 ps of I_cp (`python3 benches/pfd_cp.py` on the patched netlist), against 0.5 ps for the clean pump.
+An offset in the calibration amplifier sets a known static error without any other change. `make pump-mismatch` applies tests/faults/pump_mismatch.patch, which makes the lower half of the amplifier's VC input slvt where its dummy-node partner is lvt. The amplifier then holds the dummy node 18 mV above VC, and at tt, VMID and band 2, code 128 the net charge at zero error is +2.67 ps of I_cp (`python3 benches/pfd_cp.py` on the patched netlist), against -0.05 ps for the clean pump. A larger UP source, the planted case of the replica-biased pump, is now trimmed away by the calibration.
