@@ -137,9 +137,23 @@ You run the loop bench at one corner, reference and wake sign with `python3 benc
 | ff, 1 GHz, +50 ps | -1.45 | 8 | 11 | 0.049 | 8.58 | 2.02 | 12.18 | 0.251 | 0.265 | +113.1 | -0.31 | 5.5 | 627 |
 | ff, 1 GHz, -50 ps | -0.07 | 7 | 10 | 0.060 | 7.32 | 2.33 | 10.63 | 0.306 | 0.312 | -103.0 | -0.20 | 4.2 | 926 |
 
+On the calibrated pump (commit e7cc5d7) the run at tt, 1 GHz and +50 ps settles at -0.90 ps, locks in 8 cycles and relocks in 11, with a bandwidth of 0.054 of the reference, a model agreement of 12.86 %, a duty error of 1.22 %, 9.40 mW and 690 s of one core (1017 devices). The block-measured a (0.257) uses the untrimmed UP current, 68.6 against 72.3 uA of DN at VMID + 115 mV; the decay gives 0.289. The other runs of the table are on the replica-biased pump and have not been made again.
+
 The locked line runs within 0.10 to 0.67 ps of the tuning runs at the same VC in every run, although VC moves by 1.1 to 5.5 mV around each pulse, so the kick does not reach the line as it did on the first-cut line (doc/failures/cp-vc-kick.md). The two wake signs settle 0.68 and 0.72 ps apart at tt, 0.02 ps apart at ss, 0.85 ps apart at ff and 600 MHz and 1.38 ps apart at ff and 1 GHz, against 4.1 to 10.7 ps before the replica bias. The worst settled phase is -4.85 ps (ff, 600 MHz), where the pump runs at 28 uA in band 4 and the PFD and pump give +3.6 ps of I_cp of net charge (`benches/pfd_cp.py` at band 4, code 40 and VMID + 59 mV), because the charge left at zero error stays at 0.06 to 0.09 fC at ff whatever the pump current. At ff and 1 GHz the PFD and pump give +1.01 and +0.28 ps at the two settled points, which accounts for 0.73 ps of the 1.38 ps between the signs. The model agreement at ss, 1 GHz and +50 ps is 19.97 % against its 20 % limit, from a decay a of 0.42 against 0.27 from the block runs (18.8 % in the clean-clone run of commit 616a383).
 
 "Line against tuning" is the locked line's delay (the period plus the settled phase) less the steady delay of a tuning run (the blocks bench's tuning deck, PFD and pump disabled, VC an ideal source) at the band, code and VC where the loop settled. VC kick is the largest excursion of VC in the last reference periods of the run, from a quarter period before the fall of BUF0N to half a period after it.
+
+## Static phase under mismatch
+
+`python3 benches/pfd_cp_mismatch.py --corner C` gives the zero-charge phase of 20 seeded PFD and pump samples with 25 mV over the root of nfin on every device of both cells. On the netlists of commit e7cc5d7:
+
+| Corner | rms (ps) | Worst (ps) | Mean (ps) | Samples |
+|---|---|---|---|---|
+| tt | 2.79 | +5.99 | -0.24 | 20 |
+| ss | 3.92 | +9.18 | +0.14 | 20 |
+| ff | 2.35 | -4.14 | -0.69 | 19 of 20 |
+
+At ff one sample (seed 22041615) is voided by the bench's settling check: at +4 ps its charge moves by 0.114 ps of I_cp from the second cycle to the third, against 0.1 ps, while the trim settles from the idle state to the +4 ps one. With offsets on one cell only (a scratch copy of the bench's cell list) at ss, the pump alone leaves 0.88 ps rms (worst +1.64 ps) and the PFD alone 3.15 ps rms over 19 samples (worst +6.18 ps; its sample 4 is voided because vbp moves by 1.04 mV against 1 mV at -4 ps, about 13 ps from that sample's zero), so the PFD's own timing now sets the spread. The UP - DN figures that the bench prints per sample (up to 15 %) are those of the untrimmed source.
 
 ## Planted pump mismatch
 
