@@ -75,6 +75,8 @@ def deck(icp, offset):
              "vdd vdd 0 {vdd}", "vhigh high 0 {vdd}", "vmid vmid 0 {vdd/2}",
              f"vvc vc vmid dc {offset * 1e-3:.4f}", f"iicp icp 0 {icp * 1e-6:.4g}",
              "x1 0 high 0 high icp high 0 vmid vc vdd 0 kielo_cp_open",
+             # the dummy node starts at VC: at ff and -40 C some copies found no operating point from 0 V
+             f".nodeset v(x1.dummy)={{vdd/2+{offset * 1e-3:.4f}}}",
              ".control", "set wr_singlescale", f"ac {SWEEP}",
              "let t = -v(x1.dummy)/v(x1.amp_sense)",
              f"wrdata {name}.txt real(t) imag(t)", ".endc", ".end"]

@@ -10,4 +10,4 @@ Both the amplifier's tail (a mirror of dn_bias) and the UP source's transconduct
 Rz = 3 kohm with Ch = 1.5 pF, a 2-fin tail (about a seventh of DN) and the pmos side at lower density (UP source 64 fins a half against a 62-fin reference diode and a 59-fin feed) give 61 to 122 degrees over tt, ss, ff, ss at -40 C and ff at 125 C, ICP of 20, 50 and 140 uA and VC at VMID and VMID +- 150 mV (`python3 benches/cp_loop_gain.py`). At ss, 140 uA and VMID + 150 mV the loop gain is still only 11 dB at low frequency (unity at 4 MHz), because the UP source itself runs out of headroom there; that point lies beyond the largest pump current the bias gives (about 100 uA).
 
 ## Runs
-The loop-gain decks of `benches/cp_loop_gain.py` (imported by a scratch script that swept Rz, Ch, the tail and the input flavour) on the netlist of commit e7cc5d7 and its predecessors; `python3 benches/cp_loop_gain.py` on commit e7cc5d7 for the kept figures.
+The loop-gain decks of `benches/cp_loop_gain.py` (imported by a scratch script that swept Rz, Ch, the tail and the input flavour) on the netlist of commit e7cc5d7 and its predecessors; `python3 benches/cp_loop_gain.py` on the netlist of commit e7cc5d7 for the kept figures (exit 0, 45 copies); without the .nodeset of the dummy node that the script now gives, its deck at ff, 50 uA and VMID + 150 mV found no operating point.
