@@ -51,12 +51,15 @@ N24 up_block en_d VDD VDD pmos_rvt l=20n nfin=1 $ minimum
 * final inverters pull down harder than they pull up, so UPB and UP cross low
 * and both pmos switches conduct while the UP source changes over. The weak
 * pull-up of up_q holds the fall of UPB back, which centres the net charge at
-* zero error over tt, ss and ff and VMID +- 100 mV.
+* zero error. The UP side is not an exact mirror of the DN side: with the
+* dummy node held at VC, the pmos switches alone made the charge fall by up to
+* 1.8 ps from VMID to VMID - 100 mV, and the slower UPB rise (N28) and earlier
+* UP rise (N29) take that trend out.
 N25 up_q up_n VSS VSS nmos_rvt l=20n nfin=6 $ drives the UPB inverter, the core and the reset gate
 N26 up_q up_n VDD VDD pmos_rvt l=20n nfin=5 $ one fin under N25, sets the UPB fall against UP
 N27 UPB up_q VSS VSS nmos_rvt l=20n nfin=5 $ drives the 48-fin VC switch alone
-N28 UPB up_q VDD VDD pmos_rvt l=20n nfin=3 $ slow rise, so UPB crosses UP low
-N29 up_t VDD up_n VSS nmos_rvt l=20n nfin=2 $ always on, delay matched to N25 and N26
+N28 UPB up_q VDD VDD pmos_rvt l=20n nfin=2 $ slow rise ends the VC pulse late, most at ss and low VC
+N29 up_t VDD up_n VSS nmos_rvt l=20n nfin=3 $ always on, one fin over N30 so UP rises early, which flattens the charge over VC
 N30 up_t VSS up_n VDD pmos_rvt l=20n nfin=2 $ always on, pairs N29
 N31 UP up_t VSS VSS nmos_rvt l=20n nfin=12 $ drives the dummy switch and the sign flops
 N32 UP up_t VDD VDD pmos_rvt l=20n nfin=7 $ slow rise, as N28
@@ -97,9 +100,9 @@ N48 dn_block en_d VDD VDD pmos_rvt l=20n nfin=1 $ mirror of N24
 * and DNB cross high and both nmos switches conduct while the DN sink changes over.
 N49 dn_q dn_n VSS VSS nmos_rvt l=20n nfin=5 $ mirror of N26, sets the DNB rise against DN
 N50 dn_q dn_n VDD VDD pmos_rvt l=20n nfin=6 $ mirror of N25
-N51 DNB dn_q VSS VSS nmos_rvt l=20n nfin=3 $ mirror of N28
+N51 DNB dn_q VSS VSS nmos_rvt l=20n nfin=3 $ slow fall, so DNB crosses DN high
 N52 DNB dn_q VDD VDD pmos_rvt l=20n nfin=5 $ mirror of N27
-N53 dn_t VDD dn_n VSS nmos_rvt l=20n nfin=2 $ mirror of N29
+N53 dn_t VDD dn_n VSS nmos_rvt l=20n nfin=2 $ always on, delay matched to N49 and N50
 N54 dn_t VSS dn_n VDD pmos_rvt l=20n nfin=2 $ mirror of N30
 N55 DN dn_t VSS VSS nmos_rvt l=20n nfin=7 $ mirror of N32
 N56 DN dn_t VDD VDD pmos_rvt l=20n nfin=12 $ mirror of N31
