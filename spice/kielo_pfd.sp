@@ -52,7 +52,7 @@ N24 up_block en_d VDD VDD pmos_rvt l=20n nfin=1 $ minimum
 * and both pmos switches conduct while the UP source changes over. The weak
 * pull-up of up_q holds the fall of UPB back, which centres the net charge at
 * zero error. The UP side is not an exact mirror of the DN side: with the
-* dummy node held at VC, the pmos switches alone made the charge fall by up to
+* dummy node held at VC, the charge fell by up to
 * 1.8 ps from VMID to VMID - 100 mV, and the slower UPB rise (N28) and earlier
 * UP rise (N29) take that trend out.
 N25 up_q up_n VSS VSS nmos_rvt l=20n nfin=6 $ drives the UPB inverter, the core and the reset gate

@@ -2,7 +2,7 @@
 
 The phase detector (kielo_pfd) compares the fall of TAP8N with the next fall of TAP0N. Each tap passes an inverter of one 4-fin nmos_rvt and one 4-fin pmos_rvt device inside kielo_pfd, and kielo_line must carry the same inverter as a dummy on TAP0P and TAP8P. The inverted edges drive a tri-state NAND core whose reset passes an explicit delay element of two inverters (1 fin, then 2 fins), which adds 7 ps at ff and 16 ps at ss to the core's own reset loop. The release of EN is slowed inside kielo_pfd, so the retiming flop clocked by TAP0P enables the core only after the inverted first tap 0 edge has reached it, and the first tap 8 edge is paired with the second tap 0 edge.
 
-The pump (kielo_cp) steers its UP source and DN sink between VC and a dummy node. Each side delivers a complementary pair to the pump's steering switches. UPB and DNB pass two inverters, and UP and DN a transmission gate and one inverter. The final inverters of the UP side pull down harder than they pull up, and those of the DN side pull up harder than they pull down. UP and UPB therefore cross low, where both pmos switches conduct, and DN and DNB cross high, where both nmos switches conduct, so neither source is cut off while it changes over. The first stage of UPB (up_q) has one pmos fin fewer than nmos fins, and that of DNB one nmos fin fewer, which holds the fall of UPB and the rise of DNB back by the amount that centres the net charge at zero phase error. UP and DN load the sign flops equally.
+The pump (kielo_cp) steers its UP source and DN sink between VC and a dummy node. Each side delivers a complementary pair to the pump's steering switches. UPB and DNB pass two inverters, and UP and DN a transmission gate and one inverter. The final inverters of the UP side pull down harder than they pull up, and those of the DN side pull up harder than they pull down. UP and UPB therefore cross low, where both pmos switches conduct, and DN and DNB cross high, where both nmos switches conduct, so neither source is cut off while it changes over. The first stage of UPB (up_q) has one pmos fin fewer than nmos fins, and that of DNB one nmos fin fewer, which holds the fall of UPB and the rise of DNB back by the amount that centres the net charge at zero phase error. The UP side departs from this mirror image in two devices: the pull-up of UPB (N28) has 2 fins where the pull-down of DNB has 3, and the nmos of the UP transmission gate (N29) has 3 fins where the others have 2. The later UPB rise lifts the charge most at low VC and the earlier UP rise lowers it most at high VC, which flattens the net charge over VC now that the dummy node sits at VC. UP and DN load the sign flops equally.
 
 ## Calibrated UP source
 
@@ -29,7 +29,7 @@ If VC ever fell to VSS, both amplifier inputs would be off, the amplifier would 
 
 | Cell | Devices | Change in this version |
 |---|---|---|
-| kielo_pfd | 66 (unchanged) | none |
+| kielo_pfd | 66 (unchanged) | N28 from 3 to 2 fins, N29 from 2 to 3 fins |
 | kielo_cp | 40 (was 47) | replica (6), follower (9) and bleed (1) removed, amplifier 17 (was 6), gate 1 |
 
 ## Matching over the VC span
@@ -65,21 +65,21 @@ The run is valid only if all of these hold, and the bench exits non-zero otherwi
 
 It prints `net_charge_ps`, the magnitude of the charge at zero error over the mean of UP and DN, which the row `pfd_cp_net_charge` holds to at most 1.5 ps at tt, ss and ff and at offsets of -100, 0 and +100 mV. It also prints the signed value, the currents and their mismatch (UP untrimmed, see above), the dummy node's offset from VC and the trim on vbp in the idle pump (`dummy_offset_mv`, `vbp_trim_mv`), and `vc_kick_mv`, the largest excursion of the free copy's VC around the pulses outside the band between its values before and after them.
 
-Figures from `python3 benches/pfd_cp.py --corner C --vc-offset X` on the netlists of the commit that brought in the calibrated UP source (UP is the untrimmed source held on, DN the sink):
+Figures from `python3 benches/pfd_cp.py --corner C --vc-offset X` on the netlists of commit bc87794 (UP is the untrimmed source held on, DN the sink):
 
 | Corner | VC - VMID (mV) | ICP (uA) | UP untrimmed (uA) | DN (uA) | UP - DN (%) | Net charge (ps of I_cp) | Slope over I_cp | Dummy offset (mV) | VC kick (mV) | One core (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -100 | 41.6 | 46.01 | 43.54 | +5.51 | -1.34 | 0.91 | +0.19 | 2.4 | 21 |
-| tt | 0 | 44.5 | 47.60 | 47.56 | +0.09 | -0.05 | 1.04 | +0.28 | 1.0 | 21 |
-| tt | +100 | 47.3 | 48.76 | 51.44 | -5.35 | +0.52 | 1.06 | +0.33 | 3.5 | 21 |
-| ss | -100 | 40.4 | 42.16 | 41.79 | +0.90 | -1.87 | 0.91 | +0.57 | 1.5 | 18 |
-| ss | 0 | 43.1 | 43.82 | 45.64 | -4.06 | -0.56 | 1.05 | +0.75 | 1.0 | 18 |
-| ss | +100 | 45.9 | 44.84 | 49.28 | -9.43 | -0.19 | 1.04 | +1.00 | 3.3 | 19 |
-| ff | -100 | 45.3 | 51.09 | 48.78 | +4.63 | -1.07 | 0.90 | +0.14 | 3.7 | 21 |
-| ff | 0 | 48.2 | 52.18 | 53.18 | -1.90 | +0.72 | 1.03 | +0.20 | 1.1 | 20 |
-| ff | +100 | 51.1 | 52.81 | 57.49 | -8.49 | +1.12 | 1.09 | +0.22 | 4.0 | 19 |
+| tt | -100 | 41.6 | 46.01 | 43.54 | +5.51 | -0.37 | 0.90 | +0.19 | 2.3 | 14 |
+| tt | 0 | 44.5 | 47.60 | 47.56 | +0.09 | +0.31 | 1.03 | +0.28 | 0.9 | 12 |
+| tt | +100 | 47.3 | 48.76 | 51.44 | -5.35 | -0.57 | 1.02 | +0.33 | 3.9 | 17 |
+| ss | -100 | 40.4 | 42.16 | 41.79 | +0.90 | +0.38 | 0.91 | +0.57 | 1.3 | 16 |
+| ss | 0 | 43.1 | 43.82 | 45.64 | -4.06 | +0.64 | 1.03 | +0.75 | 1.3 | 13 |
+| ss | +100 | 45.9 | 44.84 | 49.28 | -9.43 | +0.56 | 0.99 | +1.00 | 3.6 | 15 |
+| ff | -100 | 45.3 | 51.09 | 48.78 | +4.63 | -0.91 | 0.87 | +0.14 | 3.7 | 15 |
+| ff | 0 | 48.2 | 52.18 | 53.18 | -1.90 | +0.08 | 1.04 | +0.20 | 0.8 | 15 |
+| ff | +100 | 51.1 | 52.81 | 57.49 | -8.49 | -0.81 | 1.02 | +0.22 | 4.7 | 15 |
 
-The row misses at ss and VMID - 100 mV (-1.87 ps against 1.5 ps). The charge falls by 1.3 to 1.8 ps from VMID to VMID - 100 mV at every corner; the replica-biased pump's dummy follower sat 2 to 4 mV further above VC at low VC than at VMID and offset that trend, and the calibrated pump holds the dummy node within 1 mV of VC everywhere (doc/failures/cp-calibrated-net-charge-trend.md). The slope over I_cp reads 0.90 to 1.09 because it is taken over the mean of the untrimmed UP and DN; the trimmed pump's slope is within a few % of 1.
+The row holds at all nine points, with the worst at ff and VMID - 100 mV (-0.91 ps against 1.5 ps). With the first sizes of the calibrated pump the charge fell by 1.3 to 1.8 ps from VMID to VMID - 100 mV at every corner and ss at VMID - 100 mV read -1.87 ps, because the replica-biased pump's dummy follower had hidden that trend (doc/failures/cp-calibrated-net-charge-trend.md). The slope over I_cp reads 0.87 to 1.04 because it is taken over the mean of the untrimmed UP and DN. The trimmed pump's slope is within a few % of 1.
 
 The VC kick is under 0.5 mV nowhere. Near VMID it is about 1 mV. At VMID +- 100 mV one pair of switches crosses where both of its devices are nearly off (the nmos pair at high VC, the pmos pair at low VC), its source node dips by up to 140 mV, and VC refills it for the length of the pulse. In the loop the line does not follow the kick, see below.
 
@@ -118,6 +118,8 @@ Charge per cycle (fC) against phase error:
 
 The pulse widths are timed at mid-rail, where the uneven final inverters make DN look longer than UP. The shortest pulse at every error reaches both rails at every switch gate.
 
+On the netlists of commit bc87794 the sweep at tt and 1 GHz gives a static error of +0.29 ps, a slope of 1.012 of I_cp (1.041 within 4 ps of zero), a monotonic charge and a worst swing of 1.018 of the supply, with shortest UP and DN pulses of 53.6 and 60.3 ps. It fails the cycle-to-cycle check, because at +-20 ps the charge moves by 0.282 ps of I_cp from the second cycle to the third while the trim answers the long pulses. The netlists before the change of N28 and N29 give 0.268 ps in the same run. The other corners and 600 MHz were not run on these netlists.
+
 ## The loop
 
 You run the loop bench at one corner, reference and wake sign with `python3 benches/kielo_bench.py loop --corner C --fref F --wake-error E`. The table gives every run at tt, ss and ff on the netlists of commit 13f9b30, whose circuit is that of this revision (the runs from ss, 600 MHz, -50 ps on used the pump current windows of commit 1133f76). The runs were made two at a time on a machine shared with other work, so their CPU times are longer than a quiet run's.
@@ -145,16 +147,16 @@ The locked line runs within 0.10 to 0.67 ps of the tuning runs at the same VC in
 
 ## Static phase under mismatch
 
-`python3 benches/pfd_cp_mismatch.py --corner C` gives the zero-charge phase of 20 seeded PFD and pump samples with 25 mV over the root of nfin on every device of both cells. On the netlists of commit e7cc5d7:
+`python3 benches/pfd_cp_mismatch.py --corner C` gives the zero-charge phase of 20 seeded PFD and pump samples with 25 mV over the root of nfin on every device of both cells. The tt and ff rows are from the netlists of commit e7cc5d7, and the ss row from those of commit bc87794 (3.92 ps rms and +9.18 ps worst on commit e7cc5d7):
 
 | Corner | rms (ps) | Worst (ps) | Mean (ps) | Samples |
 |---|---|---|---|---|
 | tt | 2.79 | +5.99 | -0.24 | 20 |
-| ss | 3.92 | +9.18 | +0.14 | 20 |
+| ss | 4.16 | +8.56 | -1.03 | 20 |
 | ff | 2.35 | -4.14 | -0.69 | 19 of 20 |
 
 At ff one sample (seed 22041615) is voided by the bench's settling check: at +4 ps its charge moves by 0.114 ps of I_cp from the second cycle to the third, against 0.1 ps, while the trim settles from the idle state to the +4 ps one. With offsets on one cell only (a scratch copy of the bench's cell list) at ss, the pump alone leaves 0.88 ps rms (worst +1.64 ps) and the PFD alone 3.15 ps rms over 19 samples (worst +6.18 ps; its sample 4 is voided because vbp moves by 1.04 mV against 1 mV at -4 ps, about 13 ps from that sample's zero), so the PFD's own timing now sets the spread. The UP - DN figures that the bench prints per sample (up to 15 %) are those of the untrimmed source.
 
 ## Planted pump mismatch
 
-An offset in the calibration amplifier sets a known static error without any other change. `make pump-mismatch` applies tests/faults/pump_mismatch.patch, which makes the lower half of the amplifier's VC input slvt where its dummy-node partner is lvt. The amplifier then holds the dummy node 18 mV above VC, and at tt, VMID and band 2, code 128 the net charge at zero error is +2.67 ps of I_cp (`python3 benches/pfd_cp.py` on the patched netlist), against -0.05 ps for the clean pump. A larger UP source, the planted case of the replica-biased pump, is now trimmed away by the calibration.
+An offset in the calibration amplifier sets a known static error without any other change. `make pump-mismatch` applies tests/faults/pump_mismatch.patch, which makes the lower half of the amplifier's VC input slvt where its dummy-node partner is lvt. The amplifier then holds the dummy node 18 mV above VC, and at tt, VMID and band 2, code 128 the net charge at zero error is +3.13 ps of I_cp (`python3 benches/pfd_cp.py` on the patched netlists of commit bc87794), against +0.31 ps for the clean pump. At ss it reads +8.45, +5.07 and +8.89 ps at VMID - 100, 0 and +100 mV, and at ff and VMID +2.76 ps. The other four points are voided by the bench: tt at VMID +- 100 mV and ff at VMID - 100 mV because the charge at +4 ps moves by 0.103 to 0.124 ps from the second cycle to the third, and ff at VMID + 100 mV because the free copy's VC extremes lie inside its end values. A larger UP source, the planted case of the replica-biased pump, is now trimmed away by the calibration.
