@@ -28,6 +28,11 @@ TAP_RESISTANCE = "1k"
 ENABLE_TIME = 0.15e-9
 FIRST_EDGE = 0.35e-9
 CYCLES = 3
+
+# Run over more cycles where the charge has not settled by the third
+# A charge left at zero error loads the pump's dummy node every cycle, and the calibration
+# takes some cycles to answer it, so such a run is repeated over LONG_CYCLES before it is judged.
+LONG_CYCLES = 8
 ERRORS_PS = (0, 4)
 RESET_STOP = 0.5e-9
 STEP = "2p"
@@ -37,6 +42,10 @@ SLOPE_TOLERANCE = 0.2
 SETTLED_PS = 0.1
 FULL_SWING = 0.95
 VBP_SETTLED = 1e-3
+
+# A VC that ramps through the window peaks at its end, where the extremes over the time points
+# can fall short of the interpolated end value by a fraction of a time step.
+KICK_RESOLUTION = 50e-6
 
 
 class BenchError(RuntimeError):
@@ -244,12 +253,12 @@ def kick(before, after, highest, lowest):
     for value in (before, after, highest, lowest):
         if value is None or value != value:
             raise BenchError("VC of the free copy not measured")
-    if highest < max(before, after) or lowest > min(before, after):
+    if highest < max(before, after) - KICK_RESOLUTION or lowest > min(before, after) + KICK_RESOLUTION:
         raise BenchError("VC extremes lie inside its end values")
-    return max(highest - max(before, after), min(before, after) - lowest)
+    return max(highest - max(before, after), min(before, after) - lowest, 0.0)
 
 
-def charge_figures(found, icp_mean, vdd):
+def charge_figures(found, icp_mean, vdd, cycles=CYCLES):
     """Charge per cycle of each held copy over I_cp, with the checks that make the zero-error figure valid.
 
     found holds the deck's measures by name. Returns the figures and a list of failures.
@@ -260,7 +269,7 @@ def charge_figures(found, icp_mean, vdd):
     charges = {}
     for index, error in enumerate(ERRORS_PS):
         tag = f"h{index}"
-        names = [f"q_{tag}_{CYCLES - 1}", f"q_{tag}_{CYCLES}"]
+        names = [f"q_{tag}_{cycles - 1}", f"q_{tag}_{cycles}"]
         missing = [name for name in names if name not in found]
         if missing:
             raise BenchError("not measured: " + ", ".join(missing))
@@ -280,7 +289,7 @@ def charge_figures(found, icp_mean, vdd):
     figures["q_zero_fc"] = zero * 1e15
     figures["net_charge_signed_ps"] = zero / icp_mean * 1e12
     figures["net_charge_ps"] = abs(zero) / icp_mean * 1e12
-    figures["cycle_change_ps"] = max(abs(-found[f"q_h{index}_{CYCLES}"] + found[f"q_h{index}_{CYCLES - 1}"])
+    figures["cycle_change_ps"] = max(abs(-found[f"q_h{index}_{cycles}"] + found[f"q_h{index}_{cycles - 1}"])
                                      for index in range(len(ERRORS_PS))) / icp_mean * 1e12
     low, high = min(ERRORS_PS), max(ERRORS_PS)
     slope = (charges[high] - charges[low]) / ((high - low) * 1e-12) / icp_mean
@@ -366,11 +375,16 @@ def bench(setting):
         # Run the PFD and pump copies
         progress(f"PFD and pump at {', '.join(f'{e:+d}' for e in ERRORS_PS)} ps with VC held, "
                  f"and at zero with VC free")
-        found = {}
-        for tag, error, hold in copies():
-            deck = charge_deck(period, icp, offset, tag, error, hold, pfd, pump)
-            found.update(measures(simulate(rundir, f"charge_{tag}.sp", deck, cpu)))
-        figures, failures = charge_figures(found, (up + down) / 2, setting["vdd"])
+        for cycles in (CYCLES, LONG_CYCLES):
+            found = {}
+            for tag, error, hold in copies():
+                deck = charge_deck(period, icp, offset, tag, error, hold, pfd, pump, cycles)
+                found.update(measures(simulate(rundir, f"charge_{tag}.sp", deck, cpu)))
+            figures, failures = charge_figures(found, (up + down) / 2, setting["vdd"], cycles)
+            figures["charge_cycles"] = cycles
+            if not any("from one cycle to the next" in text for text in failures):
+                break
+            progress(f"not settled over {cycles} cycles: " + "; ".join(failures))
     finally:
         figure("cpu_s", cpu[0])
 

@@ -24,10 +24,6 @@ CLOSE_PS = 0.25
 SECANT_STEPS = 3
 FURTHEST_PS = 60.0
 
-# A sample far off balance moves its dummy node for longer, so a copy whose charge has not
-# settled by the last of the usual cycles is run again over more cycles.
-LONG_CYCLES = 8
-
 
 class BenchError(RuntimeError):
     pass
@@ -138,7 +134,7 @@ class Sample:
 
         def charge(error):
             tag = tag_for(error * 1e12)
-            for cycles in (pfd_cp.CYCLES, LONG_CYCLES):
+            for cycles in (pfd_cp.CYCLES, pfd_cp.LONG_CYCLES):
                 deck = pfd_cp.charge_deck(period, self.icp, 0.0, tag, error * 1e12, held(tag), pfd, pump, cycles)
                 found = measures(pfd_cp.simulate(self.folder, f"charge_{tag}.sp", deck, self.cpu))
                 value, failures = charge_at(found, tag, mean, self.setting["vdd"], cycles)

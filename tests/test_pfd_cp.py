@@ -189,3 +189,21 @@ def test_each_copy_holds_or_frees_vc_and_measures_its_own_charge():
         else:
             assert f"vsense_{tag} vc hold_{tag} 0" in deck
             assert f".meas tran q_{tag}_{bench.CYCLES} integ i(vsense_{tag})" in deck
+
+
+def test_a_ramping_vc_that_peaks_just_short_of_its_end_value_has_no_kick():
+    assert bench.kick(0.350, 0.360, 0.36 - 0.2 * bench.KICK_RESOLUTION, 0.350) == pytest.approx(0.0)
+    assert bench.kick(0.360, 0.350, 0.360, 0.35 + 0.2 * bench.KICK_RESOLUTION) == pytest.approx(0.0)
+    with pytest.raises(bench.BenchError):
+        bench.kick(0.350, 0.360, 0.36 - 2 * bench.KICK_RESOLUTION, 0.350)
+
+
+def test_a_longer_run_is_read_at_its_own_last_cycles():
+    found = measured()
+    for index in range(len(bench.ERRORS_PS)):
+        for cycle in (bench.CYCLES - 1, bench.CYCLES):
+            found[f"q_h{index}_{cycle + bench.LONG_CYCLES - bench.CYCLES}"] = found.pop(f"q_h{index}_{cycle}")
+    figures, failures = bench.charge_figures(found, ICP, VDD, bench.LONG_CYCLES)
+    assert failures == [] and figures["net_charge_signed_ps"] == pytest.approx(1.0)
+    with pytest.raises(bench.BenchError, match="not measured"):
+        bench.charge_figures(found, ICP, VDD)

@@ -116,8 +116,8 @@ def test_an_unsettled_or_drifting_or_short_copy_is_void():
 
 
 def test_the_longer_run_is_read_at_its_own_cycles():
-    found = found_for("m4_00", -1e-16, cycles=bench.LONG_CYCLES)
-    value, failures = bench.charge_at(found, "m4_00", ICP, VDD, bench.LONG_CYCLES)
+    found = found_for("m4_00", -1e-16, cycles=pfd_cp.LONG_CYCLES)
+    value, failures = bench.charge_at(found, "m4_00", ICP, VDD, pfd_cp.LONG_CYCLES)
     assert value == pytest.approx(-1e-16) and failures == []
     with pytest.raises(bench.BenchError, match="not measured"):
         bench.charge_at(found, "m4_00", ICP, VDD)
