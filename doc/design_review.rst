@@ -430,3 +430,8 @@ is not built yet, the finding is also an open row of ``signoff/pending``.
        CP_EN is high, which it stays through standby.
      - The loop bench's wake at every corner: VC moves by under 0.1 mV over the four periods before wake in
        the clean-clone ``signoff run signoff/kielo.toml`` of commit 616a383; ``benches/bias_settle.py --startup`` at every corner and crossing.
+   * - R38
+     - Under the specification's mismatch the replica-slaved pump left 15.9 ps rms of static phase at tt.
+     - serious
+     - The pump trims its UP source on its own output branch.
+     - The row ``static_phase_mismatch`` (``pfd_cp_mismatch``).

@@ -6,7 +6,7 @@ The pump (kielo_cp) steers its UP source and DN sink between VC and a dummy node
 
 ## Calibrated UP source
 
-The DN sink is a mirror of ICP. The UP source is set equal to it through the very devices that drive VC: while both sources are idle they both flow into the dummy node, which then integrates UP - DN, and an amplifier that compares the dummy node with VC moves the UP source's gate (vbp) until the dummy node sits at VC. Over a locked cycle the charge into the dummy node must then be zero, so the UP current equals the DN current and the pulse charges are equal, whatever the devices' thresholds. What is left is the PFD's timing, the switches and the amplifier's offset: the dummy node sits that offset off VC, and each switching shares the sources' drain charge with VC by it, about 0.15 ps of I_cp per mV at tt (an amplifier with 18 mV of offset gave +2.67 ps).
+The DN sink is a mirror of ICP. The UP source is set equal to it through the very devices that drive VC: while both sources are idle they both flow into the dummy node, which then integrates UP - DN, and an amplifier that compares the dummy node with VC moves the UP source's gate (vbp) until the dummy node sits at VC. Over a locked cycle the charge into the dummy node must then be zero, so the UP current equals the DN current and the pulse charges are equal, whatever the devices' thresholds. What is left is the PFD's timing, the switches and the amplifier's offset: the dummy node sits that offset off VC, and each switching shares the sources' drain charge with VC by it, about 0.15 ps of I_cp per mV at tt (an amplifier with 18 mV of offset gives +3.13 ps at tt and VMID, against +0.31 ps).
 
 | Part | Devices | Function |
 |---|---|---|
@@ -27,10 +27,12 @@ After a lone 50 ps UP pulse at tt and 44 uA the dummy node moves by 14.7 mV and 
 
 If VC ever fell to VSS, both amplifier inputs would be off, the amplifier would give no current and Rb would pull vbp back to the reference diode's voltage, so the UP source stays on. Through Ch that takes some microseconds from a vbp held high.
 
-| Cell | Devices | Change in this version |
-|---|---|---|
-| kielo_pfd | 66 (unchanged) | N28 from 3 to 2 fins, N29 from 2 to 3 fins |
-| kielo_cp | 40 (was 47) | replica (6), follower (9) and bleed (1) removed, amplifier 17 (was 6), gate 1 |
+| Cell | Devices |
+|---|---|
+| kielo_pfd | 66 |
+| kielo_cp | 40 |
+
+The loop deck has 1017 devices.
 
 ## Matching over the VC span
 
@@ -159,4 +161,4 @@ At ff one sample (seed 22041615) is voided by the bench's settling check: at +4 
 
 ## Planted pump mismatch
 
-An offset in the calibration amplifier sets a known static error without any other change. `make pump-mismatch` applies tests/faults/pump_mismatch.patch, which makes the lower half of the amplifier's VC input slvt where its dummy-node partner is lvt. The amplifier then holds the dummy node 18 mV above VC, and at tt, VMID and band 2, code 128 the net charge at zero error is +3.13 ps of I_cp (`python3 benches/pfd_cp.py` on the patched netlists of commit bc87794), against +0.31 ps for the clean pump. At ss it reads +8.45, +5.07 and +8.89 ps at VMID - 100, 0 and +100 mV, and at ff and VMID +2.76 ps. The other four points are voided by the bench: tt at VMID +- 100 mV and ff at VMID - 100 mV because the charge at +4 ps moves by 0.103 to 0.124 ps from the second cycle to the third, and ff at VMID + 100 mV because the free copy's VC extremes lie inside its end values. A larger UP source, the planted case of the replica-biased pump, is now trimmed away by the calibration.
+An offset in the calibration amplifier sets a known static error without any other change. `make pump-mismatch` applies tests/faults/pump_mismatch.patch, which makes the lower half of the amplifier's VC input slvt where its dummy-node partner is lvt. The amplifier then holds the dummy node 18 mV above VC, and at tt, VMID and band 2, code 128 the net charge at zero error is +3.13 ps of I_cp (`python3 benches/pfd_cp.py` on the patched netlists of commit bc87794), against +0.31 ps for the clean pump. At the nine points of the row it reads +6.07, +3.13 and +4.87 ps at tt (VMID - 100, 0 and +100 mV), +8.45, +5.07 and +8.89 ps at ss and +4.88, +2.76 and +3.50 ps at ff (`python3 benches/pfd_cp.py` on the patched netlists of commit b896bca, and of commit bc87794 for ss and the two ff and tt points at VMID). The tt points at VMID +- 100 mV and ff at VMID - 100 mV settle only over eight cycles. A larger UP source, the planted case of the replica-biased pump, is now trimmed away by the calibration.

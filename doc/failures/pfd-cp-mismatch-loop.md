@@ -53,6 +53,10 @@ The cycles are those of the last reference period, counted from the first CKOUT 
 
 Sample 18 puts the zero-charge phase at -20.84 ps in the mismatch bench at tt. In the loop at tt, 1 GHz and a -50 ps wake error it settles, with 0.07 ps of decay left after 18 cycles, at -18.46 ps (lock in 5 cycles, relock in 8). The fourth output cycle of each reference period then has a duty of 45.64 % (cycles 0 to 3 read 48.34, 48.85, 48.86 and 45.64 %), so the duty error is 4.36 % against the 3 % of the specification. Power is 8.15 mW. The run is `python3 benches/kielo_bench.py loop --corner tt --fref 1e9 --wake-error -50 --pump-sample 18`, on commit ce93ade of branch `loopsample`, whose netlists are those of the sample 2 runs.
 
+## On the calibrated pump
+
+The same two samples were run again with the pump that trims its UP source on its own output branch and the PFD's flattened output stage, on commit b896bca, with the same commands. Sample 2 now settles at +0.27 ps and sample 18 at -2.63 ps, both locking in 7 cycles and relocking in 10. The fourth output cycle reads 49.11 % and 48.60 % duty, the worst duty error 1.62 % and 1.64 %, and the power 8.05 and 8.06 mW. The clean loop on the same netlists was not run at this condition.
+
 ## Runs
 
 The two loop bench runs ran on commit 75f10dc of branch `loopsample`, and the mismatch bench and the scratch runs on commit cb4bf60, which adds only tests to it. You can repeat them with:
