@@ -45,46 +45,56 @@ every analog block as transistors and the logic in Icarus through ngspice's d_co
 own settling every two reference cycles from the sixteenth after wake. The phase is timed at the
 buffered TAP0N and TAP8N, which the PFD compares.
 
-The table gives the twelve loop runs on the replica-biased pump and the PFD's present output stage
-(`python3 benches/kielo_bench.py loop --corner C --fref F --wake-error E` on the netlists of commit
-13f9b30, CPU in the stock ngspice build). The segmented DAC and the bench's CPU cuts came after.
-Six of the runs were made again in a clean-clone `signoff run signoff/kielo.toml` of commit f1634bf,
-which has the netlists and benches of this revision, before that run was stopped for time: tt at
-both references and signs, and ss at -50 ps at both references. They settle within 0.03 ps of the
-table, lock in the same cycles or one more, and give the same power within 0.01 mW.
+The table gives the twelve loop runs of the clean-clone `signoff run signoff/kielo.toml` of commit
+b896bca, whose netlists are those of this revision (`python3 benches/kielo_bench.py loop --corner C
+--fref F --wake-error E` runs one of them). CPU is one core of the session's ngspice build on a
+machine shared with other runs.
 
 | Figure | Limit | tt 600 MHz +50 / -50 ps | tt 1 GHz +50 / -50 ps | ss 600 MHz +50 / -50 ps | ss 1 GHz +50 / -50 ps | ff 600 MHz +50 / -50 ps | ff 1 GHz +50 / -50 ps |
 |---|---|---|---|---|---|---|---|
-| Lock (reference cycles) | 30 | 9 / 8 | 7 / 6 | 8 / 7 | 6 / 6 | 10 / 9 | 8 / 7 |
-| Relock from the fall of STBY (cycles) | 30 | 12 / 11 | 10 / 9 | 11 / 10 | 9 / 9 | 13 / 12 | 11 / 10 |
-| Settled phase (ps) | 10 (5 design) | -1.88 / -1.20 | +0.04 / +0.76 | -0.10 / -0.12 | +1.63 / +1.65 | -4.85 / -4.00 | -1.45 / -0.07 |
-| Settled phases of the two signs apart (ps) | 1 (design) | 0.68 | 0.72 | 0.02 | 0.02 | 0.85 | 1.38 |
-| Model against transistors on the step (%) | 20 | 9.6 / 5.4 | 12.0 / 9.2 | 14.0 / 8.6 | 19.97 / 14.4 | 7.2 / 4.6 | 8.6 / 7.3 |
-| Worst output duty error (%) | 3 at 1 GHz | 1.09 / 1.09 | 1.21 / 1.62 | 1.87 / 1.87 | 1.11 / 1.10 | 2.20 / 2.19 | 2.02 / 2.33 |
-| Supply power, locked (mW) | 13 at 1 GHz, tt | 7.92 / 7.91 | 9.42 / 8.07 | 6.15 / 6.14 | 7.13 / 7.11 | 9.93 / 9.93 | 12.18 / 10.63 |
-| Locked line against a tuning run at the same VC (ps) | 1 (design) | -0.24 / -0.10 | -0.18 / -0.17 | -0.64 / -0.42 | -0.59 / -0.67 | -0.37 / -0.17 | -0.31 / -0.20 |
-| One core, stock ngspice (s) | | 746 / 710 | 427 / 382 | 584 / 724 | 498 / 456 | 1271 / 1436 | 627 / 926 |
+| Lock (reference cycles) | 30 | 9 / 8 | 8 / 7 | 9 / 9 | 10 / 9 | 10 / 9 | 9 / 8 |
+| Relock from the fall of STBY (cycles) | 30 | 12 / 11 | 11 / 10 | 12 / 12 | 13 / 12 | 13 / 12 | 12 / 11 |
+| Settled phase (ps) | 10 (5 design) | +0.38 / -0.86 | -1.33 / +0.30 | -1.20 / -1.28 | -2.63 / -0.44 | +0.88 / -0.86 | +0.07 / +0.68 |
+| Settled phases of the two signs apart (ps) | 1 (design) | 1.24 | 1.63 | 0.07 | 2.19 | 1.74 | 0.61 |
+| Bandwidth over f_ref | 1/60 to 1/10 | 0.044 / 0.046 | 0.050 / 0.056 | 0.045 / 0.044 | 0.043 / 0.047 | 0.039 / 0.041 | 0.046 / 0.049 |
+| Model against transistors on the step (%) | 20 | 9.1 / 6.3 | 12.9 / 11.3 | 13.2 / 8.7 | 19.3 / 15.8 | 6.4 / 4.7 | 8.3 / 9.5 |
+| Worst output duty error (%) | 3 at 1 GHz | 1.08 / 1.09 | 1.22 / 1.63 | 1.87 / 1.87 | 0.76 / 0.76 | 2.22 / 2.18 | 2.06 / 2.08 |
+| Supply power, locked (mW) | 13 at 1 GHz, tt | 7.91 / 7.91 | 9.40 / 8.05 | 6.14 / 6.14 | 7.11 / 7.10 | 9.92 / 9.93 | 12.16 / 12.16 |
+| One core (s) | | 1185 / 1162 | 761 / 755 | 1170 / 1147 | 1011 / 780 | 1435 / 1438 | 1071 / 1054 |
 
-The loop bandwidth is 0.038 to 0.087 of the reference in every run, inside 1/60 to 1/10. The duty
-error is judged at 1 GHz only and power at tt only. Standby draws 28 to 33 % of active power, over
-the 10 % stretch goal (pending `standby_power`). The two wake signs settle within 1 ps of each other
-except at ff and 1 GHz, 1.38 ps (pending `wake_sign_spread`). The model's step error at ss, 1 GHz and
-+50 ps is 19.97 % against 20 %. The pump still moves VC by 1 to 5.5 mV around each pulse, but the
-locked line follows it by under 1 ps. The loop deck has 1024 devices. The first edge after standby
-sits off the steady delay, which the model carries (pending `line_first_edge`).
+The duty error is judged at 1 GHz only and power at tt only. Standby draws 28 to 33 % of active
+power, over the 10 % stretch goal (pending `standby_power`). The two wake signs settle up to 2.19 ps
+apart, over the 1 ps aimed at, because the pump's calibration answers the wake pulses' charge in its
+dummy node over more cycles than the loop takes to settle (pending `wake_sign_spread`). The model's
+step error at ss, 1 GHz and +50 ps is 19.3 % against 20 %. The loop deck has 1017 devices. The first
+edge after standby sits off the steady delay, which the model carries (pending `line_first_edge`).
 
 The PFD and pump bench (`signoff sim signoff/kielo.toml pfd_cp`) holds VC at VMID and VMID +- 100 mV,
-drives the PFD with matched edges and takes the net charge per cycle at zero phase error over I_cp.
-A planted UP source that no longer matches the replica reads 11.7 ps at tt and is caught by its row.
+drives the PFD with matched edges and takes the net charge per cycle at zero phase error over I_cp
+(signed figures of the same run, in ps):
 
 | Corner | VMID - 100 mV | VMID | VMID + 100 mV | Limit |
 |---|---|---|---|---|
-| tt | +0.25 | +0.53 | +0.45 | 1.5 ps |
-| ss | +0.17 | -0.00 | -0.74 | 1.5 ps |
-| ff | +0.67 | +1.39 | +1.09 | 1.5 ps |
+| tt | -0.37 | +0.31 | -0.57 | 1.5 ps |
+| ss | +0.38 | +0.64 | +0.56 | 1.5 ps |
+| ff | -0.91 | +0.08 | -0.81 | 1.5 ps |
 
-UP and DN agree within 1.55 % over VMID +- 150 mV at tt, ss, ff, ss at -40 C and ff at 125 C
-(`python3 benches/pump_span.py`, commit 1235bc1). The segmented DAC steps the right way in every
+An 18 mV offset planted in the pump's calibration amplifier reads +2.8 to +8.9 ps there and is caught
+by its row.
+
+The static phase error holds under the specification's mismatch. The PFD and pump mismatch bench
+(`signoff sim signoff/kielo.toml pfd_cp_mismatch`) puts 25 mV over the root of nfin on every device
+of kielo_pfd and kielo_cp in 20 seeded samples, holds VC at VMID and finds the phase error at which
+each sample delivers no net charge per cycle. The pump trims its UP source on its own output branch
+(doc/pfd_cp.md), so what is left is mostly the PFD's own timing.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Static phase, rms (ps) | 10 | 2.89 | 4.16 | 2.29 |
+| Worst sample (ps) | | +6.55 | +8.56 | +5.17 |
+| One core (s) | | 163 | 204 | 176 |
+
+The segmented DAC steps the right way in every
 one of 30 seeded samples at tt and at ss, -40 C, with a worst step of +0.105 LSB (`make
 dac-mismatch`, commit e934c44). Its units are ideal resistors, whose matching the kit cannot model
 (doc/bias.md, pending `dac_unit_matching`).

@@ -124,40 +124,23 @@ On the netlists of commit bc87794 the sweep at tt and 1 GHz gives a static error
 
 ## The loop
 
-You run the loop bench at one corner, reference and wake sign with `python3 benches/kielo_bench.py loop --corner C --fref F --wake-error E`. The table gives every run at tt, ss and ff on the netlists of commit 13f9b30, whose circuit is that of this revision (the runs from ss, 600 MHz, -50 ps on used the pump current windows of commit 1133f76). The runs were made two at a time on a machine shared with other work, so their CPU times are longer than a quiet run's.
+You run the loop bench at one corner, reference and wake sign with `python3 benches/kielo_bench.py loop --corner C --fref F --wake-error E`. The twelve runs at tt, ss and ff on the calibrated pump are in the README (clean-clone `signoff run signoff/kielo.toml` of commit b896bca). They settle within 2.63 ps, lock in 7 to 10 cycles and relock in 10 to 13, with a bandwidth of 0.039 to 0.056 of the reference. The two wake signs settle up to 2.19 ps apart, because the calibration answers the wake pulses' charge over many cycles (doc/failures/cp-calibration-wake-tail.md). The block-measured a uses the untrimmed UP current (0.257 against 0.289 from the decay at tt, 1 GHz, +50 ps), and the model's step error stays within 19.3 %.
 
-| Run | Settled phase (ps) | Lock | Relock | Bandwidth / f_ref | Model (%) | Duty (%) | Power (mW) | a, blocks | a, decay | VC - VMID (mV) | Line against tuning (ps) | VC kick (mV) | One core (s) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 600 MHz, +50 ps | -1.88 | 9 | 12 | 0.045 | 9.60 | 1.09 | 7.92 | 0.238 | 0.248 | +65.4 | -0.24 | 2.6 | 746 |
-| tt, 600 MHz, -50 ps | -1.20 | 8 | 11 | 0.046 | 5.35 | 1.09 | 7.91 | 0.253 | 0.251 | -54.8 | -0.10 | 1.5 | 710 |
-| tt, 1 GHz, +50 ps | +0.04 | 7 | 10 | 0.061 | 11.96 | 1.21 | 9.42 | 0.263 | 0.320 | +114.4 | -0.18 | 4.8 | 427 |
-| tt, 1 GHz, -50 ps | +0.76 | 6 | 9 | 0.068 | 9.22 | 1.62 | 8.07 | 0.309 | 0.346 | -97.0 | -0.17 | 3.2 | 382 |
-| ss, 600 MHz, +50 ps | -0.10 | 8 | 11 | 0.057 | 13.96 | 1.87 | 6.15 | 0.254 | 0.302 | +60.4 | -0.64 | 2.4 | 584 |
-| ss, 600 MHz, -50 ps | -0.12 | 7 | 10 | 0.058 | 8.55 | 1.87 | 6.14 | 0.270 | 0.307 | -60.9 | -0.42 | 1.1 | 724 |
-| ss, 1 GHz, +50 ps | +1.63 | 6 | 9 | 0.087 | 19.97 | 1.11 | 7.13 | 0.267 | 0.421 | +99.9 | -0.59 | 3.8 | 498 |
-| ss, 1 GHz, -50 ps | +1.65 | 6 | 9 | 0.084 | 14.37 | 1.10 | 7.11 | 0.297 | 0.409 | -116.1 | -0.67 | 3.0 | 456 |
-| ff, 600 MHz, +50 ps | -4.85 | 10 | 13 | 0.038 | 7.23 | 2.20 | 9.93 | 0.222 | 0.211 | +62.2 | -0.37 | 3.0 | 1271 |
-| ff, 600 MHz, -50 ps | -4.00 | 9 | 12 | 0.039 | 4.56 | 2.19 | 9.93 | 0.235 | 0.216 | -55.9 | -0.17 | 1.9 | 1436 |
-| ff, 1 GHz, +50 ps | -1.45 | 8 | 11 | 0.049 | 8.58 | 2.02 | 12.18 | 0.251 | 0.265 | +113.1 | -0.31 | 5.5 | 627 |
-| ff, 1 GHz, -50 ps | -0.07 | 7 | 10 | 0.060 | 7.32 | 2.33 | 10.63 | 0.306 | 0.312 | -103.0 | -0.20 | 4.2 | 926 |
-
-On the calibrated pump (commit e7cc5d7) the run at tt, 1 GHz and +50 ps settles at -0.90 ps, locks in 8 cycles and relocks in 11, with a bandwidth of 0.054 of the reference, a model agreement of 12.86 %, a duty error of 1.22 %, 9.40 mW and 690 s of one core (1017 devices). The block-measured a (0.257) uses the untrimmed UP current, 68.6 against 72.3 uA of DN at VMID + 115 mV; the decay gives 0.289. The other runs of the table are on the replica-biased pump and have not been made again.
-
-The locked line runs within 0.10 to 0.67 ps of the tuning runs at the same VC in every run, although VC moves by 1.1 to 5.5 mV around each pulse, so the kick does not reach the line as it did on the first-cut line (doc/failures/cp-vc-kick.md). The two wake signs settle 0.68 and 0.72 ps apart at tt, 0.02 ps apart at ss, 0.85 ps apart at ff and 600 MHz and 1.38 ps apart at ff and 1 GHz, against 4.1 to 10.7 ps before the replica bias. The worst settled phase is -4.85 ps (ff, 600 MHz), where the pump runs at 28 uA in band 4 and the PFD and pump give +3.6 ps of I_cp of net charge (`benches/pfd_cp.py` at band 4, code 40 and VMID + 59 mV), because the charge left at zero error stays at 0.06 to 0.09 fC at ff whatever the pump current. At ff and 1 GHz the PFD and pump give +1.01 and +0.28 ps at the two settled points, which accounts for 0.73 ps of the 1.38 ps between the signs. The model agreement at ss, 1 GHz and +50 ps is 19.97 % against its 20 % limit, from a decay a of 0.42 against 0.27 from the block runs (18.8 % in the clean-clone run of commit 616a383).
-
-"Line against tuning" is the locked line's delay (the period plus the settled phase) less the steady delay of a tuning run (the blocks bench's tuning deck, PFD and pump disabled, VC an ideal source) at the band, code and VC where the loop settled. VC kick is the largest excursion of VC in the last reference periods of the run, from a quarter period before the fall of BUF0N to half a period after it.
+With the seeded offsets of a PFD and pump sample (`--pump-sample N`, on the loop deck alone), samples 2 and 18 of the mismatch bench settle at +0.27 and -2.63 ps at tt, 1 GHz and -50 ps, with a fourth output cycle of 49.1 and 48.6 % duty. On the replica-biased pump the same samples ran VC out of its span and settled at -18.5 ps with 45.6 % duty (doc/failures/pfd-cp-mismatch-loop.md).
 
 ## Static phase under mismatch
 
-`python3 benches/pfd_cp_mismatch.py --corner C` gives the zero-charge phase of 20 seeded PFD and pump samples with 25 mV over the root of nfin on every device of both cells. The tt and ff rows are from the netlists of commit e7cc5d7, and the ss row from those of commit bc87794 (3.92 ps rms and +9.18 ps worst on commit e7cc5d7):
+The sign-off bench `pfd_cp_mismatch` (`python3 benches/pfd_cp_mismatch.py --corner C`, run folder build/pfd_cp_mismatch/CORNER) puts a threshold offset of 25 mV over the root of nfin on every device of kielo_pfd and kielo_cp in 20 seeded samples. Each device draws from its own stream, keyed by the seed and the device's cell and name, so a device keeps its offset when others change. The bias is clean and sets the pump current at band 2, code 128, and VC is held at VMID. For each sample the bench runs the currents deck, the PFD's reset and the charge decks of the PFD and pump bench at -4 and +4 ps, and joins the two charges by a line. A sample whose zero lies outside that bracket gets further runs at the secant estimate until the charge there is within 0.25 ps of I_cp of zero. A copy whose charge has not settled by the third cycle is run again over eight, and a sample is void if its charge slope is not within 20 % of I_cp or any check of the PFD and pump bench fails, which fails the bench. It prints each sample's zero-charge phase, and the row `static_phase_mismatch` holds their rms to 10 ps at tt, ss and ff.
 
-| Corner | rms (ps) | Worst (ps) | Mean (ps) | Samples |
-|---|---|---|---|---|
-| tt | 2.79 | +5.99 | -0.24 | 20 |
-| ss | 4.16 | +8.56 | -1.03 | 20 |
-| ff | 2.35 | -4.14 | -0.69 | 19 of 20 |
+Figures of the clean-clone `signoff run signoff/kielo.toml` of commit b896bca:
 
-At ff one sample (seed 22041615) is voided by the bench's settling check: at +4 ps its charge moves by 0.114 ps of I_cp from the second cycle to the third, against 0.1 ps, while the trim settles from the idle state to the +4 ps one. With offsets on one cell only (a scratch copy of the bench's cell list) at ss, the pump alone leaves 0.88 ps rms (worst +1.64 ps) and the PFD alone 3.15 ps rms over 19 samples (worst +6.18 ps; its sample 4 is voided because vbp moves by 1.04 mV against 1 mV at -4 ps, about 13 ps from that sample's zero), so the PFD's own timing now sets the spread. The UP - DN figures that the bench prints per sample (up to 15 %) are those of the untrimmed source.
+| Corner | rms (ps) | Worst (ps) | Mean (ps) | Beyond 10 ps | One core (s) |
+|---|---|---|---|---|---|
+| tt | 2.89 | +6.55 | -0.52 | 0 of 20 | 163 |
+| ss | 4.16 | +8.56 | -1.03 | 0 of 20 | 204 |
+| ff | 2.29 | +5.17 | -0.22 | 0 of 20 | 176 |
+
+The replica-biased pump read 15.9, 17.3 and 15.3 ps rms (doc/failures/pfd-cp-static-phase-mismatch.md). With offsets on one cell only (a scratch copy of the bench's cell list) at ss, the pump alone leaves 0.88 ps rms and the PFD alone 3.15 ps rms, so the PFD's own timing sets most of the spread. The UP - DN figures that the bench prints per sample are those of the untrimmed source.
 
 ## Planted pump mismatch
 
