@@ -65,7 +65,8 @@ machine shared with other runs.
 The duty error is judged at 1 GHz only and power at tt only. Standby draws 28 to 33 % of active
 power, over the 10 % stretch goal (pending `standby_power`). The two wake signs settle up to 2.19 ps
 apart, over the 1 ps aimed at, because the pump's calibration answers the wake pulses' charge in its
-dummy node over more cycles than the loop takes to settle (pending `wake_sign_spread`). The model's
+dummy node over more cycles than the loop takes to settle. Taken to 90 cycles, the ss, 1 GHz, +50 ps
+run settles at -3.47 ps, so the bench reads it 0.84 ps short (pending `wake_sign_spread`). The model's
 step error at ss, 1 GHz and +50 ps is 19.3 % against 20 %. The loop deck has 1017 devices. The first
 edge after standby sits off the steady delay, which the model carries (pending `line_first_edge`).
 

@@ -124,7 +124,7 @@ On the netlists of commit bc87794 the sweep at tt and 1 GHz gives a static error
 
 ## The loop
 
-You run the loop bench at one corner, reference and wake sign with `python3 benches/kielo_bench.py loop --corner C --fref F --wake-error E`. The twelve runs at tt, ss and ff on the calibrated pump are in the README (clean-clone `signoff run signoff/kielo.toml` of commit b896bca). They settle within 2.63 ps, lock in 7 to 10 cycles and relock in 10 to 13, with a bandwidth of 0.039 to 0.056 of the reference. The two wake signs settle up to 2.19 ps apart, because the calibration answers the wake pulses' charge over many cycles (doc/failures/cp-calibration-wake-tail.md). The block-measured a uses the untrimmed UP current (0.257 against 0.289 from the decay at tt, 1 GHz, +50 ps), and the model's step error stays within 19.3 %.
+You run the loop bench at one corner, reference and wake sign with `python3 benches/kielo_bench.py loop --corner C --fref F --wake-error E`. The twelve runs at tt, ss and ff on the calibrated pump are in the README (clean-clone `signoff run signoff/kielo.toml` of commit b896bca). They settle within 2.63 ps, lock in 7 to 10 cycles and relock in 10 to 13, with a bandwidth of 0.039 to 0.056 of the reference. The two wake signs settle up to 2.19 ps apart, because the calibration answers the wake pulses' charge over many cycles, and the ss, 1 GHz, +50 ps run settles at -3.47 ps when taken to 90 cycles (doc/failures/cp-calibration-wake-tail.md). The block-measured a uses the untrimmed UP current (0.257 against 0.289 from the decay at tt, 1 GHz, +50 ps), and the model's step error stays within 19.3 %.
 
 With the seeded offsets of a PFD and pump sample (`--pump-sample N`, on the loop deck alone), samples 2 and 18 of the mismatch bench settle at +0.27 and -2.63 ps at tt, 1 GHz and -50 ps, with a fourth output cycle of 49.1 and 48.6 % duty. On the replica-biased pump the same samples ran VC out of its span and settled at -18.5 ps with 45.6 % duty (doc/failures/pfd-cp-mismatch-loop.md).
 
